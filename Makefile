@@ -1,0 +1,25 @@
+# Scilane: benches, tests and sign-off
+CORNER ?= tt
+CONFIG := signoff/scilane.toml
+BLOCK_BENCHES := vco_tune cp_currents preset div_states div_presc pfd_reset retime_match spine_taps
+
+.PHONY: loop blocks test check lock
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@grep -h -E "^(loop bench|lock voltage|closed loop|cpu|figures)" \
+	  build/signoff/scilane.sim.loop/spec/loop/$(CORNER)/loop_runs.log
+
+blocks:
+	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+test:
+	python3 -m pytest -q tests
+
+lock:
+	signoff lock
+
+check: test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending

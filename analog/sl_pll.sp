@@ -1,0 +1,113 @@
+* Scilane eight-phase receive-clock PLL, top level
+.subckt sl_pll vdd vss ref en fast band2 band1 band0 nsel icp5 icp4 icp3 icp2 icp1 icp0 pre hi hold
++ divrst presc_q bbs_q ref_logic
++ t1_p0 t1_p1 t1_p2 t1_p3 t1_p4 t1_p5 t1_p6 t1_p7 t2_p0 t2_p1 t2_p2 t2_p3 t2_p4 t2_p5 t2_p6 t2_p7
++ t3_p0 t3_p1 t3_p2 t3_p3 t3_p4 t3_p5 t3_p6 t3_p7 t4_p0 t4_p1 t4_p2 t4_p3 t4_p4 t4_p5 t4_p6 t4_p7
+
+* bias
+xbias vdd vss en fast nbias pbias nband pband vlo vhi sl_bias
+
+* reference side: REFBUF and the replica flop
+xrefbuf vdd vss ref refb sl_refbuf
+xreplica vdd vss refb vdd rn_rep ref_r sl_retime
+Nrl1p rl1 refb vdd vdd pmos_rvt l=20n nfin=2 $ logic clock buffer input, as on the feedback side
+Nrl1n rl1 refb vss vss nmos_rvt l=20n nfin=2 $ logic clock buffer input, as on the feedback side
+Nrl2p ref_logic rl1 vdd vdd pmos_rvt l=20n nfin=4 $ drives the logic's clock tree input
+Nrl2n ref_logic rl1 vss vss nmos_rvt l=20n nfin=4 $ drives the logic's clock tree input
+
+* The replica resets itself through five slow inverters, so rn is released about 4 ns before the next
+* reference edge and ref_r stays high long enough to clock the PFD at every corner.
+Nrs1p rs1 ref_r vdd vdd pmos_rvt l=40n nfin=1 $ slow stage
+Nrs1n rs1 ref_r vss vss nmos_rvt l=40n nfin=1 $ slow stage
+Nrs2p rs2 rs1 vdd vdd pmos_rvt l=40n nfin=1 $ slow stage
+Nrs2n rs2 rs1 vss vss nmos_rvt l=40n nfin=1 $ slow stage
+Nrs3p rs3 rs2 vdd vdd pmos_rvt l=40n nfin=1 $ slow stage
+Nrs3n rs3 rs2 vss vss nmos_rvt l=40n nfin=1 $ slow stage
+Nrs4p rs4 rs3 vdd vdd pmos_rvt l=40n nfin=1 $ slow stage
+Nrs4n rs4 rs3 vss vss nmos_rvt l=40n nfin=1 $ slow stage
+Nrs5p rn_rep rs4 vdd vdd pmos_rvt l=20n nfin=2 $ drives the flop's reset pin
+Nrs5n rn_rep rs4 vss vss nmos_rvt l=20n nfin=2 $ drives the flop's reset pin
+Crs1 rs1 vss {0.15f*wscale}
+Crs2 rs2 vss {0.15f*wscale}
+Crs3 rs3 vss {0.15f*wscale}
+Crs4 rs4 vss {0.15f*wscale}
+
+* feedback side: FBBUF and the retimer, loaded like the reference side
+xfbbuf vdd vss t4_p0 fbb sl_refbuf
+xretimer vdd vss fbb divq vdd fb_r sl_retime
+Nfl1p fl1 fbb vdd vdd pmos_rvt l=20n nfin=2 $ matches the logic clock buffer input
+Nfl1n fl1 fbb vss vss nmos_rvt l=20n nfin=2 $ matches the logic clock buffer input
+xbbs vdd vss refb fbb bbs_q sl_bbs
+Crefb refb vss {0.15f*wscale}
+Cfbb fbb vss {0.15f*wscale}
+Cref_r ref_r vss {0.15f*wscale}
+Cfb_r fb_r vss {0.15f*wscale}
+
+* phase detector, pump, filter
+xpfd vdd vss ref_r fb_r hold up upb dn dnb sl_pfd
+xcp vdd vss up upb dn dnb nbias pbias icp5 icp4 icp3 icp2 icp1 icp0 vctrl sl_cp
+xlpf vdd vss vctrl pre hi vlo vhi sl_lpf
+
+* ring and spine
+xvco vdd vss vctrl band2 band1 band0 nband pband p0 p1 p2 p3 p4 p5 p6 p7 sl_vco
+xspine vdd vss p0 p1 p2 p3 p4 p5 p6 p7
++ t1_p0 t1_p1 t1_p2 t1_p3 t1_p4 t1_p5 t1_p6 t1_p7 t2_p0 t2_p1 t2_p2 t2_p3 t2_p4 t2_p5 t2_p6 t2_p7
++ t3_p0 t3_p1 t3_p2 t3_p3 t3_p4 t3_p5 t3_p6 t3_p7 t4_p0 t4_p1 t4_p2 t4_p3 t4_p4 t4_p5 t4_p6 t4_p7 sl_spine
+
+* feedback divider on the first tap of p6, which puts its edge mid-way between retimer samples
+xdiv2 vdd vss t1_p6 divrst d2q d2qb sl_div2
+xdiv68 vdd vss d2q nsel divrst divq sl_div68
+Cd2q d2q vss {0.15f*wscale}
+Cdivq divq vss {0.15f*wscale}
+
+* monitor prescaler on a ring pickoff
+xpresc vdd vss p2 presc_q sl_presc
+
+* phase-equal dummies: divider clock input on every other first tap
+Nddp0 dd0 t1_p0 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn0 dd0 t1_p0 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp1 dd1 t1_p1 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn1 dd1 t1_p1 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp2 dd2 t1_p2 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn2 dd2 t1_p2 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp3 dd3 t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn3 dd3 t1_p3 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp4 dd4 t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn4 dd4 t1_p4 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp5 dd5 t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn5 dd5 t1_p5 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp7 dd7 t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn7 dd7 t1_p7 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+
+* prescaler clock input on every other ring phase
+Ndpp0 dp0 p0 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
+Ndpn0 dp0 p0 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Ndpp1 dp1 p1 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
+Ndpn1 dp1 p1 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Ndpp3 dp3 p3 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
+Ndpn3 dp3 p3 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Ndpp4 dp4 p4 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
+Ndpn4 dp4 p4 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Ndpp5 dp5 p5 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
+Ndpn5 dp5 p5 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Ndpp6 dp6 p6 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
+Ndpn6 dp6 p6 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Ndpp7 dp7 p7 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
+Ndpn7 dp7 p7 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+
+* FBBUF input on the far end of every other phase
+Ndfp1 df1 t4_p1 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfn1 df1 t4_p1 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfp2 df2 t4_p2 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfn2 df2 t4_p2 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfp3 df3 t4_p3 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfn3 df3 t4_p3 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfp4 df4 t4_p4 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfn4 df4 t4_p4 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfp5 df5 t4_p5 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfn5 df5 t4_p5 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfp6 df6 t4_p6 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfn6 df6 t4_p6 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfp7 df7 t4_p7 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Ndfn7 df7 t4_p7 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+.ends sl_pll

@@ -1,0 +1,131 @@
+Charge pump currents against output voltage, and charge per pulse
+.include analog/sl_bias.sp
+.include analog/sl_cp.sp
+
+* supply and bias
+vsup vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+vfast fast 0 0
+xbias vdd 0 en fast nbias pbias nband pband vlo vhi sl_bias
+
+* band-leg loads, the ring's 85 reference devices on each side
+Nlb1 0 nband 0 0 nmos_rvt l=40n nfin=340
+Nlb2 vdd pband vdd vdd pmos_rvt l=40n nfin=340
+
+* static levels
+vhigh on 0 {vdd}
+vlow off 0 0
+
+* DC pumps, UP only and DN only, at code 37 and code 28
+xup37 vdd 0 on off off on nbias pbias on off off on off on o1 sl_cp
+xdn37 vdd 0 off on on off nbias pbias on off off on off on o2 sl_cp
+xup28 vdd 0 on off off on nbias pbias off on on on off off o3 sl_cp
+xdn28 vdd 0 off on on off nbias pbias off on on on off off o4 sl_cp
+vm1 o1 vout 0
+vm2 vout o2 0
+vm3 o3 vout 0
+vm4 vout o4 0
+vout vout 0 0.35
+
+* PFD drive: 20 ps edges through 1 kohm, 60 ps pulses
+vup upsrc 0 pulse(0 {vdd} 2n 20p 20p 60p 20n)
+vupb upbsrc 0 pulse({vdd} 0 2n 20p 20p 60p 20n)
+vdn dnsrc 0 pulse(0 {vdd} 2n 20p 20p 60p 20n)
+vdnb dnbsrc 0 pulse({vdd} 0 2n 20p 20p 60p 20n)
+
+* UP pulse alone, DN pulse alone, and the pair
+xt1 vdd 0 u1 ub1 off on nbias pbias on off off on off on t1 sl_cp
+xt2 vdd 0 off on d2 db2 nbias pbias on off off on off on t2 sl_cp
+xt3 vdd 0 u3 ub3 d3 db3 nbias pbias on off off on off on t3 sl_cp
+ru1 upsrc u1 1k
+rub1 upbsrc ub1 1k
+rd2 dnsrc d2 1k
+rdb2 dnbsrc db2 1k
+ru3 upsrc u3 1k
+rub3 upbsrc ub3 1k
+rd3 dnsrc d3 1k
+rdb3 dnbsrc db3 1k
+
+* filter capacitor at 0.35 V, current sensed on the way in
+vt1 t1 c1 0
+vt2 t2 c2 0
+vt3 t3 c3 0
+cf1 c1 0 41p ic=0.35
+cf2 c2 0 41p ic=0.35
+cf3 c3 0 41p ic=0.35
+rh1 c1 vout 100k
+rh2 c2 vout 100k
+rh3 c3 vout 100k
+
+.control
+dc vout 0.1 0.6 0.01
+let iu37 = i(vm1)*1e6
+let id37 = i(vm2)*1e6
+let iu28 = i(vm3)*1e6
+let id28 = i(vm4)*1e6
+let mm37 = 200*(iu37-id37)/(iu37+id37)
+let mm28 = 200*(iu28-id28)/(iu28+id28)
+let w37 = abs(mm37[10,40])
+let w28 = abs(mm28[10,40])
+let mx37 = vecmax(w37)
+let mx28 = vecmax(w28)
+let mxall = max(mx37, mx28)
+let iup_ua_020 = iu37[10]
+echo "iup_ua_020 = $&iup_ua_020"
+let idn_ua_020 = id37[10]
+echo "idn_ua_020 = $&idn_ua_020"
+let mismatch_pct_020 = mm37[10]
+echo "mismatch_pct_020 = $&mismatch_pct_020"
+let iup_ua_035 = iu37[25]
+echo "iup_ua_035 = $&iup_ua_035"
+let idn_ua_035 = id37[25]
+echo "idn_ua_035 = $&idn_ua_035"
+let mismatch_pct_035 = mm37[25]
+echo "mismatch_pct_035 = $&mismatch_pct_035"
+let iup_ua_050 = iu37[40]
+echo "iup_ua_050 = $&iup_ua_050"
+let idn_ua_050 = id37[40]
+echo "idn_ua_050 = $&idn_ua_050"
+let mismatch_pct_050 = mm37[40]
+echo "mismatch_pct_050 = $&mismatch_pct_050"
+let c28_iup_ua_020 = iu28[10]
+echo "c28_iup_ua_020 = $&c28_iup_ua_020"
+let c28_idn_ua_020 = id28[10]
+echo "c28_idn_ua_020 = $&c28_idn_ua_020"
+let c28_iup_ua_035 = iu28[25]
+echo "c28_iup_ua_035 = $&c28_iup_ua_035"
+let c28_idn_ua_035 = id28[25]
+echo "c28_idn_ua_035 = $&c28_idn_ua_035"
+let c28_iup_ua_050 = iu28[40]
+echo "c28_iup_ua_050 = $&c28_iup_ua_050"
+let c28_idn_ua_050 = id28[40]
+echo "c28_idn_ua_050 = $&c28_idn_ua_050"
+echo "c28_mismatch_pct_max = $&mx28"
+echo "c37_mismatch_pct_max = $&mx37"
+echo "mismatch_pct_max = $&mxall"
+print v(vout) iu37 id37 mm37 iu28 id28 mm28 > cp_dc_table.txt
+
+op
+echo "vlo = $&v(vlo)"
+echo "vhi = $&v(vhi)"
+echo "nband = $&v(nband)"
+echo "pband = $&v(pband)"
+
+tran 1p 6n 0 4p
+meas tran base1 avg i(vt1) from=1.0n to=1.9n
+meas tran base2 avg i(vt2) from=1.0n to=1.9n
+meas tran base3 avg i(vt3) from=1.0n to=1.9n
+meas tran int1 integ i(vt1) from=1.9n to=5.9n
+meas tran int2 integ i(vt2) from=1.9n to=5.9n
+meas tran int3 integ i(vt3) from=1.9n to=5.9n
+let qup = (int1 - base1*4n)*1e15
+let qdn = (base2*4n - int2)*1e15
+let qpair = (int3 - base3*4n)*1e15
+let qratio = 100*(qup-qdn)/(0.5*(qup+qdn))
+echo "q_up_fc = $&qup"
+echo "q_dn_fc = $&qdn"
+echo "q_pair_net_fc = $&qpair"
+echo "q_mismatch_pct = $&qratio"
+.endc
+.end

@@ -1,0 +1,182 @@
+Ring oscillator tuning over band code and vctrl
+.include analog/sl_vco.sp
+
+* supplies
+* The ring and its loads ramp from 0 V in 200 ps. The ideal bias stays on its own steady rail.
+vsup vdd 0 pwl(0 0 200p {vdd})
+vload vddl 0 pwl(0 0 200p {vdd})
+vbias vddb 0 {vdd}
+
+* band-leg references
+* We hold nband and pband on 30 pF as the bias block's filter does, so the band gates are settled
+* before the count starts and the ring's gate kick does not ride on them.
+inb vddb nband 20u
+Nnd nband nband 0 0 nmos_rvt l=40n nfin=4 $ reference diode of the bias contract
+cnb nband 0 30p
+ipb pband 0 20u
+Npd pband pband vddb vddb pmos_rvt l=40n nfin=4 $ reference diode of the bias contract
+cpb pband vddb 30p
+
+* control inputs
+vvc vcs 0 0.35
+rvc vcs vctrl 1k
+vb0 b0s 0 0
+rb0 b0s band0 1k
+vb1 b1s 0 0
+rb1 b1s band1 1k
+vb2 b2s 0 0
+rb2 b2s band2 1k
+
+xvco vdd 0 vctrl band2 band1 band0 nband pband p0 p1 p2 p3 p4 p5 p6 p7 sl_vco
+
+* next stages
+* The load outputs carry their own wire so that no node is left without capacitance.
+.subckt vco_load vdd vss a
+Nns ys a vss vss nmos_rvt l=20n nfin=2 $ spine input inverter
+Nps ys a vdd vdd pmos_rvt l=20n nfin=2 $ spine input inverter
+Nnd yd a vss vss nmos_rvt l=20n nfin=2 $ prescaler input dummy
+Npd yd a vdd vdd pmos_rvt l=20n nfin=2 $ prescaler input dummy
+Cwa a vss {0.15f*wscale}
+Cws ys vss {0.15f*wscale}
+Cwd yd vss {0.15f*wscale}
+.ends vco_load
+xl0 vddl 0 p0 vco_load
+xl1 vddl 0 p1 vco_load
+xl2 vddl 0 p2 vco_load
+xl3 vddl 0 p3 vco_load
+xl4 vddl 0 p4 vco_load
+xl5 vddl 0 p5 vco_load
+xl6 vddl 0 p6 vco_load
+xl7 vddl 0 p7 vco_load
+
+.save v(p0) v(p4) v(vddb) i(vsup)
+
+.control
+op
+let vbias = v(vddb)
+setplot const
+let vfull = op1.vbias
+let vhalf = vfull/2
+let fgrid = vector(72)*0
+let pgrid = vector(72)*0
+
+* sweep
+let code = 0
+while code < 8
+  let bit0 = vfull*(code - 2*floor(code/2))
+  let bit1 = vfull*(floor(code/2) - 2*floor(code/4))
+  let bit2 = vfull*floor(code/4)
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  let vi = 15
+  while vi < 56
+    let vc = vi/100
+    alter vvc dc = $&vc
+    tran 1p 4n 0 4p
+    let ta = 0
+    let tb = 0
+    let iring = 0
+    meas tran ta when v(p0)=$&vhalf rise=1 td=1.5n
+    meas tran tb when v(p0)=$&vhalf rise=4 td=1.5n
+    let fg = 0
+    if tb > ta
+      let fg = 3/(tb - ta)/1e9
+      meas tran iring avg i(vsup) from=$&ta to=$&tb
+    end
+    let idx = code*9 + (vi - 15)/5
+    let fgrid[idx] = fg
+    let pgrid[idx] = -iring*vfull*1e3
+    echo "f_b{$&code}_v0{$&vi} = $&fg"
+    setplot const
+    destroy all
+    let vi = vi + 5
+  end
+  let code = code + 1
+end
+
+* summary over the 0.20 to 0.50 V window (grid columns 1 to 7)
+let fmin_ghz = fgrid[1]
+let fmax_ghz = fgrid[70]
+let overlap_pct = 1000
+let k = 0
+while k < 7
+  let span_lo = fgrid[9*k + 7] - fgrid[9*k + 1]
+  let span_hi = fgrid[9*k + 16] - fgrid[9*k + 10]
+  let narrow = span_lo
+  if span_hi < span_lo
+    let narrow = span_hi
+  end
+  let share = 100*(fgrid[9*k + 7] - fgrid[9*k + 10])/narrow
+  if share < overlap_pct
+    let overlap_pct = share
+  end
+  let k = k + 1
+end
+
+* 4.0 GHz point: the band whose crossing lies nearest mid-window
+let lock_band = -1
+let lock_vctrl = 0
+let kvco_ghz_per_v = 0
+let k = 0
+while k < 8
+  let j = 1
+  while j < 7
+    let f1 = fgrid[9*k + j]
+    let f2 = fgrid[9*k + j + 1]
+    if f1 <= 4.0
+      if f2 > 4.0
+        let vx = 0.15 + 0.05*j + 0.05*(4.0 - f1)/(f2 - f1)
+        if abs(vx - 0.35) < abs(lock_vctrl - 0.35)
+          let lock_band = k
+          let lock_vctrl = vx
+          let kvco_ghz_per_v = (f2 - f1)/0.05
+        end
+      end
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
+* rerun at the 4.0 GHz point for power, edge and start-up
+let bit0 = vfull*(lock_band - 2*floor(lock_band/2))
+let bit1 = vfull*(floor(lock_band/2) - 2*floor(lock_band/4))
+let bit2 = vfull*floor(lock_band/4)
+alter vb0 dc = $&bit0
+alter vb1 dc = $&bit1
+alter vb2 dc = $&bit2
+alter vvc dc = $&lock_vctrl
+tran 1p 4n 0 4p
+let ta = 0
+let tb = 0
+let iring = 0
+let t20 = 0
+let t80 = 0
+let tstart = 0
+meas tran ta when v(p0)=$&vhalf rise=1 td=1.5n
+meas tran tb when v(p0)=$&vhalf rise=4 td=1.5n
+meas tran iring avg i(vsup) from=$&ta to=$&tb
+let lo20 = 0.2*vfull
+let hi80 = 0.8*vfull
+meas tran t20 when v(p0)=$&lo20 rise=1 td=2n
+meas tran t80 when v(p0)=$&hi80 rise=1 td=$&t20
+let split = abs(v(p0) - v(p4))
+meas tran tstart when split=$&vhalf rise=1
+let f_lock_ghz = 3/(tb - ta)/1e9
+let power_mw = -iring*vfull*1e3
+let slew_p0_ps = (t80 - t20)*1e12
+let start_ns = tstart*1e9
+
+echo "fmin_ghz = $&fmin_ghz"
+echo "fmax_ghz = $&fmax_ghz"
+echo "overlap_pct = $&overlap_pct"
+echo "lock_band = $&lock_band"
+echo "lock_vctrl = $&lock_vctrl"
+echo "kvco_ghz_per_v = $&kvco_ghz_per_v"
+echo "f_lock_ghz = $&f_lock_ghz"
+echo "power_mw = $&power_mw"
+echo "slew_p0_ps = $&slew_p0_ps"
+echo "start_ns = $&start_ns"
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had the requirements and the plan
+and nothing else. Each finding below came with a failing case worked through the plan. The plan was
+fixed as shown, no limit was eased, and the last column names the bench or run that covers the finding
+now, or the part of the project that will cover it once it is built. A second round of cases, found by
+reading the plan after the first loop was started, is in the second table.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Lock waited for the bang-bang bit to change sign. A settled noiseless loop repeats one cycle and
+       the sampler sits a few ps off its zero, so the bit never toggles and lock is never declared.
+     - High
+     - Lock is declared from the phase accumulator alone (64 cycles with \|acc\| ≤ 1). The sampler's bit
+       goes to status and BIST.
+     - Logic bench with the sampler offset at +10 ps and −10 ps, both N (not built yet, listed in
+       signoff/pending).
+   * - R2
+     - The search kept the highest band below the target with the preset at mid-window, where a band
+       reaches only 0.6 step up. At tt, N = 16, band 3 topped out at 3.95 GHz and calibration failed
+       although band 4 holds 4.0 GHz.
+     - High
+     - Preset at the window's lower edge (vlo), 64-cycle counts, a bit is kept only a count below the
+       target, and every band's fine range is at least 1.25 steps at every corner.
+     - Band overlap from benches/vco_tune.sp at every corner; logic bench with references across a band
+       (not built yet, listed).
+   * - R3
+     - The loop-gain spreads multiply to 2.5× against 2.33× allowed. At ff, −40 °C the bandwidth reached
+       15.6 MHz and the margin fell to 51°.
+     - High
+     - fc/fz ≈ 6 and C1/C2 = 40 (R = 4 kΩ, C1 = 40 pF, C2 = 1 pF in sl_lpf), bandwidth centred at
+       9.1 MHz, and the loop calibrates its own gain from the counted span between vlo and vhi.
+     - Model bench at tt, ss and ff for both N (not built yet, listed).
+   * - R4
+     - The preset came straight from the 50 µW bias and could not charge C1 against the pump's leakage,
+       so the search ran with the ring 450 MHz low.
+     - High
+     - A preset buffer in sl_lpf, on only while pre is high, drives vctrl and the R–C1 node with at least
+       150 µA. The PFD is held in reset while pre is high.
+     - benches/preset.sp: supply ramp with C1 at 0 V and at vdd, vctrl error from vlo and vhi.
+   * - R5
+     - The divide-by-6/8 counter had no reset and unused states, so the loop could run at the wrong ratio
+       with nothing reporting it.
+     - High
+     - sl_div68 is held in reset until the preset is released and is self-starting from every state.
+     - benches/div_states.sp: every start state by .ic and nsel toggled in each state.
+   * - R6
+     - A 100 ps start left a 5.9 ps tail over the judged cycles and biased the static phase error.
+     - Medium
+     - The settling run starts within 20 ps, with vctrl and the R–C1 node within 0.5 mV of the lock
+       voltage measured open-loop on the same netlist at that corner.
+     - benches/loop.py logs the open-loop fit, the start state and the start error. The model's
+       prediction from the same start is not built yet (listed).
+   * - R7
+     - The band legs mirror a 20 µA reference about 85×, keeping its noise: 10 to 14 ps rms at ss.
+     - High
+     - nband and pband pass a low-pass of about 1 MΩ and 30 pF in sl_bias, bypassed while fast is high.
+     - The noise budget at ss (not built yet, listed).
+   * - R8
+     - Counting edges in each reference window reads 17 when the aligned edge crosses the window
+       boundary during settling.
+     - Medium
+     - Oscillator cycles per reference cycle come from the interpolated phase.
+     - ``count_err`` in benches/measure.py and its tests in tests/test_measure.py (a phase sweep across
+       the boundary gives 0, a missing edge gives 1, garbled input fails).
+   * - R9
+     - About 1,500 BSIM-CMG instances and 240,000 time points made one loop deck 33 to 50 minutes.
+     - High
+     - Lane loads are raw-device inverters, dummies are input stages only, and the first loop measures
+       its CPU time per reference cycle.
+     - benches/loop.py prints ``cpu_s_per_cycle``; doc/cpu_time.md records it.
+   * - R10
+     - The prescaled ring reached 560 MHz at tt on the top band, above the rate the counter was to be
+       timed for.
+     - Medium
+     - The ring stays below 8 GHz at ff and the logic's ring clock is timed at 1 GHz.
+     - benches/vco_tune.sp prints the top band at ff; the flow's timing (not built yet, listed).
