@@ -1,9 +1,11 @@
 # Scilane: benches, tests and sign-off
 CORNER ?= tt
 CONFIG := signoff/scilane.toml
-BLOCK_BENCHES := vco_tune cp_currents preset div_states div_presc pfd_reset retime_match spine_taps
+BLOCKS := benches/blocks.toml
+BLOCK_BENCHES := vco_tune cp_currents preset bias_settle div_states div_presc div_toggle pfd_reset \
+  retime_match spine_taps
 
-.PHONY: loop blocks test check lock
+.PHONY: loop blocks plots test check lock
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -11,7 +13,10 @@ loop:
 	  build/signoff/scilane.sim.loop/spec/loop/$(CORNER)/loop_runs.log
 
 blocks:
-	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(BLOCK_BENCHES); do signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; done
+
+plots:
+	python3 doc/plots.py --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

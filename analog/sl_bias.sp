@@ -2,11 +2,15 @@
 
 .subckt sl_bias vdd vss en fast nbias pbias nband pband vlo vhi
 
-* enable and fast inverters
+* enable inverter, fast buffer
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1 $ logic only
 Nenn enb en vss vss nmos_rvt l=20n nfin=1 $ logic only
-Nfsp fastb fast vdd vdd pmos_rvt l=20n nfin=1 $ logic only
-Nfsn fastb fast vss vss nmos_rvt l=20n nfin=1 $ logic only
+Nfsp fastn fast vdd vdd pmos_rvt l=20n nfin=2 $ keeps the load on fast small
+Nfsn fastn fast vss vss nmos_rvt l=20n nfin=2 $ keeps the load on fast small
+Nfbp fastp fastn vdd vdd pmos_rvt l=20n nfin=8 $ drives about 310 fins of switch gates
+Nfbn fastp fastn vss vss nmos_rvt l=20n nfin=8 $ drives about 310 fins of switch gates
+Nfcp fastb fastp vdd vdd pmos_rvt l=20n nfin=8 $ drives about 310 fins of switch gates
+Nfcn fastb fastp vss vss nmos_rvt l=20n nfin=8 $ drives about 310 fins of switch gates
 
 * core, 5 uA a branch
 Nc1 nbias pbias vdd vdd pmos_lvt l=40n nfin=8 $ 0.625 uA a fin, pbias contract
@@ -26,10 +30,27 @@ Ns3 kick enb vss vss nmos_rvt l=20n nfin=1 $ parks the kick while disabled
 Ns4 pbias kick nbias vss nmos_lvt l=20n nfin=1 $ injects until nbias rises
 
 * band-leg references, 20 uA each
-Nb1 nraw pbias vdd vdd pmos_lvt l=40n nfin=32 $ four times the core branch
+Nb1 nsrc pbias vdd vdd pmos_lvt l=40n nfin=32 $ four times the core branch
+Nr1 nraw vss nsrc vdd pmos_rvt l=20n nfin=16 $ always on, matches Nq1 so the boost copies Nb1 exactly
 Nb2 nraw nraw vss vss nmos_rvt l=40n nfin=4 $ reference device of the ring's nmos legs
-Nb3 praw nbias vss vss nmos_lvt l=40n nfin=32 $ four times the core branch
+Nb3 psrc nbias vss vss nmos_lvt l=40n nfin=32 $ four times the core branch
+Nr3 praw vdd psrc vss nmos_rvt l=20n nfin=16 $ always on, matches Nq3 so the boost copies Nb3 exactly
 Nb4 praw praw vdd vdd pmos_rvt l=40n nfin=4 $ reference device of the ring's pmos legs
+
+* boost while fast, sixteen copies of each reference branch
+* The copies join nraw and praw rather than nband and pband, so their off-state leakage lands on a
+* low-impedance diode node and not on the 1 Mohm filter. The diodes are switched at the gate, which
+* carries no current, so a copy sits at exactly the reference's current density.
+Nx1 nboost pbias vdd vdd pmos_lvt l=40n nfin=512 $ sixteen times Nb1, 320 uA slews 30 pF by 0.45 V in about 40 ns
+Nq1 nraw fastb nboost vdd pmos_rvt l=20n nfin=256 $ sixteen times Nr1, rvt for low leakage into nraw when off
+Nx2 nraw ngate vss vss nmos_rvt l=40n nfin=64 $ sixteen times Nb2, draws about 2 nA from nraw at ss when off
+Ng1 nraw fastb ngate vdd pmos_lvt l=20n nfin=2 $ closes the diode, only gate charge flows
+Ng2 ngate fastb vss vss nmos_rvt l=20n nfin=2 $ holds the copy off
+Nx3 pboost nbias vss vss nmos_lvt l=40n nfin=512 $ sixteen times Nb3
+Nq3 praw fastp pboost vss nmos_rvt l=20n nfin=256 $ sixteen times Nr3, rvt for low leakage into praw when off
+Nx4 praw pgate vdd vdd pmos_rvt l=40n nfin=64 $ sixteen times Nb4, leaks about 5 nA into praw at ss when off
+Ng3 praw fastp pgate vss nmos_lvt l=20n nfin=2 $ closes the diode, only gate charge flows
+Ng4 pgate fastp vdd vdd pmos_rvt l=20n nfin=2 $ holds the copy off
 
 * band-leg low-pass
 Rn nraw nband {1meg*rscale}
@@ -38,14 +59,30 @@ Rp praw pband {1meg*rscale}
 Cp pband vdd {30p*cscale}
 
 * low-pass bypass while fast
-Nf1 nraw fast nband vss nmos_slvt l=20n nfin=8 $ bypass pass gate, low enough resistance to charge 30 pF within the ramp
-Nf2 nraw fastb nband vdd pmos_slvt l=20n nfin=8 $ bypass pass gate, low enough resistance to charge 30 pF within the ramp
-Nf3 praw fast pband vss nmos_slvt l=20n nfin=8 $ bypass pass gate, low enough resistance to charge 30 pF within the ramp
-Nf4 praw fastb pband vdd pmos_slvt l=20n nfin=8 $ bypass pass gate, low enough resistance to charge 30 pF within the ramp
+Nf1 nraw fastp nband vss nmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundred ohms so the boost reaches the 30 pF
+Nf2 nraw fastb nband vdd pmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundred ohms so the boost reaches the 30 pF
+Nf3 praw fastp pband vss nmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundred ohms so the boost reaches the 30 pF
+Nf4 praw fastb pband vdd pmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundred ohms so the boost reaches the 30 pF
 
 * window edges from one pump unit through a filter resistor replica
 Nw1 vhi pbias vdd vdd pmos_lvt l=40n nfin=4 $ 2.5 uA, one pump unit
 Rw vhi vlo {120k*rscale}
 Rl vlo vss {81k*rscale}
+
+* wire loads of internal nets
+Cw_enb enb vss {0.15f*wscale}
+Cw_fastn fastn vss {0.15f*wscale}
+Cw_fastp fastp vss {0.15f*wscale}
+Cw_fastb fastb vss {0.15f*wscale}
+Cw_core core vss {0.15f*wscale}
+Cw_kick kick vss {0.15f*wscale}
+Cw_nsrc nsrc vss {0.15f*wscale}
+Cw_nraw nraw vss {0.15f*wscale}
+Cw_psrc psrc vss {0.15f*wscale}
+Cw_praw praw vss {0.15f*wscale}
+Cw_nboost nboost vss {0.15f*wscale}
+Cw_ngate ngate vss {0.15f*wscale}
+Cw_pboost pboost vss {0.15f*wscale}
+Cw_pgate pgate vss {0.15f*wscale}
 
 .ends

@@ -60,4 +60,19 @@ Cw5 pu vss {0.15f*wscale}
 Cw6 nd vss {0.15f*wscale}
 Cw7 out vss {0.15f*wscale}
 
+* wire loads of internal nets
+Cw_d0 d0 vss {0.15f*wscale}
+Cw_d1 d1 vss {0.15f*wscale}
+Cw_d2 d2 vss {0.15f*wscale}
+Cw_d3 d3 vss {0.15f*wscale}
+Cw_d4 d4 vss {0.15f*wscale}
+Cw_d5 d5 vss {0.15f*wscale}
+Cw_pg pg vss {0.15f*wscale}
+Cw_px px vss {0.15f*wscale}
+Cw_lx lx vss {0.15f*wscale}
+Cw_ng ng vss {0.15f*wscale}
+Cw_nx nx vss {0.15f*wscale}
+Cw_ux ux vss {0.15f*wscale}
+Cw_nx2 nx2 vss {0.15f*wscale}
+
 .ends

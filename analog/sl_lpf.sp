@@ -39,4 +39,16 @@ Nh4 mid ha vdd vdd pmos_slvt l=40n nfin=128 $ mirror; diode voltage near vhi
 Nb1 vctrl pre mid vss nmos_lvt l=20n nfin=4 $ bypass pass gate pair
 Nb2 vctrl preb mid vdd pmos_lvt l=20n nfin=4 $ bypass pass gate pair
 
+* wire loads of internal nets
+Cw_preb preb vss {0.15f*wscale}
+Cw_hib hib vss {0.15f*wscale}
+Cw_lon lon vss {0.15f*wscale}
+Cw_ln1 ln1 vss {0.15f*wscale}
+Cw_hp1 hp1 vss {0.15f*wscale}
+Cw_hon hon vss {0.15f*wscale}
+Cw_ls ls vss {0.15f*wscale}
+Cw_la la vss {0.15f*wscale}
+Cw_hs hs vss {0.15f*wscale}
+Cw_ha ha vss {0.15f*wscale}
+
 .ends

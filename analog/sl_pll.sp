@@ -14,6 +14,7 @@ Nrl1p rl1 refb vdd vdd pmos_rvt l=20n nfin=2 $ logic clock buffer input, as on t
 Nrl1n rl1 refb vss vss nmos_rvt l=20n nfin=2 $ logic clock buffer input, as on the feedback side
 Nrl2p ref_logic rl1 vdd vdd pmos_rvt l=20n nfin=4 $ drives the logic's clock tree input
 Nrl2n ref_logic rl1 vss vss nmos_rvt l=20n nfin=4 $ drives the logic's clock tree input
+Crl1 rl1 vss {0.15f*wscale}
 
 * The replica resets itself through five slow inverters, so rn is released about 4 ns before the next
 * reference edge and ref_r stays high long enough to clock the PFD at every corner.
@@ -37,11 +38,28 @@ xfbbuf vdd vss t4_p0 fbb sl_refbuf
 xretimer vdd vss fbb divq vdd fb_r sl_retime
 Nfl1p fl1 fbb vdd vdd pmos_rvt l=20n nfin=2 $ matches the logic clock buffer input
 Nfl1n fl1 fbb vss vss nmos_rvt l=20n nfin=2 $ matches the logic clock buffer input
+Cfl1 fl1 vss {0.15f*wscale}
 xbbs vdd vss refb fbb bbs_q sl_bbs
 Crefb refb vss {0.15f*wscale}
 Cfbb fbb vss {0.15f*wscale}
 Cref_r ref_r vss {0.15f*wscale}
 Cfb_r fb_r vss {0.15f*wscale}
+
+* wire loads of the top-level nets
+Cw_up up vss {0.15f*wscale}
+Cw_upb upb vss {0.15f*wscale}
+Cw_dn dn vss {0.15f*wscale}
+Cw_dnb dnb vss {0.15f*wscale}
+Cw_rn_rep rn_rep vss {0.15f*wscale}
+Cw_d2qb d2qb vss {0.15f*wscale}
+Cw_p0 p0 vss {0.15f*wscale}
+Cw_p1 p1 vss {0.15f*wscale}
+Cw_p2 p2 vss {0.15f*wscale}
+Cw_p3 p3 vss {0.15f*wscale}
+Cw_p4 p4 vss {0.15f*wscale}
+Cw_p5 p5 vss {0.15f*wscale}
+Cw_p6 p6 vss {0.15f*wscale}
+Cw_p7 p7 vss {0.15f*wscale}
 
 * phase detector, pump, filter
 xpfd vdd vss ref_r fb_r hold up upb dn dnb sl_pfd
@@ -66,48 +84,69 @@ xpresc vdd vss p2 presc_q sl_presc
 * phase-equal dummies: divider clock input on every other first tap
 Nddp0 dd0 t1_p0 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
 Nddn0 dd0 t1_p0 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Cdd0 dd0 vss {0.15f*wscale}
 Nddp1 dd1 t1_p1 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
 Nddn1 dd1 t1_p1 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Cdd1 dd1 vss {0.15f*wscale}
 Nddp2 dd2 t1_p2 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
 Nddn2 dd2 t1_p2 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Cdd2 dd2 vss {0.15f*wscale}
 Nddp3 dd3 t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
 Nddn3 dd3 t1_p3 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Cdd3 dd3 vss {0.15f*wscale}
 Nddp4 dd4 t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
 Nddn4 dd4 t1_p4 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Cdd4 dd4 vss {0.15f*wscale}
 Nddp5 dd5 t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
 Nddn5 dd5 t1_p5 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Cdd5 dd5 vss {0.15f*wscale}
 Nddp7 dd7 t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
 Nddn7 dd7 t1_p7 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Cdd7 dd7 vss {0.15f*wscale}
 
 * prescaler clock input on every other ring phase
 Ndpp0 dp0 p0 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn0 dp0 p0 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Cdp0 dp0 vss {0.15f*wscale}
 Ndpp1 dp1 p1 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn1 dp1 p1 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Cdp1 dp1 vss {0.15f*wscale}
 Ndpp3 dp3 p3 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn3 dp3 p3 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Cdp3 dp3 vss {0.15f*wscale}
 Ndpp4 dp4 p4 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn4 dp4 p4 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Cdp4 dp4 vss {0.15f*wscale}
 Ndpp5 dp5 p5 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn5 dp5 p5 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Cdp5 dp5 vss {0.15f*wscale}
 Ndpp6 dp6 p6 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn6 dp6 p6 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Cdp6 dp6 vss {0.15f*wscale}
 Ndpp7 dp7 p7 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn7 dp7 p7 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
+Cdp7 dp7 vss {0.15f*wscale}
 
 * FBBUF input on the far end of every other phase
 Ndfp1 df1 t4_p1 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
 Ndfn1 df1 t4_p1 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Cdf1 df1 vss {0.15f*wscale}
 Ndfp2 df2 t4_p2 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
 Ndfn2 df2 t4_p2 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Cdf2 df2 vss {0.15f*wscale}
 Ndfp3 df3 t4_p3 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
 Ndfn3 df3 t4_p3 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Cdf3 df3 vss {0.15f*wscale}
 Ndfp4 df4 t4_p4 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
 Ndfn4 df4 t4_p4 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Cdf4 df4 vss {0.15f*wscale}
 Ndfp5 df5 t4_p5 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
 Ndfn5 df5 t4_p5 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Cdf5 df5 vss {0.15f*wscale}
 Ndfp6 df6 t4_p6 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
 Ndfn6 df6 t4_p6 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Cdf6 df6 vss {0.15f*wscale}
 Ndfp7 df7 t4_p7 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
 Ndfn7 df7 t4_p7 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
+Cdf7 df7 vss {0.15f*wscale}
 .ends sl_pll

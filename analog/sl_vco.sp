@@ -146,4 +146,30 @@ Cbb0 bandb0 vss {0.15f*wscale}
 Cbb1 bandb1 vss {0.15f*wscale}
 Cbb2 bandb2 vss {0.15f*wscale}
 Cvcp vcp vss {0.15f*wscale}
+* wire loads of internal nets
+Cw_nd0_1 nd0_1 vss {0.15f*wscale}
+Cw_nd1_1 nd1_1 vss {0.15f*wscale}
+Cw_nd2_1 nd2_1 vss {0.15f*wscale}
+Cw_pd0_1 pd0_1 vss {0.15f*wscale}
+Cw_pd1_1 pd1_1 vss {0.15f*wscale}
+Cw_pd2_1 pd2_1 vss {0.15f*wscale}
+Cw_nd0_2 nd0_2 vss {0.15f*wscale}
+Cw_nd1_2 nd1_2 vss {0.15f*wscale}
+Cw_nd2_2 nd2_2 vss {0.15f*wscale}
+Cw_pd0_2 pd0_2 vss {0.15f*wscale}
+Cw_pd1_2 pd1_2 vss {0.15f*wscale}
+Cw_pd2_2 pd2_2 vss {0.15f*wscale}
+Cw_nd0_3 nd0_3 vss {0.15f*wscale}
+Cw_nd1_3 nd1_3 vss {0.15f*wscale}
+Cw_nd2_3 nd2_3 vss {0.15f*wscale}
+Cw_pd0_3 pd0_3 vss {0.15f*wscale}
+Cw_pd1_3 pd1_3 vss {0.15f*wscale}
+Cw_pd2_3 pd2_3 vss {0.15f*wscale}
+Cw_nd0_4 nd0_4 vss {0.15f*wscale}
+Cw_nd1_4 nd1_4 vss {0.15f*wscale}
+Cw_nd2_4 nd2_4 vss {0.15f*wscale}
+Cw_pd0_4 pd0_4 vss {0.15f*wscale}
+Cw_pd1_4 pd1_4 vss {0.15f*wscale}
+Cw_pd2_4 pd2_4 vss {0.15f*wscale}
+
 .ends sl_vco

@@ -21,10 +21,12 @@ ICP_NOMINAL = 37
 KVCO_NOMINAL = 1.7e9
 CYCLES = 60
 JUDGED = 20
-START_ERROR_PS = 10.0
+START_ERROR_PS = 5.0
 T_DIVRST = 6e-9
 T_FIRST = 12e-9
-MAX_STEP = "2p"
+OPEN_REF_DELAY = 1e-9
+# Largest time step: the dynamic dividers at the cold fast corner stall trap integration at 3 ps.
+MAX_STEP = {"tt": "4p", "ss": "4p", "ff": "2p"}
 WINDOW = (0.20, 0.50)
 
 # preset band per corner, from the oscillator bench
@@ -41,7 +43,8 @@ DECK = """\
 .include {root}/analog/sl_pll.sp
 {extra}
 * Supply ramp from 0 V. The band-leg filter caps start at their operating point, found first on sl_bias
-* alone, because they take far longer than one run to charge.
+* alone, because they take far longer than one run to charge. The pband cap hangs from vdd, so its start
+* value is taken below 0 V by the supply it will ride up on.
 vdd vdd 0 pwl(0 0 200p {{vdd}})
 vss vss 0 0
 
@@ -140,9 +143,7 @@ class Bench:
         self.band = args.band if args.band is not None else BAND[self.corner]
         self.icp = ICP_NOMINAL
         self.extra = ""
-        if args.behavioural:
-            self.netlist = self.without_ring(self.netlist)
-            self.extra = f".include {self.root}/benches/behav/osc_fit.sp"
+        self.behavioural = args.behavioural
         self.log = open(os.path.join(self.dir, "loop_runs.log"), "a")
 
     def without_ring(self, netlist):
@@ -154,6 +155,15 @@ class Bench:
         with open(path, "w") as handle:
             handle.write(text)
         return path
+
+    def use_fitted_ring(self):
+        f0, kv, k2, v0 = self.fit
+        self.netlist = self.without_ring(self.netlist)
+        self.extra = "\n".join([
+            f".include {self.root}/benches/behav/osc_fit.sp",
+            f".param fit_f0={f0:.6e} fit_kv={kv:.6e} fit_k2={k2:.6e} fit_v0={v0:.6f}"])
+        self.note(f"fitted ring from the open-loop runs: {f0 / 1e9:.5f} GHz at {v0:.4f} V, "
+                  f"{kv / 1e9:.4f} GHz/V, {k2 / 1e9:.3f} GHz/V^2; the runs below use it in place of sl_vco")
 
     def note(self, text):
         print(text, flush=True)
@@ -171,8 +181,8 @@ class Bench:
             tref=f"{T_REF:.6e}",
             tdivrst=f"{T_DIVRST:.6e}", tdivrst_end=f"{T_DIVRST + 20e-12:.6e}", hold=hold,
             codes=code_sources(self.band, self.icp), code_wires=code_wires(), vctrl=f"{vctrl:.6f}",
-            nband=f"{self.nband:.6f}", pband=f"{self.pband:.6f}", tstop=f"{tstop:.6e}",
-            maxstep=MAX_STEP, wave=f"{name}.txt", probes=" ".join(PROBES))
+            nband=f"{self.nband:.6f}", pband=f"{self.pband - self.vdd:.6f}", tstop=f"{tstop:.6e}",
+            maxstep=MAX_STEP[self.corner], wave=f"{name}.txt", probes=" ".join(PROBES))
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(text)
@@ -214,7 +224,7 @@ class Bench:
             tstop = T_DIVRST + 10e-9
             with concurrent.futures.ThreadPoolExecutor(3) as pool:
                 runs = list(pool.map(
-                    lambda item: self.simulate(f"open{attempt}_{item[0]}", item[1], 1e-9, tstop),
+                    lambda item: self.simulate(f"open{attempt}_{item[0]}", item[1], OPEN_REF_DELAY, tstop),
                     enumerate(points)))
             freqs = [self.frequency(run[0]) for run in runs]
             for volts, freq in zip(points, freqs):
@@ -228,6 +238,7 @@ class Bench:
             volts = min(real, key=lambda r: abs(r - guess)) if real else guess + (target - freqs[1]) / slope
             if abs(volts - guess) <= 0.025:
                 kvco = float(np.polyval(np.polyder(fit), volts))
+                self.fit = (float(np.polyval(fit, volts)), kvco, float(fit[0]), volts)
                 return volts, kvco
             if volts < WINDOW[0] - 0.05 and self.band > 0:
                 self.band -= 1
@@ -252,7 +263,8 @@ class Bench:
         self.note(f"sl_bias operating point: nband {self.nband:.4f} V, pband {self.pband:.4f} V")
 
     def run(self):
-        self.note(f"loop bench at {self.corner}: schematic, whole loop on transistors, N {N_DIV}")
+        kind = "fitted ring in the closed run" if self.behavioural else "whole loop on transistors"
+        self.note(f"loop bench at {self.corner}: schematic, {kind}, N {N_DIV}")
         self.bias_point()
         vlock, kvco = self.lock_voltage()
         self.icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / kvco), 1, 63))
@@ -260,18 +272,22 @@ class Bench:
                   f"Kvco {kvco / 1e9:.3f} GHz/V, so icp {self.icp} keeps the nominal loop gain")
         if not WINDOW[0] <= vlock <= WINDOW[1]:
             self.note(f"lock voltage lies outside the control window {WINDOW}")
+        if self.behavioural:
+            self.use_fitted_ring()
 
-        probe, _, _ = self.simulate("open_lock", vlock, 1e-9, T_FIRST + 2 * T_REF)
+        probe, _, _ = self.simulate("open_lock", vlock, OPEN_REF_DELAY, T_FIRST + 2 * T_REF)
         freq = self.frequency(probe)
         self.note(f"open loop at the lock voltage: {freq / 1e9:.5f} GHz")
         fb_edges = self.edges(probe, "fb_r", after=T_FIRST)
         ref_pin = self.edges(probe, "ref", after=0.5e-9)
         ref_out = self.edges(probe, "ref_r", after=0.5e-9)
         ref_delay = float(np.median(measure.pair_errors(ref_pin[:4], ref_out)[:4]))
+        pin_delay = ref_pin[0] - OPEN_REF_DELAY
         target = fb_edges[0]
-        td = (target - START_ERROR_PS * 1e-12 - ref_delay) % T_REF
+        td = (target - START_ERROR_PS * 1e-12 - ref_delay - pin_delay) % T_REF
         hold_release = target - 0.4 * T_REF
-        self.note(f"reference path delay {ref_delay * 1e12:.2f} ps; first compared feedback edge at "
+        self.note(f"pin edge {pin_delay * 1e12:.2f} ps after the source's delay; reference path delay "
+                  f"{ref_delay * 1e12:.2f} ps; first compared feedback edge at "
                   f"{target * 1e9:.4f} ns; reference delay {td * 1e9:.4f} ns; hold released at "
                   f"{hold_release * 1e9:.4f} ns")
 
@@ -293,7 +309,8 @@ class Bench:
         t0 = t1 - JUDGED * T_REF
         lock_pp = measure.lock_pp_ps(errors[:CYCLES], JUDGED)
         count, fraction = measure.count_err(tap, pin, N_DIV, first - 1, CYCLES - 1)
-        correction = measure.correction_pct(errors, 0, 10)
+        settled = float(np.mean(errors[first:CYCLES]))
+        correction = measure.correction_pct(errors, 0, 10, settled)
         spe = measure.spe_ps(pin[:CYCLES], tap, JUDGED)
         power = measure.power_mw(t, signals["i_vdd"], self.vdd, t0, t1)
         spur = measure.spur_dbc(t, signals["t4_p0"], F_REF, N_DIV * F_REF, t0, t1)
@@ -301,21 +318,26 @@ class Bench:
         window = (t >= t0) & (t <= t1)
         ripple = 1e3 * (vctrl[window].max() - vctrl[window].min())
         steps = len(t)
-        self.note(f"closed loop: start error {errors[0] * 1e12:.2f} ps, error at cycle 10 "
+        self.note(f"closed loop: start error {errors[0] * 1e12:.2f} ps at the PFD, "
+                  f"{(errors[0] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps; error at cycle 10 "
                   f"{errors[10] * 1e12:.2f} ps, last errors "
                   + " ".join(f"{e * 1e12:.2f}" for e in errors[first:CYCLES]))
         self.note(f"closed loop: vctrl ripple {ripple:.2f} mV over the judged cycles, worst cycle "
                   f"count off N by {fraction:.4f}")
         self.note(f"cpu: {cpu:.0f} s for {tstop * 1e9:.1f} ns ({cpu / (tstop / T_REF):.1f} s a reference "
-                  f"cycle), {steps} time points, max step {MAX_STEP}, wall {wall:.0f} s")
-        self.note("figures below: schematic, run 'closed' of this corner (whole loop on transistors)")
+                  f"cycle), {steps} time points, max step {MAX_STEP[self.corner]}, wall {wall:.0f} s")
+        if self.behavioural:
+            self.note("figures below: schematic with the fitted behavioural ring, run 'closed' of this corner")
+        else:
+            self.note("figures below: schematic, run 'closed' of this corner (whole loop on transistors)")
         print(f"lock_pp_ps = {lock_pp:.3f}")
         print(f"count_err = {count}")
         print(f"correction_pct = {correction:.1f}")
         print(f"spe_ps = {spe:.3f}")
         print(f"power_mw = {power:.3f}")
         print(f"spur_dbc = {spur:.2f}")
-        print(f"start_err_ps = {errors[0] * 1e12:.2f}")
+        print(f"start_err_ps = {(errors[0] - settled) * 1e12:.2f}")
+        print(f"settled_err_ps = {settled * 1e12:.2f}")
         print(f"vlock_mv = {1e3 * float(signals['vctrl'][0]):.2f}")
         print(f"cpu_s_per_cycle = {cpu / (tstop / T_REF):.2f}")
 

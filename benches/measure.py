@@ -150,12 +150,14 @@ def count_err(osc_edges, ref_edges, n, first, last):
     return int(np.max(np.abs(np.round(cycles) - n))), float(np.max(np.abs(cycles - n)))
 
 
-def correction_pct(errors, start, cycles=10):
-    """Share in % of the error at `start` removed `cycles` reference cycles later."""
+def correction_pct(errors, start, cycles=10, settled=0.0):
+    """Share in % of the error at `start` removed `cycles` reference cycles later.
+
+    Errors count from `settled`, the loop's own resting error (its static offset at the PFD)."""
     errors = np.asarray(errors, dtype=float)
     if not 0 <= start < start + cycles < len(errors):
         raise ValueError(f"need errors {start} and {start + cycles}, got {len(errors)}")
-    begin, end = errors[start], errors[start + cycles]
+    begin, end = errors[start] - settled, errors[start + cycles] - settled
     if not (math.isfinite(begin) and math.isfinite(end)):
         raise ValueError("an unpaired edge at the start or end of the correction")
     if abs(begin) < MIN_START_ERROR:

@@ -11,7 +11,7 @@ Nhp hold holdn vdd vdd pmos_rvt l=20n nfin=2 $ logic output stage
 Nhn hold holdn vss vss nmos_rvt l=20n nfin=2 $ logic output stage
 Chold hold vss {0.15f*wscale}
 
-* Reference edges come every nanosecond. The feedback edge of cycle k follows by the lead
+* Reference edges come every nanosecond. The feedback edge of cycle k follows by the offset
 * of case k: 0 ps, 5 ps, -5 ps, 20 ps, -20 ps, 100 ps, -100 ps, then 0 ps held.
 Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p 460p 1n)
 Rref refsrc ref 1k

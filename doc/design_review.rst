@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had the requirements and the plan
-and nothing else. Each finding below came with a failing case worked through the plan. The plan was
-fixed as shown, no limit was eased, and the last column names the bench or run that covers the finding
+The findings below come from one round of review of the plan, held before any circuit was designed,
+with only the requirements and the plan to work from. Each finding came with a failing case worked
+through the plan. The plan was fixed as shown, no limit was eased, and the last column names the bench or run that covers the finding
 now, or the part of the project that will cover it once it is built. A second round of cases, found by
 reading the plan after the first loop was started, is in the second table.
 
@@ -87,3 +87,55 @@ First round
      - Medium
      - The ring stays below 8 GHz at ff and the logic's ring clock is timed at 1 GHz.
      - benches/vco_tune.sp prints the top band at ff; the flow's timing (not built yet, listed).
+
+Second round
+------------
+
+These cases were found by reading the plan and the specification once the first loop had started. Each
+was checked against what is built now. Where the part is not built yet, the rule that fixes the case is
+kept with its row in signoff/pending, so that the part is built to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band-leg filter (30 pF behind 1 MΩ on nband and on pband) was charged only by the 20 µA
+       reference branch, so it needed about 1 µs, against a 0.2 µs bias wait. The rest then arrives with
+       a 30 µs time constant while the loop is already calibrated, and the ring drifts out of its window.
+     - High
+     - While fast is high, sl_bias switches in sixteen copies of each reference branch at the same
+       current density, which charge both caps in well under the wait. The low-pass stays in place when
+       fast is low.
+     - benches/bias_settle.sp: nband and pband within 0.21 mV of their operating point when fast falls,
+       at tt, ss and ff. The model run that holds lock for 100 µs after power-up is not built yet
+       (listed).
+   * - S2
+     - Calibration judges a band's reach at vhi = vlo + I·R, but I·R moves with temperature, mobility and
+       the resistor, while the pump's window does not. At ff, −40 °C, R −20 % a band spans only 1.0 to
+       1.1 steps between the presets, and a good part reports cal_fail.
+     - Medium
+     - Judge reach at a preset on the upper edge of the pump's window, and use vhi only to measure the
+       gain span. At ss our vhi already sits at 0.54 V, above the pump's matched range.
+     - Not built yet: the logic and the extra preset level (listed, with the rule).
+   * - S3
+     - The search can leave the loop 20 mV above vlo. A part that warms up after lock moves the ring by a
+       few percent, vctrl leaves the pump's matched range and the loop can lose lock, while every bench
+       holds temperature and supply constant.
+     - Medium
+     - Compensate the band-leg current so that drift over temperature and supply fits the window,
+       choose the band with margin on both sides, and ramp temperature and supply in lock in the model.
+     - Still open (listed).
+   * - S4
+     - The monitor's accumulator keeps the offset it had when acquisition ended. With acc resting at +1 a
+       1 % slow ring needs 267 cycles to reach −3 at N = 12, over the 256 allowed, and a one-cycle slip
+       can leave acc offset so far that lock is never declared.
+     - Medium
+     - While acquiring, clear acc and restart the 64-cycle count whenever \|acc\| exceeds 1, and clear it
+       again when lock is declared. Test detection from every starting phase and both error signs.
+     - Not built yet: the logic (listed, with the rule).

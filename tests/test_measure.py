@@ -178,6 +178,15 @@ def test_correction_sign_and_size(begin, end, expected):
     assert measure.correction_pct(errors, 3) == pytest.approx(expected)
 
 
+def test_correction_counts_from_the_settled_error():
+    ps = 1e-12
+    errors = np.array([5, 2, 0, -2, -4, -6, -7, -8, -8.5, -9, -9.5, -10]) * ps
+    assert measure.correction_pct(errors, 0, 10, settled=-10 * ps) == pytest.approx(96.666667)
+    assert measure.correction_pct(errors, 0, 10) == pytest.approx(290.0)
+    with pytest.raises(ValueError):
+        measure.correction_pct(errors, 1, 10, settled=2.5 * ps)
+
+
 def test_correction_needs_a_measurable_start():
     errors = np.full(12, 0.8 * PS)
     with pytest.raises(ValueError, match="under 1 ps"):
