@@ -5,9 +5,12 @@ BLOCKS := benches/blocks.toml
 BLOCK_BENCHES := vco_tune cp_currents preset bias_settle div_states div_presc div_toggle pfd_reset \
   retime_match spine_taps
 
-.PHONY: loop blocks plots test check lock
+.PHONY: setup loop blocks plots test check lock
 
-loop:
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	@grep -h -E "^(loop bench|lock voltage|closed loop|cpu|figures)" \
 	  build/signoff/scilane.sim.loop/spec/loop/$(CORNER)/loop_runs.log
@@ -18,7 +21,7 @@ blocks:
 plots:
 	python3 doc/plots.py --corner $(CORNER)
 
-test:
+test: setup
 	python3 -m pytest -q tests
 
 lock:

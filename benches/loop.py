@@ -156,6 +156,10 @@ class Bench:
             handle.write(text)
         return path
 
+    def max_step(self):
+        # The closed run with the fitted ring stopped with "Timestep too small" at 4 ps at tt.
+        return "2p" if self.extra else MAX_STEP[self.corner]
+
     def use_fitted_ring(self):
         f0, kv, k2, v0 = self.fit
         self.netlist = self.without_ring(self.netlist)
@@ -182,7 +186,7 @@ class Bench:
             tdivrst=f"{T_DIVRST:.6e}", tdivrst_end=f"{T_DIVRST + 20e-12:.6e}", hold=hold,
             codes=code_sources(self.band, self.icp), code_wires=code_wires(), vctrl=f"{vctrl:.6f}",
             nband=f"{self.nband:.6f}", pband=f"{self.pband - self.vdd:.6f}", tstop=f"{tstop:.6e}",
-            maxstep=MAX_STEP[self.corner], wave=f"{name}.txt", probes=" ".join(PROBES))
+            maxstep=self.max_step(), wave=f"{name}.txt", probes=" ".join(PROBES))
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(text)
@@ -325,7 +329,7 @@ class Bench:
         self.note(f"closed loop: vctrl ripple {ripple:.2f} mV over the judged cycles, worst cycle "
                   f"count off N by {fraction:.4f}")
         self.note(f"cpu: {cpu:.0f} s for {tstop * 1e9:.1f} ns ({cpu / (tstop / T_REF):.1f} s a reference "
-                  f"cycle), {steps} time points, max step {MAX_STEP[self.corner]}, wall {wall:.0f} s")
+                  f"cycle), {steps} time points, max step {self.max_step()}, wall {wall:.0f} s")
         if self.behavioural:
             self.note("figures below: schematic with the fitted behavioural ring, run 'closed' of this corner")
         else:

@@ -68,12 +68,15 @@ def lock(folder, out, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--build", help="build folder of the runs (default: this clone's build/signoff)")
+    parser.add_argument("--loop", default="scilane.sim.loop",
+                        help="folder of the loop run under the build folder (scilane for signoff run)")
     args = parser.parse_args()
     here = os.path.dirname(os.path.abspath(__file__))
-    build = os.path.join(here, "..", "build", "signoff")
+    build = args.build or os.path.join(here, "..", "build", "signoff")
     tuning(os.path.join(build, "scilane-blocks.sim.vco_tune", "spec", "vco_tune", args.corner, "run.log"),
            os.path.join(here, f"tuning_{args.corner}.png"), args.corner)
-    lock(os.path.join(build, "scilane.sim.loop", "spec", "loop", args.corner),
+    lock(os.path.join(build, args.loop, "spec", "loop", args.corner),
          os.path.join(here, f"lock_{args.corner}.png"), args.corner)
     return 0
 

@@ -40,7 +40,30 @@ out because the retimer samples its output again on the spine's edge.
 
 ## Results
 
-RESULTS
+The figures below come from the loop bench (benches/loop.py) in `signoff run signoff/scilane.toml`,
+run 'closed' at each corner, on the schematic netlists with estimated wire loads. The whole loop runs on
+transistors at 4.0 GHz (N = 16) for 60 reference cycles after the phase detector is released, and the
+last 20 cycles are judged. The band is preset, and the pump code is set from the gain measured open-loop,
+as calibration will do. Nothing here comes from the model or from a layout.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Lock, peak-to-peak at the PFD (ps) | ≤ 5 | 2.05 | 0.82 | FF_PP |
+| Count error (cycles) | 0 | 0 | 0 | FF_COUNT |
+| Correction within 10 cycles (%) | ≥ 20 | 110 | 91 | FF_CORR |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 5.5 | 15.7 | FF_SPE |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.04 | 1.69 | FF_POWER |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −63.0 | −69.4 | FF_SPUR |
+| Start, from the settled error (ps) | within 20 | 9.1 | 16.6 | FF_START |
+| Lock voltage (mV), band | 200 to 500 | 350, band 3 | 287, band 3 | FF_VLOCK |
+| Pump code from the measured gain | | 24 | 37 | 16 |
+
+Power and the spur are held to their limits at tt only. The range, overlap, bandwidth, margin, jitter,
+lock-time, spacing, logic and flow rows are not built yet and are listed in signoff/pending, with the
+block-level figures we have for them. doc/blocks.md has the block benches at tt, doc/cpu_time.md the
+CPU time of the loop deck, and doc/design_review.rst the review of the plan and what covers each finding.
+
+![Tuning curves at tt](doc/tuning_tt.png) ![Loop settling at tt](doc/lock_tt.png)
 
 ## Use
 
@@ -52,11 +75,13 @@ Run the tests and the sign-off, as CI does:
 
     make check
 
-Both need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. `signoff` is a tool the project needs and does not contain.
+Both need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3 (make installs NumPy and
+pytest with pip) and `signoff`, the project's sign-off command. `signoff` is a tool the project needs and does not contain.
 Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 check that failed is listed in signoff/pending, which `make check` prints after the run.
-`make blocks CORNER=tt` runs the block benches one after another.
+`make blocks CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and
+settling plots from those runs (it needs matplotlib). A loop corner takes about 35 minutes of CPU at tt
+and ss and about an hour at ff, where the deck needs a 2 ps step.
 
 ## Layout of the repository
 
