@@ -220,6 +220,11 @@ class Bench:
             raise RuntimeError("the ring did not run in the open-loop run")
         return (len(taps) - 1) / (taps[-1] - taps[0])
 
+    def held_vctrl(self, wave):
+        t, signals = wave
+        window = t > T_DIVRST
+        return float(np.mean(signals["vctrl"][window]))
+
     def lock_voltage(self):
         target = N_DIV * F_REF
         guess = V_GUESS[self.corner]
@@ -231,8 +236,10 @@ class Bench:
                     lambda item: self.simulate(f"open{attempt}_{item[0]}", item[1], OPEN_REF_DELAY, tstop),
                     enumerate(points)))
             freqs = [self.frequency(run[0]) for run in runs]
-            for volts, freq in zip(points, freqs):
-                self.note(f"open loop: band {self.band}, vctrl {volts:.4f} V, {freq / 1e9:.4f} GHz")
+            held = [self.held_vctrl(run[0]) for run in runs]
+            for volts, freq, real in zip(points, freqs, held):
+                self.note(f"open loop: band {self.band}, vctrl {volts:.4f} V at the start, {real:.4f} V "
+                          f"held, {freq / 1e9:.4f} GHz")
             slope = (freqs[2] - freqs[0]) / (points[2] - points[0])
             if slope <= 0:
                 raise RuntimeError("the ring's frequency does not rise with vctrl")
@@ -242,7 +249,12 @@ class Bench:
             volts = min(real, key=lambda r: abs(r - guess)) if real else guess + (target - freqs[1]) / slope
             if abs(volts - guess) <= 0.025:
                 kvco = float(np.polyval(np.polyder(fit), volts))
-                self.fit = (float(np.polyval(fit, volts)), kvco, float(fit[0]), volts)
+                # The fitted ring sees vctrl as held, which sits about a millivolt under its start value.
+                ring = np.polyfit(held, freqs, 2)
+                shift = float(np.mean(np.subtract(points, held)))
+                real = volts - shift
+                self.fit = (float(np.polyval(ring, real)), float(np.polyval(np.polyder(ring), real)),
+                            float(ring[0]), real)
                 return volts, kvco
             if volts < WINDOW[0] - 0.05 and self.band > 0:
                 self.band -= 1

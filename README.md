@@ -48,17 +48,18 @@ as calibration will do. Nothing here comes from the model or from a layout.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lock, peak-to-peak at the PFD (ps) | ≤ 5 | 2.05 | 0.82 | FF_PP |
-| Count error (cycles) | 0 | 0 | 0 | FF_COUNT |
-| Correction within 10 cycles (%) | ≥ 20 | 110 | 91 | FF_CORR |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 5.5 | 15.7 | FF_SPE |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.04 | 1.69 | FF_POWER |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −63.0 | −69.4 | FF_SPUR |
-| Start, from the settled error (ps) | within 20 | 9.1 | 16.6 | FF_START |
-| Lock voltage (mV), band | 200 to 500 | 350, band 3 | 287, band 3 | FF_VLOCK |
+| Lock, peak-to-peak at the PFD (ps) | ≤ 5 | 2.05 | 0.82 | 1.77 |
+| Count error (cycles) | 0 | 0 | 0 | 0 |
+| Correction within 10 cycles (%) | ≥ 20 | 110 | 91 | 14.4, listed as open |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 5.5 | 15.7 | 12.2 |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.04 | 1.69 | 2.56 |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −63.0 | −69.4 | −64.8 |
+| Start, from the settled error (ps) | within 20 | 9.1 | 16.6 | −6.6 |
+| Lock voltage (mV), band | 200 to 500 | 350, band 3 | 287, band 3 | 369, band 4 |
 | Pump code from the measured gain | | 24 | 37 | 16 |
 
-Power and the spur are held to their limits at tt only. The range, overlap, bandwidth, margin, jitter,
+Power and the spur are held to their limits at tt only. At ff the error is still moving over the judged
+cycles and the correction row is missed (signoff/pending says why). The range, overlap, bandwidth, margin, jitter,
 lock-time, spacing, logic and flow rows are not built yet and are listed in signoff/pending, with the
 block-level figures we have for them. doc/blocks.md has the block benches at tt, doc/cpu_time.md the
 CPU time of the loop deck, and doc/design_review.rst the review of the plan and what covers each finding.
