@@ -14,7 +14,7 @@ lane tap lines up with the reference pin whatever the spine, divider and corner 
                                                         fb_r ──────┘                                          │
  tap 4 of p0 ──▶ FBBUF ──▶ RETIMER flop ──▶ fb_r                                                              ▼
                               ▲ D                                              SPINE: 8 trunks × 4 taps ──▶ lanes
- tap 1 of one phase ──▶ DIV2 ──▶ DIV6/8 ┘
+ tap 1 of p6 ──▶ DIV2 ──▶ DIV6/8 ┘
  ring pickoff ──▶ PRESC ÷8 ──▶ logic        FBBUF ──▶ sampler D ──▶ logic
 ```
 
@@ -37,6 +37,24 @@ out because the retimer samples its output again on the spine's edge.
 | sl_presc | analog/sl_presc.sp | divide-by-8 on a ring pickoff for the monitor |
 | sl_bbs | analog/sl_bbs.sp | bang-bang sampler of FBBUF against REFBUF |
 | sl_pll | analog/sl_pll.sp | top level with the phase-equal dummy input stages |
+
+## Ports of sl_pll
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.70 V ±5 % |
+| ref | in | 250 MHz reference pin |
+| en, fast | in | bias enable, and the bias wait that charges the band-leg filter |
+| band2..band0 | in | ring band, binary |
+| nsel | in | 1 for N = 16, 0 for N = 12 |
+| icp5..icp0 | in | pump current, 2.5 µA a step |
+| pre, hi | in | preset of vctrl to vlo (hi low) or vhi (hi high) |
+| hold | in | holds the PFD in reset, pump off |
+| divrst | in | holds the feedback divider in reset |
+| t1_p0..t4_p7 | out | eight phases at each of the four lane taps |
+| presc_q | out | ring divided by 8, for the monitor's count |
+| bbs_q | out | sampler bit: sign of the last tap's error against the reference |
+| ref_logic | out | buffered reference for the logic |
 
 ## Results
 
