@@ -76,6 +76,11 @@ as calibration will do. Nothing here comes from the model or from a layout.
 | Lock voltage (mV), band | 200 to 500 | 350, band 3 | 287, band 3 | 369, band 4 |
 | Pump code from the measured gain | | 24 | 37 | 16 |
 
+The same loop with the fitted behavioural ring in place of sl_vco (bench `loop_fitted` of
+benches/blocks.toml at tt, 2 ps step, bench-only model fitted to the open-loop runs) gives 2.10 ps
+peak-to-peak, a count error of 0, 112 % correction and 5.4 ps static phase error, close to the
+transistor ring's 2.05 ps, 0, 110 % and 5.5 ps. This is the oscillator half of the settling-run fallback.
+
 Power and the spur are held to their limits at tt only. At ff the error is still moving over the judged
 cycles and the correction row is missed (signoff/pending says why). The range, overlap, bandwidth, margin, jitter,
 lock-time, spacing, logic and flow rows are not built yet and are listed in signoff/pending, with the
