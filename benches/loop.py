@@ -237,8 +237,8 @@ class Bench:
                     enumerate(points)))
             freqs = [self.frequency(run[0]) for run in runs]
             held = [self.held_vctrl(run[0]) for run in runs]
-            for volts, freq, real in zip(points, freqs, held):
-                self.note(f"open loop: band {self.band}, vctrl {volts:.4f} V at the start, {real:.4f} V "
+            for volts, freq, kept in zip(points, freqs, held):
+                self.note(f"open loop: band {self.band}, vctrl {volts:.4f} V at the start, {kept:.4f} V "
                           f"held, {freq / 1e9:.4f} GHz")
             slope = (freqs[2] - freqs[0]) / (points[2] - points[0])
             if slope <= 0:
@@ -252,9 +252,9 @@ class Bench:
                 # The fitted ring sees vctrl as held, which sits about a millivolt under its start value.
                 ring = np.polyfit(held, freqs, 2)
                 shift = float(np.mean(np.subtract(points, held)))
-                real = volts - shift
-                self.fit = (float(np.polyval(ring, real)), float(np.polyval(np.polyder(ring), real)),
-                            float(ring[0]), real)
+                at = volts - shift
+                self.fit = (float(np.polyval(ring, at)), float(np.polyval(np.polyder(ring), at)),
+                            float(ring[0]), at)
                 return volts, kvco
             if volts < WINDOW[0] - 0.05 and self.band > 0:
                 self.band -= 1

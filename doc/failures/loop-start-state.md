@@ -10,3 +10,8 @@ bench now finds the operating point of sl_bias alone first and starts both filte
 The first attempt set pband to its final value at t = 0, but the pband cap hangs from vdd, so the ramp
 lifted it by 0.7 V and the ring ran at 1.68 GHz instead of 4.0 GHz. The .ic of pband is now its
 operating point less vdd (loop bench, tt, schematic).
+
+The first aimed start came out at 0.3 to 0.6 ps at the PFD instead of 10 ps. The reference source's
+delay had been set from the pin crossing, which lies half a 20 ps edge after the source's delay, so
+the reference landed 10 ps late. The bench now measures that offset in the open-loop run and takes it
+out (loop bench, tt and ss, schematic).
