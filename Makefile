@@ -1,23 +1,26 @@
-# Scilane: benches, tests and sign-off
+# Scilane: benches, model, tests and sign-off
 CORNER ?= tt
 CONFIG := signoff/scilane.toml
 BLOCKS := benches/blocks.toml
-BLOCK_BENCHES := vco_tune cp_currents preset bias_settle div_states div_presc div_toggle pfd_reset \
+BLOCK_BENCHES := vco_tune vco_latch cp_currents preset bias_settle div_states div_presc div_toggle pfd_reset \
   retime_match spine_taps
 
-.PHONY: setup loop blocks plots test check lock
+.PHONY: setup loop fit model blocks plots test check lock
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
-# signoff sim exits 1 while the model's agreement rows print nothing, so the loop's own log decides:
-# it ends with the figures line only when the closed run was simulated and measured.
-LOOP_LOG = build/signoff/scilane.sim.loop/spec/loop/$(CORNER)/loop_runs.log
-
+# whole 60-cycle transistor loop at any corner, no fallback
 loop: setup
-	-signoff sim $(CONFIG) loop --corner $(CORNER)
-	@grep -h -E "^(loop bench|lock voltage|closed loop|cpu|figures)" $(LOOP_LOG)
-	@grep -q "^figures below" $(LOOP_LOG)
+	signoff sim $(BLOCKS) loop_whole --corner $(CORNER)
+
+fit: setup
+	signoff sim $(BLOCKS) fit --corner $(CORNER)
+
+# The fit bench is bench model's script under another name, so its figures print without the rows
+# that later parts will add. Then the loop bench compares the model with the transistors.
+model: fit
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; done

@@ -37,7 +37,18 @@ Nsu out gu pu vdd pmos_slvt l=20n nfin=32 $ small to limit charge sharing
 Nsus dump gus pu vdd pmos_slvt l=20n nfin=32 $ same as Nsu
 Nsd out gd nd vss nmos_slvt l=20n nfin=16 $ small to limit charge sharing
 Nsds dump gds nd vss nmos_slvt l=20n nfin=16 $ same as Nsd
-Cdump dump vss {0.5p*cscale}
+Cdump dump vss {0.5p*cscale} $ carries the steered current through a switch-over
+
+* dump node follower
+* The follower holds the dump node at the output, so a stack's drain node does not move when it is
+* steered and shares no charge with the filter. Its input pair works from 0.2 V up to about 0.45 V at ss,
+* and above that the follower still holds the node within about 20 mV. A second, nmos-input follower in
+* parallel would cover the top better, but with both the transient stalls in ngspice with KLU.
+Nft ftail pbias vdd vdd pmos_lvt l=40n nfin=64 $ 40 uA at the bias density; sinks or sources the stacks' difference at any code
+Nf1 fmir out ftail vdd pmos_slvt l=40n nfin=96 $ low density keeps the source below vdd at 0.45 V
+Nf2 dump dump ftail vdd pmos_slvt l=40n nfin=96 $ matches Nf1
+Nf3 fmir fmir vss vss nmos_slvt l=40n nfin=48 $ low density puts the diode voltage near the bottom of the window
+Nf4 dump fmir vss vss nmos_slvt l=40n nfin=48 $ matches Nf3
 
 * UP drive through inverters
 Niu1 gu up vdd vdd pmos_lvt l=20n nfin=3 $ drive for the switch gate
@@ -74,5 +85,8 @@ Cw_ng ng vss {0.15f*wscale}
 Cw_nx nx vss {0.15f*wscale}
 Cw_ux ux vss {0.15f*wscale}
 Cw_nx2 nx2 vss {0.15f*wscale}
+Cw_dump dump vss {0.15f*wscale}
+Cw_ftail ftail vss {0.15f*wscale}
+Cw_fmir fmir vss {0.15f*wscale}
 
 .ends

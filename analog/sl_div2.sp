@@ -1,40 +1,63 @@
-* TSPC divide-by-2 on a spine tap
+* Static divide-by-2 on a spine tap
 .subckt sl_div2 vdd vss ck rst q qb
 
-* input stage, transparent while ck is low
-Np1 x c vdd vdd pmos_lvt l=20n nfin=2 $ series pair pulls a up within half a 5 GHz cycle at ss
-Np2 a ck x vdd pmos_lvt l=20n nfin=2 $ series pair pulls a up within half a 5 GHz cycle at ss
-Nn1 a c vss vss nmos_lvt l=20n nfin=1 $ a falls with no race, one fin is enough
+* A master-slave toggle of static latches. The TSPC stage it replaces stalled trap integration
+* at the cold corner unless the step was held to 2 ps. Reset forces c high and q low through the
+* slave's nand, with ck stopped or running. It also forces the master's nor low, so the master
+* holds the same state and a release while ck is high gives no early edge.
 
-* Reset blocks the precharge and pulls b low, so c is driven high with ck stopped or running.
-Np3 r rst vdd vdd pmos_lvt l=20n nfin=2 $ precharge through two series devices within half a cycle
-Np4 b ck r vdd pmos_lvt l=20n nfin=2 $ precharge through two series devices within half a cycle
-Nn2 b a y vss nmos_lvt l=20n nfin=2 $ evaluation sets the rising edge of c
-Nn3 y ck vss vss nmos_lvt l=20n nfin=2 $ evaluation sets the rising edge of c
-Nn4 b rst vss vss nmos_rvt l=20n nfin=1 $ static hold of b in reset, speed not needed
+* local clock and reset complements
+Nckp ckb ck vdd vdd pmos_lvt l=20n nfin=2 $ with the two clocked gates, ck sees four fins each side as the dummies model
+Nckn ckb ck vss vss nmos_lvt l=20n nfin=2 $ with the two clocked gates, ck sees four fins each side as the dummies model
+Nrsp rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
+Nrsn rstb rst vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
 
-* output stage, transparent while ck is high
-Np5 c b vdd vdd pmos_lvt l=20n nfin=2 $ drives c and the q inverter gates
-Nn5 c b z vss nmos_lvt l=20n nfin=2 $ series pair matches the pull-up
-Nn6 z ck vss vss nmos_lvt l=20n nfin=2 $ series pair matches the pull-up
+* master, transparent while ck is low, samples q
+Nm1 q ck ma vdd pmos_lvt l=20n nfin=1 $ pass gate, settles within half a 5 GHz cycle at ss
+Nm2 q ckb ma vss nmos_lvt l=20n nfin=1 $ pass gate, settles within half a 5 GHz cycle at ss
+Nm3 f6 rst vdd vdd pmos_rvt l=20n nfin=1 $ nor, settles within half a 5 GHz cycle at ss
+Nm4 mb ma f6 vdd pmos_lvt l=20n nfin=1 $ nor, settles within half a 5 GHz cycle at ss
+Nm9 mb ma vss vss nmos_lvt l=20n nfin=1 $ nor, settles within half a 5 GHz cycle at ss
+Nm10 mb rst vss vss nmos_rvt l=20n nfin=1 $ reset only
+Nm5 f1 mb vdd vdd pmos_rvt l=20n nfin=1 $ master hold, minimum size
+Nm6 ma ckb f1 vdd pmos_rvt l=20n nfin=1 $ master hold, minimum size
+Nm7 ma ck f2 vss nmos_lvt l=20n nfin=1 $ master hold, one of the clocked gates
+Nm8 f2 mb vss vss nmos_rvt l=20n nfin=1 $ master hold, minimum size
+
+* slave, transparent while ck is high
+Ns1 mb ckb sa vdd pmos_lvt l=20n nfin=1 $ pass gate on the clock-to-q path
+Ns2 mb ck sa vss nmos_lvt l=20n nfin=1 $ pass gate on the clock-to-q path
+Ns3 c sa vdd vdd pmos_lvt l=20n nfin=2 $ nand drives the q buffer
+Ns4 c rstb vdd vdd pmos_rvt l=20n nfin=1 $ reset only
+Ns5 c sa f3 vss nmos_lvt l=20n nfin=2 $ nand drives the q buffer
+Ns6 f3 rstb vss vss nmos_lvt l=20n nfin=2 $ nand drives the q buffer
+Ns7 f4 c vdd vdd pmos_rvt l=20n nfin=1 $ slave hold, minimum size
+Ns8 sa ck f4 vdd pmos_lvt l=20n nfin=1 $ slave hold, one of the clocked gates
+Ns9 sa ckb f5 vss nmos_rvt l=20n nfin=1 $ slave hold, minimum size
+Ns10 f5 c vss vss nmos_rvt l=20n nfin=1 $ slave hold, minimum size
 
 * buffers
-Np6 q c vdd vdd pmos_lvt l=20n nfin=4 $ q clocks sixteen gates of the 6/8 counter
-Nn7 q c vss vss nmos_lvt l=20n nfin=3 $ q clocks sixteen gates of the 6/8 counter
-Np7 qb q vdd vdd pmos_rvt l=20n nfin=2 $ qb drives one dummy input at most
-Nn8 qb q vss vss nmos_rvt l=20n nfin=2 $ qb drives one dummy input at most
+Np6 q c vdd vdd pmos_lvt l=20n nfin=4 $ q clocks the 6/8 counter, about twenty gates
+Nn7 q c vss vss nmos_lvt l=20n nfin=3 $ q clocks the 6/8 counter, about twenty gates
+Np7 qb q vdd vdd pmos_rvt l=20n nfin=1 $ qb drives a wire only
+Nn8 qb q vss vss nmos_rvt l=20n nfin=1 $ qb drives a wire only
 
 * wire loads
-Ca a vss {0.15f*wscale}
-Cb b vss {0.15f*wscale}
+Cckb ckb vss {0.15f*wscale}
+Crstb rstb vss {0.15f*wscale}
+Cma ma vss {0.15f*wscale}
+Cmb mb vss {0.15f*wscale}
+Csa sa vss {0.15f*wscale}
 Cc c vss {0.15f*wscale}
 Cq q vss {0.15f*wscale}
 Cqb qb vss {0.15f*wscale}
 
-* stack nodes, shared diffusion
-Cx x vss {0.05f*wscale}
-Cr r vss {0.05f*wscale}
-Cy y vss {0.05f*wscale}
-Cz z vss {0.05f*wscale}
+* stack nodes
+Cf1 f1 vss {0.15f*wscale}
+Cf2 f2 vss {0.15f*wscale}
+Cf3 f3 vss {0.15f*wscale}
+Cf4 f4 vss {0.15f*wscale}
+Cf5 f5 vss {0.15f*wscale}
+Cf6 f6 vss {0.15f*wscale}
 
 .ends sl_div2

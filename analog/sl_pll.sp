@@ -82,29 +82,26 @@ Cdivq divq vss {0.15f*wscale}
 xpresc vdd vss p2 presc_q sl_presc
 
 * phase-equal dummies: divider clock input on every other first tap
-Nddp0 dd0 t1_p0 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn0 dd0 t1_p0 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Cdd0 dd0 vss {0.15f*wscale}
-Nddp1 dd1 t1_p1 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn1 dd1 t1_p1 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Cdd1 dd1 vss {0.15f*wscale}
-Nddp2 dd2 t1_p2 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn2 dd2 t1_p2 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Cdd2 dd2 vss {0.15f*wscale}
-Nddp3 dd3 t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn3 dd3 t1_p3 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Cdd3 dd3 vss {0.15f*wscale}
-Nddp4 dd4 t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn4 dd4 t1_p4 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Cdd4 dd4 vss {0.15f*wscale}
-Nddp5 dd5 t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn5 dd5 t1_p5 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Cdd5 dd5 vss {0.15f*wscale}
-Nddp7 dd7 t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn7 dd7 t1_p7 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Cdd7 dd7 vss {0.15f*wscale}
+* The tap dummies are gates only, each drain on its own rail. An inverter output left floating on
+* 0.15 fF jumps rail to rail inside one time step of the loop deck and costs Newton iterations at
+* every edge. The gate-only form loads its tap within 0.07 ps of the inverter.
+Nddp0 vdd t1_p0 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn0 vss t1_p0 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp1 vdd t1_p1 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn1 vss t1_p1 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp2 vdd t1_p2 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn2 vss t1_p2 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp3 vdd t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn3 vss t1_p3 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp4 vdd t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn4 vss t1_p4 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp5 vdd t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn5 vss t1_p5 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp7 vdd t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
+Nddn7 vss t1_p7 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
 
 * prescaler clock input on every other ring phase
+* These stay inverters, because the gate-only form moves the ring frequency by 0.12 %.
 Ndpp0 dp0 p0 vdd vdd pmos_lvt l=20n nfin=2 $ two single-fin pmos clock gates of sl_presc
 Ndpn0 dp0 p0 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of sl_presc
 Cdp0 dp0 vss {0.15f*wscale}
@@ -128,25 +125,18 @@ Ndpn7 dp7 p7 vss vss nmos_lvt l=20n nfin=2 $ two single-fin nmos clock gates of 
 Cdp7 dp7 vss {0.15f*wscale}
 
 * FBBUF input on the far end of every other phase
-Ndfp1 df1 t4_p1 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Ndfn1 df1 t4_p1 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Cdf1 df1 vss {0.15f*wscale}
-Ndfp2 df2 t4_p2 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Ndfn2 df2 t4_p2 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Cdf2 df2 vss {0.15f*wscale}
-Ndfp3 df3 t4_p3 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Ndfn3 df3 t4_p3 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Cdf3 df3 vss {0.15f*wscale}
-Ndfp4 df4 t4_p4 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Ndfn4 df4 t4_p4 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Cdf4 df4 vss {0.15f*wscale}
-Ndfp5 df5 t4_p5 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Ndfn5 df5 t4_p5 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Cdf5 df5 vss {0.15f*wscale}
-Ndfp6 df6 t4_p6 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Ndfn6 df6 t4_p6 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Cdf6 df6 vss {0.15f*wscale}
-Ndfp7 df7 t4_p7 vdd vdd pmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Ndfn7 df7 t4_p7 vss vss nmos_rvt l=20n nfin=2 $ input inverter of sl_refbuf
-Cdf7 df7 vss {0.15f*wscale}
+Ndfp1 vdd t4_p1 vdd vdd pmos_rvt l=20n nfin=1 $ gates of the sl_refbuf input stage
+Ndfn1 vss t4_p1 vss vss nmos_lvt l=20n nfin=3 $ gates of the sl_refbuf input stage
+Ndfp2 vdd t4_p2 vdd vdd pmos_rvt l=20n nfin=1 $ gates of the sl_refbuf input stage
+Ndfn2 vss t4_p2 vss vss nmos_lvt l=20n nfin=3 $ gates of the sl_refbuf input stage
+Ndfp3 vdd t4_p3 vdd vdd pmos_rvt l=20n nfin=1 $ gates of the sl_refbuf input stage
+Ndfn3 vss t4_p3 vss vss nmos_lvt l=20n nfin=3 $ gates of the sl_refbuf input stage
+Ndfp4 vdd t4_p4 vdd vdd pmos_rvt l=20n nfin=1 $ gates of the sl_refbuf input stage
+Ndfn4 vss t4_p4 vss vss nmos_lvt l=20n nfin=3 $ gates of the sl_refbuf input stage
+Ndfp5 vdd t4_p5 vdd vdd pmos_rvt l=20n nfin=1 $ gates of the sl_refbuf input stage
+Ndfn5 vss t4_p5 vss vss nmos_lvt l=20n nfin=3 $ gates of the sl_refbuf input stage
+Ndfp6 vdd t4_p6 vdd vdd pmos_rvt l=20n nfin=1 $ gates of the sl_refbuf input stage
+Ndfn6 vss t4_p6 vss vss nmos_lvt l=20n nfin=3 $ gates of the sl_refbuf input stage
+Ndfp7 vdd t4_p7 vdd vdd pmos_rvt l=20n nfin=1 $ gates of the sl_refbuf input stage
+Ndfn7 vss t4_p7 vss vss nmos_lvt l=20n nfin=3 $ gates of the sl_refbuf input stage
 .ends sl_pll

@@ -55,15 +55,15 @@ Cb3 b3 vss {0.15f*wscale}
 Cc3 c3 vss {0.15f*wscale}
 Cq q vss {0.15f*wscale}
 
-* stack nodes, shared diffusion
-Cm11 m11 vss {0.05f*wscale}
-Cm12 m12 vss {0.05f*wscale}
-Cm13 m13 vss {0.05f*wscale}
-Cm21 m21 vss {0.05f*wscale}
-Cm22 m22 vss {0.05f*wscale}
-Cm23 m23 vss {0.05f*wscale}
-Cm31 m31 vss {0.05f*wscale}
-Cm32 m32 vss {0.05f*wscale}
-Cm33 m33 vss {0.05f*wscale}
+* stack nodes
+Cm11 m11 vss {0.15f*wscale}
+Cm12 m12 vss {0.15f*wscale}
+Cm13 m13 vss {0.15f*wscale}
+Cm21 m21 vss {0.15f*wscale}
+Cm22 m22 vss {0.15f*wscale}
+Cm23 m23 vss {0.15f*wscale}
+Cm31 m31 vss {0.15f*wscale}
+Cm32 m32 vss {0.15f*wscale}
+Cm33 m33 vss {0.15f*wscale}
 
 .ends sl_presc

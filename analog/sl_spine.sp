@@ -6,6 +6,10 @@
 * Every phase is the same trunk. Each segment is a buffer of two inverters that drives one
 * wire segment, so every tap is in phase with the ring and the far end comes last.
 
+* Each lane load drives its own next stage, taken as four times its 0.43 fF input (1.7 fF). A lane
+* output left on its 0.15 fF wire alone jumps rail to rail inside one time step of the loop deck and
+* costs Newton iterations at every edge.
+
 * phase 0
 Na1_0p s1_p0 p0 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
 Na1_0n s1_p0 p0 vss vss nmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -16,6 +20,7 @@ Nl1_0n lane1_p0 t1_p0 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_0 s1_p0 vss {0.15f*wscale}
 Cw1_0 t1_p0 vss {4f*wscale}
 Cl1_0 lane1_p0 vss {0.15f*wscale}
+Cn1_0 lane1_p0 vss {1.7f*cscale}
 Na2_0p s2_p0 t1_p0 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_0n s2_p0 t1_p0 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_0p t2_p0 s2_p0 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -25,6 +30,7 @@ Nl2_0n lane2_p0 t2_p0 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_0 s2_p0 vss {0.15f*wscale}
 Cw2_0 t2_p0 vss {4f*wscale}
 Cl2_0 lane2_p0 vss {0.15f*wscale}
+Cn2_0 lane2_p0 vss {1.7f*cscale}
 Na3_0p s3_p0 t2_p0 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_0n s3_p0 t2_p0 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_0p t3_p0 s3_p0 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -34,6 +40,7 @@ Nl3_0n lane3_p0 t3_p0 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_0 s3_p0 vss {0.15f*wscale}
 Cw3_0 t3_p0 vss {4f*wscale}
 Cl3_0 lane3_p0 vss {0.15f*wscale}
+Cn3_0 lane3_p0 vss {1.7f*cscale}
 Na4_0p s4_p0 t3_p0 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_0n s4_p0 t3_p0 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_0p t4_p0 s4_p0 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -43,6 +50,7 @@ Nl4_0n lane4_p0 t4_p0 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_0 s4_p0 vss {0.15f*wscale}
 Cw4_0 t4_p0 vss {4f*wscale}
 Cl4_0 lane4_p0 vss {0.15f*wscale}
+Cn4_0 lane4_p0 vss {1.7f*cscale}
 
 * phase 1
 Na1_1p s1_p1 p1 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -54,6 +62,7 @@ Nl1_1n lane1_p1 t1_p1 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_1 s1_p1 vss {0.15f*wscale}
 Cw1_1 t1_p1 vss {4f*wscale}
 Cl1_1 lane1_p1 vss {0.15f*wscale}
+Cn1_1 lane1_p1 vss {1.7f*cscale}
 Na2_1p s2_p1 t1_p1 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_1n s2_p1 t1_p1 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_1p t2_p1 s2_p1 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -63,6 +72,7 @@ Nl2_1n lane2_p1 t2_p1 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_1 s2_p1 vss {0.15f*wscale}
 Cw2_1 t2_p1 vss {4f*wscale}
 Cl2_1 lane2_p1 vss {0.15f*wscale}
+Cn2_1 lane2_p1 vss {1.7f*cscale}
 Na3_1p s3_p1 t2_p1 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_1n s3_p1 t2_p1 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_1p t3_p1 s3_p1 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -72,6 +82,7 @@ Nl3_1n lane3_p1 t3_p1 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_1 s3_p1 vss {0.15f*wscale}
 Cw3_1 t3_p1 vss {4f*wscale}
 Cl3_1 lane3_p1 vss {0.15f*wscale}
+Cn3_1 lane3_p1 vss {1.7f*cscale}
 Na4_1p s4_p1 t3_p1 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_1n s4_p1 t3_p1 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_1p t4_p1 s4_p1 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -81,6 +92,7 @@ Nl4_1n lane4_p1 t4_p1 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_1 s4_p1 vss {0.15f*wscale}
 Cw4_1 t4_p1 vss {4f*wscale}
 Cl4_1 lane4_p1 vss {0.15f*wscale}
+Cn4_1 lane4_p1 vss {1.7f*cscale}
 
 * phase 2
 Na1_2p s1_p2 p2 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -92,6 +104,7 @@ Nl1_2n lane1_p2 t1_p2 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_2 s1_p2 vss {0.15f*wscale}
 Cw1_2 t1_p2 vss {4f*wscale}
 Cl1_2 lane1_p2 vss {0.15f*wscale}
+Cn1_2 lane1_p2 vss {1.7f*cscale}
 Na2_2p s2_p2 t1_p2 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_2n s2_p2 t1_p2 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_2p t2_p2 s2_p2 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -101,6 +114,7 @@ Nl2_2n lane2_p2 t2_p2 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_2 s2_p2 vss {0.15f*wscale}
 Cw2_2 t2_p2 vss {4f*wscale}
 Cl2_2 lane2_p2 vss {0.15f*wscale}
+Cn2_2 lane2_p2 vss {1.7f*cscale}
 Na3_2p s3_p2 t2_p2 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_2n s3_p2 t2_p2 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_2p t3_p2 s3_p2 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -110,6 +124,7 @@ Nl3_2n lane3_p2 t3_p2 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_2 s3_p2 vss {0.15f*wscale}
 Cw3_2 t3_p2 vss {4f*wscale}
 Cl3_2 lane3_p2 vss {0.15f*wscale}
+Cn3_2 lane3_p2 vss {1.7f*cscale}
 Na4_2p s4_p2 t3_p2 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_2n s4_p2 t3_p2 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_2p t4_p2 s4_p2 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -119,6 +134,7 @@ Nl4_2n lane4_p2 t4_p2 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_2 s4_p2 vss {0.15f*wscale}
 Cw4_2 t4_p2 vss {4f*wscale}
 Cl4_2 lane4_p2 vss {0.15f*wscale}
+Cn4_2 lane4_p2 vss {1.7f*cscale}
 
 * phase 3
 Na1_3p s1_p3 p3 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -130,6 +146,7 @@ Nl1_3n lane1_p3 t1_p3 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_3 s1_p3 vss {0.15f*wscale}
 Cw1_3 t1_p3 vss {4f*wscale}
 Cl1_3 lane1_p3 vss {0.15f*wscale}
+Cn1_3 lane1_p3 vss {1.7f*cscale}
 Na2_3p s2_p3 t1_p3 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_3n s2_p3 t1_p3 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_3p t2_p3 s2_p3 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -139,6 +156,7 @@ Nl2_3n lane2_p3 t2_p3 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_3 s2_p3 vss {0.15f*wscale}
 Cw2_3 t2_p3 vss {4f*wscale}
 Cl2_3 lane2_p3 vss {0.15f*wscale}
+Cn2_3 lane2_p3 vss {1.7f*cscale}
 Na3_3p s3_p3 t2_p3 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_3n s3_p3 t2_p3 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_3p t3_p3 s3_p3 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -148,6 +166,7 @@ Nl3_3n lane3_p3 t3_p3 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_3 s3_p3 vss {0.15f*wscale}
 Cw3_3 t3_p3 vss {4f*wscale}
 Cl3_3 lane3_p3 vss {0.15f*wscale}
+Cn3_3 lane3_p3 vss {1.7f*cscale}
 Na4_3p s4_p3 t3_p3 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_3n s4_p3 t3_p3 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_3p t4_p3 s4_p3 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -157,6 +176,7 @@ Nl4_3n lane4_p3 t4_p3 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_3 s4_p3 vss {0.15f*wscale}
 Cw4_3 t4_p3 vss {4f*wscale}
 Cl4_3 lane4_p3 vss {0.15f*wscale}
+Cn4_3 lane4_p3 vss {1.7f*cscale}
 
 * phase 4
 Na1_4p s1_p4 p4 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -168,6 +188,7 @@ Nl1_4n lane1_p4 t1_p4 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_4 s1_p4 vss {0.15f*wscale}
 Cw1_4 t1_p4 vss {4f*wscale}
 Cl1_4 lane1_p4 vss {0.15f*wscale}
+Cn1_4 lane1_p4 vss {1.7f*cscale}
 Na2_4p s2_p4 t1_p4 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_4n s2_p4 t1_p4 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_4p t2_p4 s2_p4 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -177,6 +198,7 @@ Nl2_4n lane2_p4 t2_p4 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_4 s2_p4 vss {0.15f*wscale}
 Cw2_4 t2_p4 vss {4f*wscale}
 Cl2_4 lane2_p4 vss {0.15f*wscale}
+Cn2_4 lane2_p4 vss {1.7f*cscale}
 Na3_4p s3_p4 t2_p4 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_4n s3_p4 t2_p4 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_4p t3_p4 s3_p4 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -186,6 +208,7 @@ Nl3_4n lane3_p4 t3_p4 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_4 s3_p4 vss {0.15f*wscale}
 Cw3_4 t3_p4 vss {4f*wscale}
 Cl3_4 lane3_p4 vss {0.15f*wscale}
+Cn3_4 lane3_p4 vss {1.7f*cscale}
 Na4_4p s4_p4 t3_p4 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_4n s4_p4 t3_p4 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_4p t4_p4 s4_p4 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -195,6 +218,7 @@ Nl4_4n lane4_p4 t4_p4 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_4 s4_p4 vss {0.15f*wscale}
 Cw4_4 t4_p4 vss {4f*wscale}
 Cl4_4 lane4_p4 vss {0.15f*wscale}
+Cn4_4 lane4_p4 vss {1.7f*cscale}
 
 * phase 5
 Na1_5p s1_p5 p5 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -206,6 +230,7 @@ Nl1_5n lane1_p5 t1_p5 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_5 s1_p5 vss {0.15f*wscale}
 Cw1_5 t1_p5 vss {4f*wscale}
 Cl1_5 lane1_p5 vss {0.15f*wscale}
+Cn1_5 lane1_p5 vss {1.7f*cscale}
 Na2_5p s2_p5 t1_p5 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_5n s2_p5 t1_p5 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_5p t2_p5 s2_p5 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -215,6 +240,7 @@ Nl2_5n lane2_p5 t2_p5 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_5 s2_p5 vss {0.15f*wscale}
 Cw2_5 t2_p5 vss {4f*wscale}
 Cl2_5 lane2_p5 vss {0.15f*wscale}
+Cn2_5 lane2_p5 vss {1.7f*cscale}
 Na3_5p s3_p5 t2_p5 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_5n s3_p5 t2_p5 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_5p t3_p5 s3_p5 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -224,6 +250,7 @@ Nl3_5n lane3_p5 t3_p5 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_5 s3_p5 vss {0.15f*wscale}
 Cw3_5 t3_p5 vss {4f*wscale}
 Cl3_5 lane3_p5 vss {0.15f*wscale}
+Cn3_5 lane3_p5 vss {1.7f*cscale}
 Na4_5p s4_p5 t3_p5 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_5n s4_p5 t3_p5 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_5p t4_p5 s4_p5 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -233,6 +260,7 @@ Nl4_5n lane4_p5 t4_p5 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_5 s4_p5 vss {0.15f*wscale}
 Cw4_5 t4_p5 vss {4f*wscale}
 Cl4_5 lane4_p5 vss {0.15f*wscale}
+Cn4_5 lane4_p5 vss {1.7f*cscale}
 
 * phase 6
 Na1_6p s1_p6 p6 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -244,6 +272,7 @@ Nl1_6n lane1_p6 t1_p6 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_6 s1_p6 vss {0.15f*wscale}
 Cw1_6 t1_p6 vss {4f*wscale}
 Cl1_6 lane1_p6 vss {0.15f*wscale}
+Cn1_6 lane1_p6 vss {1.7f*cscale}
 Na2_6p s2_p6 t1_p6 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_6n s2_p6 t1_p6 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_6p t2_p6 s2_p6 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -253,6 +282,7 @@ Nl2_6n lane2_p6 t2_p6 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_6 s2_p6 vss {0.15f*wscale}
 Cw2_6 t2_p6 vss {4f*wscale}
 Cl2_6 lane2_p6 vss {0.15f*wscale}
+Cn2_6 lane2_p6 vss {1.7f*cscale}
 Na3_6p s3_p6 t2_p6 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_6n s3_p6 t2_p6 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_6p t3_p6 s3_p6 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -262,6 +292,7 @@ Nl3_6n lane3_p6 t3_p6 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_6 s3_p6 vss {0.15f*wscale}
 Cw3_6 t3_p6 vss {4f*wscale}
 Cl3_6 lane3_p6 vss {0.15f*wscale}
+Cn3_6 lane3_p6 vss {1.7f*cscale}
 Na4_6p s4_p6 t3_p6 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_6n s4_p6 t3_p6 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_6p t4_p6 s4_p6 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -271,6 +302,7 @@ Nl4_6n lane4_p6 t4_p6 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_6 s4_p6 vss {0.15f*wscale}
 Cw4_6 t4_p6 vss {4f*wscale}
 Cl4_6 lane4_p6 vss {0.15f*wscale}
+Cn4_6 lane4_p6 vss {1.7f*cscale}
 
 * phase 7
 Na1_7p s1_p7 p7 vdd vdd pmos_rvt l=20n nfin=2 $ light, the ring stage sees a small load
@@ -282,6 +314,7 @@ Nl1_7n lane1_p7 t1_p7 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs1_7 s1_p7 vss {0.15f*wscale}
 Cw1_7 t1_p7 vss {4f*wscale}
 Cl1_7 lane1_p7 vss {0.15f*wscale}
+Cn1_7 lane1_p7 vss {1.7f*cscale}
 Na2_7p s2_p7 t1_p7 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na2_7n s2_p7 t1_p7 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb2_7p t2_p7 s2_p7 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -291,6 +324,7 @@ Nl2_7n lane2_p7 t2_p7 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs2_7 s2_p7 vss {0.15f*wscale}
 Cw2_7 t2_p7 vss {4f*wscale}
 Cl2_7 lane2_p7 vss {0.15f*wscale}
+Cn2_7 lane2_p7 vss {1.7f*cscale}
 Na3_7p s3_p7 t2_p7 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na3_7n s3_p7 t2_p7 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb3_7p t3_p7 s3_p7 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -300,6 +334,7 @@ Nl3_7n lane3_p7 t3_p7 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3_7 s3_p7 vss {0.15f*wscale}
 Cw3_7 t3_p7 vss {4f*wscale}
 Cl3_7 lane3_p7 vss {0.15f*wscale}
+Cn3_7 lane3_p7 vss {1.7f*cscale}
 Na4_7p s4_p7 t3_p7 vdd vdd pmos_rvt l=20n nfin=2 $ light, little load on the tap
 Na4_7n s4_p7 t3_p7 vss vss nmos_rvt l=20n nfin=2 $ light, little load on the tap
 Nb4_7p t4_p7 s4_p7 vdd vdd pmos_rvt l=20n nfin=8 $ drives a wire segment and its tap within the slew limit
@@ -309,5 +344,6 @@ Nl4_7n lane4_p7 t4_p7 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs4_7 s4_p7 vss {0.15f*wscale}
 Cw4_7 t4_p7 vss {4f*wscale}
 Cl4_7 lane4_p7 vss {0.15f*wscale}
+Cn4_7 lane4_p7 vss {1.7f*cscale}
 
 .ends sl_spine

@@ -9,9 +9,20 @@ Npbi1 bandb1 band1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, drives static switch
 Nnbi2 bandb2 band2 vss vss nmos_rvt l=20n nfin=1 $ minimum, drives static switch gates
 Npbi2 bandb2 band2 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, drives static switch gates
 
-* vctrl copy for the pull-up side
-Nnvconv vcp vctrl vss vss nmos_slvt l=40n nfin=2 $ slvt for a near-linear window, 2 fins keep the copy current small
-Npvconv vcp vcp vdd vdd pmos_rvt l=40n nfin=2 $ diode, ratio 2:11 to the head legs
+* vctrl converter
+* The pair's tail is a copy of the band-leg bias, so the fine legs swing by a fixed share of a band step
+* at every corner. vref sits at vdd/2, mid-window. Keep the divider low in value and without a
+* capacitor, because vref must settle within the loop bench's 200 ps supply ramp.
+Nvca vcp vctrl vsa vss nmos_slvt l=40n nfin=16 $ slvt at low density leaves drain headroom at 0.5 V
+Nvcb vdd vref vsb vss nmos_slvt l=40n nfin=16 $ matches Nvca
+Rvc vsa vsb {15k*rscale}
+Nvta vsa nband vss vss nmos_rvt l=40n nfin=2 $ tail split in two so the degeneration costs no headroom
+Nvtb vsb nband vss vss nmos_rvt l=40n nfin=2 $ other tail half
+Rref1 vdd vref {40k*rscale}
+Rref2 vref vss {40k*rscale}
+Npvconv vcp vcp vdd vdd pmos_slvt l=40n nfin=8 $ slvt diode keeps vcp above the pair's source
+Npvcopy vcn vcp vdd vdd pmos_slvt l=40n nfin=8 $ copy for the pull-down legs
+Nnvconv vcn vcn vss vss nmos_rvt l=40n nfin=4 $ diode at the band legs' density
 
 * stage 1: p0 -> p5, p4 -> p1
 Nnbase1 t1 nband vss vss nmos_rvt l=40n nfin=116 $ base leg, 580 uA from the 5 uA per fin reference
@@ -21,7 +32,7 @@ Nnb1_1 nd1_1 nband vss vss nmos_rvt l=40n nfin=40 $ band bit 1, twice the LSB
 Nns1_1 t1 band1 nd1_1 vss nmos_rvt l=20n nfin=40 $ switch as wide as its leg
 Nnb2_1 nd2_1 nband vss vss nmos_rvt l=40n nfin=80 $ band bit 2, four times the LSB
 Nns2_1 t1 band2 nd2_1 vss nmos_rvt l=20n nfin=80 $ switch as wide as its leg
-Nnvc1 t1 vctrl vss vss nmos_slvt l=40n nfin=11 $ fine range 1.5 band steps at tt, 1.14 at ss
+Nnvc1 t1 vcn vss vss nmos_rvt l=40n nfin=34 $ fine leg, 8.5 times the converter, 1.3 band steps
 Npbase1 h1 pband vdd vdd pmos_rvt l=40n nfin=116 $ base leg, matches the pull-down side
 Npb0_1 pd0_1 pband vdd vdd pmos_rvt l=40n nfin=20 $ band LSB
 Nps0_1 h1 bandb0 pd0_1 vdd pmos_rvt l=20n nfin=20 $ switch as wide as its leg
@@ -29,7 +40,7 @@ Npb1_1 pd1_1 pband vdd vdd pmos_rvt l=40n nfin=40 $ band bit 1
 Nps1_1 h1 bandb1 pd1_1 vdd pmos_rvt l=20n nfin=40 $ switch as wide as its leg
 Npb2_1 pd2_1 pband vdd vdd pmos_rvt l=40n nfin=80 $ band bit 2
 Nps2_1 h1 bandb2 pd2_1 vdd pmos_rvt l=20n nfin=80 $ switch as wide as its leg
-Npvc1 h1 vcp vdd vdd pmos_rvt l=40n nfin=11 $ mirrors the vctrl copy, balances pull-up
+Npvc1 h1 vcp vdd vdd pmos_slvt l=40n nfin=68 $ fine leg, 8.5 times the converter
 Nni1_5 p5 p0 t1 vss nmos_rvt l=20n nfin=440 $ driver well above its legs so they starve it; sets node C for 4 GHz
 Npi1_5 p5 p0 h1 vdd pmos_rvt l=20n nfin=440 $ driver, same as the NMOS side
 Nni1_1 p1 p4 t1 vss nmos_rvt l=20n nfin=440 $ driver
@@ -53,7 +64,7 @@ Nnb1_2 nd1_2 nband vss vss nmos_rvt l=40n nfin=40 $ as stage 1
 Nns1_2 t2 band1 nd1_2 vss nmos_rvt l=20n nfin=40 $ as stage 1
 Nnb2_2 nd2_2 nband vss vss nmos_rvt l=40n nfin=80 $ as stage 1
 Nns2_2 t2 band2 nd2_2 vss nmos_rvt l=20n nfin=80 $ as stage 1
-Nnvc2 t2 vctrl vss vss nmos_slvt l=40n nfin=11 $ as stage 1
+Nnvc2 t2 vcn vss vss nmos_rvt l=40n nfin=34 $ as stage 1
 Npbase2 h2 pband vdd vdd pmos_rvt l=40n nfin=116 $ as stage 1
 Npb0_2 pd0_2 pband vdd vdd pmos_rvt l=40n nfin=20 $ as stage 1
 Nps0_2 h2 bandb0 pd0_2 vdd pmos_rvt l=20n nfin=20 $ as stage 1
@@ -61,7 +72,7 @@ Npb1_2 pd1_2 pband vdd vdd pmos_rvt l=40n nfin=40 $ as stage 1
 Nps1_2 h2 bandb1 pd1_2 vdd pmos_rvt l=20n nfin=40 $ as stage 1
 Npb2_2 pd2_2 pband vdd vdd pmos_rvt l=40n nfin=80 $ as stage 1
 Nps2_2 h2 bandb2 pd2_2 vdd pmos_rvt l=20n nfin=80 $ as stage 1
-Npvc2 h2 vcp vdd vdd pmos_rvt l=40n nfin=11 $ as stage 1
+Npvc2 h2 vcp vdd vdd pmos_slvt l=40n nfin=68 $ as stage 1
 Nni2_6 p6 p1 t2 vss nmos_rvt l=20n nfin=440 $ as stage 1
 Npi2_6 p6 p1 h2 vdd pmos_rvt l=20n nfin=440 $ as stage 1
 Nni2_2 p2 p5 t2 vss nmos_rvt l=20n nfin=440 $ as stage 1
@@ -85,7 +96,7 @@ Nnb1_3 nd1_3 nband vss vss nmos_rvt l=40n nfin=40 $ as stage 1
 Nns1_3 t3 band1 nd1_3 vss nmos_rvt l=20n nfin=40 $ as stage 1
 Nnb2_3 nd2_3 nband vss vss nmos_rvt l=40n nfin=80 $ as stage 1
 Nns2_3 t3 band2 nd2_3 vss nmos_rvt l=20n nfin=80 $ as stage 1
-Nnvc3 t3 vctrl vss vss nmos_slvt l=40n nfin=11 $ as stage 1
+Nnvc3 t3 vcn vss vss nmos_rvt l=40n nfin=34 $ as stage 1
 Npbase3 h3 pband vdd vdd pmos_rvt l=40n nfin=116 $ as stage 1
 Npb0_3 pd0_3 pband vdd vdd pmos_rvt l=40n nfin=20 $ as stage 1
 Nps0_3 h3 bandb0 pd0_3 vdd pmos_rvt l=20n nfin=20 $ as stage 1
@@ -93,7 +104,7 @@ Npb1_3 pd1_3 pband vdd vdd pmos_rvt l=40n nfin=40 $ as stage 1
 Nps1_3 h3 bandb1 pd1_3 vdd pmos_rvt l=20n nfin=40 $ as stage 1
 Npb2_3 pd2_3 pband vdd vdd pmos_rvt l=40n nfin=80 $ as stage 1
 Nps2_3 h3 bandb2 pd2_3 vdd pmos_rvt l=20n nfin=80 $ as stage 1
-Npvc3 h3 vcp vdd vdd pmos_rvt l=40n nfin=11 $ as stage 1
+Npvc3 h3 vcp vdd vdd pmos_slvt l=40n nfin=68 $ as stage 1
 Nni3_7 p7 p2 t3 vss nmos_rvt l=20n nfin=440 $ as stage 1
 Npi3_7 p7 p2 h3 vdd pmos_rvt l=20n nfin=440 $ as stage 1
 Nni3_3 p3 p6 t3 vss nmos_rvt l=20n nfin=440 $ as stage 1
@@ -117,7 +128,7 @@ Nnb1_4 nd1_4 nband vss vss nmos_rvt l=40n nfin=40 $ as stage 1
 Nns1_4 t4 band1 nd1_4 vss nmos_rvt l=20n nfin=40 $ as stage 1
 Nnb2_4 nd2_4 nband vss vss nmos_rvt l=40n nfin=80 $ as stage 1
 Nns2_4 t4 band2 nd2_4 vss nmos_rvt l=20n nfin=80 $ as stage 1
-Nnvc4 t4 vctrl vss vss nmos_slvt l=40n nfin=11 $ as stage 1
+Nnvc4 t4 vcn vss vss nmos_rvt l=40n nfin=34 $ as stage 1
 Npbase4 h4 pband vdd vdd pmos_rvt l=40n nfin=116 $ as stage 1
 Npb0_4 pd0_4 pband vdd vdd pmos_rvt l=40n nfin=20 $ as stage 1
 Nps0_4 h4 bandb0 pd0_4 vdd pmos_rvt l=20n nfin=20 $ as stage 1
@@ -125,7 +136,7 @@ Npb1_4 pd1_4 pband vdd vdd pmos_rvt l=40n nfin=40 $ as stage 1
 Nps1_4 h4 bandb1 pd1_4 vdd pmos_rvt l=20n nfin=40 $ as stage 1
 Npb2_4 pd2_4 pband vdd vdd pmos_rvt l=40n nfin=80 $ as stage 1
 Nps2_4 h4 bandb2 pd2_4 vdd pmos_rvt l=20n nfin=80 $ as stage 1
-Npvc4 h4 vcp vdd vdd pmos_rvt l=40n nfin=11 $ as stage 1
+Npvc4 h4 vcp vdd vdd pmos_slvt l=40n nfin=68 $ as stage 1
 Nni4_0 p0 p3 t4 vss nmos_rvt l=20n nfin=440 $ as stage 1
 Npi4_0 p0 p3 h4 vdd pmos_rvt l=20n nfin=440 $ as stage 1
 Nni4_4 p4 p7 t4 vss nmos_rvt l=20n nfin=440 $ as stage 1
@@ -146,6 +157,10 @@ Cbb0 bandb0 vss {0.15f*wscale}
 Cbb1 bandb1 vss {0.15f*wscale}
 Cbb2 bandb2 vss {0.15f*wscale}
 Cvcp vcp vss {0.15f*wscale}
+Cvcn vcn vss {0.15f*wscale}
+Cvref vref vss {0.15f*wscale}
+Cvsa vsa vss {0.15f*wscale}
+Cvsb vsb vss {0.15f*wscale}
 * wire loads of internal nets
 Cw_nd0_1 nd0_1 vss {0.15f*wscale}
 Cw_nd1_1 nd1_1 vss {0.15f*wscale}

@@ -17,11 +17,11 @@ Nlb2 vdd pband vdd vdd pmos_rvt l=40n nfin=340
 vhigh on 0 {vdd}
 vlow off 0 0
 
-* DC pumps, UP only and DN only, at code 37 and code 28
+* DC pumps, UP only and DN only, at code 37 and code 16
 xup37 vdd 0 on off off on nbias pbias on off off on off on o1 sl_cp
 xdn37 vdd 0 off on on off nbias pbias on off off on off on o2 sl_cp
-xup28 vdd 0 on off off on nbias pbias off on on on off off o3 sl_cp
-xdn28 vdd 0 off on on off nbias pbias off on on on off off o4 sl_cp
+xup16 vdd 0 on off off on nbias pbias off on off off off off o3 sl_cp
+xdn16 vdd 0 off on on off nbias pbias off on off off off off o4 sl_cp
 vm1 o1 vout 0
 vm2 vout o2 0
 vm3 o3 vout 0
@@ -62,15 +62,15 @@ rh3 c3 vout 100k
 dc vout 0.1 0.6 0.01
 let iu37 = i(vm1)*1e6
 let id37 = i(vm2)*1e6
-let iu28 = i(vm3)*1e6
-let id28 = i(vm4)*1e6
+let iu16 = i(vm3)*1e6
+let id16 = i(vm4)*1e6
 let mm37 = 200*(iu37-id37)/(iu37+id37)
-let mm28 = 200*(iu28-id28)/(iu28+id28)
+let mm16 = 200*(iu16-id16)/(iu16+id16)
 let w37 = abs(mm37[10,40])
-let w28 = abs(mm28[10,40])
+let w16 = abs(mm16[10,40])
 let mx37 = vecmax(w37)
-let mx28 = vecmax(w28)
-let mxall = max(mx37, mx28)
+let mx16 = vecmax(w16)
+let mxall = max(mx37, mx16)
 let iup_ua_020 = iu37[10]
 echo "iup_ua_020 = $&iup_ua_020"
 let idn_ua_020 = id37[10]
@@ -89,22 +89,22 @@ let idn_ua_050 = id37[40]
 echo "idn_ua_050 = $&idn_ua_050"
 let mismatch_pct_050 = mm37[40]
 echo "mismatch_pct_050 = $&mismatch_pct_050"
-let c28_iup_ua_020 = iu28[10]
-echo "c28_iup_ua_020 = $&c28_iup_ua_020"
-let c28_idn_ua_020 = id28[10]
-echo "c28_idn_ua_020 = $&c28_idn_ua_020"
-let c28_iup_ua_035 = iu28[25]
-echo "c28_iup_ua_035 = $&c28_iup_ua_035"
-let c28_idn_ua_035 = id28[25]
-echo "c28_idn_ua_035 = $&c28_idn_ua_035"
-let c28_iup_ua_050 = iu28[40]
-echo "c28_iup_ua_050 = $&c28_iup_ua_050"
-let c28_idn_ua_050 = id28[40]
-echo "c28_idn_ua_050 = $&c28_idn_ua_050"
-echo "c28_mismatch_pct_max = $&mx28"
+let c16_iup_ua_020 = iu16[10]
+echo "c16_iup_ua_020 = $&c16_iup_ua_020"
+let c16_idn_ua_020 = id16[10]
+echo "c16_idn_ua_020 = $&c16_idn_ua_020"
+let c16_iup_ua_035 = iu16[25]
+echo "c16_iup_ua_035 = $&c16_iup_ua_035"
+let c16_idn_ua_035 = id16[25]
+echo "c16_idn_ua_035 = $&c16_idn_ua_035"
+let c16_iup_ua_050 = iu16[40]
+echo "c16_iup_ua_050 = $&c16_iup_ua_050"
+let c16_idn_ua_050 = id16[40]
+echo "c16_idn_ua_050 = $&c16_idn_ua_050"
+echo "c16_mismatch_pct_max = $&mx16"
 echo "c37_mismatch_pct_max = $&mx37"
 echo "mismatch_pct_max = $&mxall"
-print v(vout) iu37 id37 mm37 iu28 id28 mm28 > cp_dc_table.txt
+print v(vout) iu37 id37 mm37 iu16 id16 mm16 > cp_dc_table.txt
 
 op
 echo "vlo = $&v(vlo)"

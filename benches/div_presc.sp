@@ -39,7 +39,7 @@ foreach f 6 7 8 9 10 11 12
   set tcv = "$&tc"
   alterparam tck=$tcv
   reset
-  tran 1p 7n 0 4p
+  tran 1p 7n 0 5p
   let vh = v(vdd)[0] / 2
 
   * The top frequency follows the corner: 8 GHz at the fast corner, recognised by

@@ -37,12 +37,11 @@ Cqn qn vss {0.15f*wscale}
 + v(xdiv68.x3)={s3*vdd} v(xdiv68.x4)={s4*vdd}
 
 * The cold corner's operating point needs a shunt on every node (1 GOhm, under a
-* nanoampere each). KLU and a 1 ps step cap keep the transient going through the
-* clock edges there, where a 4 ps cap stops with a time step too small.
+* nanoampere each). The step cap is the whole-loop deck's 5 ps.
 .options klu rshunt=1e9
 
 .control
-save v(ck) v(q) v(vdd)
+save v(ck) v(d2q) v(q) v(vdd)
 set nbad = 0
 set nruns = 0
 
@@ -82,7 +81,7 @@ foreach b4 0 1
     alterparam tck=333.333p
   end
   reset
-  tran 1p $tstop 0 1p
+  tran 1p $tstop 0 5p
   let tout = 4n
   let tol = 50p
   let vh = v(vdd)[0] / 2
@@ -134,7 +133,7 @@ foreach n 1 0
   alterparam tck=$tcv
   alterparam trel=$trelv
   reset
-  tran 1p 14.3n 0 1p
+  tran 1p 14.3n 0 5p
   let tout = 4n
   let tol = 50p
   let tc = $tcv
@@ -158,12 +157,22 @@ foreach n 1 0
   meas tran r1 when v(q)=$&vh rise=1 from=$&trel
   meas tran r2 when v(q)=$&vh rise=2 from=$&trel
   meas tran f1 when v(q)=$&vh fall=1 from=$&r1
-  let from1 = r1 - tc
-  let from2 = f1 - tc
+
+  * Delay from the clock edge that starts an output edge: the counter's clock
+  * edge before it, then the divider clock edge before that.
+  let tc2 = 2 * tc
+  let from1 = r1 - tc2
+  let from2 = f1 - tc2
   let kr = -1
   let kf = -1
-  meas tran kr when v(ck)=$&vh rise=last from=$&from1 to=$&r1
-  meas tran kf when v(ck)=$&vh rise=last from=$&from2 to=$&f1
+  let jr = -1
+  let jf = -1
+  meas tran kr when v(d2q)=$&vh rise=last from=$&from1 to=$&r1
+  meas tran kf when v(d2q)=$&vh rise=last from=$&from2 to=$&f1
+  let from3 = kr - tc
+  let from4 = kf - tc
+  meas tran jr when v(ck)=$&vh rise=last from=$&from3 to=$&kr
+  meas tran jf when v(ck)=$&vh rise=last from=$&from4 to=$&kf
   let half = tout / 2
   let held = (lo gt 0.9 * v(vdd)[0]) and (hi lt 1.1 * v(vdd)[0])
   let ok = held and (c1 gt 0) and (c1 - trel lt half + tol) and (abs(c2 - c1 - half) lt tol)
@@ -177,13 +186,15 @@ foreach n 1 0
   end
   let period = (r2 - r1) * 1e9
   let duty = (f1 - r1) / (r2 - r1) * 100
-  let dr = (r1 - kr) * 1e12
-  let df = (f1 - kf) * 1e12
+  let dr = (r1 - jr) * 1e12
+  let df = (f1 - jf) * 1e12
+  let d2 = (kr - jr) * 1e12
   if $n = 1
     echo "period_ns_n16 = $&period"
     echo "duty_pct_n16 = $&duty"
     echo "tck_q_rise_ps = $&dr"
     echo "tck_q_fall_ps = $&df"
+    echo "div2_ck_q_ps = $&d2"
   else
     echo "period_ns_n12 = $&period"
     echo "duty_pct_n12 = $&duty"

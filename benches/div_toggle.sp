@@ -33,7 +33,7 @@ foreach f 5 6 7 8 9 10 11 12
   set tcv = "$&tc"
   alterparam tck=$tcv
   reset
-  tran 1p 3n 0 1p
+  tran 1p 3n 0 5p
   let vh = v(vdd)[0] / 2
   let r1 = -1
   let r2 = -1

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Loop bench: finds the lock voltage open-loop, then runs the whole loop closed at 4.0 GHz."""
+"""Loop bench: lock voltage open-loop, then the settling run and the frequency-step run at 4.0 GHz."""
 
 import argparse
 import concurrent.futures
+import json
 import os
 import re
 import subprocess
@@ -11,7 +12,11 @@ import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "behav"))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import event_blocks  # noqa: E402
 import measure  # noqa: E402
 
 F_REF = 250e6
@@ -21,26 +26,42 @@ ICP_NOMINAL = 37
 KVCO_NOMINAL = 1.7e9
 CYCLES = 60
 JUDGED = 20
-START_ERROR_PS = 5.0
-T_DIVRST = 6e-9
-T_FIRST = 12e-9
-OPEN_REF_DELAY = 1e-9
-# Largest time step: the dynamic dividers at the cold fast corner stall trap integration at 3 ps.
-MAX_STEP = {"tt": "4p", "ss": "4p", "ff": "2p"}
+CORRECTED = 10
+# The step run's first cycles give the count and the correction where the settling run is the
+# fallback; elsewhere two cycles in lock come before the reference step.
+STEP_CYCLE = {True: 10, False: 2}
+STEP_AFTER = 20
+FREQ_STEP = 1e-2
+START_ERROR_PS = 10.0
+T_DIVRST = 2e-9
+# the compared feedback edge is the first after this, so the ring and replica have settled
+T_FIRST = 4e-9
+OPEN_STOP = 7.5e-9
+# Largest time step. 5 ps stops with "Timestep too small" on kit-flop edges at tt and on the dynamic
+# dividers at ff, so a run that stops is repeated once at the second step.
+MAX_STEP = {"tt": ("4p", "2p"), "ss": ("4p", "2p"), "ff": ("3p", "2p"), "event": ("5p", "3p")}
 WINDOW = (0.20, 0.50)
+# Above this the settling run takes the fallback with the event-driven ring and dividers.
+WHOLE_LIMIT_S = 20 * 60
+RING_EDGE = 15e-12
+DIVIDER_DELAY = 30e-12
 
-# preset band per corner, from the oscillator bench
-BAND = {"tt": 3, "ss": 3, "ff": 4}
-V_GUESS = {"tt": 0.36, "ss": 0.26, "ff": 0.38}
+BAND = {"tt": 3, "ss": 3, "ff": 5}
+V_GUESS = {"tt": 0.35, "ss": 0.24, "ff": 0.25}
 
-PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)"]
-NAMES = ["ref", "ref_r", "fb_r", "t4_p0", "i_vdd", "vctrl"]
+PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.p6)",
+          "v(t1_p6)"]
+NAMES = ["ref", "ref_r", "fb_r", "t4_p0", "i_vdd", "vctrl", "p6", "t1_p6"]
+
+# Static levels of the top level's control pins; band and pump code bits are added per run.
+LEVELS = {"en": 1, "fast": 0, "nsel": 1, "pre": 0, "hi": 0, "sel1": 0, "sel0": 0}
+OUTPUT_LOADS = {"presc_q": "1f", "bbs_q": "1f", "ref_logic": "2f"}
 
 DECK = """\
 * Scilane loop at {corner}: {title}
 .include {header}
 .include {netlist}
-.include {root}/analog/sl_pll.sp
+.include {top}
 {extra}
 * Supply ramp from 0 V. The band-leg filter caps start at their operating point, found first on sl_bias
 * alone, because they take far longer than one run to charge. The pband cap hangs from vdd, so its start
@@ -49,44 +70,18 @@ vdd vdd 0 pwl(0 0 200p {{vdd}})
 vss vss 0 0
 
 * reference pin: 20 ps edges through 100 ohm
-vrefsrc refsrc 0 pulse(0 {{vdd}} {td} 20p 20p {thigh} {tref})
+vrefsrc refsrc 0 {reference}
 rref refsrc ref 100
-
-* sequencer levels through 1 kohm
-ven en_s 0 pwl(0 0 200p {{vdd}})
-vfast fast_s 0 0
-vdivrst divrst_s 0 pwl(0 0 200p {{vdd}} {tdivrst} {{vdd}} {tdivrst_end} 0)
-vhold hold_s 0 {hold}
-vpre pre_s 0 0
-vhi hi_s 0 0
-vnsel nsel_s 0 pwl(0 0 200p {{vdd}})
-{codes}
-ren en_s en 1k
-rfast fast_s fast 1k
-rdivrst divrst_s divrst 1k
-rhold hold_s hold 1k
-rpre pre_s pre 1k
-rhi hi_s hi 1k
-rnsel nsel_s nsel 1k
-
-xpll vdd vss ref en fast band2 band1 band0 nsel icp5 icp4 icp3 icp2 icp1 icp0 pre hi hold divrst
-+ presc_q bbs_q ref_logic
-+ t1_p0 t1_p1 t1_p2 t1_p3 t1_p4 t1_p5 t1_p6 t1_p7 t2_p0 t2_p1 t2_p2 t2_p3 t2_p4 t2_p5 t2_p6 t2_p7
-+ t3_p0 t3_p1 t3_p2 t3_p3 t3_p4 t3_p5 t3_p6 t3_p7 t4_p0 t4_p1 t4_p2 t4_p3 t4_p4 t4_p5 t4_p6 t4_p7 sl_pll
-cpresc presc_q 0 1f
-cbbs bbs_q 0 1f
-creflogic ref_logic 0 2f
 cwref ref 0 0.5f
-cwen en 0 0.5f
-cwfast fast 0 0.5f
-cwdivrst divrst 0 0.5f
-cwhold hold 0 0.5f
-cwpre pre 0 0.5f
-cwhi hi 0 0.5f
-cwnsel nsel 0 0.5f
-{code_wires}
 
-.ic v(xpll.vctrl)={vctrl} v(xpll.xlpf.mid)={vctrl} v(xpll.nband)={nband} v(xpll.pband)={pband}
+* control pins through 1 kohm
+{controls}
+
+xpll {ports} sl_pll
+{loads}
+
+.ic v(xpll.vctrl)={vctrl} v(xpll.xlpf.mid)={mid} v(xpll.nband)={nband} v(xpll.pband)={pband}
+.save {probes}
 .option klu rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}
 .control
@@ -96,7 +91,6 @@ wrdata {wave} {probes}
 .end
 """
 
-
 BIAS_DECK = """\
 * sl_bias operating point at {corner}
 .include {header}
@@ -104,7 +98,7 @@ BIAS_DECK = """\
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
-xbias vdd 0 en fast nbias pbias nband pband vlo vhi sl_bias
+xbias {ports} sl_bias
 .control
 op
 echo "nband_v = $&v(nband)"
@@ -114,22 +108,62 @@ echo "pband_v = $&v(pband)"
 """
 
 
-def code_sources(band, icp):
-    lines = []
-    for bit in range(3):
-        level = "pwl(0 0 200p {vdd})" if (band >> bit) & 1 else "0"
-        lines.append(f"vband{bit} band{bit}_s 0 {level}")
-        lines.append(f"rband{bit} band{bit}_s band{bit} 1k")
-    for bit in range(6):
-        level = "pwl(0 0 200p {vdd})" if (icp >> bit) & 1 else "0"
-        lines.append(f"vicp{bit} icp{bit}_s 0 {level}")
-        lines.append(f"ricp{bit} icp{bit}_s icp{bit} 1k")
-    return "\n".join(lines)
+def subckt_ports(path, name):
+    """Port list of subcircuit name in a netlist file."""
+    text = open(path).read().replace("\n+", " ")
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)", text)
+    if not found:
+        raise RuntimeError(f"{name} not found in {path}")
+    return found.group(1).split()
 
 
-def code_wires():
-    names = [f"band{bit}" for bit in range(3)] + [f"icp{bit}" for bit in range(6)]
-    return "\n".join(f"cw{name} {name} 0 0.5f" for name in names)
+def probes(whole):
+    """Probes in NAMES order; the pruned fallback top has no spine tap on phase 6, so p6 stands in."""
+    return PROBES if whole else [("v(xpll.p6)" if probe == "v(t1_p6)" else probe) for probe in PROBES]
+
+
+PRUNED_NODE = re.compile(r"^(p[1-7]|t[1-4]_p[1-7]|[a-z]+[0-9]*_p[1-7]|d[dpf][1-7])$")
+
+
+def prune_phases(text, name):
+    """Subcircuit text without the device lines that touch phases 1 to 7 (instances other than
+    N, C and R lines are kept)."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "NnCcRr" and any(PRUNED_NODE.match(w.lower()) for w in words[1:]):
+            skipping = True
+            continue
+        kept.append(line)
+    text = "\n".join(kept) + "\n"
+    return re.sub(r"(?im)^(\.subckt\s+)\S+", rf"\g<1>{name}", text, count=1).replace(
+        ".ends sl_spine", f".ends {name}") if name != "sl_pll" else text
+
+
+def reference_source(edges, vdd):
+    """PWL of a 50 % reference with 20 ps edges, rising at each time in edges (and falling between)."""
+    points = [(0.0, 0.0)]
+    for k, rise in enumerate(edges):
+        period = (edges[k + 1] - rise) if k + 1 < len(edges) else (rise - edges[k - 1])
+        fall = rise + period / 2
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def reference_edges(first, count, step_cycle=None, step=0.0):
+    """Rising-edge times of the pin source: period T_REF, then T_REF / (1 + step) from step_cycle on."""
+    edges = [first]
+    for k in range(1, count):
+        period = T_REF if step_cycle is None or k <= step_cycle else T_REF / (1.0 + step)
+        edges.append(edges[-1] + period)
+    return np.array(edges)
+
+
+class StepStall(Exception):
+    """ngspice stopped with 'Timestep too small'."""
 
 
 class Bench:
@@ -141,105 +175,144 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.dir = os.environ["SIGNOFF_DIR"]
         self.band = args.band if args.band is not None else BAND[self.corner]
+        self.whole = args.whole
         self.icp = ICP_NOMINAL
-        self.extra = ""
-        self.behavioural = args.behavioural
         self.log = open(os.path.join(self.dir, "loop_runs.log"), "a")
-
-    def without_ring(self, netlist):
-        text = open(netlist).read()
-        text, count = re.subn(r"(?ims)^\.subckt\s+sl_vco\b.*?^\.ends\b[^\n]*\n", "", text)
-        if count != 1:
-            raise RuntimeError("sl_vco not found once in the netlist")
-        path = os.path.join(self.dir, "cells_fitted_ring.spice")
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
-
-    def max_step(self):
-        # The closed run with the fitted ring stopped with "Timestep too small" at 4 ps at tt.
-        return "2p" if self.extra else MAX_STEP[self.corner]
-
-    def use_fitted_ring(self):
-        f0, kv, k2, v0 = self.fit
-        self.netlist = self.without_ring(self.netlist)
-        self.extra = "\n".join([
-            f".include {self.root}/benches/behav/osc_fit.sp",
-            f".param fit_f0={f0:.6e} fit_kv={kv:.6e} fit_k2={k2:.6e} fit_v0={v0:.6f}"])
-        self.note(f"fitted ring from the open-loop runs: {f0 / 1e9:.5f} GHz at {v0:.4f} V, "
-                  f"{kv / 1e9:.4f} GHz/V, {k2 / 1e9:.3f} GHz/V^2; the runs below use it in place of sl_vco")
+        self.cpu_total = 0.0
+        self.pll_ports = subckt_ports(os.path.join(self.root, "analog", "sl_pll.sp"), "sl_pll")
 
     def note(self, text):
         print(text, flush=True)
         self.log.write(text + "\n")
         self.log.flush()
 
-    def deck(self, name, vctrl, td, tstop, hold_release=None):
-        hold = "pwl(0 0 200p {vdd}"
-        if hold_release is not None:
-            hold += f" {hold_release:.6e} {{vdd}} {hold_release + 20e-12:.6e} 0"
-        hold += ")"
+    # decks
+
+    def controls(self, hold_release):
+        lines, loads = [], []
+        for port in self.pll_ports:
+            if port in ("vdd", "vss", "ref") or port in OUTPUT_LOADS or re.fullmatch(r"t\d_p\d", port):
+                continue
+            level = self.level(port, hold_release)
+            lines.append(f"v{port} {port}_s 0 {level}")
+            lines.append(f"r{port} {port}_s {port} 1k")
+            lines.append(f"cw{port} {port} 0 0.5f")
+        for port, cap in OUTPUT_LOADS.items():
+            if port in self.pll_ports:
+                loads.append(f"c{port} {port} 0 {cap}")
+        return "\n".join(lines), "\n".join(loads)
+
+    def level(self, port, hold_release):
+        ramp = "pwl(0 0 200p {vdd})"
+        match = re.fullmatch(r"(band|icp)(\d)", port)
+        if match:
+            code = self.band if match.group(1) == "band" else self.icp
+            return ramp if (code >> int(match.group(2))) & 1 else "0"
+        if port == "divrst":
+            return f"pwl(0 0 200p {{vdd}} {T_DIVRST:.6e} {{vdd}} {T_DIVRST + 20e-12:.6e} 0)"
+        if port == "hold":
+            if hold_release is None:
+                return ramp
+            return f"pwl(0 0 200p {{vdd}} {hold_release:.6e} {{vdd}} {hold_release + 20e-12:.6e} 0)"
+        if port not in LEVELS:
+            raise RuntimeError(f"sl_pll port {port} has no level in the loop bench")
+        return ramp if LEVELS[port] else "0"
+
+    def write_deck(self, name, vctrl, ref_edges, tstop, hold_release=None, mid=None, extra="",
+                   netlist=None, top=None, maxstep="4p"):
+        controls, loads = self.controls(hold_release)
         text = DECK.format(
-            corner=self.corner, title=name, header=self.header, netlist=self.netlist,
-            root=self.root, extra=self.extra, td=f"{td:.6e}", thigh=f"{T_REF / 2 - 20e-12:.6e}",
-            tref=f"{T_REF:.6e}",
-            tdivrst=f"{T_DIVRST:.6e}", tdivrst_end=f"{T_DIVRST + 20e-12:.6e}", hold=hold,
-            codes=code_sources(self.band, self.icp), code_wires=code_wires(), vctrl=f"{vctrl:.6f}",
+            corner=self.corner, title=name, header=self.header, netlist=netlist or self.netlist,
+            top=top or os.path.join(self.root, "analog", "sl_pll.sp"),
+            extra=extra, reference=reference_source(ref_edges, self.vdd),
+            controls=controls, ports=" ".join(self.pll_ports), loads=loads,
+            vctrl=f"{vctrl:.6f}", mid=f"{vctrl if mid is None else mid:.6f}",
             nband=f"{self.nband:.6f}", pband=f"{self.pband - self.vdd:.6f}", tstop=f"{tstop:.6e}",
-            maxstep=self.max_step(), wave=f"{name}.txt", probes=" ".join(PROBES))
+            maxstep=maxstep, wave=f"{name}.txt", probes=" ".join(probes(top is None)))
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(text)
         return path
 
-    def simulate(self, name, vctrl, td, tstop, hold_release=None):
-        deck = self.deck(name, vctrl, td, tstop, hold_release)
+    def simulate(self, name, *args, steps=None, **kwargs):
+        steps = steps or MAX_STEP[self.corner]
+        for attempt, maxstep in enumerate(steps):
+            try:
+                return self.simulate_once(name, *args, maxstep=maxstep, **kwargs)
+            except StepStall as stall:
+                if attempt + 1 == len(steps):
+                    raise RuntimeError(str(stall)) from None
+                self.note(f"{stall}; run {name} again with the step capped at {steps[attempt + 1]}")
+
+    def simulate_once(self, name, *args, **kwargs):
+        deck = self.write_deck(name, *args, **kwargs)
         logpath = os.path.join(self.dir, f"{name}.log")
-        before = os.times().children_user
         wall = time.time()
         with open(logpath, "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, stdout=log,
-                                    stderr=subprocess.STDOUT, check=False)
-        cpu = os.times().children_user - before
+            result = subprocess.run(["/usr/bin/time", "-f", "cpu_seconds %U %S", "ngspice", "-b", deck],
+                                    cwd=self.dir, stdout=log, stderr=subprocess.STDOUT, check=False)
         text = open(logpath, errors="replace").read()
-        bad = re.search(r"(?i)(timestep too small|aborted|error:|doAnalyses)", text)
-        if result.returncode != 0 or bad:
+        used = re.findall(r"^cpu_seconds ([0-9.]+) ([0-9.]+)$", text, re.M)
+        cpu = float(used[-1][0]) + float(used[-1][1]) if used else float("nan")
+        self.cpu_total += cpu if np.isfinite(cpu) else 0.0
+        if re.search(r"(?i)timestep too small", text):
+            raise StepStall(f"ngspice run {name} stopped with 'Timestep too small' at a {kwargs['maxstep']} cap")
+        bad = re.search(r"(?i)(aborted|error:|doAnalyses)", text)
+        if result.returncode != 0 or bad or not used:
             why = bad.group(0) if bad else f"exit {result.returncode}"
             raise RuntimeError(f"ngspice run {name} failed ({why}); see {logpath}")
         wave = measure.load_wrdata(os.path.join(self.dir, f"{name}.txt"), NAMES)
-        return wave, time.time() - wall, cpu
+        self.note(f"cpu: run {name}, {cpu:.0f} s for {kwargs.get('tstop', args[2]) * 1e9:.1f} ns, "
+                  f"{len(wave[0])} time points at a {kwargs['maxstep']} cap, wall {time.time() - wall:.0f} s")
+        return wave, cpu
 
     def edges(self, wave, name, after=0.0):
         t, signals = wave
         found = measure.crossings(t, signals[name], self.vdd / 2, "rise")
         return found[found > after]
 
-    def frequency(self, wave):
+    # open loop
+
+    def bias_point(self):
+        deck = os.path.join(self.dir, "bias_op.sp")
+        nodes = ["0" if port == "vss" else port for port in subckt_ports(self.netlist, "sl_bias")]
+        with open(deck, "w") as handle:
+            handle.write(BIAS_DECK.format(corner=self.corner, header=self.header, netlist=self.netlist,
+                                          ports=" ".join(nodes)))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, capture_output=True, text=True,
+                                check=False)
+        found = dict(re.findall(r"^(nband|pband)_v = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
+        if result.returncode != 0 or set(found) != {"nband", "pband"}:
+            raise RuntimeError("the operating point of sl_bias alone failed; see bias_op.sp")
+        self.nband, self.pband = float(found["nband"]), float(found["pband"])
+        self.note(f"sl_bias operating point: nband {self.nband:.4f} V, pband {self.pband:.4f} V")
+
+    def open_run(self, name, vctrl):
+        """Ring frequency and the first retimed feedback edge with the PFD held, at a given vctrl."""
+        wave, cpu = self.simulate(name, vctrl, reference_edges(1e-9, 3), OPEN_STOP)
         taps = self.edges(wave, "t4_p0", after=T_DIVRST)
         if len(taps) < 10:
-            raise RuntimeError("the ring did not run in the open-loop run")
-        return (len(taps) - 1) / (taps[-1] - taps[0])
-
-    def held_vctrl(self, wave):
+            raise RuntimeError(f"the ring did not run in {name}")
+        fb = self.edges(wave, "fb_r", after=T_FIRST)
+        if len(fb) < 1:
+            raise RuntimeError(f"no retimed feedback edge in {name}")
         t, signals = wave
-        window = t > T_DIVRST
-        return float(np.mean(signals["vctrl"][window]))
+        held = float(np.mean(signals["vctrl"][t > T_DIVRST]))
+        return {"freq": (len(taps) - 1) / (taps[-1] - taps[0]), "fb": float(fb[0]), "held": held,
+                "cpu": cpu, "span": OPEN_STOP}
 
     def lock_voltage(self):
         target = N_DIV * F_REF
         guess = V_GUESS[self.corner]
         for attempt in range(4):
             points = [guess - 0.02, guess, guess + 0.02]
-            tstop = T_DIVRST + 10e-9
             with concurrent.futures.ThreadPoolExecutor(3) as pool:
-                runs = list(pool.map(
-                    lambda item: self.simulate(f"open{attempt}_{item[0]}", item[1], OPEN_REF_DELAY, tstop),
-                    enumerate(points)))
-            freqs = [self.frequency(run[0]) for run in runs]
-            held = [self.held_vctrl(run[0]) for run in runs]
-            for volts, freq, kept in zip(points, freqs, held):
-                self.note(f"open loop: band {self.band}, vctrl {volts:.4f} V at the start, {kept:.4f} V "
-                          f"held, {freq / 1e9:.4f} GHz")
+                runs = list(pool.map(lambda item: self.open_run(f"open{attempt}_{item[0]}", item[1]),
+                                     enumerate(points)))
+            freqs = [run["freq"] for run in runs]
+            for volts, run in zip(points, runs):
+                self.note(f"open loop: band {self.band}, vctrl {volts:.4f} V at the start, {run['held']:.4f} V "
+                          f"held, {run['freq'] / 1e9:.5f} GHz, first retimed edge {run['fb'] * 1e9:.4f} ns")
             slope = (freqs[2] - freqs[0]) / (points[2] - points[0])
             if slope <= 0:
                 raise RuntimeError("the ring's frequency does not rise with vctrl")
@@ -248,14 +321,12 @@ class Bench:
             real = [r.real for r in roots if abs(r.imag) < 1e-12]
             volts = min(real, key=lambda r: abs(r - guess)) if real else guess + (target - freqs[1]) / slope
             if abs(volts - guess) <= 0.025:
-                kvco = float(np.polyval(np.polyder(fit), volts))
-                # The fitted ring sees vctrl as held, which sits about a millivolt under its start value.
-                ring = np.polyfit(held, freqs, 2)
-                shift = float(np.mean(np.subtract(points, held)))
-                at = volts - shift
-                self.fit = (float(np.polyval(ring, at)), float(np.polyval(np.polyder(ring), at)),
-                            float(ring[0]), at)
-                return volts, kvco
+                self.curve = fit
+                self.curve_points = (points, freqs)
+                self.kvco = float(np.polyval(np.polyder(fit), volts))
+                self.first_fb = float(np.polyval(np.polyfit(points, [run["fb"] for run in runs], 2), volts))
+                self.open_cpu_per_ns = float(np.mean([run["cpu"] / (run["span"] * 1e9) for run in runs]))
+                return volts
             if volts < WINDOW[0] - 0.05 and self.band > 0:
                 self.band -= 1
                 self.note(f"lock voltage {volts:.3f} V lies below the window: band {self.band}")
@@ -266,103 +337,276 @@ class Bench:
                 guess = float(np.clip(volts, 0.1, self.vdd - 0.1))
         raise RuntimeError(f"lock voltage did not converge (last estimate {guess:.3f} V)")
 
-    def bias_point(self):
-        deck = os.path.join(self.dir, "bias_op.sp")
-        with open(deck, "w") as handle:
-            handle.write(BIAS_DECK.format(corner=self.corner, header=self.header, netlist=self.netlist))
-        result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, capture_output=True, text=True,
-                                check=False)
-        found = dict(re.findall(r"^(nband|pband)_v = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
-        if result.returncode != 0 or set(found) != {"nband", "pband"}:
-            raise RuntimeError("the operating point of sl_bias alone failed; see bias_op.sp")
-        self.nband, self.pband = float(found["nband"]), float(found["pband"])
-        self.note(f"sl_bias operating point: nband {self.nband:.4f} V, pband {self.pband:.4f} V")
+    # fallback netlist
+
+    def fallback_netlist(self):
+        """Cells without the ring and dividers, their event-driven stand-ins, and a top level pruned to
+        what the loop can see.
+
+        The stand-in drives every ring phase from an ideal edge, so the spine trunks and dummies of
+        phases 1 to 7 no longer load or feed anything the loop measures, and they are left out of
+        this run. The divider takes phase 6 straight from the stand-in, with the first spine
+        segment's delay added to its own."""
+        text = open(self.netlist).read()
+        for name in ("sl_vco", "sl_div2", "sl_div68", "sl_presc"):
+            text, count = re.subn(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", "", text)
+            if count != 1:
+                raise RuntimeError(f"{name} not found once in the netlist")
+        spine = re.search(r"(?ims)^\.subckt\s+sl_spine\b.*?^\.ends\b[^\n]*\n", text)
+        if not spine:
+            raise RuntimeError("sl_spine not found in the netlist")
+        text += "\n" + prune_phases(spine.group(0), "sl_spine_p0") + "\n"
+        cells = os.path.join(self.dir, "cells_event_ring.spice")
+        with open(cells, "w") as handle:
+            handle.write(text)
+
+        top = open(os.path.join(self.root, "analog", "sl_pll.sp")).read()
+        top = re.sub(r"(?m)^(xspine\b(?:.*\n\+.*)*?\s)sl_spine\s*$", r"\1sl_spine_p0", top)
+        top = re.sub(r"(?m)^(xdiv2\s+\S+\s+\S+\s+)t1_p6\b", r"\1p6", top)
+        if "sl_spine_p0" not in top or not re.search(r"(?m)^xdiv2\s+\S+\s+\S+\s+p6\b", top):
+            raise RuntimeError("sl_pll's spine or divider instance has an unexpected form")
+        top = prune_phases(top, "sl_pll")
+        top_path = os.path.join(self.dir, "sl_pll_event_ring.sp")
+        with open(top_path, "w") as handle:
+            handle.write(top)
+
+        stand_in = os.path.join(self.dir, "event_blocks.spice")
+        tap1 = self.spine_tap1_delay()
+        with open(stand_in, "w") as handle:
+            handle.write(event_blocks.ring_text(self.corner, self.band, self.vdd, self.curve, self.vlock,
+                                                RING_EDGE, phases=(0, 2, 6)))
+            handle.write(event_blocks.divider_text(self.corner, self.vdd, N_DIV // 2, DIVIDER_DELAY + tap1,
+                                                   DIVIDER_DELAY, RING_EDGE))
+        self.note(f"fallback deck: event-driven ring at {self.vlock:.4f} V +-80 mV from the open-loop fit, "
+                  f"dividers with {DIVIDER_DELAY * 1e12:.0f} ps clock-to-output and {tap1 * 1e12:.1f} ps of "
+                  f"first spine segment; spine trunk and dummies of phase 0 only, ring phases 0, 2 "
+                  f"(prescaler) and 6 (divider) driven")
+        return cells, f".include {stand_in}", top_path
+
+    # runs
+
+    def aimed_reference(self, first_fb, count, step_cycle=None):
+        """Pin edges whose first compared edge after the release lies START_ERROR_PS before first_fb."""
+        first = first_fb - START_ERROR_PS * 1e-12 - self.ref_delay
+        while first - T_REF > 0.6e-9:
+            first -= T_REF
+        edges = reference_edges(first, count, step_cycle, FREQ_STEP if step_cycle is not None else 0.0)
+        index = int(np.argmin(np.abs(edges + self.ref_delay - (first_fb - START_ERROR_PS * 1e-12))))
+        return edges, index
+
+    def settling_run(self, name, netlist=None, extra="", top=None, first_fb=None, steps=None):
+        edges, index = self.aimed_reference(first_fb, CYCLES + 8)
+        release = edges[index] + self.ref_delay - 0.4 * T_REF
+        tstop = release + (CYCLES + 0.5) * T_REF
+        wave, cpu = self.simulate(name, self.vlock, edges, tstop, hold_release=release, netlist=netlist,
+                                  extra=extra, top=top, steps=steps)
+        return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
+
+    def step_run(self, name):
+        edges, index = self.aimed_reference(self.first_fb, self.step_cycle + STEP_AFTER + 8, None)
+        step_at = index + self.step_cycle
+        edges, _ = self.aimed_reference(self.first_fb, self.step_cycle + STEP_AFTER + 8, step_at)
+        release = edges[index] + self.ref_delay - 0.4 * T_REF
+        tstop = edges[step_at + STEP_AFTER] + self.ref_delay + 0.6 * T_REF
+        wave, cpu = self.simulate(name, self.vlock, edges, tstop, hold_release=release)
+        return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
+
+    def reference_delay(self):
+        """Pin-to-ref_r delay from the first open-loop run."""
+        wave = measure.load_wrdata(os.path.join(self.dir, "open0_1.txt"), NAMES)
+        pin = self.edges(wave, "ref", after=0.5e-9)
+        out = self.edges(wave, "ref_r", after=0.5e-9)
+        self.ref_delay = float(np.median(measure.pair_errors(pin[:2], out)[:2]))
+        self.note(f"reference path delay, pin to ref_r: {self.ref_delay * 1e12:.2f} ps")
+
+    def errors(self, run, count):
+        ref_r = self.edges(run["wave"], "ref_r", after=run["release"])
+        fb_r = self.edges(run["wave"], "fb_r", after=run["release"] - 0.1 * T_REF)
+        errors = measure.pair_errors(ref_r[:count], fb_r)
+        if len(errors) < count or not np.all(np.isfinite(errors[:count])):
+            raise RuntimeError(f"only {np.sum(np.isfinite(errors))} compared edges where {count} are needed")
+        return errors[:count], ref_r[:count]
+
+    def vctrl_at(self, run, times):
+        t, signals = run["wave"]
+        return np.interp(times, t, signals["vctrl"])
+
+    # model
+
+    def model_params(self):
+        """Model parameters for this loop: the band curve of the open-loop runs, the pump at its code,
+        the PFD and the path delays."""
+        folder = os.path.join(self.dir, "fit")
+        command = [sys.executable, os.path.join(self.root, "model", "fit.py"), "--corner", self.corner,
+                   "--out", folder, "--parts", "pump,pfd,delays", "--code", str(self.icp), "--jobs", "2"]
+        wall = time.time()
+        result = subprocess.run(command, cwd=self.root, capture_output=True, text=True, check=False)
+        with open(os.path.join(self.dir, "fit.log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        path = os.path.join(folder, "params.json")
+        if result.returncode != 0 or not os.path.isfile(path):
+            raise RuntimeError("the pump, PFD and delay fits failed; see fit.log")
+        params = json.load(open(path))
+        params["ring"] = {"bands": {str(self.band): {"v": [float(v) for v in self.curve_points[0]],
+                                                     "f": [float(f) for f in self.curve_points[1]]}},
+                          "coef": {str(self.band): [float(c) for c in self.curve]}}
+        params["n"] = N_DIV
+        path = os.path.join(self.dir, "model_params.json")
+        with open(path, "w") as handle:
+            json.dump(params, handle, indent=1)
+        self.note(f"fits for the model: pump at code {self.icp}, PFD and delays in {time.time() - wall:.0f} s "
+                  f"wall; the ring's band curve from the open-loop runs")
+        return path
+
+    def model_run(self, params, start_error, cycles, step_cycle=None):
+        import run_model  # noqa: E402
+        return run_model.run_model(params, band=self.band, icp=self.icp, n=N_DIV, vctrl=self.vlock,
+                                   vc1=self.vlock, start_error=float(start_error), cycles=cycles,
+                                   freq_step=FREQ_STEP if step_cycle is not None else 0.0,
+                                   step_cycle=step_cycle or 0, run_dir=os.path.join(self.dir, "model"))
+
+    # whole bench
 
     def run(self):
-        kind = "fitted ring in the closed run" if self.behavioural else "whole loop on transistors"
-        self.note(f"loop bench at {self.corner}: schematic, {kind}, N {N_DIV}")
+        self.note(f"loop bench at {self.corner}: schematic, N {N_DIV}, max step "
+                  f"{MAX_STEP[self.corner][0]} ({MAX_STEP[self.corner][1]} for a run that stops)")
         self.bias_point()
-        vlock, kvco = self.lock_voltage()
-        self.icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / kvco), 1, 63))
-        self.note(f"lock voltage {vlock:.4f} V in band {self.band} (open-loop interpolation), "
-                  f"Kvco {kvco / 1e9:.3f} GHz/V, so icp {self.icp} keeps the nominal loop gain")
-        if not WINDOW[0] <= vlock <= WINDOW[1]:
+        self.vlock = self.lock_voltage()
+        self.icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / self.kvco), 1, 63))
+        self.note(f"lock voltage {self.vlock:.4f} V in band {self.band} (open-loop interpolation), "
+                  f"Kvco {self.kvco / 1e9:.3f} GHz/V, so icp {self.icp} keeps the nominal loop gain; "
+                  f"first retimed edge at the lock voltage {self.first_fb * 1e9:.4f} ns (interpolated)")
+        if not WINDOW[0] <= self.vlock <= WINDOW[1]:
             self.note(f"lock voltage lies outside the control window {WINDOW}")
-        if self.behavioural:
-            self.use_fitted_ring()
+        self.reference_delay()
 
-        probe, _, _ = self.simulate("open_lock", vlock, OPEN_REF_DELAY, T_FIRST + 2 * T_REF)
-        freq = self.frequency(probe)
-        self.note(f"open loop at the lock voltage: {freq / 1e9:.5f} GHz")
-        fb_edges = self.edges(probe, "fb_r", after=T_FIRST)
-        ref_pin = self.edges(probe, "ref", after=0.5e-9)
-        ref_out = self.edges(probe, "ref_r", after=0.5e-9)
-        ref_delay = float(np.median(measure.pair_errors(ref_pin[:4], ref_out)[:4]))
-        pin_delay = ref_pin[0] - OPEN_REF_DELAY
-        target = fb_edges[0]
-        td = (target - START_ERROR_PS * 1e-12 - ref_delay - pin_delay) % T_REF
-        hold_release = target - 0.4 * T_REF
-        self.note(f"pin edge {pin_delay * 1e12:.2f} ps after the source's delay; reference path delay "
-                  f"{ref_delay * 1e12:.2f} ps; first compared feedback edge at "
-                  f"{target * 1e9:.4f} ns; reference delay {td * 1e9:.4f} ns; hold released at "
-                  f"{hold_release * 1e9:.4f} ns")
+        estimate = self.open_cpu_per_ns * (CYCLES + 2) * T_REF * 1e9
+        fallback = not self.whole and self.corner != "tt" and estimate > WHOLE_LIMIT_S
+        self.step_cycle = STEP_CYCLE[fallback]
+        self.note(f"whole settling deck estimated at {estimate / 60:.0f} CPU minutes: "
+                  + ("the settling run takes the fallback (event-driven ring and dividers)" if fallback
+                     else "the settling run is on transistors"))
 
-        tstop = hold_release + (CYCLES + 0.5) * T_REF
-        wave, wall, cpu = self.simulate("closed", vlock, td, tstop, hold_release)
-        self.report(wave, hold_release, tstop, wall, cpu)
+        with concurrent.futures.ThreadPoolExecutor(3) as pool:
+            if fallback:
+                settle = pool.submit(self.fallback_settling)
+            else:
+                settle = pool.submit(self.settling_run, "settle", first_fb=self.first_fb)
+            step = pool.submit(self.step_run, "step")
+            params = pool.submit(self.model_params)
+            settle, step, params = settle.result(), step.result(), params.result()
+        self.report(settle, step, params, fallback)
 
-    def report(self, wave, hold_release, tstop, wall, cpu):
+    def spine_tap1_delay(self):
+        """Ring phase 6 to its spine tap 1, from the first open-loop run (interpolated rising edges)."""
+        wave = measure.load_wrdata(os.path.join(self.dir, "open0_1.txt"), NAMES)
+        ring = self.edges(wave, "p6", after=T_DIVRST)
+        tap = self.edges(wave, "t1_p6", after=T_DIVRST)
+        delays = [tap[tap > edge][0] - edge for edge in ring[:-2] if np.any(tap > edge)]
+        if len(delays) < 4:
+            raise RuntimeError("phase 6 and its first tap have too few edges in open0_1")
+        return float(np.median(delays))
+
+    def fallback_settling(self):
+        netlist, extra, top = self.fallback_netlist()
+        wave, _ = self.simulate("open_event", self.vlock, reference_edges(1e-9, 3), OPEN_STOP,
+                                netlist=netlist, extra=extra, top=top, steps=MAX_STEP["event"])
+        fb = self.edges(wave, "fb_r", after=T_FIRST)
+        if len(fb) < 1:
+            raise RuntimeError("no retimed feedback edge in open_event")
+        self.note(f"event-driven ring: first retimed edge {fb[0] * 1e9:.4f} ns at the lock voltage")
+        return self.settling_run("settle_event", netlist=netlist, extra=extra, top=top,
+                                 first_fb=float(fb[0]), steps=MAX_STEP["event"])
+
+    def report(self, settle, step, params, fallback):
+        settle_name = "settle_event" if fallback else "settle"
+        errors, ref_r = self.errors(settle, CYCLES)
+        wave = settle["wave"]
         t, signals = wave
-        ref_r = self.edges(wave, "ref_r", after=hold_release)
-        fb_r = self.edges(wave, "fb_r", after=hold_release - 0.1 * T_REF)
-        errors = measure.pair_errors(ref_r[:CYCLES], fb_r)
-        if len(errors) < CYCLES:
-            raise RuntimeError(f"only {len(errors)} compared edges in the closed-loop run")
-        pin = self.edges(wave, "ref", after=hold_release)
-        tap = self.edges(wave, "t4_p0", after=hold_release - T_REF)
+        pin = self.edges(wave, "ref", after=settle["release"] - 0.05e-9)
+        tap = self.edges(wave, "t4_p0", after=settle["release"] - T_REF)
         first = CYCLES - JUDGED
         t1 = pin[CYCLES - 1]
         t0 = t1 - JUDGED * T_REF
-        lock_pp = measure.lock_pp_ps(errors[:CYCLES], JUDGED)
-        count, fraction = measure.count_err(tap, pin, N_DIV, first - 1, CYCLES - 1)
+        lock_pp = measure.lock_pp_ps(errors, JUDGED)
         settled = float(np.mean(errors[first:CYCLES]))
-        correction = measure.correction_pct(errors, 0, 10, settled)
         spe = measure.spe_ps(pin[:CYCLES], tap, JUDGED)
-        power = measure.power_mw(t, signals["i_vdd"], self.vdd, t0, t1)
-        spur = measure.spur_dbc(t, signals["t4_p0"], F_REF, N_DIV * F_REF, t0, t1)
-        vctrl = signals["vctrl"]
-        window = (t >= t0) & (t <= t1)
-        ripple = 1e3 * (vctrl[window].max() - vctrl[window].min())
-        steps = len(t)
-        self.note(f"closed loop: start error {errors[0] * 1e12:.2f} ps at the PFD, "
-                  f"{(errors[0] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps; error at cycle 10 "
-                  f"{errors[10] * 1e12:.2f} ps, last errors "
-                  + " ".join(f"{e * 1e12:.2f}" for e in errors[first:CYCLES]))
-        self.note(f"closed loop: vctrl ripple {ripple:.2f} mV over the judged cycles, worst cycle "
-                  f"count off N by {fraction:.4f}")
-        self.note(f"cpu: {cpu:.0f} s for {tstop * 1e9:.1f} ns ({cpu / (tstop / T_REF):.1f} s a reference "
-                  f"cycle), {steps} time points, max step {self.max_step()}, wall {wall:.0f} s")
-        if self.behavioural:
-            self.note("figures below: schematic with the fitted behavioural ring, run 'closed' of this corner")
+        self.note(f"run {settle_name}: start error {errors[0] * 1e12:.2f} ps at the PFD, "
+                  f"{(errors[0] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps; "
+                  f"last errors " + " ".join(f"{e * 1e12:.2f}" for e in errors[first:]))
+
+        step_errors, step_ref = self.errors(step, self.step_cycle + STEP_AFTER + 1)
+        step_pin = self.edges(step["wave"], "ref", after=step["release"] - 0.05e-9)
+        step_tap = self.edges(step["wave"], "t4_p0", after=step["release"] - T_REF)
+        self.note("run step: errors " + " ".join(f"{e * 1e12:.2f}" for e in step_errors))
+
+        if fallback:
+            count, fraction = measure.count_err(step_tap, step_pin, N_DIV, 0, CORRECTED)
+            correction = measure.correction_pct(step_errors, 0, CORRECTED, settled)
+            count_run = correction_run = "step (first ten cycles, whole loop on transistors, started in lock)"
         else:
-            self.note("figures below: schematic, run 'closed' of this corner (whole loop on transistors)")
+            count, fraction = measure.count_err(tap, pin, N_DIV, first - 1, CYCLES - 1)
+            correction = measure.correction_pct(errors, 0, CORRECTED, settled)
+            count_run = correction_run = "settle (whole loop on transistors)"
+
+        import compare  # noqa: E402
+        if fallback:
+            model_phase = self.model_run(params, step_errors[0], CORRECTED + 1)
+            agree_phase = compare.agree_pct(model_phase.error, step_errors[:CORRECTED + 1])
+            phase_run = "step, first ten cycles"
+            self.note("model step: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_phase.error))
+        else:
+            model_settle = self.model_run(params, errors[0], CYCLES)
+            agree_phase = compare.agree_pct(model_settle.error, errors)
+            self.note("model settle: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_settle.error))
+            self.note("run settle: errors " + " ".join(f"{e * 1e12:.2f}" for e in errors))
+            phase_run = "settle"
+        model_step = self.model_run(params, step_errors[0], self.step_cycle + STEP_AFTER + 1, self.step_cycle)
+        # vctrl half a period after each reference edge, where the pump's pulses are over
+        v_step = self.vctrl_at(step, step_ref + T_REF / 2)
+        agree_freq = compare.frequency_step_pct(model_step.vctrl_mid, v_step, self.step_cycle)
+        self.note("run step: vctrl change (mV) " + " ".join(
+            f"{1e3 * (v - v_step[self.step_cycle]):.3f}" for v in v_step[self.step_cycle:]))
+        self.note("model step: vctrl change (mV) " + " ".join(
+            f"{1e3 * (v - model_step.vctrl_mid[self.step_cycle]):.3f}" for v in model_step.vctrl_mid[self.step_cycle:]))
+
+        power = spur = None
+        if not fallback:
+            power = measure.power_mw(t, signals["i_vdd"], self.vdd, t0, t1)
+            spur = measure.spur_dbc(t, signals["t4_p0"], F_REF, N_DIV * F_REF, t0, t1)
+
+        run_kind = ("schematic, ring, divide-by-2, divide-by-6/8 and prescaler event-driven, fitted at this "
+                    "corner; everything else on transistors") if fallback else "schematic, whole loop on transistors"
+        self.note(f"figures: lock_pp_ps and spe_ps from run {settle_name} ({run_kind})")
+        self.note(f"figures: count_err and correction_pct from run {count_run}")
+        self.note(f"figures: agree_phase_pct from the model against run {phase_run}; agree_freq_pct from "
+                  f"the model against run step ({FREQ_STEP * 100:.1f} % reference step after {self.step_cycle} "
+                  f"cycles, whole loop on transistors)")
+        if power is not None:
+            self.note(f"figures: power_mw and spur_dbc from run {settle_name}")
+        self.note(f"cpu: bench total {self.cpu_total:.0f} s of ngspice")
         print(f"lock_pp_ps = {lock_pp:.3f}")
         print(f"count_err = {count}")
+        print(f"count_frac = {fraction:.4f}")
         print(f"correction_pct = {correction:.1f}")
         print(f"spe_ps = {spe:.3f}")
-        print(f"power_mw = {power:.3f}")
-        print(f"spur_dbc = {spur:.2f}")
+        print(f"agree_phase_pct = {agree_phase:.1f}")
+        print(f"agree_freq_pct = {agree_freq:.1f}")
+        if power is not None:
+            print(f"power_mw = {power:.3f}")
+            print(f"spur_dbc = {spur:.2f}")
         print(f"start_err_ps = {(errors[0] - settled) * 1e12:.2f}")
         print(f"settled_err_ps = {settled * 1e12:.2f}")
-        print(f"vlock_mv = {1e3 * float(signals['vctrl'][0]):.2f}")
-        print(f"cpu_s_per_cycle = {cpu / (tstop / T_REF):.2f}")
+        print(f"vlock_mv = {1e3 * self.vlock:.2f}")
+        print(f"icp_code = {self.icp}")
+        print(f"ngspice_cpu_s = {self.cpu_total:.0f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, help="band code (default: the corner's preset)")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="fitted behavioural oscillator in place of sl_vco (bench only)")
+    parser.add_argument("--whole", action="store_true",
+                        help="whole loop on transistors at every corner (no fallback)")
     args = parser.parse_args()
     try:
         Bench(args).run()

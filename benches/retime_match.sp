@@ -8,12 +8,35 @@ REFBUF and replica against FBBUF and retimer
 Vsup vdd 0 {vdd}
 Vss vss 0 0
 
-* The reference pin sees a 250 MHz edge and the spine end a 4 GHz clock, with the same source
-* and edge shape, and their rising edges meet at 1 ns and 5 ns. The second meeting is measured.
+* The reference pin sees a 250 MHz edge of 20 ps through 100 ohm, as in the loop. FBBUF sees the far
+* end of a spine trunk, its last two segments copied from sl_spine and driven at 4 GHz. Both edges
+* cross mid-supply near 1 ns and 5 ns, and the second meeting is measured.
 Vref refsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
-Rref refsrc refpin 1k
-Vfb fbsrc 0 pulse(0 {vdd} 250p 20p 20p 105p 250p)
-Rfb fbsrc fbpin 1k
+Rref refsrc refpin 100
+Cref refpin vss 0.5f
+Vfb fbsrc 0 pulse(0 {vdd} 190p 20p 20p 105p 250p)
+Rfb fbsrc s2 1k
+Cs2 s2 vss {0.15f*wscale}
+
+* last two spine segments
+Na3p s3 s2 vdd vdd pmos_rvt l=20n nfin=2 $ segment input, as in sl_spine
+Na3n s3 s2 vss vss nmos_rvt l=20n nfin=2 $ segment input, as in sl_spine
+Nb3p t3 s3 vdd vdd pmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
+Nb3n t3 s3 vss vss nmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
+Nl3p lane3 t3 vdd vdd pmos_rvt l=20n nfin=4 $ lane clock buffer input
+Nl3n lane3 t3 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
+Na4p s4 t3 vdd vdd pmos_rvt l=20n nfin=2 $ segment input, as in sl_spine
+Na4n s4 t3 vss vss nmos_rvt l=20n nfin=2 $ segment input, as in sl_spine
+Nb4p fbpin s4 vdd vdd pmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
+Nb4n fbpin s4 vss vss nmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
+Nl4p lane4 fbpin vdd vdd pmos_rvt l=20n nfin=4 $ lane clock buffer input
+Nl4n lane4 fbpin vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
+Cs3 s3 vss {0.15f*wscale}
+Cw3 t3 vss {4f*wscale}
+Cl3 lane3 vss {0.15f*wscale}
+Cs4 s4 vss {0.15f*wscale}
+Cw4 fbpin vss {4f*wscale}
+Cl4 lane4 vss {0.15f*wscale}
 
 * Divider output, rising half a clock period before the measured edge. The replica's reset is
 * released 2 ns before it.
@@ -27,6 +50,9 @@ Crn rn vss {0.15f*wscale}
 * reference side
 xrefbuf vdd vss refpin refb sl_refbuf
 xreplica vdd vss refb vdd rn ref_r sl_retime
+Nrsp rs1 ref_r vdd vdd pmos_rvt l=40n nfin=1 $ first stage of the replica's self-reset in sl_pll
+Nrsn rs1 ref_r vss vss nmos_rvt l=40n nfin=1 $ first stage of the replica's self-reset in sl_pll
+Crs1 rs1 vss {0.15f*wscale}
 xreflogic vss vdd refb reflogic BUFx2_ASAP7_75t_R
 
 * feedback side
@@ -58,6 +84,10 @@ meas tran rb_lo when v(refb)=$&lo rise=1 td=4.5n
 meas tran rb_hi when v(refb)=$&hi rise=1 td=4.5n
 meas tran fb_lo when v(fbb)=$&lo rise=1 td=4.9n
 meas tran fb_hi when v(fbb)=$&hi rise=1 td=4.9n
+meas tran rp_lo when v(refpin)=$&lo rise=1 td=4.5n
+meas tran rp_hi when v(refpin)=$&hi rise=1 td=4.5n
+meas tran fp_lo when v(fbpin)=$&lo rise=1 td=4.9n
+meas tran fp_hi when v(fbpin)=$&hi rise=1 td=4.9n
 meas tran rbf_lo when v(refb)=$&lo fall=1 td=2.5n
 meas tran rbf_hi when v(refb)=$&hi fall=1 td=2.5n
 
@@ -67,6 +97,9 @@ let buf_diff = fbbuf - refbuf
 let replica = (t_ref_r - t_refpin)*1e12
 let retimer = (t_fb_r - t_fbpin)*1e12
 let diff = retimer - replica
+let flop_diff = diff - buf_diff
+let rp_rise = (rp_hi - rp_lo)*1e12
+let fp_rise = (fp_hi - fp_lo)*1e12
 let rb_rise = (rb_hi - rb_lo)*1e12
 let fb_rise = (fb_hi - fb_lo)*1e12
 let rb_fall = (rbf_lo - rbf_hi)*1e12
@@ -79,5 +112,8 @@ echo "fbbuf_rise_ps = $&fb_rise"
 echo "replica_ps = $&replica"
 echo "retimer_ps = $&retimer"
 echo "retime_diff_ps = $&diff"
+echo "flop_diff_ps = $&flop_diff"
+echo "refpin_rise_ps = $&rp_rise"
+echo "fbpin_rise_ps = $&fp_rise"
 .endc
 .end

@@ -1,30 +1,26 @@
-Ring oscillator tuning over band code and vctrl
+Ring oscillator tuning over band code and vctrl, band legs from sl_bias
 .include analog/sl_vco.sp
+.include analog/sl_bias.sp
 
 * supplies
-* The ring and its loads ramp from 0 V in 200 ps. The ideal bias stays on its own steady rail.
+* The ring and its loads ramp from 0 V in 200 ps, and the band bits ramp with them so that no gate sits
+* above an unpowered ring at the operating point (the ff operating point fails otherwise). The bias
+* block stays on its own steady rail, so the operating point charges its 30 pF band-leg filters.
 vsup vdd 0 pwl(0 0 200p {vdd})
 vload vddl 0 pwl(0 0 200p {vdd})
 vbias vddb 0 {vdd}
 
-* band-leg references
-* We hold nband and pband on 30 pF as the bias block's filter does, so the band gates are settled
-* before the count starts and the ring's gate kick does not ride on them.
-inb vddb nband 20u
-Nnd nband nband 0 0 nmos_rvt l=40n nfin=4 $ reference diode of the bias contract
-cnb nband 0 30p
-ipb pband 0 20u
-Npd pband pband vddb vddb pmos_rvt l=40n nfin=4 $ reference diode of the bias contract
-cpb pband vddb 30p
+* band-leg bias, low-pass in place
+xbias vddb 0 vddb 0 nbias pbias nband pband vlo vhi sl_bias
 
 * control inputs
 vvc vcs 0 0.35
 rvc vcs vctrl 1k
-vb0 b0s 0 0
+vb0 b0s 0 pwl(0 0 200p 0)
 rb0 b0s band0 1k
-vb1 b1s 0 0
+vb1 b1s 0 pwl(0 0 200p 0)
 rb1 b1s band1 1k
-vb2 b2s 0 0
+vb2 b2s 0 pwl(0 0 200p 0)
 rb2 b2s band2 1k
 
 xvco vdd 0 vctrl band2 band1 band0 nband pband p0 p1 p2 p3 p4 p5 p6 p7 sl_vco
@@ -57,8 +53,7 @@ let vbias = v(vddb)
 setplot const
 let vfull = op1.vbias
 let vhalf = vfull/2
-let fgrid = vector(72)*0
-let pgrid = vector(72)*0
+let fgrid = vector(56)*0
 
 * sweep
 let code = 0
@@ -66,27 +61,24 @@ while code < 8
   let bit0 = vfull*(code - 2*floor(code/2))
   let bit1 = vfull*(floor(code/2) - 2*floor(code/4))
   let bit2 = vfull*floor(code/4)
-  alter vb0 dc = $&bit0
-  alter vb1 dc = $&bit1
-  alter vb2 dc = $&bit2
-  let vi = 15
-  while vi < 56
+  alter @vb0[pwl] = [ 0 0 200p $&bit0 ]
+  alter @vb1[pwl] = [ 0 0 200p $&bit1 ]
+  alter @vb2[pwl] = [ 0 0 200p $&bit2 ]
+  let vi = 20
+  while vi < 51
     let vc = vi/100
     alter vvc dc = $&vc
     tran 1p 4n 0 4p
     let ta = 0
     let tb = 0
-    let iring = 0
     meas tran ta when v(p0)=$&vhalf rise=1 td=1.5n
     meas tran tb when v(p0)=$&vhalf rise=4 td=1.5n
     let fg = 0
     if tb > ta
       let fg = 3/(tb - ta)/1e9
-      meas tran iring avg i(vsup) from=$&ta to=$&tb
     end
-    let idx = code*9 + (vi - 15)/5
+    let idx = code*7 + (vi - 20)/5
     let fgrid[idx] = fg
-    let pgrid[idx] = -iring*vfull*1e3
     echo "f_b{$&code}_v0{$&vi} = $&fg"
     setplot const
     destroy all
@@ -95,21 +87,27 @@ while code < 8
   let code = code + 1
 end
 
-* summary over the 0.20 to 0.50 V window (grid columns 1 to 7)
-let fmin_ghz = fgrid[1]
-let fmax_ghz = fgrid[70]
+* summary
+* A band's fine range is its span over the window divided by the step to the next band at 0.20 V.
+let fmin_ghz = fgrid[0]
+let fmax_ghz = fgrid[55]
 let overlap_pct = 1000
+let fine_steps = 1000
 let k = 0
 while k < 7
-  let span_lo = fgrid[9*k + 7] - fgrid[9*k + 1]
-  let span_hi = fgrid[9*k + 16] - fgrid[9*k + 10]
+  let span_lo = fgrid[7*k + 6] - fgrid[7*k]
+  let span_hi = fgrid[7*k + 13] - fgrid[7*k + 7]
   let narrow = span_lo
   if span_hi < span_lo
     let narrow = span_hi
   end
-  let share = 100*(fgrid[9*k + 7] - fgrid[9*k + 10])/narrow
+  let share = 100*(fgrid[7*k + 6] - fgrid[7*k + 7])/narrow
   if share < overlap_pct
     let overlap_pct = share
+  end
+  let steps = span_lo/(fgrid[7*k + 7] - fgrid[7*k])
+  if steps < fine_steps
+    let fine_steps = steps
   end
   let k = k + 1
 end
@@ -120,13 +118,13 @@ let lock_vctrl = 0
 let kvco_ghz_per_v = 0
 let k = 0
 while k < 8
-  let j = 1
-  while j < 7
-    let f1 = fgrid[9*k + j]
-    let f2 = fgrid[9*k + j + 1]
+  let j = 0
+  while j < 6
+    let f1 = fgrid[7*k + j]
+    let f2 = fgrid[7*k + j + 1]
     if f1 <= 4.0
       if f2 > 4.0
-        let vx = 0.15 + 0.05*j + 0.05*(4.0 - f1)/(f2 - f1)
+        let vx = 0.20 + 0.05*j + 0.05*(4.0 - f1)/(f2 - f1)
         if abs(vx - 0.35) < abs(lock_vctrl - 0.35)
           let lock_band = k
           let lock_vctrl = vx
@@ -143,9 +141,9 @@ end
 let bit0 = vfull*(lock_band - 2*floor(lock_band/2))
 let bit1 = vfull*(floor(lock_band/2) - 2*floor(lock_band/4))
 let bit2 = vfull*floor(lock_band/4)
-alter vb0 dc = $&bit0
-alter vb1 dc = $&bit1
-alter vb2 dc = $&bit2
+alter @vb0[pwl] = [ 0 0 200p $&bit0 ]
+alter @vb1[pwl] = [ 0 0 200p $&bit1 ]
+alter @vb2[pwl] = [ 0 0 200p $&bit2 ]
 alter vvc dc = $&lock_vctrl
 tran 1p 4n 0 4p
 let ta = 0
@@ -171,6 +169,7 @@ let start_ns = tstart*1e9
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 echo "overlap_pct = $&overlap_pct"
+echo "fine_range_steps = $&fine_steps"
 echo "lock_band = $&lock_band"
 echo "lock_vctrl = $&lock_vctrl"
 echo "kvco_ghz_per_v = $&kvco_ghz_per_v"

@@ -139,3 +139,62 @@ kept with its row in signoff/pending, so that the part is built to it.
      - While acquiring, clear acc and restart the 64-cycle count whenever \|acc\| exceeds 1, and clear it
        again when lock is declared. Test detection from every starting phase and both error signs.
      - Not built yet: the logic (listed, with the rule).
+
+Review of the amended plan
+--------------------------
+
+The plan was amended after the first loop (three preset levels, band choice with drift margin,
+lock-detect clearing, the pump's dump node, the CPU shape of the sign-off) and read again for faults,
+with the failing cases below worked by arithmetic against what the first loop measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With only the 20 µA reference branch, the 30 pF band-leg capacitors need about 0.45 µs to slew
+       0.3 V against a 0.2 µs bias wait, and the reach count alone is 0.26 µs against 0.2 µs budgeted.
+     - Medium
+     - Sixteen copies of each reference branch charge both capacitors while fast is high (built in the
+       first loop). The lock budget is recounted at 0.3 µs a count: 3.5 µs, 3.8 µs with band 0.
+     - benches/bias_settle.sp at tt, ss and ff. The model's lock time with the band-leg settling
+       comes with the logic (listed).
+   * - T2
+     - When the search keeps no bit, band 0 is never counted, so the span and icp come out about twice
+       too high and a reference below band 0 never raises cal_fail.
+     - Medium
+     - Band 0 is counted at vlo when no bit is kept, and cal_fail is raised unless it lies a count below
+       the target.
+     - Logic bench cases with the reference inside and below band 0 at both N (comes with the logic,
+       listed).
+   * - T3
+     - A margin m on both sides of the lock point needs an overlap of 2m, about 40 MHz at ss, while a
+       ring at fixed leg current moves about 200 MHz for 5 % supply.
+     - Medium
+     - The band-leg current tracks supply and temperature, or the overlap is widened to twice the
+       measured drift plus one count.
+     - Drift runs of the ring over temperature and supply, and a model run ramping both in lock (come
+       with the logic, listed).
+   * - T4
+     - 60 settling and 21 step cycles at 23 to 34 CPU s a cycle are about 140 CPU minutes a corner set,
+       and the fits and lock search come first, so the slowest corner passes 30 minutes.
+     - High
+     - Each bench is budgeted by its critical path. The loop bench fits only the locked band (from its
+       own open-loop runs) and the pump at its code, beside the transistor decks. tt keeps the whole
+       settling run. ss and ff take the fallback settling run with the event-driven ring and dividers.
+       Floating dummy and lane outputs, which cost Newton iterations, were loaded.
+     - .ci/run prints its wall time and total CPU, and doc/cpu_time.md records each bench's critical
+       path. The budget is not met on this machine (listed, with the figures).
+   * - T5
+     - The settling run starts within 20 ps, so 20 % agreement leaves 4 ps. A model without the pump's
+       net charge of an equal pulse pair or the PFD's input skew is off by more before any dynamics.
+     - Medium
+     - The model carries the pump's net pair charge and UP and DN currents against vctrl, and the PFD's
+       reset and skew, all fitted at the corner by the loop bench.
+     - agree_phase of the loop bench at every corner; tests/test_run_model.py (a known static offset
+       from a pair charge and a skew) and tests/test_compare.py.

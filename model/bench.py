@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Bench model: block fits at the corner, then range, bandwidth and margin from the fitted loop."""
+
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+import loopcalc  # noqa: E402
+
+JOBS = 2
+FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_pct", "bw12_mhz", "bw16_mhz", "pm12_deg", "pm16_deg",
+           "bw12_min_mhz", "bw12_max_mhz", "bw16_min_mhz", "bw16_max_mhz")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model bench: {missing.args[0]} is not set (run it through signoff)", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(folder, "model_runs.log"), "w") as log:
+        try:
+            bench = fit.Fit(corner, folder, header, netlist, JOBS, log=log)
+            params = bench.run(fit.PARTS, list(fit.BANDS))
+            figures, cases = loopcalc.evaluate(params)
+        except (fit.FitError, loopcalc.ParamsError, loopcalc.CalibrationError) as failure:
+            print(f"model bench failed: {failure}", file=sys.stderr)
+            log.write(f"failed: {failure}\n")
+            return 1
+
+        for case in cases:
+            bench.note(f"N {case['n']}, R x{case['r_share']}, C x{case['c_share']}: band {case['band']}, "
+                       f"lock {case['vlock']:.4f} V, Kvco {case['kvco'] / 1e9:.3f} GHz/V, span {case['span']} "
+                       f"counts, icp {case['icp']} ({case['icp_a'] * 1e6:.1f} uA), crossover "
+                       f"{case['fc'] / 1e6:.2f} MHz, bandwidth {case['bw'] / 1e6:.2f} MHz, margin "
+                       f"{case['pm']:.1f} deg")
+        bench.note(f"figures below: model, fitted at {corner} on the schematic blocks; fmin, fmax and "
+                   f"overlap from runs ring_b0 to ring_b7 inside the window of run pump_dc; bandwidth and "
+                   f"margin from those runs with pump_dc and bias, worst over R and C at 0.8 and 1.2")
+        cpu = cpu_seconds()
+        bench.note(f"cpu: {cpu:.0f} s for the whole bench")
+        for name in FIGURES:
+            print(f"{name} = {figures[name]:.4f}")
+        print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

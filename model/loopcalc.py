@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Calibration, bandwidth, phase margin and tuning range from a fitted parameters file."""
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+F_REF = 250e6
+T_REF = 1.0 / F_REF
+COUNT_GATE = 32e-9
+ICP_RANGE = (1, 63)
+DIVIDERS = (12, 16)
+SPREAD = (0.8, 1.2)
+BW_LIMITS = (6e6, 14e6)
+
+# icp x span / N. The nominal loop (Icp/N = 5.8 uA on a 2.5 uA unit, Kvco = 1.7 GHz/V counted over
+# vhi - vlo = 2.5 uA x 120 kohm for 32 ns) gives 37.86. The ring's curvature makes the counted span
+# overstate the gain at the lock point at ff, N = 16, and understate it at ss, so k is taken 12 % lower
+# to centre the calibrated bandwidth in 6 to 14 MHz over the corners, both N, R and C (bench model at
+# tt, ss and ff, schematic blocks).
+K_GAIN = 33.3
+
+
+class ParamsError(ValueError):
+    pass
+
+
+class CalibrationError(RuntimeError):
+    pass
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, json.JSONDecodeError) as failure:
+        raise ParamsError(f"{path}: {failure}")
+
+
+def need(params, dotted):
+    """The field at a dotted path, or a clear failure naming it."""
+    value = params
+    for key in dotted.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise ParamsError(f"the parameters lack {dotted}")
+        value = value[key]
+    return value
+
+
+def number(params, dotted):
+    value = need(params, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{dotted} is not a finite number")
+    return float(value)
+
+
+def series(params, dotted, length=None):
+    value = np.asarray(need(params, dotted), dtype=float)
+    if value.ndim != 1 or len(value) < 2 or not np.all(np.isfinite(value)):
+        raise ParamsError(f"{dotted} is not a list of finite numbers")
+    if length is not None and len(value) != length:
+        raise ParamsError(f"{dotted} has {len(value)} entries, expected {length}")
+    return value
+
+
+# ring
+
+class Ring:
+    """Per-band tuning curves. Between measured points a local quadratic through the three
+    nearest points is used, because one quadratic over the whole window misses the flat foot
+    of the curve at its low end."""
+
+    def __init__(self, params):
+        self.tables = {}
+        for band in range(8):
+            v = series(params, f"ring.bands.{band}.v")
+            f = series(params, f"ring.bands.{band}.f", len(v))
+            if len(v) < 3 or np.any(np.diff(v) <= 0):
+                raise ParamsError(f"ring.bands.{band}.v needs three or more rising points")
+            self.tables[band] = (v, f)
+
+    def _local(self, band, volts):
+        v, f = self.tables[band]
+        nearest = int(np.clip(np.searchsorted(v, volts) - 1, 0, len(v) - 3))
+        return np.polyfit(v[nearest:nearest + 3], f[nearest:nearest + 3], 2)
+
+    def frequency(self, band, volts):
+        return float(np.polyval(self._local(band, volts), volts))
+
+    def gain(self, band, volts):
+        return float(np.polyval(np.polyder(self._local(band, volts)), volts))
+
+    def lock_voltage(self, band, target, window):
+        low, high = window
+        f_low, f_high = self.frequency(band, low) - target, self.frequency(band, high) - target
+        if f_low > 0 or f_high < 0:
+            raise CalibrationError(f"band {band} does not reach {target / 1e9:.3f} GHz inside the window")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.frequency(band, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+def tuning_range(ring, window):
+    """Lowest and highest reach inside the window, and the least overlap of adjacent bands (%)."""
+    low, high = window
+    fmin = ring.frequency(0, low)
+    fmax = ring.frequency(7, high)
+    shares = []
+    for band in range(7):
+        span_lower = ring.frequency(band, high) - ring.frequency(band, low)
+        span_upper = ring.frequency(band + 1, high) - ring.frequency(band + 1, low)
+        narrow = min(span_lower, span_upper)
+        if narrow <= 0:
+            raise CalibrationError(f"band {band} or {band + 1} does not rise over the window")
+        overlap = ring.frequency(band, high) - ring.frequency(band + 1, low)
+        shares.append(100 * overlap / narrow)
+    return fmin, fmax, min(shares)
+
+
+# calibration
+
+def count(frequency):
+    """Prescaled ring edges in 64 reference cycles."""
+    return math.floor(frequency * COUNT_GATE)
+
+
+def choose_band(ring, n, vlo):
+    """Highest band whose frequency at vlo lies at least one count below the target."""
+    limit = n * F_REF - 1 / COUNT_GATE
+    fitting = [band for band in range(8) if ring.frequency(band, vlo) <= limit]
+    if not fitting:
+        raise CalibrationError(f"no band lies a count below {n * F_REF / 1e9:.2f} GHz at vlo")
+    return max(fitting)
+
+
+def icp_code(n, span):
+    if span <= 0:
+        raise CalibrationError(f"gain span of {span} counts")
+    return int(np.clip(round(n * K_GAIN / span), *ICP_RANGE))
+
+
+# loop
+
+def filter_impedance(s, r, c1, c2):
+    return (1 + s * r * c1) / (s * (c1 + c2 + s * r * c1 * c2))
+
+
+def open_loop(f, icp, kvco, r, c1, c2, n, delay):
+    """Pump Icp/(2 pi) A/rad, filter Z, ring 2 pi Kvco rad/s/V, divider 1/N, PFD sampling delay."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    detector = icp / (2 * np.pi)
+    ring = 2 * np.pi * kvco / s
+    return detector * filter_impedance(s, r, c1, c2) * ring / n * np.exp(-s * delay)
+
+
+def open_loop_phase(f, r, c1, c2, delay):
+    """Unwrapped phase of the open loop in degrees."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    pole = r * c1 * c2 / (c1 + c2)
+    return np.degrees(-np.pi + np.arctan(w * r * c1) - np.arctan(w * pole) - w * delay)
+
+
+def _bisect(function, low, high):
+    """Root of function between low and high on a log scale; the signs must differ."""
+    f_low = function(low)
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        f_middle = function(middle)
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def loop_figures(icp, kvco, r, c1, c2, n, delay=T_REF / 2):
+    """Closed-loop -3 dB bandwidth, phase margin and crossover (Hz, degrees, Hz)."""
+    if min(icp, kvco, r, c1, n) <= 0 or c2 < 0:
+        raise ParamsError("loop quantities must be positive")
+    grid = np.logspace(3, 10, 7001)
+    gain = np.abs(open_loop(grid, icp, kvco, r, c1, c2, n, delay))
+    below = np.flatnonzero(gain < 1)
+    if len(below) == 0 or below[0] == 0:
+        raise CalibrationError("no gain crossover between 1 kHz and 10 GHz")
+    crossover = _bisect(lambda f: abs(open_loop(f, icp, kvco, r, c1, c2, n, delay)) - 1,
+                        grid[below[0] - 1], grid[below[0]])
+    margin = 180 + float(open_loop_phase(crossover, r, c1, c2, delay))
+
+    def closed(f):
+        g = open_loop(f, icp, kvco, r, c1, c2, n, delay)
+        return np.abs(g / (1 + g))
+
+    response = closed(grid)
+    peak = int(np.argmax(response))
+    falling = np.flatnonzero(response[peak:] < 1 / math.sqrt(2))
+    if len(falling) == 0:
+        raise CalibrationError("the closed loop does not fall 3 dB below 10 GHz")
+    edge = peak + falling[0]
+    bandwidth = _bisect(lambda f: closed(f) - 1 / math.sqrt(2), grid[edge - 1], grid[edge])
+    return bandwidth, margin, crossover
+
+
+def pump_current(params, icp, volts):
+    """Mean of UP and DN at vctrl, scaled from the measured code to icp."""
+    v = series(params, "pump.v")
+    up = series(params, "pump.i_up", len(v))
+    down = series(params, "pump.i_dn", len(v))
+    code = number(params, "pump.code")
+    if code <= 0:
+        raise ParamsError("pump.code must be positive")
+    return icp / code * float(np.interp(volts, v, 0.5 * (up + down)))
+
+
+def worst_bandwidth(values, limits=BW_LIMITS):
+    """The bandwidth farthest outside the limits, or nearest an edge when all are inside."""
+    low, high = limits
+    return min(values, key=lambda bw: min(bw - low, high - bw))
+
+
+def worst_margin(values):
+    return min(values)
+
+
+def evaluate(params):
+    """Every figure of the model bench, with the calibration behind each case."""
+    window = series(params, "window", 2)
+    if window[1] <= window[0]:
+        raise ParamsError("window must rise")
+    vlo = number(params, "bias.vlo")
+    vhi = number(params, "bias.vhi")
+    r = number(params, "filter.r_ohm")
+    c1 = number(params, "filter.c1_f")
+    c2 = number(params, "filter.c2_f")
+    rscale = number(params, "rscale")
+    cscale = number(params, "cscale")
+    f_ref = number(params, "f_ref")
+    if abs(f_ref - F_REF) > 1:
+        raise ParamsError(f"f_ref of {f_ref} Hz; the calibration counts assume 250 MHz")
+    ring = Ring(params)
+    fmin, fmax, overlap = tuning_range(ring, window)
+    figures = {"fmin_ghz": fmin / 1e9, "fmax_ghz": fmax / 1e9, "overlap_pct": overlap}
+    cases = []
+    for n in DIVIDERS:
+        band = choose_band(ring, n, vlo)
+        vlock = ring.lock_voltage(band, n * F_REF, window)
+        kvco = ring.gain(band, vlock)
+        results = []
+        for r_share in SPREAD:
+            # R and C spread over 0.8 to 1.2 of nominal whatever the corner's own scale. The replica
+            # resistor follows R, so vhi moves away from vlo with it.
+            r_move = r_share / rscale
+            span = count(ring.frequency(band, vlo + r_move * (vhi - vlo))) - count(ring.frequency(band, vlo))
+            icp = icp_code(n, span)
+            current = pump_current(params, icp, vlock)
+            for c_share in SPREAD:
+                c_move = c_share / cscale
+                bw, pm, fc = loop_figures(current, kvco, r * r_move, c1 * c_move, c2 * c_move, n)
+                case = {"n": n, "band": band, "vlock": vlock, "kvco": kvco, "r_share": r_share,
+                        "c_share": c_share, "span": span, "icp": icp, "icp_a": current,
+                        "bw": bw, "pm": pm, "fc": fc}
+                results.append(case)
+                cases.append(case)
+        bandwidths = [case["bw"] for case in results]
+        figures[f"bw{n}_mhz"] = worst_bandwidth(bandwidths) / 1e6
+        figures[f"bw{n}_min_mhz"] = min(bandwidths) / 1e6
+        figures[f"bw{n}_max_mhz"] = max(bandwidths) / 1e6
+        figures[f"pm{n}_deg"] = worst_margin([case["pm"] for case in results])
+    return figures, cases
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="params.json written by model/fit.py")
+    args = parser.parse_args()
+    try:
+        figures, cases = evaluate(load(args.params))
+    except (ParamsError, CalibrationError) as failure:
+        print(f"loopcalc failed: {failure}", file=sys.stderr)
+        return 1
+    for case in cases:
+        print(f"N {case['n']}: band {case['band']}, lock {case['vlock']:.4f} V, Kvco {case['kvco'] / 1e9:.3f} "
+              f"GHz/V, R x{case['r_share']}, C x{case['c_share']}, span {case['span']}, icp {case['icp']}, "
+              f"bw {case['bw'] / 1e6:.2f} MHz, pm {case['pm']:.1f} deg")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

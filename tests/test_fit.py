@@ -1,0 +1,151 @@
+"""Short tests of the fit's readers, port mapping and window on inputs with known answers."""
+
+import os
+import pathlib
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+BIAS_OLD = """* bias
+.subckt sl_bias vdd vss en fast nbias pbias nband pband vlo vhi
+R1 vlo vss 1k
+.ends
+"""
+BIAS_NEW = """.SUBCKT sl_bias vdd vss en fast nbias pbias
++ nband pband vlo vhi vtop
+.ends
+"""
+
+
+# ports
+
+def test_ports_with_continuation_lines():
+    assert fit.subckt_ports(BIAS_NEW)["sl_bias"][-3:] == ["vlo", "vhi", "vtop"]
+    assert fit.subckt_ports(BIAS_OLD)["sl_bias"][-1] == "vhi"
+
+
+@pytest.mark.parametrize("text", [BIAS_OLD, BIAS_NEW])
+def test_bias_instance_follows_the_port_list(tmp_path, text):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(text)
+    line = fit.bias_instance(fit.Cells(str(netlist)))
+    nets = line.replace("\n+", " ").split()
+    want = ["vdd", "0", "en", "fast", "nbias", "pbias", "nband", "pband", "vlo", "vhi"]
+    assert nets == ["xbias"] + want + (["vtop"] if "vtop" in text else []) + ["sl_bias"]
+
+
+def test_unmapped_port_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt sl_lpf vdd vss vctrl pre mode vlo vhi\n.ends\n")
+    with pytest.raises(fit.FitError, match="mode"):
+        fit.lpf_instance(fit.Cells(str(netlist)), "xlpf", "vc")
+
+
+def test_open_output_gets_its_wire(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt cell a y z\n.ends\n")
+    text = fit.Cells(str(netlist)).instance("x1", "cell", {"a": "in", "y": "out"}, open_ok=("z",))
+    assert text.splitlines() == ["x1 in out x1_z cell", "Cw_x1_z x1_z 0 {0.15f*wscale}"]
+
+
+# readers
+
+def test_figures_read():
+    text = "Circuit: deck\nvlo = 1.987e-01\nvhi = 0.4932\nnoise = 3\n"
+    assert fit.read_figures(text, ["vlo", "vhi"], "bias") == {"vlo": 0.1987, "vhi": 0.4932}
+
+
+@pytest.mark.parametrize("text, why", [
+    ("vlo = 0.2\n", "vhi"),
+    ("vlo = 0.2\nvhi = 0.4x\n", "not a number"),
+    ("vlo = 0.2\nvhi = nan\n", "nan"),
+    ("vlo = 0.2\nvhi = 0.5\nvhi = 0.5\n", "twice"),
+])
+def test_garbled_figures_fail(text, why):
+    with pytest.raises(fit.FitError, match=why):
+        fit.read_figures(text, ["vlo", "vhi"], "bias")
+
+
+def test_wave_read(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0 1 0 2\n 1e-12 3 1e-12 4\n")
+    x, (a, b) = fit.read_wave(str(path), 2)
+    assert list(x) == [0, 1e-12] and list(a) == [1, 3] and list(b) == [2, 4]
+
+
+def test_garbled_wave_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="row 3"):
+        fit.read_wave(str(CASES / "fit_wrdata_garbled.txt"), 1)
+    with pytest.raises(fit.FitError, match="columns"):
+        fit.read_wave(str(CASES / "fit_wrdata_garbled.txt"), 2)
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.read_wave(str(tmp_path / "absent.txt"), 1)
+    (tmp_path / "back.txt").write_text("0 1\n2e-12 1\n1e-12 1\n")
+    with pytest.raises(fit.FitError, match="does not increase"):
+        fit.read_wave(str(tmp_path / "back.txt"), 1)
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice that prints a given log and exits with a given code."""
+    def install(log, code):
+        tool = tmp_path / "bin" / "ngspice"
+        tool.parent.mkdir(exist_ok=True)
+        tool.write_text(f"#!/bin/sh\ncat '{log}'\nexit {code}\n")
+        tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+        netlist = tmp_path / "cells.sp"
+        netlist.write_text(BIAS_OLD)
+        return fit.Fit("tt", tmp_path / "run", "header.sp", str(netlist))
+    return install
+
+
+def test_aborted_run_that_exits_zero_fails(fake_ngspice):
+    bench = fake_ngspice(CASES / "fit_ngspice_aborted.log", 0)
+    with pytest.raises(fit.FitError, match="ring_b3.*(?i:timestep too small)"):
+        bench.simulate("ring_b3", "* deck\n.end\n")
+
+
+def test_bad_exit_fails(fake_ngspice, tmp_path):
+    quiet = tmp_path / "quiet.log"
+    quiet.write_text("Circuit: deck\n")
+    bench = fake_ngspice(quiet, 1)
+    with pytest.raises(fit.FitError, match="pfd failed .exit 1"):
+        bench.simulate("pfd", "* deck\n.end\n")
+
+
+# measurements
+
+def test_crossings_of_a_known_ramp():
+    t = np.linspace(0, 1e-9, 101)
+    v = 0.7 * np.abs(np.sin(2 * np.pi * 2e9 * t))
+    rises = fit.crossings(t, v, 0.35)
+    falls = fit.crossings(t, v, 0.35, "fall")
+    assert rises[0] == pytest.approx(1 / 12 / 2e9, rel=1e-2)
+    assert falls[0] == pytest.approx(5 / 12 / 2e9, rel=1e-2)
+
+
+def test_matched_window_of_known_currents():
+    v = np.linspace(0.05, 0.65, 121)
+    up = 60e-6 * np.ones_like(v)
+    down = 60e-6 * (1 - np.clip(0.2 - v, 0, None) * 2 - np.clip(v - 0.5, 0, None) * 4)
+    low, high = fit.matched_window(v, up, down, 0.10)
+    # 2 (up - dn) / (up + dn) = 0.1 where dn = 0.9048 up
+    assert low == pytest.approx(0.2 - 0.0952 / 2 / 1.0, abs=2e-3)
+    assert high == pytest.approx(0.5 + 0.0952 / 4, abs=2e-3)
+    low_swapped, high_swapped = fit.matched_window(v, down, up, 0.10)
+    assert (low_swapped, high_swapped) == pytest.approx((low, high))
+
+
+def test_no_matched_window_fails():
+    v = np.linspace(0.1, 0.6, 11)
+    with pytest.raises(fit.FitError, match="never match"):
+        fit.matched_window(v, 60e-6 * np.ones(11), 40e-6 * np.ones(11), 0.10)

@@ -1,0 +1,171 @@
+"""Short tests of the loop calculation on loops and tuning curves with known answers."""
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import loopcalc  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def linear_params():
+    return loopcalc.load(CASES / "fit_params_linear.json")
+
+
+def table_params(frequencies_at_vlo, frequencies_at_vhi, vlo=0.2, vhi=0.5):
+    """Straight bands through two points, three table points each."""
+    bands = {}
+    for band, (low, high) in enumerate(zip(frequencies_at_vlo, frequencies_at_vhi)):
+        v = np.linspace(vlo, vhi, 3)
+        bands[str(band)] = {"v": list(v), "f": list(np.linspace(low, high, 3))}
+    return {"ring": {"bands": bands}}
+
+
+# tuning range
+
+def test_range_of_a_known_set_of_bands():
+    params = linear_params()
+    fmin, fmax, overlap = loopcalc.tuning_range(loopcalc.Ring(params), params["window"])
+    assert fmin == pytest.approx(2.4e9, rel=1e-9)
+    assert fmax == pytest.approx(5.85e9, rel=1e-9)
+    # 0.6 GHz spans, 0.45 GHz step from band 5 to 6
+    assert overlap == pytest.approx(100 * 0.15 / 0.6, rel=1e-9)
+
+
+def test_curved_band_is_followed_between_points():
+    v = np.linspace(0.12, 0.58, 7)
+    curve = lambda x: 3.2e9 + 1.1e9 * x + 2.5e9 * x ** 2  # noqa: E731
+    params = {"ring": {"bands": {str(b): {"v": list(v), "f": list(curve(v) + 0.3e9 * b)} for b in range(8)}}}
+    ring = loopcalc.Ring(params)
+    assert ring.frequency(2, 0.33) == pytest.approx(curve(0.33) + 0.6e9, rel=1e-9)
+    assert ring.gain(2, 0.33) == pytest.approx(1.1e9 + 5e9 * 0.33, rel=1e-9)
+
+
+# loop
+
+def second_order(icp, kvco, r, c1, n):
+    """Bandwidth and margin of the loop without C2 and without the sampling delay."""
+    k = icp * kvco / (n * c1)
+    wz = 1 / (r * c1)
+    wn = math.sqrt(k)
+    zeta = 0.5 * r * math.sqrt(icp * kvco * c1 / n)
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    x = (k ** 2 / wz ** 2 + math.sqrt(k ** 4 / wz ** 4 + 4 * k ** 2)) / 2
+    wc = math.sqrt(x)
+    return w3 / (2 * math.pi), math.degrees(math.atan(wc / wz)), wc / (2 * math.pi)
+
+
+@pytest.mark.parametrize("icp, kvco, r, n", [(93e-6, 1.7e9, 4e3, 16), (40e-6, 3.8e9, 2e3, 12)])
+def test_second_order_loop(icp, kvco, r, n):
+    bw, pm, fc = loopcalc.loop_figures(icp, kvco, r, 40e-12, 0.0, n, delay=0.0)
+    want_bw, want_pm, want_fc = second_order(icp, kvco, r, 40e-12, n)
+    assert bw == pytest.approx(want_bw, rel=1e-4)
+    assert pm == pytest.approx(want_pm, abs=0.01)
+    assert fc == pytest.approx(want_fc, rel=1e-4)
+
+
+def test_nominal_loop_of_the_plan():
+    # Icp/N 5.8 uA, Kvco 1.7 GHz/V, 4 kohm, 40 pF and 1 pF, delay Tref/2: 6.1 MHz, 68 deg, 9.1 MHz
+    bw, pm, fc = loopcalc.loop_figures(16 * 5.8e-6, 1.7e9, 4e3, 40e-12, 1e-12, 16)
+    assert fc == pytest.approx(6.1e6, rel=0.01)
+    assert pm == pytest.approx(68, abs=0.5)
+    assert bw == pytest.approx(9.1e6, rel=0.01)
+
+
+def test_delay_costs_margin():
+    _, with_delay, fc = loopcalc.loop_figures(93e-6, 1.7e9, 4e3, 40e-12, 1e-12, 16)
+    _, without, _ = loopcalc.loop_figures(93e-6, 1.7e9, 4e3, 40e-12, 1e-12, 16, delay=0.0)
+    assert without - with_delay == pytest.approx(360 * fc * loopcalc.T_REF / 2, rel=1e-3)
+
+
+# calibration
+
+def test_band_choice_hand_worked():
+    # target 4.0 GHz; a band is kept at 3.96875 GHz or below (one count of 31.25 MHz)
+    low = [2.4e9, 2.9e9, 3.4e9, 3.96875e9, 3.98e9, 4.4e9, 4.8e9, 5.2e9]
+    ring = loopcalc.Ring(table_params(low, [f + 0.6e9 for f in low]))
+    assert loopcalc.choose_band(ring, 16, 0.2) == 3
+    assert loopcalc.choose_band(ring, 12, 0.2) == 1
+
+
+def test_band_choice_fails_when_no_band_lies_below():
+    low = [3.99e9 + 0.1e9 * b for b in range(8)]
+    ring = loopcalc.Ring(table_params(low, [f + 0.6e9 for f in low]))
+    with pytest.raises(loopcalc.CalibrationError):
+        loopcalc.choose_band(ring, 16, 0.2)
+
+
+def test_icp_hand_worked():
+    # 3.96 GHz at vlo counts 126, 4.60 GHz at vhi counts 147: span 21, icp = 16 x 33.3 / 21 = 25.4
+    assert loopcalc.count(3.96e9) == 126
+    assert loopcalc.count(4.60e9) == 147
+    assert loopcalc.icp_code(16, 21) == 25
+    assert loopcalc.icp_code(16, 5) == 63
+    assert loopcalc.icp_code(12, 1000) == 1
+    with pytest.raises(loopcalc.CalibrationError):
+        loopcalc.icp_code(16, 0)
+
+
+def test_calibrated_loop_of_a_linear_ring():
+    figures, cases = loopcalc.evaluate(linear_params())
+    nominal = {(case["n"], case["r_share"], case["c_share"]): case for case in cases}
+    n16 = nominal[16, 1.2, 1.2]
+    assert (n16["band"], n16["vlock"], n16["kvco"]) == (3, pytest.approx(0.4, abs=1e-9), pytest.approx(2e9))
+    n12 = nominal[12, 1.2, 1.2]
+    assert (n12["band"], n12["vlock"]) == (1, pytest.approx(0.3, abs=1e-9))
+    # R x 0.8: vhi moves to 0.44 V, counts 130 and 115, icp = round(16 x 33.3 / 15) = 36
+    assert nominal[16, 0.8, 0.8]["icp"] == 36
+    assert nominal[16, 0.8, 0.8]["icp_a"] == pytest.approx(90e-6)
+    assert figures["pm16_deg"] == min(case["pm"] for case in cases if case["n"] == 16)
+    assert figures["bw16_min_mhz"] <= figures["bw16_mhz"] <= figures["bw16_max_mhz"]
+    assert 6 < figures["bw12_mhz"] < 14
+
+
+# worst of
+
+@pytest.mark.parametrize("values, worst", [
+    ([5e6, 10e6], 5e6), ([13.5e6, 7e6], 13.5e6), ([15e6, 5.5e6], 15e6), ([6.5e6, 13.8e6], 13.8e6)])
+def test_worst_bandwidth_in_both_orders(values, worst):
+    assert loopcalc.worst_bandwidth(values) == worst
+    assert loopcalc.worst_bandwidth(values[::-1]) == worst
+
+
+def test_worst_margin_in_both_orders():
+    assert loopcalc.worst_margin([61.0, 57.5]) == 57.5
+    assert loopcalc.worst_margin([57.5, 61.0]) == 57.5
+
+
+# bad inputs
+
+def test_missing_field_fails():
+    params = loopcalc.load(CASES / "fit_params_no_window.json")
+    with pytest.raises(loopcalc.ParamsError, match="window"):
+        loopcalc.evaluate(params)
+
+
+def test_missing_band_fails():
+    params = linear_params()
+    del params["ring"]["bands"]["5"]
+    with pytest.raises(loopcalc.ParamsError, match="ring.bands.5"):
+        loopcalc.evaluate(params)
+
+
+def test_bad_number_fails():
+    params = linear_params()
+    params["bias"]["vlo"] = "0.2"
+    with pytest.raises(loopcalc.ParamsError, match="bias.vlo"):
+        loopcalc.evaluate(params)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(linear_params())[:-40])
+    with pytest.raises(loopcalc.ParamsError):
+        loopcalc.load(path)

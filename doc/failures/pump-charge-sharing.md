@@ -10,4 +10,5 @@ schematic).
 
 We halved both switches (32-fin pmos, 16-fin nmos) to cut the drain-node capacitance. The pair now
 leaves 0.24 fC at tt and 0.34 fC at ss. A follower holding the dump node at the output voltage would
-remove the term, at the cost of a small amplifier; it is not built.
+remove the term, at the cost of a small amplifier; it was built later (see the note on the floating
+dump node).

@@ -14,4 +14,9 @@ The ring now has both kinds. The starved keepers (64 fins) give the regeneration
 keepers (28 fins) pull a pair's common level back to mid-rail. With rail keepers of 16 fins the latch
 held at ss in band 7, and with 20 fins it escaped only after 1.6 ns, so 28 fins leaves some margin.
 With the final sizes the ring leaves the forced state within 0.35 ns of release at tt, ss and ff, in
-bands 0 and 7 at vctrl 0.20 and 0.50 V and in band 3 at 0.35 V. These runs were made on scratch decks and are not part of the tuning bench.
+bands 0 and 7 at vctrl 0.20 and 0.50 V and in band 3 at 0.35 V. These runs were made on scratch decks.
+
+The check is now the vco_latch bench. It starts the ring by .ic rather than by forcing currents, from
+the latch state and from every node at mid-rail, in every band at 0.20 and 0.50 V, and requires each
+run to oscillate with the eight phases rising in order. Its results are listed in Block benches.
+
