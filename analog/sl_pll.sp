@@ -85,20 +85,20 @@ xpresc vdd vss p2 presc_q sl_presc
 * The tap dummies are gates only, each drain on its own rail. An inverter output left floating on
 * 0.15 fF jumps rail to rail inside one time step of the loop deck and costs Newton iterations at
 * every edge. The gate-only form loads its tap within 0.07 ps of the inverter.
-Nddp0 vdd t1_p0 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn0 vss t1_p0 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Nddp1 vdd t1_p1 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn1 vss t1_p1 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Nddp2 vdd t1_p2 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn2 vss t1_p2 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Nddp3 vdd t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn3 vss t1_p3 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Nddp4 vdd t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn4 vss t1_p4 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Nddp5 vdd t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn5 vss t1_p5 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
-Nddp7 vdd t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ two nfin=2 pmos clock gates of sl_div2
-Nddn7 vss t1_p7 vss vss nmos_lvt l=20n nfin=4 $ two nfin=2 nmos clock gates of sl_div2
+Nddp0 vdd t1_p0 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn0 vss t1_p0 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
+Nddp1 vdd t1_p1 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn1 vss t1_p1 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
+Nddp2 vdd t1_p2 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn2 vss t1_p2 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
+Nddp3 vdd t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn3 vss t1_p3 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
+Nddp4 vdd t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn4 vss t1_p4 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
+Nddp5 vdd t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn5 vss t1_p5 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
+Nddp7 vdd t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn7 vss t1_p7 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
 
 * prescaler clock input on every other ring phase
 * These stay inverters, because the gate-only form moves the ring frequency by 0.12 %.

@@ -33,13 +33,16 @@ STEP_CYCLE = {True: 10, False: 2}
 STEP_AFTER = 20
 FREQ_STEP = 1e-2
 START_ERROR_PS = 10.0
-T_DIVRST = 2e-9
-# the compared feedback edge is the first after this, so the ring and replica have settled
-T_FIRST = 4e-9
-OPEN_STOP = 7.5e-9
-# Largest time step. 5 ps stops with "Timestep too small" on kit-flop edges at tt and on the dynamic
-# dividers at ff, so a run that stops is repeated once at the second step.
-MAX_STEP = {"tt": ("4p", "2p"), "ss": ("4p", "2p"), "ff": ("3p", "2p"), "event": ("5p", "3p")}
+T_DIVRST = 4e-9
+# The compared feedback edge is the first after this, so the ring and replica have settled and vctrl
+# has relaxed from the supply ramp's kick.
+T_FIRST = 8e-9
+OPEN_STOP = 11.5e-9
+# vctrl is read this long after the supply ramp for its kick
+T_KICK = 0.5e-9
+# Largest time step. 5 ps stops with "Timestep too small" on the kit flops' edges, with the transistor
+# ring and with the event-driven one alike, so a run that stops is repeated once at the second step.
+MAX_STEP = {"tt": ("4p", "2p"), "ss": ("4p", "2p"), "ff": ("3p", "2p")}
 WINDOW = (0.20, 0.50)
 # Above this the settling run takes the fallback with the event-driven ring and dividers.
 WHOLE_LIMIT_S = 20 * 60
@@ -234,10 +237,13 @@ class Bench:
             handle.write(text)
         return path
 
-    def simulate(self, name, *args, steps=None, **kwargs):
+    def simulate(self, name, *args, steps=None, used=None, **kwargs):
+        """used, a list, is left holding the steps from the one that ran on."""
         steps = steps or MAX_STEP[self.corner]
         for attempt, maxstep in enumerate(steps):
             try:
+                if used is not None:
+                    used[:] = steps[attempt:]
                 return self.simulate_once(name, *args, maxstep=maxstep, **kwargs)
             except StepStall as stall:
                 if attempt + 1 == len(steps):
@@ -288,8 +294,9 @@ class Bench:
         self.note(f"sl_bias operating point: nband {self.nband:.4f} V, pband {self.pband:.4f} V")
 
     def open_run(self, name, vctrl):
-        """Ring frequency and the first retimed feedback edge with the PFD held, at a given vctrl."""
-        wave, cpu = self.simulate(name, vctrl, reference_edges(1e-9, 3), OPEN_STOP)
+        """Ring frequency and the first retimed feedback edge with the PFD held, with the filter at a
+        given voltage."""
+        wave, cpu = self.simulate(name, vctrl - self.kick, reference_edges(1e-9, 3), OPEN_STOP, mid=vctrl)
         taps = self.edges(wave, "t4_p0", after=T_DIVRST)
         if len(taps) < 10:
             raise RuntimeError(f"the ring did not run in {name}")
@@ -298,21 +305,33 @@ class Bench:
             raise RuntimeError(f"no retimed feedback edge in {name}")
         t, signals = wave
         held = float(np.mean(signals["vctrl"][t > T_DIVRST]))
+        kick = float(np.interp(T_KICK, t, signals["vctrl"])) - (vctrl - self.kick)
         return {"freq": (len(taps) - 1) / (taps[-1] - taps[0]), "fb": float(fb[0]), "held": held,
-                "cpu": cpu, "span": OPEN_STOP}
+                "kick": kick, "cpu": cpu, "span": OPEN_STOP}
 
     def lock_voltage(self):
+        """Lock voltage of the filter from three open-loop runs around a guess.
+
+        The supply ramp kicks vctrl away from the R-C1 node, and it then relaxes back through R over
+        a few ns, while the ring is timed. The first round measures the kick; later rounds start
+        vctrl that much away, so that it sits at the R-C1 node from the ramp on, and only a round
+        started so is taken."""
         target = N_DIV * F_REF
         guess = V_GUESS[self.corner]
-        for attempt in range(4):
+        self.kick = 0.0
+        for attempt in range(5):
             points = [guess - 0.02, guess, guess + 0.02]
+            started = self.kick
             with concurrent.futures.ThreadPoolExecutor(3) as pool:
                 runs = list(pool.map(lambda item: self.open_run(f"open{attempt}_{item[0]}", item[1]),
                                      enumerate(points)))
             freqs = [run["freq"] for run in runs]
             for volts, run in zip(points, runs):
-                self.note(f"open loop: band {self.band}, vctrl {volts:.4f} V at the start, {run['held']:.4f} V "
-                          f"held, {run['freq'] / 1e9:.5f} GHz, first retimed edge {run['fb'] * 1e9:.4f} ns")
+                self.note(f"open loop: band {self.band}, R-C1 node {volts:.4f} V, vctrl {volts - self.kick:.4f} V "
+                          f"at the start, {run['held']:.4f} V held, kick {1e3 * run['kick']:+.2f} mV, "
+                          f"{run['freq'] / 1e9:.5f} GHz, first retimed edge {run['fb'] * 1e9:.4f} ns")
+            compensated = attempt > 0
+            self.kick = float(np.mean([run["kick"] for run in runs]))
             slope = (freqs[2] - freqs[0]) / (points[2] - points[0])
             if slope <= 0:
                 raise RuntimeError("the ring's frequency does not rise with vctrl")
@@ -320,14 +339,18 @@ class Bench:
             roots = np.roots(fit - np.array([0, 0, target]))
             real = [r.real for r in roots if abs(r.imag) < 1e-12]
             volts = min(real, key=lambda r: abs(r - guess)) if real else guess + (target - freqs[1]) / slope
-            if abs(volts - guess) <= 0.025:
+            if abs(volts - guess) <= 0.025 and compensated:
+                # the closed runs start as this round did
+                self.kick = started
                 self.curve = fit
                 self.curve_points = (points, freqs)
                 self.kvco = float(np.polyval(np.polyder(fit), volts))
                 self.first_fb = float(np.polyval(np.polyfit(points, [run["fb"] for run in runs], 2), volts))
                 self.open_cpu_per_ns = float(np.mean([run["cpu"] / (run["span"] * 1e9) for run in runs]))
                 return volts
-            if volts < WINDOW[0] - 0.05 and self.band > 0:
+            if abs(volts - guess) <= 0.025:
+                guess = volts
+            elif volts < WINDOW[0] - 0.05 and self.band > 0:
                 self.band -= 1
                 self.note(f"lock voltage {volts:.3f} V lies below the window: band {self.band}")
             elif volts > WINDOW[1] + 0.05 and self.band < 7:
@@ -398,8 +421,8 @@ class Bench:
         edges, index = self.aimed_reference(first_fb, CYCLES + 8)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
         tstop = release + (CYCLES + 0.5) * T_REF
-        wave, cpu = self.simulate(name, self.vlock, edges, tstop, hold_release=release, netlist=netlist,
-                                  extra=extra, top=top, steps=steps)
+        wave, cpu = self.simulate(name, self.vlock - self.kick, edges, tstop, hold_release=release,
+                                  mid=self.vlock, netlist=netlist, extra=extra, top=top, steps=steps)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def step_run(self, name):
@@ -408,7 +431,8 @@ class Bench:
         edges, _ = self.aimed_reference(self.first_fb, self.step_cycle + STEP_AFTER + 8, step_at)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
         tstop = edges[step_at + STEP_AFTER] + self.ref_delay + 0.6 * T_REF
-        wave, cpu = self.simulate(name, self.vlock, edges, tstop, hold_release=release)
+        wave, cpu = self.simulate(name, self.vlock - self.kick, edges, tstop, hold_release=release,
+                                  mid=self.vlock)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def reference_delay(self):
@@ -509,14 +533,17 @@ class Bench:
 
     def fallback_settling(self):
         netlist, extra, top = self.fallback_netlist()
-        wave, _ = self.simulate("open_event", self.vlock, reference_edges(1e-9, 3), OPEN_STOP,
-                                netlist=netlist, extra=extra, top=top, steps=MAX_STEP["event"])
+        steps = []
+        wave, _ = self.simulate("open_event", self.vlock - self.kick, reference_edges(1e-9, 3), OPEN_STOP,
+                                mid=self.vlock,
+                                netlist=netlist, extra=extra, top=top, used=steps)
         fb = self.edges(wave, "fb_r", after=T_FIRST)
         if len(fb) < 1:
             raise RuntimeError("no retimed feedback edge in open_event")
         self.note(f"event-driven ring: first retimed edge {fb[0] * 1e9:.4f} ns at the lock voltage")
+        # a stand-in deck that needed the second step in the open run takes it from the start
         return self.settling_run("settle_event", netlist=netlist, extra=extra, top=top,
-                                 first_fb=float(fb[0]), steps=MAX_STEP["event"])
+                                 first_fb=float(fb[0]), steps=tuple(steps))
 
     def report(self, settle, step, params, fallback):
         settle_name = "settle_event" if fallback else "settle"

@@ -34,15 +34,16 @@ First round
      - High
      - Preset at the window's lower edge (vlo), 64-cycle counts, a bit is kept only a count below the
        target, and every band's fine range is at least 1.25 steps at every corner.
-     - Band overlap from benches/vco_tune.sp at every corner; logic bench with references across a band
-       (not built yet, listed).
+     - Band overlap and fine range from benches/vco_tune.sp and bench model at every corner; logic
+       bench with references across a band (not built yet, listed).
    * - R3
      - The loop-gain spreads multiply to 2.5× against 2.33× allowed. At ff, −40 °C the bandwidth reached
        15.6 MHz and the margin fell to 51°.
      - High
      - fc/fz ≈ 6 and C1/C2 = 40 (R = 4 kΩ, C1 = 40 pF, C2 = 1 pF in sl_lpf), bandwidth centred at
        9.1 MHz, and the loop calibrates its own gain from the counted span between vlo and vhi.
-     - Model bench at tt, ss and ff for both N (not built yet, listed).
+     - Bench model at tt, ss and ff for both N, with the band and icp of the calibration rule, worst
+       over R and C at 0.8 and 1.2 (doc/model.md).
    * - R4
      - The preset came straight from the 50 µW bias and could not charge C1 against the pump's leakage,
        so the search ran with the ring 450 MHz low.
@@ -61,8 +62,9 @@ First round
      - Medium
      - The settling run starts within 20 ps, with vctrl and the R–C1 node within 0.5 mV of the lock
        voltage measured open-loop on the same netlist at that corner.
-     - benches/loop.py logs the open-loop fit, the start state and the start error. The model's
-       prediction from the same start is not built yet (listed).
+     - benches/loop.py logs the open-loop fit, the start state and the start error, and runs the
+       model from the identical start beside the transistor decks (agree_phase). Running the model
+       first and stopping when it shows more than 2 ps is not built (listed).
    * - R7
      - The band legs mirror a 20 µA reference about 85×, keeping its noise: 10 to 14 ps rms at ss.
      - High
@@ -80,13 +82,15 @@ First round
      - High
      - Lane loads are raw-device inverters, dummies are input stages only, and the first loop measures
        its CPU time per reference cycle.
-     - benches/loop.py prints ``cpu_s_per_cycle``; doc/cpu_time.md records it.
+     - benches/loop.py logs the CPU time of every ngspice run and prints ``ngspice_cpu_s``;
+       doc/cpu_time.md records each bench's critical path.
    * - R10
      - The prescaled ring reached 560 MHz at tt on the top band, above the rate the counter was to be
        timed for.
      - Medium
      - The ring stays below 8 GHz at ff and the logic's ring clock is timed at 1 GHz.
-     - benches/vco_tune.sp prints the top band at ff; the flow's timing (not built yet, listed).
+     - benches/vco_tune.sp and bench model print the top band at ff (5.27 GHz); the flow's timing
+       (not built yet, listed).
 
 Second round
 ------------
@@ -198,3 +202,61 @@ with the failing cases below worked by arithmetic against what the first loop me
        reset and skew, all fitted at the corner by the loop bench.
      - agree_phase of the loop bench at every corner; tests/test_run_model.py (a known static offset
        from a pair charge and a skew) and tests/test_compare.py.
+
+Repairs after the first loop
+----------------------------
+
+The first loop's review found the faults below in what was built. Each was worked with a run, and the
+last column names the run that shows the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Fault
+     - Repair
+     - Shown by
+   * - a
+     - Correction at ff was 14.4 % against 20 %. The pump's floating dump node sat up to 190 mV from
+       vctrl after a hold, so the first pulse pairs after the release stepped vctrl (−0.09 mV at ff)
+       and the high Kvco turned that into a frequency error that only the integral path removed.
+     - A follower inside sl_cp holds the dump node at the output.
+     - cp_charge at tt, ss and ff: the first pair after a 100 ns hold within 0.01 fC of the steady
+       pairs. The loop bench's correction at ff (run step, first ten cycles on transistors).
+   * - b
+     - vhi sat at 0.543 V at ss, above the pump's matched window.
+     - Three preset levels: a vtop from a replica of the pump's UP stack and vhi on a smaller replica
+       resistor (hand runs put vlo, vhi and vtop inside the window at every corner).
+     - Not installed: the new sl_lpf stops ngspice at a select edge (listed as preset_levels).
+   * - c
+     - A band's fine range was 1.14 band steps at ss against 1.25.
+     - The fine legs follow a converter whose tail copies the band-leg bias, so the fine range tracks
+       the band step over corners.
+     - vco_tune at tt, ss and ff: 1.30, 1.30 and 1.33 steps, least overlap 23 to 25 %.
+   * - d
+     - Static phase error was 15.7 ps at ss and had no budget by source.
+     - The dump-node follower and a REFBUF input stage that switches low, so the spine's slower edge
+       moves FBBUF less.
+     - doc/spe_budget.md (cp_charge, pfd_reset, retime_match at every corner) and the loop bench's
+       spe at every corner.
+   * - e
+     - Series-stack nodes carried 0.05 fF.
+     - Every local net carries 0.15 fF × wscale.
+     - A search of analog/ finds no 0.05 fF load left; the stack nodes of the pump, PFD, buffers,
+       ring and dividers were checked net by net.
+   * - f
+     - The dynamic dividers forced a 2 ps step at ff and div_states never completed there.
+     - Static master-slave latches in sl_div2 and sl_div68, and a one-fin output inverter on sl_div68
+       so the retimer's kit flop is not met by a sharp edge.
+     - div_states, 66 of 66 cases at a 5 ps step at tt, ss and ff. The loop deck at ff still needs
+       3 ps on the kit flops. The specification's TSPC divide-by-2 is listed as open.
+   * - g
+     - The ring's common-mode latch check lived on scratch decks, and sl_bbs had no bench.
+     - Bench decks for both.
+     - vco_latch (32 of 32 cases at every corner) and bbs (smallest lead and lag resolved, clock to
+       output) at tt, ss and ff.
+   * - h
+     - make loop ignored signoff's exit code.
+     - make loop runs the whole 60-cycle loop through signoff sim and exits with its code.
+     - The Makefile.

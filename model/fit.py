@@ -32,6 +32,8 @@ FILTER_C2 = 1e-12
 MATCH = 0.10
 PAIR_WIDTH = 60e-12
 PAIR_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
+# The filter's leakage changes by decades over the window, so the tables take a finer grid.
+TABLE_POINTS = tuple(round(0.10 + 0.02 * k, 3) for k in range(26))
 WIRE = "{0.15f*wscale}"
 
 # Ring points: the first, at the window's lower edge, waits for the ring to start from its
@@ -310,12 +312,16 @@ class Fit:
             pump_instance(self.cells, "xdn", ("off", "on", "on", "off"), self.code, "odn"),
             "vmup oup vout 0",
             "vmdn vout odn 0",
+            "* the filter's own leakage with the preset off, which the loop's pump must supply",
+            "vmleak vout lout 0",
+            lpf_instance(self.cells, "xlpf", "lout"),
             "vout vout 0 0.35"])
         control = "\n".join([
             f"dc vout 0.05 {self.vdd - 0.05:.3f} 0.005",
-            "wrdata pump_dc.txt i(vmup) i(vmdn)"])
+            "wrdata pump_dc.txt i(vmup) i(vmdn) i(vmleak)"])
         folder, _ = self.simulate("pump_dc", self.deck(f"Pump currents at code {self.code}", body, control))
-        v, (i_up, i_dn) = read_wave(os.path.join(folder, "pump_dc.txt"), 2)
+        v, (i_up, i_dn, into_filter) = read_wave(os.path.join(folder, "pump_dc.txt"), 3)
+        self.leak = (v, -into_filter)
         window = matched_window(v, i_up, i_dn, MATCH)
         self.note(f"pump: code {self.code}, UP and DN within {100 * MATCH:.0f} % from {window[0]:.4f} to "
                   f"{window[1]:.4f} V (dc sweep, run pump_dc)")
@@ -612,11 +618,15 @@ class Fit:
         if "pump_dc" in done:
             v, i_up, i_dn, window = done["pump_dc"]
             params["window"] = [window[0], window[1]]
-            points = np.array(PAIR_POINTS)
+            points = np.array(TABLE_POINTS)
+            leak_v, leak = self.leak
             params["pump"] = {"code": self.code,
-                              "v": list(PAIR_POINTS),
+                              "v": list(TABLE_POINTS),
                               "i_up": list(np.interp(points, v, i_up)),
-                              "i_dn": list(np.interp(points, v, i_dn))}
+                              "i_dn": list(np.interp(points, v, i_dn)),
+                              "i_leak": list(np.interp(points, leak_v, leak))}
+            self.note("filter: leakage into vctrl with the preset off (run pump_dc): " + ", ".join(
+                f"{1e9 * float(np.interp(volts, leak_v, leak)):+.1f} nA at {volts:.2f} V" for volts in PAIR_POINTS))
             middle = (v >= window[0]) & (v <= window[1])
             params["pump"]["unit_a"] = float(np.mean((i_up[middle] + i_dn[middle]) / 2)) / self.code
 
@@ -652,7 +662,7 @@ class Fit:
                           + f" GHz at {' '.join(f'{p:.3f}' for p in points)} V, fit within "
                             f"{residual / 1e6:.1f} MHz")
         if "pump" in parts:
-            params["pump"]["q_pair"] = done["pump_pair"]
+            params["pump"]["q_pair"] = list(np.interp(TABLE_POINTS, PAIR_POINTS, done["pump_pair"]))
         if "pfd" in parts:
             params["pfd"] = done["pfd"]
         if "delays" in parts:

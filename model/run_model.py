@@ -17,6 +17,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+from loopcalc import need as field, number  # noqa: E402
 
 SOURCES = [ROOT / "model" / "scilane_model.sv", ROOT / "model" / "model_run.sv"]
 INCLUDE = "scilane_params.svh"
@@ -30,23 +32,6 @@ class ModelRun(NamedTuple):
     error: np.ndarray
     vctrl: np.ndarray
     vctrl_mid: np.ndarray
-
-
-def field(params, path):
-    """params[a][b]... for the dotted path, or a ValueError naming what is absent."""
-    value = params
-    for key in path.split("."):
-        if not isinstance(value, dict) or key not in value:
-            raise ValueError(f"the model parameters have no {path}")
-        value = value[key]
-    return value
-
-
-def number(params, path):
-    value = field(params, path)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{path} is not a finite number: {value!r}")
-    return float(value)
 
 
 def numbers(params, path, count=None):
@@ -83,6 +68,9 @@ def include_text(params):
     if len(pump_v) < 2 or np.any(np.diff(pump_v) <= 0):
         raise ValueError("pump.v must hold at least two increasing voltages")
     tables = {name: numbers(params, f"pump.{name}", len(pump_v)) for name in ("i_up", "i_dn", "q_pair")}
+    # a fit without the filter's leakage gives none
+    tables["i_leak"] = (numbers(params, "pump.i_leak", len(pump_v)) if "i_leak" in field(params, "pump")
+                        else np.zeros(len(pump_v)))
 
     coef = field(params, "ring.coef")
     if not isinstance(coef, dict) or not coef:
@@ -125,6 +113,7 @@ def include_text(params):
         ("SL_PUMP_I_UP", sv_list(tables["i_up"])),
         ("SL_PUMP_I_DN", sv_list(tables["i_dn"])),
         ("SL_PUMP_Q_PAIR", sv_list(tables["q_pair"])),
+        ("SL_PUMP_I_LEAK", sv_list(tables["i_leak"])),
         ("SL_RING_FITTED", "'{" + ", ".join("1'b1" if f else "1'b0" for f in fitted) + "}"),
         ("SL_RING_C2", sv_list(c[0] for c in curves)),
         ("SL_RING_C1", sv_list(c[1] for c in curves)),

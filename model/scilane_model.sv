@@ -71,6 +71,7 @@ module sl_analog_model (
   real pump_up [0:POINTS-1] = `SL_PUMP_I_UP;
   real pump_dn [0:POINTS-1] = `SL_PUMP_I_DN;
   real pump_pair [0:POINTS-1] = `SL_PUMP_Q_PAIR;
+  real filter_leak [0:POINTS-1] = `SL_PUMP_I_LEAK;
 
   // ring, f = c2 v^2 + c1 v + c0 in each band
   logic fitted [0:7] = `SL_RING_FITTED;
@@ -92,13 +93,14 @@ module sl_analog_model (
     return $realtime * 1e-12;
   endfunction
 
-  localparam int UP_TABLE = 0, DN_TABLE = 1, PAIR_TABLE = 2;
+  localparam int UP_TABLE = 0, DN_TABLE = 1, PAIR_TABLE = 2, LEAK_TABLE = 3;
 
   function automatic real table_point(input int which, input int k);
     case (which)
       UP_TABLE: return pump_up[k];
       DN_TABLE: return pump_dn[k];
-      default: return pump_pair[k];
+      PAIR_TABLE: return pump_pair[k];
+      default: return filter_leak[k];
     endcase
   endfunction
 
@@ -121,11 +123,13 @@ module sl_analog_model (
     scale = icp / CODE;
     i_up = interpolate(UP_TABLE, v);
     i_dn = interpolate(DN_TABLE, v);
+    // the filter's leakage flows whether the pump is on or not
     case ({up_on, dn_on})
-      2'b10: return scale * i_up;
-      2'b01: return -scale * i_dn;
-      2'b11: return scale * (interpolate(PAIR_TABLE, v) + (RESET_S - PAIR_S) * (i_up - i_dn)) / RESET_S;
-      default: return 0.0;
+      2'b10: return scale * i_up + interpolate(LEAK_TABLE, v);
+      2'b01: return -scale * i_dn + interpolate(LEAK_TABLE, v);
+      2'b11: return scale * (interpolate(PAIR_TABLE, v) + (RESET_S - PAIR_S) * (i_up - i_dn)) / RESET_S
+                    + interpolate(LEAK_TABLE, v);
+      default: return interpolate(LEAK_TABLE, v);
     endcase
   endfunction
 

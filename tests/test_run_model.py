@@ -120,6 +120,18 @@ def test_static_error_from_pump_and_pfd_offsets(tmp_path, case, static_error):
     assert np.ptp(result.error[-20:]) < 0.01 * PS
 
 
+@pytest.mark.parametrize("leak", [60e-9, -60e-9])
+def test_static_error_from_filter_leakage(tmp_path, leak):
+    """A leakage into the filter is paid back by a DN pulse that much longer: leak x Tref / Icp."""
+    params = json.loads(LINEAR.read_text())
+    params["pump"]["i_leak"] = [leak, leak]
+    path = tmp_path / "leak.json"
+    path.write_text(json.dumps(params))
+    result = run(tmp_path, path, start_error=0.0, cycles=300)
+    icp = 60e-6
+    assert np.mean(result.error[-20:]) == pytest.approx(-leak * T_REF / icp, abs=0.01 * PS)
+
+
 def test_frequency_step_moves_vctrl_by_step_over_kvco(tmp_path):
     step = 1e-3
     result = run(tmp_path, start_error=0.0, cycles=300, freq_step=step, step_cycle=5)

@@ -1,31 +1,56 @@
-# CPU time of the transistor loop
+# CPU time of the sign-off
 
-The whole-loop deck holds 799 BSIM-CMG instances, 2,656 resistors and 3,268 capacitors. Most of the
-passives are the extracted parasitics of the five kit flops (two in the PFD, the replica, the retimer
-and the sampler). Lane loads are raw-device inverters inside sl_spine, and the phase-equal dummies in
-sl_pll are single input stages.
+The sign-off runs two benches at each of tt, ss and ff, side by side: bench model (the block fits and
+the loop calculation) and bench loop (the transistor decks and the model beside them). Almost all of
+the time goes into BSIM-CMG evaluations of the whole-loop deck, about 57 CPU s a simulated reference
+cycle at tt on this machine, 54 at ss and 76 at ff, where the kit flops need a 3 ps step.
 
-The table gives the closed run of the loop bench in one `signoff run signoff/scilane.toml` from a clean
-clone (schematic, one thread an ngspice run, KLU). Each run simulates a 12 ns warm-up and then 60
-reference cycles, 253.8 ns in all.
+## Critical path of each bench
 
-| Corner | Max step | Time points | CPU (s) | CPU per simulated reference cycle (s) |
-|---|---|---|---|---|
-| tt | 4 ps | 64,582 | 2,123 | 33.5 |
-| ss | 4 ps | 64,252 | 1,448 | 22.8 |
-| ff | 2 ps | 127,671 | 2,991 | 47.1 |
+| Bench | Steps, in order | Runs side by side |
+|---|---|---|
+| model | 8 ring decks, pump DC and pair, PFD, path and divider decks, two at a time; then the loop calculation | none after the fits |
+| loop | sl_bias operating point; open-loop lock search, three decks a round, a round to measure the supply kick on vctrl and one started with it taken out; then the settling run, the step run and the pump, PFD and delay fits; then the model from the identical starts | settling run, step run and fits |
 
-The three corners ran side by side on eight cores with other simulations, so tt, which shared its
-cores the longest, came out about 45 % slower than ss for the same number of points. The deck is
-limited by the step, not by the truncation error, at about four Newton iterations a point, so CPU time
-follows the number of time points. Before the closed run each corner runs four open-loop decks to find
-the lock voltage (three of them in parallel), about 6 CPU minutes at tt. The whole sign-off took 58
-minutes of wall time, set by ff.
+The settling run sets the loop bench's path: 60 reference cycles after a warm-up of about 1.5 cycles.
+At tt it is the whole deck, as lock_tt asks. At ss and ff the whole deck costs over 20 CPU minutes, so
+the settling run takes the fallback with the event-driven ring and dividers and a top level pruned to
+what the loop can see (doc/failures/loop-fallback-cost.md), and the step run's first ten cycles on
+transistors give the count and the correction.
 
-The settling run takes over 30 minutes at every corner, so by the rule of the specification the ss and
-ff lock rows may use the settling-run fallback (fitted behavioural oscillator and dividers, plus ten
-transistor cycles started in lock). The fallback is not built yet, so for now the loop bench runs the
-whole transistor deck at ss and ff too. The bench's time limit is 110 minutes, set from these figures.
+## Measured
 
-The 2 ps step at ff is needed because the dynamic dividers stall trap integration there at 3 ps and
-above (doc/failures/div-cold-corner-convergence.md). tt and ss run at 4 ps.
+From the first clean-clone `bash .ci/run` of this change (commit f8444e5, schematic, 8 cores shared by
+every run of the sign-off). Its CPU total was not printed, because .ci/run misread the timing file
+when the check failed (mended since); the total below is summed from the runs' own logs.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| open-loop round, three decks of 7.5 ns (CPU s each) | 100 | 97 | 138 |
+| settling run (CPU s, simulated ns, step) | 3,449, 245.8 ns, 4 ps (whole deck) | 2,404, 246.9 ns, 3 ps (fallback) | 2,657, 246.8 ns, 3 ps (fallback) |
+| step run (CPU s, simulated ns, step) | 1,321, 95.0 ns, 4 ps | 1,728, 127.1 ns, 4 ps | 2,401, 126.9 ns, 3 ps |
+| loop bench, every ngspice run (CPU s) | 5,068 | 5,334 | 5,568 |
+| model bench (CPU s) | 249 | 249 | 266 |
+
+In that run the fallback decks at ss and ff first stopped at a 5 ps step and ran again at 3 ps, which
+cost about 860 CPU s at ss and more at ff. They now start at the whole deck's step (4 ps at ss). The
+lock search gained its second round since (about 300 CPU s a corner).
+
+The sign-off took 4,165 s of wall time, set by the tt settling run (3,957 s of wall time on its own),
+and about 17,100 CPU s (285 CPU minutes) in all. That is well over the 100 CPU minutes aimed at and the
+30 minutes of wall time, and it is listed in signoff/pending. On a 2-core machine twice as slow the
+check would not end inside CI's 120 minutes. The 60-cycle whole-transistor settling run at tt alone is
+58 CPU minutes here, against the 25 allowed for it.
+
+## What was cut
+
+| Change | Effect |
+|---|---|
+| Dummy and lane-load outputs loaded, so no inverter output swings rail to rail inside a time step | 30 % fewer Newton iterations at tt, 48 % at ff (doc/failures/loop-newton-iterations.md) |
+| Open-loop decks of 8.5 ns in place of 16 ns, and the pump-code run at the lock voltage dropped | about half the time of each round |
+| Fits in the loop bench limited to the pump at its code, the PFD and the delays, with the band curve taken from the lock search | under 2 CPU minutes beside the decks |
+| Fallback settling run at ss and ff, top level pruned to phase 0 | 68 against 100 CPU s for 9 ns at ss |
+| Static dividers, no 2 ps step for them at ff | the deck's step at ff is set by the kit flops (3 ps) |
+
+A 5 ps step still stops with "Timestep too small" on the kit flops' edges, with the transistor ring and
+with the event-driven one alike.

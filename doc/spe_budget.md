@@ -45,3 +45,11 @@ measured 5.5 ps (tt), 15.7 ps (ss) and 12.2 ps (ff). With the previous pump and 
 give about 13 ps at ss and 17 ps at ff when interpolated to that loop's lock voltages (0.287 V and
 0.369 V), close to its figures, but about 0 ps at tt against its 5.5 ps. A loop run with the new blocks
 has not been made.
+
+## Against the loop
+
+The first clean-clone sign-off of this change measured 13.4 ps (tt, in a run that was still drifting
+after the release), 12.8 ps (ss) and 3.2 ps (ff) from the pin to the last tap. At ss the loop settled
+10 ps early at the PFD, where this budget gives about 6 ps. The difference is the preset buffer's
+leakage into vctrl with pre low, 189 nA at 0.25 V at ss, which the budget above leaves out and the loop
+pays back with a longer DN pulse (doc/failures/lpf-preset-leakage.md). It goes with the new sl_lpf.

@@ -1,0 +1,74 @@
+# Loop model
+
+The loop model predicts what the transistor loop does beyond the cycles we can afford to simulate. It
+is a real-number model in SystemVerilog (model/scilane_model.sv), run in Icarus, whose every value is
+fitted from short ngspice runs of the blocks at the same corner (model/fit.py). The linear loop
+figures, bandwidth and phase margin, come from the same fitted values in Python (model/loopcalc.py).
+
+## What the model contains
+
+| Block | Model | Fitted from |
+|---|---|---|
+| PFD | two events that set UP and DN, cleared together after the reset delay; the input skew delays one side | pfd deck: reset pulse and UP minus DN width at zero offset |
+| Pump | UP and DN currents as tables against vctrl, scaled by icp over the fitted code; an equal pulse pair delivers the fitted net charge at its vctrl | pump_dc (currents from 0.15 to 0.55 V) and pump_pair (net charge of equal 60 ps pairs, the dump node included) |
+| Filter | R in series with C1, C2 in parallel, advanced in closed form from event to event, with constant pump current over each interval | R, C1, C2 times the corner's rscale and cscale |
+| Ring | phase is the integral of the band's quadratic tuning curve f(vctrl) between events | ring_b0 to ring_b7 (model bench), or the three open-loop runs around the lock voltage (loop bench) |
+| Feedback path | divider by N, then the spine, FBBUF and retimer delays | path deck |
+| Reference path | REFBUF and replica delays | path deck |
+
+The model starts as the loop bench's decks do: the filter preset at the lock voltage, the PFD released
+0.4 of a reference period before the first compared feedback edge, and the reference placed to give
+the start error. The PFD error is the feedback edge's time minus the reference edge's time at the PFD,
+positive when the reference comes first. For the frequency step the reference period becomes
+Tref / (1 + step) after the given cycle.
+
+Icarus has no unpacked array parameters and no output arguments on functions, so the fitted tables
+enter the model as macros in a generated include (scilane_params.svh in the run folder).
+
+## Calibration and the loop figures
+
+The band and pump code follow the calibration rule. The band is the highest whose frequency at vlo lies
+at least one count (31.25 MHz in a 64-cycle count of the ring divided by 8) below the target. The span
+is the count at vhi less the count at vlo, and icp = round(N × k / span). vhi − vlo is one pump unit
+through a replica of the filter resistor, so the span follows Kvco × Iunit × R and the code cancels all
+three.
+
+The nominal loop gives k = 37.86. The ring's slope varies about 2:1 over the control window, so the
+counted span, which is an average over vlo to vhi, overstates the gain at the lock point in some cases
+(ff, N = 16, lock near the window's bottom) and understates it in others (ss). With k = 37.86 the
+calibrated bandwidth ran from 7.4 MHz (ff, N = 16) to 15.0 MHz (ss, N = 16) over the corners, both N
+and R and C at 0.8 and 1.2. k = 33.3 centres that spread at 6.5 to 12.7 MHz (bench model at tt, ss and
+ff, schematic blocks, R and C over 0.8 and 1.2 of nominal whatever the corner's own scale).
+
+Bandwidth is the closed-loop −3 dB frequency of the phase transfer with the PFD's sampling delay
+exp(−s·Tref/2), and the margin is taken at the open-loop crossover. Each figure printed by bench model
+is the worst of the four R and C cases.
+
+## Comparison with the transistors
+
+The loop bench runs the model from the identical start of each transistor run. agree_phase is the
+largest difference of the per-cycle PFD error as a share of the transistors' peak, over the settling
+run at tt and over the first ten cycles of the step run where the settling run is the fallback.
+agree_freq compares the change of vctrl after the 1 % reference step, half a reference period after
+each reference edge, where the pump's pulses are over and a few ps of edge timing move it least.
+
+## Use
+
+    make fit CORNER=ss      # block fits and the model bench's figures
+    make model CORNER=ss    # the same, then the loop bench's comparison with the transistors
+
+## Agreement so far
+
+The frequency step agrees well: 0.8 % at ss and 4.8 % at ff in the first clean-clone run of this
+change (20.5 % at tt, in a run whose release was spoiled by the supply ramp's kick on vctrl,
+doc/failures/loop-open-loop-kick.md). The phase step does not. The transistors settle to a larger
+static error than the model and correct faster, and the rows stay listed in signoff/pending.
+
+| Attempt | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Pump currents, pair charge of ideal 60 ps pulses and PFD skew in the model | 98.8 % | 56.7 % | 41.1 % | first clean-clone sign-off |
+| The filter's leakage against vctrl added (pump_dc deck) | not rerun | 31.8 % | 39.8 % | the model rerun on that sign-off's waveforms |
+| Pair charge fitted with sl_pfd driving the pump, no leakage | not rerun | 47.4 % | not rerun | the same, at ss only; not kept, 250 CPU s a fit |
+
+The second attempt is the one built. At ff, where the filter leaks under 15 nA, the model's error after
+ten cycles is +0.8 ps where the transistors reach −3.1 ps.
