@@ -36,7 +36,7 @@ START_ERROR_PS = 10.0
 T_DIVRST = 4e-9
 # The compared feedback edge is the first after this, so the ring and replica have settled and vctrl
 # has relaxed from the supply ramp's kick.
-T_FIRST = 8e-9
+T_FIRST = 7e-9
 OPEN_STOP = 11.5e-9
 # vctrl is read this long after the supply ramp for its kick
 T_KICK = 0.5e-9

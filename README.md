@@ -89,7 +89,8 @@ These are the figures of the first clean-clone sign-off of this change (commit f
 the tt settling run drifted: the supply ramp had kicked vctrl 8 mV below the R–C1 node, the open-loop
 search timed the ring while vctrl relaxed back, and the ring ran 0.15 % fast after the release
 (doc/failures/loop-open-loop-kick.md). The search now takes the kick out and releases the loop later.
-TT_RERUN
+The mended search has not yet been through a whole sign-off, so lock_tt stands on the record above
+until the next clean-clone run.
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
