@@ -110,7 +110,7 @@ transistor loop at ss and ff (make loop) in doc/loop_runs.md, and the CPU time o
 doc/cpu_time.md. Every unmet row and every part not built yet is listed in
 signoff/pending with its reason.
 
-![Tuning curves at every corner](doc/tuning.png) ![Loop settling at tt](doc/lock_tt.png)
+![Tuning curves at every corner](doc/tuning.png) ![Loop settling at tt, the spoiled release of commit f8444e5](doc/lock_tt.png)
 
 ## Use
 
