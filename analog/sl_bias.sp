@@ -1,6 +1,6 @@
-* Constant-gm bias, band-leg bias with low-pass, control window edges
+* Constant-gm bias, band-leg bias with low-pass, control window levels
 
-.subckt sl_bias vdd vss en fast nbias pbias nband pband vlo vhi
+.subckt sl_bias vdd vss en fast nbias pbias nband pband vlo vhi vtop
 
 * enable inverter, fast buffer
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1 $ logic only
@@ -64,10 +64,24 @@ Nf2 nraw fastb nband vdd pmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundr
 Nf3 praw fastp pband vss nmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundred ohms so the boost reaches the 30 pF
 Nf4 praw fastb pband vdd pmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundred ohms so the boost reaches the 30 pF
 
-* window edges from one pump unit through a filter resistor replica
+* window lower edge and gain-span level from one pump unit through a filter resistor replica
 Nw1 vhi pbias vdd vdd pmos_lvt l=40n nfin=4 $ 2.5 uA, one pump unit
-Rw vhi vlo {120k*rscale}
+Rw vhi vlo {80k*rscale} $ 20 times the filter resistor keeps vhi below vtop at ss
 Rl vlo vss {81k*rscale}
+
+* window upper edge from a replica of the pump's UP stack
+* The output stack has one fin more than its reference, and the sink takes the feed current plus about
+* half a fin. vtop therefore settles where the stack's current has fallen by about 3.5 %, which leaves
+* the pump's UP/DN mismatch near 5 % there. The density matches the pump at code 37.
+Nt1 tg nbias vss vss nmos_lvt l=40n nfin=15 $ feed, as fifteen DAC fins
+Nt2 tx tg vdd vdd pmos_slvt l=40n nfin=14 $ reference lower device at the pump's code-37 density
+Nt3 tg tg tx vdd pmos_slvt l=20n nfin=28 $ twice the lower device, as in the pump
+Nt4 ty tg vdd vdd pmos_slvt l=40n nfin=15 $ output lower device, one fin over the reference
+Nt5 tu tg ty vdd pmos_slvt l=20n nfin=30 $ output upper device, ratio of the pump's stack
+Nt6 vtop vss tu vdd pmos_slvt l=20n nfin=4 $ UP switch replica, always on
+Nt7 vtop nbias vss vss nmos_lvt l=40n nfin=15 $ sink, equal to the feed
+Nt8 vtop nbias ts vss nmos_lvt l=40n nfin=1 $ two-high stack adds about half a fin to the sink
+Nt9 ts nbias vss vss nmos_lvt l=40n nfin=1 $ two-high stack adds about half a fin to the sink
 
 * wire loads of internal nets
 Cw_enb enb vss {0.15f*wscale}
@@ -84,5 +98,10 @@ Cw_nboost nboost vss {0.15f*wscale}
 Cw_ngate ngate vss {0.15f*wscale}
 Cw_pboost pboost vss {0.15f*wscale}
 Cw_pgate pgate vss {0.15f*wscale}
+Cw_tg tg vss {0.15f*wscale}
+Cw_tx tx vss {0.15f*wscale}
+Cw_ty ty vss {0.15f*wscale}
+Cw_tu tu vss {0.15f*wscale}
+Cw_ts ts vss {0.15f*wscale}
 
 .ends

@@ -1,11 +1,11 @@
 * Scilane eight-phase receive-clock PLL, top level
-.subckt sl_pll vdd vss ref en fast band2 band1 band0 nsel icp5 icp4 icp3 icp2 icp1 icp0 pre hi hold
+.subckt sl_pll vdd vss ref en fast band2 band1 band0 nsel icp5 icp4 icp3 icp2 icp1 icp0 pre sel1 sel0 hold
 + divrst presc_q bbs_q ref_logic
 + t1_p0 t1_p1 t1_p2 t1_p3 t1_p4 t1_p5 t1_p6 t1_p7 t2_p0 t2_p1 t2_p2 t2_p3 t2_p4 t2_p5 t2_p6 t2_p7
 + t3_p0 t3_p1 t3_p2 t3_p3 t3_p4 t3_p5 t3_p6 t3_p7 t4_p0 t4_p1 t4_p2 t4_p3 t4_p4 t4_p5 t4_p6 t4_p7
 
 * bias
-xbias vdd vss en fast nbias pbias nband pband vlo vhi sl_bias
+xbias vdd vss en fast nbias pbias nband pband vlo vhi vtop sl_bias
 
 * reference side: REFBUF and the replica flop
 xrefbuf vdd vss ref refb sl_refbuf
@@ -46,6 +46,11 @@ Cref_r ref_r vss {0.15f*wscale}
 Cfb_r fb_r vss {0.15f*wscale}
 
 * wire loads of the top-level nets
+Cw_nbias nbias vss {0.15f*wscale}
+Cw_pbias pbias vss {0.15f*wscale}
+Cw_vlo vlo vss {0.15f*wscale}
+Cw_vhi vhi vss {0.15f*wscale}
+Cw_vtop vtop vss {0.15f*wscale}
 Cw_up up vss {0.15f*wscale}
 Cw_upb upb vss {0.15f*wscale}
 Cw_dn dn vss {0.15f*wscale}
@@ -64,7 +69,7 @@ Cw_p7 p7 vss {0.15f*wscale}
 * phase detector, pump, filter
 xpfd vdd vss ref_r fb_r hold up upb dn dnb sl_pfd
 xcp vdd vss up upb dn dnb nbias pbias icp5 icp4 icp3 icp2 icp1 icp0 vctrl sl_cp
-xlpf vdd vss vctrl pre hi vlo vhi sl_lpf
+xlpf vdd vss vctrl pre sel1 sel0 vlo vhi vtop sl_lpf
 
 * ring and spine
 xvco vdd vss vctrl band2 band1 band0 nband pband p0 p1 p2 p3 p4 p5 p6 p7 sl_vco

@@ -7,29 +7,46 @@ Bang-bang sampler resolution and clock-to-output delay
 Vsup vdd 0 {vdd}
 Vss vss 0 0
 
-* The spine end runs at 4 GHz. Every 2 ns a reference edge is placed against one of its rising
-* edges, with the data edge leading (20, 16, 14, 12, 10, 8, 7, 6 ps) and lagging (20, 10, 5, 3, 2,
-* 1, 0.5, 0.2 ps) in turn, so a sampler that resolves flips its output at every sample.
+* The spine end runs at 4 GHz. Every 1 ns a reference edge is placed against one of its rising
+* edges. The kit flop leans towards the bit it holds when the edges nearly meet, so the error is
+* swept up from a clear lag (-20 ps) in 0.5 ps steps to +5 ps, and then down from a clear lead.
 Vfb fbsrc 0 pulse(0 {vdd} 0 20p 20p 105p 250p)
 Rfb fbsrc fbpin 1k
 Cfbpin fbpin vss {0.15f*wscale}
 Vref refsrc 0 pwl(0 0
-+ 2020p 0 2040p {vdd} 3020p {vdd} 3040p 0
-+ 3980p 0 4000p {vdd} 4980p {vdd} 5000p 0
-+ 6016p 0 6036p {vdd} 7016p {vdd} 7036p 0
-+ 7990p 0 8010p {vdd} 8990p {vdd} 9010p 0
-+ 10014p 0 10034p {vdd} 11014p {vdd} 11034p 0
-+ 11995p 0 12015p {vdd} 12995p {vdd} 13015p 0
-+ 14012p 0 14032p {vdd} 15012p {vdd} 15032p 0
-+ 15997p 0 16017p {vdd} 16997p {vdd} 17017p 0
-+ 18010p 0 18030p {vdd} 19010p {vdd} 19030p 0
-+ 19998p 0 20018p {vdd} 20998p {vdd} 21018p 0
-+ 22008p 0 22028p {vdd} 23008p {vdd} 23028p 0
-+ 23999p 0 24019p {vdd} 24999p {vdd} 25019p 0
-+ 26007p 0 26027p {vdd} 27007p {vdd} 27027p 0
-+ 27999.5p 0 28019.5p {vdd} 28999.5p {vdd} 29019.5p 0
-+ 30006p 0 30026p {vdd} 31006p {vdd} 31026p 0
-+ 31999.8p 0 32019.8p {vdd} 32999.8p {vdd} 33019.8p 0)
++ 1980p 0 2000p {vdd} 2480p {vdd} 2500p 0
++ 2995p 0 3015p {vdd} 3495p {vdd} 3515p 0
++ 3997p 0 4017p {vdd} 4497p {vdd} 4517p 0
++ 4997.5p 0 5017.5p {vdd} 5497.5p {vdd} 5517.5p 0
++ 5998p 0 6018p {vdd} 6498p {vdd} 6518p 0
++ 6998.5p 0 7018.5p {vdd} 7498.5p {vdd} 7518.5p 0
++ 7999p 0 8019p {vdd} 8499p {vdd} 8519p 0
++ 8999.5p 0 9019.5p {vdd} 9499.5p {vdd} 9519.5p 0
++ 10000p 0 10020p {vdd} 10500p {vdd} 10520p 0
++ 11000.5p 0 11020.5p {vdd} 11500.5p {vdd} 11520.5p 0
++ 12001p 0 12021p {vdd} 12501p {vdd} 12521p 0
++ 13001.5p 0 13021.5p {vdd} 13501.5p {vdd} 13521.5p 0
++ 14002p 0 14022p {vdd} 14502p {vdd} 14522p 0
++ 15002.5p 0 15022.5p {vdd} 15502.5p {vdd} 15522.5p 0
++ 16003p 0 16023p {vdd} 16503p {vdd} 16523p 0
++ 17005p 0 17025p {vdd} 17505p {vdd} 17525p 0
++ 17980p 0 18000p {vdd} 18480p {vdd} 18500p 0
++ 19020p 0 19040p {vdd} 19520p {vdd} 19540p 0
++ 20005p 0 20025p {vdd} 20505p {vdd} 20525p 0
++ 21003p 0 21023p {vdd} 21503p {vdd} 21523p 0
++ 22002.5p 0 22022.5p {vdd} 22502.5p {vdd} 22522.5p 0
++ 23002p 0 23022p {vdd} 23502p {vdd} 23522p 0
++ 24001.5p 0 24021.5p {vdd} 24501.5p {vdd} 24521.5p 0
++ 25001p 0 25021p {vdd} 25501p {vdd} 25521p 0
++ 26000.5p 0 26020.5p {vdd} 26500.5p {vdd} 26520.5p 0
++ 27000p 0 27020p {vdd} 27500p {vdd} 27520p 0
++ 27999.5p 0 28019.5p {vdd} 28499.5p {vdd} 28519.5p 0
++ 28999p 0 29019p {vdd} 29499p {vdd} 29519p 0
++ 29998.5p 0 30018.5p {vdd} 30498.5p {vdd} 30518.5p 0
++ 30998p 0 31018p {vdd} 31498p {vdd} 31518p 0
++ 31997.5p 0 32017.5p {vdd} 32497.5p {vdd} 32517.5p 0
++ 32997p 0 33017p {vdd} 33497p {vdd} 33517p 0
++ 33995p 0 34015p {vdd} 34495p {vdd} 34515p 0)
 Rref refsrc refpin 1k
 Crefpin refpin vss {0.15f*wscale}
 
@@ -57,60 +74,64 @@ xsync vss vdd q qsync INVx1_ASAP7_75t_R
 Cqsync qsync vss {0.15f*wscale}
 
 .options klu rshunt=1e9
-.tran 1p 34n 0 1p
+.tran 1p 35n 0 1p
 
 .control
 run
 let vh = v(vdd)[0] / 2
-set minlead = -1
-set minlag = -1
-set leadok = 1
-set lagok = 1
+let up = 1e3
+let down = 1e3
+let unresolved = 0
+let prev = 0
+let held = 0
 
-* Sample k: the pin offset is measured at the sampler, positive when d leads.
-* The output must sit on the right rail 1.2 ns after the clock edge.
+* Sample k: the pin offset is measured at the sampler, positive when d leads, and the output is read
+* 0.6 ns after the clock edge. Samples 2 to 16 sweep up from a lag, 19 to 33 down from a lead. A
+* sweep's threshold is the mid-point between the last sample read as before and the first read as
+* after. Samples 17 and 18 give the clock-to-output delays.
 let k = 1
-while k le 16
+while k le 33
   meas tran tck when v(refb)=$&vh rise=$&k
   let from = tck - 125p
   let to = tck + 125p
   meas tran tfb when v(fbb)=$&vh rise=1 from=$&from to=$&to
   let off = (tck - tfb) * 1e12
-  let tchk = tck + 1.2n
+  let tchk = tck + 0.6n
   meas tran qv find v(q) at=$&tchk
-  let aoff = abs(off)
-  if off gt 0
-    let ok = qv gt 0.8 * v(vdd)[0]
-    if ok = 0
-      set leadok = 0
-    end
-    if $leadok = 1
-      set minlead = "$&aoff"
-    end
-  else
-    let ok = qv lt 0.2 * v(vdd)[0]
-    if ok = 0
-      set lagok = 0
-    end
-    if $lagok = 1
-      set minlag = "$&aoff"
-    end
+  let lead = qv gt 0.8 * v(vdd)[0]
+  let lag = qv lt 0.2 * v(vdd)[0]
+  if lead = 0 and lag = 0
+    let unresolved = unresolved + 1
+  end
+  if k ge 2 and k le 16 and lead and up gt 999
+    let up = (off + prev) / 2
+  end
+  if k ge 19 and lag and down gt 999
+    let down = (off + prev) / 2
   end
   echo "sample $&k offset $&off ps output $&qv"
-  if k = 1
-    meas tran tqr when v(q)=$&vh rise=1 from=$&tck
-    let dr = (tqr - tck) * 1e12
-    echo "bbs_ck_q_rise_ps = $&dr"
-  end
-  if k = 2
+  if k = 17
     meas tran tqf when v(q)=$&vh fall=1 from=$&tck
     let df = (tqf - tck) * 1e12
     echo "bbs_ck_q_fall_ps = $&df"
   end
+  if k = 18
+    meas tran tqr when v(q)=$&vh rise=1 from=$&tck
+    let dr = (tqr - tck) * 1e12
+    echo "bbs_ck_q_rise_ps = $&dr"
+  end
+  let prev = off
   let k = k + 1
 end
-echo "bbs_min_lead_ps = $minlead"
-echo "bbs_min_lag_ps = $minlag"
+
+* thresholds of both sweeps, their mid-point and the band between them
+let centre = (up + down) / 2
+let band = up - down
+echo "bbs_up_ps = $&up"
+echo "bbs_down_ps = $&down"
+echo "bbs_centre_ps = $&centre"
+echo "bbs_hysteresis_ps = $&band"
+echo "bbs_unresolved = $&unresolved"
 .endc
 
 .end

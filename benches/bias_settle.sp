@@ -6,7 +6,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vfast fastsrc 0 dc 0 pwl(0 0 100n {vdd} 300n {vdd} 300.02n 0)
 rfast fastsrc fast 1k
 
-xbias vdd 0 vdd fast nbias pbias nband pband vlo vhi sl_bias
+xbias vdd 0 vdd fast nbias pbias nband pband vlo vhi vtop sl_bias
 
 * band-leg loads, the ring's 85 reference devices on each side
 Nln 0 nband 0 0 nmos_rvt l=40n nfin=340

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 vfast fast 0 0
-xbias vdd 0 en fast nbias pbias nband pband vlo vhi sl_bias
+xbias vdd 0 en fast nbias pbias nband pband vlo vhi vtop sl_bias
 
 * band-leg loads, the ring's 85 reference devices on each side
 Nlb1 0 nband 0 0 nmos_rvt l=40n nfin=340

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 vfast fast 0 0
-xbias vdd 0 en fast nbias pbias nband pband vlo vhi sl_bias
+xbias vdd 0 en fast nbias pbias nband pband vlo vhi vtop sl_bias
 
 * band-leg loads, the ring's 85 reference devices on each side
 Nlb1 0 nband 0 0 nmos_rvt l=40n nfin=340
@@ -17,15 +17,19 @@ Nlb2 vdd pband vdd vdd pmos_rvt l=40n nfin=340
 vhigh on 0 {vdd}
 vlow off 0 0
 
-* DC pumps, UP only and DN only, at code 37 and code 16
+* DC pumps, UP only and DN only, at codes 37, 24 and 16
 xup37 vdd 0 on off off on nbias pbias on off off on off on o1 sl_cp
 xdn37 vdd 0 off on on off nbias pbias on off off on off on o2 sl_cp
 xup16 vdd 0 on off off on nbias pbias off on off off off off o3 sl_cp
 xdn16 vdd 0 off on on off nbias pbias off on off off off off o4 sl_cp
+xup24 vdd 0 on off off on nbias pbias off on on off off off o5 sl_cp
+xdn24 vdd 0 off on on off nbias pbias off on on off off off o6 sl_cp
 vm1 o1 vout 0
 vm2 vout o2 0
 vm3 o3 vout 0
 vm4 vout o4 0
+vm5 o5 vout 0
+vm6 vout o6 0
 vout vout 0 0.35
 
 * PFD drive: 20 ps edges through 1 kohm, 60 ps pulses
@@ -59,56 +63,84 @@ rh2 c2 vout 100k
 rh3 c3 vout 100k
 
 .control
-dc vout 0.1 0.6 0.01
+dc vout 0.1 0.6 0.002
 let iu37 = i(vm1)*1e6
 let id37 = i(vm2)*1e6
 let iu16 = i(vm3)*1e6
 let id16 = i(vm4)*1e6
 let mm37 = 200*(iu37-id37)/(iu37+id37)
 let mm16 = 200*(iu16-id16)/(iu16+id16)
-let w37 = abs(mm37[10,40])
-let w16 = abs(mm16[10,40])
+let iu24 = i(vm5)*1e6
+let id24 = i(vm6)*1e6
+let mm24 = 200*(iu24-id24)/(iu24+id24)
+let w37 = abs(mm37[50,200])
+let w16 = abs(mm16[50,200])
 let mx37 = vecmax(w37)
 let mx16 = vecmax(w16)
 let mxall = max(mx37, mx16)
-let iup_ua_020 = iu37[10]
+let iup_ua_020 = iu37[50]
 echo "iup_ua_020 = $&iup_ua_020"
-let idn_ua_020 = id37[10]
+let idn_ua_020 = id37[50]
 echo "idn_ua_020 = $&idn_ua_020"
-let mismatch_pct_020 = mm37[10]
+let mismatch_pct_020 = mm37[50]
 echo "mismatch_pct_020 = $&mismatch_pct_020"
-let iup_ua_035 = iu37[25]
+let iup_ua_035 = iu37[125]
 echo "iup_ua_035 = $&iup_ua_035"
-let idn_ua_035 = id37[25]
+let idn_ua_035 = id37[125]
 echo "idn_ua_035 = $&idn_ua_035"
-let mismatch_pct_035 = mm37[25]
+let mismatch_pct_035 = mm37[125]
 echo "mismatch_pct_035 = $&mismatch_pct_035"
-let iup_ua_050 = iu37[40]
+let iup_ua_050 = iu37[200]
 echo "iup_ua_050 = $&iup_ua_050"
-let idn_ua_050 = id37[40]
+let idn_ua_050 = id37[200]
 echo "idn_ua_050 = $&idn_ua_050"
-let mismatch_pct_050 = mm37[40]
+let mismatch_pct_050 = mm37[200]
 echo "mismatch_pct_050 = $&mismatch_pct_050"
-let c16_iup_ua_020 = iu16[10]
+let c16_iup_ua_020 = iu16[50]
 echo "c16_iup_ua_020 = $&c16_iup_ua_020"
-let c16_idn_ua_020 = id16[10]
+let c16_idn_ua_020 = id16[50]
 echo "c16_idn_ua_020 = $&c16_idn_ua_020"
-let c16_iup_ua_035 = iu16[25]
+let c16_iup_ua_035 = iu16[125]
 echo "c16_iup_ua_035 = $&c16_iup_ua_035"
-let c16_idn_ua_035 = id16[25]
+let c16_idn_ua_035 = id16[125]
 echo "c16_idn_ua_035 = $&c16_idn_ua_035"
-let c16_iup_ua_050 = iu16[40]
+let c16_iup_ua_050 = iu16[200]
 echo "c16_iup_ua_050 = $&c16_iup_ua_050"
-let c16_idn_ua_050 = id16[40]
+let c16_idn_ua_050 = id16[200]
 echo "c16_idn_ua_050 = $&c16_idn_ua_050"
 echo "c16_mismatch_pct_max = $&mx16"
 echo "c37_mismatch_pct_max = $&mx37"
 echo "mismatch_pct_max = $&mxall"
-print v(vout) iu37 id37 mm37 iu16 id16 mm16 > cp_dc_table.txt
+print v(vout) iu37 id37 mm37 iu24 id24 mm24 iu16 id16 mm16 > cp_dc_table.txt
+
+* matched window: the span around 0.35 V where UP and DN agree within 10 %
+let vo = v(vout)
+foreach code 37 24 16
+let mm = abs(mm$code)
+let k = 125
+while k > 0
+if mm[k-1] > 10
+break
+end
+let k = k - 1
+end
+let w_lo = vo[k]
+let k = 125
+while k < length(vo) - 1
+if mm[k+1] > 10
+break
+end
+let k = k + 1
+end
+let w_hi = vo[k]
+echo "window_lo_c$code = $&w_lo"
+echo "window_hi_c$code = $&w_hi"
+end
 
 op
 echo "vlo = $&v(vlo)"
 echo "vhi = $&v(vhi)"
+echo "vtop = $&v(vtop)"
 echo "nband = $&v(nband)"
 echo "pband = $&v(pband)"
 

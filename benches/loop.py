@@ -33,6 +33,8 @@ STEP_CYCLE = {True: 10, False: 2}
 STEP_AFTER = 20
 FREQ_STEP = 1e-2
 START_ERROR_PS = 10.0
+# The model from the intended start must settle within this over the judged cycles.
+MODEL_START_PP_PS = 2.0
 T_DIVRST = 4e-9
 # The compared feedback edge is the first after this, so the ring and replica have settled and vctrl
 # has relaxed from the supply ramp's kick.
@@ -42,7 +44,7 @@ OPEN_STOP = 11.5e-9
 T_KICK = 0.5e-9
 # Largest time step. 5 ps stops with "Timestep too small" on the kit flops' edges, with the transistor
 # ring and with the event-driven one alike, so a run that stops is repeated once at the second step.
-MAX_STEP = {"tt": ("4p", "2p"), "ss": ("4p", "2p"), "ff": ("3p", "2p")}
+MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
 WINDOW = (0.20, 0.50)
 # Above this the settling run takes the fallback with the event-driven ring and dividers.
 WHOLE_LIMIT_S = 20 * 60
@@ -309,16 +311,24 @@ class Bench:
         return {"freq": (len(taps) - 1) / (taps[-1] - taps[0]), "fb": float(fb[0]), "held": held,
                 "kick": kick, "cpu": cpu, "span": OPEN_STOP}
 
+    def kick_run(self, volts):
+        """Step of vctrl from the supply ramp, read T_KICK after the start with both filter nodes
+        at volts."""
+        wave, _ = self.simulate("kick", volts, reference_edges(1e-9, 3), T_KICK + 0.1e-9, mid=volts)
+        t, signals = wave
+        kick = float(np.interp(T_KICK, t, signals["vctrl"])) - volts
+        self.note(f"supply-ramp kick on vctrl: {1e3 * kick:+.2f} mV at {volts:.4f} V")
+        return kick
+
     def lock_voltage(self):
         """Lock voltage of the filter from three open-loop runs around a guess.
 
         The supply ramp kicks vctrl away from the R-C1 node, and it then relaxes back through R over
-        a few ns, while the ring is timed. The first round measures the kick; later rounds start
-        vctrl that much away, so that it sits at the R-C1 node from the ramp on, and only a round
-        started so is taken."""
+        a few ns, while the ring is timed. A short deck first measures the kick, and every round
+        starts vctrl that much away, so that it sits at the R-C1 node from the ramp on."""
         target = N_DIV * F_REF
         guess = V_GUESS[self.corner]
-        self.kick = 0.0
+        self.kick = self.kick_run(guess)
         for attempt in range(5):
             points = [guess - 0.02, guess, guess + 0.02]
             started = self.kick
@@ -330,7 +340,6 @@ class Bench:
                 self.note(f"open loop: band {self.band}, R-C1 node {volts:.4f} V, vctrl {volts - self.kick:.4f} V "
                           f"at the start, {run['held']:.4f} V held, kick {1e3 * run['kick']:+.2f} mV, "
                           f"{run['freq'] / 1e9:.5f} GHz, first retimed edge {run['fb'] * 1e9:.4f} ns")
-            compensated = attempt > 0
             self.kick = float(np.mean([run["kick"] for run in runs]))
             slope = (freqs[2] - freqs[0]) / (points[2] - points[0])
             if slope <= 0:
@@ -339,18 +348,17 @@ class Bench:
             roots = np.roots(fit - np.array([0, 0, target]))
             real = [r.real for r in roots if abs(r.imag) < 1e-12]
             volts = min(real, key=lambda r: abs(r - guess)) if real else guess + (target - freqs[1]) / slope
-            if abs(volts - guess) <= 0.025 and compensated:
+            if abs(volts - guess) <= 0.025:
                 # the closed runs start as this round did
                 self.kick = started
+                self.open_middle = f"open{attempt}_1"
                 self.curve = fit
                 self.curve_points = (points, freqs)
                 self.kvco = float(np.polyval(np.polyder(fit), volts))
                 self.first_fb = float(np.polyval(np.polyfit(points, [run["fb"] for run in runs], 2), volts))
                 self.open_cpu_per_ns = float(np.mean([run["cpu"] / (run["span"] * 1e9) for run in runs]))
                 return volts
-            if abs(volts - guess) <= 0.025:
-                guess = volts
-            elif volts < WINDOW[0] - 0.05 and self.band > 0:
+            if volts < WINDOW[0] - 0.05 and self.band > 0:
                 self.band -= 1
                 self.note(f"lock voltage {volts:.3f} V lies below the window: band {self.band}")
             elif volts > WINDOW[1] + 0.05 and self.band < 7:
@@ -437,7 +445,7 @@ class Bench:
 
     def reference_delay(self):
         """Pin-to-ref_r delay from the first open-loop run."""
-        wave = measure.load_wrdata(os.path.join(self.dir, "open0_1.txt"), NAMES)
+        wave = measure.load_wrdata(os.path.join(self.dir, f"{self.open_middle}.txt"), NAMES)
         pin = self.edges(wave, "ref", after=0.5e-9)
         out = self.edges(wave, "ref_r", after=0.5e-9)
         self.ref_delay = float(np.median(measure.pair_errors(pin[:2], out)[:2]))
@@ -511,24 +519,37 @@ class Bench:
                   + ("the settling run takes the fallback (event-driven ring and dividers)" if fallback
                      else "the settling run is on transistors"))
 
-        with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        params = self.model_params()
+        self.model_first(params)
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
             if fallback:
                 settle = pool.submit(self.fallback_settling)
             else:
                 settle = pool.submit(self.settling_run, "settle", first_fb=self.first_fb)
             step = pool.submit(self.step_run, "step")
-            params = pool.submit(self.model_params)
-            settle, step, params = settle.result(), step.result(), params.result()
+            settle, step = settle.result(), step.result()
         self.report(settle, step, params, fallback)
+
+    def model_first(self, params):
+        """The model from the settling run's intended start, before any closed deck: a start that
+        leaves more than MODEL_START_PP_PS over the judged cycles is wrong, and the decks are not
+        run."""
+        predicted = self.model_run(params, START_ERROR_PS * 1e-12, CYCLES)
+        spread = measure.lock_pp_ps(predicted.error, JUDGED)
+        self.note(f"model from the intended start ({START_ERROR_PS:.1f} ps): {spread:.3f} ps peak-to-peak "
+                  f"over the last {JUDGED} of {CYCLES} cycles")
+        if not spread <= MODEL_START_PP_PS:
+            raise RuntimeError(f"the model from the intended start leaves {spread:.3f} ps over the judged "
+                               f"cycles, more than {MODEL_START_PP_PS} ps")
 
     def spine_tap1_delay(self):
         """Ring phase 6 to its spine tap 1, from the first open-loop run (interpolated rising edges)."""
-        wave = measure.load_wrdata(os.path.join(self.dir, "open0_1.txt"), NAMES)
+        wave = measure.load_wrdata(os.path.join(self.dir, f"{self.open_middle}.txt"), NAMES)
         ring = self.edges(wave, "p6", after=T_DIVRST)
         tap = self.edges(wave, "t1_p6", after=T_DIVRST)
         delays = [tap[tap > edge][0] - edge for edge in ring[:-2] if np.any(tap > edge)]
         if len(delays) < 4:
-            raise RuntimeError("phase 6 and its first tap have too few edges in open0_1")
+            raise RuntimeError(f"phase 6 and its first tap have too few edges in {self.open_middle}")
         return float(np.median(delays))
 
     def fallback_settling(self):

@@ -1,93 +1,107 @@
-Preset of the loop filter to vlo and vhi from a supply ramp
+Preset of the loop filter to vlo, vhi and vtop from a supply ramp
 .include analog/sl_bias.sp
 .include analog/sl_lpf.sp
 .include analog/sl_cp.sp
 
-* supplies ramp over 1 us; bias, filter and pump on separate sources
+* supplies ramp over 1 us; bias, filters and pumps on separate sources
 vsb vddb 0 pwl(0 0 1u {vdd})
 vsl vddl 0 pwl(0 0 1u {vdd})
 vsp vddp 0 pwl(0 0 1u {vdd})
 
-* controls through 1 kohm: fast until 1.2 us, hi from 1.5 us
+* controls through 1 kohm: fast until 1.2 us, then vlo, vhi from 1.5 us and vtop from 1.9 us
 ren vddb en 1k
-vfast fastsrc 0 pwl(0 0 1u {vdd} 1.2u {vdd} 1.22u 0)
+vfast fastsrc 0 pwl(0 0 1u {vdd} 1.2u {vdd} 1.20002u 0)
 rfast fastsrc fast 1k
 rpre vddl pre 1k
-vhi hisrc 0 pwl(0 0 1.5u 0 1.52u {vdd})
-rhi hisrc hi 1k
+vsel1 sel1src 0 pwl(0 0 1.9u 0 1.92u {vdd})
+rsel1 sel1src sel1 1k
+vsel0 sel0src 0 pwl(0 0 1.5u 0 1.52u {vdd} 1.9u {vdd} 1.92u 0)
+rsel0 sel0src sel0 1k
 
-* two copies, C1 starting at 0 V and at the supply; power figures are per copy
-xbias_a vddb 0 en fast nbias_a pbias_a nband_a pband_a vlo_a vhi_a sl_bias
-xlpf_a vddl 0 vctrl_a pre hi vlo_a vhi_a sl_lpf
-xcp_a vddp 0 0 vddp 0 vddp nbias_a pbias_a vddp 0 0 vddp 0 vddp vctrl_a sl_cp
-xbias_b vddb 0 en fast nbias_b pbias_b nband_b pband_b vlo_b vhi_b sl_bias
-xlpf_b vddl 0 vctrl_b pre hi vlo_b vhi_b sl_lpf
-xcp_b vddp 0 0 vddp 0 vddp nbias_b pbias_b vddp 0 0 vddp 0 vddp vctrl_b sl_cp
-.ic v(xlpf_a.mid)=0 v(xlpf_b.mid)=0.7
+* one bias, two filters with C1 starting at 0 V and at the supply, each loaded by a held-off pump
+xbias vddb 0 en fast nbias pbias nband pband vlo vhi vtop sl_bias
+xlpf_a vddl 0 vctrl_a pre sel1 sel0 vlo vhi vtop sl_lpf
+xcp_a vddp 0 0 vddp 0 vddp nbias pbias vddp 0 0 vddp 0 vddp vctrl_a sl_cp
+xlpf_b vddl 0 vctrl_b pre sel1 sel0 vlo vhi vtop sl_lpf
+xcp_b vddp 0 0 vddp 0 vddp nbias pbias vddp 0 0 vddp 0 vddp vctrl_b sl_cp
+.ic v(xlpf_a.mid)=0 v(vctrl_a)=0 v(xlpf_b.mid)={vdd} v(vctrl_b)={vdd}
 
 * band-leg loads, the ring's 85 reference devices on each side
-Nla1 0 nband_a 0 0 nmos_rvt l=40n nfin=340
-Nla2 vddb pband_a vddb vddb pmos_rvt l=40n nfin=340
-Nlb1 0 nband_b 0 0 nmos_rvt l=40n nfin=340
-Nlb2 vddb pband_b vddb vddb pmos_rvt l=40n nfin=340
+Nln 0 nband 0 0 nmos_rvt l=40n nfin=340
+Nlp vddb pband vddb vddb pmos_rvt l=40n nfin=340
 
-* filter leakage with the preset off, vctrl held at 0.35 V; positive flows into the node
-xlpf_c vdd 0 vctrl_c 0 0 vlo_c vhi_c sl_lpf
-xlpf_d vdd 0 vctrl_d 0 vdd vlo_c vhi_c sl_lpf
-vsupc vdd 0 {vdd}
-vlo_c vlo_c 0 0.2
-vhi_c vhi_c 0 0.5
-vhold_c vctrl_c 0 0.35
-vhold_d vctrl_d 0 0.35
-rsense sense 0 {4k*rscale}
+* leakage copy: preset off at the loop's select, vctrl held; positive current flows into vctrl
+vsupk vddk 0 {vdd}
+vlok lok 0 0.2
+vhik hik 0 0.45
+vtopk topk 0 0.52
+xlpf_k vddk 0 vctrl_k 0 0 0 lok hik topk sl_lpf
+vhold vctrl_k 0 0.35
 
 .control
-op
-let lk_tot_c = i(vhold_c)*1e9
-let lk2 = (v(xlpf_c.mid)-v(vctrl_c))/@rsense[resistance]*1e9
-let lk_tot_d = i(vhold_d)*1e9
-let lk4 = (v(xlpf_d.mid)-v(vctrl_d))/@rsense[resistance]*1e9
-let lk5 = lk_tot_c-lk2
-let lk6 = lk_tot_d-lk4
-echo "leak_vctrl_na_hilow = $&lk5"
-echo "leak_mid_na_hilow = $&lk2"
-echo "leak_vctrl_na_hihigh = $&lk6"
-echo "leak_mid_na_hihigh = $&lk4"
+* The DC sweep solves the leakage copy alone, because every ramped source is at 0 V there.
+dc vhold 0.15 0.55 0.05
+let leak = i(vhold)*1e9
+let leak_max = vecmax(abs(leak))
+let leak_015 = leak[0]
+let leak_035 = leak[4]
+let leak_055 = leak[8]
+echo "leak_na_015 = $&leak_015"
+echo "leak_na_035 = $&leak_035"
+echo "leak_na_055 = $&leak_055"
+echo "leak_na_max = $&leak_max"
 
-save v(vddb) v(vctrl_a) v(vctrl_b) v(vlo_a) v(vhi_a) v(xlpf_a.mid) v(nband_a) v(pband_a) v(xbias_a.nraw) v(xbias_a.praw) i(vsb) i(vsl)
-tran 1p 2.1u 0 4p
-meas tran lo_a_max max v(vctrl_a) from=1.3u to=1.5u
-meas tran lo_a_min min v(vctrl_a) from=1.3u to=1.5u
-meas tran lo_b_max max v(vctrl_b) from=1.3u to=1.5u
-meas tran lo_b_min min v(vctrl_b) from=1.3u to=1.5u
-meas tran hi_a_max max v(vctrl_a) from=1.9u to=2.1u
-meas tran hi_a_min min v(vctrl_a) from=1.9u to=2.1u
-meas tran hi_b_max max v(vctrl_b) from=1.9u to=2.1u
-meas tran hi_b_min min v(vctrl_b) from=1.9u to=2.1u
-meas tran vlo_val avg v(vlo_a) from=1.3u to=1.5u
-meas tran vhi_val avg v(vhi_a) from=1.9u to=2.1u
-meas tran vsup avg v(vddb) from=1.9u to=2.1u
-meas tran ib avg i(vsb) from=1.9u to=2.1u
-meas tran il avg i(vsl) from=1.9u to=2.1u
-meas tran nband_val avg v(nband_a) from=1.9u to=2.1u
-meas tran pband_val avg v(pband_a) from=1.9u to=2.1u
-meas tran nraw_val avg v(xbias_a.nraw) from=1.9u to=2.1u
-meas tran praw_val avg v(xbias_a.praw) from=1.9u to=2.1u
-let elo = 1000*max(max(abs(lo_a_max-vlo_val), abs(lo_a_min-vlo_val)), max(abs(lo_b_max-vlo_val), abs(lo_b_min-vlo_val)))
-let ehi = 1000*max(max(abs(hi_a_max-vhi_val), abs(hi_a_min-vhi_val)), max(abs(hi_b_max-vhi_val), abs(hi_b_min-vhi_val)))
-let pb = -ib*vsup*1e6/2
+* Each level is judged over one 64-cycle count window after the sequence's settle time (8 cycles at
+* vlo, 24 at vhi and vtop). The run starts from rest like the supplies, so no operating point is solved.
+save v(vddb) v(vctrl_a) v(vctrl_b) v(xlpf_a.mid) v(xlpf_b.mid) v(vlo) v(vhi) v(vtop) i(vsb) i(vsl)
+tran 1p 2.26u 0 5p uic
+let ea = v(vctrl_a)
+let eb = v(vctrl_b)
+let ma = v(xlpf_a.mid)
+let mb = v(xlpf_b.mid)
+meas tran lvl_lo avg v(vlo) from=1.232u to=1.488u
+meas tran ea_max_lo max ea from=1.232u to=1.488u
+meas tran ea_min_lo min ea from=1.232u to=1.488u
+meas tran eb_max_lo max eb from=1.232u to=1.488u
+meas tran eb_min_lo min eb from=1.232u to=1.488u
+meas tran ma_max_lo max ma from=1.232u to=1.488u
+meas tran ma_min_lo min ma from=1.232u to=1.488u
+meas tran mb_max_lo max mb from=1.232u to=1.488u
+meas tran mb_min_lo min mb from=1.232u to=1.488u
+meas tran lvl_hi avg v(vhi) from=1.596u to=1.852u
+meas tran ea_max_hi max ea from=1.596u to=1.852u
+meas tran ea_min_hi min ea from=1.596u to=1.852u
+meas tran eb_max_hi max eb from=1.596u to=1.852u
+meas tran eb_min_hi min eb from=1.596u to=1.852u
+meas tran ma_max_hi max ma from=1.596u to=1.852u
+meas tran ma_min_hi min ma from=1.596u to=1.852u
+meas tran mb_max_hi max mb from=1.596u to=1.852u
+meas tran mb_min_hi min mb from=1.596u to=1.852u
+meas tran lvl_top avg v(vtop) from=1.996u to=2.252u
+meas tran ea_max_top max ea from=1.996u to=2.252u
+meas tran ea_min_top min ea from=1.996u to=2.252u
+meas tran eb_max_top max eb from=1.996u to=2.252u
+meas tran eb_min_top min eb from=1.996u to=2.252u
+meas tran ma_max_top max ma from=1.996u to=2.252u
+meas tran ma_min_top min ma from=1.996u to=2.252u
+meas tran mb_max_top max mb from=1.996u to=2.252u
+meas tran mb_min_top min mb from=1.996u to=2.252u
+let elo = 1000*max(max(max(abs(ea_max_lo-lvl_lo), abs(ea_min_lo-lvl_lo)), max(abs(eb_max_lo-lvl_lo), abs(eb_min_lo-lvl_lo))), max(max(abs(ma_max_lo-lvl_lo), abs(ma_min_lo-lvl_lo)), max(abs(mb_max_lo-lvl_lo), abs(mb_min_lo-lvl_lo))))
+let ehi = 1000*max(max(max(abs(ea_max_hi-lvl_hi), abs(ea_min_hi-lvl_hi)), max(abs(eb_max_hi-lvl_hi), abs(eb_min_hi-lvl_hi))), max(max(abs(ma_max_hi-lvl_hi), abs(ma_min_hi-lvl_hi)), max(abs(mb_max_hi-lvl_hi), abs(mb_min_hi-lvl_hi))))
+let etop = 1000*max(max(max(abs(ea_max_top-lvl_top), abs(ea_min_top-lvl_top)), max(abs(eb_max_top-lvl_top), abs(eb_min_top-lvl_top))), max(max(abs(ma_max_top-lvl_top), abs(ma_min_top-lvl_top)), max(abs(mb_max_top-lvl_top), abs(mb_min_top-lvl_top))))
+meas tran vsup avg v(vddb) from=1.996u to=2.252u
+meas tran ib avg i(vsb) from=1.996u to=2.252u
+meas tran il avg i(vsl) from=1.996u to=2.252u
+let pb = -ib*vsup*1e6
 let pl = -il*vsup*1e6/2
-let dn = 1000*(nraw_val-nband_val)
-let dp = 1000*(pband_val-praw_val)
+echo "vlo = $&lvl_lo"
+echo "vhi = $&lvl_hi"
+echo "vtop = $&lvl_top"
 echo "preset_err_lo_mv = $&elo"
 echo "preset_err_hi_mv = $&ehi"
-echo "vlo = $&vlo_val"
-echo "vhi = $&vhi_val"
-echo "nband = $&nband_val"
-echo "pband = $&pband_val"
-echo "nband_lag_mv = $&dn"
-echo "pband_lag_mv = $&dp"
+echo "preset_err_top_mv = $&etop"
 echo "bias_power_uw = $&pb"
 echo "preset_power_uw = $&pl"
+wrdata preset_wave.txt v(vctrl_a) v(vctrl_b) v(xlpf_a.mid) v(xlpf_b.mid) v(vlo) v(vhi) v(vtop)
 .endc
 .end

@@ -14,7 +14,7 @@ vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 
 * band-leg bias, low-pass in place
-xbias vdd 0 vdd 0 nbias pbias nband pband vlo vhi sl_bias
+xbias vdd 0 vdd 0 nbias pbias nband pband vlo vhi vtop sl_bias
 
 * control inputs
 vvc vcs 0 0.2

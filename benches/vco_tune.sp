@@ -11,7 +11,7 @@ vload vddl 0 pwl(0 0 200p {vdd})
 vbias vddb 0 {vdd}
 
 * band-leg bias, low-pass in place
-xbias vddb 0 vddb 0 nbias pbias nband pband vlo vhi sl_bias
+xbias vddb 0 vddb 0 nbias pbias nband pband vlo vhi vtop sl_bias
 
 * control inputs
 vvc vcs 0 0.35

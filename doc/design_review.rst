@@ -25,8 +25,8 @@ First round
      - High
      - Lock is declared from the phase accumulator alone (64 cycles with \|acc\| ≤ 1). The sampler's bit
        goes to status and BIST.
-     - Logic bench with the sampler offset at +10 ps and −10 ps, both N (not built yet, listed in
-       signoff/pending).
+     - Logic bench (tb/logic_bench.py, model) with the sampler offset at +10 ps and −10 ps at both N:
+       lock at 2.27 µs (N = 12) and 2.20 µs (N = 16) with the bit held at 1, then at 0.
    * - R2
      - The search kept the highest band below the target with the preset at mid-window, where a band
        reaches only 0.6 step up. At tt, N = 16, band 3 topped out at 3.95 GHz and calibration failed
@@ -35,7 +35,9 @@ First round
      - Preset at the window's lower edge (vlo), 64-cycle counts, a bit is kept only a count below the
        target, and every band's fine range is at least 1.25 steps at every corner.
      - Band overlap and fine range from benches/vco_tune.sp and bench model at every corner; logic
-       bench with references across a band (not built yet, listed).
+       bench with references at 0.05, 0.45, 0.55, 0.7 and 0.95 of a step and on a band edge at both N
+       on the tt, ss and ff loops: 34 of 36 lock inside the window; the two at the bottom of band 0
+       at ss, N = 12, raise cal_fail by the band-0 rule and are listed.
    * - R3
      - The loop-gain spreads multiply to 2.5× against 2.33× allowed. At ff, −40 °C the bandwidth reached
        15.6 MHz and the margin fell to 51°.
@@ -62,9 +64,10 @@ First round
      - Medium
      - The settling run starts within 20 ps, with vctrl and the R–C1 node within 0.5 mV of the lock
        voltage measured open-loop on the same netlist at that corner.
-     - benches/loop.py logs the open-loop fit, the start state and the start error, and runs the
-       model from the identical start beside the transistor decks (agree_phase). Running the model
-       first and stopping when it shows more than 2 ps is not built (listed).
+     - benches/loop.py logs the open-loop fit, the start state and the start error. After the fits
+       it runs the model from the intended start and stops before any closed deck when the model
+       leaves more than 2 ps over the judged cycles (0.37 ps at tt in a hand run of the bench's lock
+       search and fits); the model is run again from the identical starts for agree_phase.
    * - R7
      - The band legs mirror a 20 µA reference about 85×, keeping its noise: 10 to 14 ps rms at ss.
      - High
@@ -117,15 +120,15 @@ kept with its row in signoff/pending, so that the part is built to it.
        current density, which charge both caps in well under the wait. The low-pass stays in place when
        fast is low.
      - benches/bias_settle.sp: nband and pband within 0.21 mV of their operating point when fast falls,
-       at tt, ss and ff. The model run that holds lock for 100 µs after power-up is not built yet
-       (listed).
+       at tt, ss and ff. A model run around the logic held lock for 100 µs after power-up with the
+       band-leg settling modelled, at both N (doc/model_runs.md).
    * - S2
      - Calibration judges a band's reach at vhi = vlo + I·R, but I·R moves with temperature, mobility and
        the resistor, while the pump's window does not. At ff, −40 °C, R −20 % a band spans only 1.0 to
        1.1 steps between the presets, and a good part reports cal_fail.
      - Medium
      - Judge reach at a preset on the upper edge of the pump's window, and use vhi only to measure the
-       gain span. At ss our vhi already sits at 0.54 V, above the pump's matched range.
+       gain span. At ss, vhi already sits at 0.54 V, above the pump's matched range.
      - Not built yet: the logic and the extra preset level (listed, with the rule).
    * - S3
      - The search can leave the loop 20 mV above vlo. A part that warms up after lock moves the ring by a
@@ -142,7 +145,10 @@ kept with its row in signoff/pending, so that the part is built to it.
      - Medium
      - While acquiring, clear acc and restart the 64-cycle count whenever \|acc\| exceeds 1, and clear it
        again when lock is declared. Test detection from every starting phase and both error signs.
-     - Not built yet: the logic (listed, with the rule).
+     - Built in sl_monitor. The logic bench starts a 1 % error of each sign from every prescaler phase
+       and from acc at ±1 count: at 3 counts four N = 12 cases took 261 to 271 cycles, because acc
+       moves by up to a count in lock, so the flag now rises at 2.5 counts; the worst case is 238
+       cycles, with no flag in 16,400 locked cycles (doc/failures/logic-monitor-detect-n12.md).
 
 Review of the amended plan
 --------------------------
@@ -166,24 +172,26 @@ with the failing cases below worked by arithmetic against what the first loop me
      - Medium
      - Sixteen copies of each reference branch charge both capacitors while fast is high (built in the
        first loop). The lock budget is recounted at 0.3 µs a count: 3.5 µs, 3.8 µs with band 0.
-     - benches/bias_settle.sp at tt, ss and ff. The model's lock time with the band-leg settling
-       comes with the logic (listed).
+     - benches/bias_settle.sp at tt, ss and ff. bench model prints model.lock_us from power-up with
+       the band-leg settling modelled: 2.27, 2.84 and 2.17 µs at tt, ss and ff (hand runs of
+       model/power_up.py on the fits of the clean-clone run).
    * - T2
      - When the search keeps no bit, band 0 is never counted, so the span and icp come out about twice
        too high and a reference below band 0 never raises cal_fail.
      - Medium
      - Band 0 is counted at vlo when no bit is kept, and cal_fail is raised unless it lies a count below
        the target.
-     - Logic bench cases with the reference inside and below band 0 at both N (comes with the logic,
-       listed).
+     - Logic bench cases with the reference inside band 0 (locks, 3.81 µs at worst) and below band 0
+       (cal_fail) at both N.
    * - T3
      - A margin m on both sides of the lock point needs an overlap of 2m, about 40 MHz at ss, while a
        ring at fixed leg current moves about 200 MHz for 5 % supply.
      - Medium
      - The band-leg current tracks supply and temperature, or the overlap is widened to twice the
        measured drift plus one count.
-     - Drift runs of the ring over temperature and supply, and a model run ramping both in lock (come
-       with the logic, listed).
+     - A model run ramping supply and temperature in lock (doc/model_runs.md): lock held, but at
+       N = 16 vctrl left the window at every loop, so the case stays open (listed). The ring's own
+       drift runs are recorded in doc/drift.md.
    * - T4
      - 60 settling and 21 step cycles at 23 to 34 CPU s a cycle are about 140 CPU minutes a corner set,
        and the fits and lock search come first, so the slowest corner passes 30 minutes.

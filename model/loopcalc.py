@@ -17,11 +17,11 @@ SPREAD = (0.8, 1.2)
 BW_LIMITS = (6e6, 14e6)
 
 # icp x span / N. The nominal loop (Icp/N = 5.8 uA on a 2.5 uA unit, Kvco = 1.7 GHz/V counted over
-# vhi - vlo = 2.5 uA x 120 kohm for 32 ns) gives 37.86. The ring's curvature makes the counted span
+# vhi - vlo = 2.5 uA x 80 kohm for 32 ns) gives 25.24. The ring's curvature makes the counted span
 # overstate the gain at the lock point at ff, N = 16, and understate it at ss, so k is taken 12 % lower
 # to centre the calibrated bandwidth in 6 to 14 MHz over the corners, both N, R and C (bench model at
-# tt, ss and ff, schematic blocks).
-K_GAIN = 33.3
+# tt, ss and ff, schematic blocks, with the 120 kohm replica of the first loop).
+K_GAIN = 22.2
 
 
 class ParamsError(ValueError):

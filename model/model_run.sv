@@ -22,8 +22,13 @@ module model_run;
   real error_s, step, first_fb_ps, edge_ps, period_ps;
   int cycles, step_cycle, band_arg, icp_arg;
 
-  scilane_model model (.ref_pin, .pre, .vctrl_preset, .vc1_preset, .ring_start_ps, .band, .icp, .n,
-                       .ref_r, .fb_r, .p0);
+  // The filter holds the start state until the release, with the PFD, the divider and the sampler
+  // free and no drift.
+  scilane_model #(.PRESET_BUFFER(1'b0)) model (
+    .ref_pin, .pre, .sel(2'b00), .hold(1'b0), .divrst(1'b0), .fast(1'b0), .vlo(0.0), .vhi(0.0), .vtop(0.0),
+    .vctrl_preset, .vc1_preset, .ring_start_ps, .leg_error(0.0), .drift(1.0), .bbs_offset_ps(0.0),
+    .presc_start(0), .band, .icp, .n, .ref_r, .fb_r, .p0, .presc_q(), .bbs_q()
+  );
 
   function automatic void need(input bit found, input string name);
     if (!found) $fatal(1, "missing plusarg +%s=", name);

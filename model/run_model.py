@@ -230,7 +230,7 @@ def main():
     except (ValueError, RuntimeError) as failure:
         sys.exit(f"run_model: {failure}")
     print("cycle t_ref_s error_s vctrl_v")
-    for cycle, (t, error, v) in enumerate(zip(*run)):
+    for cycle, (t, error, v, _) in enumerate(zip(*run)):
         print(f"{cycle} {t:.6e} {error:.6e} {v:.6f}")
 
 

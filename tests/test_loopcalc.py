@@ -103,10 +103,10 @@ def test_band_choice_fails_when_no_band_lies_below():
 
 
 def test_icp_hand_worked():
-    # 3.96 GHz at vlo counts 126, 4.60 GHz at vhi counts 147: span 21, icp = 16 x 33.3 / 21 = 25.4
+    # 3.96 GHz at vlo counts 126, 4.60 GHz at vhi counts 147: span 21, icp = 16 x 22.2 / 21 = 16.9
     assert loopcalc.count(3.96e9) == 126
     assert loopcalc.count(4.60e9) == 147
-    assert loopcalc.icp_code(16, 21) == 25
+    assert loopcalc.icp_code(16, 21) == 17
     assert loopcalc.icp_code(16, 5) == 63
     assert loopcalc.icp_code(12, 1000) == 1
     with pytest.raises(loopcalc.CalibrationError):
@@ -120,7 +120,7 @@ def test_calibrated_loop_of_a_linear_ring():
     assert (n16["band"], n16["vlock"], n16["kvco"]) == (3, pytest.approx(0.4, abs=1e-9), pytest.approx(2e9))
     n12 = nominal[12, 1.2, 1.2]
     assert (n12["band"], n12["vlock"]) == (1, pytest.approx(0.3, abs=1e-9))
-    # R x 0.8: vhi moves to 0.44 V, counts 130 and 115, icp = round(16 x 33.3 / 15) = 36
+    # R x 0.8: vhi moves to 0.36 V, counts 125 and 115, icp = round(16 x 22.2 / 10) = 36
     assert nominal[16, 0.8, 0.8]["icp"] == 36
     assert nominal[16, 0.8, 0.8]["icp_a"] == pytest.approx(90e-6)
     assert figures["pm16_deg"] == min(case["pm"] for case in cases if case["n"] == 16)

@@ -1,0 +1,57 @@
+// Frequency count of the prescaled ring over 64 reference cycles.
+// A start pulse loads the settle time. The gate waits for the ring to settle and for the crossing's
+// latency, adds 64 successive deltas and pulses done with the sum on count.
+module sl_count_gate #(
+  parameter int DELTA_WIDTH = 6
+) (
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   start,
+  input  logic [4:0]             settle,
+  input  logic [DELTA_WIDTH-1:0] delta,
+  output logic                   done,
+  output logic [8:0]             count
+);
+  typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
+
+  phase_t phase;
+  logic [5:0] timer;
+  logic [9:0] sum_next;
+
+  assign sum_next = {1'b0, count} + {{(10 - DELTA_WIDTH){1'b0}}, delta};
+
+  // A delta reaches this gate three edges after the ring interval it covers, so the wait is the
+  // settle time plus one, and the first delta added covers the interval that begins settle cycles
+  // after the change.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase <= IDLE;
+      timer <= '0;
+      count <= '0;
+      done <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        phase <= SETTLE;
+        timer <= {1'b0, settle} + 6'd1;
+      end else
+        case (phase)
+          SETTLE:
+            if (timer == 6'd0) begin
+              phase <= COUNT;
+              timer <= 6'd63;
+              count <= '0;
+            end else
+              timer <= timer - 6'd1;
+          COUNT: begin
+            count <= sum_next[9] ? 9'd511 : sum_next[8:0];
+            if (timer == 6'd0) begin
+              phase <= IDLE;
+              done <= 1'b1;
+            end else
+              timer <= timer - 6'd1;
+          end
+          default: ;
+        endcase
+    end
+endmodule

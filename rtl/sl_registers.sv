@@ -1,0 +1,114 @@
+// Register block on a synchronous port in the reference domain.
+// Writes take effect on the clock edge with write high, and read data follows the address in the same
+// cycle. Writing the band register also starts a new calibration, so the counts and the pump code
+// belong to the band on the pins.
+module sl_registers (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // port
+  input  logic [3:0]  address,
+  // Bits 14 to 10 belong to no register.
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0] write_data,
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic        write,
+  output logic [15:0] read_data,
+
+  // controls
+  output logic        enable,
+  output logic        nsel,
+  output logic        recal,
+  output logic        icp_force,
+  output logic [5:0]  icp_force_value,
+  output logic        band_force,
+  output logic [2:0]  band_force_value,
+  output logic [9:0]  k,
+  output logic [3:0]  margin,
+  output logic        lol,
+
+  // status and results
+  input  logic [5:0]  icp,
+  input  logic [2:0]  band,
+  input  logic        locked,
+  input  logic        lol_event,
+  input  logic        cal_fail,
+  input  logic        sampler_bit,
+  input  logic [3:0]  state_code,
+  input  logic [8:0]  count_low,
+  input  logic [8:0]  count_high,
+  input  logic [8:0]  count_top
+);
+  localparam logic [3:0] CONTROL = 4'h0, ICP = 4'h1, BAND = 4'h2, GAIN_K = 4'h3, MARGIN = 4'h4,
+                         STATUS = 4'h5, COUNT_VLO = 4'h6, COUNT_VHI = 4'h7, COUNT_VTOP = 4'h8;
+
+  // At the nominal loop the span from vlo to vhi is 1.7 GHz/V x 2.5 uA x 80 kohm over a 32 ns count
+  // (64 reference cycles of the ring divided by 8), 10.88 counts, and icp 37 at N = 16 then needs
+  // k = 37 x 10.88 / 16 = 25.16. The ring's curvature across the corners centres the bandwidth at
+  // 12 % less, 22.2 as in the model's loop calculation, held in sixteenths as 355.
+  localparam logic [9:0] K_RESET = 10'd355;
+
+  // One count (31.25 MHz) is the widest margin that a fine range of 1.25 band steps leaves on both
+  // sides at ss.
+  localparam logic [3:0] MARGIN_RESET = 4'd1;
+
+  logic write_control, write_icp, write_band, write_status;
+
+  assign write_control = write && address == CONTROL;
+  assign write_icp = write && address == ICP;
+  assign write_band = write && address == BAND;
+  assign write_status = write && address == STATUS;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      enable <= 1'b1;
+      nsel <= 1'b1;
+      recal <= 1'b0;
+      icp_force <= 1'b0;
+      icp_force_value <= '0;
+      band_force <= 1'b0;
+      band_force_value <= '0;
+      k <= K_RESET;
+      margin <= MARGIN_RESET;
+      lol <= 1'b0;
+    end else begin
+      recal <= (write_control && write_data[2]) || write_band;
+      if (write_control) begin
+        enable <= write_data[0];
+        nsel <= write_data[1];
+      end
+      if (write_icp) begin
+        icp_force <= write_data[15];
+        icp_force_value <= write_data[5:0];
+      end
+      if (write_band) begin
+        band_force <= write_data[15];
+        band_force_value <= write_data[2:0];
+      end
+      if (write && address == GAIN_K)
+        k <= write_data[9:0];
+      if (write && address == MARGIN)
+        margin <= write_data[3:0];
+
+      // Loss of lock is sticky until a one is written to its bit.
+      if (lol_event)
+        lol <= 1'b1;
+      else if (write_status && write_data[1])
+        lol <= 1'b0;
+    end
+
+  // read back
+  always_comb
+    case (address)
+      CONTROL:    read_data = {14'b0, nsel, enable};
+      ICP:        read_data = {icp_force, 9'b0, icp};
+      BAND:       read_data = {band_force, 12'b0, band};
+      GAIN_K:     read_data = {6'b0, k};
+      MARGIN:     read_data = {12'b0, margin};
+      STATUS:     read_data = {4'b0, state_code, 4'b0, sampler_bit, cal_fail, lol, locked};
+      COUNT_VLO:  read_data = {7'b0, count_low};
+      COUNT_VHI:  read_data = {7'b0, count_high};
+      COUNT_VTOP: read_data = {7'b0, count_top};
+      default:    read_data = '0;
+    endcase
+endmodule

@@ -24,7 +24,7 @@ out because the retimer samples its output again on the spine's edge.
 
 | Block | File | What it does |
 |---|---|---|
-| sl_bias | analog/sl_bias.sp | constant-gm reference with start-up leg, band-leg low-pass, vlo and vhi |
+| sl_bias | analog/sl_bias.sp | constant-gm reference with start-up leg, band-leg low-pass, vlo, vhi and vtop |
 | sl_refbuf | analog/sl_refbuf.sp | reference buffer, also FBBUF |
 | sl_retime | analog/sl_retime.sp | full-rate flop, as the retimer and as the replica |
 | sl_pfd | analog/sl_pfd.sp | two kit resettable flops and an AND reset through a delay |
@@ -48,13 +48,66 @@ out because the retimer samples its output again on the spine's edge.
 | band2..band0 | in | ring band, binary |
 | nsel | in | 1 for N = 16, 0 for N = 12 |
 | icp5..icp0 | in | pump current, 2.5 µA a step |
-| pre, hi | in | preset of vctrl to vlo (hi low) or vhi (hi high) |
+| pre, sel1, sel0 | in | preset of vctrl and the R–C1 node to vlo (00), vhi (01) or vtop (10) |
 | hold | in | holds the PFD in reset, pump off |
 | divrst | in | holds the feedback divider in reset |
 | t1_p0..t4_p7 | out | eight phases at each of the four lane taps |
 | presc_q | out | ring divided by 8, for the monitor's count |
 | bbs_q | out | sampler bit: sign of the last tap's error against the reference |
 | ref_logic | out | buffered reference for the logic |
+
+## Calibration and monitor logic
+
+The logic (rtl/, top module sl_logic) runs on two clocks: the reference from ref_logic and the ring
+divided by 8 from presc_q, timed for 1.0 ns. The ring-side count is Gray-coded and passes two flops
+into the reference domain, where successive samples are differenced.
+
+From reset it holds the preset on, the PFD held and the divider in reset, and waits 50 reference
+cycles with fast high while the band-leg filter charges. The band search then presets vctrl to vlo and
+tries each band bit from the top, settling 8 cycles and counting 64; a bit is kept only if the count
+lies at least one below the target (N/8 × 64). When no bit is kept, band 0 is counted and cal_fail is
+raised unless it lies a count below the target. Reach is counted at vtop, and a target that the chosen
+band cannot reach with a count to spare raises cal_fail. The band choice moves to the band below when
+the lock point lies within the margin of vlo and that band reaches the target at vtop with the same
+margin. The gain span is then counted at vhi, and icp = N × k / (count at vhi − count at vlo), so the
+pump code and every count belong to the band in use. The loop is released from the preset nearest the
+lock point.
+
+The monitor adds each reference cycle's ring count minus N/8 to a phase accumulator. Lock is declared
+after 64 consecutive cycles with |acc| ≤ 1; while acquiring, acc is cleared and the count restarts
+whenever |acc| exceeds 1, and acc is cleared again at lock. |acc| ≥ 3 flags loss of lock, which
+returns the sequence to the search, as does a change of N or 4,096 cycles without lock. The sampler's
+bit passes two flops to status and is not used to declare lock.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_logic | in | 1 | reference clock for the logic, 250 MHz |
+| presc_q | in | 1 | ring divided by 8, up to 1 GHz |
+| rst_n | in | 1 | asynchronous reset, active low, released synchronously in each clock domain |
+| bbs_q | in | 1 | sampler bit |
+| reg_address, reg_write_data, reg_write | in | 4, 16, 1 | register write port, sampled on ref_logic |
+| reg_read_data | out | 16 | read data for reg_address |
+| en, fast | out | 1, 1 | bias enable, and high during the 50-cycle bias wait |
+| band | out | 3 | to band2..band0 |
+| nsel | out | 1 | 1 for N = 16 |
+| icp | out | 6 | to icp5..icp0 |
+| pre, sel | out | 1, 2 | preset on, and its level (00 vlo, 01 vhi, 10 vtop) |
+| hold, divrst | out | 1, 1 | PFD held with the pump off, divider in reset |
+| locked, lol, cal_fail | out | 1 each | status |
+
+| Address | Register | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | [0] enable, [1] nsel, [2] recalibrate (write 1, reads 0) | enable 1, nsel 1 |
+| 0x1 | ICP | rw | [5:0] code on the pins (read) or override code (write), [15] override on | override off |
+| 0x2 | BAND | rw | [2:0] band on the pins (read) or override band (write), [15] override on; a write starts a recalibration | override off |
+| 0x3 | GAIN_K | rw | [9:0] k in sixteenths of a count | 355 (22.2) |
+| 0x4 | MARGIN | rw | [3:0] band-choice margin in counts, 0 turns the choice off | 1 |
+| 0x5 | STATUS | r, w1c | [0] locked, [1] lol (write 1 to clear), [2] cal_fail, [3] sampler bit, [11:8] sequencer state | 0 |
+| 0x6 to 0x8 | COUNT_VLO, COUNT_VHI, COUNT_VTOP | r | [8:0] the chosen band's counts, for BIST | 0 |
+
+The reset test (tb/reset_test.sh, Icarus) releases reset with both clocks running and counts the
+outputs that still carry an unknown bit; it reads 0. Verilator's lint with -Wall is clean with one
+waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (tb/lint.sh).
 
 ## Results
 
@@ -71,7 +124,8 @@ figures come from bench model, which fits the blocks at the corner and computes 
 - step: the whole loop on transistors, started in lock with a 10 ps phase error, with a 1 % reference
   frequency step after 2 cycles (tt) or after the 10 cycles that give the count and correction (ss, ff),
   and 20 cycles after the step;
-- the model from the identical starts, for the agreement rows.
+- the model from the identical starts, for the agreement rows; before the decks, the model from the
+  intended start must settle within 2 ps over the judged cycles, or the bench stops.
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -141,7 +195,10 @@ at tt, 45 at ss and 70 at ff, so `make loop` takes about an hour at each corner.
 | analog/ | one subcircuit a file, and the top level |
 | benches/ | ngspice decks, the loop bench and its measurements |
 | benches/behav/ | event-driven stand-ins of the ring and dividers for the settling-run fallback |
-| model/ | the real-number model (SystemVerilog), the fits, the loop calculation and the comparison |
+| model/ | the real-number model (SystemVerilog), the fits, the loop calculation, the comparison and the power-up runs |
+| rtl/ | the calibration and monitor logic (SystemVerilog) |
+| tb/ | the logic bench around the model, the reset test and the lint script |
+| flow/ | the logic's stock OpenROAD flow for asap7: configuration, constraints, run script and report reader |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | short tests of the measurement, fit, model and comparison code, and their inputs |
 | doc/ | the design review, the model, the static phase error budget, CPU time, failure notes |

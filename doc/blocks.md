@@ -10,16 +10,17 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 |---|---|---|
 | vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass | band 0 at 0.20 V 2.46 GHz, band 7 at 0.50 V 5.77 GHz, least overlap 23.4 %, least fine range 1.30 band steps, Kvco 1.82 GHz/V at 4 GHz, ring 1.50 mW at 4 GHz, starts 0.32 ns after the supply ramp |
 | vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.22 ns, and each phase rises within 0.1 ps of its eighth of a period |
-| cp_currents | UP and DN currents over the output voltage, codes 37 and 16, charge of a 60 ps pulse pair | code 37: UP/DN 97.7/93.4 µA at 0.20 V, 96.2/95.9 at 0.35 V, 93.5/96.9 at 0.50 V, worst mismatch 4.6 % (code 16: 5.0 %); pair 7.61/7.56 fC, net 0.12 fC |
+| cp_currents | UP and DN currents over the output voltage, codes 37, 24 and 16, the matched window, charge of a 60 ps pulse pair | code 37: UP/DN 97.7/93.4 µA at 0.20 V, 96.2/95.9 at 0.35 V, 93.5/96.9 at 0.50 V, worst mismatch 4.6 % (code 16: 5.0 %); matched within 10 % from 0.120 to 0.584 V at code 24 (0.140 to 0.574 V at code 37), vhi 0.408 V and vtop 0.527 V inside; pair 7.61/7.56 fC, net 0.12 fC |
 | cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the loop's pump code, and of the first pair after a 100 ns hold | code 24: +0.23, −0.02 and −0.26 fC a pair (+3.8, −0.4 and −4.3 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
-| preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd | vctrl within 1.24 mV of vlo and 1.20 mV of vhi; leakage into mid 11 nA and into vctrl under 0.01 nA with pre low; bias 38.1 µW |
-| bias_settle | nband and pband from a supply ramp, 0.2 µs bias wait | 0.065 mV and −0.150 mV from their operating point when fast falls; 38.1 µW with fast low, 492 µW while fast is high |
+| preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.72 mV of vlo, 0.55 mV of vhi and 1.10 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 53.0 µW, buffer 210 µW while pre is high |
+| bias_settle | nband and pband from a supply ramp, 0.2 µs bias wait | 0.065 mV and −0.150 mV from their operating point when fast falls; 53.0 µW with fast low, 507 µW while fast is high |
 | div_states | divide-by-2 and 6/8 from every start state by .ic, nsel toggled in each, reset release, 5 ps step | 66 of 66 cases in the used cycle within one output period; 4.000 ns at both N, duty 49.9 %; divider clock to counter output 61.0 ps rising, 55.4 ps falling, of which the divide-by-2 30.2 ps |
 | div_toggle | divide-by-2 with the 6/8 counter as its load, 5 to 12 GHz, 5 ps step | 400.05 ps out at 5 GHz; passes up to 12 GHz, the top of the sweep |
 | div_presc | prescaler toggling, 5 ps step | 6 GHz in, 1.333 ns out; passes up to 12 GHz; input 0.215 fF |
-| bbs | sampler between REFBUF and FBBUF with their own loads, data edge leading and lagging the clock by 0.2 to 20 ps | resolves a data lead of 11.6 ps and above and every lag tried (down to 0.67 ps); clock to q 67.7 ps rising, 62.1 ps falling |
+| bbs | sampler between REFBUF and FBBUF with their own loads, data edge swept up from a 20 ps lag and down from a 20 ps lead in 0.5 ps steps | the bit turns to a lead at +0.83 ps and back to a lag at −2.18 ps, centre −0.68 ps; clock to q 75.0 ps rising, 71.7 ps falling |
 | pfd_reset | PFD with ref leading by 0, ±5, ±20, ±100 ps, and hold | reset pulse 43.3 ps; UP−DN width follows the offset down to 0 (5.05 ps at +5 ps); with hold up and dn stay below 0.01 mV |
-| retime_match | REFBUF from the pin (20 ps edge, 100 Ω) and the replica against FBBUF from the spine's last two segments and the retimer | 75.2 ps against 76.4 ps, 1.16 ps apart, of which REFBUF against FBBUF 0.45 ps |
+| retime_match | REFBUF from the pin (20 ps edge, 100 Ω) and the replica against FBBUF from the spine's last two segments and the retimer | 75.5 ps against 76.4 ps, 0.87 ps apart, of which REFBUF against FBBUF 0.48 ps |
+| retime_window | ring phases at 4.0 and 3.0 GHz through sl_spine with the top level's tap dummies, sl_div2 and sl_div68 on tap 1 of p6, the retimer on FBBUF from tap 4 of p0 | divider edge 78.8 ps before the next retimer clock edge (N = 16) and 100.4 ps (N = 12); 164.2 ps after the previous one |
 | spine_taps | spine driven by eight phases at 4 GHz with its external loads, each lane load driving its 1.7 fF next stage | input to tap 1 24.8 ps, to tap 4 93.6 ps; slew at tap 4 11.8 ps; 0.52 mW for all eight phases |
 
 ## Phase detector side at every corner
@@ -40,6 +41,28 @@ budget is built from them.
 | Pin edge and spine far-end edge, 20 to 80 % (ps) | 12.0 and 12.4 | 12.0 and 18.0 | 12.0 and 8.5 | retime_match |
 | Feedback path minus reference path (ps) | 1.16 | 2.61 | 0.32 | retime_match |
 | of which FBBUF minus REFBUF (ps) | 0.45 | 1.43 | 0.07 | retime_match |
+
+## Preset levels at every corner
+
+sl_bias gives the three preset levels, and the preset buffer in sl_lpf drives vctrl and the R–C1 node
+to the one that sel1 and sel0 choose (00 vlo, 01 vhi, 1x vtop). The pump's matched window is the span
+around 0.35 V where the UP and DN currents agree within 10 %, swept from 0.10 to 0.60 V in 2 mV steps.
+These benches were run on this netlist at all three corners (schematic).
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| vlo / vhi / vtop (V) | 0.205 / 0.408 / 0.527 | 0.237 / 0.472 / 0.477 | 0.167 / 0.333 / 0.554 | preset |
+| Matched window at the loop's pump code (V) | 0.120 to 0.584 (code 24) | 0.168 to 0.518 (code 37) | 0.100 to 0.600, both sweep ends (code 16) | cp_currents |
+| Matched window at code 37 (V) | 0.140 to 0.574 | 0.168 to 0.518 | 0.114 to 0.600, the sweep's end | cp_currents |
+| vctrl and the R–C1 node from vlo / vhi / vtop through the count window, worst of both starts (mV) | 0.72 / 0.55 / 1.10 | 0.73 / 0.85 / 0.59 | 0.95 / 0.61 / 1.47 | preset |
+| Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.07 | 1.39 | preset |
+| Preset buffer while pre is high (µW) | 210 | 152 | 328 | preset |
+| Bias with fast low (µW) | 53.0 | 49.1 | 57.0 | bias_settle |
+| nband / pband from the operating point when fast falls (mV) | 0.065 / −0.150 | −0.105 / −0.219 | 0.047 / −0.117 | bias_settle |
+
+vtop sits where the replica of the pump's UP stack has lost about 3.5 % of its current, inside the
+window's upper edge by 57 mV at tt, 41 mV at ss and at least 46 mV at ff. The vtop replica raises the
+bias above the 50 µW of the plan at tt and ff.
 
 ## Ring at every corner
 
@@ -90,11 +113,32 @@ the other benches with kit flops do.
 | Prescaler at the ring's top frequency | 6 GHz, 1.333 ns | 6 GHz, 1.333 ns | 8 GHz, 1.000 ns | div_presc |
 | Prescaler, highest clock passed (GHz) | 12 | 12 | 12 | div_presc |
 | Prescaler input (fF) | 0.215 | 0.191 | 0.263 | div_presc |
-| Sampler, smallest data lead read as a lead (ps) | 11.6 | 19.5 | 7.7 | bbs |
-| Sampler, smallest data lag read as a lag (ps) | 0.67 | 0.81 | 0.52 | bbs |
-| Sampler clock to q, rising / falling (ps) | 67.7 / 62.1 | 105.7 / 85.6 | 46.3 / 45.3 | bbs |
+| Retimer window, divider edge to the next clock edge at the retimer's pins, N = 16 / N = 12 (ps) | 78.8 / 100.4 | 89.0 / 108.6 | 73.1 / 94.0 | retime_window |
+| Retimer window, previous clock edge to the divider edge, N = 16 / N = 12 (ps) | 164.2 / 226.9 | 153.2 / 215.1 | 172.8 / 235.3 | retime_window |
+| Sampler, error at which the bit turns to a lead, swept up from a lag (ps) | +0.83 | +3.29 | +0.01 | bbs |
+| Sampler, error at which the bit turns to a lag, swept down from a lead (ps) | −2.18 | −2.46 | −1.98 | bbs |
+| Sampler, centre of the two thresholds (ps) | −0.68 | +0.42 | −0.98 | bbs |
+| Sampler clock to q, rising / falling (ps) | 75.0 / 71.7 | 107.5 / 98.3 | 53.1 / 52.2 | bbs |
 
-12 GHz is the top of both frequency sweeps. The sampler reads every lag, but a data lead shorter than
-the flop's setup time reads as a lag too (the next smaller lead tried, 10, 16 and 7 ps at tt, ss and
-ff, did). At lock FBBUF and REFBUF meet within a few picoseconds, so the sampler reads a lag there
-rather than sitting on its decision point.
+12 GHz is the top of both frequency sweeps. The retimer window is timed at the retimer's own pins
+(divq and fbb, mid-supply) for the first falling and rising divider edges after the reset release,
+and the figures are the worse of the two. The specification's floor is 60 ps on both sides. The
+sampler's figures are errors between REFBUF's and FBBUF's edges at its pins, positive when FBBUF
+leads. Its kit flop keeps the bit it holds over a band of 2 to 6 ps (failure note "Sampler off its zero by
+the flop's setup time"), and a clock delay inside sl_bbs puts the centre of that band within 1 ps
+of zero error.
+
+## Ring drift at every process
+
+`make drift` runs the ring with sl_bias at a fixed band and vctrl over −40 to 85 °C and 0.665 to
+0.735 V at each process (bench ring_drift, schematic). The tables, the sensitivity to the band-leg
+current and the proposal for the reference are in doc/drift.md.
+
+| Figure | tt, band 3 | ss, band 3 | ff, band 5 | Bench |
+|---|---|---|---|---|
+| Frequency at 25 °C and 0.70 V, lock voltage of the process (GHz) | 4.024 | 3.402 | 5.277 | ring_drift |
+| Drift over temperature at 0.70 V (%) | +40.9 | +41.1 | +39.8 | ring_drift |
+| Drift over supply at 25 °C (%) | −2.4 | −1.0 | −1.2 | ring_drift |
+| Worst spread over temperature and supply (MHz, counts) | 1,746, 55.9 | 1,475, 47.2 | 2,208, 70.7 | ring_drift |
+| Band-leg reference current, −40 to 85 °C (%) | +44.1 | +43.4 | +44.2 | ring_drift |
+| Frequency per band-leg current (%/%) | 0.85 | 0.85 | 0.82 | ring_drift |

@@ -10,7 +10,7 @@ cycle at tt on this machine, 54 at ss and 76 at ff, where the kit flops need a 3
 | Bench | Steps, in order | Runs side by side |
 |---|---|---|
 | model | 8 ring decks, pump DC and pair, PFD, path and divider decks, two at a time; then the loop calculation | none after the fits |
-| loop | sl_bias operating point; open-loop lock search, three decks a round, a round to measure the supply kick on vctrl and one started with it taken out; then the settling run, the step run and the pump, PFD and delay fits; then the model from the identical starts | settling run, step run and fits |
+| loop | sl_bias operating point; a 0.6 ns deck that reads the supply ramp's kick on vctrl; the open-loop lock search, three decks a round, started with the kick taken out; the pump, PFD and delay fits and the model from the intended start; then the settling run and the step run side by side; then the model from the identical starts | the three decks of a round; settling run and step run |
 
 The settling run sets the loop bench's path: 60 reference cycles after a warm-up of about 1.5 cycles.
 At tt it is the whole deck, as lock_tt asks. At ss and ff the whole deck costs over 20 CPU minutes, so
@@ -48,9 +48,58 @@ check would not end inside CI's 120 minutes. The 60-cycle whole-transistor settl
 |---|---|
 | Dummy and lane-load outputs loaded, so no inverter output swings rail to rail inside a time step | 30 % fewer Newton iterations at tt, 48 % at ff (doc/failures/loop-newton-iterations.md) |
 | Open-loop decks of 8.5 ns in place of 16 ns, and the pump-code run at the lock voltage dropped | about half the time of each round |
+| The supply kick read from one 0.6 ns deck in place of a whole round of three open-loop decks | 491 CPU s for the lock search at tt, kick deck 9 s, against about 960 s for two rounds |
 | Fits in the loop bench limited to the pump at its code, the PFD and the delays, with the band curve taken from the lock search | under 2 CPU minutes beside the decks |
 | Fallback settling run at ss and ff, top level pruned to phase 0 | 68 against 100 CPU s for 9 ns at ss |
 | Static dividers, no 2 ps step for them at ff | the deck's step at ff is set by the kit flops (3 ps) |
 
 A 5 ps step still stops with "Timestep too small" on the kit flops' edges, with the transistor ring and
 with the event-driven one alike.
+
+## Profile of the whole deck
+
+A 16 ns stretch of the tt settling deck was run with `acct` (hand runs of the bench's own deck, this
+machine, schematic). It has 855 BSIM-CMG instances, 2,659 resistors and 3,309 capacitors, and 4,800
+equations. The five kit flops (two in sl_pfd, the retimer, the replica and the sampler) account for
+165 of the instances and, through their extracted parasitics, for about 2,635 of the equations.
+
+| Run | CPU s | Time points | Newton iterations a point |
+|---|---|---|---|
+| 4 ps step, default tolerances | 213 | 4,067 | 4.2 |
+| reltol 2e-3 | 203 | 4,067 | 4.2 |
+| abstol 1e-10, vntol 1e-5 | 215 | 4,067 | 4.2 |
+| Gear integration | 226 | 4,067 | 4.3 |
+| 5 ps step | 182 | 3,267 | 4.5 |
+
+Device loading takes 83 % of the time, factoring 10 % and solving 2 %. The iteration count does not
+move with the tolerances, so it is set by the circuit rather than by the convergence test. A 5 ps step
+runs at tt and saves 15 %, but the same deck at ff stops with "Timestep too small" within 4 ns at both
+4 ps and 5 ps (and with Gear at 5 ps), so ff stays at 3 ps.
+
+The per-cycle cost is therefore about 12 us per device evaluation, times 855 devices, times 4.2
+iterations, times 1,000 points a reference cycle. The 60 whole-transistor cycles that lock_tt asks for
+come to about 53 CPU minutes on this machine. The plan's 25 minutes assumed 23 to 34 CPU s a cycle,
+measured on a faster machine of this kind with a smaller deck; here the deck would have to lose more
+than half of its device evaluations.
+
+A lean own flop was drawn to test the largest single cut found: a static 24-device D flop with
+asynchronous set and reset and no extracted network, in place of the five kit flops (scratch decks
+only, 16 ns of the loop deck at each corner, schematic). It takes the deck from 855 to 810 devices and
+from 4,800 to 2,050 equations, but device loading then rises to 92 % of the time, so the saving is
+about 20 %.
+
+| Corner, step | Kit flop (CPU s a cycle) | Own flop (CPU s a cycle) |
+|---|---|---|
+| tt, 4 ps | 52.3 | 41.2 |
+| tt, 5 ps | 39.1 | 31.4 |
+| ss, 4 ps | 51.2 | 40.3 |
+| ss, 5 ps | 41.1 | 33.0 |
+| ff, 3 ps | 71.4 | 56.3 |
+| ff, 4 ps | stops at 3.78 ns | 43.8 |
+
+The ff deck with the own flop runs at 4 ps, but there its retimed feedback edge moves 12 to 14 ps
+against the same deck at 3 ps, so 4 ps is too coarse for the PFD's timing at ff. The own flop is also
+13 to 21 ps faster from clock to output and much faster from reset, which shortens the replica's
+output pulse; it was not put into the loop. None of the cuts measured so far, alone or together,
+brings the 60-cycle tt deck near 25 CPU minutes on this machine, and the budget stays open in
+signoff/pending with these figures.

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model predicts what the transistor loop does beyond the cycles we can afford to simulate. It
+The loop model predicts what the transistor loop does beyond the cycles that can affordably be simulated. It
 is a real-number model in SystemVerilog (model/scilane_model.sv), run in Icarus, whose every value is
 fitted from short ngspice runs of the blocks at the same corner (model/fit.py). The linear loop
 figures, bandwidth and phase margin, come from the same fitted values in Python (model/loopcalc.py).
@@ -43,6 +43,34 @@ ff, schematic blocks, R and C over 0.8 and 1.2 of nominal whatever the corner's 
 Bandwidth is the closed-loop −3 dB frequency of the phase transfer with the PFD's sampling delay
 exp(−s·Tref/2), and the margin is taken at the open-loop crossover. Each figure printed by bench model
 is the worst of the four R and C cases.
+
+## Around the logic
+
+The same model closes around the real logic (rtl/, top sl_logic) from power-up, with C1 at 0 V
+(tb/scilane_top.sv). Time zero is the reference's first cycle, with the supply up and the power-on reset
+held for four cycles. The logic drives the preset, the preset level, hold, divrst, fast, the band and the
+pump code, and the model returns the prescaled ring and the sampler's bit.
+
+| Part | Model | Value |
+|---|---|---|
+| Preset buffer | while pre is high, R is bypassed and the buffer drives C1 and C2 toward vlo, vhi or vtop (sel): at full drive while the gap exceeds drive / gm, then as a first-order settling | 150 µA drive and 3 mS, stated |
+| Preset levels | vlo and vhi from the bias fit; vtop from the bias fit once it reports it, else the upper edge of the pump's window | fitted |
+| hold | both PFD flops held reset, so the pump is off and only the filter's leakage flows | |
+| divrst | divider held with its output low; the first ring edge after the release starts a high half | |
+| Prescaler | ring divided by 8 from a chosen start state | |
+| Sampler | level of the last tap (phase 0 through the spine and FBBUF) on the reference after REFBUF, with an offset that moves the sampling instant | 0 ps, or ±10 ps in the bench |
+| Band legs | the ring frequency carries a relative error while fast is high, which decays once fast falls | 0.5 % and 30 µs (1 MΩ, 30 pF), stated |
+| Drift | a frequency factor on every band, for supply and temperature ramps | 1 |
+
+The band-leg and drift factors are held constant over each segment, which is never longer than a ring
+cycle. Around the logic only the ring's rising edges are solved, and each falling edge is placed half
+the last cycle later, which only the sampler reads. The loop bench's runs build the model without the
+buffer and solve every half cycle, so the filter holds its start state until the release and those
+runs are unchanged to the last bit.
+
+model/power_up.py runs the model around the logic at N = 12 and N = 16 and returns the worse time to
+lock declared (model.lock_us). tb/logic_bench.py is the logic's self-checking bench on the same top
+(doc/logic_bench.md), and doc/model_runs.md keeps the longer runs.
 
 ## Comparison with the transistors
 

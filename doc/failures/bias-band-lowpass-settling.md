@@ -26,7 +26,7 @@ The first version kept the eight-fin pass gates and lvt drain switches. At ss th
 the charge and the error at release was -5.4 mV on nband and 3.6 mV on pband, and the lvt switches
 leaked 70 nA into nraw with fast low. The 24-fin pass gates and rvt switches fixed both.
 
-We did not build an OTA follower. We expected a single stage at l=40n to have a gain of a few tens,
+An OTA follower was not built. A single stage at l=40n was expected to have a gain of a few tens,
 which would leave several millivolts of error on a 0.45 V output.
 
 ## Results

@@ -5,6 +5,6 @@ two-fin nmos_lvt on nbias. At tt the pull-up carried 2.9 uA, more than the pull-
 running nbias, so the kick node stayed at 0.58 V and the injecting device fed 1.7 uA into the core. The
 core ran at 10.9 uA instead of about 5 uA, with the band legs at 34 and 40 uA.
 
-We lengthened the pull-up to l=1u and doubled the pull-down to four fins. The kick node now sits at
+The pull-up was lengthened to l=1u and the pull-down doubled to four fins. The kick node now sits at
 21 mV with the core running, the leg draws 1.1 uA, and the core current is 5.26 uA at tt, ss and ff
 (DC operating point of the bias alone, schematic).

@@ -5,7 +5,7 @@ stages, and the inner nodes of stacks with both devices off, have no usable DC p
 point failed in 42 of the 66 div_states cases even with the counter's four outputs set by .ic, and
 the prescaler's operating point failed with only its three outputs set (schematic).
 
-For the prescaler we set every dynamic node of the three stages by .ic (a, b and c of each stage),
+For the prescaler, every dynamic node of the three stages was set by .ic (a, b and c of each stage),
 and div_presc then ran at ff. For the 6/8 counter this was not enough. With a shunt on every node
 the operating point converges, but the transient still stopped with "Timestep too small" at clock
 edges when the step was capped at 4 ps, with the sparse solver and with KLU alike (10 of the first

@@ -5,6 +5,6 @@ stack off, such a node holds almost no charge, and trap integration stopped with
 a few clock cycles into the run, each time at a different point (div2 and 6/8 counter together, tt,
 schematic). Gear integration or a damped trap step got through, but the loop deck runs plain trap.
 
-We gave every stack node an estimate of its shared diffusion, 0.05 fF scaled by wscale, in all three
+Every stack node was given an estimate of its shared diffusion, 0.05 fF scaled by wscale, in all three
 divider blocks. The div_states bench then ran all 66 cases at tt and ss with the default
 integration. The fast corner still stalls, see the cold-corner note.

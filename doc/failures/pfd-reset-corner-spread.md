@@ -10,7 +10,7 @@ gate, which is slower when the earlier input arrives on the inner device.
 
 ## Fix
 
-We measured a five-stage inverter chain at the three corners (schematic): the stage delay moves
+Measurements of a five-stage inverter chain at the three corners (schematic) show that the stage delay moves
 by 1.66 times between ss and ff for regular-threshold devices and by 1.47 times for
 super-low-threshold ones. The detector's own gates now use super-low-threshold devices, and the
 AND gate's PMOS pair is three fins wide so the start of the reset hardly depends on which input

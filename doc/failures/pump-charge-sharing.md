@@ -8,7 +8,7 @@ out at 0.35 V the UP pulse delivered 6.75 fC and the DN pulse took 8.37 fC, and 
 60 ps pair left -0.89 fC, about 9 ps of static phase error at 92.5 uA (cp_currents bench, tt,
 schematic).
 
-We halved both switches (32-fin pmos, 16-fin nmos) to cut the drain-node capacitance. The pair now
+Both switches were halved (32-fin pmos, 16-fin nmos) to cut the drain-node capacitance. The pair now
 leaves 0.24 fC at tt and 0.34 fC at ss. A follower holding the dump node at the output voltage would
 remove the term, at the cost of a small amplifier; it was built later (see the note on the floating
 dump node).

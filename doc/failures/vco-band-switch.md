@@ -10,7 +10,7 @@ and source stepping did not help. At that instant the PMOS pass gates have nband
 0.44 V) on their source and drain while their body rail is still at 0 V. Taking out either the pass
 gates or the parking devices made the operating point converge.
 
-We moved the switches into the legs. Each binary leg now has a series switch next to its drain, an
+The switches were moved into the legs. Each binary leg now has a series switch next to its drain, an
 NMOS driven by the band bit on the pull-down side and a PMOS driven by the inverted bit on the pull-up
 side. No device then sits above its body rail at power-up, and nband and pband see only gates. The
 ff operating point converges for every code, and the band gates no longer droop a few millivolts

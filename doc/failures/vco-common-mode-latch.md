@@ -4,8 +4,8 @@ A ring of four pseudo-differential stages has an even number of inversions along
 path. Besides oscillating, it can hold a state in which both outputs of a stage sit at the same level,
 high in one stage and low in the next. Only the keepers stop it.
 
-We test for it by forcing that pattern with 3 mA current sources for 350 ps, with a few millivolts of
-imbalance between the two halves, and then releasing it. Keepers on the starved rails alone (64 fins)
+The test for it forces that pattern with 3 mA current sources for 350 ps, with a few millivolts of
+imbalance between the two halves, and then releases it. Keepers on the starved rails alone (64 fins)
 stayed latched at tt in every band, with the pairs held at about 0.49 V and 0.19 V. Keepers on the full
 rails alone broke the latch at 48 fins but not at 21. Because they are not starved, they also made the
 ring 35 % slower at ff than at tt with the bench's fixed bias current.

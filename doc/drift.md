@@ -1,0 +1,168 @@
+# Ring drift over temperature and supply
+
+A locked part has to follow temperature and supply changes without a new search, since the lanes are
+live. The loop follows a drift by moving vctrl, so the band choice leaves a margin m between the lock
+point and each edge of the window. Moving down one band trades margin below the lock point for margin
+above it, so a margin m on both sides needs an overlap of 2m between adjacent bands. The ring's drift
+at a fixed band and vctrl must therefore fit inside m, or the overlap must be widened to twice the
+drift plus one count.
+
+The ring was measured at a fixed band and vctrl from −40 to 85 °C and over 0.665 to 0.735 V at each
+process. The drift is about 43 % of the ring frequency, almost all of it from temperature, and far
+beyond any overlap the bands can have. Its cause is the band-leg reference of sl_bias, whose current
+rises by 44 % from −40 to 85 °C. A reference that is flat over temperature and rises with the supply
+would leave about one count of drift, by arithmetic on the measured sensitivity.
+
+## Bench
+
+`make drift` runs benches/ring_drift.py, which writes its decks, logs and figures to build/drift.
+Each run is sl_vco with sl_bias supplying nband and pband (en high, fast low) at a steady supply, so the
+transient's operating point starts the 30 pF band-leg filters where they sit. The ring is kicked out
+of its balanced point by .ic, runs for 3.5 ns at a 2 ps step, and is timed on the rising edges of all
+eight phases from 1.5 to 3.5 ns. Each phase drives the first spine segment, whose second inverter
+drives the segment's 4 fF wire, and a prescaler input stage, as in the top level. vctrl comes from a
+source standing for the filter's R–C1 node, through R = 4 kΩ with C2 = 1 pF on vctrl.
+
+| Case | Models | Band | vctrl (V) | Reason |
+|---|---|---|---|---|
+| tt_b3 | TT | 3 | 0.361 | lock point at N = 16 (loop bench, open-loop search) |
+| ss_b3 | SS | 3 | 0.243 | lock point at N = 16 |
+| ff_b3 | FF | 3 | 0.264 | band 3 at the ff lock voltage, since band 3 cannot reach 4.0 GHz at ff |
+| ff_b5 | FF | 5 | 0.264 | lock point at N = 16 |
+
+Every case runs at −40, 25 and 85 °C and at 0.665, 0.700 and 0.735 V. Each process keeps its corner's
+R and C scale (1.0 at tt, 1.2 at ss, 0.8 at ff). The kit has no resistor model, so every resistor is
+ideal and has no temperature coefficient. At each case's 25 °C and 0.70 V point, one run raises nband
+by 5 mV, and a second feeds both reference diodes from ideal currents raised by 2 % (see below).
+
+In a check by hand at tt, 25 °C and 0.70 V, a 1 ps step moved the frequency by 0.15 MHz from the 2 ps
+step. The two halves of every timing window agree within 0.1 MHz. At ff and −40 °C the operating
+point converges from some ring starts and not from others, so the bench tries up to three starts in
+turn (doc/failures/drift-bench-operating-point.md).
+
+## Frequency at fixed band and vctrl
+
+All figures are from one `make drift` run on the schematic netlists (sl_bias with the vtop replica),
+82 ngspice runs (two of them starts that failed) and 1,316 CPU s. Frequencies are in GHz, and the
+runs are named in build/drift as CASE_TEMPERATURE_SUPPLY (for example tt_b3_m40c_665mv).
+
+| Case | °C | 0.665 V | 0.700 V | 0.735 V |
+|---|---|---|---|---|
+| tt_b3 | −40 | 3.2190 | 3.1438 | 3.0454 |
+| tt_b3 | 25 | 4.0561 | 4.0237 | 3.9613 |
+| tt_b3 | 85 | 4.7685 | 4.7914 | 4.7769 |
+| ss_b3 | −40 | 2.6954 | 2.6515 | 2.5874 |
+| ss_b3 | 25 | 3.4059 | 3.4017 | 3.3705 |
+| ss_b3 | 85 | 4.0043 | 4.0502 | 4.0620 |
+| ff_b3 | −40 | 3.4416 | 3.3450 | 3.2247 |
+| ff_b3 | 25 | 4.4171 | 4.3630 | 4.2785 |
+| ff_b3 | 85 | 5.2494 | 5.2540 | 5.2184 |
+| ff_b5 | −40 | 4.2087 | 4.1392 | 4.0435 |
+| ff_b5 | 25 | 5.2893 | 5.2768 | 5.2262 |
+| ff_b5 | 85 | 6.1785 | 6.2386 | 6.2518 |
+
+One count of the 64-cycle count of the ring divided by 8 is f_ref / 64 × 8 = 31.25 MHz of ring
+frequency. The temperature drift is taken at 0.70 V from −40 to 85 °C, the supply drift at 25 °C from
+0.665 to 0.735 V, and the worst is the spread of all nine points. Percentages are of the 25 °C, 0.70 V
+frequency.
+
+| Case | Temperature (MHz) | Temperature (%) | Supply (MHz) | Supply (%) | Worst (MHz) | Worst (%) | Worst (counts) |
+|---|---|---|---|---|---|---|---|
+| tt_b3 | +1,648 | +40.9 | −95 | −2.4 | 1,746 | 43.4 | 55.9 |
+| ss_b3 | +1,399 | +41.1 | −35 | −1.0 | 1,475 | 43.3 | 47.2 |
+| ff_b3 | +1,909 | +43.8 | −139 | −3.2 | 2,029 | 46.5 | 64.9 |
+| ff_b5 | +2,099 | +39.8 | −63 | −1.2 | 2,208 | 41.8 | 70.7 |
+
+## Against the band choice's margin
+
+The model bench's least overlap of adjacent bands is 37.9 % at tt, 31.4 % at ss and 36.0 % at ff, of
+the narrower band's span over the window. Spread evenly over the bands between the lowest and highest
+reach (2.40 to 5.82, 2.74 to 5.69 and 1.78 to 5.36 GHz), this is an overlap of about 240 MHz at tt,
+160 MHz at ss and 235 MHz at ff. The margin on each side is half of that, about 120, 80 and 118 MHz,
+or 2.6 to 3.9 counts.
+
+The worst drift is 14 to 19 times that margin. Widening the overlap to twice the drift plus one count
+would need 3.0 to 4.4 GHz, more than the spread of all eight bands, so no band choice can absorb the
+drift. At ss a temperature change of about 7 °C uses up the margin.
+
+## Where the drift comes from
+
+sl_bias is a constant-gm reference. With an ideal resistor its current follows the carriers' mobility,
+and the band-leg reference current rises by 44 % from −40 to 85 °C at 0.70 V (by 43 % at ss) and by
+5.2 % from 0.665 to 0.735 V at 25 °C. The band legs and the fine-leg converter's tail copy it.
+
+The second set of runs (suffix _flat) replaces sl_bias with its two reference diodes fed by ideal
+currents, held at the values sl_bias gives at 25 °C and 0.70 V (19.87 µA at tt, 16.47 µA at ss, 25.05 µA
+at ff). The ideal sources belong to the bench only and stand for a flat reference. The nominal point
+lands within 0.11 MHz of the sl_bias run.
+
+| Case | °C | 0.665 V | 0.700 V | 0.735 V |
+|---|---|---|---|---|
+| tt_b3 | −40 | 4.1359 | 3.9811 | 3.7986 |
+| tt_b3 | 25 | 4.1631 | 4.0236 | 3.8576 |
+| tt_b3 | 85 | 4.2189 | 4.0884 | 3.9351 |
+| ss_b3 | −40 | 3.4610 | 3.3547 | 3.2239 |
+| ss_b3 | 25 | 3.4974 | 3.4017 | 3.2823 |
+| ss_b3 | 85 | 3.5569 | 3.4660 | 3.3544 |
+| ff_b3 | −40 | 4.4753 | 4.2823 | 4.0614 |
+| ff_b3 | 25 | 4.5400 | 4.3629 | 4.1595 |
+| ff_b3 | 85 | 4.6236 | 4.4571 | 4.2678 |
+| ff_b5 | −40 | 5.3872 | 5.2168 | 5.0090 |
+| ff_b5 | 25 | 5.4263 | 5.2767 | 5.0900 |
+| ff_b5 | 85 | 5.4971 | 5.3596 | 5.1891 |
+
+At a flat reference the ring moves by only +2.7 to +4.0 % over temperature. The supply now dominates,
+at −6.3 to −8.7 % over ±5 %, because at a fixed leg current the swing grows with the supply and the
+ring slows. Under sl_bias the reference's own 5 % rise with the supply hides most of this.
+
+## Sensitivity to the band-leg current
+
+| Case | nband +5 mV (MHz/mV) | nmos leg (%/mV) | pmos leg (%/mV) | Frequency per leg current (%/%) |
+|---|---|---|---|---|
+| tt_b3 | 22.6 | 1.25 | 0.94 | 0.85 |
+| ss_b3 | 17.6 | 1.22 | 0.90 | 0.85 |
+| ff_b3 | 24.8 | 1.25 | 0.98 | 0.88 |
+| ff_b5 | 27.6 | 1.25 | 0.98 | 0.82 |
+
+The nband column is the frequency change when nband alone starts 5 mV high (runs _nband). The leg
+columns are the slopes of a 4-fin replica of a leg, drain at half the supply, for 1 mV on its gate.
+The last column is from both reference currents raised by 2 % in the flat stand-in (runs _flat_up).
+
+## Proposal
+
+The band-leg reference should be made flat over temperature and should rise with the supply. The
+table gives what each step leaves of the worst drift, and the overlap it would then need (twice the
+drift plus one count).
+
+| Case | sl_bias (MHz) | Flat (MHz) | Flat and tracking (MHz) | Overlap needed, sl_bias / flat / tracking (MHz) |
+|---|---|---|---|---|
+| tt_b3 | 1,746 | 420 | 29 | 3,523 / 872 / 90 |
+| ss_b3 | 1,475 | 333 | 25 | 2,981 / 697 / 81 |
+| ff_b3 | 2,029 | 562 | 31 | 4,090 / 1,156 / 92 |
+| ff_b5 | 2,208 | 488 | 37 | 4,448 / 1,007 / 106 |
+
+A flat reference removes 72 to 78 % of the drift, which still leaves 11 to 18 counts. The tracking
+column adds a leg current that follows temperature and supply linearly, at the slopes that cancel a
+plane fitted through each flat table, converted with the measured frequency per leg current. The
+slopes are +0.75 to +0.99 % of current per % of supply and −0.25 to −0.37 % per 10 °C. What is left,
+0.8 to 1.2 counts, is the curvature of the flat tables, so tracking removes about 98 % of the drift.
+This column is computed from the measured tables and sensitivities, and no tracking reference has
+been simulated.
+
+A reference of one design has a single pair of slopes. With the tt slopes (+0.90 % per % and −0.25 %
+per 10 °C) at every process, the same arithmetic leaves 29 MHz at tt, 74 MHz at ss, 100 MHz at ff in
+band 3 and 88 MHz at ff in band 5. The overlap needed is then about 90, 179 and 207 MHz at the lock
+bands, which the present overlap (about 240, 160 and 235 MHz) meets at tt and ff and misses at ss by
+about 20 MHz. A current close to vdd / R with a small negative temperature slope fits these figures,
+since vdd / R alone rises by 1 % per % of supply and stays flat with the kit's ideal resistors.
+A current of exactly vdd / R, with no temperature slope, leaves 144 to 238 MHz by the same arithmetic.
+
+## Open
+
+- The tracking reference is not designed, and its figures above are arithmetic on the measured
+  sensitivity, not a simulation of it.
+- The overlap in MHz is estimated from the model bench's least overlap and reach, with the bands
+  taken as evenly spread.
+- The model does not yet ramp temperature and supply in lock.
+- Only the ring and its band-leg reference were run over temperature and supply. The pump's window
+  (vlo, vtop) depends on them as well and was not run.
