@@ -5,7 +5,7 @@ BLOCKS := benches/blocks.toml
 BLOCK_BENCHES := vco_tune vco_latch cp_currents preset bias_settle div_states div_presc div_toggle pfd_reset \
   retime_match retime_window bbs spine_taps
 
-.PHONY: setup loop fit model logic drift blocks plots test check lock
+.PHONY: setup loop fit model logic drift crossings wire2x blocks plots test check lock
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -32,6 +32,27 @@ logic: setup
 # ring frequency over temperature and supply at each process, and the band-leg sensitivity
 drift: setup
 	python3 benches/ring_drift.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md);
+# signoff sim exits 0 on a deck that stops, so read each run's log
+CROSSINGS := vco_latch cp_currents bias_settle preset div_states div_toggle div_presc pfd_reset retime_match bbs \
+  spine_taps
+
+crossings:
+	@for corner in ss_cold ff_hot_low ss_rc_low ff_rc_high; do for bench in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; done; done
+
+# the model again with every wire load doubled, outside CI (doc/wire2x.md); WIRE2X_BASE holds the
+# wscale = 1 logs of a sign-off run
+WIRE2X_BASE ?= build/signoff/scilane/spec/model
+WIRE2X_OUT := build/signoff/wire2x
+
+wire2x: setup
+	@for corner in tt ss ff; do \
+	  signoff sim benches/wire2x.toml model --corner $${corner}2 --out $(WIRE2X_OUT)/model_$${corner}2 || exit 1; done
+	@for corner in tt ss ff; do \
+	  python3 benches/wire2x.py --corner $$corner $(WIRE2X_BASE)/$$corner/command.log \
+	    $(WIRE2X_OUT)/model_$${corner}2/spec/model/$${corner}2/command.log || exit 1; done
 
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; done

@@ -129,7 +129,9 @@ kept with its row in signoff/pending, so that the part is built to it.
      - Medium
      - Judge reach at a preset on the upper edge of the pump's window, and use vhi only to measure the
        gain span. At ss, vhi already sits at 0.54 V, above the pump's matched range.
-     - Not built yet: the logic and the extra preset level (listed, with the rule).
+     - Built: sl_bias gives vtop and the logic judges reach there, using vhi only for the span.
+       The logic bench at ss raises cal_fail for three references just above a band's bottom,
+       because vlo to vtop spans only 0.24 V there (listed as preset_span_ss).
    * - S3
      - The search can leave the loop 20 mV above vlo. A part that warms up after lock moves the ring by a
        few percent, vctrl leaves the pump's matched range and the loop can lose lock, while every bench
@@ -234,9 +236,14 @@ last column names the run that shows the repair.
        pairs. The loop bench's correction at ff (run step, first ten cycles on transistors).
    * - b
      - vhi sat at 0.543 V at ss, above the pump's matched window.
-     - Three preset levels: a vtop from a replica of the pump's UP stack and vhi on a smaller replica
-       resistor (hand runs put vlo, vhi and vtop inside the window at every corner).
-     - Not installed: the new sl_lpf stops ngspice at a select edge (listed as preset_levels).
+     - Three preset levels: a vtop from a replica of the pump's UP stack and vhi on an 80 kΩ replica
+       resistor, driven by one buffer in sl_lpf behind a two-bit level select whose output stage
+       leaks through rvt devices only. The earlier two-follower buffer stopped ngspice at a select
+       edge because a tail switched on while the select crossed mid-rail
+       (doc/failures/lpf-select-edge-abort.md).
+     - preset and cp_currents at tt, ss and ff: vlo/vhi/vtop 0.205/0.408/0.527, 0.237/0.472/0.477 and
+       0.167/0.333/0.554 V inside the matched windows, held within 1.47 mV, leakage 3.1 nA or less.
+       At ss vlo to vtop spans only 0.24 V of the window (listed as preset_span_ss).
    * - c
      - A band's fine range was 1.14 band steps at ss against 1.25.
      - The fine legs follow a converter whose tail copies the band-leg bias, so the fine range tracks
@@ -247,7 +254,8 @@ last column names the run that shows the repair.
      - The dump-node follower and a REFBUF input stage that switches low, so the spine's slower edge
        moves FBBUF less.
      - doc/spe_budget.md (cp_charge, pfd_reset, retime_match at every corner) and the loop bench's
-       spe at every corner.
+       spe at every corner. With the three-level sl_lpf, whose buffer leaks 3 nA or less (it leaked
+       189 nA at ss), the sign-off run of commit 80cc78e gave 3.28, 7.46 and 2.06 ps at tt, ss and ff.
    * - e
      - Series-stack nodes carried 0.05 fF.
      - Every local net carries 0.15 fF × wscale.

@@ -179,7 +179,7 @@ def main():
     missing = [name for name in FIGURES if figures.get(name) is None or figures[name] == float("inf")]
     for name in FIGURES:
         if name not in missing:
-            print(f"logic.{name} = {int(figures[name])}")
+            print(f"{name} = {int(figures[name])}")
     if missing:
         sys.exit(f"logic_bench: no figure for {', '.join(missing)}")
 

@@ -111,10 +111,15 @@ waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/scilane.toml` on a clean clone of commit
-f8444e5, the first of this change, on the schematic netlists with estimated wire loads. The model
-figures come from bench model, which fits the blocks at the corner and computes the calibrated loop
-(doc/model.md). The loop figures come from bench loop (benches/loop.py), and each names its run:
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 80cc78e with an empty
+HOME, on the schematic netlists with estimated wire loads (the sign-off run of this change). That run
+took 4,277 s of wall time and 18,888 CPU s, and ended SIGNOFF FAIL for one reason: the logic bench
+printed its figures with a `logic.` prefix, which signoff does not read, so its six rows went
+unmeasured. The prefix was dropped afterwards, and `signoff sim signoff/scilane.toml logic` then read
+all six rows (the logic figures below come from that run). The model
+figures come from bench model, which fits the blocks at the corner, computes the calibrated loop and
+runs the model around the logic from power-up (doc/model.md). The loop figures come from bench loop
+(benches/loop.py), and each names its run:
 
 - settle: the whole loop on transistors at 4.0 GHz for 60 reference cycles, started in lock with a
   10 ps phase error, the last 20 cycles judged (tt);
@@ -129,42 +134,62 @@ figures come from bench model, which fits the blocks at the corner and computes 
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 7.50 (missed, see below) | 1.25 | 0.90 | settle, settle_event |
-| Count error (cycles) | 0 | 0 | 0 | 0 | settle, step |
-| Correction within 10 cycles (%) | ≥ 20 | 167 | 94 | 101 | settle, step |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 13.4 | 12.8 | 3.2 | settle, settle_event |
-| Model agreement, phase step (%) | ≤ 20 | 98.8 | 56.7 | 41.1 | model against settle, step |
-| Model agreement, frequency step (%) | ≤ 20 | 20.5 | 0.8 | 4.8 | model against step |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.22 | | | settle |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −52.3 | | | settle |
-| Lock voltage (mV), band, pump code | | 361, 3, 36 | 243, 3, 35 | 264, 5, 34 | open-loop search |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.97 | 0.33 | 1.46 | settle (tt), settle_event |
+| Count error (cycles) | 0 | 0 | 0 | 0 | settle (tt), step |
+| Correction within 10 cycles (%) | ≥ 20 | 105.6 | 97.3 | 102.0 | settle (tt), step |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 3.28 | 7.46 | 2.06 | settle (tt), settle_event |
+| Model agreement, phase step (%) | ≤ 20 | 44.7 (missed) | 12.9 | 38.0 (missed) | model against settle (tt), step |
+| Model agreement, frequency step (%) | ≤ 20 | 3.6 | 1.4 | 5.4 | model against step |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.24 | | | settle |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −68.4 | | | settle |
+| Settled error at the PFD (ps) | | −2.44 | −4.87 | −2.41 | settle (tt), settle_event |
+| Lock voltage (mV), band, pump code | | 358, 3, 35 | 243, 3, 35 | 264, 5, 34 | open-loop search |
 
-These are the figures of the first clean-clone sign-off of this change (commit f8444e5). In that run
-the tt settling run drifted: the supply ramp had kicked vctrl 8 mV below the R–C1 node, the open-loop
-search timed the ring while vctrl relaxed back, and the ring ran 0.15 % fast after the release
-(doc/failures/loop-open-loop-kick.md). The search now takes the kick out and releases the loop later.
-The mended search has not been through a whole sign-off yet. A 30-cycle tt settling run with it (the
-loop bench's code run by hand on the same netlists) reached −4.6 ps at cycle 17 and moved 0.08 ps a cycle
-by cycle 29, and its tt step run gave a frequency-step agreement of 3.2 %.
+The loop locks at every corner with a large margin, and the static phase error is 10 ps or less at
+every corner now that the preset buffer leaks 3 nA or less into vctrl (it leaked 189 nA at ss, which
+cost about 9 ps). The phase-step agreement is met at ss but missed at tt and ff: there the transistors
+remove the start error about 1.5 times faster than the model and undershoot further (doc/lock_tt.png),
+so the model's loop gain at the lock point is low where Kvco is high. The cause is not found yet and
+the row is listed with its attempts.
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 2.40 | 2.74 | 1.78 |
 | Highest band at the window's upper edge (GHz) | ≥ 4.1 | 5.82 | 5.69 | 5.36 |
 | Least overlap of adjacent bands (%) | ≥ 10 | 37.9 | 31.4 | 36.0 |
-| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 (MHz) | 6 to 14 | 10.94 (9.39 to 10.94) | 12.15 (9.86 to 12.15) | 12.34 (11.37 to 12.34) |
-| Bandwidth at N = 16 (MHz) | 6 to 14 | 8.13 (8.13 to 9.93) | 12.71 (10.65 to 12.71) | 6.46 (6.46 to 6.73) |
-| Phase margin at N = 12 (°) | ≥ 55 | 65.7 | 64.7 | 64.5 |
-| Phase margin at N = 16 (°) | ≥ 55 | 65.5 | 64.2 | 64.0 |
+| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 (MHz) | 6 to 14 | 8.24 (8.24 to 9.64) | 8.45 (8.45 to 9.77) | 13.44 (11.25 to 13.44) |
+| Bandwidth at N = 16 (MHz) | 6 to 14 | 7.17 (7.17 to 8.27) | 9.31 (9.31 to 9.99) | 6.35 (6.35 to 7.18) |
+| Phase margin at N = 12 (°) | ≥ 55 | 65.6 | 65.7 | 65.2 |
+| Phase margin at N = 16 (°) | ≥ 55 | 64.8 | 66.0 | 64.6 |
+| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 2.27 | 2.57 | 2.84 |
 
-The range rows are met with a wide margin, and the bandwidth stays inside 6 to 14 MHz at every corner
-and both N once the calibration constant is centred (doc/model.md). The static phase error budget by
-source is in doc/spe_budget.md, the block benches at every corner in doc/blocks.md, the whole 60-cycle
-transistor loop at ss and ff (make loop) in doc/loop_runs.md, and the CPU time of each bench in
-doc/cpu_time.md. Every unmet row and every part not built yet is listed in
-signoff/pending with its reason.
+The bandwidth rows are met at every corner, but at ff they sit within 0.4 MHz of both ends of the
+6 to 14 MHz range: the calibration constant is centred for the 80 kΩ replica of vhi by scaling the
+first loop's value, not by a new fit of the spread (doc/model.md).
 
-![Tuning curves at every corner](doc/tuning.png) ![Loop settling at tt, the spoiled release of commit f8444e5](doc/lock_tt.png)
+| Logic and flow figure | Limit | Value | Bench |
+|---|---|---|---|
+| Failed checks | 0 | 3 (listed: three references at ss raise cal_fail) | logic, model |
+| Cases | ≥ 6 | 98 | logic |
+| Cycles from a 1 % frequency error to the flag, worst of both signs and N | ≤ 256 | 238 | logic |
+| Flags while locked | 0 | 0 | logic |
+| Locked cycles watched | ≥ 10,000 | 16,272 | logic |
+| Outputs unknown after reset | 0 | 0 | logic (Icarus reset test) |
+| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.540 | flow |
+| Hold slack (ns) | ≥ 0 | 0.018 | flow |
+| Router violations | 0 | 0 | flow |
+
+The logic bench closes rtl/ around the model with loops typed in from the tt, ss and ff fits
+(doc/logic_bench.md), and the flow is the kit's stock OpenROAD flow timed at the slow and fast corners
+together (doc/flow.md, doc/logic_routed.png).
+
+The static phase error budget by source is in doc/spe_budget.md, the block benches at every corner in
+doc/blocks.md, the crossings of the specification's ranges in doc/crossings.md, the ring's drift over
+temperature and supply in doc/drift.md, the model at doubled wire loads in doc/wire2x.md, the whole 60-cycle transistor loop at ss and ff (make loop) in
+doc/loop_runs.md, and the CPU time of each bench in doc/cpu_time.md. Every unmet row and every part not
+built yet is listed in signoff/pending with its reason.
+
+![Tuning curves at every corner](doc/tuning.png) ![Loop settling at tt, sign-off run of commit 80cc78e](doc/lock_tt.png)
 
 ## Use
 
@@ -176,14 +201,20 @@ Run the tests and the sign-off, as CI does:
 
     make check
 
-Both need ngspice 45 with OSDI, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT`, Python 3 (make
-installs NumPy and pytest with pip) and `signoff`, the project's sign-off command. `signoff` is a tool
+Both need ngspice 45 with OSDI, Icarus Verilog 13, Verilator, Yosys, OpenROAD with the stock flow
+under `$FLOW_HOME`, the ASAP7 kit under `$PDK_ROOT`, Python 3 (make installs NumPy and pytest with pip)
+and `signoff`, the project's sign-off command. `signoff` is a tool
 the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, which
 `make check` prints after the run. .ci/run prints the wall time and the total CPU of the check.
 
 `make fit CORNER=ss` runs the block fits and prints the model's figures, and `make model CORNER=ss` then
-runs the loop bench's comparison with the transistors. `make blocks CORNER=tt` runs the block benches one
+runs the model around the logic from power-up (lock held for 100 µs, and a supply and temperature
+ramp in lock) and the loop bench's comparison with the transistors. `make logic` runs the logic bench
+around the model, the lint and synthesis check, and the logic's OpenROAD flow; `make drift` runs the
+ring over temperature and supply at each process (doc/drift.md), `make crossings` each block's shortest
+bench at the crossings of the specification's ranges (doc/crossings.md), and `make wire2x` the model
+bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make blocks CORNER=tt` runs the block benches one
 after another, and `make plots` draws the tuning and settling plots from those runs and the sign-off's
 loop run (it needs matplotlib). On this machine a whole-loop deck costs about 57 CPU s a reference cycle
 at tt, 45 at ss and 70 at ff, so `make loop` takes about an hour at each corner.

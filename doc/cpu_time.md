@@ -20,27 +20,23 @@ transistors give the count and the correction.
 
 ## Measured
 
-From the first clean-clone `bash .ci/run` of this change (commit f8444e5, schematic, 8 cores shared by
-every run of the sign-off). Its CPU total was not printed, because .ci/run misread the timing file
-when the check failed (mended since); the total below is summed from the runs' own logs.
+From the clean-clone `bash .ci/run` of commit 80cc78e (schematic, 8 cores shared by every run of the
+sign-off), read from the runs' own logs.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| open-loop round, three decks of 7.5 ns (CPU s each) | 100 | 97 | 138 |
-| settling run (CPU s, simulated ns, step) | 3,449, 245.8 ns, 4 ps (whole deck) | 2,404, 246.9 ns, 3 ps (fallback) | 2,657, 246.8 ns, 3 ps (fallback) |
-| step run (CPU s, simulated ns, step) | 1,321, 95.0 ns, 4 ps | 1,728, 127.1 ns, 4 ps | 2,401, 126.9 ns, 3 ps |
-| loop bench, every ngspice run (CPU s) | 5,068 | 5,334 | 5,568 |
-| model bench (CPU s) | 249 | 249 | 266 |
+| kick deck, 0.6 ns (CPU s) | 9 | 9 | 9 |
+| open-loop round, three decks of 11.5 ns (CPU s each) | 162 | 160 | 217 to 249 (3 ps) |
+| settling run (CPU s, simulated ns, step) | 3,653, 247.8 ns, 4 ps (whole deck) | 2,173, 248.9 ns, 4 ps (fallback) | 2,710, 248.8 ns, 3 ps (fallback) |
+| step run (CPU s, simulated ns, step) | 1,476, 97.0 ns, 4 ps | 1,857, 129.1 ns, 4 ps | 2,598, 128.9 ns, 3 ps |
+| loop bench, every ngspice run (CPU s) | 5,624 | 4,616 | 6,132 |
+| model bench, fits and power-up runs (CPU s) | 273 | 273 | 301 |
 
-In that run the fallback decks at ss and ff first stopped at a 5 ps step and ran again at 3 ps, which
-cost about 860 CPU s at ss and more at ff. They now start at the whole deck's step (4 ps at ss). The
-lock search gained its second round since (about 300 CPU s a corner).
-
-The sign-off took 4,165 s of wall time, set by the tt settling run (3,957 s of wall time on its own),
-and about 17,100 CPU s (285 CPU minutes) in all. That is well over the 100 CPU minutes aimed at and the
-30 minutes of wall time, and it is listed in signoff/pending. On a 2-core machine twice as slow the
-check would not end inside CI's 120 minutes. The 60-cycle whole-transistor settling run at tt alone is
-58 CPU minutes here, against the 25 allowed for it.
+The logic bench took about 3.4 CPU minutes and the flow about 20 (hand runs of the same scripts). The
+sign-off took 4,277 s of wall time, set by the tt loop bench (lock search, fits, then the 3,741 s of
+wall time of its settling deck), and 18,888 CPU s (315 CPU minutes) in all. That is far over the 100
+CPU minutes aimed at and the 30 minutes of wall time, and it is listed in signoff/pending. On a 2-core
+machine twice as slow the check would not end inside CI's 120 minutes.
 
 ## What was cut
 

@@ -29,35 +29,32 @@ the reference period moves by 1 %. The flag is the logic's lol output.
 
 ## Figures
 
-The bench printed these in its last run, with 98 cases (model, typed-in loops, 3.4 CPU minutes and
-1.8 minutes of wall time with two cases side by side).
+The sign-off run of commit 80cc78e (bench logic, model, typed-in loops carrying the vlo, vhi and vtop of
+the three-level sl_bias) printed these, with 98 cases.
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic.failures | 6 | 0 |
+| logic.failures | 3 | 0 |
 | logic.cases | 98 | at least 6 |
-| logic.detect_cycles | 271 | 256 |
+| logic.detect_cycles | 238 | 256 |
 | logic.false_flags | 0 | 0 |
-| logic.locked_cycles | 16,400 | at least 10,000 |
+| logic.locked_cycles | 16,272 | at least 10,000 |
 | logic.x_outputs | 0 | 0 |
 
-Lock from power-up took 2.27 µs (N = 12) and 2.20 µs (N = 16) at tt, 2.57 and 2.84 µs at ss, and
-2.17 µs at both N at ff. The slowest lock of any case was 3.81 µs, at tt with the reference inside band 0
-at N = 16, where band 0 must be counted after the search. Every placement across a band step locked in
-a band that holds the reference, with vctrl between 0.313 and 0.484 V in lock, except the two below.
+Lock from power-up took 2.27 µs at tt, 2.57 µs at ss and 2.84 µs at ff, worse of N = 12 and 16 (bench
+model on the same run's fits). The slowest lock of any case in an earlier run of the bench was 3.81 µs,
+at tt with the reference inside band 0 at N = 16, where band 0 must be counted after the search.
 
 ## Listed misses
 
-At N = 12 the monitor can take more than 256 cycles. With acc at one count on the far side and the
-prescaler at its worst phases, it flagged after 261 to 271 cycles (four cases at tt). The flag needs
-four counts of slip from there, and a 1 % error at N = 12 slips 0.015 counts a cycle, so the flag
-cannot come before 267 cycles at the worst phase, plus the crossing's latency. At N = 16 the same
-starts flagged within 206 cycles.
+At ss the three preset levels sit at 0.237, 0.472 and 0.477 V, so vlo to vtop spans only 0.24 V of the
+pump's 0.168 to 0.518 V window. A band's reach from vlo to vtop then falls short, and three references
+raise cal_fail: ss_n12_band0_edge, ss_n12_band0_step0.95 and ss_n16_band3_step0.05. At ss, N = 12 lands
+in band 0, where the band-0 rule also asks for a count to spare below the target
+(doc/failures/logic-band0-edge.md).
 
-At ss, N = 12 lands in band 0, so the placements there sit at the bottom of the whole range. With the
-reference on band 0's edge and 0.05 of a step above it, the count at vlo is not a count below the
-target, and calibration raises cal_fail as the band-0 rule requires. Whether such a reference is to
-lock is open.
+The monitor first flagged at |acc| ≥ 3 counts and took 261 to 271 cycles at N = 12 in four cases with
+acc a count on the far side of the flag. It now flags at 2.5 counts (doc/failures/logic-monitor-detect-n12.md).
 
 Lock is declared from the accumulator alone while the phase is still settling. At tt, N = 12, the PFD
 error was 194 ps 16 cycles after lock was declared and fell below 2 ps 128 cycles after it.

@@ -40,6 +40,12 @@ calibrated bandwidth ran from 7.4 MHz (ff, N = 16) to 15.0 MHz (ss, N = 16) over
 and R and C at 0.8 and 1.2. k = 33.3 centres that spread at 6.5 to 12.7 MHz (bench model at tt, ss and
 ff, schematic blocks, R and C over 0.8 and 1.2 of nominal whatever the corner's own scale).
 
+Those figures were taken with vhi on a 120 kΩ replica. The three-level sl_bias puts vhi on 80 kΩ, which
+shrinks the counted span by a third, so k was scaled to 22.2 (and the logic's GAIN_K reset to 355
+sixteenths). The sign-off run of commit 80cc78e then gave 6.35 to 13.44 MHz over the corners, both N and
+the R and C cases: met, but at ff within 0.4 MHz of both ends. k has not been fitted again for the new
+span.
+
 Bandwidth is the closed-loop −3 dB frequency of the phase transfer with the PFD's sampling delay
 exp(−s·Tref/2), and the margin is taken at the open-loop crossover. Each figure printed by bench model
 is the worst of the four R and C cases.
