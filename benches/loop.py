@@ -59,7 +59,7 @@ PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xp
 NAMES = ["ref", "ref_r", "fb_r", "t4_p0", "i_vdd", "vctrl", "p6", "t1_p6"]
 
 # Static levels of the top level's control pins; band and pump code bits are added per run.
-LEVELS = {"en": 1, "fast": 0, "nsel": 1, "pre": 0, "hi": 0, "sel1": 0, "sel0": 0}
+LEVELS = {"en": 1, "fast": 0, "nsel": 1, "pre": 0, "sel1": 0, "sel0": 0}
 OUTPUT_LOADS = {"presc_q": "1f", "bbs_q": "1f", "ref_logic": "2f"}
 
 DECK = """\
@@ -444,7 +444,7 @@ class Bench:
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def reference_delay(self):
-        """Pin-to-ref_r delay from the first open-loop run."""
+        """Pin-to-ref_r delay from the middle deck of the accepted open-loop round."""
         wave = measure.load_wrdata(os.path.join(self.dir, f"{self.open_middle}.txt"), NAMES)
         pin = self.edges(wave, "ref", after=0.5e-9)
         out = self.edges(wave, "ref_r", after=0.5e-9)
@@ -543,7 +543,8 @@ class Bench:
                                f"cycles, more than {MODEL_START_PP_PS} ps")
 
     def spine_tap1_delay(self):
-        """Ring phase 6 to its spine tap 1, from the first open-loop run (interpolated rising edges)."""
+        """Ring phase 6 to its spine tap 1, from the middle deck of the accepted open-loop round
+        (interpolated rising edges)."""
         wave = measure.load_wrdata(os.path.join(self.dir, f"{self.open_middle}.txt"), NAMES)
         ring = self.edges(wave, "p6", after=T_DIVRST)
         tap = self.edges(wave, "t1_p6", after=T_DIVRST)

@@ -15,6 +15,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
+from loop import subckt_ports  # noqa: E402
 
 # Each process keeps its corner's R and C spread, so the lock voltage belongs to the same deck.
 PROCESSES = {
@@ -146,15 +147,6 @@ Cw_pband pband 0 {wire}"""
 
 class BenchError(RuntimeError):
     pass
-
-
-def subckt_ports(path, name):
-    """Port list of subcircuit name in a netlist file."""
-    text = open(path).read().replace("\n+", " ")
-    found = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)", text)
-    if not found:
-        raise BenchError(f"{name} not found in {path}")
-    return found.group(1).split()
 
 
 def run_name(process, band, temp, vdd, tag=""):
@@ -426,6 +418,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except RuntimeError as error:
         print(f"ring_drift: {error}", file=sys.stderr)
         sys.exit(1)

@@ -36,7 +36,12 @@ def main():
             bench = fit.Fit(corner, folder, header, netlist, JOBS, log=log)
             params = bench.run(fit.PARTS, list(fit.BANDS))
             figures, cases = loopcalc.evaluate(params)
-            lock = power_up.lock_times(os.path.join(folder, "params.json"), os.path.join(folder, "power_up"))
+            try:
+                lock = power_up.lock_times(os.path.join(folder, "params.json"), os.path.join(folder, "power_up"))
+            except power_up.NoLock as missed:
+                # the other figures stand; lock_time then has no value and fails
+                lock = None
+                bench.note(f"lock from power-up: {str(missed).splitlines()[0]}, so lock_us is not printed")
         except (fit.FitError, loopcalc.ParamsError, loopcalc.CalibrationError, power_up.BenchError,
                 ValueError) as failure:
             print(f"model bench failed: {failure}", file=sys.stderr)
@@ -52,13 +57,15 @@ def main():
         bench.note(f"figures below: model, fitted at {corner} on the schematic blocks; fmin, fmax and "
                    f"overlap from runs ring_b0 to ring_b7 inside the window of run pump_dc; bandwidth and "
                    f"margin from those runs with pump_dc and bias, worst over R and C at 0.8 and 1.2")
-        bench.note(f"lock from power-up (model around rtl/, C1 at 0 V): {lock[12]:.3f} us at N = 12, "
-                   f"{lock[16]:.3f} us at N = 16")
+        if lock:
+            bench.note(f"lock from power-up (model around rtl/, C1 at 0 V): {lock[12]:.3f} us at N = 12, "
+                       f"{lock[16]:.3f} us at N = 16")
         cpu = cpu_seconds()
         bench.note(f"cpu: {cpu:.0f} s for the whole bench")
         for name in FIGURES:
             print(f"{name} = {figures[name]:.4f}")
-        print(f"lock_us = {max(lock.values()):.4f}")
+        if lock:
+            print(f"lock_us = {max(lock.values()):.4f}")
         print(f"cpu_s = {cpu:.1f}")
     return 0
 

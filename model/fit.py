@@ -209,7 +209,7 @@ def bias_instance(cells, name="xbias", nets=None):
 
 
 def lpf_instance(cells, name, vctrl):
-    ports = {"vdd": "vdd", "vss": "0", "vctrl": vctrl, "pre": "off", "hi": "off", "sel1": "off",
+    ports = {"vdd": "vdd", "vss": "0", "vctrl": vctrl, "pre": "off", "sel1": "off",
              "sel0": "off", "vlo": "vlo", "vhi": "vhi", "vtop": "vtop"}
     return cells.instance(name, "sl_lpf", ports)
 
@@ -244,9 +244,6 @@ class Fit:
         if self.log:
             self.log.write(text + "\n")
             self.log.flush()
-
-    def has_vtop(self):
-        return self.cells.has_port("sl_bias", "vtop")
 
     def deck(self, title, body, control):
         return "\n".join([
@@ -287,7 +284,7 @@ class Fit:
     # bias
 
     def bias(self):
-        outputs = ["vlo", "vhi"] + (["vtop"] if self.has_vtop() else [])
+        outputs = ["vlo", "vhi", "vtop"]
         body = "\n".join([
             "vdd vdd 0 {vdd}",
             sources(self.vdd, {"en": 1, "fast": 0}),

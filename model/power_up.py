@@ -35,19 +35,15 @@ class BenchError(RuntimeError):
     """The bench itself did not run: compile error, crash or time-out."""
 
 
+class NoLock(RuntimeError):
+    """The model ran, and the logic declared no lock within LOCK_LIMIT_US."""
+
+
 def levels(params):
-    """vlo, vhi and vtop (V). Until the bias fit reports vtop, the pump window's upper edge stands in."""
+    """vlo, vhi and vtop (V), as the bias fit reports them."""
     vlo = number(params, "bias.vlo")
     vhi = number(params, "bias.vhi")
-    bias = need(params, "bias")
-    if "vtop" in bias:
-        vtop = number(params, "bias.vtop")
-    else:
-        window = need(params, "window")
-        if not isinstance(window, list) or len(window) != 2:
-            raise ValueError("window must hold two voltages")
-        vtop = float(window[1])
-    # vhi may lie above vtop while the bias still puts it on the old replica resistor (ss)
+    vtop = number(params, "bias.vtop")
     if not (0.0 < vlo < min(vhi, vtop) and max(vhi, vtop) < 1.0):
         raise ValueError(f"vhi and vtop must lie above vlo inside the supply: vlo {vlo}, vhi {vhi}, vtop {vtop}")
     return vlo, vhi, vtop
@@ -154,7 +150,7 @@ def lock_times(params_path, run_dir=None, jobs=2):
                                          f_ref=F_REF, lock_us=LOCK_LIMIT_US, max_us=LOCK_LIMIT_US,
                                          leg_error=LEG_ERROR, watch=64)
         if "lock_us" not in results:
-            raise BenchError(f"no lock within {LOCK_LIMIT_US} us at N = {n}:\n{text}")
+            raise NoLock(f"no lock within {LOCK_LIMIT_US} us at N = {n}:\n{text}")
         return results["lock_us"]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:

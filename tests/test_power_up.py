@@ -19,12 +19,12 @@ def loop():
     return json.loads(LINEAR.read_text())
 
 
-def test_levels_take_vtop_or_the_window_edge():
+def test_levels_are_the_bias_fit_and_need_vtop():
     params = loop()
     assert power_up.levels(params) == (0.20, 0.44, 0.55)
     del params["bias"]["vtop"]
-    params["window"] = [0.15, 0.52]
-    assert power_up.levels(params) == (0.20, 0.44, 0.52)
+    with pytest.raises(ValueError):
+        power_up.levels(params)
 
 
 @pytest.mark.parametrize("change", [

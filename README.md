@@ -175,9 +175,9 @@ first loop's value, not by a new fit of the spread (doc/model.md).
 | Flags while locked | 0 | 0 | logic |
 | Locked cycles watched | ≥ 10,000 | 16,272 | logic |
 | Outputs unknown after reset | 0 | 0 | logic (Icarus reset test) |
-| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.540 | flow |
-| Hold slack (ns) | ≥ 0 | 0.018 | flow |
-| Router violations | 0 | 0 | flow |
+| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.540 | flow, routed layout of the logic |
+| Hold slack (ns) | ≥ 0 | 0.018 | flow, routed layout of the logic |
+| Router violations | 0 | 0 | flow, routed layout of the logic |
 
 The logic bench closes rtl/ around the model with loops typed in from the tt, ss and ff fits
 (doc/logic_bench.md), and the flow is the kit's stock OpenROAD flow timed at the slow and fast corners

@@ -64,7 +64,11 @@ flop, so the Gray property holds.
 | flow.ring_period_ns | 1.0000 | at most 1.0 |
 | flow.ref_period_ns | 4.0000 | at most 4.0 |
 
-These are from one run of `bash flow/run.sh` on this machine with two threads. It took 13.4 minutes of
+These come from the routed layout of the logic, timed in the flow's own final report, in one hand run
+of `bash flow/run.sh` with two threads. Which parasitics that report uses was not checked. The
+sign-off run of commit 80cc78e gave 0.5395 ns of setup slack and 0.0178 ns of hold slack, with the
+other figures equal. The two runs' hold slack differs by 1.4 ps, and the cause was not looked into.
+The hand run took 13.4 minutes of
 wall time and 19.7 CPU minutes, over the 15 CPU minutes aimed at for CI. Detailed routing alone took
 12.3 CPU minutes, in four iterations (304, 34, 7 and 0 violations), and global routing with its pin
 access 2.2 CPU minutes. An earlier run with one thread gave the same figures in 17.9 minutes of wall time
