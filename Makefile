@@ -5,7 +5,7 @@ BLOCKS := benches/blocks.toml
 BLOCK_BENCHES := vco_tune vco_latch cp_currents preset bias_settle div_states div_presc div_toggle pfd_reset \
   retime_match retime_window bbs spine_taps
 
-.PHONY: setup loop fit model logic drift crossings wire2x blocks plots test check lock
+.PHONY: setup loop fit model logic drift crossings wire2x blocks plots spacing spacing-nominal bist datasheet test check lock
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -60,8 +60,29 @@ blocks:
 plots:
 	python3 doc/plots.py --corner $(CORNER)
 
+# ring and spine phase spacing over the 16 fixed mismatch seeds at ss (doc/spacing.md)
+spacing: setup
+	signoff sim $(CONFIG) spacing --corner ss
+
+# the same deck with no mismatch, held to the 0.5 ps budget for unequal phase loads
+spacing-nominal: setup
+	signoff sim $(BLOCKS) spacing_nominal --corner ss
+
+# the logic's self-test around the model, and the sampler's sign on transistors at tt
+bist: setup
+	python3 tb/bist_bench.py
+	signoff sim $(BLOCKS) bbs --corner tt
+
+# doc/datasheet.md from a sign-off run's tables, signoff/pending and the records in doc/
+DATASHEET_RUN ?= build/signoff/scilane/spec
+DATASHEET_LABEL ?= sign-off
+
+datasheet:
+	python3 doc/datasheet.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
+
 test: setup
 	python3 -m pytest -q tests
+	mkdir -p build && python3 tb/bist_bench.py > build/bist.log || { cat build/bist.log; exit 1; }
 	bash tb/reset_test.sh
 	bash tb/lint.sh
 

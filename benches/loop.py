@@ -42,9 +42,10 @@ T_FIRST = 7e-9
 OPEN_STOP = 11.5e-9
 # vctrl is read this long after the supply ramp for its kick
 T_KICK = 0.5e-9
-# Largest time step. 5 ps stops with "Timestep too small" on the kit flops' edges, with the transistor
-# ring and with the event-driven one alike, so a run that stops is repeated once at the second step.
-MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
+# Largest time step. 5 ps is 50 steps a 4 GHz cycle, but the whole deck stopped with "Timestep too
+# small" at 5 ps after 47 ns at tt, and at ff at 4 ps and 5 ps just after the PFD is released, so tt
+# keeps 4 ps and ff 3 ps. A run that stops is repeated once at the second step.
+MAX_STEP = {"tt": ("4p", "3p"), "ss": ("5p", "4p"), "ff": ("3p", "2p")}
 WINDOW = (0.20, 0.50)
 # Above this the settling run takes the fallback with the event-driven ring and dividers.
 WHOLE_LIMIT_S = 20 * 60
@@ -52,7 +53,7 @@ RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
 
 BAND = {"tt": 3, "ss": 3, "ff": 5}
-V_GUESS = {"tt": 0.35, "ss": 0.24, "ff": 0.25}
+V_GUESS = {"tt": 0.38, "ss": 0.265, "ff": 0.29}
 
 PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.p6)",
           "v(t1_p6)"]
@@ -104,6 +105,8 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vfast fast 0 0
 xbias {ports} sl_bias
+* the same shunt as the loop decks; without it the operating point at ff does not converge
+.option rshunt=1e9
 .control
 op
 echo "nband_v = $&v(nband)"
@@ -325,7 +328,13 @@ class Bench:
 
         The supply ramp kicks vctrl away from the R-C1 node, and it then relaxes back through R over
         a few ns, while the ring is timed. A short deck first measures the kick, and every round
-        starts vctrl that much away, so that it sits at the R-C1 node from the ramp on."""
+        starts vctrl that much away, so that it sits near the R-C1 node from the ramp on.
+
+        The kick is not quite the same at every voltage, so vctrl settles up to a mV from the R-C1
+        node it was started with. The ring's curve is therefore fitted against the mean vctrl while it
+        is timed, and the closed runs set the R-C1 node where that mean lands on the lock voltage.
+        Fitted against the R-C1 node instead, the lock voltage at tt came out 0.48 mV above the vctrl
+        at which the settling run of commit 80cc78e settled, while the held fit lands within 0.05 mV."""
         target = N_DIV * F_REF
         guess = V_GUESS[self.corner]
         self.kick = self.kick_run(guess)
@@ -336,15 +345,16 @@ class Bench:
                 runs = list(pool.map(lambda item: self.open_run(f"open{attempt}_{item[0]}", item[1]),
                                      enumerate(points)))
             freqs = [run["freq"] for run in runs]
+            held = [run["held"] for run in runs]
             for volts, run in zip(points, runs):
                 self.note(f"open loop: band {self.band}, R-C1 node {volts:.4f} V, vctrl {volts - self.kick:.4f} V "
                           f"at the start, {run['held']:.4f} V held, kick {1e3 * run['kick']:+.2f} mV, "
                           f"{run['freq'] / 1e9:.5f} GHz, first retimed edge {run['fb'] * 1e9:.4f} ns")
             self.kick = float(np.mean([run["kick"] for run in runs]))
-            slope = (freqs[2] - freqs[0]) / (points[2] - points[0])
-            if slope <= 0:
+            slope = (freqs[2] - freqs[0]) / (held[2] - held[0])
+            if slope <= 0 or held[2] <= held[0]:
                 raise RuntimeError("the ring's frequency does not rise with vctrl")
-            fit = np.polyfit(points, freqs, 2)
+            fit = np.polyfit(held, freqs, 2)
             roots = np.roots(fit - np.array([0, 0, target]))
             real = [r.real for r in roots if abs(r.imag) < 1e-12]
             volts = min(real, key=lambda r: abs(r - guess)) if real else guess + (target - freqs[1]) / slope
@@ -353,9 +363,11 @@ class Bench:
                 self.kick = started
                 self.open_middle = f"open{attempt}_1"
                 self.curve = fit
-                self.curve_points = (points, freqs)
+                self.curve_points = (held, freqs)
                 self.kvco = float(np.polyval(np.polyder(fit), volts))
-                self.first_fb = float(np.polyval(np.polyfit(points, [run["fb"] for run in runs], 2), volts))
+                self.first_fb = float(np.polyval(np.polyfit(held, [run["fb"] for run in runs], 2), volts))
+                gain, offset = np.polyfit(points, held, 1)
+                self.vstart = float((volts - offset) / gain)
                 self.open_cpu_per_ns = float(np.mean([run["cpu"] / (run["span"] * 1e9) for run in runs]))
                 return volts
             if volts < WINDOW[0] - 0.05 and self.band > 0:
@@ -429,8 +441,8 @@ class Bench:
         edges, index = self.aimed_reference(first_fb, CYCLES + 8)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
         tstop = release + (CYCLES + 0.5) * T_REF
-        wave, cpu = self.simulate(name, self.vlock - self.kick, edges, tstop, hold_release=release,
-                                  mid=self.vlock, netlist=netlist, extra=extra, top=top, steps=steps)
+        wave, cpu = self.simulate(name, self.vstart - self.kick, edges, tstop, hold_release=release,
+                                  mid=self.vstart, netlist=netlist, extra=extra, top=top, steps=steps)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def step_run(self, name):
@@ -439,8 +451,8 @@ class Bench:
         edges, _ = self.aimed_reference(self.first_fb, self.step_cycle + STEP_AFTER + 8, step_at)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
         tstop = edges[step_at + STEP_AFTER] + self.ref_delay + 0.6 * T_REF
-        wave, cpu = self.simulate(name, self.vlock - self.kick, edges, tstop, hold_release=release,
-                                  mid=self.vlock)
+        wave, cpu = self.simulate(name, self.vstart - self.kick, edges, tstop, hold_release=release,
+                                  mid=self.vstart)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def reference_delay(self):
@@ -505,9 +517,10 @@ class Bench:
         self.bias_point()
         self.vlock = self.lock_voltage()
         self.icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / self.kvco), 1, 63))
-        self.note(f"lock voltage {self.vlock:.4f} V in band {self.band} (open-loop interpolation), "
-                  f"Kvco {self.kvco / 1e9:.3f} GHz/V, so icp {self.icp} keeps the nominal loop gain; "
-                  f"first retimed edge at the lock voltage {self.first_fb * 1e9:.4f} ns (interpolated)")
+        self.note(f"lock voltage {self.vlock:.4f} V in band {self.band} (open-loop interpolation against the "
+                  f"mean vctrl while timed), Kvco {self.kvco / 1e9:.3f} GHz/V, so icp {self.icp} keeps the "
+                  f"nominal loop gain; first retimed edge at the lock voltage {self.first_fb * 1e9:.4f} ns "
+                  f"(interpolated); closed runs start with the R-C1 node at {self.vstart:.4f} V")
         if not WINDOW[0] <= self.vlock <= WINDOW[1]:
             self.note(f"lock voltage lies outside the control window {WINDOW}")
         self.reference_delay()
@@ -556,8 +569,8 @@ class Bench:
     def fallback_settling(self):
         netlist, extra, top = self.fallback_netlist()
         steps = []
-        wave, _ = self.simulate("open_event", self.vlock - self.kick, reference_edges(1e-9, 3), OPEN_STOP,
-                                mid=self.vlock,
+        wave, _ = self.simulate("open_event", self.vstart - self.kick, reference_edges(1e-9, 3), OPEN_STOP,
+                                mid=self.vstart,
                                 netlist=netlist, extra=extra, top=top, used=steps)
         fb = self.edges(wave, "fb_r", after=T_FIRST)
         if len(fb) < 1:

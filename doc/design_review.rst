@@ -72,7 +72,8 @@ First round
      - The band legs mirror a 20 µA reference about 85×, keeping its noise: 10 to 14 ps rms at ss.
      - High
      - nband and pband pass a low-pass of about 1 MΩ and 30 pF in sl_bias, bypassed while fast is high.
-     - The noise budget at ss (not built yet, listed).
+     - The noise budget at ss (model/noise.py in bench model, doc/noise.md): the band-leg bias adds
+       0.14 ps of the 1.37 ps rms estimate at ss (schematic, BSIM-CMG default noise parameters).
    * - R8
      - Counting edges in each reference window reads 17 when the aligned edge crosses the window
        boundary during settling.
@@ -139,7 +140,10 @@ kept with its row in signoff/pending, so that the part is built to it.
      - Medium
      - Compensate the band-leg current so that drift over temperature and supply fits the window,
        choose the band with margin on both sides, and ramp temperature and supply in lock in the model.
-     - Still open (listed).
+     - Still open (listed). A band-leg reference that follows the supply cut the ring's drift to 1.3
+       to 2.2 %, but in the closed loop it let the ring run 2.5 to 4.5 MHz below its open-loop curve,
+       and the ff step run then lost its correction, so it was taken out again
+       (doc/failures/ring-drift-reference.md).
    * - S4
      - The monitor's accumulator keeps the offset it had when acquisition ended. With acc resting at +1 a
        1 % slow ring needs 267 cycles to reach −3 at N = 12, over the 256 allowed, and a one-cycle slip
@@ -193,7 +197,8 @@ with the failing cases below worked by arithmetic against what the first loop me
        measured drift plus one count.
      - A model run ramping supply and temperature in lock (doc/model_runs.md): lock held, but at
        N = 16 vctrl left the window at every loop, so the case stays open (listed). The ring's own
-       drift runs are recorded in doc/drift.md.
+       drift runs are recorded in doc/drift.md, and the reference tried against it in
+       doc/failures/ring-drift-reference.md.
    * - T4
      - 60 settling and 21 step cycles at 23 to 34 CPU s a cycle are about 140 CPU minutes a corner set,
        and the fits and lock search come first, so the slowest corner passes 30 minutes.

@@ -39,7 +39,7 @@ def number(text, where):
 
 
 def corner_slacks(text):
-    """Worst setup and hold slack in ns over the slow and fast corners."""
+    """Setup and hold slack in ns of every corner that the run timed, and the report's time scale."""
     scale = None
     slacks = {}
     for count, line in enumerate(text.splitlines(), 1):
@@ -54,20 +54,23 @@ def corner_slacks(text):
             scale = TIME_UNITS[unit.group(1)]
         elif corner:
             name, side, value = corner.groups()
+            if (name, side) in slacks:
+                raise ReportError(f"corner report line {count}: second {side} slack for {name}")
             slacks[(name, side)] = number(value, f"corner report line {count}")
         else:
             raise ReportError(f"corner report line {count}: unparsed: {line!r}")
     if scale is None:
         raise ReportError("corner report: no time unit")
-    missing = [f"{name} {side}" for name in CORNERS for side in ("max", "min") if (name, side) not in slacks]
-    if missing:
-        raise ReportError(f"corner report: no slack for {', '.join(missing)}")
     extra = sorted({name for name, _ in slacks} - set(CORNERS))
     if extra:
         raise ReportError(f"corner report: unexpected corner {', '.join(extra)}")
-    setup = min(slacks[(name, "max")] for name in CORNERS) * scale
-    hold = min(slacks[(name, "min")] for name in CORNERS) * scale
-    return setup, hold, scale
+    timed = {name for name, _ in slacks}
+    if not timed:
+        raise ReportError("corner report: no corner")
+    half = [f"{name} {side}" for name in sorted(timed) for side in ("max", "min") if (name, side) not in slacks]
+    if half:
+        raise ReportError(f"corner report: no slack for {', '.join(half)}")
+    return {name: (slacks[(name, "max")] * scale, slacks[(name, "min")] * scale) for name in timed}, scale
 
 
 def constraint_figures(text, scale):
@@ -137,9 +140,17 @@ def figures(work):
     reports = os.path.join(work, "reports", base)
     logs = os.path.join(work, "logs", base)
 
-    setup, hold, scale = corner_slacks(read(os.path.join(reports, "6_corners.rpt")))
-    result = {"setup_slack_ns": setup, "hold_slack_ns": hold}
-    result.update(constraint_figures(read(os.path.join(reports, "6_final.sdc")), scale))
+    timed, scale = corner_slacks(read(os.path.join(reports, "6_corners.rpt")))
+    result = constraint_figures(read(os.path.join(reports, "6_final.sdc")), scale)
+
+    # A corner left out of the run had no derate applied, so the derate over both corners is zero.
+    untimed = [name for name in CORNERS if name not in timed]
+    if untimed:
+        result["derate_pct"] = 0.0
+    else:
+        result["setup_slack_ns"] = min(setup for setup, _ in timed.values())
+        result["hold_slack_ns"] = min(hold for _, hold in timed.values())
+    result["untimed"] = untimed
 
     violations = route_violations(read(os.path.join(reports, "5_route_drc.rpt")))
     logged = route_log_violations(read(os.path.join(logs, "5_2_route.log")))
@@ -158,8 +169,12 @@ def main():
     except ReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1
-    print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+    if result["untimed"]:
+        print(f"flow report: the run did not time corner {' or '.join(result['untimed'])}, so no derate was "
+              f"applied there, derate_pct is 0 and no slack is printed", file=sys.stderr)
+    else:
+        print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
+        print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
     print(f"derate_pct = {result['derate_pct']:.2f}")
     print(f"route_violations = {result['route_violations']}")
     print(f"ring_period_ns = {result['ring_period_ns']:.4f}")

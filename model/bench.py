@@ -8,9 +8,12 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
 import loopcalc  # noqa: E402
+import noise  # noqa: E402
 import power_up  # noqa: E402
 
 JOBS = 2
+# random jitter is a row at ss only, and its runs cost about 90 CPU s
+NOISE_CORNERS = ("ss",)
 FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_pct", "bw12_mhz", "bw16_mhz", "pm12_deg", "pm16_deg",
            "bw12_min_mhz", "bw12_max_mhz", "bw16_min_mhz", "bw16_max_mhz")
 
@@ -36,6 +39,13 @@ def main():
             bench = fit.Fit(corner, folder, header, netlist, JOBS, log=log)
             params = bench.run(fit.PARTS, list(fit.BANDS))
             figures, cases = loopcalc.evaluate(params)
+            jitter = None
+            if corner in NOISE_CORNERS:
+                try:
+                    jitter = noise.estimate(bench, params, folder)
+                except (noise.NoiseError, fit.FitError) as missed:
+                    # the other figures stand; rj then has no value and fails
+                    bench.note(f"random jitter: {str(missed).splitlines()[0]}, so rj_ps is not printed")
             try:
                 lock = power_up.lock_times(os.path.join(folder, "params.json"), os.path.join(folder, "power_up"))
             except power_up.NoLock as missed:
@@ -66,6 +76,9 @@ def main():
             print(f"{name} = {figures[name]:.4f}")
         if lock:
             print(f"lock_us = {max(lock.values()):.4f}")
+        if jitter:
+            for name in ("rj_ps", "rj12_ps", "rj16_ps"):
+                print(f"{name} = {jitter[name]:.4f}")
         print(f"cpu_s = {cpu:.1f}")
     return 0
 

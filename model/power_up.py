@@ -3,11 +3,14 @@
 
 import argparse
 import concurrent.futures
+import contextlib
 import json
 import math
+import os
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -79,6 +82,18 @@ def include_text(params):
     lines += [f"`define {name} {run_model.sv_real(value)}" for name, value in macros]
     lines += ["`endif"]
     return text + "\n".join(lines) + "\n"
+
+
+@contextlib.contextmanager
+def work_folder(run_dir, name):
+    """run_dir if given, else $SIGNOFF_DIR/name, else a temporary folder removed afterwards."""
+    if run_dir:
+        yield pathlib.Path(run_dir)
+    elif "SIGNOFF_DIR" in os.environ:
+        yield pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
+    else:
+        with tempfile.TemporaryDirectory(prefix=f"{name}_bench.") as scratch:
+            yield pathlib.Path(scratch)
 
 
 def load(params_path):

@@ -26,6 +26,8 @@ module sl_registers (
   output logic [9:0]  k,
   output logic [3:0]  margin,
   output logic        lol,
+  output logic        bist_start,
+  output logic [2:0]  bist_select,
 
   // status and results
   input  logic [5:0]  icp,
@@ -37,10 +39,24 @@ module sl_registers (
   input  logic [3:0]  state_code,
   input  logic [8:0]  count_low,
   input  logic [8:0]  count_high,
-  input  logic [8:0]  count_top
+  input  logic [8:0]  count_top,
+
+  // self-test results
+  input  logic        bist_busy,
+  input  logic        bist_done,
+  input  logic        bist_held,
+  input  logic        bist_flagged,
+  input  logic [6:0]  bist_ones,
+  input  logic [7:0]  bist_detect,
+  input  logic [8:0]  bist_span,
+  input  logic [2:0]  bist_band,
+  input  logic [8:0]  bist_count_vlo,
+  input  logic [8:0]  bist_count_vtop
 );
   localparam logic [3:0] CONTROL = 4'h0, ICP = 4'h1, BAND = 4'h2, GAIN_K = 4'h3, MARGIN = 4'h4,
-                         STATUS = 4'h5, COUNT_VLO = 4'h6, COUNT_VHI = 4'h7, COUNT_VTOP = 4'h8;
+                         STATUS = 4'h5, COUNT_VLO = 4'h6, COUNT_VHI = 4'h7, COUNT_VTOP = 4'h8,
+                         BIST_CONTROL = 4'h9, BIST_COUNT_VLO = 4'hA, BIST_COUNT_VTOP = 4'hB,
+                         BIST_STATUS = 4'hC, BIST_SAMPLER = 4'hD, BIST_SPAN = 4'hE;
 
   // At the nominal loop the span from vlo to vhi is 1.7 GHz/V x 2.5 uA x 80 kohm over a 32 ns count
   // (64 reference cycles of the ring divided by 8), 10.88 counts, and icp 37 at N = 16 then needs
@@ -52,12 +68,15 @@ module sl_registers (
   // sides at ss.
   localparam logic [3:0] MARGIN_RESET = 4'd1;
 
-  logic write_control, write_icp, write_band, write_status;
+  logic write_control, write_icp, write_band, write_status, write_bist;
+  logic bist_sign;
 
   assign write_control = write && address == CONTROL;
   assign write_icp = write && address == ICP;
   assign write_band = write && address == BAND;
   assign write_status = write && address == STATUS;
+  assign write_bist = write && address == BIST_CONTROL;
+  assign bist_sign = bist_ones >= 7'd32;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -71,8 +90,13 @@ module sl_registers (
       k <= K_RESET;
       margin <= MARGIN_RESET;
       lol <= 1'b0;
+      bist_start <= 1'b0;
+      bist_select <= '0;
     end else begin
       recal <= (write_control && write_data[2]) || write_band;
+      bist_start <= write_bist && write_data[0];
+      if (write_bist)
+        bist_select <= write_data[6:4];
       if (write_control) begin
         enable <= write_data[0];
         nsel <= write_data[1];
@@ -109,6 +133,12 @@ module sl_registers (
       COUNT_VLO:  read_data = {7'b0, count_low};
       COUNT_VHI:  read_data = {7'b0, count_high};
       COUNT_VTOP: read_data = {7'b0, count_top};
+      BIST_CONTROL: read_data = {9'b0, bist_select, 3'b0, bist_busy};
+      BIST_COUNT_VLO: read_data = {7'b0, bist_count_vlo};
+      BIST_COUNT_VTOP: read_data = {7'b0, bist_count_vtop};
+      BIST_STATUS: read_data = {bist_detect, 4'b0, bist_sign, bist_flagged, bist_held, bist_done};
+      BIST_SAMPLER: read_data = {9'b0, bist_ones};
+      BIST_SPAN: read_data = {1'b0, bist_band, 3'b0, bist_span};
       default:    read_data = '0;
     endcase
 endmodule

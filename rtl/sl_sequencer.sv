@@ -4,7 +4,8 @@
 // reach is checked at vtop, a band whose lock point sits within the margin of vlo is traded for the
 // band below when that one reaches the target with the same margin, and the span from vlo to vhi sets
 // the pump code. The loop is released from the preset nearest the lock point and a loss of lock, a
-// new N or a recalibration request starts again from the search.
+// new N or a recalibration request starts again from the search. The self-test first sweeps every
+// band at vlo and then at vtop, and then calibrates as usual.
 module sl_sequencer #(
   parameter int DELTA_WIDTH = 6
 ) (
@@ -15,6 +16,7 @@ module sl_sequencer #(
   input  logic                   enable,
   input  logic                   nsel,
   input  logic                   recal,
+  input  logic                   bist_start,
   input  logic                   band_force,
   input  logic [2:0]             band_force_value,
   input  logic [9:0]             k,
@@ -37,6 +39,10 @@ module sl_sequencer #(
   output logic [5:0]             icp,
 
   // results
+  output logic                   sweeping,
+  output logic                   sweep_done,
+  output logic [3:0]             sweep_index,
+  output logic [8:0]             count,
   output logic [8:0]             count_low,
   output logic [8:0]             count_high,
   output logic [8:0]             count_top,
@@ -47,7 +53,7 @@ module sl_sequencer #(
 );
   typedef enum logic [3:0] {
     OFF, BIAS, TRIAL, LOW, REACH, BELOW_TOP, BELOW_LOW, GAIN, CODE, RETURN, RELEASE, ACQUIRE,
-    LOCKED, FAIL
+    LOCKED, FAIL, SWEEP
   } state_t;
 
   localparam logic [1:0] VLO = 2'b00, VHI = 2'b01, VTOP = 2'b10;
@@ -65,8 +71,8 @@ module sl_sequencer #(
   logic [1:0] bit_index;
   logic gate_start, gate_done, code_start, code_done;
   logic [4:0] gate_settle;
-  logic [8:0] count, target, span;
-  logic timeout, restart;
+  logic [8:0] target, span;
+  logic timeout, sweep_end, restart;
 
   assign state_code = state;
   assign locked = state == LOCKED;
@@ -74,12 +80,16 @@ module sl_sequencer #(
   assign span = count_high - count_low;
   assign hit = count < target;
   assign kept_next = hit ? band : kept;
+  assign sweeping = state == SWEEP;
+  assign sweep_done = sweeping && gate_done;
+  assign sweep_index = {sel[1], band};
+  assign sweep_end = sweep_done && sel == VTOP && band == 3'd7;
 
   // events that start again from the search
   assign timeout = state == ACQUIRE && timer == 12'd0 && !monitor_locked;
   assign restart = (state == BIAS && timer == 12'd0)
                    || (state != OFF && state != BIAS && (nsel != n16 || recal))
-                   || timeout || (state == LOCKED && monitor_lost);
+                   || timeout || (state == LOCKED && monitor_lost) || sweep_end;
 
   sl_count_gate #(.DELTA_WIDTH(DELTA_WIDTH)) gate (
     .clk, .rst_n, .start(gate_start), .settle(gate_settle), .delta, .done(gate_done), .count
@@ -126,6 +136,19 @@ module sl_sequencer #(
         sel <= VLO;
         monitor_run <= 1'b0;
         cal_fail <= 1'b0;
+      end else if (bist_start && state != OFF && state != BIAS) begin
+        state <= SWEEP;
+        n16 <= nsel;
+        fast <= 1'b0;
+        pre <= 1'b1;
+        hold <= 1'b1;
+        divrst <= 1'b1;
+        sel <= VLO;
+        band <= '0;
+        gate_start <= 1'b1;
+        gate_settle <= SETTLE_PRESET;
+        cal_fail <= 1'b0;
+        monitor_run <= 1'b0;
       end else if (restart) begin
         // The preset needs its longer settle unless it has been at vlo since the bias wait.
         if (band_force)
@@ -156,6 +179,20 @@ module sl_sequencer #(
 
           BIAS:
             timer <= timer - 12'd1;
+
+          // self-test sweep, every band at vlo and then at vtop
+          SWEEP:
+            if (gate_done) begin
+              gate_start <= 1'b1;
+              if (band != 3'd7) begin
+                band <= band + 3'd1;
+                gate_settle <= SETTLE_BAND;
+              end else begin
+                band <= '0;
+                sel <= VTOP;
+                gate_settle <= SETTLE_PRESET;
+              end
+            end
 
           // band search at vlo, one bit a trial from the top
           TRIAL:

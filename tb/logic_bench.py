@@ -3,12 +3,10 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess
 import sys
-import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -126,50 +124,40 @@ def main():
     parser.add_argument("--only", help="run only the cases whose name contains this")
     options = parser.parse_args()
 
-    scratch = None
-    if options.run_dir:
-        work = pathlib.Path(options.run_dir)
-    elif "SIGNOFF_DIR" in os.environ:
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "logic"
-    else:
-        scratch = tempfile.TemporaryDirectory(prefix="logic_bench.")
-        work = pathlib.Path(scratch.name)
-    try:
-        jobs = []
-        for corner, path in LOOPS.items():
-            loop = power_up.load(path)
-            cases = [case for case in cases_for(corner, loop) if not options.only or options.only in case["name"]]
-            if not cases:
-                continue
-            compiled = power_up.compile_bench(loop, work / corner)
-            jobs += [(compiled, work / corner, case) for case in cases]
+    with power_up.work_folder(options.run_dir, "logic") as work:
+        try:
+            jobs = []
+            for corner, path in LOOPS.items():
+                loop = power_up.load(path)
+                cases = [case for case in cases_for(corner, loop) if not options.only or options.only in case["name"]]
+                if not cases:
+                    continue
+                compiled = power_up.compile_bench(loop, work / corner)
+                jobs += [(compiled, work / corner, case) for case in cases]
 
-        def run(job):
-            compiled, folder, case = job
-            return case, power_up.run_case(compiled, folder, **case)
+            def run(job):
+                compiled, folder, case = job
+                return case, power_up.run_case(compiled, folder, **case)
 
-        failed, detect, flags, locked = [], [], 0, 0
-        with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            for case, (checks, results, _) in pool.map(run, jobs):
-                misses = [f"{name} ({detail})" for name, ok, detail in checks if not ok]
-                if not checks:
-                    misses = ["no checks ran"]
-                if case["kind"] == "detect":
-                    if "detect_cycles" in results:
-                        detect.append(results["detect_cycles"])
-                flags += int(results.get("false_flags", 0))
-                locked += int(results.get("locked_cycles", 0))
-                if misses:
-                    failed.append(case["name"])
-                    print(f"case {case['name']}: FAIL {'; '.join(misses)} [{summary(results)}]")
-                else:
-                    print(f"case {case['name']}: pass [{summary(results)}]")
-        x_outputs = reset_test()
-    except (ValueError, power_up.BenchError) as failure:
-        sys.exit(f"logic_bench: {failure}")
-    finally:
-        if scratch is not None:
-            scratch.cleanup()
+            failed, detect, flags, locked = [], [], 0, 0
+            with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+                for case, (checks, results, _) in pool.map(run, jobs):
+                    misses = [f"{name} ({detail})" for name, ok, detail in checks if not ok]
+                    if not checks:
+                        misses = ["no checks ran"]
+                    if case["kind"] == "detect":
+                        if "detect_cycles" in results:
+                            detect.append(results["detect_cycles"])
+                    flags += int(results.get("false_flags", 0))
+                    locked += int(results.get("locked_cycles", 0))
+                    if misses:
+                        failed.append(case["name"])
+                        print(f"case {case['name']}: FAIL {'; '.join(misses)} [{summary(results)}]")
+                    else:
+                        print(f"case {case['name']}: pass [{summary(results)}]")
+            x_outputs = reset_test()
+        except (ValueError, power_up.BenchError) as failure:
+            sys.exit(f"logic_bench: {failure}")
 
     for name in failed:
         print(f"failed case: {name}")

@@ -37,22 +37,49 @@ def run(work):
 
 # corner slacks
 
-def test_worst_slack_over_both_corners():
-    setup, hold, scale = report.corner_slacks(text("flow_corners_good.rpt"))
-    assert setup == pytest.approx(0.8124410)
-    assert hold == pytest.approx(0.0240175)
+def test_slack_of_each_corner():
+    timed, scale = report.corner_slacks(text("flow_corners_good.rpt"))
+    assert sorted(timed) == ["fast", "slow"]
+    assert timed["slow"] == pytest.approx((0.8124410, 0.0312250))
+    assert timed["fast"] == pytest.approx((2.1059, 0.0240175))
     assert scale == pytest.approx(1e-3)
 
 
+def test_corner_order_does_not_matter():
+    lines = text("flow_corners_good.rpt").splitlines()
+    swapped = "\n".join(lines[:1] + lines[3:] + lines[1:3]) + "\n"
+    assert report.corner_slacks(swapped) == report.corner_slacks(text("flow_corners_good.rpt"))
+
+
 def test_negative_slack_keeps_its_sign():
-    setup, hold, _ = report.corner_slacks(text("flow_corners_negative.rpt"))
-    assert setup == pytest.approx(-0.0375)
-    assert hold == pytest.approx(-0.0025)
+    timed, _ = report.corner_slacks(text("flow_corners_negative.rpt"))
+    assert timed["slow"][0] == pytest.approx(-0.0375)
+    assert timed["fast"][1] == pytest.approx(-0.0025)
 
 
-def test_one_corner_fails():
-    with pytest.raises(report.ReportError, match="slow max, slow min"):
-        report.corner_slacks(text("flow_corners_one_corner.rpt"))
+def test_one_corner_is_read():
+    timed, _ = report.corner_slacks(text("flow_corners_one_corner.rpt"))
+    assert list(timed) == ["fast"]
+
+
+def test_half_a_corner_fails():
+    with pytest.raises(report.ReportError, match="no slack for slow min"):
+        report.corner_slacks(text("flow_corners_half_corner.rpt"))
+
+
+def test_no_corner_fails():
+    with pytest.raises(report.ReportError, match="no corner"):
+        report.corner_slacks("time unit ps\n")
+
+
+def test_repeated_corner_fails():
+    with pytest.raises(report.ReportError, match="second max slack for fast"):
+        report.corner_slacks(text("flow_corners_good.rpt") + "corner fast max 12.0\n")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(report.ReportError, match="unexpected corner typical"):
+        report.corner_slacks(text("flow_corners_one_corner.rpt") + "corner typical max 12.0\ncorner typical min 1.0\n")
 
 
 def test_garbled_slack_fails():
@@ -156,7 +183,56 @@ def test_command_fails_when_report_and_log_disagree(tmp_path):
     assert "lists 0 violations and the router's log 2" in result.stderr
 
 
-def test_command_fails_on_one_corner(tmp_path):
+def test_command_takes_the_worse_corner(tmp_path):
+    result = run(work_folder(tmp_path, corners="flow_corners_negative.rpt"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[:2] == ["setup_slack_ns = -0.0375", "hold_slack_ns = -0.0025"]
+
+
+def test_command_takes_the_worse_corner_either_way(tmp_path):
+    work = work_folder(tmp_path, corners=None)
+    corners = work / "reports" / "asap7" / "sl_logic" / "base" / "6_corners.rpt"
+    corners.write_text("time unit ps\ncorner slow max 900.0\ncorner slow min 10.0\n"
+                       "corner fast max 800.0\ncorner fast min 30.0\n")
+    result = run(work)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[:2] == ["setup_slack_ns = 0.8000", "hold_slack_ns = 0.0100"]
+
+
+def test_command_on_one_corner_prints_a_failing_derate(tmp_path):
     result = run(work_folder(tmp_path, corners="flow_corners_one_corner.rpt"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "derate_pct = 0.00",
+        "route_violations = 0",
+        "ring_period_ns = 1.0000",
+        "ref_period_ns = 4.0000",
+    ]
+    assert "did not time corner slow" in result.stderr
+
+
+def test_command_on_one_corner_still_fails_on_a_garbled_constraint(tmp_path):
+    result = run(work_folder(tmp_path, corners="flow_corners_one_corner.rpt", constraint="flow_final_no_late.sdc"))
     assert result.returncode != 0
+    assert "no early and late derate" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_fails_on_half_a_corner(tmp_path):
+    result = run(work_folder(tmp_path, corners="flow_corners_half_corner.rpt"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_command_fails_on_a_garbled_corner_report(tmp_path):
+    result = run(work_folder(tmp_path, corners="flow_corners_garbled.rpt"))
+    assert result.returncode != 0
+    assert "line 3" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_fails_without_a_corner_report(tmp_path):
+    result = run(work_folder(tmp_path, corners=None))
+    assert result.returncode != 0
+    assert "missing report" in result.stderr
     assert result.stdout == ""

@@ -31,7 +31,7 @@ out because the retimer samples its output again on the spine's edge.
 | sl_cp | analog/sl_cp.sp | cascode charge pump, 2.5 µA a code step |
 | sl_lpf | analog/sl_lpf.sp | R = 4 kΩ, C1 = 40 pF, C2 = 1 pF and the preset buffer |
 | sl_vco | analog/sl_vco.sp | four pseudo-differential current-starved stages, eight bands |
-| sl_spine | analog/sl_spine.sp | eight tapered trunks, four taps each, with lane loads |
+| sl_spine | analog/sl_spine.sp | eight trunks of four two-inverter segments, a lane tap after each, with lane loads (the fan-out-4 taper is listed as open) |
 | sl_div2 | analog/sl_div2.sp | divide-by-2 of static latches (the TSPC stage is listed as open) |
 | sl_div68 | analog/sl_div68.sp | self-starting divide-by-6/8 counter |
 | sl_presc | analog/sl_presc.sp | divide-by-8 on a ring pickoff for the monitor |
@@ -75,9 +75,11 @@ lock point.
 
 The monitor adds each reference cycle's ring count minus N/8 to a phase accumulator. Lock is declared
 after 64 consecutive cycles with |acc| ≤ 1; while acquiring, acc is cleared and the count restarts
-whenever |acc| exceeds 1, and acc is cleared again at lock. |acc| ≥ 3 flags loss of lock, which
-returns the sequence to the search, as does a change of N or 4,096 cycles without lock. The sampler's
-bit passes two flops to status and is not used to declare lock.
+whenever |acc| exceeds 1, and acc is cleared again at lock. |acc| ≥ 2.5 counts flags loss of lock,
+which returns the sequence to the search, as does a change of N or 4,096 cycles without lock. The flag
+sits at 2.5 rather than 3 counts because a 1 % error at N = 12 takes 267 cycles to reach 3
+(doc/failures/logic-monitor-detect-n12.md). The sampler's bit passes two flops to status and is not
+used to declare lock.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -104,6 +106,15 @@ bit passes two flops to status and is not used to declare lock.
 | 0x4 | MARGIN | rw | [3:0] band-choice margin in counts, 0 turns the choice off | 1 |
 | 0x5 | STATUS | r, w1c | [0] locked, [1] lol (write 1 to clear), [2] cal_fail, [3] sampler bit, [11:8] sequencer state | 0 |
 | 0x6 to 0x8 | COUNT_VLO, COUNT_VHI, COUNT_VTOP | r | [8:0] the chosen band's counts, for BIST | 0 |
+| 0x9 | BIST_CONTROL | rw | [0] start the self-test (write 1, reads 1 while running), [6:4] band that 0xA and 0xB return | 0 |
+| 0xA, 0xB | BIST_COUNT_VLO, BIST_COUNT_VTOP | r | [8:0] the selected band's count at vlo and at vtop | 0 |
+| 0xC | BIST_STATUS | r | [0] done, [1] lock held through the sampler's window, [2] loss of lock flagged, [3] sampler sign, [15:8] cycles from the band move to the flag | 0 |
+| 0xD | BIST_SAMPLER | r | [6:0] ones of the sampler's bit in 64 cycles | 0 |
+| 0xE | BIST_SPAN | r | [8:0] count at vhi less count at vlo, [14:12] band, at the self-test's lock | 0 |
+
+The self-test (doc/bist.md) counts every band at vlo and at vtop, calibrates and locks, reads the
+sampler's sign in lock, and then moves the band four steps and waits for the monitor's flag. Its state
+reads 14 in STATUS[11:8] during the sweep, and `make bist` runs it around the model.
 
 The reset test (tb/reset_test.sh, Icarus) releases reset with both clocks running and counts the
 outputs that still carry an unknown bit; it reads 0. Verilator's lint with -Wall is clean with one

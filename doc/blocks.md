@@ -20,8 +20,8 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 | bbs | sampler between REFBUF and FBBUF with their own loads, data edge swept up from a 20 ps lag and down from a 20 ps lead in 0.5 ps steps | the bit turns to a lead at +0.83 ps and back to a lag at −2.18 ps, centre −0.68 ps; clock to q 75.0 ps rising, 71.7 ps falling |
 | pfd_reset | PFD with ref leading by 0, ±5, ±20, ±100 ps, and hold | reset pulse 43.3 ps; UP−DN width follows the offset down to 0 (5.05 ps at +5 ps); with hold up and dn stay below 0.01 mV |
 | retime_match | REFBUF from the pin (20 ps edge, 100 Ω) and the replica against FBBUF from the spine's last two segments and the retimer | 75.5 ps against 76.4 ps, 0.87 ps apart, of which REFBUF against FBBUF 0.48 ps |
-| retime_window | ring phases at 4.0 and 3.0 GHz through sl_spine with the top level's tap dummies, sl_div2 and sl_div68 on tap 1 of p6, the retimer on FBBUF from tap 4 of p0 | divider edge 78.8 ps before the next retimer clock edge (N = 16) and 100.4 ps (N = 12); 164.2 ps after the previous one |
-| spine_taps | spine driven by eight phases at 4 GHz with its external loads, each lane load driving its 1.7 fF next stage | input to tap 1 24.8 ps, to tap 4 93.6 ps; slew at tap 4 11.8 ps; 0.52 mW for all eight phases |
+| retime_window | ring phases at 4.0 and 3.0 GHz through sl_spine with the top level's tap dummies, sl_div2 and sl_div68 on tap 1 of p6, the retimer on FBBUF from tap 4 of p0 | divider edge 78.8 ps before the next retimer clock edge (N = 16) and 100.4 ps (N = 12); 164.2 ps after the previous one (two-fin spine inputs; with the eight-fin inputs, at ss only: 61.0 ps and 82.7 ps before, 178.8 ps after) |
+| spine_taps | spine driven by eight phases at 4 GHz with its external loads, each lane load driving its 1.7 fF next stage | input to tap 1 18.5 ps, to tap 4 67.3 ps; slew at tap 4 11.1 ps; 0.57 mW for all eight phases (eight-fin input inverters; two-fin: 24.8 ps, 93.6 ps, 11.8 ps, 0.52 mW) |
 
 ## Phase detector side at every corner
 

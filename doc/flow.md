@@ -19,6 +19,7 @@ bash flow/run.sh
 | Timing corners | CORNERS = slow fast, with the WC and BC NLDM libraries (RVT) |
 | Floorplan | CORE_UTILIZATION = 40 %, aspect ratio 1, CORE_MARGIN = 2 µm |
 | Placement density | 0.55 |
+| Cell padding | one site either side, in global and detailed placement |
 | Timing repair | after the clock tree (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl) |
 | Hold margin | HOLD_SLACK_MARGIN = 20 ps |
 | Threads | NUM_CORES = 2 |
@@ -57,36 +58,54 @@ flop, so the Gray property holds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| flow.setup_slack_ns | 0.5405 | at least 0 |
-| flow.hold_slack_ns | 0.0164 | at least 0 |
+| flow.setup_slack_ns | 0.5365 | at least 0 |
+| flow.hold_slack_ns | 0.0174 | at least 0 |
 | flow.derate_pct | 5.00 | at least 5 |
 | flow.route_violations | 0 | 0 |
 | flow.ring_period_ns | 1.0000 | at most 1.0 |
 | flow.ref_period_ns | 4.0000 | at most 4.0 |
 
-These come from the routed layout of the logic, timed in the flow's own final report, in one hand run
-of `bash flow/run.sh` with two threads. Which parasitics that report uses was not checked. The
-sign-off run of commit 80cc78e gave 0.5395 ns of setup slack and 0.0178 ns of hold slack, with the
-other figures equal. The two runs' hold slack differs by 1.4 ps, and the cause was not looked into.
-The hand run took 13.4 minutes of
-wall time and 19.7 CPU minutes, over the 15 CPU minutes aimed at for CI. Detailed routing alone took
-12.3 CPU minutes, in four iterations (304, 34, 7 and 0 violations), and global routing with its pin
-access 2.2 CPU minutes. An earlier run with one thread gave the same figures in 17.9 minutes of wall time
-and 17.7 CPU minutes. A trial at 30 % utilisation and a placement density of 0.45 left 359 violations
-after the first iteration at the same cost, so it was not kept.
+These come from the routed layout of the logic with the self-test (rtl/sl_bist.sv), timed in the
+flow's own final report, in a hand run of `bash flow/run.sh` with the cell padding. Which parasitics
+that report uses was not checked. Without the self-test the same flow gave 0.5418 ns of setup slack
+and 0.0177 ns of hold slack (RTL of commit 9918d58), and without the padding as well 0.5395 and
+0.0178 ns, as the sign-off run of commit 80cc78e did. Runs with one and with two threads gave the same
+figures.
 
-The worst setup path is the ring count's own increment in the presc_q domain at the slow corner. The
-worst hold figure is the removal check of the reference domain's reset synchroniser at the fast
-corner. Timing repair after the tree inserted 98 hold buffers, for 78 endpoints that missed hold by
-up to 18.7 ps.
+flow.derate_pct is the smaller of the early and late derates, taken over the slow and fast corners.
+A corner that is missing from 6_corners.rpt was never timed and had no derate applied, so the figure
+is then 0 and fails, and no slack is printed. A corner with only one of its two slacks, or a corner of
+another name, counts as an unreadable report.
+
+Detailed routing takes most of the flow's CPU time. Its first two iterations took about three CPU
+minutes each, whatever the count of violations, and the third about one. Pin access, which the
+global router and the detailed router each run, took 70 to 105 CPU seconds each time without the
+padding and 29 to 40 with it. Every other step takes 6 to 30 seconds, of which about 7 go to loading
+the design and the Liberty files of both corners. The table gives the cost of whole runs, measured
+with /usr/bin/time on a machine shared with other jobs.
+
+| Run | Threads | Wall time | CPU time | Router iterations (violations) |
+|---|---|---|---|---|
+| without padding, two runs | 2 | 10.1 and 10.9 min | 14.9 and 16.9 min | 276, 21, 12, 0 |
+| with padding, two runs | 2 | 9.0 and 9.3 min | 13.1 and 13.5 min | 273, 17, 5, 0 |
+| with padding | 1 | 12.8 min | 12.8 min | 273, 17, 5, 0 |
+| with padding and the self-test, machine fully loaded | 2 | 17.3 min | 20.2 min | not read |
+
+One thread saves little CPU time and costs almost four minutes of wall time, so the script keeps
+two. A trial at 30 % utilisation and a placement density of 0.45 left 359 violations after the first
+iteration at the same cost as 40 % and 0.55, so it was not kept.
+
+In the run without the self-test, the worst setup path was the ring count's own increment in the
+presc_q domain at the slow corner, and the worst hold figure the removal check of the reference
+domain's reset synchroniser at the fast corner. The counts below are from the run with the self-test.
 
 | Layout | Value |
 |---|---|
-| Die | 25.98 µm × 25.98 µm |
-| Core area | 473.6 µm² |
-| Cell area | 220 µm², 47 % of the core |
-| Cells | 1,954 without fill: 191 flops, 928 multi-input gates, 269 inverters, 174 repair buffers, 36 clock buffers and inverters, 196 ties, 160 taps |
-| Fill cells | 2,443 |
+| Die | 1,128 µm² |
+| Core area | 859.8 µm² |
+| Cell area | 387.5 µm², 45 % of the core |
+| Cells | 3,344 without fill: 380 flops, 1,690 multi-input gates, 365 inverters, 208 repair buffers, 48 clock buffers and inverters, 382 ties, 271 taps |
+| Fill cells | 5,551 |
 
 ## Picture
 

@@ -122,9 +122,8 @@ during the ramp with "timestep too small". With 0.3 pF both corners pass.
 
 ## Open
 
-- Install the reference in sl_bias once the window changes are in, and rerun the drift bench in full
-  (flat stand-in and sensitivities), bias_settle through the signoff tool and the loop bench's lock
-  search at each corner.
+- Give the amplifier a tail bias of its own, install the reference again, and run the loop bench at
+  every corner before anything else (see the last section).
 - The ss overlap is about 20 MHz short of twice the drift plus one count.
 - Power rises by 11.7 µW at tt and 24.9 µW at ff, where the reference no longer falls at −40 °C. Nv1
   could run at a third of its current with Rv three times larger, and Nv3 and Nv4 at a quarter (not
@@ -135,3 +134,26 @@ during the ramp with "timestep too small". With 0.3 pF both corners pass.
   to the current's slope.
 - Noise of the divider and the amplifier, which reaches the band legs through the 1 Mohm, 30 pF
   low-pass, and mismatch were not run.
+
+## Installed, then taken out after the loop bench
+
+The reference was installed in sl_bias together with wider preset levels (Rl 70 kΩ and a four-high
+vtop sink), and bias_settle, preset, cp_currents, vco_tune, the drift bench, the fits and the logic
+bench were rerun on it. The drift at a fixed band and vctrl came out at 1.29 % (tt, band 3), 2.16 %
+(ss, band 3) and 1.50 to 1.55 % (ff, bands 3 and 5), the reference's current fell 4.9 % from −40 to
+85 °C and rose 8.2 % over the supply range, and every ss case of the logic bench passed. The ring's
+curves moved with it: 12 to 16 % slower at ss and 27 to 47 % faster at ff, so 4.0 GHz fell in band 4
+at 0.424 V at ss and in band 2 at 0.392 V at ff.
+
+The loop bench then ran at all three corners by hand (schematic, bench loop through signoff sim, the
+spine's eight-fin inputs installed). Lock, count and static phase error were met everywhere, but in
+the closed loop the ring ran 2.5 to 4.5 MHz below its open-loop curve at the same vctrl from the
+second cycle on, where the constant-gm reference had kept it within 0.7 MHz at every corner in the
+sign-off of commit 80cc78e. At ff that frequency error outran the loop in the step run: the error went
+from 10.3 ps down to 7.4 ps and then grew by about 3 ps a cycle, so the correction over ten cycles was
+−173.6 % against the 20 % limit, and the phase-step agreement was 66.2 % at ss and 90.9 % at ff. The
+reference was taken out again, with the wider preset levels that came with it.
+
+The cause was not run down. The amplifier's tail runs from nbias, which the pump's mirrors share and
+kick at every pulse, while the open-loop runs that set the start hold the PFD with the pump off and
+never see those kicks. A tail bias of its own is the first thing to try.
