@@ -42,10 +42,11 @@ T_FIRST = 7e-9
 OPEN_STOP = 11.5e-9
 # vctrl is read this long after the supply ramp for its kick
 T_KICK = 0.5e-9
-# Largest time step. 5 ps is 50 steps a 4 GHz cycle, but the whole deck stopped with "Timestep too
-# small" at 5 ps after 47 ns at tt, and at ff at 4 ps and 5 ps just after the PFD is released, so tt
-# keeps 4 ps and ff 3 ps. A run that stops is repeated once at the second step.
-MAX_STEP = {"tt": ("4p", "3p"), "ss": ("5p", "4p"), "ff": ("3p", "2p")}
+# Largest time step. 5 ps is 50 steps a 4 GHz cycle, but at tt the whole deck stopped with "Timestep
+# too small" after 47 ns at 5 ps, at ss the fallback deck wrote a repeated time point that the
+# waveform reader refuses, and at ff 4 ps and 5 ps stop just after the PFD is released. A run that
+# stops is repeated once at the second step.
+MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
 WINDOW = (0.20, 0.50)
 # Above this the settling run takes the fallback with the event-driven ring and dividers.
 WHOLE_LIMIT_S = 20 * 60

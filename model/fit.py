@@ -44,7 +44,9 @@ RING_FIRST_SETTLE = 0.5e-9
 RING_FIRST_MEASURE = 1.6e-9
 RING_SETTLE = 0.3e-9
 RING_MEASURE = 0.8e-9
-RING_STEP = "4p"
+# A ring deck that stops with "Timestep too small" (band 5 at ff with the eight-fin spine inputs) is
+# run once more at the second step.
+RING_STEPS = ("4p", "3p")
 
 # A cold run of the TSPC dividers needs a finer step than the other corners.
 DIV_STEP = {"tt": "2p", "ss": "2p", "ff": "1p"}
@@ -569,11 +571,18 @@ class Fit:
             *[f"Cw_{net} {net} 0 {WIRE}" for net in ("nbias", "pbias", "vlo", "vhi")],
             "* kick the ring out of its balanced operating point",
             f".ic v(p0)={self.vdd} v(p4)=0"]
-        control = "\n".join([f"tran 1p {now:.5e} 0 {RING_STEP}",
-                             f"wrdata ring_b{band}.txt " + " ".join(f"v({net})" for net in phases)])
         name = f"ring_b{band}"
-        folder, _ = self.simulate(name, self.deck(f"Ring band {band} over the control window", "\n".join(lines),
-                                                  control))
+        for attempt, step in enumerate(RING_STEPS):
+            control = "\n".join([f"tran 1p {now:.5e} 0 {step}",
+                                 f"wrdata ring_b{band}.txt " + " ".join(f"v({net})" for net in phases)])
+            try:
+                folder, _ = self.simulate(name, self.deck(f"Ring band {band} over the control window",
+                                                          "\n".join(lines), control))
+                break
+            except FitError as stopped:
+                if "timestep too small" not in str(stopped).lower() or attempt + 1 == len(RING_STEPS):
+                    raise
+                self.note(f"{name} stopped at a {step} step; run again at {RING_STEPS[attempt + 1]}")
         t, waves = read_wave(os.path.join(folder, f"{name}.txt"), len(phases))
         edges = [crossings(t, wave, self.vdd / 2) for wave in waves]
         freqs = []

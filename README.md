@@ -225,9 +225,12 @@ ramp in lock) and the loop bench's comparison with the transistors. `make logic`
 around the model, the lint and synthesis check, and the logic's OpenROAD flow; `make drift` runs the
 ring over temperature and supply at each process (doc/drift.md), `make crossings` each block's shortest
 bench at the crossings of the specification's ranges (doc/crossings.md), and `make wire2x` the model
-bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make blocks CORNER=tt` runs the block benches one
-after another, and `make plots` draws the tuning and settling plots from those runs and the sign-off's
-loop run (it needs matplotlib). On this machine a whole-loop deck costs about 57 CPU s a reference cycle
+bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make spacing` runs the mismatch spacing bench at ss
+(doc/spacing.md) and `make spacing-nominal` its deck with no mismatch against the 0.5 ps budget for
+unequal phase loads. `make bist` runs the logic's self-test around the model (doc/bist.md), which
+`make test` also runs, and `make datasheet` builds doc/datasheet.md from a sign-off run. `make blocks
+CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and settling
+plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 57 CPU s a reference cycle
 at tt, 45 at ss and 70 at ff, so `make loop` takes about an hour at each corner.
 
 ## Layout of the repository
@@ -239,8 +242,8 @@ at tt, 45 at ss and 70 at ff, so `make loop` takes about an hour at each corner.
 | benches/behav/ | event-driven stand-ins of the ring and dividers for the settling-run fallback |
 | model/ | the real-number model (SystemVerilog), the fits, the loop calculation, the comparison and the power-up runs |
 | rtl/ | the calibration and monitor logic (SystemVerilog) |
-| tb/ | the logic bench around the model, the reset test and the lint script |
+| tb/ | the logic bench and the self-test bench around the model, the reset test and the lint script |
 | flow/ | the logic's stock OpenROAD flow for asap7: configuration, constraints, run script and report reader |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | short tests of the measurement, fit, model and comparison code, and their inputs |
+| tests/ | short tests of the measurement, fit, model, noise and comparison code, their inputs, and the planted faults (tests/faults) |
 | doc/ | the design review, the model, the static phase error budget, CPU time, failure notes |

@@ -48,9 +48,16 @@ machine twice as slow the check would not end inside CI's 120 minutes.
 | Fits in the loop bench limited to the pump at its code, the PFD and the delays, with the band curve taken from the lock search | under 2 CPU minutes beside the decks |
 | Fallback settling run at ss and ff, top level pruned to phase 0 | 68 against 100 CPU s for 9 ns at ss |
 | Static dividers, no 2 ps step for them at ff | the deck's step at ff is set by the kit flops (3 ps) |
+| 5 ps step at ss (50 steps a 4 GHz cycle), tried and taken back | the ss step run took 1,292 CPU s for 129 ns against 1,857 s at 4 ps, but the fallback deck at 5 ps wrote a repeated time point that the waveform reader refuses (clean-clone run of commit 3e7121f), so ss is back at 4 ps |
+| One site of cell padding in the flow's placement | pin access 29 to 40 CPU s a pass against 70 to 105, the whole flow 13 against 15 to 17 CPU minutes (doc/flow.md) |
 
-A 5 ps step still stops with "Timestep too small" on the kit flops' edges, with the transistor ring and
-with the event-driven one alike.
+A 5 ps step stopped the whole deck with "Timestep too small" at tt as well, after 47 ns of the
+settling run and in the step run (hand runs of the loop bench), so tt keeps 4 ps. At ff both 4 ps and
+5 ps stop just after the PFD's hold is released. A stopped run is repeated at the next finer step, so
+a stop costs the time already spent. Stops of an older form of the bench at 0.2 ns named the
+reference pin and a band pin, bench nodes of 100 Ω or 1 kΩ and 0.5 fF, but with the reference pin's
+capacitor raised to 20 fF the ss fallback deck still stopped at an 8 ps step, so the source networks
+do not look like the cause (hand runs).
 
 ## Profile of the whole deck
 
