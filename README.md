@@ -122,15 +122,14 @@ waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 80cc78e with an empty
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 359f8cf with an empty
 HOME, on the schematic netlists with estimated wire loads (the sign-off run of this change). That run
-took 4,277 s of wall time and 18,888 CPU s, and ended SIGNOFF FAIL for one reason: the logic bench
-printed its figures with a `logic.` prefix, which signoff does not read, so its six rows went
-unmeasured. The prefix was dropped afterwards, and `signoff sim signoff/scilane.toml logic` then read
-all six rows (the logic figures below come from that run). The model
-figures come from bench model, which fits the blocks at the corner, computes the calibrated loop and
-runs the model around the logic from power-up (doc/model.md). The loop figures come from bench loop
-(benches/loop.py), and each names its run:
+took 3,550 s of wall time and 16,497 CPU s and ended SIGNOFF OPEN, with the two failed rows
+(phase-step agreement and the logic bench's failures) on the pending list, and all four planted faults
+caught. The model figures come from bench
+model, which fits the blocks at the corner, computes the calibrated loop and runs the model around the
+logic from power-up (doc/model.md). The loop figures come from bench loop (benches/loop.py), and each
+names its run:
 
 - settle: the whole loop on transistors at 4.0 GHz for 60 reference cycles, started in lock with a
   10 ps phase error, the last 20 cycles judged (tt);
@@ -145,62 +144,70 @@ runs the model around the logic from power-up (doc/model.md). The loop figures c
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.97 | 0.33 | 1.46 | settle (tt), settle_event |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 2.50 | 0.33 | 0.78 | settle (tt), settle_event |
 | Count error (cycles) | 0 | 0 | 0 | 0 | settle (tt), step |
-| Correction within 10 cycles (%) | ≥ 20 | 105.6 | 97.3 | 102.0 | settle (tt), step |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 3.28 | 7.46 | 2.06 | settle (tt), settle_event |
-| Model agreement, phase step (%) | ≤ 20 | 44.7 (missed) | 12.9 | 38.0 (missed) | model against settle (tt), step |
-| Model agreement, frequency step (%) | ≤ 20 | 3.6 | 1.4 | 5.4 | model against step |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.24 | | | settle |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −68.4 | | | settle |
-| Settled error at the PFD (ps) | | −2.44 | −4.87 | −2.41 | settle (tt), settle_event |
-| Lock voltage (mV), band, pump code | | 358, 3, 35 | 243, 3, 35 | 264, 5, 34 | open-loop search |
+| Correction within 10 cycles (%) | ≥ 20 | 122.3 | 101.2 | 112.9 | settle (tt), step |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 4.68 | 6.77 | 1.13 | settle (tt), settle_event |
+| Model agreement, phase step (%) | ≤ 20 | 81.3 (missed) | 20.0 | 41.8 (missed) | model against settle (tt), step |
+| Model agreement, frequency step (%) | ≤ 20 | 1.5 | 4.1 | 3.2 | model against step |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.30 | | | settle |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −61.3 | | | settle |
+| Settled error at the PFD (ps) | | −4.03 | −4.06 | −1.31 | settle (tt), settle_event |
+| Lock voltage (mV), band, pump code | | 391, 3, 36 | 273, 3, 34 | 294, 5, 31 | open-loop search |
 
-The loop locks at every corner with a large margin, and the static phase error is 10 ps or less at
-every corner now that the preset buffer leaks 3 nA or less into vctrl (it leaked 189 nA at ss, which
-cost about 9 ps). The phase-step agreement is met at ss but missed at tt and ff: there the transistors
-remove the start error about 1.5 times faster than the model and undershoot further (doc/lock_tt.png),
-so the model's loop gain at the lock point is low where Kvco is high. The cause is not found yet and
-the row is listed with its attempts.
+The loop locks at every corner, and the static phase error is 7 ps or less. At tt the transistor
+loop undershoots to −9.1 ps at cycle 18 and is still recovering at 0.1 ps a cycle over the judged
+cycles, which leaves 2.5 ps peak-to-peak, where the model reaches −0.8 ps. The phase-step agreement is
+met only at ss (20.0 %, at the limit); at tt and ff it is missed and listed with five recorded
+attempts (doc/failures/model-phase-step-charge.md).
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 2.40 | 2.74 | 1.78 |
-| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 5.82 | 5.69 | 5.36 |
-| Least overlap of adjacent bands (%) | ≥ 10 | 37.9 | 31.4 | 36.0 |
-| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 (MHz) | 6 to 14 | 8.24 (8.24 to 9.64) | 8.45 (8.45 to 9.77) | 13.44 (11.25 to 13.44) |
-| Bandwidth at N = 16 (MHz) | 6 to 14 | 7.17 (7.17 to 8.27) | 9.31 (9.31 to 9.99) | 6.35 (6.35 to 7.18) |
-| Phase margin at N = 12 (°) | ≥ 55 | 65.6 | 65.7 | 65.2 |
-| Phase margin at N = 16 (°) | ≥ 55 | 64.8 | 66.0 | 64.6 |
-| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 2.27 | 2.57 | 2.84 |
+| Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 2.38 | 2.71 | 1.76 |
+| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 5.76 | 5.63 | 5.30 |
+| Least overlap of adjacent bands (%) | ≥ 10 | 37.9 | 31.4 | 36.1 |
+| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 (MHz) | 6 to 14 | 8.01 (8.01 to 9.36) | 7.92 (7.92 to 9.10) | 12.78 (10.71 to 12.78) |
+| Bandwidth at N = 16 (MHz) | 6 to 14 | 7.63 (7.63 to 7.82) | 8.79 (8.79 to 10.67) | 7.86 (7.86 to 10.19) |
+| Phase margin at N = 12 (°) | ≥ 55 | 65.5 | 65.4 | 65.7 |
+| Phase margin at N = 16 (°) | ≥ 55 | 65.2 | 65.8 | 66.2 |
+| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 2.27 | 2.57 | 2.27 |
+| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.38 | |
 
-The bandwidth rows are met at every corner, but at ff they sit within 0.4 MHz of both ends of the
-6 to 14 MHz range: the calibration constant is centred for the 80 kΩ replica of vhi by scaling the
-first loop's value, not by a new fit of the spread (doc/model.md).
+The random jitter is an estimate from the ring's impulse sensitivity function and .noise of each
+source at its bias points, shaped by the calibrated loop, with BSIM-CMG's default noise parameters
+because the kit's cards carry none (doc/noise.md). The ring's devices give 1.0 ps of it; the reference
+path, the PFD and retimer and the spine enter as stated bounds, not runs.
 
-| Logic and flow figure | Limit | Value | Bench |
+| Mismatch, logic and flow figure | Limit | Value | Bench |
 |---|---|---|---|
+| Phase spacing at the last tap, worst of eight over 16 seeds at ss (ps) | ≤ 3 | 2.08 | spacing (schematic) |
+| Seeds | ≥ 16 | 16 | spacing |
 | Failed checks | 0 | 3 (listed: three references at ss raise cal_fail) | logic, model |
 | Cases | ≥ 6 | 98 | logic |
 | Cycles from a 1 % frequency error to the flag, worst of both signs and N | ≤ 256 | 238 | logic |
 | Flags while locked | 0 | 0 | logic |
 | Locked cycles watched | ≥ 10,000 | 16,272 | logic |
 | Outputs unknown after reset | 0 | 0 | logic (Icarus reset test) |
-| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.540 | flow, routed layout of the logic |
-| Hold slack (ns) | ≥ 0 | 0.018 | flow, routed layout of the logic |
+| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.537 | flow, routed layout of the logic |
+| Hold slack (ns) | ≥ 0 | 0.017 | flow, routed layout of the logic |
 | Router violations | 0 | 0 | flow, routed layout of the logic |
 
 The logic bench closes rtl/ around the model with loops typed in from the tt, ss and ff fits
-(doc/logic_bench.md), and the flow is the kit's stock OpenROAD flow timed at the slow and fast corners
-together (doc/flow.md, doc/logic_routed.png).
+(doc/logic_bench.md), the self-test runs around the same loops in `make test` (126 items, 0 failures,
+doc/bist.md), and the flow is the kit's stock OpenROAD flow timed at the slow and fast corners
+together (doc/flow.md, doc/logic_routed.png). The four planted faults (tests/faults) are each caught
+by the sign-off's faults check: the pump's mirror ratio by the bandwidth at N = 16, the missing tap
+dummies by `make spacing-nominal`, the band search on the wrong side by the locked cycles, and the
+flow timing one corner by the derate.
 
 The static phase error budget by source is in doc/spe_budget.md, the block benches at every corner in
 doc/blocks.md, the crossings of the specification's ranges in doc/crossings.md, the ring's drift over
-temperature and supply in doc/drift.md, the model at doubled wire loads in doc/wire2x.md, the whole 60-cycle transistor loop at ss and ff (make loop) in
-doc/loop_runs.md, and the CPU time of each bench in doc/cpu_time.md. Every unmet row and every part not
-built yet is listed in signoff/pending with its reason.
+temperature and supply in doc/drift.md, the model at doubled wire loads in doc/wire2x.md, the whole
+60-cycle transistor loop at ss and ff (make loop) in doc/loop_runs.md, and the CPU time of each bench
+in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
+every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner](doc/tuning.png) ![Loop settling at tt, sign-off run of commit 80cc78e](doc/lock_tt.png)
+![Tuning curves at every corner](doc/tuning.png) ![Loop settling at tt, sign-off run of commit 80cc78e](doc/lock_tt.png) ![Phase noise by source at ss, model estimate](doc/phase_noise.png)
 
 ## Use
 
@@ -230,8 +237,8 @@ bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make spac
 unequal phase loads. `make bist` runs the logic's self-test around the model (doc/bist.md), which
 `make test` also runs, and `make datasheet` builds doc/datasheet.md from a sign-off run. `make blocks
 CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and settling
-plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 57 CPU s a reference cycle
-at tt, 45 at ss and 70 at ff, so `make loop` takes about an hour at each corner.
+plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 42 to 57 CPU s a reference cycle
+at tt and ss and 58 to 70 at ff, so `make loop` takes about an hour at each corner.
 
 ## Layout of the repository
 

@@ -20,23 +20,24 @@ transistors give the count and the correction.
 
 ## Measured
 
-From the clean-clone `bash .ci/run` of commit 80cc78e (schematic, 8 cores shared by every run of the
+From the clean-clone `bash .ci/run` of commit 359f8cf (schematic, 8 cores shared by every run of the
 sign-off), read from the runs' own logs.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| kick deck, 0.6 ns (CPU s) | 9 | 9 | 9 |
-| open-loop round, three decks of 11.5 ns (CPU s each) | 162 | 160 | 217 to 249 (3 ps) |
-| settling run (CPU s, simulated ns, step) | 3,653, 247.8 ns, 4 ps (whole deck) | 2,173, 248.9 ns, 4 ps (fallback) | 2,710, 248.8 ns, 3 ps (fallback) |
-| step run (CPU s, simulated ns, step) | 1,476, 97.0 ns, 4 ps | 1,857, 129.1 ns, 4 ps | 2,598, 128.9 ns, 3 ps |
-| loop bench, every ngspice run (CPU s) | 5,624 | 4,616 | 6,132 |
-| model bench, fits and power-up runs (CPU s) | 273 | 273 | 301 |
+| kick deck, 0.6 ns (CPU s) | 8 | 9 | 12 |
+| open-loop round, three decks of 11.5 ns (CPU s each) | 145 to 148 | 137 to 139 | 186 to 189 (3 ps) |
+| settling run (CPU s, simulated ns, step) | 2,587, 247.7 ns, 4 ps (whole deck) | 1,551, 248.9 ns, 4 ps (fallback) | 1,815, 248.8 ns, 3 ps (fallback) |
+| step run (CPU s, simulated ns, step) | 1,091, 96.9 ns, 4 ps | 1,369, 129.0 ns, 4 ps | 1,866, 128.9 ns, 3 ps |
+| loop bench, every ngspice run (CPU s) | 4,124 | 3,414 | 4,360 |
+| model bench, fits, noise at ss and power-up runs (CPU s) | 208 | 331 | 280 |
 
-The logic bench took about 3.4 CPU minutes and the flow about 20 (hand runs of the same scripts). The
-sign-off took 4,277 s of wall time, set by the tt loop bench (lock search, fits, then the 3,741 s of
-wall time of its settling deck), and 18,888 CPU s (315 CPU minutes) in all. That is far over the 100
-CPU minutes aimed at and the 30 minutes of wall time, and it is listed in signoff/pending. On a 2-core
-machine twice as slow the check would not end inside CI's 120 minutes.
+The spacing bench took 745 CPU s of ngspice at ss, and the flow about 13 to 20 CPU minutes by hand
+runs (doc/flow.md). The sign-off took 3,550 s of wall time, set
+by the tt loop bench (lock search, fits, then the 2,608 s of wall time of its settling deck), and
+16,497 CPU s (275 CPU minutes) in all, faults included (484 s of wall time for the four). That is far
+over the 100 CPU minutes aimed at and the 30 minutes of wall time, and it is listed in
+signoff/pending. On a 2-core machine twice as slow the check would not end inside CI's 120 minutes.
 
 ## What was cut
 

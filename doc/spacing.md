@@ -9,7 +9,7 @@ a gate dummy on each other last tap. The specification allows 3 ps of spacing er
 eight spacings over every seed of a fixed-seed mismatch run at ss.
 
 With threshold offsets of 10 mV/sqrt(nfin) on every device, the worst spacing error over 16 seeds is
-2.09 ps at ss. The spine's input inverters (Na, the first inverter of each segment) set most of it,
+2.08 ps at ss (sign-off run of commit 359f8cf, schematic; the deck with no offsets reads 0.077 ps). The spine's input inverters (Na, the first inverter of each segment) set most of it,
 and they carry eight fins for that reason. With two fins the same bench gave 4.02 ps.
 
 ## Bench
@@ -70,8 +70,10 @@ time step. The bench runs at a 3 ps step, and a run that fails, or a seed that c
 
 ## Results at ss
 
-All figures are from one run of the schematic through `signoff sim` at ss, four runs at a time, with
-the eight-fin spine inputs. The bench made 54 transient runs in 820 CPU s of ngspice. The nominal deck
+The table is from a hand run of the schematic through `signoff sim` at ss, four runs at a time, with
+the eight-fin spine inputs, made before sl_bias's operating point in the bench took the same 1 GΩ
+shunts as the decks. The sign-off run of commit 359f8cf gave 2.083 ps worst and 0.077 ps with no
+offsets, at 277.9 mV, in 745 CPU s. The bench made 54 transient runs in 820 CPU s of ngspice. The nominal deck
 (no offsets) runs at 4.0065 GHz in band 3 at 0.2664 V, with a worst error of 0.059 ps. At the nominal
 band and vctrl the seeds run from 3.08 to 4.80 GHz.
 
