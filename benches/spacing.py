@@ -17,7 +17,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
-from loop import BIAS_DECK, subckt_ports  # noqa: E402
+from loop import BIAS_DECK, StepStall, subckt_ports  # noqa: E402
 
 F_TARGET = 4.0e9
 BAND = {"tt": 3, "ss": 3, "ff": 5}
@@ -290,10 +290,6 @@ def with_mismatch(lines, cell, seed, offsets):
             line = " ".join(words) + f" delvtrand={value:.6e}"
         out.append(line)
     return out
-
-
-class StepStall(Exception):
-    """ngspice stopped with 'Timestep too small'."""
 
 
 class Bench:

@@ -54,6 +54,10 @@ machine, so one count with its settle is close to an hour and the sweep of sixte
 
 ## Figures
 
+These are the model's, from a hand run of tb/bist_bench.py on the loops typed in from the fits of the
+schematic blocks. The clean-clone run of commit 359f8cf ran the same bench in `make test` with 0
+failures.
+
 | Figure | Value | Limit |
 |---|---|---|
 | bist.items | 126 | |
