@@ -149,6 +149,16 @@ class BenchError(RuntimeError):
     pass
 
 
+def kit_root():
+    """$PDK_ROOT, which must hold the ASAP7 kit."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise BenchError("PDK_ROOT is not set; point it at the folder that holds asap7")
+    if not os.path.isdir(os.path.join(root, "asap7")):
+        raise BenchError(f"PDK_ROOT ({root}) holds no asap7 folder")
+    return root
+
+
 def run_name(process, band, temp, vdd, tag=""):
     temp_name = f"m{-temp}c" if temp < 0 else f"{temp}c"
     return f"{process}_b{band}_{temp_name}_{round(vdd * 1000)}mv{tag}"
@@ -171,7 +181,7 @@ class Bench:
                 raise BenchError(f"no ASAP7 model card named in {header}")
             self.models = found.group(1)
         else:
-            self.models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "ngspice") + "/"
+            self.models = os.path.join(kit_root(), "asap7", "models", "ngspice") + "/"
 
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if netlist:
@@ -186,7 +196,7 @@ class Bench:
         # OSDI start-up file for BSIM-CMG, one thread a run
         self.env = dict(os.environ)
         if not self.env.get("SPICE_USERINIT_DIR"):
-            pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+            pdk = kit_root()
             with open(os.path.join(self.out, ".spiceinit"), "w") as handle:
                 handle.write(f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
             self.env["SPICE_USERINIT_DIR"] = self.out

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Margins of one bench's figures at wscale = 1 and wscale = 2, from the two command logs."""
+"""How one bench's figures move from wscale = 1 to wscale = 2, from the two command logs."""
 
 import argparse
 import math
@@ -46,8 +46,8 @@ def read_figures(path):
     return figures
 
 
-def read_limits(path, bench, corner):
-    """Rows of the limits file that judge this bench at this corner: name, figure, min, max, unit."""
+def read_rows(path, bench, corner):
+    """Rows of the limits file with a figure of this bench at this corner: name, figure, unit."""
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
 
@@ -58,47 +58,24 @@ def read_limits(path, bench, corner):
             continue
         if corner not in spec.get("corners", [corner]):
             continue
-        rows.append((spec["name"], figure, spec.get("min"), spec.get("max"), spec.get("unit", "")))
+        rows.append((spec["name"], figure, spec.get("unit", "")))
     return rows
 
 
-def margin(value, low, high):
-    """Distance to the nearer limit, negative outside."""
-    distances = []
-    if low is not None:
-        distances.append(value - low)
-    if high is not None:
-        distances.append(high - value)
-    return min(distances)
-
-
-def limit_text(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    if low is not None:
-        return f">= {low:g}"
-    return f"<= {high:g}"
-
-
 def compare(base, wide, rows):
-    """Table rows and the names of the figures that neither log prints."""
-    table, absent = [], []
-    for name, figure, low, high, unit in rows:
-        present = (figure in base, figure in wide)
-        if present == (False, False):
-            absent.append(figure)
+    """How each row's figure moved from wscale = 1 to 2, and what either log lacks."""
+    table, missing = [], []
+    for name, figure, unit in rows:
+        lacking = [label for label, figures in (("wscale = 1", base), ("wscale = 2", wide)) if figure not in figures]
+        if lacking:
+            missing.append(f"{figure} (row {name}) is missing from the {' and '.join(lacking)} log")
             continue
-        if not all(present):
-            missing = "wscale = 1" if not present[0] else "wscale = 2"
-            raise InputError(f"{figure} (row {name}) is missing from the {missing} log")
-        before = margin(base[figure], low, high)
-        after = margin(wide[figure], low, high)
+        move = wide[figure] - base[figure]
         table.append({
-            "row": name, "figure": figure, "unit": unit, "limit": limit_text(low, high),
-            "base": base[figure], "wide": wide[figure],
-            "base_margin": before, "wide_margin": after, "move": after - before,
+            "row": name, "figure": figure, "unit": unit, "base": base[figure], "wide": wide[figure], "move": move,
+            "move_pct": 100 * move / abs(base[figure]) if base[figure] else None,
         })
-    return table, absent
+    return table, missing
 
 
 def main(argv=None):
@@ -111,26 +88,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        rows = read_limits(args.limits, args.bench, args.corner)
+        rows = read_rows(args.limits, args.bench, args.corner)
         if not rows:
-            raise InputError(f"no row of {args.limits} judges bench {args.bench} at {args.corner}")
-        table, absent = compare(read_figures(args.base), read_figures(args.wide), rows)
+            raise InputError(f"no row of {args.limits} takes a figure of bench {args.bench} at {args.corner}")
+        table, missing = compare(read_figures(args.base), read_figures(args.wide), rows)
     except (InputError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"wire2x: {error}", file=sys.stderr)
         return 1
 
-    print(f"{args.bench} at {args.corner}: margin to the limit at wscale = 1 and 2, negative outside")
-    print(f"{'figure':<14} {'limit':>10} {'unit':>6} {'at 1':>9} {'at 2':>9} "
-          f"{'margin 1':>9} {'margin 2':>9} {'move':>8}")
+    print(f"{args.bench} at {args.corner}: each figure at wscale = 1 and 2, and its move")
+    print(f"{'figure':<14} {'unit':>6} {'at 1':>9} {'at 2':>9} {'move':>9} {'move %':>8}")
     for entry in table:
-        flag = "  fails" if entry["wide_margin"] < 0 else ""
-        print(f"{entry['figure']:<14} {entry['limit']:>10} {entry['unit']:>6} {entry['base']:>9.4g} "
-              f"{entry['wide']:>9.4g} {entry['base_margin']:>9.4g} {entry['wide_margin']:>9.4g} "
-              f"{entry['move']:>+8.3g}{flag}")
-    # A row whose figure the bench does not print yet is named, not judged.
-    for figure in absent:
-        print(f"{figure:<14} printed by neither log")
-    return 0
+        percent = f"{entry['move_pct']:>+8.2f}" if entry["move_pct"] is not None else f"{'':>8}"
+        print(f"{entry['figure']:<14} {entry['unit']:>6} {entry['base']:>9.4g} {entry['wide']:>9.4g} "
+              f"{entry['move']:>+9.3g} {percent}")
+
+    # The moves that both logs give are printed first, then every missing figure fails the command.
+    for text in missing:
+        print(f"wire2x: {text}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

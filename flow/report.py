@@ -143,11 +143,9 @@ def figures(work):
     timed, scale = corner_slacks(read(os.path.join(reports, "6_corners.rpt")))
     result = constraint_figures(read(os.path.join(reports, "6_final.sdc")), scale)
 
-    # A corner left out of the run had no derate applied, so the derate over both corners is zero.
+    # The worst slack holds only over both corners, so a run that timed one of them gives none.
     untimed = [name for name in CORNERS if name not in timed]
-    if untimed:
-        result["derate_pct"] = 0.0
-    else:
+    if not untimed:
         result["setup_slack_ns"] = min(setup for setup, _ in timed.values())
         result["hold_slack_ns"] = min(hold for _, hold in timed.values())
     result["untimed"] = untimed
@@ -169,9 +167,12 @@ def main():
     except ReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1
+    # An untimed corner leaves both slack lines out and still exits 0. The sign-off reads a
+    # non-zero exit as a bench that did not run, which a planted fault does not count as caught,
+    # and it fails a row whose figure is not printed.
     if result["untimed"]:
-        print(f"flow report: the run did not time corner {' or '.join(result['untimed'])}, so no derate was "
-              f"applied there, derate_pct is 0 and no slack is printed", file=sys.stderr)
+        print(f"flow report: the run did not time corner {' or '.join(result['untimed'])}, so no slack "
+              f"figure is printed and setup_slack_ns and hold_slack_ns are unmeasured", file=sys.stderr)
     else:
         print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
         print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")

@@ -4,6 +4,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -199,16 +200,24 @@ def test_command_takes_the_worse_corner_either_way(tmp_path):
     assert result.stdout.splitlines()[:2] == ["setup_slack_ns = 0.8000", "hold_slack_ns = 0.0100"]
 
 
-def test_command_on_one_corner_prints_a_failing_derate(tmp_path):
+def test_command_on_one_corner_prints_no_slack(tmp_path):
     result = run(work_folder(tmp_path, corners="flow_corners_one_corner.rpt"))
+    # the sign-off fails setup_slack and hold_slack when their lines are missing
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
-        "derate_pct = 0.00",
+        "derate_pct = 5.00",
         "route_violations = 0",
         "ring_period_ns = 1.0000",
         "ref_period_ns = 4.0000",
     ]
     assert "did not time corner slow" in result.stderr
+
+
+def test_one_corner_gives_no_slack_figure(tmp_path):
+    result = report.figures(work_folder(tmp_path, corners="flow_corners_one_corner.rpt"))
+    assert result["untimed"] == ["slow"]
+    assert "setup_slack_ns" not in result and "hold_slack_ns" not in result
+    assert result["derate_pct"] == pytest.approx(5.0)
 
 
 def test_command_on_one_corner_still_fails_on_a_garbled_constraint(tmp_path):
@@ -236,3 +245,37 @@ def test_command_fails_without_a_corner_report(tmp_path):
     assert result.returncode != 0
     assert "missing report" in result.stderr
     assert result.stdout == ""
+
+
+# planted fault
+
+def fault_row():
+    config = tomllib.loads((ROOT / "signoff" / "scilane.toml").read_text())
+    fault = next(entry for entry in config["fault"] if entry["name"] == "flow_one_corner")
+    check, _, row = fault["fails"].partition(":")
+    limits = tomllib.loads((ROOT / "signoff" / "scilane.limits.toml").read_text())
+    spec = next(entry for entry in limits["spec"] if entry["name"] == row)
+    return check, fault["patch"], spec["figure"]
+
+
+def test_fault_patch_leaves_only_the_fast_corner(tmp_path):
+    _, patch, _ = fault_row()
+    text = (ROOT / patch).read_text()
+    assert "deliberate test bug" in text.split("\n")[0].lower()
+    shutil.copytree(ROOT / "flow", tmp_path / "flow")
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    corners = [line.split("=", 1)[1].split() for line in (tmp_path / "flow" / "config.mk").read_text().splitlines()
+               if line.startswith("export CORNERS ")]
+    assert corners == [["fast"]]
+
+
+def test_fault_row_is_printed_only_with_both_corners(tmp_path):
+    check, _, figure = fault_row()
+    bench, _, name = figure.partition(".")
+    assert (check, bench) == ("spec", "flow")
+    names = [line.split(" = ")[0] for line in run(work_folder(tmp_path / "good")).stdout.splitlines()]
+    assert name in names
+    one = run(work_folder(tmp_path / "one", corners="flow_corners_one_corner.rpt"))
+    assert one.returncode == 0 and name not in [line.split(" = ")[0] for line in one.stdout.splitlines()]

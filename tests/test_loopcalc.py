@@ -79,6 +79,44 @@ def test_nominal_loop_of_the_plan():
     assert bw == pytest.approx(9.1e6, rel=0.01)
 
 
+def third_order(icp, kvco, r, c1, c2, n, delay):
+    """Bandwidth, margin and crossover of the loop with C2 and the sampling delay, worked apart from
+    loopcalc: G(jw) = icp Kvco (1 + jw tz) / (N Ct (jw)^2 (1 + jw tp)) e^(-jw delay)."""
+    k = icp * kvco / n
+    ct = c1 + c2
+    tz = r * c1
+    tp = r * c1 * c2 / ct
+
+    # |G| = 1 is a cubic in w^2, which the delay does not change
+    roots = np.roots([ct ** 2 * tp ** 2, ct ** 2, -k ** 2 * tz ** 2, -k ** 2])
+    wc = math.sqrt(max(root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0))
+    pm = math.degrees(math.atan(wc * tz) - math.atan(wc * tp) - wc * delay)
+
+    # |G / (1 + G)|^2 = 1/2 means M^2 - 2 M cos(phase) - 1 = 0, with a single crossing above wc
+    def excess(w):
+        m = k * math.hypot(1, w * tz) / (w ** 2 * ct * math.hypot(1, w * tp))
+        phase = -math.pi + math.atan(w * tz) - math.atan(w * tp) - w * delay
+        return m * m - 2 * m * math.cos(phase) - 1
+
+    low, high = wc, 20 * wc
+    assert excess(low) > 0 > excess(high)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    return low / (2 * math.pi), pm, wc / (2 * math.pi)
+
+
+@pytest.mark.parametrize("icp, kvco, r, c1, c2, n", [
+    (90e-6, 2e9, 3.2e3, 48e-12, 1.2e-12, 16), (90e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16),
+    (45e-6, 2e9, 4.8e3, 48e-12, 1.2e-12, 12)])
+def test_third_order_loop_with_delay(icp, kvco, r, c1, c2, n):
+    bw, pm, fc = loopcalc.loop_figures(icp, kvco, r, c1, c2, n)
+    want_bw, want_pm, want_fc = third_order(icp, kvco, r, c1, c2, n, loopcalc.T_REF / 2)
+    assert bw == pytest.approx(want_bw, rel=1e-3)
+    assert pm == pytest.approx(want_pm, abs=0.05)
+    assert fc == pytest.approx(want_fc, rel=1e-3)
+
+
 def test_delay_costs_margin():
     _, with_delay, fc = loopcalc.loop_figures(93e-6, 1.7e9, 4e3, 40e-12, 1e-12, 16)
     _, without, _ = loopcalc.loop_figures(93e-6, 1.7e9, 4e3, 40e-12, 1e-12, 16, delay=0.0)
@@ -123,9 +161,20 @@ def test_calibrated_loop_of_a_linear_ring():
     # R x 0.8: vhi moves to 0.36 V, counts 125 and 115, icp = round(16 x 22.2 / 10) = 36
     assert nominal[16, 0.8, 0.8]["icp"] == 36
     assert nominal[16, 0.8, 0.8]["icp_a"] == pytest.approx(90e-6)
-    assert figures["pm16_deg"] == min(case["pm"] for case in cases if case["n"] == 16)
-    assert figures["bw16_min_mhz"] <= figures["bw16_mhz"] <= figures["bw16_max_mhz"]
-    assert 6 < figures["bw12_mhz"] < 14
+
+    # Worked apart at N = 16, Kvco 2 GHz/V, delay 2 ns. R x 0.8 with C x 1.2 is the lowest bandwidth and so
+    # the nearest the 6 MHz edge: icp 36 (90 uA), R 3.2 kohm, C1 48 pF, C2 1.2 pF give 8.23 MHz. R and C
+    # x 0.8 (90 uA, 3.2 kohm, 32 pF, 0.8 pF) give the least margin, 65.6 deg.
+    bw16, _, _ = third_order(90e-6, 2e9, 3.2e3, 48e-12, 1.2e-12, 16, 2e-9)
+    _, pm16, _ = third_order(90e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
+    assert bw16 == pytest.approx(8.23e6, rel=2e-3)
+    assert pm16 == pytest.approx(65.6, abs=0.05)
+    assert figures["bw16_mhz"] == pytest.approx(bw16 / 1e6, rel=1e-3)
+    assert figures["pm16_deg"] == pytest.approx(pm16, abs=0.05)
+
+    # N = 12 has band 1 at 0.3 V, and the same loop with Icp/N held by the calibration
+    assert figures["bw12_mhz"] == pytest.approx(8.23, rel=2e-3)
+    assert figures["pm12_deg"] == pytest.approx(65.6, abs=0.05)
 
 
 # worst of
