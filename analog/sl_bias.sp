@@ -66,7 +66,7 @@ Nf4 praw fastb pband vdd pmos_slvt l=20n nfin=24 $ bypass pass gate, a few hundr
 
 * window lower edge and gain-span level from one pump unit through a filter resistor replica
 Nw1 vhi pbias vdd vdd pmos_lvt l=40n nfin=4 $ 2.5 uA, one pump unit
-Rw vhi vlo {80k*rscale} $ 20 times the filter resistor keeps vhi below vtop at ss
+Rw vhi vlo {80k*rscale} $ 20 times the filter resistor: vhi 0.17 to 0.24 V over vlo, only 5 mV under vtop at ss (preset bench)
 Rl vlo vss {81k*rscale}
 
 * window upper edge from a replica of the pump's UP stack

@@ -6,7 +6,7 @@
 * FBBUF the spine's far end, which is about 6 ps slower at ss; a low switching point keeps the two
 * delays within 1.5 ps of each other.
 Nip ab a vdd vdd pmos_rvt l=20n nfin=1 $ weak pull-up, falling input edge is not timed
-Nin ab a vss vss nmos_lvt l=20n nfin=3 $ low threshold; four fins, as the phase dummies in sl_pll
+Nin ab a vss vss nmos_lvt l=20n nfin=3 $ low threshold; with Nip four fins of input load, copied by the dummies in sl_pll
 Cab ab vss {0.15f*wscale}
 
 * output stage

@@ -4,8 +4,10 @@ Design review
 The findings below come from one round of review of the plan, held before any circuit was designed,
 with only the requirements and the plan to work from. Each finding came with a failing case worked
 through the plan. The plan was fixed as shown, no limit was eased, and the last column names the bench or run that covers the finding
-now, or the part of the project that will cover it once it is built. A second round of cases, found by
-reading the plan after the first loop was started, is in the second table.
+now, or the part of the project that will cover it once it is built. Later rounds, after the first loop
+was started, after it landed and after the model, logic and flow landed, follow in tables of their own.
+A figure names its bench and run, because the logic bench around the model, bench model and the loop
+bench each print their own lock times and the figures of different runs differ.
 
 First round
 -----------
@@ -25,8 +27,10 @@ First round
      - High
      - Lock is declared from the phase accumulator alone (64 cycles with \|acc\| ≤ 1). The sampler's bit
        goes to status and BIST.
-     - Logic bench (tb/logic_bench.py, model) with the sampler offset at +10 ps and −10 ps at both N:
-       lock at 2.27 µs (N = 12) and 2.20 µs (N = 16) with the bit held at 1, then at 0.
+     - Logic bench (tb/logic_bench.py, around the model) with the sampler offset at +10 ps and −10 ps
+       at both N: lock at 2.27 µs (N = 12) and 2.20 µs (N = 16) with the bit held at 1, then at 0, in
+       the logic bench's run on commit 80cc78e. The four cases passed again in the sign-off run of
+       commit 359f8cf.
    * - R2
      - The search kept the highest band below the target with the preset at mid-window, where a band
        reaches only 0.6 step up. At tt, N = 16, band 3 topped out at 3.95 GHz and calibration failed
@@ -36,8 +40,11 @@ First round
        target, and every band's fine range is at least 1.25 steps at every corner.
      - Band overlap and fine range from benches/vco_tune.sp and bench model at every corner; logic
        bench with references at 0.05, 0.45, 0.55, 0.7 and 0.95 of a step and on a band edge at both N
-       on the tt, ss and ff loops: 34 of 36 lock inside the window; the two at the bottom of band 0
-       at ss, N = 12, raise cal_fail by the band-0 rule and are listed.
+       on the tt, ss and ff loops. In the sign-off run of commit 359f8cf (logic bench around the
+       model) 33 of the 36 lock inside the window, and three at ss raise cal_fail:
+       ss_n12_band0_edge, ss_n12_band0_step0.95 and ss_n16_band3_step0.05. vlo to vtop spans only
+       0.24 V at ss, and at N = 12 the band-0 rule also asks for a count to spare. All three are
+       listed (logic_failures, preset_span_ss).
    * - R3
      - The loop-gain spreads multiply to 2.5× against 2.33× allowed. At ff, −40 °C the bandwidth reached
        15.6 MHz and the margin fell to 51°.
@@ -66,14 +73,17 @@ First round
        voltage measured open-loop on the same netlist at that corner.
      - benches/loop.py logs the open-loop fit, the start state and the start error. After the fits
        it runs the model from the intended start and stops before any closed deck when the model
-       leaves more than 2 ps over the judged cycles (0.37 ps at tt in a hand run of the bench's lock
-       search and fits); the model is run again from the identical starts for agree_phase.
+       leaves more than 2 ps over the judged cycles (0.37 ps at tt in a separate run outside CI of
+       ``signoff sim signoff/scilane.toml loop --corner tt`` on commit 80cc78e); the model is run
+       again from the identical starts for agree_phase.
    * - R7
      - The band legs mirror a 20 µA reference about 85×, keeping its noise: 10 to 14 ps rms at ss.
      - High
      - nband and pband pass a low-pass of about 1 MΩ and 30 pF in sl_bias, bypassed while fast is high.
      - The noise budget at ss (model/noise.py in bench model, doc/noise.md): the band-leg bias adds
-       0.14 ps of the 1.37 ps rms estimate at ss (schematic, BSIM-CMG default noise parameters).
+       0.14 ps of the 1.37 ps rms estimate at ss (bench model at ss on commit 3e7121f, model estimate
+       from the schematic blocks, BSIM-CMG default noise parameters). The sign-off run of commit
+       359f8cf printed 1.38 ps.
    * - R8
      - Counting edges in each reference window reads 17 when the aligned edge crosses the window
        boundary during settling.
@@ -93,8 +103,10 @@ First round
        timed for.
      - Medium
      - The ring stays below 8 GHz at ff and the logic's ring clock is timed at 1 GHz.
-     - benches/vco_tune.sp and bench model print the top band at ff (5.27 GHz); the flow's timing
-       (not built yet, listed).
+     - vco_tune prints the top band at ff (5.27 GHz at 0.50 V, schematic netlists of commit 383d391)
+       and bench model 5.30 GHz at the window's upper edge (sign-off run of commit 359f8cf). The flow
+       times the ring clock divided by 8 at 1.0 ns at the slow and fast corners, with 0.5365 ns of
+       setup slack (sign-off run of commit 359f8cf, routed layout).
 
 Second round
 ------------
@@ -120,9 +132,10 @@ kept with its row in signoff/pending, so that the part is built to it.
      - While fast is high, sl_bias switches in sixteen copies of each reference branch at the same
        current density, which charge both caps in well under the wait. The low-pass stays in place when
        fast is low.
-     - benches/bias_settle.sp: nband and pband within 0.21 mV of their operating point when fast falls,
-       at tt, ss and ff. A model run around the logic held lock for 100 µs after power-up with the
-       band-leg settling modelled, at both N (doc/model_runs.md).
+     - benches/bias_settle.sp: nband and pband within 0.22 mV of their operating point when fast falls,
+       at tt, ss and ff (block bench bias_settle, schematic, doc/blocks.md). A model run around the
+       logic held lock for 100 µs after power-up with the band-leg settling modelled, at both N
+       (model/power_up.py on commit 80cc78e, doc/model_runs.md).
    * - S2
      - Calibration judges a band's reach at vhi = vlo + I·R, but I·R moves with temperature, mobility and
        the resistor, while the pump's window does not. At ff, −40 °C, R −20 % a band spans only 1.0 to
@@ -154,7 +167,8 @@ kept with its row in signoff/pending, so that the part is built to it.
      - Built in sl_monitor. The logic bench starts a 1 % error of each sign from every prescaler phase
        and from acc at ±1 count: at 3 counts four N = 12 cases took 261 to 271 cycles, because acc
        moves by up to a count in lock, so the flag now rises at 2.5 counts; the worst case is 238
-       cycles, with no flag in 16,400 locked cycles (doc/failures/logic-monitor-detect-n12.md).
+       cycles, with no flag in 16,272 locked cycles (logic bench around the model, sign-off run of
+       commit 359f8cf; doc/failures/logic-monitor-detect-n12.md).
 
 Review of the amended plan
 --------------------------
@@ -179,26 +193,26 @@ with the failing cases below worked by arithmetic against what the first loop me
      - Sixteen copies of each reference branch charge both capacitors while fast is high (built in the
        first loop). The lock budget is recounted at 0.3 µs a count: 3.5 µs, 3.8 µs with band 0.
      - benches/bias_settle.sp at tt, ss and ff. bench model prints model.lock_us from power-up with
-       the band-leg settling modelled: 2.27, 2.84 and 2.17 µs at tt, ss and ff (hand runs of
-       model/power_up.py on the fits of the clean-clone run).
+       the band-leg settling modelled: 2.27, 2.57 and 2.27 µs at tt, ss and ff, worse of both N
+       (sign-off run of commit 359f8cf, model fitted on the schematic blocks).
    * - T2
      - When the search keeps no bit, band 0 is never counted, so the span and icp come out about twice
        too high and a reference below band 0 never raises cal_fail.
      - Medium
      - Band 0 is counted at vlo when no bit is kept, and cal_fail is raised unless it lies a count below
        the target.
-     - Logic bench cases with the reference inside band 0 (locks, 3.81 µs at worst) and below band 0
-       (cal_fail) at both N.
+     - Logic bench cases with the reference inside band 0 (locks, 3.81 µs at worst in the logic
+       bench's run on commit 80cc78e) and below band 0 (cal_fail) at both N.
    * - T3
      - A margin m on both sides of the lock point needs an overlap of 2m, about 40 MHz at ss, while a
        ring at fixed leg current moves about 200 MHz for 5 % supply.
      - Medium
      - The band-leg current tracks supply and temperature, or the overlap is widened to twice the
        measured drift plus one count.
-     - A model run ramping supply and temperature in lock (doc/model_runs.md): lock held, but at
-       N = 16 vctrl left the window at every loop, so the case stays open (listed). The ring's own
-       drift runs are recorded in doc/drift.md, and the reference tried against it in
-       doc/failures/ring-drift-reference.md.
+     - A model run ramping supply and temperature in lock (model/power_up.py on commit 80cc78e,
+       doc/model_runs.md): lock held, but at N = 16 vctrl left the window at every loop, so the case
+       stays open (listed). The ring's own drift runs are recorded in doc/drift.md, and the reference
+       tried against it in doc/failures/ring-drift-reference.md.
    * - T4
      - 60 settling and 21 step cycles at 23 to 34 CPU s a cycle are about 140 CPU minutes a corner set,
        and the fits and lock search come first, so the slowest corner passes 30 minutes.
@@ -246,14 +260,16 @@ last column names the run that shows the repair.
        leaks through rvt devices only. The earlier two-follower buffer stopped ngspice at a select
        edge because a tail switched on while the select crossed mid-rail
        (doc/failures/lpf-select-edge-abort.md).
-     - preset and cp_currents at tt, ss and ff: vlo/vhi/vtop 0.205/0.408/0.527, 0.237/0.472/0.477 and
-       0.167/0.333/0.554 V inside the matched windows, held within 1.47 mV, leakage 3.1 nA or less.
-       At ss vlo to vtop spans only 0.24 V of the window (listed as preset_span_ss).
+     - preset and cp_currents at tt, ss and ff (schematic netlists of commit 80cc78e): vlo/vhi/vtop
+       0.205/0.408/0.527, 0.237/0.472/0.477 and 0.167/0.333/0.554 V inside the matched windows, held
+       within 1.47 mV, leakage 3.1 nA or less. At ss vlo to vtop spans only 0.24 V of the window
+       (listed as preset_span_ss).
    * - c
      - A band's fine range was 1.14 band steps at ss against 1.25.
      - The fine legs follow a converter whose tail copies the band-leg bias, so the fine range tracks
        the band step over corners.
-     - vco_tune at tt, ss and ff: 1.30, 1.30 and 1.33 steps, least overlap 23 to 25 %.
+     - vco_tune at tt, ss and ff (schematic netlists of commit f8444e5): 1.30, 1.30 and 1.33 steps,
+       least overlap 23 to 25 %.
    * - d
      - Static phase error was 15.7 ps at ss and had no budget by source.
      - The dump-node follower and a REFBUF input stage that switches low, so the spine's slower edge
@@ -281,3 +297,72 @@ last column names the run that shows the repair.
      - make loop ignored signoff's exit code.
      - make loop runs the whole 60-cycle loop through signoff sim and exits with its code.
      - The Makefile.
+
+Review of the amendment after the model, logic and flow landed
+---------------------------------------------------------------
+
+The plan was amended again once the model, the logic and the flow had landed (the loop bench's start,
+a band-leg reference of its own, a wider coarse range, preset levels at the window's edges, the named
+topology and the random part of the static phase error). It was then read for faults once more, with
+the failing cases below worked by arithmetic from the measured figures. U1 to U4 are open, and each
+has its row in signoff/pending under the name given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With the band legs on a flat reference, the pump's unit current still follows the constant-gm
+       law and rises about 40 % from −40 to 85 °C. A part calibrated cold at 12.8 MHz reaches about 17
+       to 18 MHz hot, and one calibrated hot at 7.6 MHz falls to about 5.4 MHz cold.
+     - High
+     - The pump's unit current and the vhi replica come from the same flat reference, through a copy
+       branch of their own.
+     - Open, listed in signoff/pending as review_u1_gain_drift. To be covered by a model run that
+       calibrates at one end of the temperature range and ramps to the other, at both N, with the
+       bandwidth inside 6 to 14 MHz.
+   * - U2
+     - With a band-leg current near vdd/R the range is set by the other passive pairing. At ss with R
+       at 1.2, band 7 tops out at about 3.9 to 4.2 GHz, so reach fails at N = 16. At ff with R at 0.8,
+       band 0 starts at 2.7 to 3.2 GHz, and band 7 reaches 8.1 to 9.7 GHz, a prescaled clock of 1.0 to
+       1.2 GHz against the logic's 1 GHz.
+     - High
+     - The range is sized and checked at all four passive pairings. The prescaled clock stays within
+       1 GHz in every band that the search, the self-test or the override can select, and the
+       self-test and the override stop below a band that would pass it.
+     - Open, listed as review_u2_range_pairings. To be covered by vco_tune at ss and ff with R and C
+       at 0.8 and 1.2, and by the logic bench with the fastest pairing's ring.
+   * - U3
+     - One 64-cycle count is 31 MHz. With vlo and vhi at most 0.33 V apart the span is 17 to 20
+       counts at ss and 12 to 17 at ff, a quantum of 6 to 8.5 %, and a higher Kvco moves it into
+       icp's 2.5 µA step at N = 12. A 192-cycle count costs about 1.3 µs of the 4 µs lock budget.
+     - Medium
+     - The bandwidth rows carry one count either way and icp's step in their worst case, and the
+       logic resolves the span more finely (a longer count within the lock budget, or the prescaler's
+       residue) wherever that worst case leaves the 6 to 14 MHz window.
+     - Open, listed as review_u3_span_quantum. To be covered by bench model's bandwidth rows with the
+       count and icp quanta, and the logic bench's lock time.
+   * - U4
+     - With the first loop's 15.7 ps of static phase error at ss, three sigma of the pump's random
+       mismatch alone (2 to 3 ps of sigma with a 60 ps reset overlap) passes 20 ps.
+     - Medium
+     - The budget takes the systematic part measured now (6.77 ps at ss, loop bench, run
+       settle_event, sign-off run of commit 359f8cf), keeps the reset overlap short, and sizes up the
+       reference devices only where that is not enough.
+     - Open, listed as review_u4_random_spe. To be covered by fixed-seed runs of the pump, the replica
+       and retimer, and REFBUF and FBBUF at ss, summed in doc/spe_budget.md.
+   * - U5
+     - R·C1·C2/(C1+C2) is 3.9 ns, so the supply ramp's −12 mV kick on vctrl at tt takes about 21 ns
+       to fall to 0.05 mV, and the ring creeps for about 50 ns. Holding every deck until then would
+       cost the tt deck 5 to 13 reference cycles.
+     - Medium
+     - The decks start without the kick, from an operating point at full supply with the ring started
+       by .ic, and the model starts from each deck's measured state.
+     - The loop bench's log prints each deck's start frequency error against the model's, within
+       0.1 MHz, with every deck started from an operating point at full supply. doc/cpu_time.md
+       records the decks' cost.

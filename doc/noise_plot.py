@@ -34,6 +34,8 @@ def main():
     parser.add_argument("noise_json", help="noise.json in the bench model's run folder")
     parser.add_argument("--n", type=int, default=12, choices=(12, 16))
     parser.add_argument("--out", default="doc/phase_noise.png")
+    parser.add_argument("--label", required=True,
+                        help="the run's name for the title, e.g. 'sign-off run of commit 359f8cf, schematic blocks'")
     args = parser.parse_args()
     f, spectra, case, corner = load(args.noise_json, args.n)
 
@@ -48,7 +50,7 @@ def main():
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"{case['carrier'] / 1e9:.1f} GHz, N = {args.n}, {corner}: "
-                   f"{case['rj_s'] * 1e12:.2f} ps rms in the band (estimate)", fontsize=10)
+                   f"{case['rj_s'] * 1e12:.2f} ps rms in the band (estimate)\n{args.label}", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="upper right")
     figure.tight_layout()

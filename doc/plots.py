@@ -29,8 +29,9 @@ def tuning_points(log):
     return points
 
 
-def tuning(logs, out):
-    figure, panes = plt.subplots(1, len(logs), figsize=(8.5, 3.4), dpi=110, sharey=True)
+def tuning(logs, out, label):
+    figure, panes = plt.subplots(1, len(logs), figsize=(8.5, 3.6), dpi=110, sharey=True)
+    figure.suptitle(f"Tuning curves, {label}", fontsize=10)
     for axes, (corner, log) in zip(np.atleast_1d(panes), logs.items()):
         points = tuning_points(log)
         for band in range(8):
@@ -39,7 +40,7 @@ def tuning(logs, out):
         axes.axhspan(2.9, 4.1, color="0.93", zorder=0)
         axes.axhline(4.0, color="0.5", linewidth=0.8, linestyle="--")
         axes.set_xlabel("vctrl (V)")
-        axes.set_title(f"{corner}, schematic", fontsize=9)
+        axes.set_title(corner, fontsize=9)
     np.atleast_1d(panes)[0].set_ylabel("frequency (GHz)")
     np.atleast_1d(panes)[-1].legend(fontsize=6, ncol=2)
     figure.text(0.01, 0.01, FOOTER.format(run="vco_tune at " + ", ".join(logs)), fontsize=6, color="0.4")
@@ -61,7 +62,7 @@ def logged_errors(log, label):
     return np.array([float(x) for x in found[-1].split()])
 
 
-def lock(folder, out, corner):
+def lock(folder, out, corner, label):
     t, signals = measure.load_wrdata(os.path.join(folder, "settle.txt"), loop.NAMES)
     release = released(os.path.join(folder, "settle.sp"))
     vdd = signals["ref"].max()
@@ -75,7 +76,7 @@ def lock(folder, out, corner):
     top.plot(np.arange(len(model)), model, linestyle="--", label="model, same start")
     top.axvspan(loop.CYCLES - loop.JUDGED, loop.CYCLES - 1, color="0.92", zorder=0)
     top.set_ylabel("fb_r - ref_r (ps)")
-    top.set_title(f"Loop settling at {corner}, 4.0 GHz, schematic")
+    top.set_title(f"Loop settling at {corner}, 4.0 GHz\n{label}", fontsize=10)
     top.legend(fontsize=7)
     window = t >= release
     bottom.plot((t[window] - release) / loop.T_REF, signals["vctrl"][window] * 1e3)
@@ -93,6 +94,9 @@ def main():
     parser.add_argument("--build", help="build folder of the runs (default: this clone's build/signoff)")
     parser.add_argument("--loop", default="scilane",
                         help="folder of the loop run under the build folder (scilane.sim.loop for signoff sim)")
+    parser.add_argument("--label", default="schematic",
+                        help="the runs' name for the titles, e.g. 'sign-off run of commit 359f8cf, schematic'")
+    parser.add_argument("--tuning-label", help="name of the vco_tune runs where they differ (default: --label)")
     args = parser.parse_args()
     build = args.build or os.path.join(HERE, "..", "build", "signoff")
     logs = {}
@@ -103,9 +107,9 @@ def main():
             logs[corner] = found[-1]
     if not logs:
         raise SystemExit("no vco_tune runs under " + build)
-    tuning(logs, os.path.join(HERE, "tuning.png"))
+    tuning(logs, os.path.join(HERE, "tuning.png"), args.tuning_label or args.label)
     lock(os.path.join(build, args.loop, "spec", "loop", args.corner),
-         os.path.join(HERE, f"lock_{args.corner}.png"), args.corner)
+         os.path.join(HERE, f"lock_{args.corner}.png"), args.corner, args.label)
     return 0
 
 

@@ -3,6 +3,7 @@
 
 import argparse
 
+import klayout.db as db
 import klayout.lay as lay
 
 # ASAP7 GDS layer, colour
@@ -13,6 +14,8 @@ parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("gds")
 parser.add_argument("png")
 parser.add_argument("--size", type=int, default=600)
+parser.add_argument("--label", required=True,
+                    help="the run's name for the title, e.g. 'sign-off run of commit 359f8cf, routed layout'")
 args = parser.parse_args()
 
 view = lay.LayoutView()
@@ -30,5 +33,19 @@ for layer, colour in LAYERS:
     node.transparent = False
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-view.zoom_fit()
+
+# KLayout draws no caption of its own, so the title is a ruler's label on a line just above the
+# block, and the view is widened to show it.
+box = view.active_cellview().cell.dbbox()
+view.set_config("ruler-color", "#000000")
+title = lay.Annotation()
+title.style = lay.Annotation.StyleLine
+title.outline = lay.Annotation.OutlineDiag
+title.p1 = db.DPoint(box.left, box.top + 0.03 * box.height())
+title.p2 = db.DPoint(box.right, box.top + 0.03 * box.height())
+title.fmt = args.label
+title.main_position = lay.Annotation.PositionCenter
+title.main_yalign = lay.Annotation.AlignBottom
+view.insert_annotation(title)
+view.zoom_box(box.enlarged(0.02 * box.width(), 0.08 * box.height()))
 view.save_image(args.png, args.size, args.size)

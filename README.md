@@ -207,7 +207,7 @@ temperature and supply in doc/drift.md, the model at doubled wire loads in doc/w
 in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
 every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner](doc/tuning.png) ![Loop settling at tt, sign-off run of commit 80cc78e](doc/lock_tt.png) ![Phase noise by source at ss, model estimate](doc/phase_noise.png)
+![Tuning curves at every corner, vco_tune on the schematic netlists of commit 383d391](doc/tuning.png) ![Loop settling at tt, loop bench run settle, sign-off run of commit 80cc78e, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
 
 ## Use
 
@@ -237,8 +237,9 @@ bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make spac
 unequal phase loads. `make bist` runs the logic's self-test around the model (doc/bist.md), which
 `make test` also runs, and `make datasheet` builds doc/datasheet.md from a sign-off run. `make blocks
 CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and settling
-plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 42 to 57 CPU s a reference cycle
-at tt and ss and 58 to 70 at ff, so `make loop` takes about an hour at each corner.
+plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 42 to 45 CPU s a reference cycle
+at tt and ss and 58 at ff (the CPU time of each whole-deck settling or step run over its simulated
+4 ns cycles in the sign-off run of commit 359f8cf, doc/cpu_time.md), so `make loop` takes about an hour at each corner.
 
 ## Layout of the repository
 

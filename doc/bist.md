@@ -47,16 +47,17 @@ A window's two partial cycles leave less than a count, and the half count beyond
 preset's last settling. The bench prints every item with its figures, then `items`, `count_error`
 (the largest distance of any count from the curve) and, last, `failures`.
 
-`make bist` also runs the sampler's block bench on transistors at tt (bbs, about a minute), which
-sweeps the data edge through the sampler and reports where its bit changes sign. The band counts are
-not run on transistors, because the whole loop costs about 55 CPU seconds a reference cycle on this
-machine, so one count with its settle is close to an hour and the sweep of sixteen is most of a day.
+`make bist` also runs the sampler's block bench on transistors at tt (bbs, about a minute), which sweeps
+the data edge through the sampler and reports where its bit changes sign. The band counts are not run on
+transistors, because the whole loop costs 42 to 58 CPU seconds a reference cycle on this machine
+(doc/cpu_time.md), so one count with its settle is close to an hour and the sweep of sixteen is most of
+a day.
 
 ## Figures
 
-These are the model's, from a hand run of tb/bist_bench.py on the loops typed in from the fits of the
-schematic blocks. The clean-clone run of commit 359f8cf ran the same bench in `make test` with 0
-failures.
+These are the model's, from a separate run outside CI of `python3 tb/bist_bench.py` on the loops typed
+in from the fits of the schematic blocks. The clean-clone run of commit 359f8cf ran the same bench in
+`make test` with 0 failures.
 
 | Figure | Value | Limit |
 |---|---|---|

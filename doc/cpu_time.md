@@ -2,10 +2,16 @@
 
 The sign-off runs two benches at each of tt, ss and ff, side by side: bench model (the block fits and
 the loop calculation) and bench loop (the transistor decks and the model beside them). Almost all of
-the time goes into BSIM-CMG evaluations of the whole-loop deck, about 57 CPU s a simulated reference
-cycle at tt on this machine, 54 at ss and 76 at ff, where the kit flops need a 3 ps step.
+the time goes into BSIM-CMG evaluations of the whole-loop deck. In the sign-off run of commit 359f8cf
+the whole deck cost 42 to 45 CPU s a simulated reference cycle at tt, 42 at ss and 58 at ff, where the
+kit flops need a 3 ps step, and the fallback settling deck 25 at ss and 29 at ff. Each figure is a run's
+CPU time in the table below divided by its simulated time in 4 ns reference cycles, warm-up included
+(at tt, 2,587 s over 247.7 ns is 41.8 s a cycle for the settling run and 1,091 s over 96.9 ns is 45.0 s
+for the step run).
 
 ## Critical path of each bench
+
+As run in the sign-off of commit 359f8cf:
 
 | Bench | Steps, in order | Runs side by side |
 |---|---|---|
@@ -17,6 +23,12 @@ At tt it is the whole deck, as lock_tt asks. At ss and ff the whole deck costs o
 the settling run takes the fallback with the event-driven ring and dividers and a top level pruned to
 what the loop can see (doc/failures/loop-fallback-cost.md), and the step run's first ten cycles on
 transistors give the count and the correction.
+
+The loop bench now starts every deck from an operating point at full supply, with both filter nodes
+and the ring's phases set by .ic, so there is no kick deck and no kick to wait out. Waiting instead
+would cost the tt deck 5 to 13 reference cycles, because the kick relaxes through R·C1·C2/(C1+C2) =
+3.9 ns and takes about 21 ns to fall to 0.05 mV, and the ring creeps for about 50 ns. The decks' cost
+without the kick has not been measured yet.
 
 ## Measured
 
@@ -32,8 +44,8 @@ sign-off), read from the runs' own logs.
 | loop bench, every ngspice run (CPU s) | 4,124 | 3,414 | 4,360 |
 | model bench, fits, noise at ss and power-up runs (CPU s) | 208 | 331 | 280 |
 
-The spacing bench took 745 CPU s of ngspice at ss, and the flow about 13 to 20 CPU minutes by hand
-runs (doc/flow.md). The sign-off took 3,550 s of wall time, set
+The spacing bench took 745 CPU s of ngspice at ss, and the flow about 13 to 20 CPU minutes in separate
+runs outside CI of `bash flow/run.sh` (doc/flow.md). The sign-off took 3,550 s of wall time, set
 by the tt loop bench (lock search, fits, then the 2,608 s of wall time of its settling deck), and
 16,497 CPU s (275 CPU minutes) in all, faults included (484 s of wall time for the four). That is far
 over the 100 CPU minutes aimed at and the 30 minutes of wall time, and it is listed in
@@ -53,18 +65,21 @@ signoff/pending. On a 2-core machine twice as slow the check would not end insid
 | One site of cell padding in the flow's placement | pin access 29 to 40 CPU s a pass against 70 to 105, the whole flow 13 against 15 to 17 CPU minutes (doc/flow.md) |
 
 A 5 ps step stopped the whole deck with "Timestep too small" at tt as well, after 47 ns of the
-settling run and in the step run (hand runs of the loop bench), so tt keeps 4 ps. At ff both 4 ps and
-5 ps stop just after the PFD's hold is released. A stopped run is repeated at the next finer step, so
-a stop costs the time already spent. Stops of an older form of the bench at 0.2 ns named the
-reference pin and a band pin, bench nodes of 100 Ω or 1 kΩ and 0.5 fF, but with the reference pin's
-capacitor raised to 20 fF the ss fallback deck still stopped at an 8 ps step, so the source networks
-do not look like the cause (hand runs).
+settling run and in the step run, so tt keeps 4 ps. These were separate runs outside CI of
+`signoff sim signoff/scilane.toml loop --corner tt` with tt's first step in MAX_STEP of
+benches/loop.py set to 5 ps. At ff both 4 ps and 5 ps stop just after the PFD's hold is released. A
+stopped run is repeated at the next finer step, so a stop costs the time already spent.
+
+Stops of an older form of the bench at 0.2 ns named the reference pin and a band pin, bench nodes of
+100 Ω or 1 kΩ and 0.5 fF. With the reference pin's capacitor raised to 20 fF the ss fallback deck
+still stopped at an 8 ps step, so the source networks do not look like the cause. Those were scratch
+runs outside CI whose decks are not kept.
 
 ## Profile of the whole deck
 
-A 16 ns stretch of the tt settling deck was run with `acct` (hand runs of the bench's own deck, this
-machine, schematic). It has 855 BSIM-CMG instances, 2,659 resistors and 3,309 capacitors, and 4,800
-equations. The five kit flops (two in sl_pfd, the retimer, the replica and the sampler) account for
+A 16 ns stretch of the tt settling deck was run with `acct` in a scratch run outside CI, the bench's
+own deck cut to 16 ns (not kept, this machine, schematic). It has 855 BSIM-CMG instances, 2,659
+resistors and 3,309 capacitors, and 4,800 equations. The five kit flops (two in sl_pfd, the retimer, the replica and the sampler) account for
 165 of the instances and, through their extracted parasitics, for about 2,635 of the equations.
 
 | Run | CPU s | Time points | Newton iterations a point |
@@ -81,10 +96,12 @@ runs at tt and saves 15 %, but the same deck at ff stops with "Timestep too smal
 4 ps and 5 ps (and with Gear at 5 ps), so ff stays at 3 ps.
 
 The per-cycle cost is therefore about 12 us per device evaluation, times 855 devices, times 4.2
-iterations, times 1,000 points a reference cycle. The 60 whole-transistor cycles that lock_tt asks for
-come to about 53 CPU minutes on this machine. The plan's 25 minutes assumed 23 to 34 CPU s a cycle,
-measured on a faster machine of this kind with a smaller deck; here the deck would have to lose more
-than half of its device evaluations.
+iterations, times 1,000 points a reference cycle, which is 43 s of device loading and 53 s a cycle
+with the rest of the profile's run. The 60 whole-transistor cycles that lock_tt asks for come to about
+53 CPU minutes at that rate. The settling run of the sign-off run of commit 359f8cf took 2,587 CPU s
+(43 minutes) for its 247.7 ns. The plan's 25 minutes assumed 23 to 34 CPU s a cycle, measured on a
+faster machine of this kind with a smaller deck; here the deck would have to lose more than half of
+its device evaluations.
 
 A lean own flop was drawn to test the largest single cut found: a static 24-device D flop with
 asynchronous set and reset and no extracted network, in place of the five kit flops (scratch decks

@@ -49,11 +49,13 @@ and ff_hot_low only. pfd_reset at ss_rc_low repeats the ss reset pulse to 0.1 ps
 
 ## vco_latch and vco_tune
 
-When these were run, benches/vco_latch.sp and benches/vco_tune.sp still instantiated sl_bias without
-its vtop port, so `signoff sim` stopped at the netlist. The deck that signoff wrote for each crossing
-was run by hand with ngspice after vtop was added to the sl_bias line, and the figures below are from
-those runs. vco_tune was run at ff_hot_low only, where vco_latch put band 0 on range_low's edge. The
-band frequencies of vco_latch agree with those of vco_tune within 0.02 GHz at tt, ss and ff.
+When these were run, benches/vco_latch.sp and benches/vco_tune.sp still instantiated sl_bias without its
+vtop port, so `signoff sim` stopped at the netlist. The deck that signoff wrote for each crossing was
+rerun with ngspice outside CI after vtop was added to its sl_bias line, and the figures below are from
+those runs. Both benches now carry the port, so `signoff sim benches/crossings.toml vco_latch --corner
+CROSSING` (and vco_tune) makes the same runs. vco_tune was run at ff_hot_low only, where vco_latch put
+band 0 on range_low's edge. The band frequencies of vco_latch agree with those of vco_tune within 0.02
+GHz at tt, ss and ff.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|

@@ -35,10 +35,11 @@ R and C scale (1.0 at tt, 1.2 at ss, 0.8 at ff). The kit has no resistor model, 
 ideal and has no temperature coefficient. At each case's 25 °C and 0.70 V point, one run raises nband
 by 5 mV, and a second feeds both reference diodes from ideal currents raised by 2 % (see below).
 
-In a check by hand at tt, 25 °C and 0.70 V, a 1 ps step moved the frequency by 0.15 MHz from the 2 ps
-step. The two halves of every timing window agree within 0.1 MHz. At ff and −40 °C the operating
-point converges from some ring starts and not from others, so the bench tries up to three starts in
-turn (doc/failures/drift-bench-operating-point.md).
+At tt, 25 °C and 0.70 V, a 1 ps step moved the frequency by 0.15 MHz from the 2 ps step, in a separate
+run outside CI (`python3 benches/ring_drift.py --case tt_b3 --step 1p` makes it, with the case's other
+points). The two halves of every timing window agree within 0.1 MHz. At ff and −40 °C the operating
+point converges from some ring starts and not from others, so the bench tries up to three starts in turn
+(doc/failures/drift-bench-operating-point.md).
 
 ## Frequency at fixed band and vctrl
 

@@ -93,14 +93,14 @@ each reference edge, where the pump's pulses are over and a few ps of edge timin
 
 ## Agreement so far
 
-The frequency step agrees well: 0.8 % at ss and 4.8 % at ff in the first clean-clone run of this
-change (20.5 % at tt, in a run whose release was spoiled by the supply ramp's kick on vctrl,
+The frequency step agrees well: 0.8 % at ss and 4.8 % at ff in the first clean-clone sign-off of
+commit f8444e5 (20.5 % at tt, in a run whose release was spoiled by the supply ramp's kick on vctrl,
 doc/failures/loop-open-loop-kick.md). The phase step does not. The transistors settle to a larger
 static error than the model and correct faster, and the rows stay listed in signoff/pending.
 
 | Attempt | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Pump currents, pair charge of ideal 60 ps pulses and PFD skew in the model | 98.8 % | 56.7 % | 41.1 % | first clean-clone sign-off |
+| Pump currents, pair charge of ideal 60 ps pulses and PFD skew in the model | 98.8 % | 56.7 % | 41.1 % | first clean-clone sign-off of commit f8444e5 |
 | The filter's leakage against vctrl added (pump_dc deck) | not rerun | 31.8 % | 39.8 % | the model rerun on that sign-off's waveforms |
 | Pair charge fitted with sl_pfd driving the pump, no leakage | not rerun | 47.4 % | not rerun | the same, at ss only; not kept, 250 CPU s a fit |
 

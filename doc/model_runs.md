@@ -2,8 +2,9 @@
 
 These runs close the real logic around the loop model from power-up with C1 at 0 V (doc/model.md),
 on the loops typed in from the model bench's fits (tests/cases/logic_loop_tt.json and the others,
-schematic blocks). Every figure here is the model's. They are made by model/power_up.py with --held
-and --ramp, and take about a CPU minute for each held run and 15 CPU seconds for each ramp.
+schematic blocks). Every figure here is the model's, from separate runs outside CI of
+`python3 model/power_up.py PARAMS --held --ramp` on commit 80cc78e, which take about a CPU minute for
+each held run and 15 CPU seconds for each ramp. `make model` runs the same.
 
 ## Lock from power-up
 
@@ -13,8 +14,9 @@ and --ramp, and take about a CPU minute for each held run and 15 CPU seconds for
 | ss | 2.572 µs | 2.844 µs |
 | ff | 2.172 µs | 2.172 µs |
 
-Each is the time from the first reference cycle to lock declared, with the band legs 0.5 % off when
-fast falls (run power-up, model).
+Each is the time from the first reference cycle to lock declared, with the band legs 0.5 % off when fast
+falls (run power-up, model). Bench model of the sign-off run of commit 359f8cf, on its own fits, gave
+2.27, 2.57 and 2.27 µs at tt, ss and ff, worse of both N.
 
 ## Lock held for 100 µs with the band legs settling
 
@@ -32,12 +34,13 @@ the band legs.
 
 ## Supply and temperature ramp in lock
 
-The ring's drift is not measured yet, so it is stated at a fixed band, vctrl and leg current: +1 % of
-frequency for +1 % of supply, and 2 % over −40 to 85 °C, faster when cold. The slow end (−5 %, 85 °C)
-then runs the ring at 0.9409 of its frequency at 0.70 V and 25 °C, and the fast end (+5 %, −40 °C) at
-1.0609. Each run locks, then ramps linearly over 2,500 reference cycles (10 µs) to the next point and
-over 2,500 more to the last. "From nominal" locks at 0.70 V and 25 °C and ramps to the slow end and on
-to the fast end. "From the slow end" locks there and ramps to the fast end and back.
+The ring's drift was not measured when these ran (doc/drift.md has it now), so it is stated at a fixed
+band, vctrl and leg current: +1 % of frequency for +1 % of supply, and 2 % over −40 to 85 °C, faster
+when cold. The slow end (−5 %, 85 °C) then runs the ring at 0.9409 of its frequency at 0.70 V and 25 °C,
+and the fast end (+5 %, −40 °C) at 1.0609. Each run locks, then ramps linearly over 2,500 reference
+cycles (10 µs) to the next point and over 2,500 more to the last. "From nominal" locks at 0.70 V and 25
+°C and ramps to the slow end and on to the fast end. "From the slow end" locks there and ramps to the
+fast end and back.
 
 | Run | Band | vctrl | Cycles outside the window | Losses of lock |
 |---|---|---|---|---|

@@ -60,8 +60,9 @@ of S over the band.
 
 ## Result at ss
 
-Run: bench model at ss (`signoff sim signoff/scilane.toml model --corner ss`), schematic blocks, the
-loop at the corner's own R and C. Contributions in ps rms, 100 kHz to 100 MHz.
+Run: bench model at ss, a separate run outside CI of `signoff sim signoff/scilane.toml model --corner ss`
+on commit 3e7121f, schematic blocks, the loop at the corner's own R and C. The sign-off run of commit
+359f8cf printed rj_ps = 1.382 on the same blocks. Contributions in ps rms, 100 kHz to 100 MHz.
 
 | Source | N = 12 (3.0 GHz) | N = 16 (4.0 GHz) | Kind |
 |---|---|---|---|
@@ -90,10 +91,12 @@ The ISF's gain falls 13 % short of the fitted curve, so the ring's share of the 
 a similar share. The ring's free-running phase noise in this run is −90.0 dBc/Hz at 1 MHz from
 4.013 GHz.
 
-![Phase noise by source at ss](phase_noise.png)
+![Phase noise by source at ss, bench model on commit 3e7121f, model estimate](phase_noise.png)
 
-The plot is made by `python3 doc/noise_plot.py RUN/noise.json` from the run folder's saved spectra
-(noise.json, written by bench model at ss).
+The plot is made by `python3 doc/noise_plot.py RUN/noise.json --label "NAME"` from the run folder's
+saved spectra (noise.json, written by bench model at ss), and NAME, the run's name, goes into its
+title. The plot above is from the run in the table, bench model at ss on commit 3e7121f (model
+estimate from the schematic blocks), and was drawn before the title carried the run's name.
 
 ## Limits of the estimate
 

@@ -55,10 +55,11 @@ The spacing is judged at the last taps over the last five ring cycles before 2.4
 near 0.8 ns. Each phase's rising edges are the interpolated crossings of vdd/2, and its mean edge
 time within one period places it. The phases are ordered by that time, each spacing is the
 difference of consecutive phases (wrapping once around the period), and each error is
-|spacing − T/8|. In checks by hand, the spacings of the nominal run and of seed01 had settled within
-0.05 ps by 0.7 ns, and on seed03 the worst error moved by under 0.01 ps between a 1 ps and a 3 ps
-time step. The bench runs at a 3 ps step, and a run that fails, or a seed that cannot be brought to
-4.0 GHz, fails the whole bench with no figures.
+|spacing − T/8|. In the waveforms of a `make spacing` run the spacings of the nominal run and of
+seed01 had settled within 0.05 ps by 0.7 ns. seed03's deck from that run, rerun outside CI at a 1 ps
+step in a scratch copy that is not kept, moved its worst error by under 0.01 ps from the 3 ps step. The
+bench runs at a 3 ps step, and a run that fails, or a seed that cannot be brought to 4.0 GHz, fails the
+whole bench with no figures.
 
 | Figure | Meaning |
 |---|---|
@@ -70,12 +71,13 @@ time step. The bench runs at a 3 ps step, and a run that fails, or a seed that c
 
 ## Results at ss
 
-The table is from a hand run of the schematic through `signoff sim` at ss, four runs at a time, with
-the eight-fin spine inputs, made before sl_bias's operating point in the bench took the same 1 GΩ
-shunts as the decks. The sign-off run of commit 359f8cf gave 2.083 ps worst and 0.077 ps with no
-offsets, at 277.9 mV, in 745 CPU s. The bench made 54 transient runs in 820 CPU s of ngspice. The nominal deck
-(no offsets) runs at 4.0065 GHz in band 3 at 0.2664 V, with a worst error of 0.059 ps. At the nominal
-band and vctrl the seeds run from 3.08 to 4.80 GHz.
+The table is from a separate run outside CI of `make spacing` (`signoff sim signoff/scilane.toml spacing
+--corner ss`, four runs at a time) on the schematic netlists of commit 3e7121f with the eight-fin spine
+inputs, made before sl_bias's operating point in the bench took the same 1 GΩ shunts as the decks. That
+run made 54 transient runs in 820 CPU s of ngspice. Its nominal deck (no offsets) ran at 4.0065 GHz in
+band 3 at 0.2664 V, with a worst error of 0.059 ps, and at the nominal band and vctrl the seeds ran from
+3.08 to 4.80 GHz. The sign-off run of commit 359f8cf gave 2.083 ps worst and 0.077 ps with no offsets,
+at 277.9 mV, in 745 CPU s.
 
 | Seed | GHz at nominal vctrl | Band | vctrl (V) | GHz judged | Worst (ps) |
 |---|---|---|---|---|---|
@@ -101,9 +103,9 @@ The worst is seed06 at 2.094 ps.
 ## Where the error comes from
 
 The first version of the spine had two-fin input inverters, and the same bench gave 4.02 ps with six
-seeds above 3 ps (constant-gm band-leg reference, 698 CPU s). Its worst deck, seed03, was run by hand
-with offsets in some cells only, all at ss in band 5 with sl_bias's offsets kept so that the ring
-stays near 4.0 GHz.
+seeds above 3 ps (constant-gm band-leg reference, 698 CPU s). Its worst deck, seed03, was rerun outside
+CI with offsets in some cells only (scratch copies of the bench's deck, not kept), all at ss in band 5
+with sl_bias's offsets kept so that the ring stays near 4.0 GHz.
 
 | Offsets in | Worst (ps) |
 |---|---|
@@ -122,8 +124,9 @@ The retimer's window moved with it, to 61.0 ps of setup and 178.8 ps of hold at 
 
 ## Missing tap dummies
 
-The phase-equal dummies on the first taps of phases 0 to 5 and 7 balance the divide-by-2 clock input
-on tap 1 of phase 6. `make spacing-nominal` runs the nominal deck alone and fails above 0.5 ps, the
-budget for unequal phase loads. The nominal deck reads 0.059 ps in the run above. With the dummies
-removed (tests/faults/dummy_load.patch), phase 6 arrives about 1 ps late at its last tap: the same
-bench on a patched copy read 0.987 ps for the nominal deck and 3.127 ps worst over the seeds.
+The phase-equal dummies on the first taps of phases 0 to 5 and 7 balance the divide-by-2 clock input on
+tap 1 of phase 6. `make spacing-nominal` runs the nominal deck alone and fails above 0.5 ps, the budget
+for unequal phase loads. The nominal deck read 0.059 ps in the run of the table and 0.077 ps in the
+sign-off run of commit 359f8cf. With the dummies removed (tests/faults/dummy_load.patch), phase 6
+arrives about 1 ps late at its last tap: the same bench on a patched copy read 0.987 ps for the nominal
+deck and 3.127 ps worst over the seeds.

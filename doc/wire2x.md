@@ -13,9 +13,9 @@ outside, and the move is the margin at wscale = 2 less the margin at wscale = 1.
 
 ## Model figures
 
-Every figure is from the model fitted on the schematic netlists. The wscale = 1 column is the sign-off
-run's bench model, and the wscale = 2 column is `signoff sim benches/wire2x.toml model --corner tt2`
-(and ss2, ff2) on the same netlists.
+Every figure is from the model fitted on the schematic netlists. The wscale = 1 column is bench model in
+the sign-off run of commit 80cc78e, and the wscale = 2 column is `signoff sim benches/wire2x.toml model
+--corner tt2` (and ss2, ff2) on the same netlists.
 
 | Corner | Figure | Limit | wscale 1 | wscale 2 | Margin 1 | Margin 2 | Move |
 |---|---|---|---|---|---|---|---|
@@ -44,8 +44,8 @@ run's bench model, and the wscale = 2 column is `signoff sim benches/wire2x.toml
 | ff | pm16_deg (deg) | ≥ 55 | 64.61 | 64.61 | 9.61 | 9.61 | 0.00 |
 | ff | lock_us (µs) | ≤ 4 | 2.844 | 2.844 | 1.156 | 1.156 | 0.000 |
 
-The model bench does not print rj_ps yet, so the ss row for random jitter has no figure at either
-wscale.
+The model bench of commit 80cc78e did not print rj_ps yet, so the ss row for random jitter has no
+figure at either wscale.
 
 At ss2 bench model stopped at the lock from power-up, so it printed no figures. The logic around the
 model did not lock at N = 16 within 20 µs: the band search ended at band 2 with cal_fail raised, while

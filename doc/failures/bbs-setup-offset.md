@@ -9,13 +9,14 @@ few picoseconds, so the bit read a lag there instead of changing sign at zero er
 
 ## Fix
 
-Two inverters now delay the flop's clock inside sl_bbs by about the setup time. The first has four
-rvt fins each side, so ck is loaded as the kit flop's clock pin loaded it. The second sets the
-delay of the timed rising edge with a single pull-up fin. In hand runs of the sampler deck, swept up
-from a lag, the bit turned to a lead at about −3 ps with one rvt fin, at −1 to 0 ps with one lvt fin,
-and at +2 ps (tt) and +5 ps (ss) with two rvt fins. With one lvt fin the centre between the up and
-down thresholds sat at about −2.4 ps (tt) and −2.1 ps (ss), so one slvt fin is used. The sampler
-went from 35 to 39 BSIM-CMG devices.
+Two inverters now delay the flop's clock inside sl_bbs by about the setup time. The first has four rvt
+fins each side, so ck is loaded as the kit flop's clock pin loaded it. The second sets the delay of the
+timed rising edge with a single pull-up fin. In separate runs outside CI of the sampler deck (`signoff
+sim benches/blocks.toml bbs --corner tt`, and ss) with each trial fin in sl_bbs, whose trial netlists
+are not kept, swept up from a lag, the bit turned to a lead at about −3 ps with one rvt fin, at −1 to 0
+ps with one lvt fin, and at +2 ps (tt) and +5 ps (ss) with two rvt fins. With one lvt fin the centre
+between the up and down thresholds sat at about −2.4 ps (tt) and −2.1 ps (ss), so one slvt fin is used.
+The sampler went from 35 to 39 BSIM-CMG devices.
 
 Centring it showed that the kit flop leans towards the bit it already holds when the two
 edges nearly meet. At tt the bit turned to a lead at +0.8 ps when the error was swept up from a lag,

@@ -1,12 +1,13 @@
 # Dividers stalling at a 5 ps step at the cold corner
 
 The whole-loop deck at ff had to run at a 2 ps step because of the TSPC dividers, so the aim was to
-bring them to 5 ps. With the stack nodes at the full 0.15 fF wire load, the divide-by-2 ran alone at
-ff with a 5 ps cap, and so did the prescaler from 6 to 12 GHz. With the TSPC 6/8 counter as its
-load, the divide-by-2 stopped with "Timestep too small" at the first clock edge at every frequency
-of div_toggle, and the counter alone stopped at its second clock edge (hand decks, ff, schematic).
-At a 1 ps step the counter deck ran, and its precharged and stack nodes sat up to 60 mV above the
-supply and down to -0.18 V, pushed there by clock feed-through with every device around them off.
+bring them to 5 ps. With the stack nodes at the full 0.15 fF wire load, the divide-by-2 ran alone at ff
+with a 5 ps cap, and so did the prescaler from 6 to 12 GHz. With the TSPC 6/8 counter as its load, the
+divide-by-2 stopped with "Timestep too small" at the first clock edge at every frequency of div_toggle,
+and the counter alone stopped at its second clock edge (scratch decks outside CI, not kept, ff,
+schematic). At a 1 ps step the counter deck ran, and its precharged and stack nodes sat up to 60 mV
+above the supply and down to -0.18 V, pushed there by clock feed-through with every device around them
+off.
 
 Both dividers were rebuilt from static master-slave latches that hold through clocked inverters,
 keeping the counter's next-state logic and so its self-starting cycle. Reset acts on the slave's output

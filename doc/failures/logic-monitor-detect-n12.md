@@ -10,6 +10,7 @@ the slip is 0.02 counts a cycle, and the same starts flagged within 206 cycles.
 Clearing acc at lock does not remove the case, because acc moves again in lock by up to a count
 whenever the sampling sits at a count's edge, and the lock rule allows |acc| ≤ 1 count.
 
-The flag now rises at |acc| ≥ 2.5 counts (five half counts), which keeps 1.5 counts above the lock
-rule. The logic bench then gives a worst case of 238 cycles over both N and both signs, with no flag in
-16,400 locked cycles (logic bench, model).
+The flag now rises at |acc| ≥ 2.5 counts (five half counts), which keeps 1.5 counts above the lock rule.
+The logic bench then gives a worst case of 238 cycles over both N and both signs, with no flag in 16,400
+locked cycles (logic bench around the model, a run on commit 80cc78e). The sign-off run of commit
+359f8cf gave the same 238 cycles, with no flag in 16,272 locked cycles.

@@ -15,7 +15,8 @@ node in every later round and in every closed run, so vctrl sits at the node fro
 on. Only a round started that way gives the lock voltage, and the compared feedback edge is taken after
 5 ns.
 
-A 30-cycle tt settling run with the mended search (by hand, on the same netlists) started at +10.0 ps,
-reached −4.6 ps at cycle 17 and was moving 0.08 ps a cycle at cycle 29, where the spoiled run had gone
-to −30 ps. The kick grows with the level (−9 to −14 mV over 0.34 to 0.38 V at tt), so vctrl still sits
-about 1 mV under the R–C1 node while the ring is timed.
+A 30-cycle tt settling run with the mended search, on the same netlists, started at +10.0 ps, reached
+−4.6 ps at cycle 17 and was moving 0.08 ps a cycle at cycle 29, where the spoiled run had gone to −30
+ps. The kick grows with the level (−9 to −14 mV over 0.34 to 0.38 V at tt), so vctrl still sits about 1
+mV under the R–C1 node while the ring is timed. That run was a scratch run outside CI, the loop bench
+cut to 30 cycles, and the cut bench is not kept.

@@ -12,7 +12,8 @@ static phase error at ss after the pump.
 ## Fix
 
 Only the rising input edge is timed, so the input inverter was skewed low: one rvt pmos fin and three
-lvt nmos fins in place of two and two, which keeps four fins of input load. The stage now switches
-early on a slow rising edge, and FBBUF against REFBUF is 0.45 ps (tt), 1.43 ps (ss) and 0.07 ps (ff)
-(retime_match, schematic). In hand runs of the same deck at ss, with an inverter in place of the logic
-buffer, a three-fin rvt nmos gave 2.67 ps and four rvt fins 2.33 ps.
+lvt nmos fins in place of two and two, which keeps four fins of input load. The stage now switches early
+on a slow rising edge, and FBBUF against REFBUF is 0.45 ps (tt), 1.43 ps (ss) and 0.07 ps (ff)
+(retime_match, schematic). In scratch runs outside CI of the same deck at ss, with an inverter in place
+of the logic buffer, a three-fin rvt nmos gave 2.67 ps and four rvt fins 2.33 ps. Those trial decks are
+not kept.

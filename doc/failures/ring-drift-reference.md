@@ -90,8 +90,10 @@ about 20 MHz short at ss, where the supply drift (+1.7 %) is the largest part.
 
 ## Bias wait and power
 
-benches/bias_settle.sp was run by hand on each copy, with the corner headers of the signoff tool,
-schematic. Errors are at the release of fast, against the operating point of the same deck.
+benches/bias_settle.sp was run outside CI on each copy at tt, ss and ff, with the corner headers of the
+signoff tool, schematic. `signoff sim benches/blocks.toml bias_settle --corner tt` makes the run of the
+present copy, and the trial copy is not kept in the tree. Errors are at the release of fast, against the
+operating point of the same deck.
 
 | Corner | Reference | nband error (mV) | pband error (mV) | Within 0.5 mV after the ramp (ns) | Power, fast low (µW) | Power, fast high (µW) |
 |---|---|---|---|---|---|---|
@@ -145,14 +147,16 @@ bench were rerun on it. The drift at a fixed band and vctrl came out at 1.29 % (
 curves moved with it: 12 to 16 % slower at ss and 27 to 47 % faster at ff, so 4.0 GHz fell in band 4
 at 0.424 V at ss and in band 2 at 0.392 V at ff.
 
-The loop bench then ran at all three corners by hand (schematic, bench loop through signoff sim, the
-spine's eight-fin inputs installed). Lock, count and static phase error were met everywhere, but in
-the closed loop the ring ran 2.5 to 4.5 MHz below its open-loop curve at the same vctrl from the
-second cycle on, where the constant-gm reference had kept it within 0.7 MHz at every corner in the
-sign-off of commit 80cc78e. At ff that frequency error outran the loop in the step run: the error went
-from 10.3 ps down to 7.4 ps and then grew by about 3 ps a cycle, so the correction over ten cycles was
-−173.6 % against the 20 % limit, and the phase-step agreement was 66.2 % at ss and 90.9 % at ff. The
-reference was taken out again, with the wider preset levels that came with it.
+The loop bench then ran at all three corners in separate runs outside CI (`signoff sim
+signoff/scilane.toml loop --corner tt`, and ss and ff, schematic, the spine's eight-fin inputs
+installed). The sl_bias with the reference installed is not kept in the tree. Lock, count and static
+phase error were met everywhere, but in the closed loop the ring ran 2.5 to 4.5 MHz below its open-loop
+curve at the same vctrl from the second cycle on, where the constant-gm reference had kept it within 0.7
+MHz at every corner in the sign-off of commit 80cc78e. At ff that frequency error outran the loop in the
+step run: the error went from 10.3 ps down to 7.4 ps and then grew by about 3 ps a cycle, so the
+correction over ten cycles was −173.6 % against the 20 % limit, and the phase-step agreement was 66.2 %
+at ss and 90.9 % at ff. The reference was taken out again, with the wider preset levels that came with
+it.
 
 The cause was not run down. The amplifier's tail runs from nbias, which the pump's mirrors share and
 kick at every pulse, while the open-loop runs that set the start hold the PFD with the pump off and
