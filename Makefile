@@ -29,6 +29,14 @@ logic: setup
 	bash tb/lint.sh
 	bash flow/run.sh
 
+# the logic bench's loops from a fit at each corner, one corner at a time (doc/logic_bench.md)
+.PHONY: logic-loops
+logic-loops: setup
+	@for corner in tt ss ff; do \
+	  signoff sim $(BLOCKS) fit --corner $$corner --out build/logic-loops/fit_$$corner || exit 1; \
+	  python3 tb/logic_loops.py build/logic-loops/fit_$$corner/spec/fit/$$corner/params.json \
+	    tests/cases/logic_loop_$$corner.json --corner $$corner || exit 1; done
+
 # ring frequency over temperature and supply at each process, and the band-leg sensitivity
 drift: setup
 	python3 benches/ring_drift.py
@@ -57,8 +65,11 @@ wire2x: setup
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(BLOCKS) $$bench --corner $(CORNER) || exit 1; done
 
+# PLOT_LABEL names the runs in the plots' titles, e.g. "sign-off run of commit 359f8cf, schematic"
+PLOT_LABEL ?= schematic
+
 plots:
-	python3 doc/plots.py --corner $(CORNER)
+	python3 doc/plots.py --corner $(CORNER) --label "$(PLOT_LABEL)"
 
 # ring and spine phase spacing over the 16 fixed mismatch seeds at ss (doc/spacing.md)
 spacing: setup

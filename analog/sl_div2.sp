@@ -1,10 +1,10 @@
 * Static divide-by-2 on a spine tap
 .subckt sl_div2 vdd vss ck rst q qb
 
-* A master-slave toggle of static latches. The TSPC stage it replaces stalled trap integration
-* at the cold corner unless the step was held to 2 ps. Reset forces c high and q low through the
-* slave's nand, with ck stopped or running. It also forces the master's nor low, so the master
-* holds the same state and a release while ck is high gives no early edge.
+* A master-slave toggle of static latches. The TSPC stage it replaces held the whole loop deck at ff
+* to a 2 ps step, and with the counter as its load it stopped at any step above 1 ps. Reset forces c
+* high and q low through the slave's nand, with ck stopped or running. It also forces the master's
+* nor low, so the master holds the same state and a release while ck is high gives no early edge.
 
 * local clock and reset complements
 Nckp ckb ck vdd vdd pmos_lvt l=20n nfin=2 $ with the two clocked gates, ck sees four fins each side as the dummies model

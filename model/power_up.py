@@ -88,7 +88,7 @@ def include_text(params):
 def work_folder(run_dir, name):
     """run_dir if given, else $SIGNOFF_DIR/name, else a temporary folder removed afterwards."""
     if run_dir:
-        yield pathlib.Path(run_dir)
+        yield pathlib.Path(run_dir).resolve()
     elif "SIGNOFF_DIR" in os.environ:
         yield pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
     else:
@@ -107,7 +107,7 @@ def load(params_path):
 
 
 def compile_bench(params, run_dir):
-    run_dir = pathlib.Path(run_dir)
+    run_dir = pathlib.Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / run_model.INCLUDE).write_text(include_text(params))
     compiled = run_dir / COMPILED

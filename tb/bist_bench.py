@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Self-test bench: sl_logic's self-test run around the loop model at the typed-in tt, ss and ff loops."""
+"""Self-test bench: sl_logic's self-test run around the loop model at the tt, ss and ff loops of tests/cases."""
 
 import argparse
 import concurrent.futures
