@@ -13,8 +13,9 @@ xbias vdd 0 en fast nbias pbias nband pband vlo vhi vtop sl_bias
 Nlb1 0 nband 0 0 nmos_rvt l=40n nfin=340
 Nlb2 vdd pband vdd vdd pmos_rvt l=40n nfin=340
 
-* The pump code is the one the loop chose at each corner (24 tt, 37 ss, 16 ff), told apart by the supply.
-.param code = {vdd > 0.72 ? 16 : (vdd < 0.68 ? 37 : 24)}
+* The pump code is the one the calibration rule gives in the loop bench at each corner (27 tt, 30 ss,
+* 51 ff), as a part would be set. The corner is told apart by the supply.
+.param code = {vdd > 0.72 ? 51 : (vdd < 0.68 ? 30 : 27)}
 .param c5 = {floor(code/32)}
 .param c4 = {floor(code/16) - 2*floor(code/32)}
 .param c3 = {floor(code/8) - 2*floor(code/16)}

@@ -17,13 +17,13 @@ Nlb2 vdd pband vdd vdd pmos_rvt l=40n nfin=340
 vhigh on 0 {vdd}
 vlow off 0 0
 
-* DC pumps, UP only and DN only, at codes 37, 24 and 16
-xup37 vdd 0 on off off on nbias pbias on off off on off on o1 sl_cp
-xdn37 vdd 0 off on on off nbias pbias on off off on off on o2 sl_cp
-xup16 vdd 0 on off off on nbias pbias off on off off off off o3 sl_cp
-xdn16 vdd 0 off on on off nbias pbias off on off off off off o4 sl_cp
-xup24 vdd 0 on off off on nbias pbias off on on off off off o5 sl_cp
-xdn24 vdd 0 off on on off nbias pbias off on on off off off o6 sl_cp
+* DC pumps, UP only and DN only, at codes 30, 27 and 51
+xup30 vdd 0 on off off on nbias pbias off on on on on off o1 sl_cp
+xdn30 vdd 0 off on on off nbias pbias off on on on on off o2 sl_cp
+xup51 vdd 0 on off off on nbias pbias on on off off on on o3 sl_cp
+xdn51 vdd 0 off on on off nbias pbias on on off off on on o4 sl_cp
+xup27 vdd 0 on off off on nbias pbias off on on off on on o5 sl_cp
+xdn27 vdd 0 off on on off nbias pbias off on on off on on o6 sl_cp
 vm1 o1 vout 0
 vm2 vout o2 0
 vm3 o3 vout 0
@@ -39,9 +39,9 @@ vdn dnsrc 0 pulse(0 {vdd} 2n 20p 20p 60p 20n)
 vdnb dnbsrc 0 pulse({vdd} 0 2n 20p 20p 60p 20n)
 
 * UP pulse alone, DN pulse alone, and the pair
-xt1 vdd 0 u1 ub1 off on nbias pbias on off off on off on t1 sl_cp
-xt2 vdd 0 off on d2 db2 nbias pbias on off off on off on t2 sl_cp
-xt3 vdd 0 u3 ub3 d3 db3 nbias pbias on off off on off on t3 sl_cp
+xt1 vdd 0 u1 ub1 off on nbias pbias off on on on on off t1 sl_cp
+xt2 vdd 0 off on d2 db2 nbias pbias off on on on on off t2 sl_cp
+xt3 vdd 0 u3 ub3 d3 db3 nbias pbias off on on on on off t3 sl_cp
 ru1 upsrc u1 1k
 rub1 upbsrc ub1 1k
 rd2 dnsrc d2 1k
@@ -64,58 +64,61 @@ rh3 c3 vout 100k
 
 .control
 dc vout 0.1 0.6 0.002
-let iu37 = i(vm1)*1e6
-let id37 = i(vm2)*1e6
-let iu16 = i(vm3)*1e6
-let id16 = i(vm4)*1e6
-let mm37 = 200*(iu37-id37)/(iu37+id37)
-let mm16 = 200*(iu16-id16)/(iu16+id16)
-let iu24 = i(vm5)*1e6
-let id24 = i(vm6)*1e6
-let mm24 = 200*(iu24-id24)/(iu24+id24)
-let w37 = abs(mm37[50,200])
-let w16 = abs(mm16[50,200])
-let mx37 = vecmax(w37)
-let mx16 = vecmax(w16)
-let mxall = max(mx37, mx16)
-let iup_ua_020 = iu37[50]
+let iu30 = i(vm1)*1e6
+let id30 = i(vm2)*1e6
+let iu51 = i(vm3)*1e6
+let id51 = i(vm4)*1e6
+let mm30 = 200*(iu30-id30)/(iu30+id30)
+let mm51 = 200*(iu51-id51)/(iu51+id51)
+let iu27 = i(vm5)*1e6
+let id27 = i(vm6)*1e6
+let mm27 = 200*(iu27-id27)/(iu27+id27)
+let w30 = abs(mm30[50,200])
+let w51 = abs(mm51[50,200])
+let mx30 = vecmax(w30)
+let mx51 = vecmax(w51)
+let w27 = abs(mm27[50,200])
+let mx27 = vecmax(w27)
+let mxall = max(max(mx30, mx51), mx27)
+let iup_ua_020 = iu30[50]
 echo "iup_ua_020 = $&iup_ua_020"
-let idn_ua_020 = id37[50]
+let idn_ua_020 = id30[50]
 echo "idn_ua_020 = $&idn_ua_020"
-let mismatch_pct_020 = mm37[50]
+let mismatch_pct_020 = mm30[50]
 echo "mismatch_pct_020 = $&mismatch_pct_020"
-let iup_ua_035 = iu37[125]
+let iup_ua_035 = iu30[125]
 echo "iup_ua_035 = $&iup_ua_035"
-let idn_ua_035 = id37[125]
+let idn_ua_035 = id30[125]
 echo "idn_ua_035 = $&idn_ua_035"
-let mismatch_pct_035 = mm37[125]
+let mismatch_pct_035 = mm30[125]
 echo "mismatch_pct_035 = $&mismatch_pct_035"
-let iup_ua_050 = iu37[200]
+let iup_ua_050 = iu30[200]
 echo "iup_ua_050 = $&iup_ua_050"
-let idn_ua_050 = id37[200]
+let idn_ua_050 = id30[200]
 echo "idn_ua_050 = $&idn_ua_050"
-let mismatch_pct_050 = mm37[200]
+let mismatch_pct_050 = mm30[200]
 echo "mismatch_pct_050 = $&mismatch_pct_050"
-let c16_iup_ua_020 = iu16[50]
-echo "c16_iup_ua_020 = $&c16_iup_ua_020"
-let c16_idn_ua_020 = id16[50]
-echo "c16_idn_ua_020 = $&c16_idn_ua_020"
-let c16_iup_ua_035 = iu16[125]
-echo "c16_iup_ua_035 = $&c16_iup_ua_035"
-let c16_idn_ua_035 = id16[125]
-echo "c16_idn_ua_035 = $&c16_idn_ua_035"
-let c16_iup_ua_050 = iu16[200]
-echo "c16_iup_ua_050 = $&c16_iup_ua_050"
-let c16_idn_ua_050 = id16[200]
-echo "c16_idn_ua_050 = $&c16_idn_ua_050"
-echo "c16_mismatch_pct_max = $&mx16"
-echo "c37_mismatch_pct_max = $&mx37"
+let c51_iup_ua_020 = iu51[50]
+echo "c51_iup_ua_020 = $&c51_iup_ua_020"
+let c51_idn_ua_020 = id51[50]
+echo "c51_idn_ua_020 = $&c51_idn_ua_020"
+let c51_iup_ua_035 = iu51[125]
+echo "c51_iup_ua_035 = $&c51_iup_ua_035"
+let c51_idn_ua_035 = id51[125]
+echo "c51_idn_ua_035 = $&c51_idn_ua_035"
+let c51_iup_ua_050 = iu51[200]
+echo "c51_iup_ua_050 = $&c51_iup_ua_050"
+let c51_idn_ua_050 = id51[200]
+echo "c51_idn_ua_050 = $&c51_idn_ua_050"
+echo "c51_mismatch_pct_max = $&mx51"
+echo "c30_mismatch_pct_max = $&mx30"
+echo "c27_mismatch_pct_max = $&mx27"
 echo "mismatch_pct_max = $&mxall"
-print v(vout) iu37 id37 mm37 iu24 id24 mm24 iu16 id16 mm16 > cp_dc_table.txt
+print v(vout) iu30 id30 mm30 iu27 id27 mm27 iu51 id51 mm51 > cp_dc_table.txt
 
 * matched window: the span around 0.35 V where UP and DN agree within 10 %
 let vo = v(vout)
-foreach code 37 24 16
+foreach code 30 27 51
 let mm = abs(mm$code)
 let k = 125
 while k > 0

@@ -97,8 +97,14 @@ def main():
     parser.add_argument("--label", default="schematic",
                         help="the runs' name for the titles, e.g. 'sign-off run of commit 359f8cf, schematic'")
     parser.add_argument("--tuning-label", help="name of the vco_tune runs where they differ (default: --label)")
+    parser.add_argument("--only", choices=("tuning", "lock"), help="draw one of the two plots")
     args = parser.parse_args()
     build = args.build or os.path.join(HERE, "..", "build", "signoff")
+    if args.only != "tuning":
+        lock(os.path.join(build, args.loop, "spec", "loop", args.corner),
+             os.path.join(HERE, f"lock_{args.corner}.png"), args.corner, args.label)
+    if args.only == "lock":
+        return 0
     logs = {}
     for corner in ("tt", "ss", "ff"):
         found = sorted(glob.glob(os.path.join(build, "scilane-blocks.sim.vco_tune*", "spec", "vco_tune", corner,
@@ -108,8 +114,6 @@ def main():
     if not logs:
         raise SystemExit("no vco_tune runs under " + build)
     tuning(logs, os.path.join(HERE, "tuning.png"), args.tuning_label or args.label)
-    lock(os.path.join(build, args.loop, "spec", "loop", args.corner),
-         os.path.join(HERE, f"lock_{args.corner}.png"), args.corner, args.label)
     return 0
 
 

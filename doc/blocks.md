@@ -10,8 +10,8 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 |---|---|---|
 | vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass | band 0 at 0.20 V 2.46 GHz, band 7 at 0.50 V 5.77 GHz, least overlap 23.4 %, least fine range 1.30 band steps, Kvco 1.82 GHz/V at 4 GHz, ring 1.50 mW at 4 GHz, starts 0.32 ns after the supply ramp |
 | vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.22 ns, and each phase rises within 0.1 ps of its eighth of a period |
-| cp_currents | UP and DN currents over the output voltage, codes 37, 24 and 16, the matched window, charge of a 60 ps pulse pair | code 37: UP/DN 97.7/93.4 µA at 0.20 V, 96.2/95.9 at 0.35 V, 93.5/96.9 at 0.50 V, worst mismatch 4.6 % (code 16: 5.0 %); matched within 10 % from 0.120 to 0.584 V at code 24 (0.140 to 0.574 V at code 37), vhi 0.408 V and vtop 0.527 V inside; pair 7.61/7.56 fC, net 0.12 fC |
-| cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the loop's pump code, and of the first pair after a 100 ns hold | code 24: +0.23, −0.02 and −0.26 fC a pair (+3.8, −0.4 and −4.3 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
+| cp_currents | UP and DN currents over the output voltage at codes 30, 27 and 51 (the calibrated codes of ss, tt and ff), the matched window, charge of a 60 ps pulse pair at code 30 | code 27 (from the run's DC table): UP/DN 71.9/69.1 µA at 0.20 V, 70.7/70.8 at 0.35 V, 68.7/71.6 at 0.50 V, worst mismatch 4.1 % (code 30: 4.1 %, code 51: 5.7 %); matched within 10 % from 0.124 to 0.582 V at code 27 (0.128 to 0.580 V at code 30, 0.160 to 0.564 V at code 51), vhi 0.408 V and vtop 0.527 V inside; pair 6.18/6.18 fC, net 0.07 fC |
+| cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the code the calibration rule gives at the corner, and of the first pair after a 100 ns hold | code 27: +0.27, −0.01 and −0.27 fC a pair (+4.0, −0.1 and −4.0 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
 | preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.72 mV of vlo, 0.55 mV of vhi and 1.10 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 53.0 µW, buffer 210 µW while pre is high |
 | bias_settle | nband and pband from a supply ramp, 0.2 µs bias wait | 0.065 mV and −0.150 mV from their operating point when fast falls; 53.0 µW with fast low, 507 µW while fast is high |
 | div_states | divide-by-2 and 6/8 from every start state by .ic, nsel toggled in each, reset release, 5 ps step | 66 of 66 cases in the used cycle within one output period; 4.000 ns at both N, duty 49.9 %; divider clock to counter output 61.0 ps rising, 55.4 ps falling, of which the divide-by-2 30.2 ps |
@@ -26,16 +26,19 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 ## Phase detector side at every corner
 
 These benches were run on this netlist at all three corners (schematic). The static phase error
-budget is built from them.
+budget is built from them. The pump rows come from separate runs outside CI at the codes that the
+calibration rule gives in the loop bench (27 at tt, 30 at ss, 51 at ff), made with
+`signoff sim benches/blocks.toml cp_currents --corner C --out build/pump-codes/cp_currents_C` and the
+same command for cp_charge.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Worst UP/DN mismatch over 0.20 to 0.50 V, code 37 and code 16 (%) | 4.6 and 5.0 | 6.7 and 5.0 | 4.7 and 6.3 | cp_currents |
-| Pump code used | 24 | 37 | 16 | cp_charge |
-| Net charge of an equal pair at 0.20 / 0.35 / 0.50 V (fC) | +0.23 / −0.02 / −0.26 | +0.63 / +0.15 / −0.57 | +0.12 / −0.08 / −0.25 | cp_charge |
-| The same as time at the PFD (ps) | +3.8 / −0.4 / −4.3 | +6.8 / +1.6 / −6.2 | +3.0 / −2.0 / −6.2 | cp_charge |
-| Dump node after a 100 ns hold, from the output, at 0.20 / 0.35 / 0.50 V (mV) | +3.4 / −4.4 / −12.6 | +9.5 / −4.2 / −21.1 | +1.7 / −3.9 / −10.2 | cp_charge |
-| vctrl step of the first pair after the hold, 4 ns later, at 0.20 / 0.35 / 0.50 V (mV) | +0.09 / 0.00 / −0.09 | +0.27 / +0.06 / −0.25 | +0.04 / −0.01 / −0.07 | cp_charge |
+| Worst UP/DN mismatch over 0.20 to 0.50 V, code 27 / 30 / 51 (%) | 4.1 / 4.1 / 5.7 | 5.4 / 5.7 / 10.0 | 5.3 / 5.1 / 4.4 | cp_currents |
+| Pump code used, by the calibration rule | 27 | 30 | 51 | cp_charge |
+| Net charge of an equal pair at 0.20 / 0.35 / 0.50 V (fC) | +0.27 / −0.01 / −0.27 | +0.42 / +0.07 / −0.43 | +0.46 / +0.02 / −0.41 | cp_charge |
+| The same as time at the PFD (ps) | +4.0 / −0.1 / −4.0 | +5.6 / +0.9 / −5.7 | +3.6 / +0.1 / −3.2 | cp_charge |
+| Dump node after a 100 ns hold, from the output, at 0.20 / 0.35 / 0.50 V (mV) | +4.0 / −4.2 / −12.9 | +6.4 / −5.0 / −18.5 | +7.2 / −2.5 / −13.6 | cp_charge |
+| vctrl step of the first pair after the hold, 4 ns later, at 0.20 / 0.35 / 0.50 V (mV) | +0.11 / 0.00 / −0.10 | +0.18 / +0.03 / −0.18 | +0.15 / +0.02 / −0.11 | cp_charge |
 | Reset pulse (ps) | 43.3 | 56.2 | 34.2 | pfd_reset |
 | UP minus DN width at zero offset (ps) | −0.16 | −0.14 | −0.30 | pfd_reset |
 | Pin edge and spine far-end edge, 20 to 80 % (ps) | 12.0 and 12.4 | 12.0 and 18.0 | 12.0 and 8.5 | retime_match |
@@ -46,14 +49,15 @@ budget is built from them.
 
 sl_bias gives the three preset levels, and the preset buffer in sl_lpf drives vctrl and the R–C1 node
 to the one that sel1 and sel0 choose (00 vlo, 01 vhi, 1x vtop). The pump's matched window is the span
-around 0.35 V where the UP and DN currents agree within 10 %, swept from 0.10 to 0.60 V in 2 mV steps.
+around 0.35 V where the UP and DN currents agree within 10 %, swept from 0.10 to 0.60 V in 2 mV steps,
+and its rows come from the cp_currents runs at the calibrated codes named in the section above.
 These benches were run on this netlist at all three corners (schematic).
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | vlo / vhi / vtop (V) | 0.205 / 0.408 / 0.527 | 0.237 / 0.472 / 0.477 | 0.167 / 0.333 / 0.554 | preset |
-| Matched window at the loop's pump code (V) | 0.120 to 0.584 (code 24) | 0.168 to 0.518 (code 37) | 0.100 to 0.600, both sweep ends (code 16) | cp_currents |
-| Matched window at code 37 (V) | 0.140 to 0.574 | 0.168 to 0.518 | 0.114 to 0.600, the sweep's end | cp_currents |
+| Matched window at the calibrated code (V) | 0.124 to 0.582 (code 27) | 0.154 to 0.526 (code 30) | 0.130 to 0.600, the sweep's end (code 51) | cp_currents |
+| Matched window at the other two codes (V) | 0.128 to 0.580 (code 30), 0.160 to 0.564 (code 51) | 0.148 to 0.530 (code 27), 0.196 to 0.500 (code 51) | 0.102 to 0.600 (code 27), 0.106 to 0.600 (code 30), both to the sweep's end | cp_currents |
 | vctrl and the R–C1 node from vlo / vhi / vtop through the count window, worst of both starts (mV) | 0.72 / 0.55 / 1.10 | 0.73 / 0.85 / 0.59 | 0.95 / 0.61 / 1.47 | preset |
 | Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.07 | 1.39 | preset |
 | Preset buffer while pre is high (µW) | 210 | 152 | 328 | preset |
@@ -61,7 +65,9 @@ These benches were run on this netlist at all three corners (schematic).
 | nband / pband from the operating point when fast falls (mV) | 0.065 / −0.150 | −0.105 / −0.219 | 0.047 / −0.117 | bias_settle |
 
 vtop sits where the replica of the pump's UP stack has lost about 3.5 % of its current, inside the
-window's upper edge by 57 mV at tt, 41 mV at ss and at least 46 mV at ff. The vtop replica raises the
+upper edge of the window at the calibrated code by 55 mV at tt, 49 mV at ss and at least 46 mV at ff.
+The lock voltage of the present loop bench (schematic, about 0.375, 0.265 and 0.29 V) lies well inside
+that window at every corner. The vtop replica raises the
 bias above the 50 µW of the plan at tt and ff.
 
 ## Ring at every corner

@@ -4,32 +4,57 @@ At lock the loop settles where the pump delivers no net charge over a reference 
 left by an equal UP and DN pulse pair, and any difference between the reference and feedback paths
 up to the PFD, therefore appears as a static offset between the reference pin and the last lane tap.
 Each source is measured on its own short bench and converted to time at the PFD. A pump net charge Q
-becomes Q / (icp × 2.5 µA) at the loop's pump code (24 at tt, 37 at ss, 16 at ff). The sign is
-positive when the last tap is early against the pin: a net UP charge, a longer UP pulse, and a slower
-feedback path all move the tap earlier.
+becomes Q / (icp × 2.5 µA), where icp is the pump code that the calibration rule sets at the corner,
+as on a shipped part. The rule counts the locked band at vlo and at vhi and takes icp = N × k / span,
+with N = 16 and k = 22.2. In the loop bench it gives code 27 at tt (band 3, span 13 counts), 30 at ss
+(band 3, span 12) and 51 at ff (band 5, span 7). The sign is positive when the last tap is early
+against the pin: a net UP charge, a longer UP pulse, and a slower feedback path all move the tap
+earlier.
 
 ## Budget
 
-All figures are from schematic netlists, run with `signoff sim benches/blocks.toml BENCH --corner C`.
+The pump figures come from the schematic netlists of this change, in separate runs outside CI, one
+for each corner C:
+
+    signoff sim benches/blocks.toml cp_currents --corner C --out build/pump-codes/cp_currents_C
+    signoff sim benches/blocks.toml cp_charge --corner C --out build/pump-codes/cp_charge_C
+
+cp_charge picks the corner's code from the supply. The PFD row comes from pfd_reset and the two path
+rows from retime_match, taken from their runs at each corner on the schematic netlists of commit
+f8444e5 (`signoff sim benches/blocks.toml BENCH --corner C`). Neither bench contains the pump, so
+they were not run again. A later tt run of retime_match gives 0.87 ps for the whole path difference
+where the two path rows add up to 1.16 ps (Block benches, first table).
 
 | Source | tt (ps) | ss (ps) | ff (ps) | Bench |
 |---|---|---|---|---|
-| Pump net charge of an equal 60 ps pair, vctrl 0.35 V | −0.40 | +1.62 | −2.02 | cp_charge |
-| Pump net charge, vctrl 0.20 V | +3.84 | +6.83 | +2.97 | cp_charge |
-| Pump net charge, vctrl 0.50 V | −4.28 | −6.16 | −6.19 | cp_charge |
+| Pump net charge of an equal 60 ps pair, vctrl 0.35 V | −0.15 | +0.94 | +0.13 | cp_charge |
+| Pump net charge, vctrl 0.20 V | +3.99 | +5.59 | +3.62 | cp_charge |
+| Pump net charge, vctrl 0.50 V | −3.96 | −5.74 | −3.25 | cp_charge |
+| Pump net charge at the loop's lock voltage (0.375 / 0.265 / 0.29 V), interpolated | −0.79 | +3.58 | +1.52 | cp_charge |
 | PFD input asymmetry (UP minus DN width at zero offset) | −0.16 | −0.14 | −0.30 | pfd_reset |
 | Replica against retimer | +0.71 | +1.19 | +0.26 | retime_match |
 | REFBUF (pin edge, 100 Ω) against FBBUF (spine far-end edge) | +0.45 | +1.43 | +0.07 | retime_match |
-| Sum at 0.35 V | +0.60 | +4.10 | −2.00 | |
-| Sum, worst of 0.20 and 0.50 V | +4.84 | +9.31 | −6.17 | |
+| Sum at 0.35 V | +0.85 | +3.42 | +0.16 | |
+| Sum at the lock voltage | +0.21 | +6.06 | +1.55 | |
+| Sum, worst of 0.20 and 0.50 V | +4.99 | +8.07 | +3.65 | |
 
-The pump figures include the dump node, which a follower inside sl_cp now holds at the output. The
-pump term dominates away from mid-window, because the UP and DN currents part there (up to 6.7 % at ss, cp_currents). The sum stays within 10 ps at all three
-voltages and every corner, with the least margin at ss near 0.20 V.
+The lock voltages are those of the present loop bench (schematic, separate runs outside CI with
+`signoff sim signoff/scilane.toml loop --corner C`). cp_charge holds its pumps at 0.20, 0.35 and
+0.50 V only, so the lock-voltage row is a straight line between the two nearest of them. A fourth
+pump at the lock voltage in the same deck stops ngspice at the first time point (timestep too small).
+The DC mismatch in cp_currents at the calibrated code, read at the lock voltages, is −0.8, +2.7 and
++1.9 % where the same straight line gives −0.8, +3.2 and +1.9 %, so the interpolated pump term is
+probably about 15 % high at ss.
+
+The pump figures include the dump node, which a follower inside sl_cp holds at the output. The pump
+term dominates away from mid-window, because the UP and DN currents part there (up to 5.7 % at ss at
+code 30, cp_currents). The sum stays within 10 ps at each voltage in the table and every corner,
+with the least margin at ss near 0.20 V, against the specification's 20 ps from the pin to the last
+tap.
 
 ## Sources that were reduced
 
-| Source at ss | Before (ps) | Now (ps) | Change |
+| Source at ss, code 37 | Before (ps) | After (ps) | Change |
 |---|---|---|---|
 | Pump at 0.20 / 0.35 / 0.50 V | +17.1 / +3.3 / −11.9 | +6.8 / +1.6 / −6.2 | follower on the dump node |
 | REFBUF against FBBUF | +3.45 | +1.43 | input stage skewed low |
@@ -40,16 +65,23 @@ capacitance. REFBUF was the second term at ss, where the spine's far-end edge (1
 is much slower than the pin's (12.0 ps). A low switching point in the input stage makes the rising
 delay less dependent on the input edge.
 
-The "before" pump figures come from the same cp_charge deck on the previous sl_cp. The first loop
-measured 5.5 ps (tt), 15.7 ps (ss) and 12.2 ps (ff). With the previous pump and buffer, these benches
-give about 13 ps at ss and 17 ps at ff when interpolated to that loop's lock voltages (0.287 V and
-0.369 V), close to its figures, but about 0 ps at tt against its 5.5 ps. A loop run with the new blocks
-has not been made.
+Both pump columns come from the same cp_charge deck at code 37, the ss code of the loop at that time,
+the "before" column on the previous sl_cp and the "after" column on the sl_cp of commit f8444e5. The
+first loop measured 5.5 ps (tt), 15.7 ps (ss) and 12.2 ps (ff). With the previous pump and buffer,
+these benches give about 13 ps at ss and 17 ps at ff when interpolated to that loop's lock voltages
+(0.287 V and 0.369 V), close to its figures, but about 0 ps at tt against its 5.5 ps.
 
 ## Against the loop
 
-The first clean-clone sign-off of this change measured 13.4 ps (tt, in a run that was still drifting
-after the release), 12.8 ps (ss) and 3.2 ps (ff) from the pin to the last tap. At ss the loop settled
-10 ps early at the PFD, where this budget gives about 6 ps. The difference is the preset buffer's
-leakage into vctrl with pre low, 189 nA at 0.25 V at ss, which the budget above leaves out and the loop
-pays back with a longer DN pulse (doc/failures/lpf-preset-leakage.md). It goes with the new sl_lpf.
+The clean-clone sign-off of commit 359f8cf (schematic, bench loop) measured 4.68 ps at tt (run
+settle), 6.77 ps at ss and 1.13 ps at ff (run settle_event) from the pin to the last tap. That loop
+locked at 391, 273 and 294 mV with the pump codes of its own calibration (36, 34 and 31), so it does
+not yet test the budget above at codes 27, 30 and 51. These figures will be replaced from the next
+sign-off.
+
+The first clean-clone sign-off, of commit f8444e5 with the previous sl_lpf, measured 13.4 ps (tt, in
+a run that was still drifting after the release), 12.8 ps (ss) and 3.2 ps (ff). At ss that loop
+settled 10 ps early at the PFD, where the budget of that time gave about 6 ps. The difference was the
+preset buffer's leakage into vctrl with pre low, 189 nA at 0.25 V at ss, which the budget leaves out
+and the loop paid back with a longer DN pulse (failure note "Static phase error at ss from the preset
+buffer's leakage"). The leakage went with the new sl_lpf.
