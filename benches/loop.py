@@ -18,12 +18,14 @@ sys.path.insert(0, os.path.join(HERE, "behav"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import event_blocks  # noqa: E402
 import measure  # noqa: E402
+import loopcalc  # noqa: E402
+from fit import FILTER_C1, FILTER_C2, FILTER_R  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_DIV = 16
+# pump code of the held open-loop runs; the closed runs take the calibration rule's
 ICP_NOMINAL = 37
-KVCO_NOMINAL = 1.7e9
 CYCLES = 60
 JUDGED = 20
 CORRECTED = 10
@@ -36,12 +38,17 @@ START_ERROR_PS = 10.0
 # The model from the intended start must settle within this over the judged cycles.
 MODEL_START_PP_PS = 2.0
 T_DIVRST = 4e-9
-# The compared feedback edge is the first after this, so the ring and replica have settled and vctrl
-# has relaxed from the supply ramp's kick.
+# The compared feedback edge is the first after this, so the ring and replica have settled.
 T_FIRST = 7e-9
 OPEN_STOP = 11.5e-9
-# vctrl is read this long after the supply ramp for its kick
-T_KICK = 0.5e-9
+# The supply ramp's kicks are read here, just after the ramp, and taken back to its end with the
+# filter's own time constant.
+T_RAMP = 0.2e-9
+T_KICK = 0.3e-9
+KICK_PROBES = ["v(xpll.vctrl)", "v(xpll.xlpf.mid)", "v(xpll.nband)", "v(xpll.pband)"]
+KICK_NAMES = ["vctrl", "mid", "nband", "pband"]
+# The ring's start frequency is timed from here to the release.
+T_RING = 3e-9
 # Largest time step. 5 ps is 50 steps a 4 GHz cycle, but at tt the whole deck stopped with "Timestep
 # too small" after 47 ns at 5 ps, at ss the fallback deck wrote a repeated time point that the
 # waveform reader refuses, and at ff 4 ps and 5 ps stop just after the PFD is released. A run that
@@ -49,7 +56,7 @@ T_KICK = 0.5e-9
 MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
 WINDOW = (0.20, 0.50)
 # Above this the settling run takes the fallback with the event-driven ring and dividers.
-WHOLE_LIMIT_S = 20 * 60
+WHOLE_LIMIT_S = 30 * 60
 RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
 
@@ -57,8 +64,8 @@ BAND = {"tt": 3, "ss": 3, "ff": 5}
 V_GUESS = {"tt": 0.38, "ss": 0.265, "ff": 0.29}
 
 PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.p6)",
-          "v(t1_p6)"]
-NAMES = ["ref", "ref_r", "fb_r", "t4_p0", "i_vdd", "vctrl", "p6", "t1_p6"]
+          "v(t1_p6)", "v(xpll.xlpf.mid)"]
+NAMES = ["ref", "ref_r", "fb_r", "t4_p0", "i_vdd", "vctrl", "p6", "t1_p6", "mid"]
 
 # Static levels of the top level's control pins; band and pump code bits are added per run.
 LEVELS = {"en": 1, "fast": 0, "nsel": 1, "pre": 0, "sel1": 0, "sel0": 0}
@@ -70,9 +77,10 @@ DECK = """\
 .include {netlist}
 .include {top}
 {extra}
-* Supply ramp from 0 V. The band-leg filter caps start at their operating point, found first on sl_bias
-* alone, because they take far longer than one run to charge. The pband cap hangs from vdd, so its start
-* value is taken below 0 V by the supply it will ride up on.
+* Supply ramp from 0 V, because the whole deck has no DC operating point that ngspice finds. The
+* ramp kicks every capacitor that hangs from a rail, so the filter nodes and the band-leg filter caps
+* start at their operating point less the kick that a short deck measured. The pband cap hangs from
+* vdd, so its start value is taken below 0 V by the supply it will ride up on.
 vdd vdd 0 pwl(0 0 200p {{vdd}})
 vss vss 0 0
 
@@ -171,6 +179,36 @@ def reference_edges(first, count, step_cycle=None, step=0.0):
     return np.array(edges)
 
 
+def ramp_kicks(at, volts, bias, r, c1, c2):
+    """Kicks at the supply ramp's end from the nodes read at T_KICK: vctrl and the R-C1 node taken
+    back along their relaxation through R with the charge they share kept, nband and pband as read."""
+    tau = r * c1 * c2 / (c1 + c2)
+    apart = (at["vctrl"] - at["mid"]) * np.exp((T_KICK - T_RAMP) / tau)
+    shared = (c2 * at["vctrl"] + c1 * at["mid"]) / (c1 + c2)
+    return {"vctrl": shared + c1 / (c1 + c2) * apart - volts, "mid": shared - c2 / (c1 + c2) * apart - volts,
+            "nband": at["nband"] - bias["nband"], "pband": at["pband"] - bias["pband"]}
+
+
+def ring_start(t, ring_edges, vctrl, mid, release, curve, stand_in=False):
+    """Start state of a closed deck at its release, and the model's start with its frequency error.
+
+    The ring is timed over its rising edges from T_RING to the release. Where it runs off the curve at
+    the deck's vctrl, both model nodes are moved by that difference over the curve's slope. A deck with
+    the event-driven stand-in takes the curve itself, which the stand-in follows by construction."""
+    edges = np.asarray(ring_edges, dtype=float)
+    edges = edges[(edges >= T_RING) & (edges < release)]
+    if len(edges) < 8:
+        raise RuntimeError(f"{len(edges)} ring edges between {T_RING * 1e9:.1f} ns and the release, 8 needed")
+    timed = (len(edges) - 1) / (edges[-1] - edges[0])
+    v = float(np.interp(release, t, vctrl))
+    node = float(np.interp(release, t, mid))
+    on_curve = float(np.polyval(curve, v))
+    ring = on_curve if stand_in else timed
+    shift = (ring - on_curve) / float(np.polyval(np.polyder(curve), v))
+    return {"vctrl": v + shift, "vc1": node + shift, "deck_vctrl": v, "deck_vc1": node, "timed": timed,
+            "ring": ring, "on_curve": on_curve, "model": float(np.polyval(curve, v + shift))}
+
+
 class StepStall(Exception):
     """ngspice stopped with 'Timestep too small'."""
 
@@ -182,8 +220,11 @@ class Bench:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.rscale = float(os.environ["SIGNOFF_RSCALE"])
+        self.cscale = float(os.environ["SIGNOFF_CSCALE"])
         self.dir = os.environ["SIGNOFF_DIR"]
         self.band = args.band if args.band is not None else BAND[self.corner]
+        self.kicks = {"vctrl": 0.0, "mid": 0.0, "nband": 0.0, "pband": 0.0}
         self.whole = args.whole
         self.icp = ICP_NOMINAL
         self.log = open(os.path.join(self.dir, "loop_runs.log"), "a")
@@ -227,17 +268,21 @@ class Bench:
             raise RuntimeError(f"sl_pll port {port} has no level in the loop bench")
         return ramp if LEVELS[port] else "0"
 
-    def write_deck(self, name, vctrl, ref_edges, tstop, hold_release=None, mid=None, extra="",
-                   netlist=None, top=None, maxstep="4p"):
+    def write_deck(self, name, volts, ref_edges, tstop, hold_release=None, extra="", netlist=None, top=None,
+                   maxstep="4p", probes_used=None, kicks=None):
+        """Deck whose filter nodes reach volts once the supply ramp has kicked them, with nband and
+        pband at sl_bias's operating point."""
+        kicks = kicks or self.kicks
         controls, loads = self.controls(hold_release)
         text = DECK.format(
             corner=self.corner, title=name, header=self.header, netlist=netlist or self.netlist,
             top=top or os.path.join(self.root, "analog", "sl_pll.sp"),
             extra=extra, reference=reference_source(ref_edges, self.vdd),
             controls=controls, ports=" ".join(self.pll_ports), loads=loads,
-            vctrl=f"{vctrl:.6f}", mid=f"{vctrl if mid is None else mid:.6f}",
-            nband=f"{self.nband:.6f}", pband=f"{self.pband - self.vdd:.6f}", tstop=f"{tstop:.6e}",
-            maxstep=maxstep, wave=f"{name}.txt", probes=" ".join(probes(top is None)))
+            vctrl=f"{volts - kicks['vctrl']:.6f}", mid=f"{volts - kicks['mid']:.6f}",
+            nband=f"{self.nband - kicks['nband']:.6f}",
+            pband=f"{self.pband - kicks['pband'] - self.vdd:.6f}", tstop=f"{tstop:.6e}",
+            maxstep=maxstep, wave=f"{name}.txt", probes=" ".join(probes_used or probes(top is None)))
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(text)
@@ -256,7 +301,7 @@ class Bench:
                     raise RuntimeError(str(stall)) from None
                 self.note(f"{stall}; run {name} again with the step capped at {steps[attempt + 1]}")
 
-    def simulate_once(self, name, *args, **kwargs):
+    def simulate_once(self, name, *args, names=NAMES, **kwargs):
         deck = self.write_deck(name, *args, **kwargs)
         logpath = os.path.join(self.dir, f"{name}.log")
         wall = time.time()
@@ -273,7 +318,7 @@ class Bench:
         if result.returncode != 0 or bad or not used:
             why = bad.group(0) if bad else f"exit {result.returncode}"
             raise RuntimeError(f"ngspice run {name} failed ({why}); see {logpath}")
-        wave = measure.load_wrdata(os.path.join(self.dir, f"{name}.txt"), NAMES)
+        wave = measure.load_wrdata(os.path.join(self.dir, f"{name}.txt"), names)
         self.note(f"cpu: run {name}, {cpu:.0f} s for {kwargs.get('tstop', args[2]) * 1e9:.1f} ns, "
                   f"{len(wave[0])} time points at a {kwargs['maxstep']} cap, wall {time.time() - wall:.0f} s")
         return wave, cpu
@@ -300,9 +345,11 @@ class Bench:
         self.note(f"sl_bias operating point: nband {self.nband:.4f} V, pband {self.pband:.4f} V")
 
     def open_run(self, name, vctrl):
-        """Ring frequency and the first retimed feedback edge with the PFD held, with the filter at a
-        given voltage."""
-        wave, cpu = self.simulate(name, vctrl - self.kick, reference_edges(1e-9, 3), OPEN_STOP, mid=vctrl)
+        """Ring frequency and the first retimed feedback edge with the PFD held, with both filter
+        nodes at a given voltage. The frequency is also timed over each half of the window, so that a
+        creep of the ring shows."""
+        kicks = self.kick_run(vctrl, label=f"kick_{name}")
+        wave, cpu = self.simulate(name, vctrl, reference_edges(1e-9, 3), OPEN_STOP, kicks=kicks)
         taps = self.edges(wave, "t4_p0", after=T_DIVRST)
         if len(taps) < 10:
             raise RuntimeError(f"the ring did not run in {name}")
@@ -311,47 +358,61 @@ class Bench:
             raise RuntimeError(f"no retimed feedback edge in {name}")
         t, signals = wave
         held = float(np.mean(signals["vctrl"][t > T_DIVRST]))
-        kick = float(np.interp(T_KICK, t, signals["vctrl"])) - (vctrl - self.kick)
+        half = len(taps) // 2
+        early = half / (taps[half] - taps[0])
+        late = (len(taps) - 1 - half) / (taps[-1] - taps[half])
         return {"freq": (len(taps) - 1) / (taps[-1] - taps[0]), "fb": float(fb[0]), "held": held,
-                "kick": kick, "cpu": cpu, "span": OPEN_STOP}
+                "creep": late - early, "cpu": cpu, "span": OPEN_STOP}
 
-    def kick_run(self, volts):
-        """Step of vctrl from the supply ramp, read T_KICK after the start with both filter nodes
-        at volts."""
-        wave, _ = self.simulate("kick", volts, reference_edges(1e-9, 3), T_KICK + 0.1e-9, mid=volts)
+    def ramp_end(self, name, volts, kicks, **deck):
+        """Both filter nodes at the supply ramp's end, and nband and pband just after it, in a short deck
+        started with the given compensation.
+
+        vctrl relaxes toward the R-C1 node through R with C2 from the ramp on, so the two are taken back
+        from T_KICK to the ramp's end with that time constant, keeping the charge they share."""
+        wave, _ = self.simulate(name, volts, reference_edges(1e-9, 3), T_KICK + 0.1e-9, probes_used=KICK_PROBES,
+                                names=KICK_NAMES, kicks=kicks, **deck)
         t, signals = wave
-        kick = float(np.interp(T_KICK, t, signals["vctrl"])) - volts
-        self.note(f"supply-ramp kick on vctrl: {1e3 * kick:+.2f} mV at {volts:.4f} V")
-        return kick
+        at = {node: float(np.interp(T_KICK, t, signals[node])) for node in KICK_NAMES}
+        return ramp_kicks(at, volts, {"nband": self.nband, "pband": self.pband}, FILTER_R * self.rscale,
+                          FILTER_C1 * self.cscale, FILTER_C2 * self.cscale)
+
+    def kick_run(self, volts, label="kick", **deck):
+        """Kicks of the supply ramp on both filter nodes and the band-leg filter caps, as compensation
+        for the decks' initial conditions at volts.
+
+        The kick on vctrl depends on where vctrl starts (about -12 mV at tt, and a tenth of a mV more for
+        each mV lower), so a second deck started with the first compensation measures what is left,
+        and that is added. nband and pband keep their kick, because the band-leg filter relaxes over
+        tens of us and the ring's frequency follows them closely."""
+        first = self.ramp_end(label, volts, dict.fromkeys(KICK_NAMES, 0.0), **deck)
+        left = self.ramp_end(f"{label}_check", volts, first, **deck)
+        kicks = {node: first[node] + left[node] for node in KICK_NAMES}
+        self.note(f"supply-ramp kicks at {volts:.4f} V (runs {label} and {label}_check, at the ramp's end): "
+                  + ", ".join(f"{node} {1e3 * kicks[node]:+.3f} mV ({1e3 * left[node]:+.3f} left after the "
+                              f"first)" for node in KICK_NAMES))
+        return kicks
 
     def lock_voltage(self):
         """Lock voltage of the filter from three open-loop runs around a guess.
 
-        The supply ramp kicks vctrl away from the R-C1 node, and it then relaxes back through R over
-        a few ns, while the ring is timed. A short deck first measures the kick, and every round
-        starts vctrl that much away, so that it sits near the R-C1 node from the ramp on.
-
-        The kick is not quite the same at every voltage, so vctrl settles up to a mV from the R-C1
-        node it was started with. The ring's curve is therefore fitted against the mean vctrl while it
-        is timed, and the closed runs set the R-C1 node where that mean lands on the lock voltage.
-        Fitted against the R-C1 node instead, the lock voltage at tt came out 0.48 mV above the vctrl
-        at which the settling run of commit 80cc78e settled, while the held fit lands within 0.05 mV."""
+        Every run starts with the supply ramp's kicks, measured at its own voltage, taken out of its
+        initial conditions, so both filter nodes sit at the run's voltage from the ramp's end and
+        nband and pband at their operating point. The ring's curve is fitted against the mean vctrl
+        while timed, and the closed runs start both filter nodes at the lock voltage."""
         target = N_DIV * F_REF
         guess = V_GUESS[self.corner]
-        self.kick = self.kick_run(guess)
         for attempt in range(5):
             points = [guess - 0.02, guess, guess + 0.02]
-            started = self.kick
             with concurrent.futures.ThreadPoolExecutor(3) as pool:
                 runs = list(pool.map(lambda item: self.open_run(f"open{attempt}_{item[0]}", item[1]),
                                      enumerate(points)))
             freqs = [run["freq"] for run in runs]
             held = [run["held"] for run in runs]
             for volts, run in zip(points, runs):
-                self.note(f"open loop: band {self.band}, R-C1 node {volts:.4f} V, vctrl {volts - self.kick:.4f} V "
-                          f"at the start, {run['held']:.4f} V held, kick {1e3 * run['kick']:+.2f} mV, "
-                          f"{run['freq'] / 1e9:.5f} GHz, first retimed edge {run['fb'] * 1e9:.4f} ns")
-            self.kick = float(np.mean([run["kick"] for run in runs]))
+                self.note(f"open loop: band {self.band}, filter started at {volts:.4f} V, {run['held']:.5f} V "
+                          f"held, {run['freq'] / 1e9:.5f} GHz, second half less first {run['creep'] / 1e6:+.3f} "
+                          f"MHz, first retimed edge {run['fb'] * 1e9:.4f} ns")
             slope = (freqs[2] - freqs[0]) / (held[2] - held[0])
             if slope <= 0 or held[2] <= held[0]:
                 raise RuntimeError("the ring's frequency does not rise with vctrl")
@@ -360,8 +421,6 @@ class Bench:
             real = [r.real for r in roots if abs(r.imag) < 1e-12]
             volts = min(real, key=lambda r: abs(r - guess)) if real else guess + (target - freqs[1]) / slope
             if abs(volts - guess) <= 0.025:
-                # the closed runs start as this round did
-                self.kick = started
                 self.open_middle = f"open{attempt}_1"
                 self.curve = fit
                 self.curve_points = (held, freqs)
@@ -438,12 +497,12 @@ class Bench:
         index = int(np.argmin(np.abs(edges + self.ref_delay - (first_fb - START_ERROR_PS * 1e-12))))
         return edges, index
 
-    def settling_run(self, name, netlist=None, extra="", top=None, first_fb=None, steps=None):
+    def settling_run(self, name, netlist=None, extra="", top=None, first_fb=None, steps=None, kicks=None):
         edges, index = self.aimed_reference(first_fb, CYCLES + 8)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
         tstop = release + (CYCLES + 0.5) * T_REF
-        wave, cpu = self.simulate(name, self.vstart - self.kick, edges, tstop, hold_release=release,
-                                  mid=self.vstart, netlist=netlist, extra=extra, top=top, steps=steps)
+        wave, cpu = self.simulate(name, self.vstart, edges, tstop, hold_release=release,
+                                  netlist=netlist, extra=extra, top=top, steps=steps, kicks=kicks)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def step_run(self, name):
@@ -452,8 +511,7 @@ class Bench:
         edges, _ = self.aimed_reference(self.first_fb, self.step_cycle + STEP_AFTER + 8, step_at)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
         tstop = edges[step_at + STEP_AFTER] + self.ref_delay + 0.6 * T_REF
-        wave, cpu = self.simulate(name, self.vstart - self.kick, edges, tstop, hold_release=release,
-                                  mid=self.vstart)
+        wave, cpu = self.simulate(name, self.vstart, edges, tstop, hold_release=release)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def reference_delay(self):
@@ -478,20 +536,38 @@ class Bench:
 
     # model
 
-    def model_params(self):
-        """Model parameters for this loop: the band curve of the open-loop runs, the pump at its code,
-        the PFD and the path delays."""
-        folder = os.path.join(self.dir, "fit")
+    def fit(self, name, parts, *options):
+        """Parameters from model/fit.py in a folder of this run."""
+        folder = os.path.join(self.dir, name)
         command = [sys.executable, os.path.join(self.root, "model", "fit.py"), "--corner", self.corner,
-                   "--out", folder, "--parts", "pump,pfd,delays", "--code", str(self.icp), "--jobs", "2"]
-        wall = time.time()
+                   "--out", folder, "--parts", parts, "--jobs", "2", *options]
         result = subprocess.run(command, cwd=self.root, capture_output=True, text=True, check=False)
-        with open(os.path.join(self.dir, "fit.log"), "w") as handle:
+        with open(os.path.join(self.dir, f"{name}.log"), "w") as handle:
             handle.write(result.stdout + result.stderr)
         path = os.path.join(folder, "params.json")
         if result.returncode != 0 or not os.path.isfile(path):
-            raise RuntimeError("the pump, PFD and delay fits failed; see fit.log")
-        params = json.load(open(path))
+            raise RuntimeError(f"the fits {parts} failed; see {name}.log")
+        return json.load(open(path))
+
+    def calibration_code(self, band):
+        """Pump code by the calibration rule: the band counted at vlo and vhi on its curve over the
+        pump's window, icp = N k / span, as the logic sets it on a part at this corner."""
+        params = self.fit(f"fit_band{band}", "ring,bias,pump", "--bands", str(band))
+        ring = loopcalc.Ring(params, bands=[band])
+        vlo, vhi = params["bias"]["vlo"], params["bias"]["vhi"]
+        low, high = ring.frequency(band, vlo), ring.frequency(band, vhi)
+        span = loopcalc.count(high) - loopcalc.count(low)
+        code = loopcalc.icp_code(N_DIV, span)
+        self.note(f"calibration rule at band {band} (runs ring_b{band}, bias, pump_dc): {low / 1e9:.4f} GHz at vlo "
+                  f"{vlo:.4f} V, {high / 1e9:.4f} GHz at vhi {vhi:.4f} V, span {span} counts, icp = {N_DIV} x "
+                  f"{loopcalc.K_GAIN} / {span} = {code}")
+        return code
+
+    def model_params(self):
+        """Model parameters for this loop: the band curve of the open-loop runs, and the pump, the PFD,
+        the charge through both at the lock voltage and the path delays at the loop's code."""
+        wall = time.time()
+        params = self.fit("fit", "pump,pfd,delays,charge", "--code", str(self.icp), "--volts", f"{self.vlock:.6f}")
         params["ring"] = {"bands": {str(self.band): {"v": [float(v) for v in self.curve_points[0]],
                                                      "f": [float(f) for f in self.curve_points[1]]}},
                           "coef": {str(self.band): [float(c) for c in self.curve]}}
@@ -499,14 +575,32 @@ class Bench:
         path = os.path.join(self.dir, "model_params.json")
         with open(path, "w") as handle:
             json.dump(params, handle, indent=1)
-        self.note(f"fits for the model: pump at code {self.icp}, PFD and delays in {time.time() - wall:.0f} s "
-                  f"wall; the ring's band curve from the open-loop runs")
+        self.note(f"fits for the model: pump, PFD, charge through both and delays at code {self.icp} in "
+                  f"{time.time() - wall:.0f} s wall; the ring's band curve from the open-loop runs")
         return path
 
-    def model_run(self, params, start_error, cycles, step_cycle=None):
+    def start_state(self, run, name, stand_in=False):
+        """The deck's state at the release and the model's start from it (ring_start)."""
+        t, signals = run["wave"]
+        start = ring_start(t, self.edges(run["wave"], "t4_p0"), signals["vctrl"], signals["mid"], run["release"],
+                           self.curve, stand_in)
+        target = N_DIV * F_REF
+        self.note(f"run {name}: at the release vctrl {start['deck_vctrl']:.5f} V, R-C1 node {start['deck_vc1']:.5f} "
+                  f"V; ring timed from {T_RING * 1e9:.1f} ns {(start['timed'] - target) / 1e6:+.3f} MHz from "
+                  f"{target / 1e9:.1f} GHz, the open-loop curve {(start['on_curve'] - target) / 1e6:+.3f} MHz at that "
+                  f"vctrl; deck's start frequency error {(start['ring'] - target) / 1e6:+.3f} MHz"
+                  + (" (the stand-in's curve)" if stand_in else " (timed)")
+                  + f"; the model starts {1e3 * (start['vctrl'] - start['deck_vctrl']):+.3f} mV from the deck, start "
+                  f"frequency error {(start['model'] - target) / 1e6:+.3f} MHz")
+        start["deck_mhz"] = (start["ring"] - target) / 1e6
+        start["model_mhz"] = (start["model"] - target) / 1e6
+        return start
+
+    def model_run(self, params, start_error, cycles, step_cycle=None, start=None):
         import run_model  # noqa: E402
-        return run_model.run_model(params, band=self.band, icp=self.icp, n=N_DIV, vctrl=self.vlock,
-                                   vc1=self.vlock, start_error=float(start_error), cycles=cycles,
+        vctrl, vc1 = (start["vctrl"], start["vc1"]) if start else (self.vlock, self.vlock)
+        return run_model.run_model(params, band=self.band, icp=self.icp, n=N_DIV, vctrl=vctrl,
+                                   vc1=vc1, start_error=float(start_error), cycles=cycles,
                                    freq_step=FREQ_STEP if step_cycle is not None else 0.0,
                                    step_cycle=step_cycle or 0, run_dir=os.path.join(self.dir, "model"))
 
@@ -516,12 +610,20 @@ class Bench:
         self.note(f"loop bench at {self.corner}: schematic, N {N_DIV}, max step "
                   f"{MAX_STEP[self.corner][0]} ({MAX_STEP[self.corner][1]} for a run that stops)")
         self.bias_point()
-        self.vlock = self.lock_voltage()
-        self.icp = int(np.clip(round(ICP_NOMINAL * KVCO_NOMINAL / self.kvco), 1, 63))
+        preset = self.band
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            searched = pool.submit(self.lock_voltage)
+            calibrated = pool.submit(self.calibration_code, preset)
+            self.vlock = searched.result()
+            self.icp = calibrated.result()
+        if self.band != preset:
+            self.icp = self.calibration_code(self.band)
+        # the closed runs' own kicks, at their start and with the pump's code
+        self.kicks = self.kick_run(self.vstart)
         self.note(f"lock voltage {self.vlock:.4f} V in band {self.band} (open-loop interpolation against the "
-                  f"mean vctrl while timed), Kvco {self.kvco / 1e9:.3f} GHz/V, so icp {self.icp} keeps the "
-                  f"nominal loop gain; first retimed edge at the lock voltage {self.first_fb * 1e9:.4f} ns "
-                  f"(interpolated); closed runs start with the R-C1 node at {self.vstart:.4f} V")
+                  f"mean vctrl while timed), Kvco {self.kvco / 1e9:.3f} GHz/V, icp {self.icp} by the calibration "
+                  f"rule; first retimed edge at the lock voltage {self.first_fb * 1e9:.4f} ns "
+                  f"(interpolated); closed runs start with both filter nodes at {self.vstart:.4f} V")
         if not WINDOW[0] <= self.vlock <= WINDOW[1]:
             self.note(f"lock voltage lies outside the control window {WINDOW}")
         self.reference_delay()
@@ -570,16 +672,16 @@ class Bench:
     def fallback_settling(self):
         netlist, extra, top = self.fallback_netlist()
         steps = []
-        wave, _ = self.simulate("open_event", self.vstart - self.kick, reference_edges(1e-9, 3), OPEN_STOP,
-                                mid=self.vstart,
-                                netlist=netlist, extra=extra, top=top, used=steps)
+        kicks = self.kick_run(self.vstart, label="kick_event", netlist=netlist, extra=extra, top=top)
+        wave, _ = self.simulate("open_event", self.vstart, reference_edges(1e-9, 3), OPEN_STOP,
+                                netlist=netlist, extra=extra, top=top, used=steps, kicks=kicks)
         fb = self.edges(wave, "fb_r", after=T_FIRST)
         if len(fb) < 1:
             raise RuntimeError("no retimed feedback edge in open_event")
         self.note(f"event-driven ring: first retimed edge {fb[0] * 1e9:.4f} ns at the lock voltage")
         # a stand-in deck that needed the second step in the open run takes it from the start
         return self.settling_run("settle_event", netlist=netlist, extra=extra, top=top,
-                                 first_fb=float(fb[0]), steps=tuple(steps))
+                                 first_fb=float(fb[0]), steps=tuple(steps), kicks=kicks)
 
     def report(self, settle, step, params, fallback):
         settle_name = "settle_event" if fallback else "settle"
@@ -593,6 +695,9 @@ class Bench:
         t0 = t1 - JUDGED * T_REF
         lock_pp = measure.lock_pp_ps(errors, JUDGED)
         settled = float(np.mean(errors[first:CYCLES]))
+        drift = measure.drift_ps_per_cycle(errors, JUDGED)
+        settle_start = self.start_state(settle, settle_name, stand_in=fallback)
+        step_start = self.start_state(step, "step")
         spe = measure.spe_ps(pin[:CYCLES], tap, JUDGED)
         self.note(f"run {settle_name}: start error {errors[0] * 1e12:.2f} ps at the PFD, "
                   f"{(errors[0] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps; "
@@ -613,18 +718,24 @@ class Bench:
             count_run = correction_run = "settle (whole loop on transistors)"
 
         import compare  # noqa: E402
+        # the model from the settling run's start, for its settled error beside the transistors'
+        model_settle = self.model_run(params, errors[0], CYCLES, start=settle_start)
+        model_settled = float(np.mean(model_settle.error[first:CYCLES]))
+        self.note(f"model {settle_name}: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_settle.error))
+        self.note(f"run {settle_name}: errors " + " ".join(f"{e * 1e12:.2f}" for e in errors))
+        self.note(f"settled error at the PFD over the last {JUDGED} cycles: transistors {settled * 1e12:.3f} ps "
+                  f"(run {settle_name}), model {model_settled * 1e12:.3f} ps from the same start; drift of the "
+                  f"transistors' error {drift:+.4f} ps a cycle")
         if fallback:
-            model_phase = self.model_run(params, step_errors[0], CORRECTED + 1)
+            model_phase = self.model_run(params, step_errors[0], CORRECTED + 1, start=step_start)
             agree_phase = compare.agree_pct(model_phase.error, step_errors[:CORRECTED + 1])
             phase_run = "step, first ten cycles"
             self.note("model step: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_phase.error))
         else:
-            model_settle = self.model_run(params, errors[0], CYCLES)
             agree_phase = compare.agree_pct(model_settle.error, errors)
-            self.note("model settle: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_settle.error))
-            self.note("run settle: errors " + " ".join(f"{e * 1e12:.2f}" for e in errors))
             phase_run = "settle"
-        model_step = self.model_run(params, step_errors[0], self.step_cycle + STEP_AFTER + 1, self.step_cycle)
+        model_step = self.model_run(params, step_errors[0], self.step_cycle + STEP_AFTER + 1, self.step_cycle,
+                                    start=step_start)
         # vctrl half a period after each reference edge, where the pump's pulses are over
         v_step = self.vctrl_at(step, step_ref + T_REF / 2)
         agree_freq = compare.frequency_step_pct(model_step.vctrl_mid, v_step, self.step_cycle)
@@ -659,7 +770,13 @@ class Bench:
             print(f"power_mw = {power:.3f}")
             print(f"spur_dbc = {spur:.2f}")
         print(f"start_err_ps = {(errors[0] - settled) * 1e12:.2f}")
+        print(f"drift_ps_cycle = {drift:.4f}")
+        print(f"start_freq_mhz = {settle_start['deck_mhz']:.3f}")
+        print(f"start_freq_model_mhz = {settle_start['model_mhz']:.3f}")
+        print(f"step_start_freq_mhz = {step_start['deck_mhz']:.3f}")
+        print(f"step_start_freq_model_mhz = {step_start['model_mhz']:.3f}")
         print(f"settled_err_ps = {settled * 1e12:.2f}")
+        print(f"model_settled_err_ps = {model_settled * 1e12:.2f}")
         print(f"vlock_mv = {1e3 * self.vlock:.2f}")
         print(f"icp_code = {self.icp}")
         print(f"ngspice_cpu_s = {self.cpu_total:.0f}")

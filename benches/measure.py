@@ -131,6 +131,12 @@ def lock_pp_ps(errors, last=20):
     return float(np.ptp(_last(errors, last, "lock_pp_ps"))) * 1e12
 
 
+def drift_ps_per_cycle(errors, last=20):
+    """Slope of a straight line through the last `last` errors, in ps a cycle."""
+    judged = _last(errors, last, "drift_ps_per_cycle")
+    return float(np.polyfit(np.arange(len(judged)), judged, 1)[0]) * 1e12
+
+
 def count_err(osc_edges, ref_edges, n, first, last):
     """Worst deviation from n of oscillator cycles per reference cycle j = first .. last - 1.
 

@@ -16,6 +16,8 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 BANDS = range(8)
 PARTS = ("ring", "pump", "pfd", "delays", "bias")
+# the charge run through the PFD needs the loop's lock voltage, so only the loop bench asks for it
+LOOP_PARTS = ("charge",)
 
 CORNERS = {
     "tt": {"vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
@@ -32,6 +34,10 @@ FILTER_C2 = 1e-12
 MATCH = 0.10
 PAIR_WIDTH = 60e-12
 PAIR_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
+# Input offsets of the charge run through sl_pfd and sl_cp, fb later than ref when positive. The run
+# stops with "Timestep too small" at a 5 ps cap at ff, and is then run again at 2 ps.
+CHARGE_OFFSETS = (-15e-12, 0.0, 15e-12)
+CHARGE_STEPS = ("5p", "2p")
 # The filter's leakage changes by decades over the window, so the tables take a finer grid.
 TABLE_POINTS = tuple(round(0.10 + 0.02 * k, 3) for k in range(26))
 WIRE = "{0.15f*wscale}"
@@ -225,7 +231,7 @@ def pump_instance(cells, name, switches, code, out):
 
 
 class Fit:
-    def __init__(self, corner, out, header, netlist, jobs=2, code=None, log=None):
+    def __init__(self, corner, out, header, netlist, jobs=2, code=None, log=None, volts=None):
         if corner not in CORNERS:
             raise FitError(f"unknown corner {corner}")
         self.corner = corner
@@ -236,6 +242,8 @@ class Fit:
         self.cells = Cells(netlist)
         self.jobs = max(1, jobs)
         self.code = code if code is not None else LOOP_CODE[corner]
+        # operating point of the charge run, the loop's lock voltage
+        self.volts = volts
         self.vdd = self.conditions["vdd"]
         self.log = log
         self.runs = {}
@@ -366,6 +374,66 @@ class Fit:
         self.note("pump: net charge of an equal 60 ps pair, third cycle, leakage included (run pump_pair): "
                   + ", ".join(f"{q * 1e15:+.3f} fC at {v:.2f} V" for v, q in zip(PAIR_POINTS, charge)))
         return charge
+
+    def charge(self):
+        """Net charge into the filter per reference cycle through sl_pfd and sl_cp at the loop's code
+        and lock voltage, for an input offset of each sign and none. The slopes are the charge that a
+        short UP or DN pulse carries, which is not the DC current, and the charge at no offset holds
+        the pair's mismatch and the PFD's skew together."""
+        if self.volts is None:
+            raise FitError("charge: the run needs the loop's lock voltage")
+        lines = [
+            "vdd vdd 0 {vdd}",
+            "von on 0 {vdd}",
+            "voff off 0 0",
+            sources(self.vdd, {"en": 1, "fast": 0}),
+            bias_instance(self.cells)]
+        names = []
+        for k, offset in enumerate(CHARGE_OFFSETS):
+            lines += [
+                f"vref{k} refs{k} 0 pulse(0 {{vdd}} 1n 20p 20p {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})",
+                f"rref{k} refs{k} ref{k} 1k",
+                f"vfb{k} fbs{k} 0 pulse(0 {{vdd}} {1e-9 + offset:.5e} 20p 20p {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})",
+                f"rfb{k} fbs{k} fb{k} 1k",
+                self.cells.instance(f"xpfd{k}", "sl_pfd", {
+                    "vdd": "vdd", "vss": "0", "ref": f"ref{k}", "fb": f"fb{k}", "hold": "off", "up": f"up{k}",
+                    "upb": f"upb{k}", "dn": f"dn{k}", "dnb": f"dnb{k}"}),
+                pump_instance(self.cells, f"xcp{k}", (f"up{k}", f"upb{k}", f"dn{k}", f"dnb{k}"), self.code, f"o{k}"),
+                f"vm{k} o{k} vc{k} 0",
+                lpf_instance(self.cells, f"xlpf{k}", f"vc{k}"),
+                f"vhold{k} hold{k} 0 {self.volts:.6f}",
+                f"rhold{k} hold{k} vc{k} 100k"]
+            lines += [f"Cw_{net}{k} {net}{k} 0 {WIRE}" for net in ("ref", "fb", "up", "upb", "dn", "dnb")]
+            names.append(f"i(vm{k})")
+        body = "\n".join(lines + [f"Cw_{net} {net} 0 {WIRE}" for net in ("nbias", "pbias", "nband", "pband")])
+        stop = 1e-9 + 1.9 * T_REF
+        for attempt, step in enumerate(CHARGE_STEPS):
+            control = "\n".join([f"tran 1p {stop:.4e} 0 {step}", "wrdata charge.txt " + " ".join(names)])
+            try:
+                folder, _ = self.simulate("charge", self.deck(f"Pump charge through the PFD at code {self.code}",
+                                                              body, control))
+                break
+            except FitError as stopped:
+                if "timestep too small" not in str(stopped).lower() or attempt + 1 == len(CHARGE_STEPS):
+                    raise
+                self.note(f"charge stopped at a {step} step; run again at {CHARGE_STEPS[attempt + 1]}")
+        t, currents = read_wave(os.path.join(folder, "charge.txt"), len(CHARGE_OFFSETS))
+        # second cycle, one whole period from just before it
+        start = 1e-9 + T_REF - 0.1e-9
+        span = (t >= start) & (t <= start + T_REF)
+        if span.sum() < 10:
+            raise FitError("charge: too few points over the second cycle")
+        charge = [integral(t[span], current[span]) for current in currents]
+        early, none, late = charge
+        offset = CHARGE_OFFSETS[2]
+        fitted = {"q0_c": none, "g_up_a": (late - none) / offset, "g_dn_a": (none - early) / offset}
+        if fitted["g_up_a"] <= 0 or fitted["g_dn_a"] <= 0:
+            raise FitError(f"charge: the pump's charge does not follow the input offset ({charge})")
+        self.note(f"pump through the PFD at code {self.code}, {self.volts:.4f} V (run charge): "
+                  + ", ".join(f"{q * 1e15:+.4f} fC at {o * 1e12:+.0f} ps" for o, q in zip(CHARGE_OFFSETS, charge))
+                  + f", so a short UP pulse carries {fitted['g_up_a'] * 1e6:.2f} uA and a short DN pulse "
+                  f"{fitted['g_dn_a'] * 1e6:.2f} uA")
+        return fitted
 
     # phase detector
 
@@ -602,7 +670,7 @@ class Fit:
     # whole fit
 
     def run(self, parts, bands):
-        unknown = set(parts) - set(PARTS)
+        unknown = set(parts) - set(PARTS) - set(LOOP_PARTS)
         if unknown:
             raise FitError(f"unknown parts: {', '.join(sorted(unknown))}")
         params = {"corner": self.corner, "vdd": self.vdd, "temp": self.conditions["temp"],
@@ -652,6 +720,8 @@ class Fit:
         if "delays" in parts:
             tasks["path"] = self.path
             tasks["div"] = self.divider
+        if "charge" in parts:
+            tasks["charge"] = self.charge
         done = self.in_parallel(tasks)
 
         if "ring" in parts:
@@ -671,6 +741,15 @@ class Fit:
             params["pump"]["q_pair"] = list(np.interp(TABLE_POINTS, PAIR_POINTS, done["pump_pair"]))
         if "pfd" in parts:
             params["pfd"] = done["pfd"]
+        if "charge" in parts:
+            if "pump" not in parts or "pfd" not in parts:
+                raise FitError("charge: the pump and PFD fits must run with it")
+            params["pump"].update(short_pulse(params, done["charge"], self.volts))
+            params["pfd"]["skew_s"] = params["pump"]["skew_s"]
+            self.note(f"pump: short pulses at {params['pump']['k_up']:.3f} (UP) and {params['pump']['k_dn']:.3f} "
+                      f"(DN) of the DC current at {self.volts:.4f} V; the PFD's skew taken as "
+                      f"{params['pfd']['skew_s'] * 1e12:+.3f} ps so that the model's charge at no offset is "
+                      f"{done['charge']['q0_c'] * 1e15:+.4f} fC (run charge)")
         if "delays" in parts:
             path = done["path"]
             params["delays"] = {"div_s": done["div"], "retime_s": path["retime_s"],
@@ -682,6 +761,29 @@ class Fit:
         self.note("cpu of the runs: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in self.runs.items()))
         self.note(f"parameters written to {path}")
         return params
+
+
+def short_pulse(params, charge, volts):
+    """The model's short-pulse factors on the DC currents and an effective PFD skew, so that its
+    charge per cycle at the lock voltage follows the charge run: the slopes on each side, and the
+    charge at no offset, which the pair's table and the skew give together.
+
+    In the model a skew s > 0 holds DN back by s, so UP runs alone for s before the pair; s < 0 holds
+    UP back."""
+    pump = params["pump"]
+    v = np.asarray(pump["v"], dtype=float)
+    i_up = float(np.interp(volts, v, pump["i_up"]))
+    i_dn = float(np.interp(volts, v, pump["i_dn"]))
+    q_pair = float(np.interp(volts, v, pump["q_pair"]))
+    if i_up <= 0 or i_dn <= 0:
+        raise FitError(f"pump: no DC current at {volts:.4f} V")
+    reset = params["pfd"]["reset_s"]
+    k_up, k_dn = charge["g_up_a"] / i_up, charge["g_dn_a"] / i_dn
+    # charge of the pair state alone, as the model computes it
+    pair = q_pair + (reset - PAIR_WIDTH) * (i_up - i_dn)
+    rest = charge["q0_c"] - pair
+    skew = rest / (k_up * i_up) if rest >= 0 else rest / (k_dn * i_dn)
+    return {"k_up": k_up, "k_dn": k_dn, "skew_s": skew, "charge_v": volts, "q0_c": charge["q0_c"]}
 
 
 def matched_window(v, i_up, i_dn, tolerance):
@@ -726,10 +828,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
     parser.add_argument("--out", required=True, help="run folder")
-    parser.add_argument("--parts", default=",".join(PARTS), help="any of " + ",".join(PARTS))
+    parser.add_argument("--parts", default=",".join(PARTS), help="any of " + ",".join(PARTS + LOOP_PARTS))
     parser.add_argument("--bands", type=parse_bands, default=list(BANDS), help="band range, as 0-7")
     parser.add_argument("--code", type=int, help="pump code (default: the loop's code at the corner)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    parser.add_argument("--volts", type=float, help="lock voltage for the charge run (V)")
     args = parser.parse_args()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -738,7 +841,8 @@ def main():
               file=sys.stderr)
         return 1
     try:
-        Fit(args.corner, args.out, header, netlist, args.jobs, args.code).run(args.parts.split(","), args.bands)
+        Fit(args.corner, args.out, header, netlist, args.jobs, args.code, volts=args.volts).run(
+            args.parts.split(","), args.bands)
     except FitError as failure:
         print(f"fit failed: {failure}", file=sys.stderr)
         return 1

@@ -73,9 +73,9 @@ class Ring:
     nearest points is used, because one quadratic over the whole window misses the flat foot
     of the curve at its low end."""
 
-    def __init__(self, params):
+    def __init__(self, params, bands=range(8)):
         self.tables = {}
-        for band in range(8):
+        for band in bands:
             v = series(params, f"ring.bands.{band}.v")
             f = series(params, f"ring.bands.{band}.f", len(v))
             if len(v) < 3 or np.any(np.diff(v) <= 0):

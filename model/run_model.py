@@ -91,6 +91,12 @@ def include_text(params):
         if number(params, name) <= 0:
             raise ValueError(f"{name} must be positive")
 
+    # A short pulse carries the DC current where no charge run through the PFD was fitted (bench model).
+    pump = field(params, "pump")
+    short = {name: number(params, f"pump.{name}") if name in pump else 1.0 for name in ("k_up", "k_dn")}
+    if min(short.values()) <= 0:
+        raise ValueError("pump.k_up and pump.k_dn must be positive")
+
     # FBBUF is the REFBUF cell with the same load, so its delay stands in where FBBUF was not timed
     fbbuf = number(params, "delays.fbbuf_s" if "fbbuf_s" in field(params, "delays") else "delays.refbuf_s")
 
@@ -112,6 +118,8 @@ def include_text(params):
         ("SL_PUMP_V", sv_list(pump_v)),
         ("SL_PUMP_I_UP", sv_list(tables["i_up"])),
         ("SL_PUMP_I_DN", sv_list(tables["i_dn"])),
+        ("SL_PUMP_SHORT_UP", sv_real(short["k_up"])),
+        ("SL_PUMP_SHORT_DN", sv_real(short["k_dn"])),
         ("SL_PUMP_Q_PAIR", sv_list(tables["q_pair"])),
         ("SL_PUMP_I_LEAK", sv_list(tables["i_leak"])),
         ("SL_RING_FITTED", "'{" + ", ".join("1'b1" if f else "1'b0" for f in fitted) + "}"),

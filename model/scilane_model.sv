@@ -106,6 +106,9 @@ module sl_analog_model #(
   real pump_v [0:POINTS-1] = `SL_PUMP_V;
   real pump_up [0:POINTS-1] = `SL_PUMP_I_UP;
   real pump_dn [0:POINTS-1] = `SL_PUMP_I_DN;
+  // charge of a short UP or DN pulse against the DC current, from pulses through the PFD
+  localparam real SHORT_UP = `SL_PUMP_SHORT_UP;
+  localparam real SHORT_DN = `SL_PUMP_SHORT_DN;
   real pump_pair [0:POINTS-1] = `SL_PUMP_Q_PAIR;
   real filter_leak [0:POINTS-1] = `SL_PUMP_I_LEAK;
 
@@ -163,8 +166,8 @@ module sl_analog_model #(
     i_dn = interpolate(DN_TABLE, v);
     // the filter's leakage flows whether the pump is on or not
     case ({up_on, dn_on})
-      2'b10: return scale * i_up + interpolate(LEAK_TABLE, v);
-      2'b01: return -scale * i_dn + interpolate(LEAK_TABLE, v);
+      2'b10: return scale * SHORT_UP * i_up + interpolate(LEAK_TABLE, v);
+      2'b01: return -scale * SHORT_DN * i_dn + interpolate(LEAK_TABLE, v);
       2'b11: return scale * (interpolate(PAIR_TABLE, v) + (RESET_S - PAIR_S) * (i_up - i_dn)) / RESET_S
                     + interpolate(LEAK_TABLE, v);
       default: return interpolate(LEAK_TABLE, v);

@@ -32,6 +32,21 @@ def test_static_offset_counts_against_the_peak():
     assert compare.agree_pct(transistor + offset, transistor) == pytest.approx(100 * offset / (5 * PS))
 
 
+def settling_loop(settled, cycles=60, start=10 * PS):
+    """A loop started 10 ps off that settles at `settled` with an undershoot, as the decks do."""
+    k = np.arange(cycles)
+    return settled + (start - settled) * np.exp(-k / 6) * np.cos(k / 5)
+
+
+@pytest.mark.parametrize("model_settled, transistor_settled", [(-2.5 * PS, -4.0 * PS), (-4.0 * PS, -2.5 * PS)])
+def test_settled_values_apart_by_one_and_a_half_ps_are_reported(model_settled, transistor_settled):
+    model = settling_loop(model_settled)
+    transistor = settling_loop(transistor_settled)
+    agree = compare.agree_pct(model, transistor)
+    # the tails alone are 1.5 ps apart against a 10 ps peak, and the undershoots add a tenth of that
+    assert 15.0 <= agree <= 17.0
+
+
 def test_swapped_sign_is_twice_the_peak():
     transistor = step_response()
     assert compare.agree_pct(-transistor, transistor) == pytest.approx(200.0)

@@ -262,3 +262,19 @@ def test_spur_fails_off_whole_periods_or_off_carrier():
         measure.spur_dbc(t, v, F_REF, F_OUT, 0.0, 38e-9)
     with pytest.raises(ValueError, match="not the carrier"):
         measure.spur_dbc(t, square(3.9e9 * t), F_REF, F_OUT, 0.0, 40e-9)
+
+
+def test_drift_is_the_slope_of_the_judged_cycles():
+    # a recovering tail at +0.1 ps a cycle after 40 cycles of something else
+    errors = np.r_[np.full(40, -9e-12), -3e-12 + 0.1e-12 * np.arange(20)]
+    assert measure.drift_ps_per_cycle(errors) == pytest.approx(0.1)
+    assert measure.drift_ps_per_cycle(errors[-20:][::-1]) == pytest.approx(-0.1)
+    assert measure.drift_ps_per_cycle(-errors) == pytest.approx(-0.1)
+    assert measure.drift_ps_per_cycle(np.full(20, 4e-12)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_fails_on_few_or_unpaired_errors():
+    with pytest.raises(ValueError):
+        measure.drift_ps_per_cycle(np.zeros(19))
+    with pytest.raises(ValueError):
+        measure.drift_ps_per_cycle(np.r_[np.zeros(19), math.nan])

@@ -1,0 +1,81 @@
+"""The loop bench's start: the supply ramp's kicks and the model's start state at the release."""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+R, C1, C2 = 4e3, 40e-12, 1e-12
+TAU = R * C1 * C2 / (C1 + C2)
+BIAS = {"nband": 0.45, "pband": 0.20}
+
+
+def read_at_kick(volts, kick_vctrl, kick_mid):
+    """Nodes at T_KICK after kicks at the ramp's end, relaxing through R with their charge kept."""
+    shared = (C2 * (volts + kick_vctrl) + C1 * (volts + kick_mid)) / (C1 + C2)
+    apart = (kick_vctrl - kick_mid) * math.exp(-(loop.T_KICK - loop.T_RAMP) / TAU)
+    return {"vctrl": shared + C1 / (C1 + C2) * apart, "mid": shared - C2 / (C1 + C2) * apart,
+            "nband": BIAS["nband"] - 0.5e-3, "pband": BIAS["pband"] + 0.9e-3}
+
+
+@pytest.mark.parametrize("kick_vctrl, kick_mid", [(-12e-3, -0.05e-3), (+3e-3, +0.2e-3), (-0.05e-3, -12e-3)])
+def test_kicks_are_taken_back_to_the_ramp_end(kick_vctrl, kick_mid):
+    kicks = loop.ramp_kicks(read_at_kick(0.38, kick_vctrl, kick_mid), 0.38, BIAS, R, C1, C2)
+    assert kicks["vctrl"] == pytest.approx(kick_vctrl, abs=1e-7)
+    assert kicks["mid"] == pytest.approx(kick_mid, abs=1e-7)
+    assert kicks["nband"] == pytest.approx(-0.5e-3)
+    assert kicks["pband"] == pytest.approx(+0.9e-3)
+
+
+def test_kick_read_late_is_larger_than_read():
+    # a -12 mV kick has relaxed by T_KICK, and the reading alone would take out too little
+    at = read_at_kick(0.38, -12e-3, 0.0)
+    assert at["vctrl"] - 0.38 > -12e-3
+    assert loop.ramp_kicks(at, 0.38, BIAS, R, C1, C2)["vctrl"] < at["vctrl"] - 0.38
+
+
+def ring_wave(freq, release=7.2e-9, stop=8e-9):
+    t = np.arange(0, stop, 0.5e-12)
+    return t, np.sin(2 * np.pi * freq * t - np.pi / 2)
+
+
+def rising_edges(t, wave):
+    k = np.flatnonzero((wave[:-1] < 0) & (wave[1:] >= 0))
+    return t[k] + (0 - wave[k]) / (wave[k + 1] - wave[k]) * (t[k + 1] - t[k])
+
+
+@pytest.mark.parametrize("offset_hz", [+2e6, -2e6])
+def test_model_starts_with_the_decks_frequency_error(offset_hz):
+    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])   # 2 GHz/V through 4 GHz at 0.38 V
+    t, wave = ring_wave(4e9 + offset_hz)
+    vctrl = np.full_like(t, 0.38)
+    mid = np.full_like(t, 0.3801)
+    start = loop.ring_start(t, rising_edges(t, wave), vctrl, mid, 7.2e-9, curve)
+    assert start["timed"] == pytest.approx(4e9 + offset_hz, abs=2e4)
+    assert start["model"] == pytest.approx(4e9 + offset_hz, abs=2e4)
+    # 2 MHz at 2 GHz/V is 1 mV, of the error's own sign, on both nodes
+    assert start["vctrl"] - 0.38 == pytest.approx(offset_hz / 2e9, abs=1e-6)
+    assert start["vc1"] - 0.3801 == pytest.approx(offset_hz / 2e9, abs=1e-6)
+
+
+def test_stand_in_takes_its_curve():
+    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])
+    t, wave = ring_wave(4e9 + 2e6)
+    start = loop.ring_start(t, rising_edges(t, wave), np.full_like(t, 0.381), np.full_like(t, 0.381), 7.2e-9,
+                            curve, stand_in=True)
+    assert start["ring"] == pytest.approx(4e9 + 2e6, abs=1)
+    assert start["vctrl"] == pytest.approx(0.381)
+
+
+def test_too_few_ring_edges_fail():
+    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])
+    t, wave = ring_wave(4e9)
+    edges = rising_edges(t, wave)
+    with pytest.raises(RuntimeError):
+        loop.ring_start(t, edges[edges < 4.5e-9], np.full_like(t, 0.38), np.full_like(t, 0.38), 7.2e-9, curve)

@@ -135,7 +135,7 @@ names its run:
   10 ps phase error, the last 20 cycles judged (tt);
 - settle_event: the same settling run with the ring, the dividers and the prescaler replaced by
   event-driven stand-ins fitted at the corner, the rest on transistors (ss and ff, where the whole deck
-  costs over 20 CPU minutes);
+  costs over 30 CPU minutes);
 - step: the whole loop on transistors, started in lock with a 10 ps phase error, with a 1 % reference
   frequency step after 2 cycles (tt) or after the 10 cycles that give the count and correction (ss, ff),
   and 20 cycles after the step;

@@ -19,7 +19,7 @@ As run in the sign-off of commit 359f8cf:
 | loop | sl_bias operating point; a 0.6 ns deck that reads the supply ramp's kick on vctrl; the open-loop lock search, three decks a round, started with the kick taken out; the pump, PFD and delay fits and the model from the intended start; then the settling run and the step run side by side; then the model from the identical starts | the three decks of a round; settling run and step run |
 
 The settling run sets the loop bench's path: 60 reference cycles after a warm-up of about 1.5 cycles.
-At tt it is the whole deck, as lock_tt asks. At ss and ff the whole deck costs over 20 CPU minutes, so
+At tt it is the whole deck, as lock_tt asks. At ss and ff the whole deck costs over 30 CPU minutes, so
 the settling run takes the fallback with the event-driven ring and dividers and a top level pruned to
 what the loop can see (doc/failures/loop-fallback-cost.md), and the step run's first ten cycles on
 transistors give the count and the correction.
