@@ -61,7 +61,7 @@ RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
 
 BAND = {"tt": 3, "ss": 3, "ff": 5}
-V_GUESS = {"tt": 0.38, "ss": 0.265, "ff": 0.29}
+V_GUESS = {"tt": 0.375, "ss": 0.265, "ff": 0.27}
 
 PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.p6)",
           "v(t1_p6)", "v(xpll.xlpf.mid)"]
@@ -189,24 +189,16 @@ def ramp_kicks(at, volts, bias, r, c1, c2):
             "nband": at["nband"] - bias["nband"], "pband": at["pband"] - bias["pband"]}
 
 
-def ring_start(t, ring_edges, vctrl, mid, release, curve, stand_in=False):
-    """Start state of a closed deck at its release, and the model's start with its frequency error.
-
-    The ring is timed over its rising edges from T_RING to the release. Where it runs off the curve at
-    the deck's vctrl, both model nodes are moved by that difference over the curve's slope. A deck with
-    the event-driven stand-in takes the curve itself, which the stand-in follows by construction."""
+def ring_start(t, ring_edges, vctrl, mid, release, curve):
+    """Both filter nodes at a closed deck's release, the ring's frequency timed over its rising edges
+    from T_RING to the release, and the open-loop curve's frequency at the deck's vctrl."""
     edges = np.asarray(ring_edges, dtype=float)
     edges = edges[(edges >= T_RING) & (edges < release)]
     if len(edges) < 8:
         raise RuntimeError(f"{len(edges)} ring edges between {T_RING * 1e9:.1f} ns and the release, 8 needed")
-    timed = (len(edges) - 1) / (edges[-1] - edges[0])
     v = float(np.interp(release, t, vctrl))
-    node = float(np.interp(release, t, mid))
-    on_curve = float(np.polyval(curve, v))
-    ring = on_curve if stand_in else timed
-    shift = (ring - on_curve) / float(np.polyval(np.polyder(curve), v))
-    return {"vctrl": v + shift, "vc1": node + shift, "deck_vctrl": v, "deck_vc1": node, "timed": timed,
-            "ring": ring, "on_curve": on_curve, "model": float(np.polyval(curve, v + shift))}
+    return {"vctrl": v, "vc1": float(np.interp(release, t, mid)),
+            "timed": (len(edges) - 1) / (edges[-1] - edges[0]), "on_curve": float(np.polyval(curve, v))}
 
 
 class StepStall(Exception):
@@ -515,12 +507,20 @@ class Bench:
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
     def reference_delay(self):
-        """Pin-to-ref_r delay from the middle deck of the accepted open-loop round."""
+        """Pin-to-ref_r delay and the width of ref_r's pulse, which the replica ends by resetting
+        itself, from the middle deck of the accepted open-loop round."""
         wave = measure.load_wrdata(os.path.join(self.dir, f"{self.open_middle}.txt"), NAMES)
         pin = self.edges(wave, "ref", after=0.5e-9)
         out = self.edges(wave, "ref_r", after=0.5e-9)
         self.ref_delay = float(np.median(measure.pair_errors(pin[:2], out)[:2]))
-        self.note(f"reference path delay, pin to ref_r: {self.ref_delay * 1e12:.2f} ps")
+        t, signals = wave
+        falls = measure.crossings(t, signals["ref_r"], self.vdd / 2, "fall")
+        widths = [falls[falls > rise][0] - rise for rise in out if np.any(falls > rise)]
+        if not widths:
+            raise RuntimeError(f"ref_r has no falling edge in {self.open_middle}")
+        self.ref_width = float(np.median(widths))
+        self.note(f"reference path delay, pin to ref_r: {self.ref_delay * 1e12:.2f} ps; ref_r pulse "
+                  f"{self.ref_width * 1e12:.1f} ps")
 
     def errors(self, run, count):
         ref_r = self.edges(run["wave"], "ref_r", after=run["release"])
@@ -567,7 +567,8 @@ class Bench:
         """Model parameters for this loop: the band curve of the open-loop runs, and the pump, the PFD,
         the charge through both at the lock voltage and the path delays at the loop's code."""
         wall = time.time()
-        params = self.fit("fit", "pump,pfd,delays,charge", "--code", str(self.icp), "--volts", f"{self.vlock:.6f}")
+        params = self.fit("fit", "pump,pfd,delays,charge", "--code", str(self.icp), "--volts", f"{self.vlock:.6f}",
+                          "--ref-width", f"{self.ref_width:.4e}")
         params["ring"] = {"bands": {str(self.band): {"v": [float(v) for v in self.curve_points[0]],
                                                      "f": [float(f) for f in self.curve_points[1]]}},
                           "coef": {str(self.band): [float(c) for c in self.curve]}}
@@ -579,21 +580,26 @@ class Bench:
                   f"{time.time() - wall:.0f} s wall; the ring's band curve from the open-loop runs")
         return path
 
-    def start_state(self, run, name, stand_in=False):
-        """The deck's state at the release and the model's start from it (ring_start)."""
+    def start_state(self, run, name):
+        """The deck's state at the release, from which the model starts.
+
+        The model starts from the deck's vctrl and R-C1 node, and so with the open-loop curve's
+        frequency there. Before the release a closed deck is the open-loop deck at its start voltage,
+        whose curve was timed over 30 cycles of three decks, so the curve is the better figure of the
+        two. The ring's own edges over the 10 or so cycles before the release are printed against it
+        as a check. At ff their interpolated times scatter by about 0.5 ps at a 3 ps step, which is
+        0.3 to 0.5 MHz over that span, and the event-driven stand-in's edges fall on the simulator's
+        time points."""
         t, signals = run["wave"]
         start = ring_start(t, self.edges(run["wave"], "t4_p0"), signals["vctrl"], signals["mid"], run["release"],
-                           self.curve, stand_in)
+                           self.curve)
         target = N_DIV * F_REF
-        self.note(f"run {name}: at the release vctrl {start['deck_vctrl']:.5f} V, R-C1 node {start['deck_vc1']:.5f} "
-                  f"V; ring timed from {T_RING * 1e9:.1f} ns {(start['timed'] - target) / 1e6:+.3f} MHz from "
-                  f"{target / 1e9:.1f} GHz, the open-loop curve {(start['on_curve'] - target) / 1e6:+.3f} MHz at that "
-                  f"vctrl; deck's start frequency error {(start['ring'] - target) / 1e6:+.3f} MHz"
-                  + (" (the stand-in's curve)" if stand_in else " (timed)")
-                  + f"; the model starts {1e3 * (start['vctrl'] - start['deck_vctrl']):+.3f} mV from the deck, start "
-                  f"frequency error {(start['model'] - target) / 1e6:+.3f} MHz")
-        start["deck_mhz"] = (start["ring"] - target) / 1e6
-        start["model_mhz"] = (start["model"] - target) / 1e6
+        start["deck_mhz"] = (start["timed"] - target) / 1e6
+        start["model_mhz"] = (start["on_curve"] - target) / 1e6
+        self.note(f"run {name}: at the release vctrl {start['vctrl']:.5f} V, R-C1 node {start['vc1']:.5f} V; start "
+                  f"frequency error {start['deck_mhz']:+.3f} MHz from the ring's edges after {T_RING * 1e9:.1f} ns, "
+                  f"{start['model_mhz']:+.3f} MHz on the model's curve at that vctrl, where the model starts "
+                  f"({start['deck_mhz'] - start['model_mhz']:+.3f} MHz apart)")
         return start
 
     def model_run(self, params, start_error, cycles, step_cycle=None, start=None):
@@ -696,7 +702,7 @@ class Bench:
         lock_pp = measure.lock_pp_ps(errors, JUDGED)
         settled = float(np.mean(errors[first:CYCLES]))
         drift = measure.drift_ps_per_cycle(errors, JUDGED)
-        settle_start = self.start_state(settle, settle_name, stand_in=fallback)
+        settle_start = self.start_state(settle, settle_name)
         step_start = self.start_state(step, "step")
         spe = measure.spe_ps(pin[:CYCLES], tap, JUDGED)
         self.note(f"run {settle_name}: start error {errors[0] * 1e12:.2f} ps at the PFD, "

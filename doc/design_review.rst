@@ -361,8 +361,10 @@ has its row in signoff/pending under the name given.
        to fall to 0.05 mV, and the ring creeps for about 50 ns. Holding every deck until then would
        cost the tt deck 5 to 13 reference cycles.
      - Medium
-     - The decks start without the kick, from an operating point at full supply with the ring started
-       by .ic, and the model starts from each deck's measured state.
-     - The loop bench's log prints each deck's start frequency error against the model's, within
-       0.1 MHz, with every deck started from an operating point at full supply. doc/cpu_time.md
-       records the decks' cost.
+     - The whole deck has no operating point that ngspice finds, so each deck keeps the ramp and two
+       short decks at its own voltage measure the kicks on both filter nodes, nband and pband, which
+       are taken out of its initial conditions (doc/failures/loop-start-operating-point.md). The
+       model starts from each deck's measured vctrl and R–C1 node at the release.
+     - The loop bench's log prints each deck's start frequency error from the ring's edges beside
+       the model's from its curve, and the drift of the judged cycles (README, loop results).
+       doc/cpu_time.md records the decks' cost.

@@ -34,10 +34,13 @@ FILTER_C2 = 1e-12
 MATCH = 0.10
 PAIR_WIDTH = 60e-12
 PAIR_POINTS = (0.15, 0.25, 0.35, 0.45, 0.55)
-# Input offsets of the charge run through sl_pfd and sl_cp, fb later than ref when positive. The run
-# stops with "Timestep too small" at a 5 ps cap at ff, and is then run again at 2 ps.
-CHARGE_OFFSETS = (-15e-12, 0.0, 15e-12)
-CHARGE_STEPS = ("5p", "2p")
+# Input offsets of the charge run through sl_pfd and sl_cp, fb later than ref when positive: the
+# outer two give the short pulses' charge, the inner three the offset of no net charge. The run takes
+# the loop decks' own step, because the charge at no offset moves with it (+0.35, +0.46 and +0.88 ps
+# of offset at 2, 4 and 5 ps at tt), and a run that stops is run again at the decks' second step.
+CHARGE_OFFSETS = (-15e-12, -3e-12, 0.0, 3e-12, 15e-12)
+CHARGE_STEPS = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
+CHARGE_EDGE = 10e-12
 # The filter's leakage changes by decades over the window, so the tables take a finer grid.
 TABLE_POINTS = tuple(round(0.10 + 0.02 * k, 3) for k in range(26))
 WIRE = "{0.15f*wscale}"
@@ -216,22 +219,22 @@ def bias_instance(cells, name="xbias", nets=None):
     return cells.instance(name, "sl_bias", ports)
 
 
-def lpf_instance(cells, name, vctrl):
+def lpf_instance(cells, name, vctrl, levels=("vlo", "vhi", "vtop")):
     ports = {"vdd": "vdd", "vss": "0", "vctrl": vctrl, "pre": "off", "sel1": "off",
-             "sel0": "off", "vlo": "vlo", "vhi": "vhi", "vtop": "vtop"}
+             "sel0": "off", "vlo": levels[0], "vhi": levels[1], "vtop": levels[2]}
     return cells.instance(name, "sl_lpf", ports)
 
 
-def pump_instance(cells, name, switches, code, out):
+def pump_instance(cells, name, switches, code, out, bias=("nbias", "pbias")):
     up, upb, dn, dnb = switches
-    ports = {"vdd": "vdd", "vss": "0", "up": up, "upb": upb, "dn": dn, "dnb": dnb, "nbias": "nbias",
-             "pbias": "pbias", "out": out}
+    ports = {"vdd": "vdd", "vss": "0", "up": up, "upb": upb, "dn": dn, "dnb": dnb, "nbias": bias[0],
+             "pbias": bias[1], "out": out}
     ports.update({f"icp{bit}": ("on" if (code >> bit) & 1 else "off") for bit in range(6)})
     return cells.instance(name, "sl_cp", ports)
 
 
 class Fit:
-    def __init__(self, corner, out, header, netlist, jobs=2, code=None, log=None, volts=None):
+    def __init__(self, corner, out, header, netlist, jobs=2, code=None, log=None, volts=None, ref_width=None):
         if corner not in CORNERS:
             raise FitError(f"unknown corner {corner}")
         self.corner = corner
@@ -242,8 +245,9 @@ class Fit:
         self.cells = Cells(netlist)
         self.jobs = max(1, jobs)
         self.code = code if code is not None else LOOP_CODE[corner]
-        # operating point of the charge run, the loop's lock voltage
+        # operating point of the charge run, the loop's lock voltage, and the width of ref_r's pulse
         self.volts = volts
+        self.ref_width = ref_width if ref_width is not None else T_REF / 2
         self.vdd = self.conditions["vdd"]
         self.log = log
         self.runs = {}
@@ -377,46 +381,57 @@ class Fit:
 
     def charge(self):
         """Net charge into the filter per reference cycle through sl_pfd and sl_cp at the loop's code
-        and lock voltage, for an input offset of each sign and none. The slopes are the charge that a
-        short UP or DN pulse carries, which is not the DC current, and the charge at no offset holds
-        the pair's mismatch and the PFD's skew together."""
+        and lock voltage, against the offset of the PFD's inputs. The outer slopes are the charge that
+        a short UP or DN pulse carries, which is not the DC current, and the offset of no net charge
+        holds the pair's mismatch and the PFD's skew together.
+
+        Each pump has a bias of its own, because pumps sharing one bias pulse into each other's
+        nbias and pbias a few ps apart (0.16 fC at no offset at tt). The reference input is a pulse as
+        short as ref_r's in the loop, since its falling edge at the PFD moves the charge by 0.04 to
+        0.09 fC at tt."""
         if self.volts is None:
             raise FitError("charge: the run needs the loop's lock voltage")
         lines = [
             "vdd vdd 0 {vdd}",
             "von on 0 {vdd}",
             "voff off 0 0",
-            sources(self.vdd, {"en": 1, "fast": 0}),
-            bias_instance(self.cells)]
+            sources(self.vdd, {"en": 1, "fast": 0})]
         names = []
+        high = self.ref_width - CHARGE_EDGE
         for k, offset in enumerate(CHARGE_OFFSETS):
+            own = {net: f"{net}{k}" for net in ("nbias", "pbias", "nband", "pband", "vlo", "vhi", "vtop")}
             lines += [
-                f"vref{k} refs{k} 0 pulse(0 {{vdd}} 1n 20p 20p {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})",
+                f"vref{k} refs{k} 0 pulse(0 {{vdd}} 1n {CHARGE_EDGE:.3e} {CHARGE_EDGE:.3e} {high:.4e} {T_REF:.4e})",
                 f"rref{k} refs{k} ref{k} 1k",
-                f"vfb{k} fbs{k} 0 pulse(0 {{vdd}} {1e-9 + offset:.5e} 20p 20p {T_REF / 2 - 20e-12:.4e} {T_REF:.4e})",
+                f"vfb{k} fbs{k} 0 pulse(0 {{vdd}} {1e-9 + offset:.5e} {CHARGE_EDGE:.3e} {CHARGE_EDGE:.3e} "
+                f"{T_REF / 2 - CHARGE_EDGE:.4e} {T_REF:.4e})",
                 f"rfb{k} fbs{k} fb{k} 1k",
+                bias_instance(self.cells, f"xbias{k}", own),
                 self.cells.instance(f"xpfd{k}", "sl_pfd", {
                     "vdd": "vdd", "vss": "0", "ref": f"ref{k}", "fb": f"fb{k}", "hold": "off", "up": f"up{k}",
                     "upb": f"upb{k}", "dn": f"dn{k}", "dnb": f"dnb{k}"}),
-                pump_instance(self.cells, f"xcp{k}", (f"up{k}", f"upb{k}", f"dn{k}", f"dnb{k}"), self.code, f"o{k}"),
+                pump_instance(self.cells, f"xcp{k}", (f"up{k}", f"upb{k}", f"dn{k}", f"dnb{k}"), self.code, f"o{k}",
+                              bias=(own["nbias"], own["pbias"])),
                 f"vm{k} o{k} vc{k} 0",
-                lpf_instance(self.cells, f"xlpf{k}", f"vc{k}"),
+                lpf_instance(self.cells, f"xlpf{k}", f"vc{k}", levels=(own["vlo"], own["vhi"], own["vtop"])),
                 f"vhold{k} hold{k} 0 {self.volts:.6f}",
                 f"rhold{k} hold{k} vc{k} 100k"]
-            lines += [f"Cw_{net}{k} {net}{k} 0 {WIRE}" for net in ("ref", "fb", "up", "upb", "dn", "dnb")]
+            lines += [f"Cw_{net}{k} {net}{k} 0 {WIRE}" for net in ("ref", "fb", "up", "upb", "dn", "dnb", "nbias",
+                                                                    "pbias", "nband", "pband")]
             names.append(f"i(vm{k})")
-        body = "\n".join(lines + [f"Cw_{net} {net} 0 {WIRE}" for net in ("nbias", "pbias", "nband", "pband")])
+        body = "\n".join(lines)
         stop = 1e-9 + 1.9 * T_REF
-        for attempt, step in enumerate(CHARGE_STEPS):
+        steps = CHARGE_STEPS[self.corner]
+        for attempt, step in enumerate(steps):
             control = "\n".join([f"tran 1p {stop:.4e} 0 {step}", "wrdata charge.txt " + " ".join(names)])
             try:
                 folder, _ = self.simulate("charge", self.deck(f"Pump charge through the PFD at code {self.code}",
                                                               body, control))
                 break
             except FitError as stopped:
-                if "timestep too small" not in str(stopped).lower() or attempt + 1 == len(CHARGE_STEPS):
+                if "timestep too small" not in str(stopped).lower() or attempt + 1 == len(steps):
                     raise
-                self.note(f"charge stopped at a {step} step; run again at {CHARGE_STEPS[attempt + 1]}")
+                self.note(f"charge stopped at a {step} step; run again at {steps[attempt + 1]}")
         t, currents = read_wave(os.path.join(folder, "charge.txt"), len(CHARGE_OFFSETS))
         # second cycle, one whole period from just before it
         start = 1e-9 + T_REF - 0.1e-9
@@ -424,15 +439,12 @@ class Fit:
         if span.sum() < 10:
             raise FitError("charge: too few points over the second cycle")
         charge = [integral(t[span], current[span]) for current in currents]
-        early, none, late = charge
-        offset = CHARGE_OFFSETS[2]
-        fitted = {"q0_c": none, "g_up_a": (late - none) / offset, "g_dn_a": (none - early) / offset}
-        if fitted["g_up_a"] <= 0 or fitted["g_dn_a"] <= 0:
-            raise FitError(f"charge: the pump's charge does not follow the input offset ({charge})")
-        self.note(f"pump through the PFD at code {self.code}, {self.volts:.4f} V (run charge): "
+        fitted = charge_figures(CHARGE_OFFSETS, charge)
+        self.note(f"pump through the PFD at code {self.code}, {self.volts:.4f} V, ref_r pulse "
+                  f"{self.ref_width * 1e12:.1f} ps (run charge): "
                   + ", ".join(f"{q * 1e15:+.4f} fC at {o * 1e12:+.0f} ps" for o, q in zip(CHARGE_OFFSETS, charge))
-                  + f", so a short UP pulse carries {fitted['g_up_a'] * 1e6:.2f} uA and a short DN pulse "
-                  f"{fitted['g_dn_a'] * 1e6:.2f} uA")
+                  + f"; a short UP pulse carries {fitted['g_up_a'] * 1e6:.2f} uA, a short DN pulse "
+                  f"{fitted['g_dn_a'] * 1e6:.2f} uA, and no net charge flows at {fitted['zero_s'] * 1e12:+.3f} ps")
         return fitted
 
     # phase detector
@@ -748,8 +760,8 @@ class Fit:
             params["pfd"]["skew_s"] = params["pump"]["skew_s"]
             self.note(f"pump: short pulses at {params['pump']['k_up']:.3f} (UP) and {params['pump']['k_dn']:.3f} "
                       f"(DN) of the DC current at {self.volts:.4f} V; the PFD's skew taken as "
-                      f"{params['pfd']['skew_s'] * 1e12:+.3f} ps so that the model's charge at no offset is "
-                      f"{done['charge']['q0_c'] * 1e15:+.4f} fC (run charge)")
+                      f"{params['pfd']['skew_s'] * 1e12:+.3f} ps so that the model's net charge is zero at "
+                      f"{done['charge']['zero_s'] * 1e12:+.3f} ps as in run charge")
         if "delays" in parts:
             path = done["path"]
             params["delays"] = {"div_s": done["div"], "retime_s": path["retime_s"],
@@ -761,6 +773,25 @@ class Fit:
         self.note("cpu of the runs: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in self.runs.items()))
         self.note(f"parameters written to {path}")
         return params
+
+
+def charge_figures(offsets, charge):
+    """The short pulses' charge per second of offset from the outer points, and the offset of no
+    net charge, interpolated between the points that bracket it."""
+    offsets, charge = np.asarray(offsets, dtype=float), np.asarray(charge, dtype=float)
+    if not np.all(np.isfinite(charge)) or len(charge) != len(offsets):
+        raise FitError(f"charge: not one finite charge for each offset ({list(charge)})")
+    if len(offsets) < 3 or np.any(np.diff(offsets) <= 0) or not np.any(offsets == 0):
+        raise FitError("charge: the offsets must rise through zero")
+    middle = int(np.flatnonzero(offsets == 0)[0])
+    g_up = (charge[-1] - charge[middle]) / offsets[-1]
+    g_dn = (charge[middle] - charge[0]) / -offsets[0]
+    if g_up <= 0 or g_dn <= 0 or np.any(np.diff(charge) <= 0):
+        raise FitError(f"charge: the pump's charge does not rise with the input offset ({list(charge)})")
+    if not charge[0] < 0 < charge[-1]:
+        raise FitError(f"charge: no net charge of each sign over the offsets ({list(charge)})")
+    return {"q0_c": float(charge[middle]), "g_up_a": float(g_up), "g_dn_a": float(g_dn),
+            "zero_s": float(np.interp(0.0, charge, offsets))}
 
 
 def short_pulse(params, charge, volts):
@@ -779,11 +810,13 @@ def short_pulse(params, charge, volts):
         raise FitError(f"pump: no DC current at {volts:.4f} V")
     reset = params["pfd"]["reset_s"]
     k_up, k_dn = charge["g_up_a"] / i_up, charge["g_dn_a"] / i_dn
-    # charge of the pair state alone, as the model computes it
+    # charge of the pair state alone, as the model computes it; the skew then puts the model's
+    # offset of no net charge where the run found it
     pair = q_pair + (reset - PAIR_WIDTH) * (i_up - i_dn)
-    rest = charge["q0_c"] - pair
-    skew = rest / (k_up * i_up) if rest >= 0 else rest / (k_dn * i_dn)
-    return {"k_up": k_up, "k_dn": k_dn, "skew_s": skew, "charge_v": volts, "q0_c": charge["q0_c"]}
+    side = charge["g_up_a"] if pair < 0 else charge["g_dn_a"]
+    skew = -pair / side - charge["zero_s"]
+    return {"k_up": k_up, "k_dn": k_dn, "skew_s": skew, "charge_v": volts, "q0_c": charge["q0_c"],
+            "zero_s": charge["zero_s"]}
 
 
 def matched_window(v, i_up, i_dn, tolerance):
@@ -833,6 +866,7 @@ def main():
     parser.add_argument("--code", type=int, help="pump code (default: the loop's code at the corner)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     parser.add_argument("--volts", type=float, help="lock voltage for the charge run (V)")
+    parser.add_argument("--ref-width", type=float, help="width of ref_r's pulse at the PFD for the charge run (s)")
     args = parser.parse_args()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -841,7 +875,8 @@ def main():
               file=sys.stderr)
         return 1
     try:
-        Fit(args.corner, args.out, header, netlist, args.jobs, args.code, volts=args.volts).run(
+        Fit(args.corner, args.out, header, netlist, args.jobs, args.code, volts=args.volts,
+            ref_width=args.ref_width).run(
             args.parts.split(","), args.bands)
     except FitError as failure:
         print(f"fit failed: {failure}", file=sys.stderr)

@@ -149,3 +149,48 @@ def test_no_matched_window_fails():
     v = np.linspace(0.1, 0.6, 11)
     with pytest.raises(fit.FitError, match="never match"):
         fit.matched_window(v, 60e-6 * np.ones(11), 40e-6 * np.ones(11), 0.10)
+
+
+# charge through the PFD
+
+OFFSETS = (-15e-12, -3e-12, 0.0, 3e-12, 15e-12)
+
+
+def test_charge_slopes_and_offset_of_no_net_charge():
+    # 80 uA on the DN side, 70 uA on the UP side, no net charge 1 ps early (fb 1 ps ahead)
+    charge = [80e-6 * (o + 1e-12) if o < -1e-12 else 70e-6 * (o + 1e-12) for o in OFFSETS]
+    found = fit.charge_figures(OFFSETS, charge)
+    assert found["g_up_a"] == pytest.approx(70e-6, rel=0.1)
+    assert found["g_dn_a"] == pytest.approx(80e-6, rel=0.1)
+    # interpolated across the knee between -3 and 0 ps
+    assert found["zero_s"] == pytest.approx(-1e-12, abs=0.1e-12)
+    assert found["q0_c"] == pytest.approx(70e-6 * 1e-12)
+
+
+def test_charge_with_the_offset_of_the_other_sign():
+    charge = [75e-6 * (o - 2e-12) for o in OFFSETS]
+    found = fit.charge_figures(OFFSETS, charge)
+    assert found["zero_s"] == pytest.approx(+2e-12, abs=0.05e-12)
+    assert found["q0_c"] < 0
+
+
+@pytest.mark.parametrize("charge", [
+    [1e-15, 0.5e-15, 0.0, -0.5e-15, -1e-15],        # swapped sign: charge falls with the offset
+    [-1e-15, -0.5e-15, -0.2e-15, -0.1e-15, -0.05e-15],  # never positive
+    [-1e-15, -0.5e-15, float("nan"), 0.5e-15, 1e-15],
+])
+def test_charge_that_does_not_cross_fails(charge):
+    with pytest.raises(fit.FitError):
+        fit.charge_figures(OFFSETS, charge)
+
+
+def test_model_skew_puts_its_zero_where_the_run_found_it():
+    params = {"pump": {"v": [0.2, 0.4], "i_up": [70e-6, 70e-6], "i_dn": [80e-6, 80e-6],
+                       "q_pair": [0.1e-15, 0.1e-15]},
+              "pfd": {"reset_s": 60e-12}}
+    charge = {"q0_c": 0.0, "g_up_a": 70e-6, "g_dn_a": 80e-6, "zero_s": 1.5e-12}
+    found = fit.short_pulse(params, charge, 0.3)
+    # the pair leaves +0.1 fC, so DN must run alone 1.25 ps at the model's zero: zero + skew = -1.25 ps
+    assert found["zero_s"] + found["skew_s"] == pytest.approx(-0.1e-15 / 80e-6, rel=1e-6)
+    assert found["k_up"] == pytest.approx(1.0)
+    assert found["k_dn"] == pytest.approx(1.0)

@@ -51,26 +51,27 @@ def rising_edges(t, wave):
 
 
 @pytest.mark.parametrize("offset_hz", [+2e6, -2e6])
-def test_model_starts_with_the_decks_frequency_error(offset_hz):
+def test_start_state_times_the_ring_and_reads_the_curve(offset_hz):
     curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])   # 2 GHz/V through 4 GHz at 0.38 V
     t, wave = ring_wave(4e9 + offset_hz)
-    vctrl = np.full_like(t, 0.38)
+    vctrl = np.where(t < 7.3e-9, 0.381, 0.39)        # 1 mV high at the release, moving after it
     mid = np.full_like(t, 0.3801)
     start = loop.ring_start(t, rising_edges(t, wave), vctrl, mid, 7.2e-9, curve)
     assert start["timed"] == pytest.approx(4e9 + offset_hz, abs=2e4)
-    assert start["model"] == pytest.approx(4e9 + offset_hz, abs=2e4)
-    # 2 MHz at 2 GHz/V is 1 mV, of the error's own sign, on both nodes
-    assert start["vctrl"] - 0.38 == pytest.approx(offset_hz / 2e9, abs=1e-6)
-    assert start["vc1"] - 0.3801 == pytest.approx(offset_hz / 2e9, abs=1e-6)
-
-
-def test_stand_in_takes_its_curve():
-    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])
-    t, wave = ring_wave(4e9 + 2e6)
-    start = loop.ring_start(t, rising_edges(t, wave), np.full_like(t, 0.381), np.full_like(t, 0.381), 7.2e-9,
-                            curve, stand_in=True)
-    assert start["ring"] == pytest.approx(4e9 + 2e6, abs=1)
+    assert start["on_curve"] == pytest.approx(4.002e9, abs=1e3)
     assert start["vctrl"] == pytest.approx(0.381)
+    assert start["vc1"] == pytest.approx(0.3801)
+
+
+def test_edges_after_the_release_are_not_timed():
+    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])
+    t, slow = ring_wave(3.9e9)
+    _, fast = ring_wave(4.1e9)
+    wave = np.where(t < 7.2e-9, slow, fast)
+    # the switch itself makes one false edge, just before 7.2 ns
+    start = loop.ring_start(t, rising_edges(t, wave), np.full_like(t, 0.38), np.full_like(t, 0.38), 7.1e-9,
+                            curve)
+    assert start["timed"] == pytest.approx(3.9e9, abs=2e6)
 
 
 def test_too_few_ring_edges_fail():

@@ -142,6 +142,18 @@ names its run:
 - the model from the identical starts, for the agreement rows; before the decks, the model from the
   intended start must settle within 2 ps over the judged cycles, or the bench stops.
 
+Every deck ramps its supply from 0 V in 200 ps, because the whole deck has no operating point that
+ngspice finds. The ramp kicks vctrl by −2 to −19 mV and the band-leg bias by about 1 mV, so two short
+decks at each deck's own voltage measure the kicks and the deck starts with them taken out of its
+initial conditions (doc/failures/loop-start-operating-point.md). The pump code is the one the
+calibration rule gives on the locked band's curve at the corner (icp = N × k / span, as the logic sets
+it). The model's fits come from the same corner's blocks at that code: the pump's DC currents and pair
+charge, the PFD, the path delays, and the net charge through sl_pfd and sl_cp against the input offset
+at the lock voltage, with the reference pulse as wide as ref_r's. The model then starts from each
+deck's vctrl and R–C1 node at the release, and the log prints each deck's start frequency error from
+the ring's edges beside the model's from its curve, and the drift of the settled error over the judged
+cycles.
+
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 2.50 | 0.33 | 0.78 | settle (tt), settle_event |

@@ -24,11 +24,12 @@ the settling run takes the fallback with the event-driven ring and dividers and 
 what the loop can see (doc/failures/loop-fallback-cost.md), and the step run's first ten cycles on
 transistors give the count and the correction.
 
-The loop bench now starts every deck from an operating point at full supply, with both filter nodes
-and the ring's phases set by .ic, so there is no kick deck and no kick to wait out. Waiting instead
-would cost the tt deck 5 to 13 reference cycles, because the kick relaxes through R·C1·C2/(C1+C2) =
-3.9 ns and takes about 21 ns to fall to 0.05 mV, and the ring creeps for about 50 ns. The decks' cost
-without the kick has not been measured yet.
+Every deck keeps the 200 ps supply ramp, because the whole deck has no operating point that ngspice
+finds, and starts with the ramp's kicks taken out of its initial conditions. Two short decks of 0.4 ns
+at each deck's own voltage measure the kicks, 6 to 16 CPU s each, so the lock search's round costs
+about 60 CPU s more and the closed decks about 20. Waiting the kick out instead would cost the tt deck
+5 to 13 reference cycles, because the kick relaxes through R·C1·C2/(C1+C2) = 3.9 ns and takes about
+21 ns to fall to 0.05 mV, and the band-leg bias relaxes over tens of microseconds.
 
 ## Measured
 
