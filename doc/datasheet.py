@@ -70,7 +70,7 @@ FLOW_CONSTRAINTS = {"derate_pct", "ring_period_ns", "ref_period_ns"}
 PLOTS = {
     "tuning": ("tuning.png", "Tuning curves of every band at tt, ss and ff "
                              "(vco_tune, schematic netlists of commit 383d391)"),
-    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle, sign-off run of commit 80cc78e, schematic)"),
+    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle, sign-off run of commit d3259a3, schematic)"),
     "routed": ("logic_routed.png", "Routed calibration and monitor logic "
                                    "(bash flow/run.sh on the RTL of commit 3e7121f, routed layout)"),
     "noise": ("phase_noise.png", "Phase noise by source at ss "

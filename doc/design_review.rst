@@ -228,9 +228,12 @@ with the failing cases below worked by arithmetic against what the first loop me
        net charge of an equal pulse pair or the PFD's input skew is off by more before any dynamics.
      - Medium
      - The model carries the pump's net pair charge and UP and DN currents against vctrl, and the PFD's
-       reset and skew, all fitted at the corner by the loop bench.
-     - agree_phase of the loop bench at every corner; tests/test_run_model.py (a known static offset
-       from a pair charge and a skew) and tests/test_compare.py.
+       reset, all fitted at the corner by the loop bench, and the net charge through sl_pfd and sl_cp
+       at the loop's code and lock voltage, which sets the short pulses' charge and the skew.
+     - agree_phase of the loop bench at every corner: 11.6, 12.1 and 14.7 % at tt, ss and ff in the
+       clean-clone sign-off of commit d3259a3, settled errors within 0.5 ps of the transistors';
+       tests/test_run_model.py (a known static offset from a pair charge and a skew),
+       tests/test_compare.py (settled values 1.5 ps apart) and tests/test_fit.py (the charge run).
 
 Repairs after the first loop
 ----------------------------

@@ -122,10 +122,10 @@ waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 359f8cf with an empty
+Every figure below comes from one `bash .ci/run` on a clean clone of commit d3259a3 with an empty
 HOME, on the schematic netlists with estimated wire loads (the sign-off run of this change). That run
-took 3,550 s of wall time and 16,497 CPU s and ended SIGNOFF OPEN, with the two failed rows
-(phase-step agreement and the logic bench's failures) on the pending list, and all four planted faults
+took 4,915 s of wall time and 22,262 CPU s and ended SIGNOFF OPEN, with the one failed row (the logic
+bench's failures) on the pending list, 30 of the 31 specification items passed, and all four planted faults
 caught. The model figures come from bench
 model, which fits the blocks at the corner, computes the calibrated loop and runs the model around the
 logic from power-up (doc/model.md). The loop figures come from bench loop (benches/loop.py), and each
@@ -156,22 +156,30 @@ cycles.
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 2.50 | 0.33 | 0.78 | settle (tt), settle_event |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.81 | 0.11 | 0.69 | settle (tt), settle_event |
 | Count error (cycles) | 0 | 0 | 0 | 0 | settle (tt), step |
-| Correction within 10 cycles (%) | ≥ 20 | 122.3 | 101.2 | 112.9 | settle (tt), step |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 4.68 | 6.77 | 1.13 | settle (tt), settle_event |
-| Model agreement, phase step (%) | ≤ 20 | 81.3 (missed) | 20.0 | 41.8 (missed) | model against settle (tt), step |
-| Model agreement, frequency step (%) | ≤ 20 | 1.5 | 4.1 | 3.2 | model against step |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.30 | | | settle |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −61.3 | | | settle |
-| Settled error at the PFD (ps) | | −4.03 | −4.06 | −1.31 | settle (tt), settle_event |
-| Lock voltage (mV), band, pump code | | 391, 3, 36 | 273, 3, 34 | 294, 5, 31 | open-loop search |
+| Correction within 10 cycles (%) | ≥ 20 | 88.8 | 78.8 | 98.5 | settle (tt), step |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 0.47 | 6.08 | 2.41 | settle (tt), settle_event |
+| Model agreement, phase step (%) | ≤ 20 | 11.6 | 12.1 | 14.7 | model against settle (tt), step |
+| Model agreement, frequency step (%) | ≤ 20 | 2.2 | 1.8 | 4.7 | model against step |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.27 | | | settle |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −75.6 | | | settle |
+| Settled error at the PFD, transistors and model (ps) | | 0.31, −0.19 | −3.26, −3.56 | −2.26, −2.46 | settle (tt), settle_event, model from the same start |
+| Drift of that error over the judged cycles (ps a cycle) | | +0.043 | +0.006 | +0.032 | settle (tt), settle_event |
+| Start frequency error, ring's edges and model's curve (MHz) | | +0.32, +0.01 | −0.12, +0.05 | −0.46, +0.06 | step |
+| Lock voltage (mV), band, pump code | | 375.0, 3, 27 | 264.7, 3, 30 | 267.3, 5, 51 | open-loop search, calibration rule |
 
-The loop locks at every corner, and the static phase error is 7 ps or less. At tt the transistor
-loop undershoots to −9.1 ps at cycle 18 and is still recovering at 0.1 ps a cycle over the judged
-cycles, which leaves 2.5 ps peak-to-peak, where the model reaches −0.8 ps. The phase-step agreement is
-met only at ss (20.0 %, at the limit); at tt and ff it is missed and listed with five recorded
-attempts (doc/failures/model-phase-step-charge.md).
+The loop locks at every corner with less than 1 ps peak-to-peak over the judged cycles, the static
+phase error is 6.1 ps or less, and the model agrees with the transistors on both steps at every
+corner. The settled errors of the model and the transistors lie within 0.5 ps of each other at every
+corner (tt at 0.50 ps, listed as model_settled_tt, because a run outside CI on the same netlists left
+them 1.0 ps apart there). At tt the error is still moving 0.043 ps a cycle over the judged cycles,
+which is the tail of the undershoot through the filter's zero (R·C1 = 160 ns), under the 0.05 ps a
+cycle that counts as settled. The start frequency error timed from the ring's edges over the 10 or so
+cycles before the release scatters by 0.3 to 0.5 MHz, because the 4 ps and 3 ps steps scatter the
+ring's interpolated edges by about 0.5 ps rms (doc/failures/loop-ff-step-noise.md), so the model
+starts from the open-loop curve at each deck's measured vctrl and R–C1 node, and the edges are printed
+as a check (listed as start_frequency_timing).
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -219,7 +227,7 @@ temperature and supply in doc/drift.md, the model at doubled wire loads in doc/w
 in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
 every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner, vco_tune on the schematic netlists of commit 383d391](doc/tuning.png) ![Loop settling at tt, loop bench run settle, sign-off run of commit 80cc78e, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
+![Tuning curves at every corner, vco_tune on the schematic netlists of commit 383d391](doc/tuning.png) ![Loop settling at tt, loop bench run settle, sign-off run of commit d3259a3, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
 
 ## Use
 
@@ -249,9 +257,10 @@ bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make spac
 unequal phase loads. `make bist` runs the logic's self-test around the model (doc/bist.md), which
 `make test` also runs, and `make datasheet` builds doc/datasheet.md from a sign-off run. `make blocks
 CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and settling
-plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 42 to 45 CPU s a reference cycle
-at tt and ss and 58 at ff (the CPU time of each whole-deck settling or step run over its simulated
-4 ns cycles in the sign-off run of commit 359f8cf, doc/cpu_time.md), so `make loop` takes about an hour at each corner.
+plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 55 to 63 CPU s a reference cycle
+at tt, 59 at ss and 77 at ff (the CPU time of each whole-deck settling or step run over its simulated
+4 ns cycles in the sign-off run of commit d3259a3, with every bench of the sign-off sharing the 8 cores,
+doc/cpu_time.md), so `make loop` takes about an hour at each corner.
 
 ## Layout of the repository
 

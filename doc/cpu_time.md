@@ -2,21 +2,21 @@
 
 The sign-off runs two benches at each of tt, ss and ff, side by side: bench model (the block fits and
 the loop calculation) and bench loop (the transistor decks and the model beside them). Almost all of
-the time goes into BSIM-CMG evaluations of the whole-loop deck. In the sign-off run of commit 359f8cf
-the whole deck cost 42 to 45 CPU s a simulated reference cycle at tt, 42 at ss and 58 at ff, where the
-kit flops need a 3 ps step, and the fallback settling deck 25 at ss and 29 at ff. Each figure is a run's
-CPU time in the table below divided by its simulated time in 4 ns reference cycles, warm-up included
-(at tt, 2,587 s over 247.7 ns is 41.8 s a cycle for the settling run and 1,091 s over 96.9 ns is 45.0 s
-for the step run).
+the time goes into BSIM-CMG evaluations of the whole-loop deck. In the sign-off run of commit d3259a3
+the whole deck cost 55 to 63 CPU s a simulated reference cycle at tt, 59 at ss and 77 at ff, where the
+kit flops need a 3 ps step, and the fallback settling deck 33 at ss and 36 at ff (42 to 45, 42 and 58,
+and 25 and 29 in the run of commit 359f8cf). Each figure is a run's CPU time in the table below divided
+by its simulated time in 4 ns reference cycles, warm-up included (at tt, 3,425 s over 247.7 ns is 55.3 s
+a cycle for the settling run and 1,528 s over 96.9 ns is 63.1 s for the step run).
 
 ## Critical path of each bench
 
-As run in the sign-off of commit 359f8cf:
+As run in the sign-off of commit d3259a3:
 
 | Bench | Steps, in order | Runs side by side |
 |---|---|---|
 | model | 8 ring decks, pump DC and pair, PFD, path and divider decks, two at a time; then the loop calculation | none after the fits |
-| loop | sl_bias operating point; a 0.6 ns deck that reads the supply ramp's kick on vctrl; the open-loop lock search, three decks a round, started with the kick taken out; the pump, PFD and delay fits and the model from the intended start; then the settling run and the step run side by side; then the model from the identical starts | the three decks of a round; settling run and step run |
+| loop | sl_bias operating point; the open-loop lock search, three decks a round, each after its two kick decks, beside the fit of the locked band and the bias for the calibration rule's pump code; the kick decks of the closed runs; the pump, PFD, charge and delay fits at that code and the model from the intended start; then the settling run and the step run side by side; then the model from each deck's state at the release | the three decks of a round with the band fit; settling run and step run |
 
 The settling run sets the loop bench's path: 60 reference cycles after a warm-up of about 1.5 cycles.
 At tt it is the whole deck, as lock_tt asks. At ss and ff the whole deck costs over 30 CPU minutes, so
@@ -33,24 +33,30 @@ about 60 CPU s more and the closed decks about 20. Waiting the kick out instead 
 
 ## Measured
 
-From the clean-clone `bash .ci/run` of commit 359f8cf (schematic, 8 cores shared by every run of the
-sign-off), read from the runs' own logs.
+From the clean-clone `bash .ci/run` of commit d3259a3 (schematic, 8 cores shared by every run of the
+sign-off), read from the runs' own logs. The figures of commit 359f8cf follow each in parentheses.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| kick deck, 0.6 ns (CPU s) | 8 | 9 | 12 |
-| open-loop round, three decks of 11.5 ns (CPU s each) | 145 to 148 | 137 to 139 | 186 to 189 (3 ps) |
-| settling run (CPU s, simulated ns, step) | 2,587, 247.7 ns, 4 ps (whole deck) | 1,551, 248.9 ns, 4 ps (fallback) | 1,815, 248.8 ns, 3 ps (fallback) |
-| step run (CPU s, simulated ns, step) | 1,091, 96.9 ns, 4 ps | 1,369, 129.0 ns, 4 ps | 1,866, 128.9 ns, 3 ps |
-| loop bench, every ngspice run (CPU s) | 4,124 | 3,414 | 4,360 |
-| model bench, fits, noise at ss and power-up runs (CPU s) | 208 | 331 | 280 |
+| kick decks, two of 0.4 ns for each deck's voltage (CPU s each) | 6 to 10 | 6 to 10 | 9 to 16 |
+| open-loop round, three decks of 11.5 ns (CPU s each) | 164 to 167 (145 to 148) | 156 to 160 (137 to 139) | 220 to 225, 3 ps (186 to 189) |
+| fits for the model: pump, PFD, charge through both, delays (s of wall time) | 208 | 214 | 230 |
+| settling run (CPU s, simulated ns, step) | 3,425, 247.7 ns, 4 ps, whole deck (2,587) | 2,056, 248.9 ns, 4 ps, fallback (1,551) | 2,256, 248.8 ns, 3 ps, fallback (1,815) |
+| step run (CPU s, simulated ns, step) | 1,528, 96.9 ns, 4 ps (1,091) | 1,914, 129.0 ns, 4 ps (1,369) | 2,465, 128.9 ns, 3 ps (1,866) |
+| loop bench, every ngspice run (CPU s) | 5,507 (4,124) | 4,607 (3,414) | 5,615 (4,360) |
+| model bench, fits, noise at ss and power-up runs (CPU s) | 259 (208) | 432 (331) | 329 (280) |
 
-The spacing bench took 745 CPU s of ngspice at ss, and the flow about 13 to 20 CPU minutes in separate
-runs outside CI of `bash flow/run.sh` (doc/flow.md). The sign-off took 3,550 s of wall time, set
-by the tt loop bench (lock search, fits, then the 2,608 s of wall time of its settling deck), and
-16,497 CPU s (275 CPU minutes) in all, faults included (484 s of wall time for the four). That is far
-over the 100 CPU minutes aimed at and the 30 minutes of wall time, and it is listed in
-signoff/pending. On a 2-core machine twice as slow the check would not end inside CI's 120 minutes.
+The spacing bench took 886 CPU s of ngspice at ss, and the flow about 13 to 20 CPU minutes in separate
+runs outside CI of `bash flow/run.sh` (doc/flow.md). The sign-off took 4,915 s of wall time, set by
+the tt loop bench (lock search and fits for about 11 minutes, then the 3,543 s of wall time of its
+settling deck), and 22,262 CPU s (371 CPU minutes) in all, faults included (596 s of wall time for the
+four). Every deck costs 20 to 40 % more than in the run of commit 359f8cf. Part of that is the shared
+cores (the open-loop decks ran at a third of their CPU rate while every bench started together), and
+part the decks themselves: the pump now runs at the calibration rule's code (27, 30 and 51 in place of
+36, 34 and 31), and a separate run of the tt settling deck outside CI with fewer benches beside it took
+3,250 CPU s. That is far over the 100 CPU minutes aimed at and the 30 minutes of wall time, and it is
+listed in signoff/pending. On a 2-core machine twice as slow the check would not end inside CI's 120
+minutes.
 
 ## What was cut
 

@@ -73,11 +73,13 @@ these benches give about 13 ps at ss and 17 ps at ff when interpolated to that l
 
 ## Against the loop
 
-The clean-clone sign-off of commit 359f8cf (schematic, bench loop) measured 4.68 ps at tt (run
-settle), 6.77 ps at ss and 1.13 ps at ff (run settle_event) from the pin to the last tap. That loop
-locked at 391, 273 and 294 mV with the pump codes of its own calibration (36, 34 and 31), so it does
-not yet test the budget above at codes 27, 30 and 51. These figures will be replaced from the next
-sign-off.
+The clean-clone sign-off of commit d3259a3 (schematic, bench loop) measured 0.47 ps at tt (run
+settle), 6.08 ps at ss and 2.41 ps at ff (run settle_event) from the pin to the last tap, with the
+loop at 375.0, 264.7 and 267.3 mV and the pump at codes 27, 30 and 51, as in the budget above. The
+settled errors at the PFD were +0.31, −3.26 and −2.26 ps. The loop bench's own charge run through
+sl_pfd and sl_cp at the lock voltage (fit.log of that run) puts the offset of no net charge at +0.45,
+−3.51 and −2.12 ps, within a ps of those. The sign-off of commit 359f8cf, with the earlier pump codes
+36, 34 and 31, measured 4.68, 6.77 and 1.13 ps.
 
 The first clean-clone sign-off, of commit f8444e5 with the previous sl_lpf, measured 13.4 ps (tt, in
 a run that was still drifting after the release), 12.8 ps (ss) and 3.2 ps (ff). At ss that loop
