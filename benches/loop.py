@@ -373,9 +373,8 @@ class Bench:
         """Kicks of the supply ramp on both filter nodes and the band-leg filter caps, as compensation
         for the decks' initial conditions at volts.
 
-        The kick on vctrl depends on where vctrl starts (about -12 mV at tt, and a tenth of a mV more for
-        each mV lower), so a second deck started with the first compensation measures what is left,
-        and that is added. nband and pband keep their kick, because the band-leg filter relaxes over
+        The kick on vctrl depends on where vctrl starts (-12 mV at 0.36 V and -19 mV at 0.40 V at tt),
+        so a second deck started with the first compensation measures what is left, and that is added. nband and pband keep their kick, because the band-leg filter relaxes over
         tens of us and the ring's frequency follows them closely."""
         first = self.ramp_end(label, volts, dict.fromkeys(KICK_NAMES, 0.0), **deck)
         left = self.ramp_end(f"{label}_check", volts, first, **deck)
