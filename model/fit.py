@@ -247,7 +247,7 @@ class Fit:
         self.code = code if code is not None else LOOP_CODE[corner]
         # operating point of the charge run, the loop's lock voltage, and the width of ref_r's pulse
         self.volts = volts
-        self.ref_width = ref_width if ref_width is not None else T_REF / 2
+        self.ref_width = ref_width
         self.vdd = self.conditions["vdd"]
         self.log = log
         self.runs = {}
@@ -389,8 +389,10 @@ class Fit:
         nbias and pbias a few ps apart (0.16 fC at no offset at tt). The reference input is a pulse as
         short as ref_r's in the loop, since its falling edge at the PFD moves the charge by 0.04 to
         0.09 fC at tt."""
-        if self.volts is None:
-            raise FitError("charge: the run needs the loop's lock voltage")
+        if self.volts is None or self.ref_width is None:
+            raise FitError("charge: the run needs the loop's lock voltage and the width of ref_r's pulse")
+        if not CHARGE_EDGE < self.ref_width < T_REF / 2:
+            raise FitError(f"charge: a ref_r pulse of {self.ref_width * 1e12:.1f} ps is not a pulse of the replica")
         lines = [
             "vdd vdd 0 {vdd}",
             "von on 0 {vdd}",

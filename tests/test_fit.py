@@ -194,3 +194,11 @@ def test_model_skew_puts_its_zero_where_the_run_found_it():
     assert found["zero_s"] + found["skew_s"] == pytest.approx(-0.1e-15 / 80e-6, rel=1e-6)
     assert found["k_up"] == pytest.approx(1.0)
     assert found["k_dn"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("volts, width", [(None, 120e-12), (0.3, None), (0.3, 5e-12), (0.3, 3e-9)])
+def test_charge_run_needs_its_operating_point(tmp_path, volts, width):
+    bench = fit.Fit.__new__(fit.Fit)
+    bench.volts, bench.ref_width = volts, width
+    with pytest.raises(fit.FitError):
+        bench.charge()
