@@ -2,7 +2,7 @@
 CORNER ?= tt
 CONFIG := signoff/scilane.toml
 BLOCKS := benches/blocks.toml
-BLOCK_BENCHES := vco_tune vco_latch cp_currents preset bias_settle div_states div_presc div_toggle pfd_reset \
+BLOCK_BENCHES := vco_tune vco_latch cp_currents preset bias_settle power_down div_states div_presc div_toggle pfd_reset \
   retime_match retime_window bbs spine_taps
 
 .PHONY: setup loop fit model logic drift crossings wire2x blocks plots spacing spacing-nominal bist datasheet test check lock

@@ -77,8 +77,10 @@ xspine vdd vss p0 p1 p2 p3 p4 p5 p6 p7
 + t1_p0 t1_p1 t1_p2 t1_p3 t1_p4 t1_p5 t1_p6 t1_p7 t2_p0 t2_p1 t2_p2 t2_p3 t2_p4 t2_p5 t2_p6 t2_p7
 + t3_p0 t3_p1 t3_p2 t3_p3 t3_p4 t3_p5 t3_p6 t3_p7 t4_p0 t4_p1 t4_p2 t4_p3 t4_p4 t4_p5 t4_p6 t4_p7 sl_spine
 
-* feedback divider on the first tap of p6, which puts its edge mid-way between retimer samples
-xdiv2 vdd vss t1_p6 divrst d2q d2qb sl_div2
+* feedback divider on the first tap of p5
+* We take p5 rather than p6, because the eight-fin spine inputs cut about 20 ps from tap 1 to tap 4,
+* and on p6 the divider edge came too close to the retimer's next clock edge at ss.
+xdiv2 vdd vss t1_p5 divrst d2q d2qb sl_div2
 xdiv68 vdd vss d2q nsel divrst divq sl_div68
 Cd2q d2q vss {0.15f*wscale}
 Cdivq divq vss {0.15f*wscale}
@@ -100,8 +102,8 @@ Nddp3 vdd t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock 
 Nddn3 vss t1_p3 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
 Nddp4 vdd t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
 Nddn4 vss t1_p4 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
-Nddp5 vdd t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
-Nddn5 vss t1_p5 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
+Nddp6 vdd t1_p6 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
+Nddn6 vss t1_p6 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
 Nddp7 vdd t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ the four pmos fins on the clock of sl_div2
 Nddn7 vss t1_p7 vss vss nmos_lvt l=20n nfin=4 $ the four nmos fins on the clock of sl_div2
 

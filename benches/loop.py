@@ -60,12 +60,12 @@ WHOLE_LIMIT_S = 30 * 60
 RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
 
-BAND = {"tt": 3, "ss": 3, "ff": 5}
-V_GUESS = {"tt": 0.375, "ss": 0.265, "ff": 0.27}
+BAND = {"tt": 4, "ss": 5, "ff": 3}
+V_GUESS = {"tt": 0.349, "ss": 0.394, "ff": 0.363}
 
-PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.p6)",
-          "v(t1_p6)", "v(xpll.xlpf.mid)"]
-NAMES = ["ref", "ref_r", "fb_r", "t4_p0", "i_vdd", "vctrl", "p6", "t1_p6", "mid"]
+PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.p5)",
+          "v(t1_p5)", "v(xpll.xlpf.mid)"]
+NAMES = ["ref", "ref_r", "fb_r", "t4_p0", "i_vdd", "vctrl", "p5", "t1_p5", "mid"]
 
 # Static levels of the top level's control pins; band and pump code bits are added per run.
 LEVELS = {"en": 1, "fast": 0, "nsel": 1, "pre": 0, "sel1": 0, "sel0": 0}
@@ -80,7 +80,9 @@ DECK = """\
 * Supply ramp from 0 V, because the whole deck has no DC operating point that ngspice finds. The
 * ramp kicks every capacitor that hangs from a rail, so the filter nodes and the band-leg filter caps
 * start at their operating point less the kick that a short deck measured. The pband cap hangs from
-* vdd, so its start value is taken below 0 V by the supply it will ride up on.
+* vdd, so its start value is taken below 0 V by the supply it will ride up on. The flat reference's
+* amplifier slews its gate vgp for about 100 ns from a cold start (bias_settle covers that start), so
+* vgp, whose capacitance also hangs from vdd, starts at its operating point in the same way.
 vdd vdd 0 pwl(0 0 200p {{vdd}})
 vss vss 0 0
 
@@ -96,6 +98,7 @@ xpll {ports} sl_pll
 {loads}
 
 .ic v(xpll.vctrl)={vctrl} v(xpll.xlpf.mid)={mid} v(xpll.nband)={nband} v(xpll.pband)={pband}
+.ic v(xpll.xbias.vgp)={vgp}
 .save {probes}
 .option klu rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}
@@ -120,6 +123,7 @@ xbias {ports} sl_bias
 op
 echo "nband_v = $&v(nband)"
 echo "pband_v = $&v(pband)"
+echo "vgp_v = $&v(xbias.vgp)"
 .endc
 .end
 """
@@ -135,8 +139,8 @@ def subckt_ports(path, name):
 
 
 def probes(whole):
-    """Probes in NAMES order; the pruned fallback top has no spine tap on phase 6, so p6 stands in."""
-    return PROBES if whole else [("v(xpll.p6)" if probe == "v(t1_p6)" else probe) for probe in PROBES]
+    """Probes in NAMES order; the pruned fallback top has no spine tap on phase 5, so p5 stands in."""
+    return PROBES if whole else [("v(xpll.p5)" if probe == "v(t1_p5)" else probe) for probe in PROBES]
 
 
 PRUNED_NODE = re.compile(r"^(p[1-7]|t[1-4]_p[1-7]|[a-z]+[0-9]*_p[1-7]|d[dpf][1-7])$")
@@ -199,6 +203,24 @@ def ring_start(t, ring_edges, vctrl, mid, release, curve):
     v = float(np.interp(release, t, vctrl))
     return {"vctrl": v, "vc1": float(np.interp(release, t, mid)),
             "timed": (len(edges) - 1) / (edges[-1] - edges[0]), "on_curve": float(np.polyval(curve, v))}
+
+
+def closed_curve(t, vctrl, ring_edges, t0, t1, curve):
+    """The closed ring against its open-loop curve over t0 to t1: the frequency timed on its rising
+    edges, the time-mean vctrl, and the curve's frequency there."""
+    edges = np.asarray(ring_edges, dtype=float)
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if len(edges) < 16:
+        raise RuntimeError(f"{len(edges)} ring edges between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns, 16 needed")
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    if np.count_nonzero(inside) < 2:
+        raise RuntimeError("no vctrl samples inside the timed edges")
+    times = np.concatenate(([edges[0]], t[inside], [edges[-1]]))
+    volts = np.interp(times, t, vctrl)
+    mean = float(np.sum(np.diff(times) * (volts[1:] + volts[:-1]) / 2) / (edges[-1] - edges[0]))
+    timed = (len(edges) - 1) / (edges[-1] - edges[0])
+    on_curve = float(np.polyval(curve, mean))
+    return {"vctrl": mean, "timed": timed, "on_curve": on_curve, "offset_mhz": (timed - on_curve) / 1e6}
 
 
 class StepStall(Exception):
@@ -273,7 +295,8 @@ class Bench:
             controls=controls, ports=" ".join(self.pll_ports), loads=loads,
             vctrl=f"{volts - kicks['vctrl']:.6f}", mid=f"{volts - kicks['mid']:.6f}",
             nband=f"{self.nband - kicks['nband']:.6f}",
-            pband=f"{self.pband - kicks['pband'] - self.vdd:.6f}", tstop=f"{tstop:.6e}",
+            pband=f"{self.pband - kicks['pband'] - self.vdd:.6f}", vgp=f"{self.vgp - self.vdd:.6f}",
+            tstop=f"{tstop:.6e}",
             maxstep=maxstep, wave=f"{name}.txt", probes=" ".join(probes_used or probes(top is None)))
         path = os.path.join(self.dir, f"{name}.sp")
         with open(path, "w") as handle:
@@ -330,11 +353,12 @@ class Bench:
                                           ports=" ".join(nodes)))
         result = subprocess.run(["ngspice", "-b", deck], cwd=self.dir, capture_output=True, text=True,
                                 check=False)
-        found = dict(re.findall(r"^(nband|pband)_v = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
-        if result.returncode != 0 or set(found) != {"nband", "pband"}:
+        found = dict(re.findall(r"^(nband|pband|vgp)_v = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
+        if result.returncode != 0 or set(found) != {"nband", "pband", "vgp"}:
             raise RuntimeError("the operating point of sl_bias alone failed; see bias_op.sp")
-        self.nband, self.pband = float(found["nband"]), float(found["pband"])
-        self.note(f"sl_bias operating point: nband {self.nband:.4f} V, pband {self.pband:.4f} V")
+        self.nband, self.pband, self.vgp = float(found["nband"]), float(found["pband"]), float(found["vgp"])
+        self.note(f"sl_bias operating point: nband {self.nband:.4f} V, pband {self.pband:.4f} V, the flat "
+                  f"reference's gate vgp {self.vgp:.4f} V")
 
     def open_run(self, name, vctrl):
         """Ring frequency and the first retimed feedback edge with the PFD held, with both filter
@@ -439,7 +463,7 @@ class Bench:
 
         The stand-in drives every ring phase from an ideal edge, so the spine trunks and dummies of
         phases 1 to 7 no longer load or feed anything the loop measures, and they are left out of
-        this run. The divider takes phase 6 straight from the stand-in, with the first spine
+        this run. The divider takes phase 5 straight from the stand-in, with the first spine
         segment's delay added to its own."""
         text = open(self.netlist).read()
         for name in ("sl_vco", "sl_div2", "sl_div68", "sl_presc"):
@@ -456,8 +480,8 @@ class Bench:
 
         top = open(os.path.join(self.root, "analog", "sl_pll.sp")).read()
         top = re.sub(r"(?m)^(xspine\b(?:.*\n\+.*)*?\s)sl_spine\s*$", r"\1sl_spine_p0", top)
-        top = re.sub(r"(?m)^(xdiv2\s+\S+\s+\S+\s+)t1_p6\b", r"\1p6", top)
-        if "sl_spine_p0" not in top or not re.search(r"(?m)^xdiv2\s+\S+\s+\S+\s+p6\b", top):
+        top = re.sub(r"(?m)^(xdiv2\s+\S+\s+\S+\s+)t1_p5\b", r"\1p5", top)
+        if "sl_spine_p0" not in top or not re.search(r"(?m)^xdiv2\s+\S+\s+\S+\s+p5\b", top):
             raise RuntimeError("sl_pll's spine or divider instance has an unexpected form")
         top = prune_phases(top, "sl_pll")
         top_path = os.path.join(self.dir, "sl_pll_event_ring.sp")
@@ -468,13 +492,13 @@ class Bench:
         tap1 = self.spine_tap1_delay()
         with open(stand_in, "w") as handle:
             handle.write(event_blocks.ring_text(self.corner, self.band, self.vdd, self.curve, self.vlock,
-                                                RING_EDGE, phases=(0, 2, 6)))
+                                                RING_EDGE, phases=(0, 2, 5)))
             handle.write(event_blocks.divider_text(self.corner, self.vdd, N_DIV // 2, DIVIDER_DELAY + tap1,
                                                    DIVIDER_DELAY, RING_EDGE))
         self.note(f"fallback deck: event-driven ring at {self.vlock:.4f} V +-80 mV from the open-loop fit, "
                   f"dividers with {DIVIDER_DELAY * 1e12:.0f} ps clock-to-output and {tap1 * 1e12:.1f} ps of "
                   f"first spine segment; spine trunk and dummies of phase 0 only, ring phases 0, 2 "
-                  f"(prescaler) and 6 (divider) driven")
+                  f"(prescaler) and 5 (divider) driven")
         return cells, f".include {stand_in}", top_path
 
     # runs
@@ -549,8 +573,8 @@ class Bench:
         return json.load(open(path))
 
     def calibration_code(self, band):
-        """Pump code by the calibration rule: the band counted at vlo and vhi on its curve over the
-        pump's window, icp = N k / span, as the logic sets it on a part at this corner."""
+        """Pump code by the calibration rule: the band counted over 128 cycles at vlo and vhi on its curve,
+        icp = 2 N k / span, as the logic sets it on a part at this corner."""
         params = self.fit(f"fit_band{band}", "ring,bias,pump", "--bands", str(band))
         ring = loopcalc.Ring(params, bands=[band])
         vlo, vhi = params["bias"]["vlo"], params["bias"]["vhi"]
@@ -558,8 +582,8 @@ class Bench:
         span = loopcalc.count(high) - loopcalc.count(low)
         code = loopcalc.icp_code(N_DIV, span)
         self.note(f"calibration rule at band {band} (runs ring_b{band}, bias, pump_dc): {low / 1e9:.4f} GHz at vlo "
-                  f"{vlo:.4f} V, {high / 1e9:.4f} GHz at vhi {vhi:.4f} V, span {span} counts, icp = {N_DIV} x "
-                  f"{loopcalc.K_GAIN} / {span} = {code}")
+                  f"{vlo:.4f} V, {high / 1e9:.4f} GHz at vhi {vhi:.4f} V, span {span} counts of 128 cycles, icp = 2 x "
+                  f"{N_DIV} x {loopcalc.K_GAIN} / {span} = {code}")
         return code
 
     def model_params(self):
@@ -664,14 +688,14 @@ class Bench:
                                f"cycles, more than {MODEL_START_PP_PS} ps")
 
     def spine_tap1_delay(self):
-        """Ring phase 6 to its spine tap 1, from the middle deck of the accepted open-loop round
+        """Ring phase 5 to its spine tap 1, from the middle deck of the accepted open-loop round
         (interpolated rising edges)."""
         wave = measure.load_wrdata(os.path.join(self.dir, f"{self.open_middle}.txt"), NAMES)
-        ring = self.edges(wave, "p6", after=T_DIVRST)
-        tap = self.edges(wave, "t1_p6", after=T_DIVRST)
+        ring = self.edges(wave, "p5", after=T_DIVRST)
+        tap = self.edges(wave, "t1_p5", after=T_DIVRST)
         delays = [tap[tap > edge][0] - edge for edge in ring[:-2] if np.any(tap > edge)]
         if len(delays) < 4:
-            raise RuntimeError(f"phase 6 and its first tap have too few edges in {self.open_middle}")
+            raise RuntimeError(f"phase 5 and its first tap have too few edges in {self.open_middle}")
         return float(np.median(delays))
 
     def fallback_settling(self):
@@ -704,6 +728,10 @@ class Bench:
         settle_start = self.start_state(settle, settle_name)
         step_start = self.start_state(step, "step")
         spe = measure.spe_ps(pin[:CYCLES], tap, JUDGED)
+        on_curve = closed_curve(t, signals["vctrl"], tap, t0, t1, self.curve)
+        self.note(f"run {settle_name}: closed ring {on_curve['timed'] / 1e9:.5f} GHz at the mean vctrl "
+                  f"{on_curve['vctrl'] * 1e3:.2f} mV over the judged cycles, where the open-loop curve gives "
+                  f"{on_curve['on_curve'] / 1e9:.5f} GHz ({on_curve['offset_mhz']:+.3f} MHz)")
         self.note(f"run {settle_name}: start error {errors[0] * 1e12:.2f} ps at the PFD, "
                   f"{(errors[0] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps; "
                   f"last errors " + " ".join(f"{e * 1e12:.2f}" for e in errors[first:]))
@@ -780,6 +808,7 @@ class Bench:
         print(f"start_freq_model_mhz = {settle_start['model_mhz']:.3f}")
         print(f"step_start_freq_mhz = {step_start['deck_mhz']:.3f}")
         print(f"step_start_freq_model_mhz = {step_start['model_mhz']:.3f}")
+        print(f"closed_curve_mhz = {on_curve['offset_mhz']:.3f}")
         print(f"settled_err_ps = {settled * 1e12:.2f}")
         print(f"model_settled_err_ps = {model_settled * 1e12:.2f}")
         print(f"vlock_mv = {1e3 * self.vlock:.2f}")

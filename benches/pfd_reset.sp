@@ -1,5 +1,6 @@
 PFD reset pulse, dead zone and hold
 .include analog/sl_pfd.sp
+.include analog/sl_cp.sp
 
 * supplies
 Vsup vdd 0 {vdd}
@@ -27,16 +28,29 @@ Vfb fbsrc 0 pwl(0 0
 + )
 Rfb fbsrc fb 1k
 
-* detector and its pump switch drive loads
+* detector, loaded by the pump and the top level's wire loads as in sl_pll
 xpfd vdd vss ref fb hold up upb dn dnb sl_pfd
-Nlp_up ld_up up vdd vdd pmos_rvt l=20n nfin=2 $ pump switch drive input
-Nln_up ld_up up vss vss nmos_rvt l=20n nfin=2 $ pump switch drive input
-Nlp_upb ld_upb upb vdd vdd pmos_rvt l=20n nfin=2 $ pump switch drive input
-Nln_upb ld_upb upb vss vss nmos_rvt l=20n nfin=2 $ pump switch drive input
-Nlp_dn ld_dn dn vdd vdd pmos_rvt l=20n nfin=2 $ pump switch drive input
-Nln_dn ld_dn dn vss vss nmos_rvt l=20n nfin=2 $ pump switch drive input
-Nlp_dnb ld_dnb dnb vdd vdd pmos_rvt l=20n nfin=2 $ pump switch drive input
-Nln_dnb ld_dnb dnb vss vss nmos_rvt l=20n nfin=2 $ pump switch drive input
+xcp vdd vss up upb dn dnb nbias pbias icp5 icp4 icp3 icp2 icp1 icp0 vctrl sl_cp
+Cw_up up vss {0.15f*wscale}
+Cw_upb upb vss {0.15f*wscale}
+Cw_dn dn vss {0.15f*wscale}
+Cw_dnb dnb vss {0.15f*wscale}
+
+* pump bias, code and output
+* The bias is 5 uA into eight-fin diodes, the density that sl_bias gives, so the deck needs no bias
+* cell. The code is held at 37 at every corner and supply, since it sets the stacks' current and leaves
+* the switch drives alone.
+Inb vdd nbias 5u
+Nnb nbias nbias vss vss nmos_lvt l=40n nfin=8
+Ipb pbias vss 5u
+Npb pbias pbias vdd vdd pmos_lvt l=40n nfin=8
+Vc5 icp5 0 {vdd}
+Vc4 icp4 0 0
+Vc3 icp3 0 0
+Vc2 icp2 0 {vdd}
+Vc1 icp1 0 0
+Vc0 icp0 0 {vdd}
+Vctrl vctrl 0 0.35
 
 .options klu rshunt=1e9
 .tran 1p 8.8n 0 1p

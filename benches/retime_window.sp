@@ -36,7 +36,9 @@ Rp6 ps6 p6 1k
 Rp7 ps7 p7 1k
 
 * divider select and reset, released while the divider's clock is high
-Vns nssrc 0 {nselv*vdd}
+* The select starts high in both runs and takes its level inside the reset, because at ff the
+* operating point with nsel low does not converge.
+Vns nssrc 0 pwl(0 {vdd} {t0} {vdd} {t0+20p} {nselv*vdd})
 Rns nssrc nsel 1k
 Vrst rstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Rrst rstsrc divrst 1k
@@ -48,8 +50,8 @@ xspine vdd vss p0 p1 p2 p3 p4 p5 p6 p7
 + t1_p0 t1_p1 t1_p2 t1_p3 t1_p4 t1_p5 t1_p6 t1_p7 t2_p0 t2_p1 t2_p2 t2_p3 t2_p4 t2_p5 t2_p6 t2_p7
 + t3_p0 t3_p1 t3_p2 t3_p3 t3_p4 t3_p5 t3_p6 t3_p7 t4_p0 t4_p1 t4_p2 t4_p3 t4_p4 t4_p5 t4_p6 t4_p7 sl_spine
 
-* feedback divider on the first tap of p6
-xdiv2 vdd vss t1_p6 divrst d2q d2qb sl_div2
+* feedback divider on the first tap of p5
+xdiv2 vdd vss t1_p5 divrst d2q d2qb sl_div2
 xdiv68 vdd vss d2q nsel divrst divq sl_div68
 Cd2q d2q vss {0.15f*wscale}
 Cd2qb d2qb vss {0.15f*wscale}
@@ -120,8 +122,8 @@ Nddp3 vdd t1_p3 vdd vdd pmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pl
 Nddn3 vss t1_p3 vss vss nmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
 Nddp4 vdd t1_p4 vdd vdd pmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
 Nddn4 vss t1_p4 vss vss nmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
-Nddp5 vdd t1_p5 vdd vdd pmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
-Nddn5 vss t1_p5 vss vss nmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
+Nddp6 vdd t1_p6 vdd vdd pmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
+Nddn6 vss t1_p6 vss vss nmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
 Nddp7 vdd t1_p7 vdd vdd pmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
 Nddn7 vss t1_p7 vss vss nmos_lvt l=20n nfin=4 $ divider clock dummy, as in sl_pll
 
@@ -144,7 +146,7 @@ Ndfn7 vss t4_p7 vss vss nmos_lvt l=20n nfin=3 $ FBBUF input dummy, as in sl_pll
 .options klu rshunt=1e9
 
 .control
-save v(vdd) v(fbb) v(divq) v(fb_r) v(t1_p6) v(t4_p0) v(d2q)
+save v(vdd) v(fbb) v(divq) v(fb_r) v(t1_p5) v(t4_p0) v(d2q)
 set worst_setup = 1e3
 set worst_hold = 1e3
 

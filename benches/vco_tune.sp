@@ -45,13 +45,15 @@ xl5 vddl 0 p5 vco_load
 xl6 vddl 0 p6 vco_load
 xl7 vddl 0 p7 vco_load
 
-.save v(p0) v(p4) v(vddb) i(vsup)
+.save v(p0) v(p4) v(vddb) v(vtop) i(vsup)
 
 .control
 op
 let vbias = v(vddb)
+let vtopop = v(vtop)
 setplot const
 let vfull = op1.vbias
+let vtop_v = op1.vtopop
 let vhalf = vfull/2
 let fgrid = vector(56)*0
 
@@ -177,5 +179,46 @@ echo "f_lock_ghz = $&f_lock_ghz"
 echo "power_mw = $&power_mw"
 echo "slew_p0_ps = $&slew_p0_ps"
 echo "start_ns = $&start_ns"
+
+* prescaled clock at vtop
+* Each band's last 50 mV step is carried on to vtop, which the sweep does not reach. The top band is the
+* highest whose ring stays at or below 8 GHz there, so ring / 8 stays within the logic's 1 GHz. A band
+* that lost either point before the count ends sets the top band to -1, because it cannot be told then.
+setplot const
+let missed = 0
+let k = 0
+while k < 56
+  if fgrid[k] <= 0
+    let missed = missed + 1
+  end
+  let k = k + 1
+end
+let top_band_8ghz = -1
+let counting = 1
+let k = 0
+while k < 8
+  let f5 = fgrid[7*k + 5]
+  let f6 = fgrid[7*k + 6]
+  let f_top = f6 + (vtop_v - 0.50)*(f6 - f5)/0.05
+  if f5 <= 0 | f6 <= 0
+    let f_top = 0
+    if counting > 0
+      let top_band_8ghz = -1
+      let counting = 0
+    end
+  end
+  if counting > 0
+    if f_top <= 8.0
+      let top_band_8ghz = k
+    else
+      let counting = 0
+    end
+  end
+  echo "f_vtop_b{$&k}_ghz = $&f_top"
+  let k = k + 1
+end
+echo "vtop_v = $&vtop_v"
+echo "top_band_8ghz = $&top_band_8ghz"
+echo "points_missed = $&missed"
 .endc
 .end

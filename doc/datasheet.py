@@ -728,16 +728,23 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
         lines += [""] + render_table(["Corner", "N = 12 (µs)", "N = 16 (µs)"], [
             [corner, figure_text(n12), figure_text(n16)] for corner, (n12, n16) in by_n.items()])
     lines += [""]
-    ramp_header, ramp_rows = find_table(records / "model_runs.md", ["Run", "Band", "vctrl"])
+    ramp_header, ramp_rows = find_table(records / "model_runs.md", ["Run", "Band, code"])
     outside = column(ramp_header, ramp_rows, "Cycles outside the window", "doc/model_runs.md")
     losses = column(ramp_header, ramp_rows, "Losses of lock", "doc/model_runs.md")
+    searches = column(ramp_header, ramp_rows, "Searches", "doc/model_runs.md")
+    ends = (column(ramp_header, ramp_rows, "Bandwidth at the start (MHz)", "doc/model_runs.md")
+            + column(ramp_header, ramp_rows, "Bandwidth at the end (MHz)", "doc/model_runs.md"))
+    try:
+        widths = [float(cell) for cell in ends]
+    except ValueError:
+        raise DatasheetError("doc/model_runs.md: a ramp bandwidth is not a number") from None
     left = sum(1 for cell in outside if cell.replace(",", "") != "0")
     lost = sum(1 for cell in losses if cell.replace(",", "") != "0")
+    searched = sum(1 for cell in searches if cell.replace(",", "") != "0")
     lines += [f"In the model's supply and temperature ramps in lock (doc/model_runs.md), lock was lost in {lost} of "
-              f"{len(ramp_rows)} runs, but vctrl left the pump's window in {left} of them, where the model "
-              "has no rail and holds lock that the part need not keep. These ramps apply a stated ring drift, "
-              "not a measured one, and the ring measured since drifts far more with temperature than the band "
-              "overlap covers (see Tuning range and drift)."]
+              f"{len(ramp_rows)} runs, a new search started in {searched} and vctrl left the window in {left}. "
+              f"The bandwidth at the ramps' ends lies between {min(widths):.2f} and {max(widths):.2f} MHz. The "
+              "ramps apply the ring drift and reference slopes measured on the flat reference (doc/drift.md)."]
     lock_tt = value_at("lock_tt", "tt")
     if lock_tt is not None:
         lines += ["", f"At tt the whole loop on transistors settles to {figure_text(lock_tt)} ps peak-to-peak at "

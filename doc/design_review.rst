@@ -307,8 +307,8 @@ Review of the amendment after the model, logic and flow landed
 The plan was amended again once the model, the logic and the flow had landed (the loop bench's start,
 a band-leg reference of its own, a wider coarse range, preset levels at the window's edges, the named
 topology and the random part of the static phase error). It was then read for faults once more, with
-the failing cases below worked by arithmetic from the measured figures. U1 to U4 are open, and each
-has its row in signoff/pending under the name given.
+the failing cases below worked by arithmetic from the measured figures. U1, U3 and U5 are covered by the
+runs named, U2 in part, and U4 is open. An open part has its row in signoff/pending under the name given.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +326,11 @@ has its row in signoff/pending under the name given.
      - High
      - The pump's unit current and the vhi replica come from the same flat reference, through a copy
        branch of their own.
-     - Open, listed in signoff/pending as review_u1_gain_drift. To be covered by a model run that
-       calibrates at one end of the temperature range and ramps to the other, at both N, with the
-       bandwidth inside 6 to 14 MHz.
+     - sl_bias's nbias and pbias come from a copy branch on the flat reference. The model runs
+       (`python3 model/power_up.py <params.json> --ramp` on fit runs of the schematic blocks at tt,
+       ss and ff) calibrate at −40 °C and ramp to 85 °C and back at both N: lock held in all 12,
+       no new search, vctrl inside the window, and the bandwidth at the ends 7.38 to 13.81 MHz
+       (doc/model_runs.md). The model's own code runs above bench model's rule (model_ring_quadratic).
    * - U2
      - With a band-leg current near vdd/R the range is set by the other passive pairing. At ss with R
        at 1.2, band 7 tops out at about 3.9 to 4.2 GHz, so reach fails at N = 16. At ff with R at 0.8,
@@ -338,8 +340,10 @@ has its row in signoff/pending under the name given.
      - The range is sized and checked at all four passive pairings. The prescaled clock stays within
        1 GHz in every band that the search, the self-test or the override can select, and the
        self-test and the override stop below a band that would pass it.
-     - Open, listed as review_u2_range_pairings. To be covered by vco_tune at ss and ff with R and C
-       at 0.8 and 1.2, and by the logic bench with the fastest pairing's ring.
+     - In part. The ring's legs were resized for the flat reference and vco_tune meets the range at
+       tt and ss with R and C at 0.8; band 7 reaches 6.55 GHz at vtop at ff, so no band stop was
+       needed. The runs at ss, ff and ff with R and C at 1.2 on the last sizing are listed as
+       review_u2_range_pairings.
    * - U3
      - One 64-cycle count is 31 MHz. With vlo and vhi at most 0.33 V apart the span is 17 to 20
        counts at ss and 12 to 17 at ff, a quantum of 6 to 8.5 %, and a higher Kvco moves it into
@@ -348,8 +352,9 @@ has its row in signoff/pending under the name given.
      - The bandwidth rows carry one count either way and icp's step in their worst case, and the
        logic resolves the span more finely (a longer count within the lock budget, or the prescaler's
        residue) wherever that worst case leaves the 6 to 14 MHz window.
-     - Open, listed as review_u3_span_quantum. To be covered by bench model's bandwidth rows with the
-       count and icp quanta, and the logic bench's lock time.
+     - The span is counted over 128 cycles at vlo and vhi, and bench model's bandwidth rows take
+       the span one count and the code one step either way. With k at 25.0 the fit runs at tt, ss and
+       ff give 7.06 to 12.07 MHz (model), and the logic bench locks in 2.89 to 3.95 µs.
    * - U4
      - With the first loop's 15.7 ps of static phase error at ss, three sigma of the pump's random
        mismatch alone (2 to 3 ps of sigma with a 60 ps reset overlap) passes 20 ps.

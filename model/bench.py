@@ -59,14 +59,21 @@ def main():
             return 1
 
         for case in cases:
+            if case["quantum"] != "span":
+                continue
+            quanta = [other for other in cases if (other["n"], other["r_share"], other["c_share"])
+                      == (case["n"], case["r_share"], case["c_share"]) and other["quantum"] != "span"]
+            steps = ", ".join(f"{other['quantum']} icp {other['icp']} {other['bw'] / 1e6:.2f} MHz "
+                              f"{other['pm']:.1f} deg" for other in quanta)
             bench.note(f"N {case['n']}, R x{case['r_share']}, C x{case['c_share']}: band {case['band']}, "
                        f"lock {case['vlock']:.4f} V, Kvco {case['kvco'] / 1e9:.3f} GHz/V, span {case['span']} "
                        f"counts, icp {case['icp']} ({case['icp_a'] * 1e6:.1f} uA), crossover "
                        f"{case['fc'] / 1e6:.2f} MHz, bandwidth {case['bw'] / 1e6:.2f} MHz, margin "
-                       f"{case['pm']:.1f} deg")
+                       f"{case['pm']:.1f} deg; {steps}")
         bench.note(f"figures below: model, fitted at {corner} on the schematic blocks; fmin, fmax and "
                    f"overlap from runs ring_b0 to ring_b7 inside the window of run pump_dc; bandwidth and "
-                   f"margin from those runs with pump_dc and bias, worst over R and C at 0.8 and 1.2")
+                   f"margin from those runs with pump_dc and bias, worst over R and C at 0.8 and 1.2, the "
+                   f"span counted one either way and the pump code one step either way")
         if lock:
             bench.note(f"lock from power-up (model around rtl/, C1 at 0 V): {lock[12]:.3f} us at N = 12, "
                        f"{lock[16]:.3f} us at N = 16")

@@ -11,17 +11,18 @@ import numpy as np
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 COUNT_GATE = 32e-9
+SPAN_GATE = 64e-9
 ICP_RANGE = (1, 63)
 DIVIDERS = (12, 16)
 SPREAD = (0.8, 1.2)
 BW_LIMITS = (6e6, 14e6)
 
-# icp x span / N. The nominal loop (Icp/N = 5.8 uA on a 2.5 uA unit, Kvco = 1.7 GHz/V counted over
-# vhi - vlo = 2.5 uA x 80 kohm for 32 ns) gives 25.24. The ring's curvature makes the counted span
-# overstate the gain at the lock point at ff, N = 16, and understate it at ss, so k is taken 12 % lower
-# to centre the calibrated bandwidth in 6 to 14 MHz over the corners, both N, R and C (bench model at
-# tt, ss and ff, schematic blocks, with the 120 kohm replica of the first loop).
-K_GAIN = 22.2
+# icp x span / N, with the span in counts of 32 ns, so a span counted over 64 ns takes 2 x N x k. The
+# nominal loop (Icp/N = 5.8 uA on a 2.5 uA unit, Kvco = 1.7 GHz/V counted over vhi - vlo = 2.5 uA x
+# 80 kohm for 32 ns) gives 25.24. 25.0 centres the calibrated bandwidth in 6 to 14 MHz over the
+# corners, both N, R and C and the span and code quanta (7.1 to 12.1 MHz on fit runs at tt, ss and ff
+# of the schematic blocks with the band legs and pump on the flat reference).
+K_GAIN = 25.0
 
 
 class ParamsError(ValueError):
@@ -127,8 +128,8 @@ def tuning_range(ring, window):
 # calibration
 
 def count(frequency):
-    """Prescaled ring edges in 64 reference cycles."""
-    return math.floor(frequency * COUNT_GATE)
+    """Prescaled ring edges in the 128 reference cycles that count each end of the gain span."""
+    return math.floor(frequency * SPAN_GATE)
 
 
 def choose_band(ring, n, vlo):
@@ -141,9 +142,21 @@ def choose_band(ring, n, vlo):
 
 
 def icp_code(n, span):
+    """Pump code from a span counted over 128 cycles. k belongs to a 64-cycle span, which is half as long."""
     if span <= 0:
         raise CalibrationError(f"gain span of {span} counts")
-    return int(np.clip(round(n * K_GAIN / span), *ICP_RANGE))
+    return int(np.clip(round(2 * n * K_GAIN / span), *ICP_RANGE))
+
+
+def quantum_codes(n, span):
+    """The calibrated code, the codes of the span counted one either way, and the code one step either way.
+
+    A 128-cycle count can land one either side of its mean, depending on the gate's phase against the
+    ring, so the part may calibrate with any of these codes."""
+    code = icp_code(n, span)
+    low, high = ICP_RANGE
+    return {"span": code, "span-1": icp_code(n, span - 1), "span+1": icp_code(n, span + 1),
+            "icp-1": max(code - 1, low), "icp+1": min(code + 1, high)}
 
 
 # loop
@@ -228,6 +241,18 @@ def worst_margin(values):
     return min(values)
 
 
+def rows(cases, n):
+    """Bandwidth and margin rows at one N, worst over every case of that N."""
+    chosen = [case for case in cases if case["n"] == n]
+    if not chosen:
+        raise CalibrationError(f"no loop case at N = {n}")
+    bandwidths = [case["bw"] for case in chosen]
+    return {f"bw{n}_mhz": worst_bandwidth(bandwidths) / 1e6,
+            f"bw{n}_min_mhz": min(bandwidths) / 1e6,
+            f"bw{n}_max_mhz": max(bandwidths) / 1e6,
+            f"pm{n}_deg": worst_margin([case["pm"] for case in chosen])}
+
+
 def evaluate(params):
     """Every figure of the model bench, with the calibration behind each case."""
     window = series(params, "window", 2)
@@ -251,27 +276,20 @@ def evaluate(params):
         band = choose_band(ring, n, vlo)
         vlock = ring.lock_voltage(band, n * F_REF, window)
         kvco = ring.gain(band, vlock)
-        results = []
         for r_share in SPREAD:
             # R and C spread over 0.8 to 1.2 of nominal whatever the corner's own scale. The replica
             # resistor follows R, so vhi moves away from vlo with it.
             r_move = r_share / rscale
             span = count(ring.frequency(band, vlo + r_move * (vhi - vlo))) - count(ring.frequency(band, vlo))
-            icp = icp_code(n, span)
-            current = pump_current(params, icp, vlock)
-            for c_share in SPREAD:
-                c_move = c_share / cscale
-                bw, pm, fc = loop_figures(current, kvco, r * r_move, c1 * c_move, c2 * c_move, n)
-                case = {"n": n, "band": band, "vlock": vlock, "kvco": kvco, "r_share": r_share,
-                        "c_share": c_share, "span": span, "icp": icp, "icp_a": current,
-                        "bw": bw, "pm": pm, "fc": fc}
-                results.append(case)
-                cases.append(case)
-        bandwidths = [case["bw"] for case in results]
-        figures[f"bw{n}_mhz"] = worst_bandwidth(bandwidths) / 1e6
-        figures[f"bw{n}_min_mhz"] = min(bandwidths) / 1e6
-        figures[f"bw{n}_max_mhz"] = max(bandwidths) / 1e6
-        figures[f"pm{n}_deg"] = worst_margin([case["pm"] for case in results])
+            for quantum, icp in quantum_codes(n, span).items():
+                current = pump_current(params, icp, vlock)
+                for c_share in SPREAD:
+                    c_move = c_share / cscale
+                    bw, pm, fc = loop_figures(current, kvco, r * r_move, c1 * c_move, c2 * c_move, n)
+                    cases.append({"n": n, "band": band, "vlock": vlock, "kvco": kvco, "r_share": r_share,
+                                  "c_share": c_share, "span": span, "quantum": quantum, "icp": icp,
+                                  "icp_a": current, "bw": bw, "pm": pm, "fc": fc})
+        figures.update(rows(cases, n))
     return figures, cases
 
 
@@ -286,8 +304,8 @@ def main():
         return 1
     for case in cases:
         print(f"N {case['n']}: band {case['band']}, lock {case['vlock']:.4f} V, Kvco {case['kvco'] / 1e9:.3f} "
-              f"GHz/V, R x{case['r_share']}, C x{case['c_share']}, span {case['span']}, icp {case['icp']}, "
-              f"bw {case['bw'] / 1e6:.2f} MHz, pm {case['pm']:.1f} deg")
+              f"GHz/V, R x{case['r_share']}, C x{case['c_share']}, span {case['span']}, {case['quantum']} "
+              f"icp {case['icp']}, bw {case['bw'] / 1e6:.2f} MHz, pm {case['pm']:.1f} deg")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -14,6 +14,8 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import loopcalc  # noqa: E402
+import numpy as np  # noqa: E402
 import run_model  # noqa: E402
 from loopcalc import need, number  # noqa: E402
 
@@ -178,17 +180,6 @@ def lock_us(params_path, run_dir=None):
     return max(lock_times(params_path, run_dir).values())
 
 
-# Ring drift at a fixed band, vctrl and leg current, stated until the drift runs measure it: +1 % for
-# +1 % of supply (about 5 % for 5 %), and 2 % over -40 to 85 C, faster when cold.
-SUPPLY_DRIFT = 1.0
-TEMPERATURE_DRIFT = -0.02 / 125.0
-
-
-def drift_factor(supply, temperature):
-    """The ring's frequency factor at a relative supply change and a temperature (C), 1 at 0.70 V, 25 C."""
-    return (1.0 + SUPPLY_DRIFT * supply) * (1.0 + TEMPERATURE_DRIFT * (temperature - 25.0))
-
-
 def held_lock(params_path, n, leg_error, until_us=100.0, run_dir=None):
     """Power-up, then lock watched until until_us with the band legs settling from leg_error."""
     params_path = pathlib.Path(params_path)
@@ -200,23 +191,167 @@ def held_lock(params_path, n, leg_error, until_us=100.0, run_dir=None):
     return checks, results
 
 
-def drift_ramp(params_path, n, start, middle, end, ramp_cycles=2500, run_dir=None):
-    """Lock at the (supply, temperature) start, ramp to middle and on to end, ramp_cycles each."""
+# Ring frequency (GHz) at a fixed band and vctrl, by temperature (rows) and supply (columns), from the
+# trial of the flat reference that sl_bias now carries ("Band-leg reference that follows the supply",
+# section "Ring drift", schematic). ff takes band 3, whose move from -40 to 85 C is the larger of its two
+# cases. The reference's own current, and with it the pump's unit current and vlo and vhi, falls 4.9 %
+# from -40 to 85 C and rises 8.2 % from 0.665 to 0.735 V at every process. The make drift run of the
+# installed reference replaces all of these.
+DRIFT_TEMPERATURES = (-40.0, 25.0, 85.0)
+DRIFT_SUPPLIES = (0.665, 0.700, 0.735)
+RING_DRIFT_GHZ = {
+    "tt": ((4.0835, 4.0911, 4.0716), (4.0409, 4.0581, 4.0500), (4.0387, 4.0613, 4.0629)),
+    "ss": ((3.4502, 3.4847, 3.4948), (3.4288, 3.4691, 3.4868), (3.4383, 3.4807, 3.5038)),
+    "ff": ((4.3639, 4.3512, 4.3108), (4.3527, 4.3500, 4.3220), (4.3734, 4.3781, 4.3623)),
+}
+REFERENCE_TEMPERATURE_CHANGE = -0.049
+REFERENCE_SUPPLY_CHANGE = 0.082
+
+
+def fit_point(params):
+    """Corner, supply (V) and temperature (C) of the fits."""
+    corner = params.get("corner")
+    if corner not in RING_DRIFT_GHZ:
+        raise ValueError(f"no ring drift figures for corner {corner!r}")
+    return corner, number(params, "vdd"), number(params, "temp")
+
+
+def inside(supply, temperature):
+    if not (DRIFT_SUPPLIES[0] <= supply <= DRIFT_SUPPLIES[-1]
+            and DRIFT_TEMPERATURES[0] <= temperature <= DRIFT_TEMPERATURES[-1]):
+        raise ValueError(f"{supply} V, {temperature} C lies outside the drift figures")
+
+
+def ring_frequency(corner, supply, temperature):
+    """The drift table's frequency (GHz), linear between its points."""
+    inside(supply, temperature)
+    rows = [float(np.interp(supply, DRIFT_SUPPLIES, row)) for row in RING_DRIFT_GHZ[corner]]
+    return float(np.interp(temperature, DRIFT_TEMPERATURES, rows))
+
+
+def ring_factor(params, supply, temperature):
+    """The ring's frequency at a fixed band and vctrl against the fits' own supply and temperature."""
+    corner, fit_supply, fit_temperature = fit_point(params)
+    return ring_frequency(corner, supply, temperature) / ring_frequency(corner, fit_supply, fit_temperature)
+
+
+def reference_factor(params, supply, temperature):
+    """The flat reference's current against the fits' own supply and temperature."""
+    _, fit_supply, fit_temperature = fit_point(params)
+    inside(supply, temperature)
+
+    def current(v, t):
+        return ((1 + REFERENCE_SUPPLY_CHANGE * (v - DRIFT_SUPPLIES[0]) / (DRIFT_SUPPLIES[-1] - DRIFT_SUPPLIES[0]))
+                * (1 + REFERENCE_TEMPERATURE_CHANGE * (t - DRIFT_TEMPERATURES[0])
+                   / (DRIFT_TEMPERATURES[-1] - DRIFT_TEMPERATURES[0])))
+
+    return current(supply, temperature) / current(fit_supply, fit_temperature)
+
+
+def at_start(params, factor):
+    """The parameters with vlo, vhi and the pump's currents at the reference current of the ramp's start.
+
+    vtop comes from the pump stack's saturation, not from the reference's current, so it stays."""
+    moved = json.loads(json.dumps(params))
+    for key in ("vlo", "vhi"):
+        moved["bias"][key] = number(params, f"bias.{key}") * factor
+    for key in ("i_up", "i_dn", "q_pair"):
+        moved["pump"][key] = [value * factor for value in need(params, f"pump.{key}")]
+    return moved
+
+
+def table_calibration(params, n, supply, temperature):
+    """Band and code that loopcalc's rules give on the fitted tuning tables at a supply and temperature.
+
+    The logic in the model counts on one quadratic a band, which can miss the tables near vlo, so its
+    code is printed beside this one."""
+    ring = loopcalc.Ring(params)
+    scale = ring_factor(params, supply, temperature)
+    current = reference_factor(params, supply, temperature)
+    vlo = number(params, "bias.vlo") * current
+    vhi = number(params, "bias.vhi") * current
+    limit = n * F_REF - 1 / loopcalc.COUNT_GATE
+    fitting = [band for band in range(8) if scale * ring.frequency(band, vlo) <= limit]
+    if not fitting:
+        raise loopcalc.CalibrationError(f"no band lies a count below {n * F_REF / 1e9:.2f} GHz at vlo")
+    band = max(fitting)
+    span = loopcalc.count(scale * ring.frequency(band, vhi)) - loopcalc.count(scale * ring.frequency(band, vlo))
+    return band, loopcalc.icp_code(n, span)
+
+
+def end_bandwidth(params, n, band, icp, supply, temperature):
+    """Closed-loop bandwidth (Hz) with the calibrated band and code at another supply and temperature."""
+    ring = loopcalc.Ring(params, bands=[band])
+    scale = ring_factor(params, supply, temperature)
+    vlock = ring.lock_voltage(band, n * F_REF / scale, window(params))
+    current = reference_factor(params, supply, temperature) * loopcalc.pump_current(params, icp, vlock)
+    bandwidth, _, _ = loopcalc.loop_figures(current, scale * ring.gain(band, vlock), number(params, "filter.r_ohm"),
+                                            number(params, "filter.c1_f"), number(params, "filter.c2_f"), n)
+    return bandwidth
+
+
+# supply (V, None for the fits' own) and temperature (C) at the start, middle and end of each ramp
+NOMINAL = (0.70, 25.0)
+SLOW = (0.665, 85.0)
+FAST = (0.735, -40.0)
+RAMPS = {
+    "cold to hot": ((None, -40.0), (None, 22.5), (None, 85.0)),
+    "hot to cold": ((None, 85.0), (None, 22.5), (None, -40.0)),
+    "from nominal": (NOMINAL, SLOW, FAST),
+    "from the slow end": (SLOW, FAST, SLOW),
+}
+RAMP_CYCLES = 2500
+
+
+def resolve(params, points):
+    _, fit_supply, _ = fit_point(params)
+    return [(fit_supply if supply is None else supply, temperature) for supply, temperature in points]
+
+
+def rates(points, ramp_cycles=RAMP_CYCLES):
+    """Temperature (C/us) and supply (mV/us) rates of the two legs."""
+    leg_us = ramp_cycles / F_REF * 1e6
+    legs = list(zip(points, points[1:]))
+    return ([abs(end[1] - start[1]) / leg_us for start, end in legs],
+            [abs(end[0] - start[0]) * 1e3 / leg_us for start, end in legs])
+
+
+def drift_ramp(params_path, n, points, ramp_cycles=RAMP_CYCLES, run_dir=None):
+    """Calibrate and lock at the first (supply, temperature) point, ramp to the second and on to the third,
+    ramp_cycles each. The ring follows the drift table, and the logic's levels and the pump sit at the
+    start's reference current throughout, because the bench's top carries no pump factor."""
     params_path = pathlib.Path(params_path)
     run_dir = pathlib.Path(run_dir) if run_dir is not None else params_path.parent / "power_up"
-    compiled = compile_bench(load(params_path), run_dir)
-    factors = [drift_factor(*point) for point in (start, middle, end)]
+    params = load(params_path)
+    points = resolve(params, points)
+    factors = [ring_factor(params, *point) for point in points]
+    compiled = compile_bench(at_start(params, reference_factor(params, *points[0])), run_dir)
     checks, results, _ = run_case(compiled, run_dir, name=f"ramp_n{n}", kind="ramp", n=n, f_ref=F_REF,
                                   max_us=LOCK_LIMIT_US, drift0=f"{factors[0]:.9f}", drift1=f"{factors[1]:.9f}",
                                   drift2=f"{factors[2]:.9f}", ramp_cycles=ramp_cycles, watch=0)
     return checks, results, factors
 
 
-# supply change and temperature (C) at the ends of the ramps
-NOMINAL = (0.0, 25.0)
-SLOW = (-0.05, 85.0)
-FAST = (0.05, -40.0)
-RAMPS = {"from nominal": (NOMINAL, SLOW, FAST), "from the slow end": (SLOW, FAST, SLOW)}
+def ramp_summary(params, n, points, checks, results):
+    """The ramp's figures and its misses, the bandwidth at both ends included."""
+    misses = [f"{name} ({detail})" for name, ok, detail in checks if not ok]
+    for key in ("band", "icp", "searches", "lost", "outside_cycles", "vctrl_min", "vctrl_max"):
+        if key not in results:
+            raise BenchError(f"the ramp printed no {key}")
+    if results["searches"] != 0:
+        misses.append(f"band searches started: {results['searches']:.0f}")
+    bandwidths = []
+    for supply, temperature in (points[0], points[-1]):
+        try:
+            bandwidth = end_bandwidth(params, n, int(results["band"]), int(results["icp"]), supply, temperature)
+        except loopcalc.CalibrationError as failure:
+            misses.append(f"bandwidth at {supply:.3f} V, {temperature:.0f} C: {failure}")
+            bandwidth = float("nan")
+        else:
+            if not loopcalc.BW_LIMITS[0] <= bandwidth <= loopcalc.BW_LIMITS[1]:
+                misses.append(f"bandwidth {bandwidth / 1e6:.2f} MHz at {supply:.3f} V, {temperature:.0f} C")
+        bandwidths.append(bandwidth)
+    return bandwidths, misses
 
 
 def describe(checks, results):
@@ -234,14 +369,32 @@ def record_runs(params_path, run_dir, held, ramp):
                   f"vctrl {results.get('vctrl_min', float('nan')):.4f} to {results.get('vctrl_max', float('nan')):.4f} V, "
                   f"{describe(checks, results)}")
     if ramp:
+        params = load(params_path)
         for n in DIVIDES:
             for label, points in RAMPS.items():
-                checks, results, factors = drift_ramp(params_path, n, *points, run_dir=run_dir)
-                print(f"drift ramp {label}, N = {n}, ring factor {factors[0]:.4f} to {factors[1]:.4f} to "
-                      f"{factors[2]:.4f}: band {results.get('band', float('nan')):.0f}, "
-                      f"vctrl {results.get('vctrl_min', float('nan')):.4f} to {results.get('vctrl_max', float('nan')):.4f} V, "
-                      f"{results.get('outside_cycles', float('nan')):.0f} cycles outside the window, "
-                      f"{results.get('lost', float('nan')):.0f} losses of lock, {describe(checks, results)}")
+                points = resolve(params, points)
+                checks, results, factors = drift_ramp(params_path, n, points, run_dir=run_dir)
+                if "lock_us" not in results:
+                    print(f"drift ramp {label}, N = {n}: no lock at the start, {describe(checks, results)}")
+                    continue
+                bandwidths, misses = ramp_summary(params, n, points, checks, results)
+                try:
+                    table = "band {}, code {}".format(*table_calibration(params, n, *points[0]))
+                except loopcalc.CalibrationError as failure:
+                    table = str(failure)
+                pump = [reference_factor(params, *point) for point in (points[0], points[-1])]
+                temperature_rates, supply_rates = rates(points)
+                path = " to ".join(f"{supply:.3f} V {temperature:g} C" for supply, temperature in points)
+                print(f"drift ramp {label}, N = {n}, {path}, legs of {RAMP_CYCLES} cycles at "
+                      f"{temperature_rates[0]:.2f} and {temperature_rates[1]:.2f} C/us, {supply_rates[0]:.1f} and "
+                      f"{supply_rates[1]:.1f} mV/us; ring x{factors[0]:.4f} to {factors[1]:.4f} to {factors[2]:.4f}, "
+                      f"pump x{pump[0]:.4f} to {pump[1]:.4f}: band {results['band']:.0f}, code {results['icp']:.0f} "
+                      f"(tuning tables: {table}), "
+                      f"vctrl {results['vctrl_min']:.4f} to {results['vctrl_max']:.4f} V, "
+                      f"{results['outside_cycles']:.0f} cycles outside the window, {results['lost']:.0f} losses of "
+                      f"lock, {results['searches']:.0f} searches started, bandwidth {bandwidths[0] / 1e6:.2f} MHz "
+                      f"at the start and {bandwidths[1] / 1e6:.2f} MHz at the end, "
+                      f"{'; '.join(misses) if misses else 'all checks pass'}")
 
 
 def main():

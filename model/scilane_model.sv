@@ -503,6 +503,14 @@ module scilane_model #(
   initial ref_r = 1'b0;
   always @(ref_pin) ref_r <= #(REF_PATH_PS) ref_pin;
 
+  // Each rise of pre after the first release starts a new band search. The count is printed at the
+  // end as a result line, which the benches that read result lines pick up.
+  int searches = 0;
+  logic released = 1'b0;
+  always @(negedge pre) released = 1'b1;
+  always @(posedge pre) if (released) searches++;
+  final $display("result searches = %0d", searches);
+
   sl_pfd_model pfd (.ref_r, .fb_r, .hold, .up, .dn);
   sl_analog_model #(
     .PRESET_BUFFER(PRESET_BUFFER), .FULL_CYCLE_STEPS(FULL_CYCLE_STEPS), .PRESET_DRIVE_A(PRESET_DRIVE_A),

@@ -1,7 +1,8 @@
 // Self-test results and the steps that follow the sequencer's band sweep.
 // The sweep's counts are stored by band and level. Once the calibration that follows has declared
-// lock, the sampler's bit is summed over 64 cycles, and then the band is moved four steps to check
-// that the monitor flags the loss of lock. The band move ends at the flag or after 255 cycles.
+// lock, its band and gain span are kept (the span in 128-cycle counts, as the gain code takes it), the
+// sampler's bit is summed over 64 cycles, and then the band is moved four steps to check that the
+// monitor flags the loss of lock. The band move ends at the flag or after 255 cycles.
 module sl_bist (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,8 +13,8 @@ module sl_bist (
   input  logic       sweep_done,
   input  logic [3:0] sweep_index,
   input  logic [8:0] count,
-  input  logic [8:0] count_low,
-  input  logic [8:0] count_high,
+  input  logic [9:0] count_low,
+  input  logic [9:0] count_high,
   input  logic [2:0] band,
   input  logic       locked,
   input  logic       cal_fail,
@@ -29,7 +30,7 @@ module sl_bist (
   output logic       flagged,
   output logic [6:0] ones,
   output logic [7:0] detect,
-  output logic [8:0] span,
+  output logic [9:0] span,
   output logic [2:0] span_band,
   output logic [8:0] count_vlo,
   output logic [8:0] count_vtop

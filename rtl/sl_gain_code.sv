@@ -1,13 +1,15 @@
-// Pump code from the gain span: icp = round(N x k / span), clamped to 1 to 63.
-// k is held in sixteenths of a count, so the division is (N x k + 8 x span) / (16 x span). It runs
-// as a restoring division over seven cycles, one quotient bit a cycle after a test for the clamp.
+// Pump code from the gain span: icp = round(2 x N x k / span), clamped to 1 to 63.
+// The span is counted over 128 cycles while k belongs to a 64-cycle span, hence the factor of 2. With
+// k in sixteenths of a count the division is (N x k + 4 x span) / (8 x span), whose floor is exactly
+// the rounded code. It runs as a restoring division over seven cycles, one quotient bit a cycle after a
+// test for the clamp.
 module sl_gain_code (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
   input  logic       n16,
   input  logic [9:0] k,
-  input  logic [8:0] span,
+  input  logic [9:0] span,
   output logic       done,
   output logic [5:0] code
 );
@@ -21,8 +23,8 @@ module sl_gain_code (
 
   // N x k in sixteenths, with half the divisor added for rounding
   assign numerator = (n16 ? {1'b0, k, 4'b0} : {2'b0, k, 3'b0} + {3'b0, k, 2'b0})
-                     + {3'b0, span, 3'b0};
-  assign denominator = {span, 4'b0};
+                     + {3'b0, span, 2'b0};
+  assign denominator = {span, 3'b0};
   assign trial = {6'b0, denominator} << bit_index;
   assign code = quotient == 6'd0 ? 6'd1 : quotient;
 

@@ -42,7 +42,8 @@ module sl_logic (
   logic [2:0] band_force_value, band_cal;
   logic [9:0] k;
   logic [3:0] margin, state_code;
-  logic [8:0] count_low, count_high, count_top;
+  logic [9:0] count_low, count_high;
+  logic [8:0] count_top;
   logic bist_start, sweeping, sweep_done, band_move;
   logic [3:0] sweep_index;
   logic [8:0] count;
@@ -50,7 +51,8 @@ module sl_logic (
   logic bist_busy, bist_done, bist_held, bist_flagged;
   logic [6:0] bist_ones;
   logic [7:0] bist_detect;
-  logic [8:0] bist_count_vlo, bist_count_vtop, bist_span;
+  logic [8:0] bist_count_vlo, bist_count_vtop;
+  logic [9:0] bist_span;
   logic [2:0] bist_band;
 
   // resets

@@ -37,8 +37,8 @@ module sl_registers (
   input  logic        cal_fail,
   input  logic        sampler_bit,
   input  logic [3:0]  state_code,
-  input  logic [8:0]  count_low,
-  input  logic [8:0]  count_high,
+  input  logic [9:0]  count_low,
+  input  logic [9:0]  count_high,
   input  logic [8:0]  count_top,
 
   // self-test results
@@ -48,7 +48,7 @@ module sl_registers (
   input  logic        bist_flagged,
   input  logic [6:0]  bist_ones,
   input  logic [7:0]  bist_detect,
-  input  logic [8:0]  bist_span,
+  input  logic [9:0]  bist_span,
   input  logic [2:0]  bist_band,
   input  logic [8:0]  bist_count_vlo,
   input  logic [8:0]  bist_count_vtop
@@ -58,11 +58,13 @@ module sl_registers (
                          BIST_CONTROL = 4'h9, BIST_COUNT_VLO = 4'hA, BIST_COUNT_VTOP = 4'hB,
                          BIST_STATUS = 4'hC, BIST_SAMPLER = 4'hD, BIST_SPAN = 4'hE;
 
-  // At the nominal loop the span from vlo to vhi is 1.7 GHz/V x 2.5 uA x 80 kohm over a 32 ns count
-  // (64 reference cycles of the ring divided by 8), 10.88 counts, and icp 37 at N = 16 then needs
-  // k = 37 x 10.88 / 16 = 25.16. The ring's curvature across the corners centres the bandwidth at
-  // 12 % less, 22.2 as in the model's loop calculation, held in sixteenths as 355.
-  localparam logic [9:0] K_RESET = 10'd355;
+  // k belongs to a span counted over 64 reference cycles, although the logic counts it over 128 and
+  // doubles k in the gain code. At the nominal loop that 64-cycle span from vlo to vhi is 1.7 GHz/V x
+  // 2.5 uA x 80 kohm over 32 ns of the ring divided by 8, 10.88 counts, and icp 37 at N = 16 then needs
+  // k = 37 x 10.88 / 16 = 25.16. With the band legs and pump on the flat reference, 25.0 centres the
+  // calibrated bandwidth in 6 to 14 MHz over the corners, both N, R and C and the quanta (the model's
+  // loop calculation on fits of the schematic blocks), held in sixteenths as 400.
+  localparam logic [9:0] K_RESET = 10'd400;
 
   // One count (31.25 MHz) is the widest margin that a fine range of 1.25 band steps leaves on both
   // sides at ss.
@@ -130,15 +132,15 @@ module sl_registers (
       GAIN_K:     read_data = {6'b0, k};
       MARGIN:     read_data = {12'b0, margin};
       STATUS:     read_data = {4'b0, state_code, 4'b0, sampler_bit, cal_fail, lol, locked};
-      COUNT_VLO:  read_data = {7'b0, count_low};
-      COUNT_VHI:  read_data = {7'b0, count_high};
+      COUNT_VLO:  read_data = {6'b0, count_low};
+      COUNT_VHI:  read_data = {6'b0, count_high};
       COUNT_VTOP: read_data = {7'b0, count_top};
       BIST_CONTROL: read_data = {9'b0, bist_select, 3'b0, bist_busy};
       BIST_COUNT_VLO: read_data = {7'b0, bist_count_vlo};
       BIST_COUNT_VTOP: read_data = {7'b0, bist_count_vtop};
       BIST_STATUS: read_data = {bist_detect, 4'b0, bist_sign, bist_flagged, bist_held, bist_done};
       BIST_SAMPLER: read_data = {9'b0, bist_ones};
-      BIST_SPAN: read_data = {1'b0, bist_band, 3'b0, bist_span};
+      BIST_SPAN: read_data = {1'b0, bist_band, 2'b0, bist_span};
       default:    read_data = '0;
     endcase
 endmodule

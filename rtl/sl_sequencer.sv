@@ -1,11 +1,12 @@
 // Start-up sequencer with band search, band choice and gain calibration.
 // From reset the loop is held with the filter preset and the divider in reset while the bias settles.
 // A binary search at vlo then picks the highest band whose count lies a count below the target, the
-// reach is checked at vtop, a band whose lock point sits within the margin of vlo is traded for the
-// band below when that one reaches the target with the same margin, and the span from vlo to vhi sets
-// the pump code. The loop is released from the preset nearest the lock point and a loss of lock, a
-// new N or a recalibration request starts again from the search. The self-test first sweeps every
-// band at vlo and then at vtop, and then calibrates as usual.
+// reach is checked at vtop, and a band whose lock point sits within the margin of vlo is traded for the
+// band below when that one reaches the target with the same margin. These counts cover 64 reference
+// cycles. The chosen band is then counted over 128 cycles at vlo and at vhi, and that span sets the
+// pump code. The loop is released from the preset nearest the lock point and a loss of lock, a new N
+// or a recalibration request starts again from the search. The self-test first sweeps every band at
+// vlo and then at vtop, and then calibrates as usual.
 module sl_sequencer #(
   parameter int DELTA_WIDTH = 6
 ) (
@@ -43,8 +44,8 @@ module sl_sequencer #(
   output logic                   sweep_done,
   output logic [3:0]             sweep_index,
   output logic [8:0]             count,
-  output logic [8:0]             count_low,
-  output logic [8:0]             count_high,
+  output logic [9:0]             count_low,
+  output logic [9:0]             count_high,
   output logic [8:0]             count_top,
   output logic                   cal_fail,
   output logic                   locked,
@@ -52,7 +53,7 @@ module sl_sequencer #(
   output logic [3:0]             state_code
 );
   typedef enum logic [3:0] {
-    OFF, BIAS, TRIAL, LOW, REACH, BELOW_TOP, BELOW_LOW, GAIN, CODE, RETURN, RELEASE, ACQUIRE,
+    OFF, BIAS, TRIAL, LOW, REACH, BELOW_TOP, GAIN_LOW, GAIN_HIGH, CODE, RETURN, RELEASE, ACQUIRE,
     LOCKED, FAIL, SWEEP
   } state_t;
 
@@ -69,14 +70,16 @@ module sl_sequencer #(
   logic [2:0] kept, kept_next;
   logic kept_any, hit;
   logic [1:0] bit_index;
-  logic gate_start, gate_done, code_start, code_done;
+  logic gate_start, gate_long, gate_done, code_start, code_done;
   logic [4:0] gate_settle;
-  logic [8:0] target, span;
+  logic [9:0] gate_count, span;
+  logic [8:0] target, search_low;
   logic timeout, sweep_end, restart;
 
   assign state_code = state;
   assign locked = state == LOCKED;
   assign target = n16 ? 9'd128 : 9'd96;
+  assign count = gate_count[8:0];
   assign span = count_high - count_low;
   assign hit = count < target;
   assign kept_next = hit ? band : kept;
@@ -92,7 +95,8 @@ module sl_sequencer #(
                    || timeout || (state == LOCKED && monitor_lost) || sweep_end;
 
   sl_count_gate #(.DELTA_WIDTH(DELTA_WIDTH)) gate (
-    .clk, .rst_n, .start(gate_start), .settle(gate_settle), .delta, .done(gate_done), .count
+    .clk, .rst_n, .start(gate_start), .long_count(gate_long), .settle(gate_settle), .delta,
+    .done(gate_done), .count(gate_count)
   );
 
   sl_gain_code gain (
@@ -114,8 +118,10 @@ module sl_sequencer #(
       kept_any <= 1'b0;
       bit_index <= '0;
       gate_start <= 1'b0;
+      gate_long <= 1'b0;
       gate_settle <= '0;
       code_start <= 1'b0;
+      search_low <= '0;
       count_low <= '0;
       count_high <= '0;
       count_top <= '0;
@@ -124,6 +130,7 @@ module sl_sequencer #(
       lol_event <= 1'b0;
     end else begin
       gate_start <= 1'b0;
+      gate_long <= 1'b0;
       code_start <= 1'b0;
       lol_event <= timeout || (state == LOCKED && monitor_lost);
 
@@ -200,7 +207,7 @@ module sl_sequencer #(
               if (hit) begin
                 kept <= band;
                 kept_any <= 1'b1;
-                count_low <= count;
+                search_low <= count;
               end
               gate_start <= 1'b1;
               if (bit_index != 2'd0) begin
@@ -222,7 +229,7 @@ module sl_sequencer #(
           // band 0 or a forced band, counted at vlo
           LOW:
             if (gate_done) begin
-              count_low <= count;
+              search_low <= count;
               if (!hit) begin
                 state <= FAIL;
                 cal_fail <= 1'b1;
@@ -244,48 +251,49 @@ module sl_sequencer #(
                 cal_fail <= 1'b1;
                 sel <= VLO;
               end else if (!band_force && band != 3'd0 && margin != 4'd0
-                           && target - count_low <= {5'b0, margin}) begin
+                           && target - search_low <= {5'b0, margin}) begin
                 state <= BELOW_TOP;
                 band <= band - 3'd1;
                 gate_start <= 1'b1;
                 gate_settle <= SETTLE_BAND;
               end else begin
-                state <= GAIN;
-                sel <= VHI;
+                state <= GAIN_LOW;
+                sel <= VLO;
                 gate_start <= 1'b1;
+                gate_long <= 1'b1;
                 gate_settle <= SETTLE_PRESET;
               end
             end
 
+          // band below at vtop, kept when it reaches the target with the margin
           BELOW_TOP:
             if (gate_done) begin
+              state <= GAIN_LOW;
+              sel <= VLO;
               gate_start <= 1'b1;
+              gate_long <= 1'b1;
               gate_settle <= SETTLE_PRESET;
-              if (count >= target + {5'b0, margin}) begin
-                state <= BELOW_LOW;
+              if (count >= target + {5'b0, margin})
                 count_top <= count;
-                sel <= VLO;
-              end else begin
-                state <= GAIN;
+              else
                 band <= band + 3'd1;
-                sel <= VHI;
-              end
             end
 
-          BELOW_LOW:
+          // gain span from vlo to vhi, 128 cycles at each end
+          GAIN_LOW:
             if (gate_done) begin
-              state <= GAIN;
-              count_low <= count;
+              state <= GAIN_HIGH;
+              count_low <= gate_count;
               sel <= VHI;
               gate_start <= 1'b1;
+              gate_long <= 1'b1;
               gate_settle <= SETTLE_PRESET;
             end
 
-          // gain span from vlo to vhi
-          GAIN:
+          GAIN_HIGH:
             if (gate_done) begin
-              count_high <= count;
-              if (count <= count_low) begin
+              count_high <= gate_count;
+              if (gate_count <= count_low) begin
                 state <= FAIL;
                 cal_fail <= 1'b1;
                 sel <= VLO;
@@ -295,10 +303,11 @@ module sl_sequencer #(
               end
             end
 
-          // release from the preset nearest the lock point
+          // Release from the preset nearest the lock point. The span's counts are twice as long as the
+          // target's, so their sum is held against four targets.
           CODE:
             if (code_done) begin
-              if ({target, 1'b0} <= {1'b0, count_low} + {1'b0, count_high}) begin
+              if ({target, 2'b0} <= {1'b0, count_low} + {1'b0, count_high}) begin
                 state <= RETURN;
                 sel <= VLO;
                 timer <= {7'b0, SETTLE_PRESET} - 12'd1;

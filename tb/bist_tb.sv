@@ -102,8 +102,9 @@ module bist_tb;
       read_register(BIST_COUNT_VTOP, value);
       $display("result count_vtop_%0d = %0d", band, value[8:0]);
     end
+    // BIST_SPAN holds the span counted over 128 cycles, and the bench judges it in 64-cycle counts.
     read_register(BIST_SPAN, value);
-    $display("result span = %0d", value[8:0]);
+    $display("result span = %.1f", value[9:0] / 2.0);
     $display("result band = %0d", value[14:12]);
     $display("result held = %0d", status[1]);
     $display("result flagged = %0d", status[2]);

@@ -67,8 +67,16 @@ def test_levels_swapped_fail():
     assert not judged["band 1 at vlo"][0] and not judged["band 1 at vtop"][0]
 
 
+def test_span_in_half_counts():
+    # BIST_SPAN is counted over 128 cycles and the bench prints half of it, so a half count passes
+    values = results()
+    values["span"] = 16.5
+    assert items(values)["span"][0]
+
+
 def test_span_doubled_or_wrapped_fails():
-    for span in (30, 512 - 15):
+    # 128-cycle spans left undivided, or wrapped in the 10-bit field
+    for span in (30, 31, (1024 - 31) / 2):
         values = results()
         values["span"] = span
         assert not items(values)["span"][0]

@@ -80,3 +80,29 @@ def test_too_few_ring_edges_fail():
     edges = rising_edges(t, wave)
     with pytest.raises(RuntimeError):
         loop.ring_start(t, edges[edges < 4.5e-9], np.full_like(t, 0.38), np.full_like(t, 0.38), 7.2e-9, curve)
+
+
+def test_closed_ring_against_its_curve():
+    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])      # 4.0 GHz at 0.38 V, 2 GHz/V
+    t, wave = ring_wave(4e9)
+    ripple = 0.3801 + 0.5e-3 * np.sin(2 * np.pi * 2e9 * t)      # the pump's ripple averages out
+    on = loop.closed_curve(t, ripple, rising_edges(t, wave), 2e-9, 8e-9, curve)
+    assert on["timed"] == pytest.approx(4e9, abs=2e4)
+    assert on["vctrl"] == pytest.approx(0.3801, abs=3e-5)
+    assert on["offset_mhz"] == pytest.approx(-0.2, abs=0.05)
+
+
+@pytest.mark.parametrize("frequency, volts, offset", [(3.997e9, 0.38, -3.0), (4.0e9, 0.3785, +3.0)])
+def test_closed_offset_sign(frequency, volts, offset):
+    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])
+    t, wave = ring_wave(frequency)
+    on = loop.closed_curve(t, np.full_like(t, volts), rising_edges(t, wave), 2e-9, 8e-9, curve)
+    assert on["offset_mhz"] == pytest.approx(offset, abs=0.05)
+
+
+def test_closed_curve_needs_edges():
+    curve = np.array([0.0, 2e9, 4e9 - 2e9 * 0.38])
+    t, wave = ring_wave(4e9)
+    edges = rising_edges(t, wave)
+    with pytest.raises(RuntimeError):
+        loop.closed_curve(t, np.full_like(t, 0.38), edges, 2e-9, 2.5e-9, curve)

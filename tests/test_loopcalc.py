@@ -15,6 +15,12 @@ import loopcalc  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
+@pytest.fixture(autouse=True)
+def worked_k(monkeypatch):
+    # The known answers are worked at k = 22.2, so they hold when the calibrated k moves.
+    monkeypatch.setattr(loopcalc, "K_GAIN", 22.2)
+
+
 def linear_params():
     return loopcalc.load(CASES / "fit_params_linear.json")
 
@@ -141,25 +147,41 @@ def test_band_choice_fails_when_no_band_lies_below():
 
 
 def test_icp_hand_worked():
-    # 3.96 GHz at vlo counts 126, 4.60 GHz at vhi counts 147: span 21, icp = 16 x 22.2 / 21 = 16.9
-    assert loopcalc.count(3.96e9) == 126
-    assert loopcalc.count(4.60e9) == 147
-    assert loopcalc.icp_code(16, 21) == 17
-    assert loopcalc.icp_code(16, 5) == 63
+    # Over 64 ns 3.96 GHz at vlo counts 253 and 4.60 GHz at vhi 294: span 41, and icp = 2 x 16 x 22.2 / 41
+    # = 17.3. The 32 ns gate of the band search would count 126 and 147.
+    assert loopcalc.count(3.96e9) == 253
+    assert loopcalc.count(4.60e9) == 294
+    assert loopcalc.icp_code(16, 41) == 17
+    assert loopcalc.icp_code(12, 41) == 13
+    assert loopcalc.icp_code(16, 11) == 63
     assert loopcalc.icp_code(12, 1000) == 1
     with pytest.raises(loopcalc.CalibrationError):
         loopcalc.icp_code(16, 0)
 
 
+def test_codes_one_count_and_one_step_either_way():
+    # span 20 at N = 16: 710.4 / 19 = 37.4, 710.4 / 20 = 35.5, 710.4 / 21 = 33.8
+    assert loopcalc.quantum_codes(16, 20) == {"span": 36, "span-1": 37, "span+1": 34, "icp-1": 35, "icp+1": 37}
+    # the code's range still holds: 532.8 / 8 = 66.6 and 532.8 / 600 = 0.9
+    assert loopcalc.quantum_codes(12, 8)["icp+1"] == 63
+    assert loopcalc.quantum_codes(12, 8)["span-1"] == 63
+    assert loopcalc.quantum_codes(12, 600)["icp-1"] == 1
+    with pytest.raises(loopcalc.CalibrationError):
+        loopcalc.quantum_codes(16, 1)
+
+
 def test_calibrated_loop_of_a_linear_ring():
     figures, cases = loopcalc.evaluate(linear_params())
-    nominal = {(case["n"], case["r_share"], case["c_share"]): case for case in cases}
+    nominal = {(case["n"], case["r_share"], case["c_share"]): case for case in cases if case["quantum"] == "span"}
     n16 = nominal[16, 1.2, 1.2]
     assert (n16["band"], n16["vlock"], n16["kvco"]) == (3, pytest.approx(0.4, abs=1e-9), pytest.approx(2e9))
     n12 = nominal[12, 1.2, 1.2]
     assert (n12["band"], n12["vlock"]) == (1, pytest.approx(0.3, abs=1e-9))
-    # R x 0.8: vhi moves to 0.36 V, counts 125 and 115, icp = round(16 x 22.2 / 10) = 36
-    assert nominal[16, 0.8, 0.8]["icp"] == 36
+    # R x 0.8: vhi moves to 0.36 V, where band 3 runs at 3.92 GHz against 3.60 GHz at vlo. Over 64 ns that
+    # counts 250 and 230, and icp = round(2 x 16 x 22.2 / 20) = 36. R x 1.2 puts vhi at 0.44 V (4.08 GHz,
+    # 261 counts), so the span is 31 and icp 23.
+    assert (nominal[16, 0.8, 0.8]["span"], nominal[16, 0.8, 0.8]["icp"]) == (20, 36)
+    assert (nominal[16, 1.2, 0.8]["span"], nominal[16, 1.2, 0.8]["icp"]) == (31, 23)
     assert nominal[16, 0.8, 0.8]["icp_a"] == pytest.approx(90e-6)
 
     # Worked apart at N = 16, Kvco 2 GHz/V, delay 2 ns. R x 0.8 with C x 1.2 is the lowest bandwidth and so
@@ -169,12 +191,30 @@ def test_calibrated_loop_of_a_linear_ring():
     _, pm16, _ = third_order(90e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
     assert bw16 == pytest.approx(8.23e6, rel=2e-3)
     assert pm16 == pytest.approx(65.6, abs=0.05)
-    assert figures["bw16_mhz"] == pytest.approx(bw16 / 1e6, rel=1e-3)
-    assert figures["pm16_deg"] == pytest.approx(pm16, abs=0.05)
+    assert nominal[16, 0.8, 1.2]["bw"] == pytest.approx(bw16, rel=1e-3)
+    assert nominal[16, 0.8, 0.8]["pm"] == pytest.approx(pm16, abs=0.05)
 
-    # N = 12 has band 1 at 0.3 V, and the same loop with Icp/N held by the calibration
-    assert figures["bw12_mhz"] == pytest.approx(8.23, rel=2e-3)
-    assert figures["pm12_deg"] == pytest.approx(65.6, abs=0.05)
+    # The lowest bandwidth is R x 1.2 and C x 0.8 with the span one count long (32), where the code falls
+    # to 22 (55 uA): 7.49 MHz. R x 0.8 with the span one count long (21) gives 34 (85 uA) and, with C x
+    # 0.8, the least margin, 65.3 deg. One count short (19) gives 37 (92.5 uA) and the highest, 8.62 MHz.
+    low, _, _ = third_order(55e-6, 2e9, 4.8e3, 32e-12, 0.8e-12, 16, 2e-9)
+    _, margin, _ = third_order(85e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
+    high, _, _ = third_order(92.5e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
+    assert (low, margin, high) == (pytest.approx(7.49e6, rel=2e-3), pytest.approx(65.3, abs=0.05),
+                                   pytest.approx(8.62e6, rel=2e-3))
+    assert figures["bw16_min_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
+    assert figures["bw16_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
+    assert figures["bw16_max_mhz"] == pytest.approx(high / 1e6, rel=1e-3)
+    assert figures["pm16_deg"] == pytest.approx(margin, abs=0.05)
+
+    # N = 12 has band 1 at 0.3 V (2.8 GHz at vlo). R x 0.8 spans 179 to 199 counts, where round(2 x 12 x
+    # 22.2 / 21) = 25 (62.5 uA) with the span one count long gives the lowest bandwidth, 7.57 MHz, with C
+    # x 1.2, and the least margin, 65.2 deg, with C x 0.8.
+    low, _, _ = third_order(62.5e-6, 2e9, 3.2e3, 48e-12, 1.2e-12, 12, 2e-9)
+    _, margin, _ = third_order(62.5e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 12, 2e-9)
+    assert (low, margin) == (pytest.approx(7.57e6, rel=2e-3), pytest.approx(65.2, abs=0.05))
+    assert figures["bw12_min_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
+    assert figures["pm12_deg"] == pytest.approx(margin, abs=0.05)
 
 
 # worst of
@@ -184,6 +224,20 @@ def test_calibrated_loop_of_a_linear_ring():
 def test_worst_bandwidth_in_both_orders(values, worst):
     assert loopcalc.worst_bandwidth(values) == worst
     assert loopcalc.worst_bandwidth(values[::-1]) == worst
+
+
+def test_rows_pick_the_same_worst_in_both_orders():
+    cases = [{"n": 16, "bw": 13.2e6, "pm": 58.0}, {"n": 16, "bw": 7.5e6, "pm": 61.0},
+             {"n": 12, "bw": 5.0e6, "pm": 40.0}]
+    for order in (cases, cases[::-1]):
+        figures = loopcalc.rows(order, 16)
+        assert figures == {"bw16_mhz": pytest.approx(13.2), "bw16_min_mhz": pytest.approx(7.5),
+                           "bw16_max_mhz": pytest.approx(13.2), "pm16_deg": pytest.approx(58.0)}
+
+
+def test_rows_without_a_case_fail():
+    with pytest.raises(loopcalc.CalibrationError):
+        loopcalc.rows([{"n": 12, "bw": 9e6, "pm": 60.0}], 16)
 
 
 def test_worst_margin_in_both_orders():

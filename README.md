@@ -14,7 +14,7 @@ lane tap lines up with the reference pin whatever the spine, divider and corner 
                                                         fb_r ──────┘                                          │
  tap 4 of p0 ──▶ FBBUF ──▶ RETIMER flop ──▶ fb_r                                                              ▼
                               ▲ D                                              SPINE: 8 trunks × 4 taps ──▶ lanes
- tap 1 of p6 ──▶ DIV2 ──▶ DIV6/8 ┘
+ tap 1 of p5 ──▶ DIV2 ──▶ DIV6/8 ┘
  ring pickoff ──▶ PRESC ÷8 ──▶ logic        FBBUF ──▶ sampler D ──▶ logic
 ```
 
@@ -24,7 +24,7 @@ out because the retimer samples its output again on the spine's edge.
 
 | Block | File | What it does |
 |---|---|---|
-| sl_bias | analog/sl_bias.sp | constant-gm reference with start-up leg, band-leg low-pass, vlo, vhi and vtop |
+| sl_bias | analog/sl_bias.sp | flat reference of about vdd/R for the band legs, the pump and the window replicas, its amplifier biased from a constant-gm core with start-up leg; band-leg low-pass, vlo, vhi and vtop |
 | sl_refbuf | analog/sl_refbuf.sp | reference buffer, also FBBUF |
 | sl_retime | analog/sl_retime.sp | full-rate flop, as the retimer and as the replica |
 | sl_pfd | analog/sl_pfd.sp | two kit resettable flops and an AND reset through a delay |
@@ -69,9 +69,10 @@ lies at least one below the target (N/8 × 64). When no bit is kept, band 0 is c
 raised unless it lies a count below the target. Reach is counted at vtop, and a target that the chosen
 band cannot reach with a count to spare raises cal_fail. The band choice moves to the band below when
 the lock point lies within the margin of vlo and that band reaches the target at vtop with the same
-margin. The gain span is then counted at vhi, and icp = N × k / (count at vhi − count at vlo), so the
-pump code and every count belong to the band in use. The loop is released from the preset nearest the
-lock point.
+margin. The band in use is then counted over 128 cycles at vlo and again at vhi, and icp = 2 × N × k /
+(count at vhi − count at vlo), so the pump code and every count belong to that band. The longer count
+halves the span's quantum, and the factor of 2 keeps k the gain of a span in 64-cycle counts. The loop
+is released from the preset nearest the lock point.
 
 The monitor adds each reference cycle's ring count minus N/8 to a phase accumulator. Lock is declared
 after 64 consecutive cycles with |acc| ≤ 1; while acquiring, acc is cleared and the count restarts
@@ -102,15 +103,16 @@ used to declare lock.
 | 0x0 | CONTROL | rw | [0] enable, [1] nsel, [2] recalibrate (write 1, reads 0) | enable 1, nsel 1 |
 | 0x1 | ICP | rw | [5:0] code on the pins (read) or override code (write), [15] override on | override off |
 | 0x2 | BAND | rw | [2:0] band on the pins (read) or override band (write), [15] override on; a write starts a recalibration | override off |
-| 0x3 | GAIN_K | rw | [9:0] k in sixteenths of a count | 355 (22.2) |
+| 0x3 | GAIN_K | rw | [9:0] k in sixteenths of a count of a 64-cycle span, doubled against the 128-cycle span | 400 (25.0) |
 | 0x4 | MARGIN | rw | [3:0] band-choice margin in counts, 0 turns the choice off | 1 |
 | 0x5 | STATUS | r, w1c | [0] locked, [1] lol (write 1 to clear), [2] cal_fail, [3] sampler bit, [11:8] sequencer state | 0 |
-| 0x6 to 0x8 | COUNT_VLO, COUNT_VHI, COUNT_VTOP | r | [8:0] the chosen band's counts, for BIST | 0 |
+| 0x6, 0x7 | COUNT_VLO, COUNT_VHI | r | [9:0] the chosen band's counts at vlo and at vhi over 128 cycles each, for BIST | 0 |
+| 0x8 | COUNT_VTOP | r | [8:0] the chosen band's count at vtop over 64 cycles, for BIST | 0 |
 | 0x9 | BIST_CONTROL | rw | [0] start the self-test (write 1, reads 1 while running), [6:4] band that 0xA and 0xB return | 0 |
 | 0xA, 0xB | BIST_COUNT_VLO, BIST_COUNT_VTOP | r | [8:0] the selected band's count at vlo and at vtop | 0 |
 | 0xC | BIST_STATUS | r | [0] done, [1] lock held through the sampler's window, [2] loss of lock flagged, [3] sampler sign, [15:8] cycles from the band move to the flag | 0 |
 | 0xD | BIST_SAMPLER | r | [6:0] ones of the sampler's bit in 64 cycles | 0 |
-| 0xE | BIST_SPAN | r | [8:0] count at vhi less count at vlo, [14:12] band, at the self-test's lock | 0 |
+| 0xE | BIST_SPAN | r | [9:0] count at vhi less count at vlo, each over 128 cycles, [14:12] band, at the self-test's lock | 0 |
 
 The self-test (doc/bist.md) counts every band at vlo and at vtop, calibrates and locks, reads the
 sampler's sign in lock, and then moves the band four steps and waits for the monitor's flag. Its state
@@ -146,13 +148,13 @@ Every deck ramps its supply from 0 V in 200 ps, because the whole deck has no op
 ngspice finds. The ramp kicks vctrl by −2 to −19 mV and the band-leg bias by about 1 mV, so two short
 decks at each deck's own voltage measure the kicks and the deck starts with them taken out of its
 initial conditions (doc/failures/loop-start-operating-point.md). The pump code is the one the
-calibration rule gives on the locked band's curve at the corner (icp = N × k / span, as the logic sets
-it). The model's fits come from the same corner's blocks at that code: the pump's DC currents and pair
-charge, the PFD, the path delays, and the net charge through sl_pfd and sl_cp against the input offset
-at the lock voltage, with the reference pulse as wide as ref_r's. The model then starts from each
-deck's vctrl and R–C1 node at the release, and the log prints each deck's start frequency error from
-the ring's edges beside the model's from its curve, and the drift of the settled error over the judged
-cycles.
+calibration rule gives on the locked band's curve at the corner (icp = N × k / span, with the span in
+the 64-cycle counts of that run's logic). The model's fits come from the same corner's blocks at that
+code: the pump's DC currents and pair charge, the PFD, the path delays, and the net charge through
+sl_pfd and sl_cp against the input offset at the lock voltage, with the reference pulse as wide as
+ref_r's. The model then starts from each deck's vctrl and R–C1 node at the release, and the log prints
+each deck's start frequency error from the ring's edges beside the model's from its curve, and the
+drift of the settled error over the judged cycles.
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -14,13 +14,14 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 | cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the code the calibration rule gives at the corner, and of the first pair after a 100 ns hold | code 27: +0.27, −0.01 and −0.27 fC a pair (+4.0, −0.1 and −4.0 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
 | preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.72 mV of vlo, 0.55 mV of vhi and 1.10 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 53.0 µW, buffer 210 µW while pre is high |
 | bias_settle | nband and pband from a supply ramp, 0.2 µs bias wait | 0.065 mV and −0.150 mV from their operating point when fast falls; 53.0 µW with fast low, 507 µW while fast is high |
+| power_down | sl_bias with the band-leg loads and a pump held off on nbias and pbias, started from its operating point with en low, enabled with the 0.2 µs bias wait, powered down for 300 µs and woken with the same wait | operating point with en low converges; in power-down 15.6 nW (the pump 55.6 nW from its own supply) and every output within 0.12 mV of its rail; 72.4 µW running; on wake nband and pband within 0.5 mV of their running values 137 and 144 ns after en rises, +0.008 and −0.024 mV off when fast falls (vhi −0.69 mV from the switch-off kick), every output within 0.02 mV 1 µs later |
 | div_states | divide-by-2 and 6/8 from every start state by .ic, nsel toggled in each, reset release, 5 ps step | 66 of 66 cases in the used cycle within one output period; 4.000 ns at both N, duty 49.9 %; divider clock to counter output 61.0 ps rising, 55.4 ps falling, of which the divide-by-2 30.2 ps |
 | div_toggle | divide-by-2 with the 6/8 counter as its load, 5 to 12 GHz, 5 ps step | 400.05 ps out at 5 GHz; passes up to 12 GHz, the top of the sweep |
 | div_presc | prescaler toggling, 5 ps step | 6 GHz in, 1.333 ns out; passes up to 12 GHz; input 0.215 fF |
 | bbs | sampler between REFBUF and FBBUF with their own loads, data edge swept up from a 20 ps lag and down from a 20 ps lead in 0.5 ps steps | the bit turns to a lead at +0.83 ps and back to a lag at −2.18 ps, centre −0.68 ps; clock to q 75.0 ps rising, 71.7 ps falling |
-| pfd_reset | PFD with ref leading by 0, ±5, ±20, ±100 ps, and hold | reset pulse 43.3 ps; UP−DN width follows the offset down to 0 (5.05 ps at +5 ps); with hold up and dn stay below 0.01 mV |
-| retime_match | REFBUF from the pin (20 ps edge, 100 Ω) and the replica against FBBUF from the spine's last two segments and the retimer | 75.5 ps against 76.4 ps, 0.87 ps apart, of which REFBUF against FBBUF 0.48 ps |
-| retime_window | ring phases at 4.0 and 3.0 GHz through sl_spine with the top level's tap dummies, sl_div2 and sl_div68 on tap 1 of p6, the retimer on FBBUF from tap 4 of p0 | divider edge 78.8 ps before the next retimer clock edge (N = 16) and 100.4 ps (N = 12); 164.2 ps after the previous one (two-fin spine inputs; with the eight-fin inputs, at ss only: 61.0 ps and 82.7 ps before, 178.8 ps after) |
+| pfd_reset | PFD loaded by sl_cp at code 37, with ref leading by 0, ±5, ±20, ±100 ps, and hold | reset pulse 41.9 ps; UP−DN width follows the offset down to 0 (5.13 ps at +5 ps, −0.09 ps at 0); with hold up and dn stay below 0.01 mV |
+| retime_match | REFBUF from the pin (20 ps edge, 100 Ω) and the replica against FBBUF from the spine's last two segments and the retimer | 75.5 ps against 76.3 ps, 0.77 ps apart, of which REFBUF against FBBUF 0.39 ps |
+| retime_window | ring phases at 4.0 and 3.0 GHz through sl_spine with the top level's tap dummies, sl_div2 and sl_div68 on tap 1 of p5, the retimer on FBBUF from tap 4 of p0 | divider edge 90.4 ps before the next retimer clock edge and 153.7 ps after the previous one (N = 16), 121.2 ps and 204.9 ps (N = 12); over tt, ss and ff at least 88.4 ps before (ff, N = 16) and 148.7 ps after (ss, N = 16) |
 | spine_taps | spine driven by eight phases at 4 GHz with its external loads, each lane load driving its 1.7 fF next stage | input to tap 1 18.5 ps, to tap 4 67.3 ps; slew at tap 4 11.1 ps; 0.57 mW for all eight phases (eight-fin input inverters; two-fin: 24.8 ps, 93.6 ps, 11.8 ps, 0.52 mW) |
 
 ## Phase detector side at every corner
@@ -29,7 +30,12 @@ These benches were run on this netlist at all three corners (schematic). The sta
 budget is built from them. The pump rows come from separate runs outside CI at the codes that the
 calibration rule gives in the loop bench (27 at tt, 30 at ss, 51 at ff), made with
 `signoff sim benches/blocks.toml cp_currents --corner C --out build/pump-codes/cp_currents_C` and the
-same command for cp_charge.
+same command for cp_charge. The pfd_reset and retime_match rows come from separate runs outside CI
+made with `signoff sim benches/blocks.toml pfd_reset --corner C --out build/docs14/pfd_C` and
+`signoff sim benches/blocks.toml retime_match --corner C --out build/retime/match_C`, and their tt
+figures are the ones in the first table. pfd_reset loads the detector's four outputs with sl_cp held
+at code 37 and the top level's wire loads, and retime_match copies the spine's last two segments with
+the eight-fin inputs and lane loads of sl_spine.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -39,11 +45,18 @@ same command for cp_charge.
 | The same as time at the PFD (ps) | +4.0 / −0.1 / −4.0 | +5.6 / +0.9 / −5.7 | +3.6 / +0.1 / −3.2 | cp_charge |
 | Dump node after a 100 ns hold, from the output, at 0.20 / 0.35 / 0.50 V (mV) | +4.0 / −4.2 / −12.9 | +6.4 / −5.0 / −18.5 | +7.2 / −2.5 / −13.6 | cp_charge |
 | vctrl step of the first pair after the hold, 4 ns later, at 0.20 / 0.35 / 0.50 V (mV) | +0.11 / 0.00 / −0.10 | +0.18 / +0.03 / −0.18 | +0.15 / +0.02 / −0.11 | cp_charge |
-| Reset pulse (ps) | 43.3 | 56.2 | 34.2 | pfd_reset |
-| UP minus DN width at zero offset (ps) | −0.16 | −0.14 | −0.30 | pfd_reset |
-| Pin edge and spine far-end edge, 20 to 80 % (ps) | 12.0 and 12.4 | 12.0 and 18.0 | 12.0 and 8.5 | retime_match |
-| Feedback path minus reference path (ps) | 1.16 | 2.61 | 0.32 | retime_match |
-| of which FBBUF minus REFBUF (ps) | 0.45 | 1.43 | 0.07 | retime_match |
+| Reset pulse, the overlap of UP and DN at zero offset (ps) | 41.9 | 54.1 | 33.5 | pfd_reset |
+| UP minus DN width at zero offset (ps) | −0.09 | +0.43 | −0.58 | pfd_reset |
+| DN after UP at zero offset, rising / falling edge (ps) | 1.2 / 1.3 | 1.9 / 1.5 | 0.6 / 1.2 | pfd_reset |
+| Pin edge and spine far-end edge, 20 to 80 % (ps) | 12.0 and 11.1 | 12.0 and 16.3 | 12.0 and 7.5 | retime_match |
+| Feedback path minus reference path (ps) | 0.77 | 2.35 | −0.17 | retime_match |
+| of which FBBUF minus REFBUF (ps) | 0.39 | 1.38 | −0.14 | retime_match |
+
+dn and dnb drive the pump's switch gates through its pass gates, a heavier load than the inverter
+inputs on up and upb, so DN comes 0.6 to 1.9 ps after UP and the reset pulse, timed as the overlap of
+the two, is shorter than either pulse by about as much. With two-fin rvt inverters on all four
+outputs, as the bench had before, the reset pulse was 43.3, 56.2 and 34.2 ps and UP minus DN −0.16,
+−0.14 and −0.30 ps.
 
 ## Preset levels at every corner
 
@@ -64,11 +77,27 @@ These benches were run on this netlist at all three corners (schematic).
 | Bias with fast low (µW) | 53.0 | 49.1 | 57.0 | bias_settle |
 | nband / pband from the operating point when fast falls (mV) | 0.065 / −0.150 | −0.105 / −0.219 | 0.047 / −0.117 | bias_settle |
 
-vtop sits where the replica of the pump's UP stack has lost about 3.5 % of its current, inside the
-upper edge of the window at the calibrated code by 55 mV at tt, 49 mV at ss and at least 46 mV at ff.
+vtop sits where the replica of the pump's UP stack has lost about 5 % of its current. In the preset
+and cp_currents runs above, made with the earlier sl_bias whose replica lost about 3.5 %, it lay inside
+the upper edge of the window at the calibrated code by 55 mV at tt, 49 mV at ss and at least 46 mV at ff.
 The lock voltage of the present loop bench (schematic, about 0.375, 0.265 and 0.29 V) lies well inside
 that window at every corner. The vtop replica raises the
 bias above the 50 µW of the plan at tt and ff.
+
+The power_down bench starts sl_bias from its operating point with en low, with the ring's band-leg
+loads and a pump held off on nbias and pbias. en and fast rise together for the 0.2 µs bias wait. After
+5 µs en falls for 300 µs, long enough for nband and pband to reach their levels at the operating point,
+and then rises again with the same wait. The operating point converges at every corner after ngspice's
+gmin stepping, which the band-leg load devices need in bias_settle as well. In power-down the bias
+draws 15.6 nW at tt, 124.7 nW at ss and 3.2 nW at ff, the held-off pump draws 55.6, 408 and 3.3 nW from
+its own supply, and every output lies within 0.56 mV of its rail (nband at ss). Running, the bias draws
+72.4, 55.9 and 98.2 µW. On wake, nband and pband come within 0.5 mV of the values they held before
+power-down 144, 193 and 91 ns after en rises, so at ss they make the 200 ns wait by only 7 ns. The
+release of fast kicks pbias up and vlo and vhi down for a few nanoseconds, and 5 ns later vhi is still
+0.69, 2.59 and 0.02 mV low while nband and pband are within 0.1 mV. One microsecond after the release,
+nband and pband are within 0.08 mV and the other outputs within 0.0001 mV. The runs were made with
+`signoff sim benches/blocks.toml power_down --corner C --out build/powerdown/C` on the schematic, and
+the deck integrates with gear (failure note "Power-down bench stopped at the core's start").
 
 ## Ring at every corner
 
@@ -105,7 +134,9 @@ Frequencies are in GHz.
 Both dividers are static master-slave latches, and the prescaler is TSPC. Every bench below was run
 with `signoff sim` on this netlist at all three corners (schematic). The divider and prescaler
 benches cap the step at 5 ps, as the whole-loop deck can. bbs holds kit flops and runs at 1 ps, as
-the other benches with kit flops do.
+the other benches with kit flops do. The retimer window rows come from separate runs outside CI with
+the divider on tap 1 of p5, made with
+`signoff sim benches/blocks.toml retime_window --corner C --out build/retime/window_C`.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -119,8 +150,8 @@ the other benches with kit flops do.
 | Prescaler at the ring's top frequency | 6 GHz, 1.333 ns | 6 GHz, 1.333 ns | 8 GHz, 1.000 ns | div_presc |
 | Prescaler, highest clock passed (GHz) | 12 | 12 | 12 | div_presc |
 | Prescaler input (fF) | 0.215 | 0.191 | 0.263 | div_presc |
-| Retimer window, divider edge to the next clock edge at the retimer's pins, N = 16 / N = 12 (ps) | 78.8 / 100.4 | 89.0 / 108.6 | 73.1 / 94.0 | retime_window |
-| Retimer window, previous clock edge to the divider edge, N = 16 / N = 12 (ps) | 164.2 / 226.9 | 153.2 / 215.1 | 172.8 / 235.3 | retime_window |
+| Retimer window, divider edge to the next clock edge at the retimer's pins, N = 16 / N = 12 (ps) | 90.4 / 121.2 | 93.6 / 124.3 | 88.4 / 120.1 | retime_window |
+| Retimer window, previous clock edge to the divider edge, N = 16 / N = 12 (ps) | 153.7 / 204.9 | 148.7 / 200.5 | 156.6 / 208.9 | retime_window |
 | Sampler, error at which the bit turns to a lead, swept up from a lag (ps) | +0.83 | +3.29 | +0.01 | bbs |
 | Sampler, error at which the bit turns to a lag, swept down from a lead (ps) | −2.18 | −2.46 | −1.98 | bbs |
 | Sampler, centre of the two thresholds (ps) | −0.68 | +0.42 | −0.98 | bbs |
@@ -128,8 +159,11 @@ the other benches with kit flops do.
 
 12 GHz is the top of both frequency sweeps. The retimer window is timed at the retimer's own pins
 (divq and fbb, mid-supply) for the first falling and rising divider edges after the reset release,
-and the figures are the worse of the two. The specification's floor is 60 ps on both sides. The
-sampler's figures are errors between REFBUF's and FBBUF's edges at its pins, positive when FBBUF
+and the figures are the worse of the two. The specification's floor is 60 ps on both sides. On tap 1
+of p6 the divider edge came only 59.3 ps (tt), 61.0 ps (ss) and 57.6 ps (ff) ahead of the next clock
+edge at N = 16 (schematic, runs named in the failure note "Retimer window on tap 1 of p6"), so the
+divider now takes tap 1 of p5.
+The sampler's figures are errors between REFBUF's and FBBUF's edges at its pins, positive when FBBUF
 leads. Its kit flop keeps the bit it holds over a band of 2 to 6 ps (failure note "Sampler off its zero by
 the flop's setup time"), and a clock delay inside sl_bbs puts the centre of that band within 1 ps
 of zero error.

@@ -53,7 +53,7 @@ the reference period moves by 1 %. The flag is the logic's lol output.
 
 A separate run outside CI on the loops above (model) printed these:
 
-    python3 tb/logic_bench.py --run-dir "$PWD/build/logic-loops/logic"
+    python3 tb/logic_bench.py --run-dir "$PWD/build/span/after"
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -64,9 +64,31 @@ A separate run outside CI on the loops above (model) printed these:
 | logic.locked_cycles | 16,272 | at least 10,000 |
 | logic.x_outputs | 0 | 0 |
 
-In the same run lock from power-up took 2.27 µs at tt, 2.57 µs at ss and 2.27 µs at ff, worse of
-N = 12 and 16. The slowest lock of any case was 3.76 µs, at tt with the reference inside band 0 at
-N = 16, where band 0 must be counted after the search.
+In the same run lock from power-up took 3.15 µs at tt, 3.45 µs at ss and 3.15 µs at ff, worse of
+N = 12 and 16. The same command on the logic that still counted the span over 64 cycles gave 2.27, 2.57
+and 2.27 µs, with the same figures in the table. The slowest lock of any case was 5.06 µs, at tt with
+the reference inside band 0 at N = 16, where band 0 must be counted after the search and the loop is
+released far from its lock point. That case is allowed 20 µs.
+
+The lock time is mostly counting. The steps below are the reference cycles that the logic spends in each
+(settle times in rtl/sl_sequencer.sv, count lengths in rtl/sl_count_gate.sv), and they add up to the
+3.15 µs of tt_n12_lock in the run above.
+
+| Step | Cycles | Time (µs) |
+|---|---|---|
+| Reset and bias wait | 57 | 0.23 |
+| Band search, three trials at vlo, 8 cycles of settle and 64 of count each | 228 | 0.91 |
+| Reach at vtop, 24 and 64 | 92 | 0.37 |
+| Span at vlo, 24 and 128 | 156 | 0.62 |
+| Span at vhi, 24 and 128 | 156 | 0.62 |
+| Pump code, return to vlo and release | 34 | 0.14 |
+| Acquisition, the monitor's first 64-cycle window | 65 | 0.26 |
+| Total | 788 | 3.15 |
+
+A count of band 0 after the search, or of the band below for the band choice, adds 76 cycles (0.30 µs),
+which is the 3.45 µs at ss. That leaves 0.55 µs of the 4 µs budget for an acquisition that needs more
+than the monitor's first window. When the lock point lies nearer vhi, the loop is released there and
+the return to vlo (24 cycles) is skipped.
 
 ## Listed misses
 
@@ -74,15 +96,16 @@ At ss the three preset levels sit at 0.237, 0.472 and 0.476 V, so vlo to vtop sp
 pump's 0.167 to 0.518 V window. A band's reach from vlo to vtop then falls short, and three references
 raise cal_fail: ss_n12_band0_edge, ss_n12_band0_step0.95 and ss_n16_band3_step0.05. At ss, N = 12 lands
 in band 0, where the band-0 rule also asks for a count to spare below the target
-(doc/failures/logic-band0-edge.md).
+(doc/failures/logic-band0-edge.md). The same three fail in the same way with the span counted over 128
+cycles, because the search and the reach are counted over 64 cycles as before.
 
 The monitor first flagged at |acc| ≥ 3 counts and took 261 to 271 cycles at N = 12 in four cases with
 acc a count on the far side of the flag. It now flags at 2.5 counts (doc/failures/logic-monitor-detect-n12.md).
 
 Lock is declared from the accumulator alone while the phase is still settling. At tt, N = 12, the PFD
-error was 101 ps 16 cycles after lock was declared and 2.8 ps 128 cycles after it (model, tt loop
+error was 107 ps 16 cycles after lock was declared and 2.95 ps 128 cycles after it (model, tt loop
 above). They come from a separate run outside CI of that run's compiled tt bench, in
-build/logic-loops/logic/tt:
+build/span/after/tt:
 
     vvp -n logic_tb.vvp +name=tt_n12_lock +kind=lock +n=12 +f_ref=250e6 +lock_us=4 +leg_error=0.005 +watch=16
 

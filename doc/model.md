@@ -29,9 +29,13 @@ enter the model as macros in a generated include (scilane_params.svh in the run 
 
 The band and pump code follow the calibration rule. The band is the highest whose frequency at vlo lies
 at least one count (31.25 MHz in a 64-cycle count of the ring divided by 8) below the target. The span
-is the count at vhi less the count at vlo, and icp = round(N × k / span). vhi − vlo is one pump unit
-through a replica of the filter resistor, so the span follows Kvco × Iunit × R and the code cancels all
-three.
+is counted apart, over 128 cycles at each end, so one of its counts is 15.625 MHz. It is the count at
+vhi less the count at vlo, each the floor of f × 64 ns, and icp = round(2 × N × k / span). k therefore
+keeps its meaning for a span in 64-cycle counts, and the logic forms the same quotient in its integer
+divider with a single rounding, half up. vhi − vlo is one pump unit through a replica of the filter
+resistor, so the span follows Kvco × Iunit × R and the code cancels all three. For example, band 3 of
+the linear test loop runs at 3.60 GHz at vlo and 3.92 GHz at a vhi 0.16 V higher, which counts 230 and
+250, and at N = 16 with k = 22.2 the code is round(710.4 / 20) = 36.
 
 The nominal loop gives k = 37.86. The ring's slope varies about 2:1 over the control window, so the
 counted span, which is an average over vlo to vhi, overstates the gain at the lock point in some cases
@@ -44,11 +48,24 @@ Those figures were taken with vhi on a 120 kΩ replica. The three-level sl_bias 
 shrinks the counted span by a third, so k was scaled to 22.2 (and the logic's GAIN_K reset to 355
 sixteenths). The sign-off run of commit 80cc78e then gave 6.35 to 13.44 MHz over the corners, both N and
 the R and C cases: met, but at ff within 0.4 MHz of both ends. k has not been fitted again for the new
-span.
+span, nor for the 128-cycle count. Its value is held only in K_GAIN (model/loopcalc.py) and in the
+logic's K_RESET (rtl/sl_registers.sv, in sixteenths).
 
 Bandwidth is the closed-loop −3 dB frequency of the phase transfer with the PFD's sampling delay
-exp(−s·Tref/2), and the margin is taken at the open-loop crossover. Each figure printed by bench model
-is the worst of the four R and C cases.
+exp(−s·Tref/2), and the margin is taken at the open-loop crossover.
+
+Each count can land one either side of its mean, depending on where the gate falls against the ring,
+and the code is rounded. So besides the calibrated code, each R and C case also takes the codes of the
+span one 128-cycle count short and one count long, round(2 × N × k / (span ∓ 1)), and the calibrated
+code one step either way. bw12, bw16, their min and max and both margins are the worst over all of
+these and the four R and C cases, and bench model's log lists every one. The quantum matters most
+where the span is short. On the linear test loop at N = 16 the span is 20 counts with R × 0.8 and the
+code 36, and its neighbours 37, 34, 35 and 37 widen the bandwidth from 8.23 to 8.38 MHz to 7.73 to
+8.62 MHz (model, tests/test_loopcalc.py). With 64-cycle counts that span was 10, its neighbours 39 and
+32, and the bandwidth 7.25 to 9.09 MHz. At ss the 64-cycle spans were only 6 to 10 counts, and bw12
+fell to 5.74 MHz with R and C × 1.2 and the span one count long (bench model at ss, schematic blocks
+with the flat reference in sl_bias). The span is counted over 128 cycles for that reason, and bench
+model has not been run with it yet.
 
 ## Around the logic
 
@@ -66,13 +83,14 @@ pump code, and the model returns the prescaled ring and the sampler's bit.
 | Prescaler | ring divided by 8 from a chosen start state | |
 | Sampler | level of the last tap (phase 0 through the spine and FBBUF) on the reference after REFBUF, with an offset that moves the sampling instant | 0 ps, or ±10 ps in the bench |
 | Band legs | the ring frequency carries a relative error while fast is high, which decays once fast falls | 0.5 % and 30 µs (1 MΩ, 30 pF), stated |
-| Drift | a frequency factor on every band, for supply and temperature ramps | 1 |
+| Drift | a frequency factor on every band, for supply and temperature ramps | 1, or the drift table in model/power_up.py |
 
 The band-leg and drift factors are held constant over each segment, which is never longer than a ring
-cycle. Around the logic only the ring's rising edges are solved, and each falling edge is placed half
-the last cycle later, which only the sampler reads. The loop bench's runs build the model without the
-buffer and solve every half cycle, so the filter holds its start state until the release and those
-runs are unchanged to the last bit.
+cycle. Every rise of pre after the first release starts a new band search, and the model prints their
+number at the end of a run (result searches). Around the logic only the ring's rising edges are solved,
+and each falling edge is placed half the last cycle later, which only the sampler reads. The loop
+bench's runs build the model without the buffer and solve every half cycle, so the filter holds its
+start state until the release and those runs are unchanged to the last bit.
 
 model/power_up.py runs the model around the logic at N = 12 and N = 16 and returns the worse time to
 lock declared (model.lock_us). tb/logic_bench.py is the logic's self-checking bench on the same top

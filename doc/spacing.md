@@ -3,7 +3,7 @@
 Each of the eight ring phases reaches the lanes through its own spine trunk of four segments, and the
 spacing at the last tap (t4_p0 to t4_p7) is set by the ring's stages, the trunks and the loads on
 each phase. The loads are made equal in sl_pll. The divide-by-2 clock input sits on the first tap of
-phase 6, and each other first tap carries a gate-only dummy of the same fins. The prescaler input
+phase 5, and each other first tap carries a gate-only dummy of the same fins. The prescaler input
 sits on p2, with an inverter dummy on each other ring phase, and the FBBUF input sits on t4_p0, with
 a gate dummy on each other last tap. The specification allows 3 ps of spacing error, worst of the
 eight spacings over every seed of a fixed-seed mismatch run at ss.
@@ -120,13 +120,16 @@ The ring's wide stages add little, and the two-fin Na devices (sigma 7.1 mV) set
 fins their sigma is 3.5 mV. The wider inputs add about 0.3 fF to each ring phase and tap, and the
 spine got faster, because Na now drives Nb at a fan-out of one: tap 1 at 18.5 ps and tap 4 at 67.3 ps
 from the ring at tt, 0.57 mW for all eight trunks (spine_taps, against 24.8 ps, 93.6 ps and 0.52 mW).
-The retimer's window moved with it, to 61.0 ps of setup and 178.8 ps of hold at ss (retime_window).
+The retimer's window moved with it, so the divider now takes tap 1 of phase 5 rather than phase 6 to
+keep the specification's 60 ps on both sides (failure note "Retimer window on tap 1 of p6"). There the
+window is 93.6 ps of setup and 148.7 ps of hold at ss, both at N = 16 (retime_window, schematic, runs
+named in Block benches).
 
 ## Missing tap dummies
 
-The phase-equal dummies on the first taps of phases 0 to 5 and 7 balance the divide-by-2 clock input on
-tap 1 of phase 6. `make spacing-nominal` runs the nominal deck alone and fails above 0.5 ps, the budget
+The phase-equal dummies on the first taps of phases 0 to 4, 6 and 7 balance the divide-by-2 clock input
+on tap 1 of phase 5. `make spacing-nominal` runs the nominal deck alone and fails above 0.5 ps, the budget
 for unequal phase loads. The nominal deck read 0.059 ps in the run of the table and 0.077 ps in the
-sign-off run of commit 359f8cf. With the dummies removed (tests/faults/dummy_load.patch), phase 6
-arrives about 1 ps late at its last tap: the same bench on a patched copy read 0.987 ps for the nominal
-deck and 3.127 ps worst over the seeds.
+sign-off run of commit 359f8cf. With the dummies removed (tests/faults/dummy_load.patch), the divider's
+phase arrives about 1 ps late at its last tap. The same bench on a patched copy, with the divider still
+on tap 1 of phase 6, read 0.987 ps for the nominal deck and 3.127 ps worst over the seeds.

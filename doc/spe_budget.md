@@ -5,11 +5,12 @@ left by an equal UP and DN pulse pair, and any difference between the reference 
 up to the PFD, therefore appears as a static offset between the reference pin and the last lane tap.
 Each source is measured on its own short bench and converted to time at the PFD. A pump net charge Q
 becomes Q / (icp × 2.5 µA), where icp is the pump code that the calibration rule sets at the corner,
-as on a shipped part. The rule counts the locked band at vlo and at vhi and takes icp = N × k / span,
-with N = 16 and k = 22.2. In the loop bench it gives code 27 at tt (band 3, span 13 counts), 30 at ss
-(band 3, span 12) and 51 at ff (band 5, span 7). The sign is positive when the last tap is early
-against the pin: a net UP charge, a longer UP pulse, and a slower feedback path all move the tap
-earlier.
+as on a shipped part. The rule counts the locked band over 128 cycles at vlo and at vhi and takes
+icp = 2 × N × k / span, with N = 16 and k = 22.2. The loop bench runs behind this budget were made
+while the span was still counted over 64 cycles and icp = N × k / span, and there the rule gave code
+27 at tt (band 3, span 13 counts of 64 cycles), 30 at ss (band 3, span 12) and 51 at ff (band 5, span
+7). The sign is positive when the last tap is early against the pin: a net UP charge, a longer UP
+pulse, and a slower feedback path all move the tap earlier.
 
 ## Budget
 
@@ -19,11 +20,15 @@ for each corner C:
     signoff sim benches/blocks.toml cp_currents --corner C --out build/pump-codes/cp_currents_C
     signoff sim benches/blocks.toml cp_charge --corner C --out build/pump-codes/cp_charge_C
 
-cp_charge picks the corner's code from the supply. The PFD row comes from pfd_reset and the two path
-rows from retime_match, taken from their runs at each corner on the schematic netlists of commit
-f8444e5 (`signoff sim benches/blocks.toml BENCH --corner C`). Neither bench contains the pump, so
-they were not run again. A later tt run of retime_match gives 0.87 ps for the whole path difference
-where the two path rows add up to 1.16 ps (Block benches, first table).
+cp_charge picks the corner's code from the supply. The PFD row comes from pfd_reset, which loads the
+detector with sl_cp at code 37, and the two path rows from retime_match, in separate runs outside CI
+on the present schematic netlists, one for each corner C:
+
+    signoff sim benches/blocks.toml pfd_reset --corner C --out build/docs14/pfd_C
+    signoff sim benches/blocks.toml retime_match --corner C --out build/retime/match_C
+
+The two path rows add up to the whole path difference that retime_match prints (0.77, 2.35 and
+−0.17 ps).
 
 | Source | tt (ps) | ss (ps) | ff (ps) | Bench |
 |---|---|---|---|---|
@@ -31,12 +36,12 @@ where the two path rows add up to 1.16 ps (Block benches, first table).
 | Pump net charge, vctrl 0.20 V | +3.99 | +5.59 | +3.62 | cp_charge |
 | Pump net charge, vctrl 0.50 V | −3.96 | −5.74 | −3.25 | cp_charge |
 | Pump net charge at the loop's lock voltage (0.375 / 0.265 / 0.29 V), interpolated | −0.79 | +3.58 | +1.52 | cp_charge |
-| PFD input asymmetry (UP minus DN width at zero offset) | −0.16 | −0.14 | −0.30 | pfd_reset |
-| Replica against retimer | +0.71 | +1.19 | +0.26 | retime_match |
-| REFBUF (pin edge, 100 Ω) against FBBUF (spine far-end edge) | +0.45 | +1.43 | +0.07 | retime_match |
-| Sum at 0.35 V | +0.85 | +3.42 | +0.16 | |
-| Sum at the lock voltage | +0.21 | +6.06 | +1.55 | |
-| Sum, worst of 0.20 and 0.50 V | +4.99 | +8.07 | +3.65 | |
+| PFD input asymmetry (UP minus DN width at zero offset) | −0.09 | +0.43 | −0.58 | pfd_reset |
+| Replica against retimer | +0.38 | +0.97 | −0.03 | retime_match |
+| REFBUF (pin edge, 100 Ω) against FBBUF (spine far-end edge) | +0.39 | +1.38 | −0.14 | retime_match |
+| Sum at 0.35 V | +0.53 | +3.72 | −0.62 | |
+| Sum at the lock voltage | −0.11 | +6.36 | +0.77 | |
+| Sum, worst of 0.20 and 0.50 V | +4.67 | +8.37 | −4.00 | |
 
 The lock voltages are those of the present loop bench (schematic, separate runs outside CI with
 `signoff sim signoff/scilane.toml loop --corner C`). cp_charge holds its pumps at 0.20, 0.35 and
@@ -59,11 +64,11 @@ tap.
 | Pump at 0.20 / 0.35 / 0.50 V | +17.1 / +3.3 / −11.9 | +6.8 / +1.6 / −6.2 | follower on the dump node |
 | REFBUF against FBBUF | +3.45 | +1.43 | input stage skewed low |
 
-The pump term dominated at ss and ff. Its floating dump node settled up to 190 mV away from the
-output, and each switch-over shared that difference with the filter through the stacks' drain
-capacitance. REFBUF was the second term at ss, where the spine's far-end edge (18.0 ps, 20 to 80 %)
-is much slower than the pin's (12.0 ps). A low switching point in the input stage makes the rising
-delay less dependent on the input edge.
+The pump term dominated at ss and ff. Its floating dump node settled up to 190 mV away from the output,
+and each switch-over shared that difference with the filter through the stacks' drain capacitance.
+REFBUF was the second term at ss, where the spine's far-end edge (18.0 ps, 20 to 80 %, with the two-fin
+spine inputs of that time) is much slower than the pin's (12.0 ps). A low switching point in the input
+stage makes the rising delay less dependent on the input edge.
 
 Both pump columns come from the same cp_charge deck at code 37, the ss code of the loop at that time,
 the "before" column on the previous sl_cp and the "after" column on the sl_cp of commit f8444e5. The

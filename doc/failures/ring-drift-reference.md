@@ -161,3 +161,29 @@ it.
 The cause was not run down. The amplifier's tail runs from nbias, which the pump's mirrors share and
 kick at every pulse, while the open-loop runs that set the start hold the PFD with the pump off and
 never see those kicks. A tail bias of its own is the first thing to try.
+
+## Installed again, and why the loop decks saw it drift
+
+The reference went back into sl_bias with two changes. Its amplifier's tail now comes from the
+constant-gm core, which feeds nothing else, and the pump's nbias and pbias come from a copy branch of
+their own on the flat reference, so the pump's unit current and the vhi replica follow it too. vlo
+moved down (Rl 76 kΩ) and vtop up (a four-high sink) toward the pump's matched window.
+
+The first loop bench run at tt on it (`signoff sim signoff/scilane.toml loop --corner tt`, a separate
+run outside CI, schematic, before the ring was resized) failed in the same way as before. The closed
+ring ran 4.55 MHz below its open-loop curve, its start was 1.86 MHz off the curve, the error at the
+PFD was still moving by 0.41 ps a cycle after 60 cycles, and the spur was −52 dBc.
+
+The pump was not the cause. A copy of the middle open-loop deck with the bias nodes probed showed that
+the flat reference never started inside the deck. The decks ramp the supply in 200 ps, and the
+amplifier slews its gate vgp (0.3 pF and about 600 fins of pmos gate) from a 2.5 µA tail, which takes
+about 100 ns. At 11 ns vgp still sat at 0.61 V against 0.427 V at its operating point, rv at 1 mV
+against 0.44 V, and nraw at 0.25 V against 0.44 V. The band legs ran from the start values of the
+30 pF caps while these discharged toward nraw, so the ring slowed all through every deck. The first
+installation's amplifier slewed the same gate from the same tail current, so its offset of 2.5 to
+4.5 MHz most likely had the same cause, but that was not run again.
+
+The loop decks now start vgp at sl_bias's own operating point, taken below 0 V like pband because its
+capacitance hangs from vdd. In the same probe deck with vgp started there, nraw, praw and rv were within
+0.1 to 0.4 mV of their operating point by 4 ns. The reference's own start from the supply is covered by
+bias_settle and power_down, where nband and pband come within 0.5 mV 86 to 193 ns after en rises.
