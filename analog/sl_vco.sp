@@ -25,6 +25,8 @@ Npvcopy vcn vcp vdd vdd pmos_slvt l=40n nfin=8 $ copy for the pull-down legs
 Nnvconv vcn vcn vss vss nmos_rvt l=40n nfin=4 $ diode at the band legs' density
 
 * stage 1: p0 -> p5, p4 -> p1
+* The base leg leaves little room either way. At 88 fins band 0 still runs at vlo at ff with R and C
+* high but stops at 0.20 V, and above about 100 fins band 0 at 0.20 V runs too fast at ss with R and C low.
 Nnbase1 t1 nband vss vss nmos_rvt l=40n nfin=88 $ base leg, 440 uA at 5 uA a fin, so band 0 stays under 2.9 GHz at ss with R and C low
 Nnb0_1 nd0_1 nband vss vss nmos_rvt l=40n nfin=22 $ band LSB, 110 uA, so band 7 still reaches 4.1 GHz at ff with R and C high
 Nns0_1 t1 band0 nd0_1 vss nmos_rvt l=20n nfin=22 $ switch as wide as its leg, about 20 mV drop
@@ -32,7 +34,7 @@ Nnb1_1 nd1_1 nband vss vss nmos_rvt l=40n nfin=44 $ band bit 1, twice the LSB
 Nns1_1 t1 band1 nd1_1 vss nmos_rvt l=20n nfin=44 $ switch as wide as its leg
 Nnb2_1 nd2_1 nband vss vss nmos_rvt l=40n nfin=88 $ band bit 2, four times the LSB
 Nns2_1 t1 band2 nd2_1 vss nmos_rvt l=20n nfin=88 $ switch as wide as its leg
-Nnvc1 t1 vcn vss vss nmos_rvt l=40n nfin=41 $ fine leg, 10.25 times the converter, since ff with R and C high needs the most band steps
+Nnvc1 t1 vcn vss vss nmos_rvt l=40n nfin=41 $ fine leg, 10.25 times the converter, for 1.25 band steps at ff with R and C high
 Npbase1 h1 pband vdd vdd pmos_rvt l=40n nfin=88 $ base leg, matches the pull-down side
 Npb0_1 pd0_1 pband vdd vdd pmos_rvt l=40n nfin=22 $ band LSB
 Nps0_1 h1 bandb0 pd0_1 vdd pmos_rvt l=20n nfin=22 $ switch as wide as its leg

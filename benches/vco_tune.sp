@@ -181,7 +181,7 @@ echo "slew_p0_ps = $&slew_p0_ps"
 echo "start_ns = $&start_ns"
 
 * prescaled clock at vtop
-* Each band's last 50 mV step is carried on to vtop, which the sweep does not reach. The top band is the
+* Each band's last 50 mV step is carried on to vtop, which mostly lies above the sweep. The top band is the
 * highest whose ring stays at or below 8 GHz there, so ring / 8 stays within the logic's 1 GHz. A band
 * that lost either point before the count ends sets the top band to -1, because it cannot be told then.
 setplot const

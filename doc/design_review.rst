@@ -340,10 +340,11 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
      - The range is sized and checked at all four passive pairings. The prescaled clock stays within
        1 GHz in every band that the search, the self-test or the override can select, and the
        self-test and the override stop below a band that would pass it.
-     - In part. The ring's legs were resized for the flat reference and vco_tune meets the range at
-       tt and ss with R and C at 0.8; band 7 reaches 6.55 GHz at vtop at ff, so no band stop was
-       needed. The runs at ss, ff and ff with R and C at 1.2 on the last sizing are listed as
-       review_u2_range_pairings.
+     - In part. The ring's legs were resized for the flat reference, and vco_tune meets the range
+       rows at tt, ss and ff and at ss and ff with the other passive pairing (doc/crossings.md), but
+       at ff with R and C at 1.2 band 0 stops at 0.20 V (ring_band0_stop). Band 7 reaches 6.59 GHz
+       at vtop at ff, so the prescaled clock stays under 1 GHz in every band and no band stop was
+       needed. Listed as review_u2_range_pairings.
    * - U3
      - One 64-cycle count is 31 MHz. With vlo and vhi at most 0.33 V apart the span is 17 to 20
        counts at ss and 12 to 17 at ff, a quantum of 6 to 8.5 %, and a higher Kvco moves it into

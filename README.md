@@ -147,9 +147,11 @@ names its run:
 Every deck ramps its supply from 0 V in 200 ps, because the whole deck has no operating point that
 ngspice finds. The ramp kicks vctrl by −2 to −19 mV and the band-leg bias by about 1 mV, so two short
 decks at each deck's own voltage measure the kicks and the deck starts with them taken out of its
-initial conditions (doc/failures/loop-start-operating-point.md). The pump code is the one the
-calibration rule gives on the locked band's curve at the corner (icp = N × k / span, with the span in
-the 64-cycle counts of that run's logic). The model's fits come from the same corner's blocks at that
+initial conditions (doc/failures/loop-start-operating-point.md). The flat reference's gate vgp starts
+at sl_bias's operating point, because its amplifier needs about 100 ns to slew it from a cold start
+(doc/failures/ring-drift-reference.md). The band is the one the logic's search picks at the corner,
+and the pump code the one the calibration rule gives on that band's curve (icp = 2 × N × k / span,
+with the span counted over 128 cycles and k = 25.0). The model's fits come from the same corner's blocks at that
 code: the pump's DC currents and pair charge, the PFD, the path delays, and the net charge through
 sl_pfd and sl_cp against the input offset at the lock voltage, with the reference pulse as wide as
 ref_r's. The model then starts from each deck's vctrl and R–C1 node at the release, and the log prints
@@ -158,42 +160,42 @@ drift of the settled error over the judged cycles.
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.81 | 0.11 | 0.69 | settle (tt), settle_event |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.62 | 0.20 | 1.12 | settle (tt), settle_event |
 | Count error (cycles) | 0 | 0 | 0 | 0 | settle (tt), step |
-| Correction within 10 cycles (%) | ≥ 20 | 88.8 | 78.8 | 98.5 | settle (tt), step |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 0.47 | 6.08 | 2.41 | settle (tt), settle_event |
-| Model agreement, phase step (%) | ≤ 20 | 11.6 | 12.1 | 14.7 | model against settle (tt), step |
-| Model agreement, frequency step (%) | ≤ 20 | 2.2 | 1.8 | 4.7 | model against step |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.27 | | | settle |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −75.6 | | | settle |
-| Settled error at the PFD, transistors and model (ps) | | 0.31, −0.19 | −3.26, −3.56 | −2.26, −2.46 | settle (tt), settle_event, model from the same start |
-| Drift of that error over the judged cycles (ps a cycle) | | +0.043 | +0.006 | +0.032 | settle (tt), settle_event |
-| Start frequency error, ring's edges and model's curve (MHz) | | +0.32, +0.01 | −0.12, +0.05 | −0.46, +0.06 | step |
-| Lock voltage (mV), band, pump code | | 375.0, 3, 27 | 264.7, 3, 30 | 267.3, 5, 51 | open-loop search, calibration rule |
+| Correction within 10 cycles (%) | ≥ 20 | 84.7 | 81.8 | 91.7 | settle (tt), step |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 1.19 | 1.72 | 0.39 | settle (tt), settle_event |
+| Model agreement, phase step (%) | ≤ 20 | 9.9 | 7.8 | 7.1 | model against settle (tt), step |
+| Model agreement, frequency step (%) | ≤ 20 | 1.7 | 0.9 | 1.7 | model against step |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.29 | | | settle |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −78.3 | | | settle |
+| Settled error at the PFD, transistors and model (ps) | | −0.76, −0.87 | 0.81, 0.18 | 0.37, −0.05 | settle (tt), settle_event, model from the same start |
+| Drift of that error over the judged cycles (ps a cycle) | | +0.033 | +0.010 | +0.048 | settle (tt), settle_event |
+| Closed ring against its open-loop curve at the mean vctrl (MHz) | | −0.048 | −0.006 | +0.009 | settle (tt), settle_event |
+| Start frequency error, ring's edges and model's curve (MHz) | | +0.17, +0.03 | −0.29, +0.02 | −0.13, −0.04 | step |
+| Lock voltage (mV), band, pump code | | 337.4, 4, 24 | 379.6, 5, 31 | 356.4, 3, 20 | open-loop search, calibration rule |
 
-The loop locks at every corner with less than 1 ps peak-to-peak over the judged cycles, the static
-phase error is 6.1 ps or less, and the model agrees with the transistors on both steps at every
-corner. The settled errors of the model and the transistors lie within 0.5 ps of each other at every
-corner (tt at 0.50 ps, listed as model_settled_tt, because a run outside CI on the same netlists left
-them 1.0 ps apart there). At tt the error is still moving 0.043 ps a cycle over the judged cycles,
-which is the tail of the undershoot through the filter's zero (R·C1 = 160 ns), under the 0.05 ps a
-cycle that counts as settled. The start frequency error timed from the ring's edges over the 10 or so
-cycles before the release scatters by 0.3 to 0.5 MHz, because the 4 ps and 3 ps steps scatter the
-ring's interpolated edges by about 0.5 ps rms (doc/failures/loop-ff-step-noise.md), so the model
-starts from the open-loop curve at each deck's measured vctrl and R–C1 node, and the edges are printed
-as a check (listed as start_frequency_timing).
+The loop locks at every corner with 1.1 ps or less peak-to-peak over the judged cycles, the static
+phase error is 1.7 ps or less, and the model agrees with the transistors on both steps at every
+corner. At tt the closed ring on transistors runs 0.05 MHz from its open-loop curve and the settled
+errors of the model and the transistors lie 0.10 ps apart. At ss and ff the settling runs take the
+event-driven ring, so the closed-curve figure there only compares the stand-in with its own fit, and
+the settled errors lie 0.63 and 0.42 ps apart (listed as model_settled_tt). The start frequency error
+timed from the ring's edges over the 10 or so cycles before the release scatters by 0.1 to 0.3 MHz at
+the 4 ps and 3 ps steps (doc/failures/loop-ff-step-noise.md), so the model starts from the open-loop
+curve at each deck's measured vctrl and R–C1 node, and the edges are printed as a check (listed as
+start_frequency_timing).
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 2.38 | 2.71 | 1.76 |
-| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 5.76 | 5.63 | 5.30 |
-| Least overlap of adjacent bands (%) | ≥ 10 | 37.9 | 31.4 | 36.1 |
-| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 (MHz) | 6 to 14 | 8.01 (8.01 to 9.36) | 7.92 (7.92 to 9.10) | 12.78 (10.71 to 12.78) |
-| Bandwidth at N = 16 (MHz) | 6 to 14 | 7.63 (7.63 to 7.82) | 8.79 (8.79 to 10.67) | 7.86 (7.86 to 10.19) |
-| Phase margin at N = 12 (°) | ≥ 55 | 65.5 | 65.4 | 65.7 |
-| Phase margin at N = 16 (°) | ≥ 55 | 65.2 | 65.8 | 66.2 |
-| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 2.27 | 2.57 | 2.27 |
-| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.38 | |
+| Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 1.74 | 1.70 | 1.74 |
+| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 5.65 | 4.84 | 6.61 |
+| Least overlap of adjacent bands (%) | ≥ 10 | 43.5 | 40.1 | 42.2 |
+| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 and the count and code quanta (MHz) | 6 to 14 | 8.71 (8.71 to 11.07) | 9.11 (9.11 to 10.41) | 7.86 (7.86 to 10.59) |
+| Bandwidth at N = 16 (MHz) | 6 to 14 | 8.36 (8.36 to 9.94) | 7.06 (7.06 to 8.26) | 12.07 (8.91 to 12.07) |
+| Phase margin at N = 12 (°) | ≥ 55 | 65.6 | 66.0 | 65.4 |
+| Phase margin at N = 16 (°) | ≥ 55 | 65.7 | 64.7 | 64.7 |
+| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.15 | 3.15 | 3.08 |
+| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.47 | |
 
 The random jitter is an estimate from the ring's impulse sensitivity function and .noise of each
 source at its bias points, shaped by the calibrated loop, with BSIM-CMG's default noise parameters
@@ -202,16 +204,16 @@ path, the PFD and retimer and the spine enter as stated bounds, not runs.
 
 | Mismatch, logic and flow figure | Limit | Value | Bench |
 |---|---|---|---|
-| Phase spacing at the last tap, worst of eight over 16 seeds at ss (ps) | ≤ 3 | 2.08 | spacing (schematic) |
+| Phase spacing at the last tap, worst of eight over 16 seeds at ss (ps) | ≤ 3 | 2.02 | spacing (schematic) |
 | Seeds | ≥ 16 | 16 | spacing |
-| Failed checks | 0 | 3 (listed: three references at ss raise cal_fail) | logic, model |
+| Failed checks | 0 | 0 | logic, model |
 | Cases | ≥ 6 | 98 | logic |
 | Cycles from a 1 % frequency error to the flag, worst of both signs and N | ≤ 256 | 238 | logic |
 | Flags while locked | 0 | 0 | logic |
-| Locked cycles watched | ≥ 10,000 | 16,272 | logic |
+| Locked cycles watched | ≥ 10,000 | 16,656 | logic |
 | Outputs unknown after reset | 0 | 0 | logic (Icarus reset test) |
-| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.537 | flow, routed layout of the logic |
-| Hold slack (ns) | ≥ 0 | 0.017 | flow, routed layout of the logic |
+| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.539 | flow, routed layout of the logic |
+| Hold slack (ns) | ≥ 0 | 0.016 | flow, routed layout of the logic |
 | Router violations | 0 | 0 | flow, routed layout of the logic |
 
 The logic bench closes rtl/ around the model with tt, ss and ff loops generated by tb/logic_loops.py
@@ -219,7 +221,7 @@ from fit runs of the schematic blocks (doc/logic_bench.md), the self-test runs a
 doc/bist.md), and the flow is the kit's stock OpenROAD flow timed at the slow and fast corners
 together (doc/flow.md, doc/logic_routed.png). The four planted faults (tests/faults) are each caught
 by the sign-off's faults check: the pump's mirror ratio by the bandwidth at N = 16, the missing tap
-dummies by `make spacing-nominal`, the band search on the wrong side by the locked cycles, and the
+dummies by `make spacing-nominal`, the band search on the wrong side by the logic bench's failed checks, and the
 flow timing one corner by the setup slack, which the flow's report leaves unmeasured when a corner was not timed.
 
 The static phase error budget by source is in doc/spe_budget.md, the block benches at every corner in
@@ -229,7 +231,7 @@ temperature and supply in doc/drift.md, the model at doubled wire loads in doc/w
 in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
 every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner, vco_tune on the schematic netlists of commit 383d391](doc/tuning.png) ![Loop settling at tt, loop bench run settle, sign-off run of commit d3259a3, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
+![Tuning curves at every corner, vco_tune outside CI on the netlists of commit c84bb34, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle, sign-off run of commit d3259a3, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
 
 ## Use
 

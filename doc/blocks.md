@@ -8,7 +8,7 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 
 | Bench | What it shows | Figures at tt (schematic) |
 |---|---|---|
-| vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass | band 0 at 0.20 V 2.46 GHz, band 7 at 0.50 V 5.77 GHz, least overlap 23.4 %, least fine range 1.30 band steps, Kvco 1.82 GHz/V at 4 GHz, ring 1.50 mW at 4 GHz, starts 0.32 ns after the supply ramp |
+| vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass, each band carried on to vtop | band 0 at 0.20 V 1.81 GHz, band 7 at 0.50 V 5.58 GHz, least overlap 30.5 %, least fine range 1.41 band steps, Kvco 2.35 GHz/V at 4 GHz (band 4, 0.336 V), ring 1.52 mW at 4 GHz, starts 0.33 ns after the supply ramp; band 7 at vtop (0.545 V) 5.65 GHz, so every band's ring / 8 stays within 1 GHz |
 | vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.22 ns, and each phase rises within 0.1 ps of its eighth of a period |
 | cp_currents | UP and DN currents over the output voltage at codes 30, 27 and 51 (the calibrated codes of ss, tt and ff), the matched window, charge of a 60 ps pulse pair at code 30 | code 27 (from the run's DC table): UP/DN 71.9/69.1 µA at 0.20 V, 70.7/70.8 at 0.35 V, 68.7/71.6 at 0.50 V, worst mismatch 4.1 % (code 30: 4.1 %, code 51: 5.7 %); matched within 10 % from 0.124 to 0.582 V at code 27 (0.128 to 0.580 V at code 30, 0.160 to 0.564 V at code 51), vhi 0.408 V and vtop 0.527 V inside; pair 6.18/6.18 fC, net 0.07 fC |
 | cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the code the calibration rule gives at the corner, and of the first pair after a 100 ns hold | code 27: +0.27, −0.01 and −0.27 fC a pair (+4.0, −0.1 and −4.0 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
@@ -64,25 +64,28 @@ sl_bias gives the three preset levels, and the preset buffer in sl_lpf drives vc
 to the one that sel1 and sel0 choose (00 vlo, 01 vhi, 1x vtop). The pump's matched window is the span
 around 0.35 V where the UP and DN currents agree within 10 %, swept from 0.10 to 0.60 V in 2 mV steps,
 and its rows come from the cp_currents runs at the calibrated codes named in the section above.
-These benches were run on this netlist at all three corners (schematic).
+The rows below come from separate runs outside CI on the flat reference (`signoff sim
+benches/blocks.toml BENCH --corner C`, schematic). The levels and windows are from cp_currents with
+vlo on Rl = 76 kΩ. The preset run was made just before Rl went from 60 to 76 kΩ, with vlo at 0.168,
+0.161 and 0.176 V, and judges vlo and vhi over a 128-cycle span count and vtop over a 64-cycle count.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| vlo / vhi / vtop (V) | 0.205 / 0.408 / 0.527 | 0.237 / 0.472 / 0.477 | 0.167 / 0.333 / 0.554 | preset |
-| Matched window at the calibrated code (V) | 0.124 to 0.582 (code 27) | 0.154 to 0.526 (code 30) | 0.130 to 0.600, the sweep's end (code 51) | cp_currents |
-| Matched window at the other two codes (V) | 0.128 to 0.580 (code 30), 0.160 to 0.564 (code 51) | 0.148 to 0.530 (code 27), 0.196 to 0.500 (code 51) | 0.102 to 0.600 (code 27), 0.106 to 0.600 (code 30), both to the sweep's end | cp_currents |
-| vctrl and the R–C1 node from vlo / vhi / vtop through the count window, worst of both starts (mV) | 0.72 / 0.55 / 1.10 | 0.73 / 0.85 / 0.59 | 0.95 / 0.61 / 1.47 | preset |
-| Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.07 | 1.39 | preset |
-| Preset buffer while pre is high (µW) | 210 | 152 | 328 | preset |
-| Bias with fast low (µW) | 53.0 | 49.1 | 57.0 | bias_settle |
-| nband / pband from the operating point when fast falls (mV) | 0.065 / −0.150 | −0.105 / −0.219 | 0.047 / −0.117 | bias_settle |
+| vlo / vhi / vtop (V) | 0.210 / 0.432 / 0.545 | 0.201 / 0.413 / 0.505 | 0.221 / 0.453 / 0.569 | cp_currents |
+| Matched window at codes 27 / 30 / 51 (V) | 0.124–0.582 / 0.130–0.580 / 0.160–0.562 | 0.138–0.538 / 0.142–0.534 / 0.176–0.512 | 0.112–0.600 / 0.116–0.600 / 0.148–0.600, the sweep's end | cp_currents |
+| vctrl and the R–C1 node from vlo / vhi / vtop through the count window, worst of both starts (mV) | 0.72 / 0.51 / 1.25 | 0.26 / 0.37 / 0.75 | 0.86 / 0.73 / 1.65 | preset |
+| Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.06 | 1.39 | preset |
+| Preset buffer while pre is high (µW) | 191 | 132 | 304 | preset |
+| Bias with fast low (µW) | 72.4 | 55.9 | 98.2 | bias_settle |
+| nband / pband from the operating point when fast falls (mV) | 0.073 / −0.151 | −0.244 / −0.070 | 0.063 / −0.114 | bias_settle |
 
-vtop sits where the replica of the pump's UP stack has lost about 5 % of its current. In the preset
-and cp_currents runs above, made with the earlier sl_bias whose replica lost about 3.5 %, it lay inside
-the upper edge of the window at the calibrated code by 55 mV at tt, 49 mV at ss and at least 46 mV at ff.
-The lock voltage of the present loop bench (schematic, about 0.375, 0.265 and 0.29 V) lies well inside
-that window at every corner. The vtop replica raises the
-bias above the 50 µW of the plan at tt and ff.
+vlo is one pump unit through Rl and vhi the same unit through Rl + Rw, both on the flat reference, so
+they hardly move with process or R. vlo sits just inside the 0.20 V edge of the control window rather
+than on the pump's lower window edge, because the band rule keeps a lock point a count above vlo and a
+lock below 0.20 V would leave the control window. vtop sits where the replica of the pump's UP stack
+has lost about 5 % of its current, 29 to 38 mV inside the upper window edge at codes 27 and 30, and vhi
+lies 92 to 116 mV under it. The flat reference and the pump's copy branch raise the bias above the
+50 µW of the plan.
 
 The power_down bench starts sl_bias from its operating point with en low, with the ring's band-leg
 loads and a pump held off on nbias and pbias. en and fast rise together for the 0.2 µs bias wait. After
@@ -101,33 +104,60 @@ the deck integrates with gear (failure note "Power-down bench stopped at the cor
 
 ## Ring at every corner
 
-The ring's figures were run on this netlist at all three corners (vco_tune and vco_latch, schematic).
-The fine legs follow a converter whose tail copies the band-leg bias, so a band's fine range stays
-near 1.3 band steps at every corner.
+The ring's tuning was run on this netlist at all three corners (schematic) with
+`signoff sim benches/blocks.toml vco_tune --corner C --out build/range/tune_C`, C being tt, ss or ff.
+The band legs take their current from sl_bias's flat reference, and the fine legs follow a converter
+whose tail copies the band-leg bias, so a band's fine range stays between 1.38 and 1.44 band steps at
+every corner. Why the legs have their present sizes is told in the failure note "Ring range at the
+passive pairings".
+
+At ff the bench's 4 ps step stops with "Timestep too small" in 35 of the deck's 57 transients, so the ff
+figures come from the same deck with the step capped at 3 ps, a separate run outside CI:
+
+```
+signoff sim benches/blocks.toml vco_tune --corner ff --out build/range/tune_ff
+cd build/range/tune_ff/spec/vco_tune/ff
+sed 's/tran 1p 4n 0 4p/tran 1p 4n 0 3p/' run.sp > run_3ps.sp
+SPICE_USERINIT_DIR=../../../spice ngspice -b run_3ps.sp > run_3ps.log
+```
 
 | Corner | Band 0 at 0.20 V (GHz) | Band 7 at 0.50 V (GHz) | Least overlap (%) | Least fine range (band steps) | Kvco at 4 GHz (GHz/V) | Ring at 4 GHz (mW) | Latch cases in order | Latch left within (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.46 | 5.77 | 23.4 | 1.30 | 1.82 (band 3, 0.351 V) | 1.50 | 32 of 32 | 0.22 |
-| ss | 2.80 | 5.71 | 23.9 | 1.30 | 1.20 (band 2, 0.458 V) | 1.18 | 32 of 32 | 0.23 |
-| ff | 1.78 | 5.27 | 25.0 | 1.33 | 1.22 (band 5, 0.250 V) | 1.97 | 32 of 32 | 0.15 |
+| tt | 1.81 | 5.58 | 30.5 | 1.41 | 2.35 (band 4, 0.336 V) | 1.52 | 32 of 32 | 0.22 |
+| ss | 1.77 | 4.84 | 31.8 | 1.44 | 1.74 (band 5, 0.376 V) | 1.19 | 32 of 32 | 0.23 |
+| ff | 1.76 | 6.45 | 28.1 | 1.38 | 2.67 (band 3, 0.359 V) | 1.98 | 32 of 32 | 0.15 |
+
+The latch columns (vco_latch) were recorded on the ring before its legs were resized and have not been
+run again.
 
 Kvco is the slope of the 50 mV step in which the band whose 4 GHz crossing lies nearest mid-window
-crosses 4 GHz. Over the window the slope runs from 1.3 to 2.2 GHz/V at tt, 1.0 to 2.1 at ss and 1.2 to
-2.5 at ff, highest just below mid-window. Note that the band search takes the highest band whose bottom
-lies below the target, which is band 3 at ss (4 GHz near 0.24 V, 1.67 GHz/V there) and band 5 at ff.
+crosses 4 GHz. Over the window the slope runs from 1.6 to 2.8 GHz/V at tt, 1.2 to 2.3 at ss and 2.0 to
+3.6 at ff, highest between 0.25 and 0.30 V. The band search takes the highest band whose bottom lies
+below the target, which is the same band at all three corners.
 
 | Band | tt, 0.20 V | tt, 0.50 V | ss, 0.20 V | ss, 0.50 V | ff, 0.20 V | ff, 0.50 V |
 |---|---|---|---|---|---|---|
-| 0 | 2.457 | 3.019 | 2.795 | 3.308 | 1.781 | 2.423 |
-| 1 | 2.890 | 3.437 | 3.189 | 3.687 | 2.256 | 2.855 |
-| 2 | 3.309 | 3.843 | 3.568 | 4.051 | 2.697 | 3.270 |
-| 3 | 3.720 | 4.243 | 3.934 | 4.404 | 3.120 | 3.680 |
-| 4 | 4.119 | 4.632 | 4.286 | 4.743 | 3.532 | 4.079 |
-| 5 | 4.514 | 5.018 | 4.629 | 5.074 | 3.940 | 4.479 |
-| 6 | 4.900 | 5.395 | 4.960 | 5.394 | 4.341 | 4.874 |
-| 7 | 5.281 | 5.768 | 5.282 | 5.706 | 4.742 | 5.269 |
+| 0 | 1.806 | 2.517 | 1.767 | 2.360 | 1.762 | 2.660 |
+| 1 | 2.309 | 2.989 | 2.178 | 2.749 | 2.409 | 3.240 |
+| 2 | 2.787 | 3.445 | 2.571 | 3.124 | 3.003 | 3.798 |
+| 3 | 3.249 | 3.891 | 2.950 | 3.489 | 3.572 | 4.345 |
+| 4 | 3.697 | 4.325 | 3.316 | 3.840 | 4.121 | 4.878 |
+| 5 | 4.137 | 4.752 | 3.672 | 4.184 | 4.665 | 5.408 |
+| 6 | 4.567 | 5.170 | 4.018 | 4.517 | 5.198 | 5.929 |
+| 7 | 4.989 | 5.581 | 4.355 | 4.842 | 5.726 | 6.447 |
 
 Frequencies are in GHz.
+
+The logic counts the ring through the divide-by-8 prescaler, so the ring must stay at or below 8 GHz in
+every band at vtop, the top of the preset window. The sweep ends at 0.50 V, and the bench carries each
+band's last 50 mV step on to vtop. Band 7 is the fastest band at vtop at every corner and stays well
+below 8 GHz.
+
+| Corner | vtop (V) | Band 7 at vtop (GHz) | Highest band at or below 8 GHz at vtop |
+|---|---|---|---|
+| tt | 0.545 | 5.654 | 7 |
+| ss | 0.505 | 4.849 | 7 |
+| ff | 0.569 | 6.593 | 7 |
 
 ## Dividers, prescaler and sampler at every corner
 

@@ -27,11 +27,12 @@ The ring's band legs, the pump and the window levels all take their current from
 bias, whose current falls as its resistor grows and as carrier mobility rises. The sign-off corners
 pair the large resistor with the hot slow process and the small one with the cold fast process, so
 the two spreads partly cancel there. ss_rc_low and ff_rc_high add them, and that is where the blocks
-miss.
+missed. sl_bias has since moved the band legs and the pump to a flat reference of about vdd/R, and the
+ring's legs were resized for it. Of the figures below, only those of vco_tune were run again.
 
 | Block | Result at the crossings |
 |---|---|
-| sl_vco | Misses range_low and range_high at the passive crossings. At ss_rc_low band 0 runs at 3.76 GHz at 0.20 V, above the 2.9 GHz that range_low allows, and band 7 at 6.98 GHz. At ff_rc_high band 7 reaches only 3.73 GHz at 0.50 V, below range_high's 4.1 GHz, and band 0 at 0.20 V is too slow for vco_latch to time (below band 1's 1.24 GHz). At ff_hot_low band 0 reaches 2.909 GHz at 0.20 V, 9 MHz above range_low, and the least fine range is 1.19 band steps and the least overlap 16.1 %, against the 1.25 steps and 20 % aimed at (vco_tune). At ss_cold the bands span 2.12 to 4.96 GHz. The ring starts from the latch state at every crossing |
+| sl_vco | Meets range_low and range_high at ss_rc_low and ff_rc_high since its legs were resized for the flat reference (vco_tune): band 0 at 0.20 V runs at 2.49 GHz at ss_rc_low, and band 7 at 0.50 V reaches 4.48 GHz at ff_rc_high, with at least 26.4 % overlap and 1.35 band steps of fine range. At ff_rc_high band 0 stops at 0.20 V and runs at 0.38 GHz at 0.22 V, about vlo there. The vco_latch figures and those at ss_cold and ff_hot_low are from the ring before the resize and the constant-gm reference |
 | sl_cp | Misses at ss_rc_low: at code 37 UP and DN differ by 12.1 % at 0.50 V and 11.2 % at 0.20 V, against 10 % over 0.20 to 0.50 V, and the matched window shrinks to 0.21 to 0.49 V. Code 16 stays within 5.2 % there. The other crossings stay within 7.0 % |
 | sl_bias | Works and settles at every crossing. Its power is 74.1 µW at ss_rc_low and 59.8 µW at ff_hot_low, above the 50 µW budgeted at tt. At ss_rc_low vhi (0.490 V) lies above vtop (0.433 V) and on the edge of the pump's matched window at code 37 |
 | sl_lpf | Works at ss_cold and ss_rc_low, the two crossings run: both filters settle within 1.15 mV of each preset level, and the preset leaks at most 3.07 nA into vctrl (ss_rc_low). At ss_rc_low it presets faithfully to a vhi that lies above vtop (see sl_bias) |
@@ -47,9 +48,10 @@ other than wire loads, which follow wscale. At ss_rc_low and ff_rc_high their ne
 those of ss and ff, so div_states, the longest bench (about 25 CPU minutes a run), was run at ss_cold
 and ff_hot_low only. pfd_reset at ss_rc_low repeats the ss reset pulse to 0.1 ps.
 
-## vco_latch and vco_tune
+## vco_latch and vco_tune on the earlier ring
 
-When these were run, benches/vco_latch.sp and benches/vco_tune.sp still instantiated sl_bias without its
+The figures of this section are from the ring before its legs were resized, on the constant-gm
+reference. When these were run, benches/vco_latch.sp and benches/vco_tune.sp still instantiated sl_bias without its
 vtop port, so `signoff sim` stopped at the netlist. The deck that signoff wrote for each crossing was
 rerun with ngspice outside CI after vtop was added to its sl_bias line, and the figures below are from
 those runs. Both benches now carry the port, so `signoff sim benches/crossings.toml vco_latch --corner
@@ -81,6 +83,47 @@ mid-rail at ff_rc_high, band 4 at 0.50 V runs at 2.797 GHz with either.
 | Kvco at 4 GHz (GHz/V) | 2.04 (band 2, 0.285 V) |
 | Ring at 4 GHz (mW) | 1.56 |
 | Start after the supply ramp (ns) | 0.32 |
+
+## vco_tune on the resized ring
+
+vco_tune was run at ss_rc_low and ff_rc_high on the present ring and sl_bias (schematic) with
+`signoff sim benches/crossings.toml vco_tune --corner CROSSING --out build/range/tune_CROSSING`. At
+ff_rc_high the bench's 4 ps step stops with "Timestep too small" in 10 of the deck's 57 transients, as
+it does at ff (failure note "Ring range at the passive pairings"). The ff_rc_high figures therefore come
+from the same deck with the step capped at 3 ps, a separate run outside CI:
+
+```
+signoff sim benches/crossings.toml vco_tune --corner ff_rc_high --out build/range/tune_ff_rc_high
+cd build/range/tune_ff_rc_high/spec/vco_tune/ff_rc_high
+sed 's/tran 1p 4n 0 4p/tran 1p 4n 0 3p/' run.sp > run_3ps.sp
+SPICE_USERINIT_DIR=../../../spice ngspice -b run_3ps.sp > run_3ps.log
+```
+
+The tt, ss and ff columns are those of Block benches, from runs of the same netlists.
+
+| Figure | tt | ss | ff | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| Band 0 at 0.20 V (GHz) | 1.81 | 1.77 | 1.76 | 2.49 | stopped |
+| Band 7 at 0.50 V (GHz) | 5.58 | 4.84 | 6.45 | 6.08 | 4.48 |
+| Least overlap (%) | 30.5 | 31.8 | 28.1 | 37.6 | 26.4 |
+| Least fine range (band steps) | 1.41 | 1.44 | 1.38 | 1.57 | 1.35 |
+| Kvco at 4 GHz (GHz/V) | 2.35 (band 4, 0.336 V) | 1.74 (band 5, 0.376 V) | 2.67 (band 3, 0.359 V) | 2.12 (band 2, 0.417 V) | 1.74 (band 6, 0.450 V) |
+| Ring at 4 GHz (mW) | 1.52 | 1.19 | 1.98 | 1.19 | 2.00 |
+| vtop (V) | 0.545 | 0.505 | 0.569 | 0.474 | 0.586 |
+| Band 7 at vtop (GHz) | 5.65 | 4.85 | 6.59 | 6.04 | 4.62 |
+| Highest band at or below 8 GHz at vtop | 7 | 7 | 7 | 7 | 7 |
+
+At ss_rc_low 4 GHz is also crossed in band 3 at 0.250 V (2.73 GHz/V), which is the band the search
+takes. At ff_rc_high it is also crossed in band 7 at 0.235 V (1.76 GHz/V). vtop at ss_rc_low lies
+inside the sweep's last step, so its band 7 figure is read within that step.
+
+The bench times three periods after the first rise past 1.5 ns in a 4 ns run, so it cannot time a ring
+below about 1.2 GHz. At ff_rc_high it printed no frequency for band 0 below 0.40 V and for band 1 at
+0.20 V, so its fmin_ghz row reads 0 and its fine_range_steps row 1.10 there. The overlap and fine range
+in the table are taken from the printed frequencies and leave out the two band pairs with a missing
+point (bands 0 and 1, bands 1 and 2). Scratch copies of the deck that run for 12 ns and 20 ns (not kept) give band 1 at 0.20 V 1.29
+GHz, so bands 1 and 2 overlap by 29.8 % and band 1 covers 1.36 band steps. They give band 0 0.38 GHz at
+0.22 V, 0.63 GHz at 0.25 V and 1.10 GHz at 0.35 V, and at 0.20 V the ring stops with p0 held at 0.8 mV.
 
 ## cp_currents
 

@@ -7,11 +7,56 @@ above it, so a margin m on both sides needs an overlap of 2m between adjacent ba
 at a fixed band and vctrl must therefore fit inside m, or the overlap must be widened to twice the
 drift plus one count.
 
+sl_bias now feeds the band legs from a flat reference of about vdd/R with a diode's slope. With it the
+ring moves by 1.3 to 2.1 % at a fixed band and vctrl over the whole range, 53 to 77 MHz, which fits in
+the margin at every process. The sections after the first table describe the constant-gm reference
+that came before, whose drift of about 43 % no band choice could absorb, and the bench itself.
+
+## With the flat reference
+
+These figures come from one run of the drift bench outside CI on the flat reference
+(`python3 benches/ring_drift.py`, schematic, 81 ngspice runs and 1,191 CPU s). That run used the ring
+as it was before its legs were resized for the new reference (base leg 116 fins), so the lock points
+of the cases are those of the older ring. The drift comes from sl_bias, and the resized ring has not
+been run through the bench yet. Frequencies are in GHz.
+
+| Case | °C | 0.665 V | 0.700 V | 0.735 V |
+|---|---|---|---|---|
+| tt_b3 | −40 | 4.0384 | 4.0449 | 4.0246 |
+| tt_b3 | 25 | 3.9952 | 4.0112 | 4.0025 |
+| tt_b3 | 85 | 3.9920 | 4.0138 | 4.0145 |
+| ss_b3 | −40 | 3.4125 | 3.4456 | 3.4549 |
+| ss_b3 | 25 | 3.3905 | 3.4295 | 3.4463 |
+| ss_b3 | 85 | 3.3990 | 3.4401 | 3.4624 |
+| ff_b3 | −40 | 4.3144 | 4.3007 | 4.2598 |
+| ff_b3 | 25 | 4.3022 | 4.2986 | 4.2702 |
+| ff_b3 | 85 | 4.3216 | 4.3254 | 4.3092 |
+| ff_b5 | −40 | 5.2023 | 5.2342 | 5.2332 |
+| ff_b5 | 25 | 5.1575 | 5.2004 | 5.2125 |
+| ff_b5 | 85 | 5.1600 | 5.2090 | 5.2320 |
+
+| Case | Temperature (MHz) | Supply (MHz) | Worst (MHz) | Worst (%) | Worst (counts) | Reference current, −40 to 85 °C / 0.665 to 0.735 V (%) |
+|---|---|---|---|---|---|---|
+| tt_b3 | −31 | +7 | 53 | 1.32 | 1.7 | −5.0 / +8.2 |
+| ss_b3 | −5 | +56 | 72 | 2.10 | 2.3 | −5.0 / +8.2 |
+| ff_b3 | +25 | −32 | 66 | 1.53 | 2.1 | −4.9 / +8.2 |
+| ff_b5 | −25 | +55 | 77 | 1.47 | 2.5 | −4.9 / +8.2 |
+
+The least overlap of adjacent bands between vlo and vtop on the resized ring is 251 MHz at tt, 177 MHz
+at ss and 272 MHz at ff (fit runs of this change's blocks, `signoff sim benches/blocks.toml fit
+--corner C`, the model's tuning tables). Half of it, 125, 88 and 136 MHz, is the margin on each side, and
+the worst drift takes 42 %, 82 % and 57 % of it. Twice the drift plus one count is 137, 175 and 185
+MHz, inside the overlap at every process, with only 2 MHz to spare at ss, where the supply moves the
+ring most. The model's temperature ramps in lock take their drift from the trial of the same reference
+(doc/failures/ring-drift-reference.md), which agrees with these runs within 0.1 % of the frequency.
+
+## Constant-gm reference
+
 The ring was measured at a fixed band and vctrl from −40 to 85 °C and over 0.665 to 0.735 V at each
 process. The drift is about 43 % of the ring frequency, almost all of it from temperature, and far
-beyond any overlap the bands can have. Its cause is the band-leg reference of sl_bias, whose current
-rises by 44 % from −40 to 85 °C. A reference that is flat over temperature and rises with the supply
-would leave about one count of drift, by arithmetic on the measured sensitivity.
+beyond any overlap the bands can have. Its cause is the band-leg reference of sl_bias as it then was,
+whose current rises by 44 % from −40 to 85 °C. A reference that is flat over temperature and rises
+with the supply would leave about one count of drift, by arithmetic on the measured sensitivity.
 
 ## Bench
 

@@ -78,6 +78,12 @@ these benches give about 13 ps at ss and 17 ps at ff when interpolated to that l
 
 ## Against the loop
 
+The clean-clone sign-off of commit c84bb34 (schematic, bench loop), with the band legs and pump on
+the flat reference and the resized ring, measured 1.19 ps at tt (run settle), 1.72 ps at ss and
+0.39 ps at ff (run settle_event), with the loop at 337.4, 379.6 and 356.4 mV and the pump at codes 24,
+31 and 20. The settled errors at the PFD were −0.76, +0.81 and +0.37 ps. The budget above still holds
+the pump terms at codes 27, 30 and 51 of the run before.
+
 The clean-clone sign-off of commit d3259a3 (schematic, bench loop) measured 0.47 ps at tt (run
 settle), 6.08 ps at ss and 2.41 ps at ff (run settle_event) from the pin to the last tap, with the
 loop at 375.0, 264.7 and 267.3 mV and the pump at codes 27, 30 and 51, as in the budget above. The

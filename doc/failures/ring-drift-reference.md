@@ -187,3 +187,8 @@ The loop decks now start vgp at sl_bias's own operating point, taken below 0 V l
 capacitance hangs from vdd. In the same probe deck with vgp started there, nraw, praw and rv were within
 0.1 to 0.4 mV of their operating point by 4 ns. The reference's own start from the supply is covered by
 bias_settle and power_down, where nband and pband come within 0.5 mV 86 to 193 ns after en rises.
+
+With that start, the clean-clone sign-off of commit c84bb34 (bench loop, schematic, on the resized ring)
+ran the closed ring at tt 0.048 MHz from its open-loop curve, with 0.62 ps peak-to-peak at the PFD, a
+drift of 0.033 ps a cycle over the judged cycles and the model's settled error 0.10 ps from the
+transistors'.
