@@ -69,8 +69,8 @@ FLOW_CONSTRAINTS = {"derate_pct", "ring_period_ns", "ref_period_ns"}
 
 PLOTS = {
     "tuning": ("tuning.png", "Tuning curves of every band at tt, ss and ff "
-                             "(vco_tune, schematic netlists of commit 383d391)"),
-    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle, sign-off run of commit d3259a3, schematic)"),
+                             "(vco_tune outside CI, schematic netlists of commit c84bb34, ff at a 3 ps step)"),
+    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle, sign-off run of commit c84bb34, schematic)"),
     "routed": ("logic_routed.png", "Routed calibration and monitor logic "
                                    "(bash flow/run.sh on the RTL of commit 3e7121f, routed layout)"),
     "noise": ("phase_noise.png", "Phase noise by source at ss "
@@ -741,7 +741,7 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
     left = sum(1 for cell in outside if cell.replace(",", "") != "0")
     lost = sum(1 for cell in losses if cell.replace(",", "") != "0")
     searched = sum(1 for cell in searches if cell.replace(",", "") != "0")
-    lines += [f"In the model's supply and temperature ramps in lock (doc/model_runs.md), lock was lost in {lost} of "
+    lines += [f"In the model's temperature ramps in lock (doc/model_runs.md), lock was lost in {lost} of "
               f"{len(ramp_rows)} runs, a new search started in {searched} and vctrl left the window in {left}. "
               f"The bandwidth at the ramps' ends lies between {min(widths):.2f} and {max(widths):.2f} MHz. The "
               "ramps apply the ring drift and reference slopes measured on the flat reference (doc/drift.md)."]

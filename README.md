@@ -124,11 +124,16 @@ waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit d3259a3 with an empty
-HOME, on the schematic netlists with estimated wire loads (the sign-off run of this change). That run
-took 4,915 s of wall time and 22,262 CPU s and ended SIGNOFF OPEN, with the one failed row (the logic
-bench's failures) on the pending list, 30 of the 31 specification items passed, and all four planted faults
-caught. The model figures come from bench
+Every figure below comes from one `bash .ci/run` on a clean clone of commit c84bb34 with an empty
+HOME, on the schematic netlists with estimated wire loads. That run took 4,104 s of wall time and
+18,103 CPU s. All 31 specification items passed, but it ended SIGNOFF FAIL, because one of the four
+planted faults, the band search on the wrong side, named the locked-cycle row (monitor_span), which
+now falls only to 12,048 cycles under the fault, while the logic bench's failed checks went from 0 to
+58. The fault now names the failed checks (commit 61a9c51). On a clean clone of that commit, `signoff run
+signoff/scilane.toml --only faults` was started and stopped before it ended, because it first reruns
+the clean rows, the loop bench included; in it the band-search bug's own run gave 58 failed checks,
+against the 0 of the clean logic bench above, and the pump mirror's gave 3.5 to 4.5 MHz at N = 16. The
+whole `bash .ci/run` has not been run on commit 61a9c51 (listed as signoff_rerun). The model figures come from bench
 model, which fits the blocks at the corner, computes the calibrated loop and runs the model around the
 logic from power-up (doc/model.md). The loop figures come from bench loop (benches/loop.py), and each
 names its run:

@@ -33,6 +33,16 @@ about 60 CPU s more and the closed decks about 20. Waiting the kick out instead 
 
 ## Measured
 
+The clean-clone `bash .ci/run` of commit c84bb34 (schematic, the band legs and pump on the flat
+reference, the resized ring) took 4,104 s of wall time and 18,103 CPU s (302 CPU minutes), faults
+included (691 s of wall time for the four). The loop bench took 4,253, 3,421 and 4,467 CPU s of
+ngspice at tt, ss and ff. Its tt settling run on the whole deck took 2,701 CPU s for 247.8 ns (43.6 s
+a reference cycle) and 2,829 s of wall time, and still sets the sign-off's wall time, with the step runs
+at 1,138, 1,379 and 1,966 CPU s and the fallback settling runs at ss and ff at 1,558 and 1,869 CPU s.
+Bench model took 204, 310 and 269 CPU s and the spacing bench 556 CPU s. The decks got cheaper than in
+the run of commit d3259a3 below because the pump codes fell (24, 31 and 20) with the flat reference's
+higher Kvco. This is still three times the 100 CPU minutes aimed at.
+
 From the clean-clone `bash .ci/run` of commit d3259a3 (schematic, 8 cores shared by every run of the
 sign-off), read from the runs' own logs. The figures of commit 359f8cf follow each in parentheses.
 
