@@ -123,12 +123,14 @@ SPICE_USERINIT_DIR=../../../spice ngspice -b run_3ps.sp > run_3ps.log
 
 | Corner | Band 0 at 0.20 V (GHz) | Band 7 at 0.50 V (GHz) | Least overlap (%) | Least fine range (band steps) | Kvco at 4 GHz (GHz/V) | Ring at 4 GHz (mW) | Latch cases in order | Latch left within (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.81 | 5.58 | 30.5 | 1.41 | 2.35 (band 4, 0.336 V) | 1.52 | 32 of 32 | 0.22 |
-| ss | 1.77 | 4.84 | 31.8 | 1.44 | 1.74 (band 5, 0.376 V) | 1.19 | 32 of 32 | 0.23 |
-| ff | 1.76 | 6.45 | 28.1 | 1.38 | 2.67 (band 3, 0.359 V) | 1.98 | 32 of 32 | 0.15 |
+| tt | 1.81 | 5.58 | 30.5 | 1.41 | 2.35 (band 4, 0.336 V) | 1.52 | 32 of 32 | 0.24 |
+| ss | 1.77 | 4.84 | 31.8 | 1.44 | 1.74 (band 5, 0.376 V) | 1.19 | 32 of 32 | 0.26 |
+| ff | 1.76 | 6.45 | 28.1 | 1.38 | 2.67 (band 3, 0.359 V) | 1.98 | 31 of 32 (3 ps) | 0.17 |
 
-The latch columns (vco_latch) were recorded on the ring before its legs were resized and have not been
-run again.
+The latch columns come from vco_latch on the resized ring, separate runs outside CI (`signoff sim
+benches/blocks.toml vco_latch --corner C`, schematic). At ff its 4 ps step stopped with "Timestep too
+small" in 21 of the 32 transients, so the ff column is the same deck at 3 ps, where one transient still
+stopped.
 
 Kvco is the slope of the 50 mV step in which the band whose 4 GHz crossing lies nearest mid-window
 crosses 4 GHz. Over the window the slope runs from 1.6 to 2.8 GHz/V at tt, 1.2 to 2.3 at ss and 2.0 to

@@ -241,7 +241,7 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 | bbs_hysteresis | sl_bbs now changes sign within 1 ps of zero error at every corner (bbs bench, schematic), but its kit flop leans toward the bit it holds by 2.0 to 5.7 ps (tt 3.0, ss 5.7, ff 2.0 ps) … |
 | model | the model around the logic takes the ring's drift and the flat reference's slopes over supply and temperature from the trial of that reference (doc/failures/ring-drift-reference.md) … |
 | wire2x | make wire2x (doc/wire2x.md, schematic) was last run before the flat reference, the ring's resizing and the 128-cycle span; then it ran only bench model at wscale = 2 … |
-| review_s3_drift | second review case 3 and finding T3: with the flat reference installed the ring at a fixed band and vctrl moves by 1.32 % at tt … |
+| review_s3_drift | second review case 3 and finding T3 … |
 | preset_levels | vlo is now set just inside the control window (0.201 V at ss, 0.210 V at tt, 0.221 V at ff, cp_currents runs outside CI, schematic) rather than on the pump's lower matched-window edge (0.14 V at ss) … |
 | closed_curve | the loop bench prints the closed ring against its open-loop curve over the judged cycles (closed_curve_mhz); in the clean-clone sign-off of commit c84bb34 it was -0.048 MHz at tt on transistors … |
 | power_up_lock_vctrl | tests/test_power_up.py::test_power_up_locks_in_the_expected_band is a listed miss (xfail): with the gain span counted over 128 cycles the linear loop at N = 16 declares lock with the feedback 474 ps early … |
@@ -260,7 +260,7 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 | review_u2_range_pairings | finding U2: the ring's legs were resized for the flat reference (base leg 88 fins, band legs 22/44/88, fine leg 41), and vco_tune meets the range rows at tt, ss, ff … |
 | ring_band0_stop | at ff with R and C at 1.2 (ff_rc_high) band 0 stops oscillating at 0.20 V and runs at only 0.38 GHz at 0.22 V (vco_tune, a 3 ps copy run outside CI, schematic) … |
 | vco_tune_measure | benches/vco_tune.sp reads 0 GHz for a ring below about 1.2 GHz (sometimes 1.6 GHz) and then takes that 0 into fmin_ghz, overlap_pct and fine_range_steps, so a stopped band 0 reads as a pass on fmin … |
-| resized_ring_reruns | vco_latch and make drift have not been run on the resized ring, and doc/tuning.png and the old crossings finding in README.md and doc/datasheet.md show the ring of commit 383d391 |
+| resized_ring_reruns | on the resized ring vco_latch keeps 32 of 32 cases in order at tt and ss, but at ff its 4 ps step stops in 21 of 32 transients and at 3 ps in one (31 of 32 in order) … |
 | review_u4_random_spe | finding U4: the random part of the static phase error (fixed-seed runs at ss of the pump's pulse-pair charge, the replica against the retimer, and REFBUF against FBBUF) is not run yet … |
 | make_loop_rerun | make loop at ss and ff is recorded in doc/loop_runs.md on the netlists of commit f8444e5 only; sl_pll, sl_bias, sl_lpf, sl_bbs and sl_spine have changed since … |
 | release_try | signoff run --release has not been tried yet; it cannot pass while the rows above are open |

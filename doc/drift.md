@@ -42,12 +42,19 @@ been run through the bench yet. Frequencies are in GHz.
 | ff_b3 | +25 | −32 | 66 | 1.53 | 2.1 | −4.9 / +8.2 |
 | ff_b5 | −25 | +55 | 77 | 1.47 | 2.5 | −4.9 / +8.2 |
 
+A second run of the same bench on the resized ring (`python3 benches/ring_drift.py`, a separate run
+outside CI, schematic, 82 runs and 760 CPU s) kept the cases' bands and vctrl, which are no longer the
+lock points. The worst drift was 62 MHz (1.71 %) at tt, 50 MHz (1.66 %) at ss, 123 MHz (3.23 %) for
+ff_b3 and 55 MHz (1.15 %) for ff_b5, and the reference current moved as before. ff_b3 now sits at
+3.81 GHz, low in band 3, where the supply moves it by −69 MHz.
+
 The least overlap of adjacent bands between vlo and vtop on the resized ring is 251 MHz at tt, 177 MHz
 at ss and 272 MHz at ff (fit runs of this change's blocks, `signoff sim benches/blocks.toml fit
 --corner C`, the model's tuning tables). Half of it, 125, 88 and 136 MHz, is the margin on each side, and
-the worst drift takes 42 %, 82 % and 57 % of it. Twice the drift plus one count is 137, 175 and 185
-MHz, inside the overlap at every process, with only 2 MHz to spare at ss, where the supply moves the
-ring most. The model's temperature ramps in lock take their drift from the trial of the same reference
+the worst drift of the first run takes 42 %, 82 % and 57 % of it, and that of the resized ring 50 %,
+57 % and 91 % (ff_b3). Twice the drift plus one count is 137, 175 and 185 MHz in the first run, inside
+the overlap at every process, and 155, 132 and 278 MHz on the resized ring, where ff_b3 passes the
+272 MHz overlap by 6 MHz. The model's temperature ramps in lock take their drift from the trial of the same reference
 (doc/failures/ring-drift-reference.md), which agrees with these runs within 0.1 % of the frequency.
 
 ## Constant-gm reference
