@@ -132,10 +132,10 @@ def count(frequency):
     return math.floor(frequency * SPAN_GATE)
 
 
-def choose_band(ring, n, vlo):
-    """Highest band whose frequency at vlo lies at least one count below the target."""
+def choose_band(ring, n, vlo, scale=1.0):
+    """Highest band whose frequency at vlo, times scale, lies at least one count below the target."""
     limit = n * F_REF - 1 / COUNT_GATE
-    fitting = [band for band in range(8) if ring.frequency(band, vlo) <= limit]
+    fitting = [band for band in range(8) if scale * ring.frequency(band, vlo) <= limit]
     if not fitting:
         raise CalibrationError(f"no band lies a count below {n * F_REF / 1e9:.2f} GHz at vlo")
     return max(fitting)

@@ -270,11 +270,7 @@ def table_calibration(params, n, supply, temperature):
     current = reference_factor(params, supply, temperature)
     vlo = number(params, "bias.vlo") * current
     vhi = number(params, "bias.vhi") * current
-    limit = n * F_REF - 1 / loopcalc.COUNT_GATE
-    fitting = [band for band in range(8) if scale * ring.frequency(band, vlo) <= limit]
-    if not fitting:
-        raise loopcalc.CalibrationError(f"no band lies a count below {n * F_REF / 1e9:.2f} GHz at vlo")
-    band = max(fitting)
+    band = loopcalc.choose_band(ring, n, vlo, scale)
     span = loopcalc.count(scale * ring.frequency(band, vhi)) - loopcalc.count(scale * ring.frequency(band, vlo))
     return band, loopcalc.icp_code(n, span)
 
