@@ -237,6 +237,7 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 | signoff_rerun | the clean-clone sign-off of commit c84bb34 passed all 31 specification items but ended SIGNOFF FAIL, because the band-search fault named monitor_span, which the fault now lowers only to 12,048 locked cycles … |
 | cpu_budget | the clean-clone sign-off of commit c84bb34 took 4,104 s of wall time and 18,103 CPU s (302 CPU minutes) on this machine, against 30 minutes and 100 CPU minutes (d3259a3: 4,915 s and 371 CPU minutes) … |
 | div2_tspc | the specification names a TSPC divide-by-2; sl_div2 is now a static master-slave toggle, because the TSPC stage stalled trap integration at ff at any step above 1 ps with the counter as its load … |
+| pump_cascode | the specification names wide-swing cascode mirrors in the pump with their cascode gates biased from a replica; sl_cp still uses self-cascode stacks (a lower device in triode under an upper one) … |
 | spine_taper | the specification names a tapered fan-out-4 trunk; each spine segment is now two equal eight-fin inverters … |
 | bbs_hysteresis | sl_bbs now changes sign within 1 ps of zero error at every corner (bbs bench, schematic), but its kit flop leans toward the bit it holds by 2.0 to 5.7 ps (tt 3.0, ss 5.7, ff 2.0 ps) … |
 | model | the model around the logic takes the ring's drift and the flat reference's slopes over supply and temperature from the trial of that reference (doc/failures/ring-drift-reference.md) … |
@@ -251,7 +252,7 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 | blocks_bias_rows | the preset bench on the flat reference ran with vlo on Rl = 60 kohm (0.168/0.161/0.176 V) just before Rl went to 76 kohm, and has not been run again at the present levels; doc/blocks.md names that run |
 | spacing_divider_tap | doc/spacing.md's per-seed table and the missing-dummy figures (0.987 / 3.127 ps) were measured with the divider on tap 1 of phase 6; the spacing row and the fault come from the sign-off run on tap 1 of phase 5 |
 | crossings | make crossings ran on the constant-gm sl_bias (doc/crossings.md, schematic); since then only vco_tune was run again at the two passive pairings ss_rc_low and ff_rc_high … |
-| noise_bounds | the random-jitter estimate (model.rj_ps 1.38 ps at ss, doc/noise.md) takes the reference path, the PFD and retimer and the spine as stated kT/C bounds, not .noise runs, uses the 4.0 GHz ISF for 3.0 GHz as well … |
+| noise_bounds | the random-jitter estimate (model.rj_ps 1.47 ps at ss in the clean-clone sign-off of commit c84bb34, doc/noise.md) takes the reference path, the PFD and retimer and the spine as stated kT/C bounds, not .noise runs … |
 | model_settled_tt | the model's settled error at the PFD lies 0.10 ps from the transistors' at tt (-0.87 against -0.76 ps, whole-transistor settling run) … |
 | start_frequency_timing | the loop bench prints each deck's start frequency error from the ring's edges over the 10 or so cycles before the release beside the model's from its curve … |
 | ff_step_noise | at ff the loop decks run at a 3 ps step … |
