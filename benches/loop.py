@@ -60,6 +60,8 @@ WHOLE_LIMIT_S = 30 * 60
 RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
 
+# The band that the calibration rule picks at N = 16 on the model bench's fits, and a guess of the lock
+# voltage in it from the same fits (separate fit runs outside CI, `make logic-loops`).
 BAND = {"tt": 4, "ss": 5, "ff": 3}
 V_GUESS = {"tt": 0.349, "ss": 0.394, "ff": 0.363}
 
@@ -593,8 +595,7 @@ class Bench:
         params = self.fit("fit", "pump,pfd,delays,charge", "--code", str(self.icp), "--volts", f"{self.vlock:.6f}",
                           "--ref-width", f"{self.ref_width:.4e}")
         params["ring"] = {"bands": {str(self.band): {"v": [float(v) for v in self.curve_points[0]],
-                                                     "f": [float(f) for f in self.curve_points[1]]}},
-                          "coef": {str(self.band): [float(c) for c in self.curve]}}
+                                                     "f": [float(f) for f in self.curve_points[1]]}}}
         params["n"] = N_DIV
         path = os.path.join(self.dir, "model_params.json")
         with open(path, "w") as handle:

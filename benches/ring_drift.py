@@ -27,9 +27,9 @@ TEMPERATURES = (-40, 25, 85)
 SUPPLIES = (0.665, 0.700, 0.735)
 NOMINAL = (25, 0.700)
 
-# Lock voltage at N = 16 from the loop bench's open-loop search. Band 3 cannot reach 4.0 GHz at ff, so
-# it is held at the ff lock voltage of band 5.
-CASES = [("tt", 3, 0.361), ("ss", 3, 0.243), ("ff", 3, 0.264), ("ff", 5, 0.264)]
+# Band and lock voltage that the calibration rule gives at N = 16 and N = 12 on the model bench's fits at
+# each corner (fit runs outside CI, `make logic-loops`).
+CASES = [("tt", 4, 0.349), ("tt", 2, 0.306), ("ss", 5, 0.394), ("ss", 3, 0.252), ("ff", 3, 0.363), ("ff", 1, 0.405)]
 
 F_REF = 250e6
 # One count of the 64-cycle count of the ring divided by 8 (31.25 MHz of ring frequency)

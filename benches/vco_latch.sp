@@ -83,66 +83,83 @@ while state < 2
     while vi < 51
       let vc = vi/100
       alter vvc dc = $&vc
-      tran 1p 2.5n 0 4p
+      * A run that stops (ngspice's "Timestep too small" at ff) is repeated once at a 2 ps step.
+      set tries = 0
+      set again = 1
+      while $again > 0
+        if $tries = 0
+          tran 1p 3.5n 0 3p
+        else
+          tran 1p 3.5n 0 2p
+        end
 
-      * escape from the forced state, then one period of p0 and the other seven rising edges
-      let tesc = 2.5e-9
-      let t0 = 0
-      let t1 = 0
-      let t2 = 0
-      let t3 = 0
-      let t4 = 0
-      let t5 = 0
-      let t6 = 0
-      let t7 = 0
-      let tp = 0
-      let split = abs(v(p0) - v(p4))
-      meas tran tesc when split=$&vhalf rise=1
-      meas tran t0 when v(p0)=$&vhalf rise=1 td=1n
-      meas tran tp when v(p0)=$&vhalf rise=2 td=1n
-      meas tran t1 when v(p1)=$&vhalf rise=1 td=$&t0
-      meas tran t2 when v(p2)=$&vhalf rise=1 td=$&t0
-      meas tran t3 when v(p3)=$&vhalf rise=1 td=$&t0
-      meas tran t4 when v(p4)=$&vhalf rise=1 td=$&t0
-      meas tran t5 when v(p5)=$&vhalf rise=1 td=$&t0
-      meas tran t6 when v(p6)=$&vhalf rise=1 td=$&t0
-      meas tran t7 when v(p7)=$&vhalf rise=1 td=$&t0
+        * escape from the forced state, then one period of p0 and the other seven rising edges
+        let tesc = 3.5e-9
+        let t0 = 0
+        let t1 = 0
+        let t2 = 0
+        let t3 = 0
+        let t4 = 0
+        let t5 = 0
+        let t6 = 0
+        let t7 = 0
+        let tp = 0
+        let split = abs(v(p0) - v(p4))
+        meas tran tesc when split=$&vhalf rise=1
+        meas tran t0 when v(p0)=$&vhalf rise=1 td=1n
+        meas tran tp when v(p0)=$&vhalf rise=2 td=1n
+        meas tran t1 when v(p1)=$&vhalf rise=1 td=$&t0
+        meas tran t2 when v(p2)=$&vhalf rise=1 td=$&t0
+        meas tran t3 when v(p3)=$&vhalf rise=1 td=$&t0
+        meas tran t4 when v(p4)=$&vhalf rise=1 td=$&t0
+        meas tran t5 when v(p5)=$&vhalf rise=1 td=$&t0
+        meas tran t6 when v(p6)=$&vhalf rise=1 td=$&t0
+        meas tran t7 when v(p7)=$&vhalf rise=1 td=$&t0
 
-      * phase order: the k-th phase rises k eighths of a period after p0
-      let period = tp - t0
-      let edges = vector(8)
-      let edges[1] = t1 - t0
-      let edges[2] = t2 - t0
-      let edges[3] = t3 - t0
-      let edges[4] = t4 - t0
-      let edges[5] = t5 - t0
-      let edges[6] = t6 - t0
-      let edges[7] = t7 - t0
-      let ordered = 1
-      let spacing = 0
-      if t0 = 0
-        let ordered = 0
-      end
-      if period <= 0
-        let ordered = 0
-      end
-      let k = 1
-      while k < 8
-        if edges[k] <= edges[k - 1]
+        * phase order: the k-th phase rises k eighths of a period after p0
+        let period = tp - t0
+        let edges = vector(8)
+        let edges[1] = t1 - t0
+        let edges[2] = t2 - t0
+        let edges[3] = t3 - t0
+        let edges[4] = t4 - t0
+        let edges[5] = t5 - t0
+        let edges[6] = t6 - t0
+        let edges[7] = t7 - t0
+        let ordered = 1
+        let spacing = 0
+        if t0 = 0
           let ordered = 0
         end
-        if edges[k] >= period
+        if period <= 0
           let ordered = 0
         end
-        let miss = abs(edges[k] - k*period/8)
-        if miss > spacing
-          let spacing = miss
+        let k = 1
+        while k < 8
+          if edges[k] <= edges[k - 1]
+            let ordered = 0
+          end
+          if edges[k] >= period
+            let ordered = 0
+          end
+          let miss = abs(edges[k] - k*period/8)
+          if miss > spacing
+            let spacing = miss
+          end
+          let k = k + 1
         end
-        let k = k + 1
-      end
-      let fring = 0
-      if period > 0
-        let fring = 1/period/1e9
+        let fring = 0
+        if period > 0
+          let fring = 1/period/1e9
+        end
+
+        set again = 0
+        if ordered = 0
+          if $tries = 0
+            set again = 1
+          end
+        end
+        set tries = 1
       end
 
       let idx = 16*state + 2*code + (vi - 20)/30

@@ -70,14 +70,26 @@ while code < 8
   while vi < 51
     let vc = vi/100
     alter vvc dc = $&vc
-    tran 1p 4n 0 4p
+    tran 1p 4n 0 3p
     let ta = 0
     let tb = 0
     meas tran ta when v(p0)=$&vhalf rise=1 td=1.5n
     meas tran tb when v(p0)=$&vhalf rise=4 td=1.5n
-    let fg = 0
+    let fg = -1
     if tb > ta
       let fg = 3/(tb - ta)/1e9
+    else
+      * a ring under about 1.2 GHz: again over 16 ns, three periods after 4 ns, down to about 0.25 GHz
+      destroy all
+      tran 1p 16n 0 3p
+      let fg = -1
+      let ta = 0
+      let tb = 0
+      meas tran ta when v(p0)=$&vhalf rise=1 td=4n
+      meas tran tb when v(p0)=$&vhalf rise=4 td=4n
+      if tb > ta
+        let fg = 3/(tb - ta)/1e9
+      end
     end
     let idx = code*7 + (vi - 20)/5
     let fgrid[idx] = fg
@@ -91,6 +103,8 @@ end
 
 * summary
 * A band's fine range is its span over the window divided by the step to the next band at 0.20 V.
+* A point that could not be timed holds -1 (a ring stopped or under about 0.25 GHz). Then the range
+* figures below are not printed, so that a reader of them fails, and points_missed says how many.
 let fmin_ghz = fgrid[0]
 let fmax_ghz = fgrid[55]
 let overlap_pct = 1000
@@ -147,7 +161,7 @@ alter @vb0[pwl] = [ 0 0 200p $&bit0 ]
 alter @vb1[pwl] = [ 0 0 200p $&bit1 ]
 alter @vb2[pwl] = [ 0 0 200p $&bit2 ]
 alter vvc dc = $&lock_vctrl
-tran 1p 4n 0 4p
+tran 1p 4n 0 3p
 let ta = 0
 let tb = 0
 let iring = 0
@@ -168,10 +182,22 @@ let power_mw = -iring*vfull*1e3
 let slew_p0_ps = (t80 - t20)*1e12
 let start_ns = tstart*1e9
 
-echo "fmin_ghz = $&fmin_ghz"
-echo "fmax_ghz = $&fmax_ghz"
-echo "overlap_pct = $&overlap_pct"
-echo "fine_range_steps = $&fine_steps"
+let untimed = 0
+let k = 0
+while k < 56
+  if fgrid[k] <= 0
+    let untimed = untimed + 1
+  end
+  let k = k + 1
+end
+if untimed = 0
+  echo "fmin_ghz = $&fmin_ghz"
+  echo "fmax_ghz = $&fmax_ghz"
+  echo "overlap_pct = $&overlap_pct"
+  echo "fine_range_steps = $&fine_steps"
+else
+  echo "range figures not printed: $&untimed points could not be timed"
+end
 echo "lock_band = $&lock_band"
 echo "lock_vctrl = $&lock_vctrl"
 echo "kvco_ghz_per_v = $&kvco_ghz_per_v"

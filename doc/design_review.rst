@@ -328,9 +328,12 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
        branch of their own.
      - sl_bias's nbias and pbias come from a copy branch on the flat reference. The model runs
        (`python3 model/power_up.py <params.json> --ramp` on fit runs of the schematic blocks at tt,
-       ss and ff) calibrate at −40 °C and ramp to 85 °C and back at both N: lock held in all 12,
-       no new search, vctrl inside the window, and the bandwidth at the ends 7.38 to 13.81 MHz
-       (doc/model_runs.md). The model's own code runs above bench model's rule (model_ring_quadratic).
+       ss and ff, with the ring's drift from the make drift run of the installed reference at each
+       corner's lock point) calibrate at −40 °C and ramp to 85 °C and back at both N: lock held in
+       all 12, no new search, vctrl inside the window, and the bandwidth at the ends 7.01 to 10.40 MHz;
+       the 12 ramps across the supply range as well hold lock within 7.56 to 10.88 MHz
+       (doc/model_runs.md). The model's ring runs on the fitted tables' pieces, so its code lies
+       within one of bench model's rule.
    * - U2
      - With a band-leg current near vdd/R the range is set by the other passive pairing. At ss with R
        at 1.2, band 7 tops out at about 3.9 to 4.2 GHz, so reach fails at N = 16. At ff with R at 0.8,
@@ -341,10 +344,13 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
        1 GHz in every band that the search, the self-test or the override can select, and the
        self-test and the override stop below a band that would pass it.
      - In part. The ring's legs were resized for the flat reference, and vco_tune meets the range
-       rows at tt, ss and ff and at ss and ff with the other passive pairing (doc/crossings.md), but
-       at ff with R and C at 1.2 band 0 stops at 0.20 V (ring_band0_stop). Band 7 reaches 6.59 GHz
-       at vtop at ff, so the prescaled clock stays under 1 GHz in every band and no band stop was
-       needed. Listed as review_u2_range_pairings.
+       rows at tt, ss and ff and at all four crossings, every band timed at the 3 ps step except
+       band 0 at 0.20 V at ff with R and C at 1.2, where it stops (ring_band0_stop; doc/crossings.md,
+       separate runs outside CI, schematic). Rail keepers that follow the band kept band 0 running
+       there but moved ss's calibration into band 6 at 0.226 V and were taken out (failure note "Ring
+       range at the passive pairings"). Band 7 reaches 6.59 GHz at vtop at ff, so the prescaled clock
+       stays under 1 GHz in every band and no band stop was needed. Listed as
+       review_u2_range_pairings.
    * - U3
      - One 64-cycle count is 31 MHz. With vlo and vhi at most 0.33 V apart the span is 17 to 20
        counts at ss and 12 to 17 at ff, a quantum of 6 to 8.5 %, and a higher Kvco moves it into
@@ -355,7 +361,8 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
        residue) wherever that worst case leaves the 6 to 14 MHz window.
      - The span is counted over 128 cycles at vlo and vhi, and bench model's bandwidth rows take
        the span one count and the code one step either way. With k at 25.0 the fit runs at tt, ss and
-       ff give 7.06 to 12.07 MHz (model), and the logic bench locks in 2.89 to 3.95 µs.
+       ff give 7.06 to 12.07 MHz (model, `make logic-loops`), and the logic bench's lock cases from
+       power-up lock in 3.05 to 3.15 µs.
    * - U4
      - With the first loop's 15.7 ps of static phase error at ss, three sigma of the pump's random
        mismatch alone (2 to 3 ps of sigma with a 60 ps reset overlap) passes 20 ps.

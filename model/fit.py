@@ -739,18 +739,14 @@ class Fit:
         done = self.in_parallel(tasks)
 
         if "ring" in parts:
-            params["ring"] = {"bands": {}, "coef": {}}
+            params["ring"] = {"bands": {}}
             for band in bands:
                 freqs = done[f"ring_b{band}"]
-                coef = np.polyfit(points, freqs, 2)
-                residual = np.max(np.abs(np.polyval(coef, points) - freqs))
                 params["ring"]["bands"][str(band)] = {"v": [float(p) for p in points],
                                                       "f": [float(f) for f in freqs]}
-                params["ring"]["coef"][str(band)] = [float(c) for c in coef]
                 self.note(f"ring band {band} (run ring_b{band}): "
                           + " ".join(f"{f / 1e9:.4f}" for f in freqs)
-                          + f" GHz at {' '.join(f'{p:.3f}' for p in points)} V, fit within "
-                            f"{residual / 1e6:.1f} MHz")
+                          + f" GHz at {' '.join(f'{p:.3f}' for p in points)} V")
         if "pump" in parts:
             params["pump"]["q_pair"] = list(np.interp(TABLE_POINTS, PAIR_POINTS, done["pump_pair"]))
         if "pfd" in parts:

@@ -83,10 +83,22 @@ class Ring:
                 raise ParamsError(f"ring.bands.{band}.v needs three or more rising points")
             self.tables[band] = (v, f)
 
+    def piece(self, band, volts):
+        """Index of the piece that serves volts: the number of points below it less one, within
+        0 to len(v) - 3, so piece k runs through points k, k + 1 and k + 2."""
+        v, _ = self.tables[band]
+        return int(np.clip(np.searchsorted(v, volts) - 1, 0, len(v) - 3))
+
+    def pieces(self, band):
+        """Each piece's quadratic (c2, c1, c0), in order. Neighbouring pieces share two points, so the
+        curve is continuous where the piece changes."""
+        v, f = self.tables[band]
+        return [np.polyfit(v[k:k + 3], f[k:k + 3], 2) for k in range(len(v) - 2)]
+
     def _local(self, band, volts):
         v, f = self.tables[band]
-        nearest = int(np.clip(np.searchsorted(v, volts) - 1, 0, len(v) - 3))
-        return np.polyfit(v[nearest:nearest + 3], f[nearest:nearest + 3], 2)
+        k = self.piece(band, volts)
+        return np.polyfit(v[k:k + 3], f[k:k + 3], 2)
 
     def frequency(self, band, volts):
         return float(np.polyval(self._local(band, volts), volts))

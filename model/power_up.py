@@ -192,17 +192,19 @@ def held_lock(params_path, n, leg_error, until_us=100.0, run_dir=None):
 
 
 # Ring frequency (GHz) at a fixed band and vctrl, by temperature (rows) and supply (columns), from the
-# trial of the flat reference that sl_bias now carries ("Band-leg reference that follows the supply",
-# section "Ring drift", schematic). ff takes band 3, whose move from -40 to 85 C is the larger of its two
-# cases. The reference's own current, and with it the pump's unit current and vlo and vhi, falls 4.9 %
-# from -40 to 85 C and rises 8.2 % from 0.665 to 0.735 V at every process. The make drift run of the
-# installed reference replaces all of these.
+# make drift run of the installed flat reference (doc/drift.md, schematic), at the band and lock voltage
+# that the calibration rule gives at each corner and N on the model bench's fits. The reference's own
+# current, and with it the pump's unit current and vlo and vhi, falls 4.9 % from -40 to 85 C and rises
+# 8.2 % from 0.665 to 0.735 V at every process in the same run.
 DRIFT_TEMPERATURES = (-40.0, 25.0, 85.0)
 DRIFT_SUPPLIES = (0.665, 0.700, 0.735)
 RING_DRIFT_GHZ = {
-    "tt": ((4.0835, 4.0911, 4.0716), (4.0409, 4.0581, 4.0500), (4.0387, 4.0613, 4.0629)),
-    "ss": ((3.4502, 3.4847, 3.4948), (3.4288, 3.4691, 3.4868), (3.4383, 3.4807, 3.5038)),
-    "ff": ((4.3639, 4.3512, 4.3108), (4.3527, 4.3500, 4.3220), (4.3734, 4.3781, 4.3623)),
+    ("tt", 16): ((4.0636, 4.0746, 4.0573), (4.0166, 4.0373, 4.0319), (4.0126, 4.0386, 4.0428)),  # band 4
+    ("tt", 12): ((3.0650, 3.0293, 2.9705), (3.0612, 3.0347, 2.9882), (3.0799, 3.0603, 3.0253)),  # band 2
+    ("ss", 16): ((4.1416, 4.1992, 4.2255), (4.0609, 4.1279, 4.1657), (4.0343, 4.1041, 4.1487)),  # band 5
+    ("ss", 12): ((3.0358, 3.0510, 3.0434), (3.0285, 3.0497, 3.0500), (3.0455, 3.0693, 3.0758)),  # band 3
+    ("ff", 16): ((4.1319, 4.0949, 4.0301), (4.1033, 4.0781, 4.0279), (4.1112, 4.0952, 4.0590)),  # band 3
+    ("ff", 12): ((3.2142, 3.1283, 3.0174), (3.2084, 3.1354, 3.0416), (3.2250, 3.1638, 3.0877)),  # band 1
 }
 REFERENCE_TEMPERATURE_CHANGE = -0.049
 REFERENCE_SUPPLY_CHANGE = 0.082
@@ -211,7 +213,7 @@ REFERENCE_SUPPLY_CHANGE = 0.082
 def fit_point(params):
     """Corner, supply (V) and temperature (C) of the fits."""
     corner = params.get("corner")
-    if corner not in RING_DRIFT_GHZ:
+    if corner not in {key[0] for key in RING_DRIFT_GHZ}:
         raise ValueError(f"no ring drift figures for corner {corner!r}")
     return corner, number(params, "vdd"), number(params, "temp")
 
@@ -222,17 +224,19 @@ def inside(supply, temperature):
         raise ValueError(f"{supply} V, {temperature} C lies outside the drift figures")
 
 
-def ring_frequency(corner, supply, temperature):
-    """The drift table's frequency (GHz), linear between its points."""
+def ring_frequency(corner, n, supply, temperature):
+    """The drift table's frequency (GHz) at the corner's lock point for N, linear between its points."""
     inside(supply, temperature)
-    rows = [float(np.interp(supply, DRIFT_SUPPLIES, row)) for row in RING_DRIFT_GHZ[corner]]
+    if (corner, n) not in RING_DRIFT_GHZ:
+        raise ValueError(f"no ring drift figures for corner {corner!r} at N = {n}")
+    rows = [float(np.interp(supply, DRIFT_SUPPLIES, row)) for row in RING_DRIFT_GHZ[(corner, n)]]
     return float(np.interp(temperature, DRIFT_TEMPERATURES, rows))
 
 
-def ring_factor(params, supply, temperature):
+def ring_factor(params, n, supply, temperature):
     """The ring's frequency at a fixed band and vctrl against the fits' own supply and temperature."""
     corner, fit_supply, fit_temperature = fit_point(params)
-    return ring_frequency(corner, supply, temperature) / ring_frequency(corner, fit_supply, fit_temperature)
+    return ring_frequency(corner, n, supply, temperature) / ring_frequency(corner, n, fit_supply, fit_temperature)
 
 
 def reference_factor(params, supply, temperature):
@@ -261,12 +265,11 @@ def at_start(params, factor):
 
 
 def table_calibration(params, n, supply, temperature):
-    """Band and code that loopcalc's rules give on the fitted tuning tables at a supply and temperature.
-
-    The logic in the model counts on one quadratic a band, which can miss the tables near vlo, so its
-    code is printed beside this one."""
+    """Band and code that loopcalc's rules give on the fitted tuning tables at a supply and temperature,
+    printed beside the code that the logic in the model sets, which counts whole cycles of a ring on
+    the same tables."""
     ring = loopcalc.Ring(params)
-    scale = ring_factor(params, supply, temperature)
+    scale = ring_factor(params, n, supply, temperature)
     current = reference_factor(params, supply, temperature)
     vlo = number(params, "bias.vlo") * current
     vhi = number(params, "bias.vhi") * current
@@ -278,7 +281,7 @@ def table_calibration(params, n, supply, temperature):
 def end_bandwidth(params, n, band, icp, supply, temperature):
     """Closed-loop bandwidth (Hz) with the calibrated band and code at another supply and temperature."""
     ring = loopcalc.Ring(params, bands=[band])
-    scale = ring_factor(params, supply, temperature)
+    scale = ring_factor(params, n, supply, temperature)
     vlock = ring.lock_voltage(band, n * F_REF / scale, window(params))
     current = reference_factor(params, supply, temperature) * loopcalc.pump_current(params, icp, vlock)
     bandwidth, _, _ = loopcalc.loop_figures(current, scale * ring.gain(band, vlock), number(params, "filter.r_ohm"),
@@ -320,7 +323,7 @@ def drift_ramp(params_path, n, points, ramp_cycles=RAMP_CYCLES, run_dir=None):
     run_dir = pathlib.Path(run_dir) if run_dir is not None else params_path.parent / "power_up"
     params = load(params_path)
     points = resolve(params, points)
-    factors = [ring_factor(params, *point) for point in points]
+    factors = [ring_factor(params, n, *point) for point in points]
     compiled = compile_bench(at_start(params, reference_factor(params, *points[0])), run_dir)
     checks, results, _ = run_case(compiled, run_dir, name=f"ramp_n{n}", kind="ramp", n=n, f_ref=F_REF,
                                   max_us=LOCK_LIMIT_US, drift0=f"{factors[0]:.9f}", drift1=f"{factors[1]:.9f}",

@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 sys.path.insert(0, str(ROOT / "model"))
+import loopcalc  # noqa: E402
 from loopcalc import need as field, number  # noqa: E402
 
 SOURCES = [ROOT / "model" / "scilane_model.sv", ROOT / "model" / "model_run.sv"]
@@ -62,6 +63,30 @@ def sv_real(value):
     return f"{float(value):.17e}"
 
 
+def ring_pieces(params):
+    """Each band's table points and its pieces (c2, c1, c0) as loopcalc.Ring reads the tables, as arrays
+    of 8 bands; a band without a table holds zeros and is marked unfitted. Every table must have the same
+    number of points, so the model's arrays are rectangular."""
+    bands = field(params, "ring.bands")
+    if not isinstance(bands, dict) or not bands:
+        raise ValueError("ring.bands has no band")
+    unknown = set(bands) - {str(band) for band in range(8)}
+    if unknown:
+        raise ValueError(f"ring.bands has bands outside 0..7: {sorted(unknown)}")
+    fitted = [str(band) in bands for band in range(8)]
+    ring = loopcalc.Ring(params, bands=[band for band in range(8) if fitted[band]])
+    sizes = {len(ring.tables[band][0]) for band in ring.tables}
+    if len(sizes) != 1:
+        raise ValueError(f"ring.bands tables differ in length: {sorted(sizes)}")
+    points = sizes.pop()
+    knots = np.zeros((8, points))
+    curves = np.zeros((8, points - 2, 3))
+    for band in ring.tables:
+        knots[band] = ring.tables[band][0]
+        curves[band] = ring.pieces(band)
+    return knots, curves, fitted
+
+
 def include_text(params):
     """The generated include: every fitted value the model reads, as macros."""
     pump_v = numbers(params, "pump.v")
@@ -72,14 +97,7 @@ def include_text(params):
     tables["i_leak"] = (numbers(params, "pump.i_leak", len(pump_v)) if "i_leak" in field(params, "pump")
                         else np.zeros(len(pump_v)))
 
-    coef = field(params, "ring.coef")
-    if not isinstance(coef, dict) or not coef:
-        raise ValueError("ring.coef has no band")
-    fitted = [str(band) in coef for band in range(8)]
-    unknown = set(coef) - {str(band) for band in range(8)}
-    if unknown:
-        raise ValueError(f"ring.coef has bands outside 0..7: {sorted(unknown)}")
-    curves = [numbers(params, f"ring.coef.{band}", 3) if fitted[band] else np.zeros(3) for band in range(8)]
+    knots, curves, fitted = ring_pieces(params)
 
     reset = number(params, "pfd.reset_s")
     if reset <= 0:
@@ -123,9 +141,11 @@ def include_text(params):
         ("SL_PUMP_Q_PAIR", sv_list(tables["q_pair"])),
         ("SL_PUMP_I_LEAK", sv_list(tables["i_leak"])),
         ("SL_RING_FITTED", "'{" + ", ".join("1'b1" if f else "1'b0" for f in fitted) + "}"),
-        ("SL_RING_C2", sv_list(c[0] for c in curves)),
-        ("SL_RING_C1", sv_list(c[1] for c in curves)),
-        ("SL_RING_C0", sv_list(c[2] for c in curves)),
+        ("SL_RING_POINTS", str(knots.shape[1])),
+        ("SL_RING_V", sv_list(knots.ravel())),
+        ("SL_RING_C2", sv_list(curves[:, :, 0].ravel())),
+        ("SL_RING_C1", sv_list(curves[:, :, 1].ravel())),
+        ("SL_RING_C0", sv_list(curves[:, :, 2].ravel())),
     ]
     corner = params.get("corner", "unnamed")
     lines = [f"// Fitted parameters at corner {corner}, written by model/run_model.py", "",

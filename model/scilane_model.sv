@@ -50,8 +50,9 @@ endmodule
 // Charge pump, loop filter, preset buffer and ring. They share one state (vctrl, the voltage on C1
 // behind R and the ring's phase in cycles), which is advanced with no time step from one event to the
 // next. Each segment between events has vctrl(u) = a + b u + c exp(-u/tau), so the phase is the exact
-// integral of the band's quadratic tuning curve along it. A change of UP, DN, band, code, preset or
-// drift starts a new segment, and the time of the ring's next edge is solved again.
+// integral along it of the quadratic piece of the band's tuning curve that holds its starting vctrl. A
+// change of UP, DN, band, code, preset or drift, and each ring edge, starts a new segment, and the time
+// of the ring's next edge is solved again.
 //
 // With pre low the pump's current is constant over a segment and the filter follows its exact two-pole
 // solution. With pre high and PRESET_BUFFER set, the preset buffer drives both filter nodes (R is
@@ -112,11 +113,16 @@ module sl_analog_model #(
   real pump_pair [0:POINTS-1] = `SL_PUMP_Q_PAIR;
   real filter_leak [0:POINTS-1] = `SL_PUMP_I_LEAK;
 
-  // ring, f = c2 v^2 + c1 v + c0 in each band
+  // Ring: each band's table of RING_POINTS voltages, and between them pieces f = c2 v^2 + c1 v + c0,
+  // piece k through points k, k + 1 and k + 2 (model/loopcalc.py, Ring). Band b's points and pieces
+  // start at b * RING_POINTS and b * RING_PIECES.
+  localparam int RING_POINTS = `SL_RING_POINTS;
+  localparam int RING_PIECES = RING_POINTS - 2;
   logic fitted [0:7] = `SL_RING_FITTED;
-  real ring_c2 [0:7] = `SL_RING_C2;
-  real ring_c1 [0:7] = `SL_RING_C1;
-  real ring_c0 [0:7] = `SL_RING_C0;
+  real ring_v [0:8*RING_POINTS-1] = `SL_RING_V;
+  real ring_c2 [0:8*RING_PIECES-1] = `SL_RING_C2;
+  real ring_c1 [0:8*RING_PIECES-1] = `SL_RING_C1;
+  real ring_c0 [0:8*RING_PIECES-1] = `SL_RING_C0;
 
   // state at t_state
   real t_state = 0.0;
@@ -195,9 +201,23 @@ module sl_analog_model #(
   real seg_factor = 1.0;
   real slew_end_s = -1.0;
   int seg_band = 0;
+  int seg_piece = 0;
+
+  // Index into the piece arrays of the piece that serves v in band b: the number of the band's points
+  // below v less one, kept within its pieces. A segment keeps the piece of its start; once the ring
+  // runs no segment is longer than a ring cycle, and neighbouring pieces meet on the table's points.
+  function automatic int ring_piece(input int b, input real v);
+    int below;
+    below = -1;
+    for (int k = 0; k < RING_POINTS; k = k + 1)
+      if (ring_v[b * RING_POINTS + k] < v) below = below + 1;
+    if (below < 0) below = 0;
+    if (below > RING_PIECES - 1) below = RING_PIECES - 1;
+    return b * RING_PIECES + below;
+  endfunction
 
   function automatic real ring_frequency(input real v);
-    return seg_factor * ((ring_c2[seg_band] * v + ring_c1[seg_band]) * v + ring_c0[seg_band]);
+    return seg_factor * ((ring_c2[seg_piece] * v + ring_c1[seg_piece]) * v + ring_c0[seg_piece]);
   endfunction
 
   task automatic start_segment();
@@ -239,6 +259,7 @@ module sl_analog_model #(
         seg_tau = BUFFER_TAU;
       end
     end
+    seg_piece = ring_piece(seg_band, seg_a + seg_c);
   endtask
 
   // exp(-u/tau) of the segment, kept for the repeated calls at one u that each step makes
@@ -270,7 +291,7 @@ module sl_analog_model #(
     v2 = a * a * u + a * b * u * u + b * b * u * u * u / 3.0 + 2.0 * a * c * seg_tau * (1.0 - e)
          + c * c * seg_tau / 2.0 * (1.0 - e * e)
          + 2.0 * b * c * (seg_tau * seg_tau * (1.0 - e) - seg_tau * u * e);
-    return seg_factor * (ring_c2[seg_band] * v2 + ring_c1[seg_band] * v1 + ring_c0[seg_band] * u);
+    return seg_factor * (ring_c2[seg_piece] * v2 + ring_c1[seg_piece] * v1 + ring_c0[seg_piece] * u);
   endfunction
 
   // Newton on the phase, which rises monotonically while the ring runs

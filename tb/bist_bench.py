@@ -9,6 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import loopcalc  # noqa: E402
 import power_up  # noqa: E402
 import run_model  # noqa: E402
 
@@ -32,8 +33,8 @@ CASES = ((16, 10.0, 1), (12, -10.0, 0))
 
 
 def curve(loop, band, v):
-    c2, c1, c0 = loop["ring"]["coef"][str(band)]
-    return (c2 * v + c1) * v + c0
+    """The band's tuning curve as the model reads it (loopcalc.Ring's pieces)."""
+    return loopcalc.Ring(loop, bands=[band]).frequency(band, v)
 
 
 def expected_count(loop, band, v):

@@ -11,6 +11,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import loopcalc  # noqa: E402
 import power_up  # noqa: E402
 
 LOOPS = {corner: ROOT / "tests" / "cases" / f"logic_loop_{corner}.json" for corner in ("tt", "ss", "ff")}
@@ -27,8 +28,8 @@ FIGURES = ("failures", "cases", "detect_cycles", "false_flags", "locked_cycles",
 
 
 def curve(loop, band, v):
-    c2, c1, c0 = loop["ring"]["coef"][str(band)]
-    return (c2 * v + c1) * v + c0
+    """The band's tuning curve as the model reads it (loopcalc.Ring's pieces)."""
+    return loopcalc.Ring(loop, bands=[band]).frequency(band, v)
 
 
 def home_band(loop, target, vlo):

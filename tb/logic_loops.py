@@ -19,7 +19,7 @@ FIELDS = ("corner", "f_ref",
           "bias.vlo", "bias.vhi", "bias.vtop",
           "window",
           "pump.code", "pump.v", "pump.i_up", "pump.i_dn", "pump.q_pair", "pump.i_leak",
-          "ring.coef",
+          "ring.bands",
           "pfd.reset_s", "pfd.skew_s",
           "delays.refbuf_s", "delays.replica_s", "delays.retime_s", "delays.spine_s", "delays.fbbuf_s")
 # read when present, and left at the model's stated values when not

@@ -50,8 +50,8 @@ def test_typical_loop_adds_the_monitor_cases():
 
 def test_a_loop_without_bands_fails():
     params = loop()
-    params["ring"]["coef"] = {}
-    with pytest.raises(KeyError):
+    params["ring"]["bands"] = {}
+    with pytest.raises(ValueError):
         logic_bench.cases_for("tt", params)
 
 

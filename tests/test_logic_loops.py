@@ -49,8 +49,10 @@ def test_loop_carries_the_fit_and_nothing_else():
     assert loop["pfd"] == {"reset_s": 4.2e-11, "skew_s": -1.3e-13}
     assert loop["delays"]["fbbuf_s"] == 1.2e-11 and loop["delays"]["refbuf_s"] == 1.1e-11
 
+    assert loop["ring"] == {"bands": params()["ring"]["bands"]}
+
     # fields the bench does not read stay out
-    for group, key in (("ring", "bands"), ("pump", "unit_a"), ("delays", "div_s")):
+    for group, key in (("pump", "unit_a"), ("delays", "div_s")):
         assert key not in loop[group]
     assert not {"vdd", "temp", "rscale", "cscale", "n"} & set(loop)
 
@@ -122,8 +124,8 @@ def test_every_field_is_needed(dotted):
     lambda p: p["bias"].update(vlo=0.45),
     lambda p: p["bias"].update(vhi="high"),
     lambda p: p.update(window=[0.54, 0.16]),
-    lambda p: p["ring"]["coef"].pop("7"),
-    lambda p: p["ring"]["coef"]["3"].pop(),
+    lambda p: p["ring"]["bands"].pop("7"),
+    lambda p: p["ring"]["bands"]["3"]["f"].pop(),
     lambda p: p["pump"].update(i_leak=[0.0, 0.0]),
     lambda p: p["pfd"].update(reset_s=-4.2e-11),
     lambda p: p["delays"].update(spine_s=None),

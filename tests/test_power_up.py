@@ -34,7 +34,7 @@ def test_levels_are_the_bias_fit_and_need_vtop():
     lambda p: p["bias"].update(vhi=0.1),
     lambda p: p["bias"].update(vtop="high"),
     lambda p: p.update(window=[0.5, 0.2]),
-    lambda p: p["ring"]["coef"].pop("5"),
+    lambda p: p["ring"]["bands"].pop("5"),
 ])
 def test_garbled_loops_fail(change):
     params = loop()
@@ -100,13 +100,21 @@ def banded_loop():
 
 def test_ring_factor_from_the_drift_table():
     params = loop()
-    # tt: -40 C at 0.70 V runs at 4.0911 GHz, 0.665 V at 85 C at 4.0387 GHz, against 4.0581 GHz
-    assert power_up.ring_factor(params, 0.70, -40.0) == pytest.approx(4.0911 / 4.0581, rel=1e-9)
-    assert power_up.ring_factor(params, 0.665, 85.0) == pytest.approx(4.0387 / 4.0581, rel=1e-9)
-    assert power_up.ring_factor(params, 0.70, 55.0) == pytest.approx(0.5 * (4.0581 + 4.0613) / 4.0581, rel=1e-9)
+    # tt, N = 16: -40 C at 0.70 V runs at 4.0746 GHz, 0.665 V at 85 C at 4.0126 GHz, against 4.0373 GHz
+    assert power_up.ring_factor(params, 16, 0.70, -40.0) == pytest.approx(4.0746 / 4.0373, rel=1e-9)
+    assert power_up.ring_factor(params, 16, 0.665, 85.0) == pytest.approx(4.0126 / 4.0373, rel=1e-9)
+    assert power_up.ring_factor(params, 16, 0.70, 55.0) == pytest.approx(0.5 * (4.0373 + 4.0386) / 4.0373, rel=1e-9)
+    # N = 12 takes its own lock point's table: 3.0293 against 3.0347 GHz
+    assert power_up.ring_factor(params, 12, 0.70, -40.0) == pytest.approx(3.0293 / 3.0347, rel=1e-9)
     # ss fits sit at 0.665 V and 85 C, which is then the factor's one
     params.update(corner="ss", vdd=0.665, temp=85)
-    assert power_up.ring_factor(params, 0.665, -40.0) == pytest.approx(3.4502 / 3.4383, rel=1e-9)
+    assert power_up.ring_factor(params, 16, 0.665, -40.0) == pytest.approx(4.1416 / 4.0343, rel=1e-9)
+    assert power_up.ring_factor(params, 16, 0.665, 85.0) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_ring_factor_needs_a_table_for_n():
+    with pytest.raises(ValueError, match="N = 14"):
+        power_up.ring_factor(loop(), 14, 0.70, 25.0)
 
 
 def test_reference_current_falls_with_temperature_and_rises_with_supply():
@@ -128,7 +136,7 @@ def test_drift_outside_its_figures_fails(change, point):
     params = loop()
     change(params)
     with pytest.raises(ValueError):
-        power_up.ring_factor(params, *point)
+        power_up.ring_factor(params, 16, *point)
     with pytest.raises(ValueError):
         power_up.reference_factor(params, *point)
 
@@ -150,10 +158,10 @@ def test_ramp_rates():
 
 
 def test_bandwidth_at_the_hot_end():
-    # band 2 at 85 C runs 1.000789 times faster, so it locks at (4.0 GHz / 1.000789 - 3.35 GHz) / 2 GHz/V,
+    # band 2 at 85 C runs 1.000322 times as fast, so it locks at (4.0 GHz / 1.000322 - 3.35 GHz) / 2 GHz/V,
     # where the pump's 60 uA at code 24 has fallen to 0.97584 of itself
     params = banded_loop()
-    ring, pump = 4.0613 / 4.0581, 0.951 / 0.97452
+    ring, pump = 4.0386 / 4.0373, 0.951 / 0.97452
     want, _, _ = loopcalc.loop_figures(60e-6 * pump, 2e9 * ring, 4e3, 40e-12, 1e-12, 16)
     assert power_up.end_bandwidth(params, 16, 2, 24, 0.70, 85.0) == pytest.approx(want, rel=1e-6)
     assert want == pytest.approx(6.60e6, rel=2e-3)
@@ -163,9 +171,10 @@ def test_bandwidth_at_the_hot_end():
 def test_calibration_on_the_tables_at_the_start(monkeypatch):
     # The known answers are worked at k = 22.2, so they hold when the calibrated k moves.
     monkeypatch.setattr(loopcalc, "K_GAIN", 22.2)
-    # At 85 C vlo and vhi fall to 0.1952 and 0.4294 V and the ring runs 1.00079 times faster, so band 2
-    # counts 119 and 134 and 16 x 22.2 / 15 gives 24. At -40 C they rise to 0.2052 and 0.4515 V and the
-    # ring runs 1.00813 times faster: 121 and 137 counts, and 16 x 22.2 / 16 gives 22.
+    # At 85 C vlo and vhi fall to 0.1952 and 0.4294 V and the ring runs 1.00032 times as fast, so band 2
+    # counts 239 and 269 over 128 cycles and 2 x 16 x 22.2 / 30 gives 24. At -40 C they rise to 0.2052
+    # and 0.4515 V and the ring runs 1.00924 times as fast: 242 and 274 counts, and 2 x 16 x 22.2 / 32
+    # gives 22.
     params = banded_loop()
     assert power_up.table_calibration(params, 16, 0.70, 85.0) == (2, 24)
     assert power_up.table_calibration(params, 16, 0.70, -40.0) == (2, 22)
@@ -199,13 +208,14 @@ def test_ramp_summary_lists_every_miss():
 
 
 def test_cold_to_hot_ramp_holds_lock(tmp_path):
-    # band 2 locks at 0.3089 V at -40 C (ring 1.00813 times faster) and moves up to 0.3244 V at 22.5 C
+    # band 2 locks at 0.3067 V at -40 C (ring 1.00924 times faster) and moves up to 0.3243 V at 22.5 C
+    # and 0.3244 V at 85 C
     params_path = tmp_path / "loop.json"
     params_path.write_text(json.dumps(banded_loop()))
     points = power_up.resolve(banded_loop(), power_up.RAMPS["cold to hot"])
     checks, results, factors = power_up.drift_ramp(params_path, 16, points, ramp_cycles=500, run_dir=tmp_path / "run")
     assert all(ok for _, ok, _ in checks), checks
-    assert factors[0] == pytest.approx(4.0911 / 4.0581, rel=1e-9)
+    assert factors[0] == pytest.approx(4.0746 / 4.0373, rel=1e-9)
     assert (results["band"], results["searches"], results["lost"]) == (2, 0, 0)
-    assert results["vctrl_min"] == pytest.approx(0.3089, abs=0.002)
+    assert results["vctrl_min"] == pytest.approx(0.3067, abs=0.002)
     assert results["vctrl_max"] == pytest.approx(0.3244, abs=0.002)

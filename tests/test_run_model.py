@@ -81,16 +81,12 @@ def test_runs_repeat_exactly(tmp_path):
         assert np.array_equal(a, b)
 
 
-def test_ring_follows_relaxing_filter(tmp_path):
-    """A quadratic tuning curve on a filter that starts with 40 mV across R, pump idle in the first cycle,
-    and an FBBUF slower than REFBUF."""
-    params = CASES / "model_curved.json"
-    fitted = json.loads(params.read_text())
-    c2, c1, c0 = fitted["ring"]["coef"]["3"]
+def relaxed_error(params, coefficients, result, v_start, vc1_start):
+    """The second cycle's error for a ring on one quadratic piece, with the filter relaxing from
+    v_start and vc1_start across R and the pump idle, integrated on a fine grid."""
+    fitted = json.loads(pathlib.Path(params).read_text())
+    c2, c1, c0 = coefficients
     feedback_path = sum(fitted["delays"][name] for name in ("spine_s", "fbbuf_s", "retime_s"))
-    v_start, vc1_start = 0.37, 0.33
-    result = run(tmp_path, params, vctrl=v_start, vc1=vc1_start, start_error=0.0, cycles=2)
-
     release = result.t_ref[0] - 0.4 * T_REF
     first_ring_edge = result.t_ref[0] - feedback_path
     t = np.linspace(first_ring_edge, first_ring_edge + 1.2 * T_REF, 400001)
@@ -99,12 +95,56 @@ def test_ring_follows_relaxing_filter(tmp_path):
     f = (c2 * v + c1) * v + c0
     cycles = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
     next_ring_edge = np.interp(16.0, cycles, t)
-    expected = next_ring_edge + feedback_path - result.t_ref[1]
+    return next_ring_edge + feedback_path - result.t_ref[1], settled, release
+
+
+def test_ring_follows_relaxing_filter(tmp_path):
+    """A quadratic tuning curve on a filter that starts with 40 mV across R, pump idle in the first cycle,
+    and an FBBUF slower than REFBUF."""
+    params = CASES / "model_curved.json"
+    table = json.loads(params.read_text())["ring"]["bands"]["3"]
+    v_start, vc1_start = 0.37, 0.33
+    result = run(tmp_path, params, vctrl=v_start, vc1=vc1_start, start_error=0.0, cycles=2)
+    expected, settled, release = relaxed_error(params, np.polyfit(table["v"], table["f"], 2), result,
+                                               v_start, vc1_start)
 
     assert abs(expected) > 2 * PS
     assert result.error[1] == pytest.approx(expected, abs=0.01 * PS)
     assert result.vctrl[1] == pytest.approx(settled + (v_start - settled) * np.exp(-(result.t_ref[1] - release) / TAU),
                                             abs=1e-9)
+
+
+def four_point_band(tmp_path, name, table):
+    params = json.loads((CASES / "model_curved.json").read_text())
+    params["ring"]["bands"]["3"] = table
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_ring_takes_the_piece_that_holds_vctrl(tmp_path):
+    """On a four-point table vctrl relaxes from 0.37 toward 0.331 V, inside 0.30 to 0.40 V, so the ring
+    runs on the quadratic through 0.30, 0.40 and 0.50 V, as loopcalc.Ring reads it, and not on the one
+    through 0.20, 0.30 and 0.40 V."""
+    v = [0.20, 0.30, 0.40, 0.50]
+    table = {"v": v, "f": [3.50e9, 3.80e9, 4.00e9, 4.40e9]}
+    params = four_point_band(tmp_path, "four_points", table)
+    v_start, vc1_start = 0.37, 0.33
+    result = run(tmp_path, params, vctrl=v_start, vc1=vc1_start, start_error=0.0, cycles=2)
+    serving, _, _ = relaxed_error(params, np.polyfit(v[1:], table["f"][1:], 2), result, v_start, vc1_start)
+    lower, _, _ = relaxed_error(params, np.polyfit(v[:3], table["f"][:3], 2), result, v_start, vc1_start)
+
+    assert abs(serving - lower) > 10 * PS
+    assert result.error[1] == pytest.approx(serving, abs=0.01 * PS)
+
+
+def test_tables_of_unequal_length_fail(tmp_path):
+    params = json.loads((CASES / "model_linear.json").read_text())
+    params["ring"]["bands"]["3"] = {"v": [0.20, 0.30, 0.40, 0.50], "f": [3.5e9, 3.8e9, 4.0e9, 4.4e9]}
+    path = tmp_path / "unequal.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ValueError, match="differ in length"):
+        run(tmp_path, path)
 
 
 # offsets and frequency step

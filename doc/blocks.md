@@ -8,11 +8,11 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 
 | Bench | What it shows | Figures at tt (schematic) |
 |---|---|---|
-| vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass, each band carried on to vtop | band 0 at 0.20 V 1.81 GHz, band 7 at 0.50 V 5.58 GHz, least overlap 30.5 %, least fine range 1.41 band steps, Kvco 2.35 GHz/V at 4 GHz (band 4, 0.336 V), ring 1.52 mW at 4 GHz, starts 0.33 ns after the supply ramp; band 7 at vtop (0.545 V) 5.65 GHz, so every band's ring / 8 stays within 1 GHz |
-| vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.22 ns, and each phase rises within 0.1 ps of its eighth of a period |
+| vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass, each band carried on to vtop, 3 ps step, a ring too slow for the 4 ns run timed again over 16 ns | band 0 at 0.20 V 1.81 GHz, band 7 at 0.50 V 5.59 GHz, least overlap 30.4 %, least fine range 1.41 band steps, Kvco 2.35 GHz/V at 4 GHz (band 4, 0.336 V), ring 1.51 mW at 4 GHz, starts 0.34 ns after the supply ramp; band 7 at vtop (0.545 V) 5.66 GHz, so every band's ring / 8 stays within 1 GHz |
+| vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V, 3 ps step, a run that stops repeated at 2 ps | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.20 ns, and each phase rises within 0.11 ps of its eighth of a period |
 | cp_currents | UP and DN currents over the output voltage at codes 30, 27 and 51 (the calibrated codes of ss, tt and ff), the matched window, charge of a 60 ps pulse pair at code 30 | code 27 (from the run's DC table): UP/DN 71.9/69.1 µA at 0.20 V, 70.7/70.8 at 0.35 V, 68.7/71.6 at 0.50 V, worst mismatch 4.1 % (code 30: 4.1 %, code 51: 5.7 %); matched within 10 % from 0.124 to 0.582 V at code 27 (0.128 to 0.580 V at code 30, 0.160 to 0.564 V at code 51), vhi 0.408 V and vtop 0.527 V inside; pair 6.18/6.18 fC, net 0.07 fC |
 | cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the code the calibration rule gives at the corner, and of the first pair after a 100 ns hold | code 27: +0.27, −0.01 and −0.27 fC a pair (+4.0, −0.1 and −4.0 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
-| preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.72 mV of vlo, 0.55 mV of vhi and 1.10 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 53.0 µW, buffer 210 µW while pre is high |
+| preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.47 mV of vlo, 0.62 mV of vhi and 1.25 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 72.4 µW, buffer 191 µW while pre is high |
 | bias_settle | nband and pband from a supply ramp, 0.2 µs bias wait | 0.065 mV and −0.150 mV from their operating point when fast falls; 53.0 µW with fast low, 507 µW while fast is high |
 | power_down | sl_bias with the band-leg loads and a pump held off on nbias and pbias, started from its operating point with en low, enabled with the 0.2 µs bias wait, powered down for 300 µs and woken with the same wait | operating point with en low converges; in power-down 15.6 nW (the pump 55.6 nW from its own supply) and every output within 0.12 mV of its rail; 72.4 µW running; on wake nband and pband within 0.5 mV of their running values 137 and 144 ns after en rises, +0.008 and −0.024 mV off when fast falls (vhi −0.69 mV from the switch-off kick), every output within 0.02 mV 1 µs later |
 | div_states | divide-by-2 and 6/8 from every start state by .ic, nsel toggled in each, reset release, 5 ps step | 66 of 66 cases in the used cycle within one output period; 4.000 ns at both N, duty 49.9 %; divider clock to counter output 61.0 ps rising, 55.4 ps falling, of which the divide-by-2 30.2 ps |
@@ -65,16 +65,15 @@ to the one that sel1 and sel0 choose (00 vlo, 01 vhi, 1x vtop). The pump's match
 around 0.35 V where the UP and DN currents agree within 10 %, swept from 0.10 to 0.60 V in 2 mV steps,
 and its rows come from the cp_currents runs at the calibrated codes named in the section above.
 The rows below come from separate runs outside CI on the flat reference (`signoff sim
-benches/blocks.toml BENCH --corner C`, schematic). The levels and windows are from cp_currents with
-vlo on Rl = 76 kΩ. The preset run was made just before Rl went from 60 to 76 kΩ, with vlo at 0.168,
-0.161 and 0.176 V, and judges vlo and vhi over a 128-cycle span count and vtop over a 64-cycle count.
+benches/blocks.toml BENCH --corner C`, schematic), with vlo on Rl = 76 kΩ. The preset bench judges vlo
+and vhi over a 128-cycle span count and vtop over a 64-cycle count.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | vlo / vhi / vtop (V) | 0.210 / 0.432 / 0.545 | 0.201 / 0.413 / 0.505 | 0.221 / 0.453 / 0.569 | cp_currents |
 | Matched window at codes 27 / 30 / 51 (V) | 0.124–0.582 / 0.130–0.580 / 0.160–0.562 | 0.138–0.538 / 0.142–0.534 / 0.176–0.512 | 0.112–0.600 / 0.116–0.600 / 0.148–0.600, the sweep's end | cp_currents |
-| vctrl and the R–C1 node from vlo / vhi / vtop through the count window, worst of both starts (mV) | 0.72 / 0.51 / 1.25 | 0.26 / 0.37 / 0.75 | 0.86 / 0.73 / 1.65 | preset |
-| Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.06 | 1.39 | preset |
+| vctrl and the R–C1 node from vlo / vhi / vtop through the count window, worst of both starts (mV) | 0.47 / 0.62 / 1.25 | 0.15 / 0.55 / 0.75 | 0.65 / 0.84 / 1.65 | preset |
+| Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.07 | 1.39 | preset |
 | Preset buffer while pre is high (µW) | 191 | 132 | 304 | preset |
 | Bias with fast low (µW) | 72.4 | 55.9 | 98.2 | bias_settle |
 | nband / pband from the operating point when fast falls (mV) | 0.073 / −0.151 | −0.244 / −0.070 | 0.063 / −0.114 | bias_settle |
@@ -105,32 +104,22 @@ the deck integrates with gear (failure note "Power-down bench stopped at the cor
 ## Ring at every corner
 
 The ring's tuning was run on this netlist at all three corners (schematic) with
-`signoff sim benches/blocks.toml vco_tune --corner C --out build/range/tune_C`, C being tt, ss or ff.
-The band legs take their current from sl_bias's flat reference, and the fine legs follow a converter
-whose tail copies the band-leg bias, so a band's fine range stays between 1.38 and 1.44 band steps at
-every corner. Why the legs have their present sizes is told in the failure note "Ring range at the
-passive pairings".
-
-At ff the bench's 4 ps step stops with "Timestep too small" in 35 of the deck's 57 transients, so the ff
-figures come from the same deck with the step capped at 3 ps, a separate run outside CI:
-
-```
-signoff sim benches/blocks.toml vco_tune --corner ff --out build/range/tune_ff
-cd build/range/tune_ff/spec/vco_tune/ff
-sed 's/tran 1p 4n 0 4p/tran 1p 4n 0 3p/' run.sp > run_3ps.sp
-SPICE_USERINIT_DIR=../../../spice ngspice -b run_3ps.sp > run_3ps.log
-```
+`signoff sim benches/blocks.toml vco_tune --corner C --out build/keep3/vco_tune_C`, C being tt, ss or
+ff, separate runs outside CI. The band legs take their current from sl_bias's flat reference, and the
+fine legs follow a converter whose tail copies the band-leg bias, so a band's fine range stays between
+1.38 and 1.44 band steps at every corner. Why the legs have their present sizes is told in the failure
+note "Ring range at the passive pairings". The bench now steps at 3 ps, where no transient stopped at
+ff.
 
 | Corner | Band 0 at 0.20 V (GHz) | Band 7 at 0.50 V (GHz) | Least overlap (%) | Least fine range (band steps) | Kvco at 4 GHz (GHz/V) | Ring at 4 GHz (mW) | Latch cases in order | Latch left within (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.81 | 5.58 | 30.5 | 1.41 | 2.35 (band 4, 0.336 V) | 1.52 | 32 of 32 | 0.24 |
-| ss | 1.77 | 4.84 | 31.8 | 1.44 | 1.74 (band 5, 0.376 V) | 1.19 | 32 of 32 | 0.26 |
-| ff | 1.76 | 6.45 | 28.1 | 1.38 | 2.67 (band 3, 0.359 V) | 1.98 | 31 of 32 (3 ps) | 0.17 |
+| tt | 1.81 | 5.59 | 30.4 | 1.41 | 2.35 (band 4, 0.336 V) | 1.51 | 32 of 32 | 0.20 |
+| ss | 1.77 | 4.85 | 31.8 | 1.44 | 1.74 (band 5, 0.375 V) | 1.19 | 32 of 32 | 0.26 |
+| ff | 1.76 | 6.45 | 28.1 | 1.38 | 2.67 (band 3, 0.359 V) | 1.98 | 32 of 32 | 0.17 |
 
-The latch columns come from vco_latch on the resized ring, separate runs outside CI (`signoff sim
-benches/blocks.toml vco_latch --corner C`, schematic). At ff its 4 ps step stopped with "Timestep too
-small" in 21 of the 32 transients, so the ff column is the same deck at 3 ps, where one transient still
-stopped.
+The latch columns come from vco_latch on the same ring, separate runs outside CI (`signoff sim
+benches/blocks.toml vco_latch --corner C --out build/keep3/vco_latch_C`, schematic). At ff one of its
+transients stopped with "Timestep too small" at 3 ps and passed when the bench repeated it at 2 ps.
 
 Kvco is the slope of the 50 mV step in which the band whose 4 GHz crossing lies nearest mid-window
 crosses 4 GHz. Over the window the slope runs from 1.6 to 2.8 GHz/V at tt, 1.2 to 2.3 at ss and 2.0 to
@@ -139,14 +128,14 @@ below the target, which is the same band at all three corners.
 
 | Band | tt, 0.20 V | tt, 0.50 V | ss, 0.20 V | ss, 0.50 V | ff, 0.20 V | ff, 0.50 V |
 |---|---|---|---|---|---|---|
-| 0 | 1.806 | 2.517 | 1.767 | 2.360 | 1.762 | 2.660 |
+| 0 | 1.806 | 2.517 | 1.766 | 2.360 | 1.762 | 2.660 |
 | 1 | 2.309 | 2.989 | 2.178 | 2.749 | 2.409 | 3.240 |
-| 2 | 2.787 | 3.445 | 2.571 | 3.124 | 3.003 | 3.798 |
-| 3 | 3.249 | 3.891 | 2.950 | 3.489 | 3.572 | 4.345 |
-| 4 | 3.697 | 4.325 | 3.316 | 3.840 | 4.121 | 4.878 |
-| 5 | 4.137 | 4.752 | 3.672 | 4.184 | 4.665 | 5.408 |
-| 6 | 4.567 | 5.170 | 4.018 | 4.517 | 5.198 | 5.929 |
-| 7 | 4.989 | 5.581 | 4.355 | 4.842 | 5.726 | 6.447 |
+| 2 | 2.787 | 3.445 | 2.570 | 3.125 | 3.003 | 3.798 |
+| 3 | 3.249 | 3.892 | 2.951 | 3.490 | 3.572 | 4.345 |
+| 4 | 3.698 | 4.326 | 3.316 | 3.842 | 4.121 | 4.878 |
+| 5 | 4.138 | 4.754 | 3.674 | 4.186 | 4.665 | 5.408 |
+| 6 | 4.569 | 5.173 | 4.019 | 4.520 | 5.198 | 5.929 |
+| 7 | 4.992 | 5.585 | 4.357 | 4.846 | 5.726 | 6.447 |
 
 Frequencies are in GHz.
 
@@ -157,8 +146,8 @@ below 8 GHz.
 
 | Corner | vtop (V) | Band 7 at vtop (GHz) | Highest band at or below 8 GHz at vtop |
 |---|---|---|---|
-| tt | 0.545 | 5.654 | 7 |
-| ss | 0.505 | 4.849 | 7 |
+| tt | 0.545 | 5.658 | 7 |
+| ss | 0.505 | 4.853 | 7 |
 | ff | 0.569 | 6.593 | 7 |
 
 ## Dividers, prescaler and sampler at every corner

@@ -23,20 +23,22 @@ there.
 
 ## Findings
 
-The ring's band legs, the pump and the window levels all take their current from the constant-gm
+The ring's band legs, the pump and the window levels all took their current from the constant-gm
 bias, whose current falls as its resistor grows and as carrier mobility rises. The sign-off corners
 pair the large resistor with the hot slow process and the small one with the cold fast process, so
 the two spreads partly cancel there. ss_rc_low and ff_rc_high add them, and that is where the blocks
 missed. sl_bias has since moved the band legs and the pump to a flat reference of about vdd/R, and the
-ring's legs were resized for it. Of the figures below, only those of vco_tune were run again.
+ring's legs were resized for it. vco_tune, vco_latch, cp_currents, bias_settle, preset and pfd_reset
+were run again at all four crossings on the present netlists; the other benches' figures below are
+from the earlier runs and were not repeated.
 
 | Block | Result at the crossings |
 |---|---|
-| sl_vco | Meets range_low and range_high at ss_rc_low and ff_rc_high since its legs were resized for the flat reference (vco_tune): band 0 at 0.20 V runs at 2.49 GHz at ss_rc_low, and band 7 at 0.50 V reaches 4.48 GHz at ff_rc_high, with at least 26.4 % overlap and 1.35 band steps of fine range. At ff_rc_high band 0 stops at 0.20 V and runs at 0.38 GHz at 0.22 V, about vlo there. The vco_latch figures and those at ss_cold and ff_hot_low are from the ring before the resize and the constant-gm reference |
-| sl_cp | Misses at ss_rc_low: at code 37 UP and DN differ by 12.1 % at 0.50 V and 11.2 % at 0.20 V, against 10 % over 0.20 to 0.50 V, and the matched window shrinks to 0.21 to 0.49 V. Code 16 stays within 5.2 % there. The other crossings stay within 7.0 % |
-| sl_bias | Works and settles at every crossing. Its power is 74.1 µW at ss_rc_low and 59.8 µW at ff_hot_low, above the 50 µW budgeted at tt. At ss_rc_low vhi (0.490 V) lies above vtop (0.433 V) and on the edge of the pump's matched window at code 37 |
-| sl_lpf | Works at ss_cold and ss_rc_low, the two crossings run: both filters settle within 1.15 mV of each preset level, and the preset leaks at most 3.07 nA into vctrl (ss_rc_low). At ss_rc_low it presets faithfully to a vhi that lies above vtop (see sl_bias) |
-| sl_pfd | Works and meets its figures at every crossing: reset pulse 34.2 to 56.2 ps, no dead zone |
+| sl_vco | Meets range_low and range_high at every crossing with its legs resized for the flat reference (vco_tune): band 0 at 0.20 V runs at 2.49 GHz at ss_rc_low, 2.01 GHz at ss_cold and 1.68 GHz at ff_hot_low, band 7 at 0.50 V reaches 4.48 GHz at ff_rc_high, and adjacent bands overlap by at least 26.4 % with at least 1.35 band steps of fine range. At ff_rc_high band 0 stops at 0.20 V and runs at 0.63 GHz at 0.25 V, so vco_latch keeps 30 of 32 cases in order there (32 of 32 at the other three). At ss_cold vco_tune could not time its points at 0.40 and 0.45 V, because the transient's operating point with the ring's supply ramping from 0 V fails there |
+| sl_cp | Misses at ss_rc_low at high codes: at code 51 UP and DN differ by 13.5 % at 0.20 V, against 10 % over 0.20 to 0.50 V, and the matched window shrinks to 0.218 to 0.484 V; the rule gives up to code 47 there. Codes 27 and 30 stay within 6.6 % at every crossing |
+| sl_bias | Works at every crossing on the flat reference; vlo 0.200 to 0.222 V, vhi 59 to 131 mV under vtop, all inside the pump's window at code 30. Its power is 65.4 to 84.4 µW. bias_settle's 100 ns supply ramp stops the simulator at ss_cold and ff_rc_high (see below) |
+| sl_lpf | Works at ss_cold, ff_hot_low and ss_rc_low: both filter nodes settle within 1.30 mV of each preset level, and the preset leaks at most 9.02 nA out of vctrl (ff_hot_low, 85 °C); the run at ff_rc_high had not ended |
+| sl_pfd | Works and meets its figures at every crossing, loaded by sl_cp: reset pulse 33.5 to 54.1 ps, UP minus DN within 0.6 ps at zero offset, no dead zone |
 | sl_div2, sl_div68 | Work and meet their figures at every crossing run: every start state in the used cycle, and the divide-by-2 passes 12 GHz |
 | sl_presc | Works and meets its figure at every crossing: it passes 12 GHz, above the ring's top band at each |
 | sl_spine | Works and meets its figures at every crossing: slew at most 19.3 ps, power at most 0.63 mW |
@@ -84,48 +86,71 @@ mid-rail at ff_rc_high, band 4 at 0.50 V runs at 2.797 GHz with either.
 | Ring at 4 GHz (mW) | 1.56 |
 | Start after the supply ramp (ns) | 0.32 |
 
-## vco_tune on the resized ring
+## vco_tune and vco_latch on the present ring
 
-vco_tune was run at ss_rc_low and ff_rc_high on the present ring and sl_bias (schematic) with
-`signoff sim benches/crossings.toml vco_tune --corner CROSSING --out build/range/tune_CROSSING`. At
-ff_rc_high the bench's 4 ps step stops with "Timestep too small" in 10 of the deck's 57 transients, as
-it does at ff (failure note "Ring range at the passive pairings"). The ff_rc_high figures therefore come
-from the same deck with the step capped at 3 ps, a separate run outside CI:
+vco_tune and vco_latch were run at all four crossings on the present ring and sl_bias (schematic) with
+`signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/keep3/BENCH_CROSSING`, and at tt,
+ss and ff with benches/blocks.toml (Block benches), separate runs outside CI. Both benches step at 3 ps.
+vco_tune times a ring that its 4 ns run cannot time again over 16 ns and holds -1 for a point it still
+cannot time, and then prints no range figures; a vco_latch case that stops is repeated at 2 ps. Where
+vco_tune withheld its figures, the overlap and fine range below are worked from its printed 0.20 and
+0.50 V points in the same way.
 
-```
-signoff sim benches/crossings.toml vco_tune --corner ff_rc_high --out build/range/tune_ff_rc_high
-cd build/range/tune_ff_rc_high/spec/vco_tune/ff_rc_high
-sed 's/tran 1p 4n 0 4p/tran 1p 4n 0 3p/' run.sp > run_3ps.sp
-SPICE_USERINIT_DIR=../../../spice ngspice -b run_3ps.sp > run_3ps.log
-```
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| Band 0 at 0.20 V (GHz) | 1.806 | 1.766 | 1.762 | 2.005 | 1.684 | 2.493 | stopped |
+| Band 7 at 0.50 V (GHz) | 5.585 | 4.846 | 6.447 | 5.691 | 5.236 | 6.089 | 4.480 |
+| Least overlap (%) | 30.4 | 31.8 | 28.1 | 40.1 | 26.6 | 37.6 | 26.4, bands 1 to 7 |
+| Least fine range (band steps) | 1.41 | 1.44 | 1.38 | 1.63 | 1.35 | 1.57 | 1.35, bands 1 to 7 |
+| Points not timed | 0 | 0 | 0 | 16, at 0.40 and 0.45 V | 0 | 0 | 1, band 0 at 0.20 V |
+| Band 7 at vtop (GHz) | 5.66 | 4.85 | 6.59 | not printed | 5.27 | 6.05 | 4.62 |
+| vco_latch cases in order | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 30 of 32 |
+| Latch state left within (ns) | 0.20 | 0.26 | 0.17 | 0.24 | 0.21 | 0.25 | 0.18 |
 
-The tt, ss and ff columns are those of Block benches, from runs of the same netlists.
+At ff_rc_high band 0 runs at 0.63 GHz at 0.25 V and 1.51 GHz at 0.50 V, and stops at 0.20 V from
+both of vco_latch's starts (listed as ring_band0_stop). At ff_rc_high 4 GHz is crossed in band 6 at
+0.450 V (1.74 GHz/V) and in band 7 at about 0.235 V. At ss_cold the 16 points at 0.40 and 0.45 V stop
+before the first time point with "Transient op failed", in both the 4 ns and the 16 ns run.
 
-| Figure | tt | ss | ff | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|---|
-| Band 0 at 0.20 V (GHz) | 1.81 | 1.77 | 1.76 | 2.49 | stopped |
-| Band 7 at 0.50 V (GHz) | 5.58 | 4.84 | 6.45 | 6.08 | 4.48 |
-| Least overlap (%) | 30.5 | 31.8 | 28.1 | 37.6 | 26.4 |
-| Least fine range (band steps) | 1.41 | 1.44 | 1.38 | 1.57 | 1.35 |
-| Kvco at 4 GHz (GHz/V) | 2.35 (band 4, 0.336 V) | 1.74 (band 5, 0.376 V) | 2.67 (band 3, 0.359 V) | 2.12 (band 2, 0.417 V) | 1.74 (band 6, 0.450 V) |
-| Ring at 4 GHz (mW) | 1.52 | 1.19 | 1.98 | 1.19 | 2.00 |
-| vtop (V) | 0.545 | 0.505 | 0.569 | 0.474 | 0.586 |
-| Band 7 at vtop (GHz) | 5.65 | 4.85 | 6.59 | 6.04 | 4.62 |
-| Highest band at or below 8 GHz at vtop | 7 | 7 | 7 | 7 | 7 |
+## cp_currents, bias_settle, preset and pfd_reset on the flat reference
 
-At ss_rc_low 4 GHz is also crossed in band 3 at 0.250 V (2.73 GHz/V), which is the band the search
-takes. At ff_rc_high it is also crossed in band 7 at 0.235 V (1.76 GHz/V). vtop at ss_rc_low lies
-inside the sweep's last step, so its band 7 figure is read within that step.
+These four benches were run again at the four crossings on the present sl_bias, sl_cp and sl_lpf
+(flat reference, vlo on Rl = 76 kΩ), separate runs outside CI of `signoff sim benches/crossings.toml
+BENCH --corner CROSSING --out build/keep/cross/BENCH_CROSSING` (schematic). The tt, ss and ff columns
+are those of Block benches, from runs of the same netlists.
 
-The bench times three periods after the first rise past 1.5 ns in a 4 ns run, so it cannot time a ring
-below about 1.2 GHz. At ff_rc_high it printed no frequency for band 0 below 0.40 V and for band 1 at
-0.20 V, so its fmin_ghz row reads 0 and its fine_range_steps row 1.10 there. The overlap and fine range
-in the table are taken from the printed frequencies and leave out the two band pairs with a missing
-point (bands 0 and 1, bands 1 and 2). Scratch copies of the deck that run for 12 ns and 20 ns (not kept) give band 1 at 0.20 V 1.29
-GHz, so bands 1 and 2 overlap by 29.8 % and band 1 covers 1.36 band steps. They give band 0 0.38 GHz at
-0.22 V, 0.63 GHz at 0.25 V and 1.10 GHz at 0.35 V, and at 0.20 V the ring stops with p0 held at 0.8 mV.
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| Worst UP/DN mismatch over 0.20 to 0.50 V, code 27 / 30 / 51 (%) | 4.1 / 4.1 / 5.7 | 5.4 / 5.7 / 10.0 | 5.3 / 5.1 / 4.4 | 4.3 / 4.5 / 5.7 | 6.6 / 6.6 / 7.0 | 6.1 / 6.6 / 13.5 | 5.6 / 5.4 / 4.2 |
+| Matched window at code 30 (V) | 0.130–0.580 | 0.142–0.534 | 0.116–0.600 | 0.122–0.566 | 0.132–0.534 | 0.168–0.518 | 0.100–0.600, the whole sweep |
+| The same at code 51 (V) | 0.160–0.562 | 0.176–0.512 | 0.148–0.600 | 0.156–0.544 | 0.160–0.520 | 0.218–0.484 | 0.122–0.600 |
+| vlo, vhi, vtop (V) | 0.210, 0.432, 0.545 | 0.201, 0.413, 0.505 | 0.221, 0.453, 0.569 | 0.201, 0.413, 0.496 | 0.200, 0.411, 0.522 | 0.202, 0.415, 0.474 | 0.222, 0.455, 0.586 |
+| Net charge of a 60 ps pair at code 30 (fC) | – | – | – | 0.16 | −0.08 | 0.14 | 0.04 |
+| vctrl and the R–C1 node from vlo / vhi / vtop through the count window (mV) | 0.47 / 0.62 / 1.25 | 0.15 / 0.55 / 0.75 | 0.65 / 0.84 / 1.65 | 0.46 / 0.67 / 1.30 | 0.48 / 0.54 / 1.10 | 0.05 / 0.35 / 0.58 | see below |
+| Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.07 | 1.39 | 0.70 | 9.02 | 3.07 | 1.39 |
+| Bias with fast low, preset buffer while pre is high (µW) | 72.4, 191 | 55.9, 132 | 98.1, 304 | 65.4, 150 | 66.6, 197 | 84.4, 154 | 65.9, – |
+| nband / pband from the operating point when fast falls (mV) | 0.073 / −0.151 | −0.244 / −0.070 | 0.062 / −0.114 | stopped | −0.163 / −0.146 | −0.061 / −0.089 | stopped |
+| Reset pulse (ps) | 41.9 | 54.1 | 33.5 | 46.7 | 41.2 | 54.1 | 33.5 |
+| UP minus DN width at zero offset, +5 ps, −5 ps (ps) | −0.09, 5.13, – | +0.43, –, – | −0.58, –, – | +0.02, 5.42, −5.21 | −0.23, 5.04, −5.68 | +0.43, 5.69, −4.98 | −0.58, 4.74, −5.90 |
+| up and dn with hold (mV) | under 0.01 | – | – | 0.0006 | 0.095 | 0.076 | 0.0012 |
 
-## cp_currents
+vhi now lies 59 to 131 mV under vtop at every crossing, where at ss_rc_low it lay above vtop on the
+constant-gm bias, and vlo, vhi and vtop lie inside the pump's window at code 30 everywhere. The pump's
+mismatch stays within 10 % at codes 27 and 30 at every crossing. At code 51 it reaches 13.5 % at
+ss_rc_low, at 0.20 V (UP 159.7 µA, DN 140.6 µA); the calibration rule gives codes up to 47 there
+(ss with R and C at 0.8, N = 16, on the model bench's fits), so the pump at high codes is listed under
+crossings in signoff/pending.
+
+bias_settle stopped with "Timestep too small" during its 100 ns supply ramp at ss_cold (55 ns, at
+node fast) and ff_rc_high (46 ns), with trap integration and, at ss_cold, with gear as well (a copy of
+the deck with `.option method=gear`, at xbias.enb). Both are −40 °C; at ff, also −40 °C, the bench
+passes. The preset bench, which starts the same sl_bias from a 1 µs supply ramp, reaches its levels at
+ss_cold, so the bias starts there; the 100 ns ramp's stop is not resolved. The preset run at
+ff_rc_high had printed only its leakage rows when this page was written.
+
+The runs of the constant-gm bias, which follow, are kept for the record.
+
+## cp_currents on the constant-gm bias
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -139,7 +164,7 @@ GHz, so bands 1 and 2 overlap by 29.8 % and band 1 covers 1.36 band steps. They 
 
 The tt, ss and ff figures were recorded with the bench before its window and level rows were added.
 
-## bias_settle
+## bias_settle on the constant-gm bias
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -149,7 +174,7 @@ The tt, ss and ff figures were recorded with the bench before its window and lev
 | Power while fast is high (µW) | 492 | – | – | 367 | 570 | 683 | 378 |
 | nband, pband (V) | – | – | – | 0.449, 0.186 | 0.421, 0.209 | 0.500, 0.118 | 0.402, 0.296 |
 
-## preset
+## preset on the constant-gm bias
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -162,7 +187,7 @@ The tt figures were recorded with the two-level filter and its bench, before vto
 copy were added. The bench costs about 36 CPU minutes a run at these crossings, so it was run at
 ss_cold and ss_rc_low only, starting at 06:13 and 06:35 UTC.
 
-## pfd_reset
+## pfd_reset with two-fin inverter loads
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|

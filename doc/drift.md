@@ -8,54 +8,65 @@ at a fixed band and vctrl must therefore fit inside m, or the overlap must be wi
 drift plus one count.
 
 sl_bias now feeds the band legs from a flat reference of about vdd/R with a diode's slope. With it the
-ring moves by 1.3 to 2.1 % at a fixed band and vctrl over the whole range, 53 to 77 MHz, which fits in
-the margin at every process. The sections after the first table describe the constant-gm reference
-that came before, whose drift of about 43 % no band choice could absorb, and the bench itself.
+ring moves by 1.5 to 3.6 % at a fixed band and vctrl over temperature and supply at four of the six
+lock points, but by 4.6 % at ss in band 5 and 6.6 % at ff in band 1. Twice the drift and a count fits
+the band overlap at the other four, and not at those two (listed as review_s3_drift). The sections
+after the first tables describe the constant-gm reference that came before, whose drift of about 43 %
+no band choice could absorb, and the bench itself.
 
 ## With the flat reference
 
-These figures come from one run of the drift bench outside CI on the flat reference
-(`python3 benches/ring_drift.py`, schematic, 81 ngspice runs and 1,191 CPU s). That run used the ring
-as it was before its legs were resized for the new reference (base leg 116 fins), so the lock points
-of the cases are those of the older ring. The drift comes from sl_bias, and the resized ring has not
-been run through the bench yet. Frequencies are in GHz.
+These figures come from one run of the drift bench outside CI on the installed flat reference and the
+present ring (`python3 benches/ring_drift.py --out build/keep/drift_final`, schematic, 126 ngspice runs
+and 1,332 CPU s). Each case sits at the band and lock voltage that the calibration rule gives at its
+corner and N on the model bench's fits (`make logic-loops`): tt band 4 at 0.349 V and band 2 at 0.306 V,
+ss band 5 at 0.394 V and band 3 at 0.252 V, ff band 3 at 0.363 V and band 1 at 0.405 V, at N = 16 and
+12 in turn. Frequencies are in GHz.
 
 | Case | °C | 0.665 V | 0.700 V | 0.735 V |
 |---|---|---|---|---|
-| tt_b3 | −40 | 4.0384 | 4.0449 | 4.0246 |
-| tt_b3 | 25 | 3.9952 | 4.0112 | 4.0025 |
-| tt_b3 | 85 | 3.9920 | 4.0138 | 4.0145 |
-| ss_b3 | −40 | 3.4125 | 3.4456 | 3.4549 |
-| ss_b3 | 25 | 3.3905 | 3.4295 | 3.4463 |
-| ss_b3 | 85 | 3.3990 | 3.4401 | 3.4624 |
-| ff_b3 | −40 | 4.3144 | 4.3007 | 4.2598 |
-| ff_b3 | 25 | 4.3022 | 4.2986 | 4.2702 |
-| ff_b3 | 85 | 4.3216 | 4.3254 | 4.3092 |
-| ff_b5 | −40 | 5.2023 | 5.2342 | 5.2332 |
-| ff_b5 | 25 | 5.1575 | 5.2004 | 5.2125 |
-| ff_b5 | 85 | 5.1600 | 5.2090 | 5.2320 |
+| tt_b4 | −40 | 4.0636 | 4.0746 | 4.0573 |
+| tt_b4 | 25 | 4.0166 | 4.0373 | 4.0319 |
+| tt_b4 | 85 | 4.0126 | 4.0386 | 4.0428 |
+| tt_b2 | −40 | 3.0650 | 3.0293 | 2.9705 |
+| tt_b2 | 25 | 3.0612 | 3.0347 | 2.9882 |
+| tt_b2 | 85 | 3.0799 | 3.0603 | 3.0253 |
+| ss_b5 | −40 | 4.1416 | 4.1992 | 4.2255 |
+| ss_b5 | 25 | 4.0609 | 4.1279 | 4.1657 |
+| ss_b5 | 85 | 4.0343 | 4.1041 | 4.1487 |
+| ss_b3 | −40 | 3.0358 | 3.0510 | 3.0434 |
+| ss_b3 | 25 | 3.0285 | 3.0497 | 3.0500 |
+| ss_b3 | 85 | 3.0455 | 3.0693 | 3.0758 |
+| ff_b3 | −40 | 4.1319 | 4.0949 | 4.0301 |
+| ff_b3 | 25 | 4.1033 | 4.0781 | 4.0279 |
+| ff_b3 | 85 | 4.1112 | 4.0952 | 4.0590 |
+| ff_b1 | −40 | 3.2142 | 3.1283 | 3.0174 |
+| ff_b1 | 25 | 3.2084 | 3.1354 | 3.0416 |
+| ff_b1 | 85 | 3.2250 | 3.1638 | 3.0877 |
 
-| Case | Temperature (MHz) | Supply (MHz) | Worst (MHz) | Worst (%) | Worst (counts) | Reference current, −40 to 85 °C / 0.665 to 0.735 V (%) |
-|---|---|---|---|---|---|---|
-| tt_b3 | −31 | +7 | 53 | 1.32 | 1.7 | −5.0 / +8.2 |
-| ss_b3 | −5 | +56 | 72 | 2.10 | 2.3 | −5.0 / +8.2 |
-| ff_b3 | +25 | −32 | 66 | 1.53 | 2.1 | −4.9 / +8.2 |
-| ff_b5 | −25 | +55 | 77 | 1.47 | 2.5 | −4.9 / +8.2 |
+| Case | Temperature (MHz) | Supply (MHz) | Worst (MHz) | Worst (%) | Worst (counts) | Twice the worst and a count (MHz) | Least overlap of the corner (MHz) | Reference current, −40 to 85 °C / 0.665 to 0.735 V (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt_b4 | −36 | +15 | 62 | 1.54 | 2.0 | 155 | 251 | −5.0 / +8.2 |
+| tt_b2 | +31 | −73 | 109 | 3.61 | 3.5 | 250 | 251 | −5.0 / +8.2 |
+| ss_b5 | −95 | +105 | 191 | 4.63 | 6.1 | 414 | 177 | −4.9 / +8.2 |
+| ss_b3 | +18 | +22 | 47 | 1.55 | 1.5 | 126 | 177 | −4.9 / +8.2 |
+| ff_b3 | +0 | −75 | 104 | 2.55 | 3.3 | 239 | 272 | −4.9 / +8.2 |
+| ff_b1 | +35 | −167 | 208 | 6.62 | 6.6 | 446 | 272 | −4.9 / +8.2 |
 
-A second run of the same bench on the resized ring (`python3 benches/ring_drift.py`, a separate run
-outside CI, schematic, 82 runs and 760 CPU s) kept the cases' bands and vctrl, which are no longer the
-lock points. The worst drift was 62 MHz (1.71 %) at tt, 50 MHz (1.66 %) at ss, 123 MHz (3.23 %) for
-ff_b3 and 55 MHz (1.15 %) for ff_b5, and the reference current moved as before. ff_b3 now sits at
-3.81 GHz, low in band 3, where the supply moves it by −69 MHz.
+The least overlap of adjacent bands between vlo and vtop comes from the same fits' tuning tables
+(model/loopcalc.py). Twice the worst drift and one count fits inside it at tt_b4, tt_b2 (by 1 MHz),
+ss_b3 and ff_b3, and not at ss_b5 (414 against 177 MHz) and ff_b1 (446 against 272 MHz). Over
+temperature alone at 0.70 V, twice the drift and a count is 221 MHz at ss_b5, still over 177 MHz, and
+101 MHz at ff_b1. The band legs' current rises 8.2 % from 0.665 to 0.735 V, and the ring at a fixed
+band current falls with the supply by 4.4 % at ss_b5 and by 13.9 % at ff_b1 (the bench's runs with the
+reference held fixed, named CASE_..._flat), so one reference slope over-corrects the first and
+under-corrects the second. The rail keepers are not starved, so they slow a lightly starved stage more
+as the supply rises. Rail keepers that follow the band (failure note "Ring range at the passive
+pairings", attempt 3) cut ff_b1 at 0.331 V from 8.12 to 5.32 % in a run of the same bench outside CI,
+but were taken out again for the band choice they caused at ss.
 
-The least overlap of adjacent bands between vlo and vtop on the resized ring is 251 MHz at tt, 177 MHz
-at ss and 272 MHz at ff (fit runs of this change's blocks, `signoff sim benches/blocks.toml fit
---corner C`, the model's tuning tables). Half of it, 125, 88 and 136 MHz, is the margin on each side, and
-the worst drift of the first run takes 42 %, 82 % and 57 % of it, and that of the resized ring 50 %,
-57 % and 91 % (ff_b3). Twice the drift plus one count is 137, 175 and 185 MHz in the first run, inside
-the overlap at every process, and 155, 132 and 278 MHz on the resized ring, where ff_b3 passes the
-272 MHz overlap by 6 MHz. The model's temperature ramps in lock take their drift from the trial of the same reference
-(doc/failures/ring-drift-reference.md), which agrees with these runs within 0.1 % of the frequency.
+The model's ramps in lock (doc/model_runs.md) take their drift from these tables, at each corner's own
+lock point for N.
 
 ## Constant-gm reference
 
@@ -77,10 +88,12 @@ source standing for the filter's R–C1 node, through R = 4 kΩ with C2 = 1 pF o
 
 | Case | Models | Band | vctrl (V) | Reason |
 |---|---|---|---|---|
-| tt_b3 | TT | 3 | 0.361 | lock point at N = 16 (loop bench, open-loop search) |
-| ss_b3 | SS | 3 | 0.243 | lock point at N = 16 |
-| ff_b3 | FF | 3 | 0.264 | band 3 at the ff lock voltage, since band 3 cannot reach 4.0 GHz at ff |
-| ff_b5 | FF | 5 | 0.264 | lock point at N = 16 |
+| tt_b4 | TT | 4 | 0.349 | lock point at N = 16 (calibration rule on the model bench's fits) |
+| tt_b2 | TT | 2 | 0.306 | lock point at N = 12 |
+| ss_b5 | SS | 5 | 0.394 | lock point at N = 16 |
+| ss_b3 | SS | 3 | 0.252 | lock point at N = 12 |
+| ff_b3 | FF | 3 | 0.363 | lock point at N = 16 |
+| ff_b1 | FF | 1 | 0.405 | lock point at N = 12 |
 
 Every case runs at −40, 25 and 85 °C and at 0.665, 0.700 and 0.735 V. Each process keeps its corner's
 R and C scale (1.0 at tt, 1.2 at ss, 0.8 at ff). The kit has no resistor model, so every resistor is
@@ -88,14 +101,16 @@ ideal and has no temperature coefficient. At each case's 25 °C and 0.70 V point
 by 5 mV, and a second feeds both reference diodes from ideal currents raised by 2 % (see below).
 
 At tt, 25 °C and 0.70 V, a 1 ps step moved the frequency by 0.15 MHz from the 2 ps step, in a separate
-run outside CI (`python3 benches/ring_drift.py --case tt_b3 --step 1p` makes it, with the case's other
-points). The two halves of every timing window agree within 0.1 MHz. At ff and −40 °C the operating
+run outside CI on the constant-gm reference, when the cases were tt_b3, ss_b3, ff_b3 and ff_b5
+(`python3 benches/ring_drift.py --case CASE --step 1p` makes such a run). The two halves of every timing window agree within 0.1 MHz. At ff and −40 °C the operating
 point converges from some ring starts and not from others, so the bench tries up to three starts in turn
 (doc/failures/drift-bench-operating-point.md).
 
-## Frequency at fixed band and vctrl
+## Frequency at fixed band and vctrl on the constant-gm reference
 
-All figures are from one `make drift` run on the schematic netlists (sl_bias with the vtop replica),
+This section and the ones after it are from the constant-gm reference and its cases (tt_b3 at 0.361 V,
+ss_b3 at 0.243 V, ff_b3 and ff_b5 at 0.264 V, the lock points of the ring of that time). All figures
+are from one `make drift` run on the schematic netlists of that time (sl_bias with the vtop replica),
 82 ngspice runs (two of them starts that failed) and 1,316 CPU s. Frequencies are in GHz, and the
 runs are named in build/drift as CASE_TEMPERATURE_SUPPLY (for example tt_b3_m40c_665mv).
 
@@ -212,10 +227,7 @@ A current of exactly vdd / R, with no temperature slope, leaves 144 to 238 MHz b
 
 ## Open
 
-- The tracking reference is not designed, and its figures above are arithmetic on the measured
-  sensitivity, not a simulation of it.
-- The overlap in MHz is estimated from the model bench's least overlap and reach, with the bands
-  taken as evenly spread.
-- The model does not yet ramp temperature and supply in lock.
+- At ss_b5 and ff_b1 the drift exceeds half the least overlap (listed as review_s3_drift); at ss_b5 it
+  does over temperature alone as well.
 - Only the ring and its band-leg reference were run over temperature and supply. The pump's window
   (vlo, vtop) depends on them as well and was not run.

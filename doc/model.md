@@ -12,7 +12,7 @@ figures, bandwidth and phase margin, come from the same fitted values in Python 
 | PFD | two events that set UP and DN, cleared together after the reset delay; the input skew delays one side | pfd deck: reset pulse and UP minus DN width at zero offset |
 | Pump | UP and DN currents as tables against vctrl, scaled by icp over the fitted code; an equal pulse pair delivers the fitted net charge at its vctrl | pump_dc (currents from 0.15 to 0.55 V) and pump_pair (net charge of equal 60 ps pairs, the dump node included) |
 | Filter | R in series with C1, C2 in parallel, advanced in closed form from event to event, with constant pump current over each interval | R, C1, C2 times the corner's rscale and cscale |
-| Ring | phase is the integral of the band's quadratic tuning curve f(vctrl) between events | ring_b0 to ring_b7 (model bench), or the three open-loop runs around the lock voltage (loop bench) |
+| Ring | phase is the integral of the band's tuning curve f(vctrl) between events, on the quadratic through the three table points around vctrl (loopcalc.Ring's pieces) | ring_b0 to ring_b7 (model bench), or the three open-loop runs around the lock voltage (loop bench) |
 | Feedback path | divider by N, then the spine, FBBUF and retimer delays | path deck |
 | Reference path | REFBUF and replica delays | path deck |
 

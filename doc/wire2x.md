@@ -13,50 +13,50 @@ outside, and the move is the margin at wscale = 2 less the margin at wscale = 1.
 
 ## Model figures
 
-Every figure is from the model fitted on the schematic netlists. The wscale = 1 column is bench model in
-the sign-off run of commit 80cc78e, and the wscale = 2 column is `signoff sim benches/wire2x.toml model
---corner tt2` (and ss2, ff2) on the same netlists.
+Every figure is from the model fitted on the schematic netlists of this commit. The wscale = 1 column is
+the model bench's fit runs that the logic bench's loops are generated from (`make logic-loops`,
+build/logic-loops/fit_C), and the wscale = 2 column is `signoff sim benches/wire2x.toml model --corner
+tt2` (and ss2, ff2) on the same netlists; both are separate runs outside CI, compared with
+`python3 benches/wire2x.py --corner C BASE_LOG WIDE_LOG`.
 
-| Corner | Figure | Limit | wscale 1 | wscale 2 | Margin 1 | Margin 2 | Move |
-|---|---|---|---|---|---|---|---|
-| tt | fmin_ghz (GHz) | ≤ 2.9 | 2.4048 | 2.4015 | 0.495 | 0.499 | +0.003 |
-| tt | fmax_ghz (GHz) | ≥ 4.1 | 5.8248 | 5.8234 | 1.725 | 1.723 | −0.001 |
-| tt | overlap_pct (%) | ≥ 10 | 37.87 | 37.51 | 27.87 | 27.51 | −0.36 |
-| tt | bw12_mhz (MHz) | 6 to 14 | 8.236 | 8.237 | 2.236 | 2.237 | 0.000 |
-| tt | bw16_mhz (MHz) | 6 to 14 | 7.165 | 7.150 | 1.165 | 1.150 | −0.015 |
-| tt | pm12_deg (deg) | ≥ 55 | 65.60 | 65.60 | 10.60 | 10.60 | 0.00 |
-| tt | pm16_deg (deg) | ≥ 55 | 64.83 | 64.82 | 9.83 | 9.82 | −0.01 |
-| tt | lock_us (µs) | ≤ 4 | 2.268 | 2.268 | 1.732 | 1.732 | 0.000 |
-| ss | fmin_ghz (GHz) | ≤ 2.9 | 2.7381 | 2.7336 | 0.162 | 0.166 | +0.005 |
-| ss | fmax_ghz (GHz) | ≥ 4.1 | 5.6929 | 5.6874 | 1.593 | 1.587 | −0.006 |
-| ss | overlap_pct (%) | ≥ 10 | 31.35 | 31.13 | 21.35 | 21.13 | −0.22 |
-| ss | bw12_mhz (MHz) | 6 to 14 | 8.446 | 8.359 | 2.446 | 2.359 | −0.087 |
-| ss | bw16_mhz (MHz) | 6 to 14 | 9.307 | 11.309 | 3.307 | 2.691 | −0.617 |
-| ss | pm12_deg (deg) | ≥ 55 | 65.70 | 65.66 | 10.70 | 10.66 | −0.04 |
-| ss | pm16_deg (deg) | ≥ 55 | 66.00 | 65.43 | 11.00 | 10.43 | −0.57 |
-| ss | lock_us (µs) | ≤ 4 | 2.572 | no lock | 1.428 | fails | fails |
-| ff | fmin_ghz (GHz) | ≤ 2.9 | 1.7765 | 1.7749 | 1.123 | 1.125 | +0.002 |
-| ff | fmax_ghz (GHz) | ≥ 4.1 | 5.3611 | 5.3633 | 1.261 | 1.263 | +0.002 |
-| ff | overlap_pct (%) | ≥ 10 | 36.01 | 35.57 | 26.01 | 25.57 | −0.44 |
-| ff | bw12_mhz (MHz) | 6 to 14 | 13.442 | 13.458 | 0.558 | 0.542 | −0.016 |
-| ff | bw16_mhz (MHz) | 6 to 14 | 6.347 | 6.344 | 0.347 | 0.344 | −0.003 |
-| ff | pm12_deg (deg) | ≥ 55 | 65.17 | 65.15 | 10.17 | 10.15 | −0.01 |
-| ff | pm16_deg (deg) | ≥ 55 | 64.61 | 64.61 | 9.61 | 9.61 | 0.00 |
-| ff | lock_us (µs) | ≤ 4 | 2.844 | 2.844 | 1.156 | 1.156 | 0.000 |
+| Corner | Figure | Limit | wscale 1 | wscale 2 | Move | Move (%) |
+|---|---|---|---|---|---|---|
+| tt | fmin_ghz (GHz) | ≤ 2.9 | 1.74 | 1.738 | −0.0021 | −0.12 |
+| tt | fmax_ghz (GHz) | ≥ 4.1 | 5.651 | 5.651 | −0.0007 | −0.01 |
+| tt | overlap_pct (%) | ≥ 10 | 43.52 | 43.22 | −0.299 | −0.69 |
+| tt | bw12_mhz (MHz) | 6 to 14 | 8.706 | 11.26 | +2.55 | +29.29 |
+| tt | bw16_mhz (MHz) | 6 to 14 | 8.358 | 8.284 | −0.0745 | −0.89 |
+| tt | pm12_deg (deg) | ≥ 55 | 65.64 | 65.48 | −0.161 | −0.25 |
+| tt | pm16_deg (deg) | ≥ 55 | 65.66 | 65.62 | −0.037 | −0.06 |
+| tt | lock_us (us) | ≤ 4 | 3.148 | 3.176 | +0.028 | +0.89 |
+| ss | fmin_ghz (GHz) | ≤ 2.9 | 1.697 | 1.695 | −0.0025 | −0.15 |
+| ss | fmax_ghz (GHz) | ≥ 4.1 | 4.837 | 4.835 | −0.0024 | −0.05 |
+| ss | overlap_pct (%) | ≥ 10 | 40.13 | 40.02 | −0.111 | −0.28 |
+| ss | bw12_mhz (MHz) | 6 to 14 | 9.11 | 9.114 | +0.0034 | +0.04 |
+| ss | bw16_mhz (MHz) | 6 to 14 | 7.063 | 7.039 | −0.0238 | −0.34 |
+| ss | pm12_deg (deg) | ≥ 55 | 65.99 | 66 | +0.001 | +0.00 |
+| ss | pm16_deg (deg) | ≥ 55 | 64.73 | 64.71 | −0.0234 | −0.04 |
+| ss | rj_ps (ps) | ≤ 5 | 1.47 | 1.482 | +0.0117 | +0.80 |
+| ss | lock_us (us) | ≤ 4 | 3.148 | 3.356 | +0.208 | +6.61 |
+| ff | fmin_ghz (GHz) | ≤ 2.9 | 1.743 | 1.741 | −0.0015 | −0.09 |
+| ff | fmax_ghz (GHz) | ≥ 4.1 | 6.605 | 6.607 | +0.0013 | +0.02 |
+| ff | overlap_pct (%) | ≥ 10 | 42.16 | 41.85 | −0.309 | −0.73 |
+| ff | bw12_mhz (MHz) | 6 to 14 | 7.862 | 7.85 | −0.0117 | −0.15 |
+| ff | bw16_mhz (MHz) | 6 to 14 | 12.07 | 12.14 | +0.0699 | +0.58 |
+| ff | pm12_deg (deg) | ≥ 55 | 65.38 | 65.37 | −0.0076 | −0.01 |
+| ff | pm16_deg (deg) | ≥ 55 | 64.75 | 64.69 | −0.0629 | −0.10 |
+| ff | lock_us (us) | ≤ 4 | 3.096 | 3.08 | −0.016 | −0.52 |
 
-The model bench of commit 80cc78e did not print rj_ps yet, so the ss row for random jitter has no
-figure at either wscale.
+Every figure stays inside its row at wscale = 2, and the model calibrates and locks from power-up at
+all three, ss2 included, in 3.36 µs or less. A bandwidth row reports the end of its range nearer a
+limit, so the tt row at N = 12 jumps from 8.71 to 11.26 MHz although the range itself moves only from
+8.71–11.07 to 8.84–11.26 MHz. The ring frequencies move by at most 3 MHz, because 0.15 fF is small
+beside the ring's own gate load.
 
-At ss2 bench model stopped at the lock from power-up, so it printed no figures. The logic around the
-model did not lock at N = 16 within 20 µs: the band search ended at band 2 with cal_fail raised, while
-the fitted loop locks in band 3 at 0.260 V. The other ss2 figures in the table were computed from that
-run's fitted parameters with the bench's own loop calculation, without ngspice. The same logic locks
-at ss with wscale = 1 in 2.17 µs at N = 16.
-
-The ring frequencies move by at most 6 MHz, because 0.15 fF is small beside the ring's own gate load.
-The delays move much more at ss2. The spine rises from 126 to 189 ps, the divider from 82 to 107 ps
-and the PFD reset pulse from 54 to 72 ps.
+Before the flat reference and the 128-cycle span, bench model at ss2 stopped at the lock from
+power-up: the band search ended at band 2 with cal_fail, because vlo to vtop spanned only 0.24 V at ss
+(run of commit 80cc78e). vlo is now 0.201 V and vtop 0.505 V at ss, and that stop is gone.
 
 ## Not run
 
-The loop bench and the block benches were not run at wscale = 2 in this pass.
+The loop bench and the block benches were not run at wscale = 2.

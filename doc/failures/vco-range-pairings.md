@@ -78,18 +78,49 @@ SPICE_USERINIT_DIR=../../../spice ngspice -b run_3ps.sp > run_3ps.log
 and likewise for ff_rc_high from benches/crossings.toml. The 4 ps decks of the resized ring still stop,
 in 35 transients at ff and 10 at ff_rc_high.
 
+## Band 0 stopped at ff with R and C high
+
+With the resized legs band 0 stopped at 0.20 V at ff_rc_high and ran at only 0.38 GHz at 0.22 V (12
+and 20 ns scratch runs), while it ran at 2.49 GHz at ss_rc_low. Three attempts were made, and none is
+in the ring now.
+
+1. Base leg. A base leg that keeps band 0 at 0.20 V running at ff_rc_high (96 fins gave 0.82 GHz,
+   104 fins 1.11 GHz) puts band 0 at 0.20 V at ss_rc_low at 2.70 GHz and an estimated 2.9 GHz, the
+   range_low limit. At 96 fins a scratch run with band legs of 20 fins could not be timed.
+2. Smaller rail keepers in every band (scratch decks outside CI, not kept, schematic). At ff_rc_high
+   band 0 at 0.20 V stopped with 28 fins and ran at 1.26 GHz with 20. But at ss_rc_low, band 7 at 0.50
+   V, started by .ic from the common-mode latch, 20 and 14 fins stayed latched through a 3 ns run, where
+   28 fins left the latch in 0.24 ns. The keepers must be strong against the drivers' current in the
+   top bands and weak against it in the bottom ones.
+3. Rail keepers that follow the band. Each pair had 20 fins of rail keeper in every band and 12 more
+   through a 24-fin switch that band bit 2 closes, so bands 0 to 3 had 20 fins and bands 4 to 7 had
+   32. In the open switch's node the operating point at ss and −40 °C failed (NaN node voltages after
+   gmin and source stepping), because only off devices held it; a 1 MΩ resistor to each rail held it.
+   vco_tune then timed every one of its 56 points at tt, ss, ff, ss_rc_low and ff_rc_high, with band 0
+   at 0.20 V at 1.97, 1.87, 2.07, 2.58 and 1.23 GHz, band 7 at 0.50 V at 5.51, 4.79, 6.36, 6.02 and
+   4.41 GHz, overlap at least 26.4 % and fine range at least 1.35 band steps, and vco_latch kept 32 of
+   32 cases in order at all five (separate runs outside CI, schematic). But the 32 fins slowed bands 4
+   to 7 by about 1.3 %, so at ss band 6's bottom at vlo fell to 3.92 GHz and the calibration rule took
+   band 6 at N = 16, with the lock point at 0.226 V, 26 mV above the control window's lower edge. There
+   the loop bench at ss (`signoff sim signoff/scilane.toml loop --corner ss`, a separate run outside CI)
+   gave agree_phase_pct 22.4 against its 20 % row (the transistor ring in the step run started 0.64 MHz
+   from the open-loop curve) and a static phase error of 7.1 ps against 1.7 ps in band 5. The ring's
+   drift at that lock point across the supply range was 4.85 %, and the model's ramps from the slow end
+   lost lock. The switched keepers were therefore taken out again, and band 0's stop stays open.
+
+A version that keeps band 0 running without moving the top bands at ss, such as 20 fins plus 8
+switched, was not run.
+
+## Benches
+
+vco_tune read 0 GHz for a ring below about 1.2 GHz and took that 0 into its range figures, so a
+stopped band 0 read as a pass on fmin, and both ring benches stopped at ff at their 4 ps step. Both
+now step at 3 ps. vco_tune times a ring that its 4 ns run cannot time again over 16 ns, down to about
+0.25 GHz, holds -1 for a point it still cannot time, and then leaves its range figures out and prints
+how many points were missed. vco_latch repeats a run that does not oscillate in order at a 2 ps step.
+
 ## Open
 
-- At ff_rc_high band 0 stops at 0.20 V. In 12 and 20 ns scratch runs it runs at 0.38 GHz at 0.22 V (vlo is
-  0.222 V there), 0.63 GHz at 0.25 V and 1.10 GHz at 0.35 V. No base leg holds both ends. The base
-  leg that keeps band 0 at 0.20 V running at ff_rc_high (96 fins gives 0.82 GHz, 104 fins 1.11 GHz)
-  puts band 0 at 0.20 V at ss_rc_low at 2.70 GHz and an estimated 2.9 GHz. At 96 fins the ring sits on
-  the edge, since a scratch run with band legs of 20 fins in place of 22 could not be timed. Weaker rail
-  keepers or a band-leg current that does not follow R are needed for both.
-- vco_tune times three periods after the first rise past 1.5 ns in a 4 ns run. It reads 0 for a ring
-  below about 1.2 GHz and may for one below 1.6 GHz, and its summary rows then use that 0. At
-  ff_rc_high band 0 below 0.40 V and band 1 at 0.20 V are not read.
-- The bench's 4 ps step stops at ff and ff_rc_high.
-- Kvco at 4 GHz rose from 1.79 to 2.35 GHz/V at tt, because the fine legs grew and the lock point
-  moved into a steeper 50 mV step. vco_latch, the drift bench, the fits and the loop bench have not been
-  run on the resized ring.
+- At ff_rc_high band 0 stops at 0.20 V (listed as ring_band0_stop).
+- The benches' summaries (vco_tune's range figures and vtop rows, vco_latch's counts) are ngspice
+  control code without short tests of their own.
