@@ -70,7 +70,7 @@ FLOW_CONSTRAINTS = {"derate_pct", "ring_period_ns", "ref_period_ns"}
 PLOTS = {
     "tuning": ("tuning.png", "Tuning curves of every band at tt, ss and ff "
                              "(vco_tune outside CI, schematic netlists of commit c84bb34, ff at a 3 ps step)"),
-    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle, sign-off run of commit c84bb34, schematic)"),
+    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle, clean-clone sign-off of commit 71bda10, schematic)"),
     "routed": ("logic_routed.png", "Routed calibration and monitor logic "
                                    "(bash flow/run.sh on the RTL of commit 3e7121f, routed layout)"),
     "noise": ("phase_noise.png", "Phase noise by source at ss "
@@ -579,8 +579,8 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
         "with the reference pin whatever the spine, divider and corner delays.",
         "",
         "The loop is a charge-pump PLL with a four-stage current-starved ring of eight bands, a series RC "
-        "filter with a preset buffer, a divide-by-2 and divide-by-6/8 feedback divider and a constant-gm "
-        "bias. A divide-by-8 prescaler and a bang-bang sampler feed the calibration and monitor logic, "
+        "filter with a preset buffer, a divide-by-2 and divide-by-6/8 feedback divider and a bias block whose "
+        "flat reference of about vdd/R feeds the band legs and the pump. A divide-by-8 prescaler and a bang-bang sampler feed the calibration and monitor logic, "
         "which chooses the band and pump current, presets the filter and watches lock.",
         "",
         "There is no layout of the analog blocks. Every analog figure here comes from the schematic "
@@ -786,8 +786,10 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
     lines += [""] + plot_lines(out.parent, "tuning") + [""]
     drift_header, drift_rows = find_table(records / "drift.md", ["Case", "Temperature (MHz)"])
     lines += ["At a fixed band and vctrl the ring moves with temperature and supply as recorded in doc/drift.md "
-              "(make drift, schematic). The drift comes from the band-leg reference current of sl_bias and is far "
-              "wider than the band overlap, so a locked part can leave its band's window as temperature moves.",
+              "(make drift, schematic), at the lock point that the calibration rule gives at each corner and N. "
+              "Where twice the worst drift and a count exceeds the corner's least band overlap, a part "
+              "calibrated at one end of the supply and temperature range may find its lock point near an "
+              "edge of the window at the other (listed as review_s3_drift).",
               ""] + render_table(drift_header, drift_rows) + [""]
     crossing_header, crossing_rows = find_table(records / "crossings.md", ["Block", "Result at the crossings"])
     misses = [row for row in crossing_rows if row[1].startswith("Miss")]

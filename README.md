@@ -124,16 +124,10 @@ waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit c84bb34 with an empty
-HOME, on the schematic netlists with estimated wire loads. That run took 4,104 s of wall time and
-18,103 CPU s. All 31 specification items passed, but it ended SIGNOFF FAIL, because one of the four
-planted faults, the band search on the wrong side, named the locked-cycle row (monitor_span), which
-now falls only to 12,048 cycles under the fault, while the logic bench's failed checks went from 0 to
-58. The fault now names the failed checks (commit 61a9c51). On a clean clone of that commit, `signoff run
-signoff/scilane.toml --only faults` was started and stopped before it ended, because it first reruns
-the clean rows, the loop bench included; in it the band-search bug's own run gave 58 failed checks,
-against the 0 of the clean logic bench above, and the pump mirror's gave 3.5 to 4.5 MHz at N = 16. The
-whole `bash .ci/run` has not been run on commit 61a9c51 (listed as signoff_rerun). The model figures come from bench
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 71bda10 with an empty
+HOME, on the schematic netlists with estimated wire loads. That run ended SIGNOFF PASS: all 31
+specification items and all four planted faults passed. It took 4,595 s of wall time and 21,357 CPU s.
+The model figures come from bench
 model, which fits the blocks at the corner, computes the calibrated loop and runs the model around the
 logic from power-up (doc/model.md). The loop figures come from bench loop (benches/loop.py), and each
 names its run:
@@ -199,7 +193,7 @@ start_frequency_timing).
 | Bandwidth at N = 16 (MHz) | 6 to 14 | 8.36 (8.36 to 9.94) | 7.06 (7.06 to 8.26) | 12.07 (8.91 to 12.07) |
 | Phase margin at N = 12 (°) | ≥ 55 | 65.6 | 66.0 | 65.4 |
 | Phase margin at N = 16 (°) | ≥ 55 | 65.7 | 64.7 | 64.7 |
-| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.15 | 3.15 | 3.08 |
+| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.15 | 3.15 | 3.10 |
 | Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.47 | |
 
 The random jitter is an estimate from the ring's impulse sensitivity function and .noise of each
@@ -236,7 +230,7 @@ temperature and supply in doc/drift.md, the model at doubled wire loads in doc/w
 in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
 every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner, vco_tune outside CI on the netlists of commit c84bb34, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle, sign-off run of commit d3259a3, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
+![Tuning curves at every corner, vco_tune outside CI on the netlists of commit c84bb34, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle, clean-clone sign-off of commit 71bda10, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
 
 ## Use
 

@@ -33,6 +33,16 @@ about 60 CPU s more and the closed decks about 20. Waiting the kick out instead 
 
 ## Measured
 
+The clean-clone `bash .ci/run` of commit 71bda10 (schematic, the same blocks and decks as commit
+c84bb34, whose loop figures it repeats to the last digit) took 4,595 s of wall time and 21,357 CPU s
+(356 CPU minutes), faults included (718 s of wall time for the four), and ended SIGNOFF PASS. The loop
+bench took 5,058, 4,249 and 5,362 CPU s of ngspice at tt, ss and ff. Its tt settling run on the whole
+deck took 3,224 CPU s for 247.8 ns (52.0 s a reference cycle) and 3,247 s of wall time, with the step
+runs at 1,334, 1,716 and 2,290 CPU s and the fallback settling runs at ss and ff at 1,990 and 2,298 CPU
+s. Bench model took 237, 375 and 351 CPU s and the spacing bench 717 CPU s. The same decks took 16 to
+28 % more CPU time than in the run of commit c84bb34, with nothing else running on the machine; the
+cause was not found. This is 3.6 times the 100 CPU minutes aimed at.
+
 The clean-clone `bash .ci/run` of commit c84bb34 (schematic, the band legs and pump on the flat
 reference, the resized ring) took 4,104 s of wall time and 18,103 CPU s (302 CPU minutes), faults
 included (691 s of wall time for the four). The loop bench took 4,253, 3,421 and 4,467 CPU s of
