@@ -83,7 +83,8 @@ while state < 2
     while vi < 51
       let vc = vi/100
       alter vvc dc = $&vc
-      * A run that stops (ngspice's "Timestep too small" at ff) is repeated once at a 2 ps step.
+      * A case that does not oscillate in order, as when ngspice stops with "Timestep too small" at ff,
+      * is run once more at a 2 ps step.
       set tries = 0
       set again = 1
       while $again > 0

@@ -105,6 +105,14 @@ end
 * A band's fine range is its span over the window divided by the step to the next band at 0.20 V.
 * A point that could not be timed holds -1 (a ring stopped or under about 0.25 GHz). Then the range
 * figures below are not printed, so that a reader of them fails, and points_missed says how many.
+let missed = 0
+let k = 0
+while k < 56
+  if fgrid[k] <= 0
+    let missed = missed + 1
+  end
+  let k = k + 1
+end
 let fmin_ghz = fgrid[0]
 let fmax_ghz = fgrid[55]
 let overlap_pct = 1000
@@ -182,21 +190,13 @@ let power_mw = -iring*vfull*1e3
 let slew_p0_ps = (t80 - t20)*1e12
 let start_ns = tstart*1e9
 
-let untimed = 0
-let k = 0
-while k < 56
-  if fgrid[k] <= 0
-    let untimed = untimed + 1
-  end
-  let k = k + 1
-end
-if untimed = 0
+if missed = 0
   echo "fmin_ghz = $&fmin_ghz"
   echo "fmax_ghz = $&fmax_ghz"
   echo "overlap_pct = $&overlap_pct"
   echo "fine_range_steps = $&fine_steps"
 else
-  echo "range figures not printed: $&untimed points could not be timed"
+  echo "range figures not printed: $&missed points could not be timed"
 end
 echo "lock_band = $&lock_band"
 echo "lock_vctrl = $&lock_vctrl"
@@ -211,14 +211,6 @@ echo "start_ns = $&start_ns"
 * highest whose ring stays at or below 8 GHz there, so ring / 8 stays within the logic's 1 GHz. A band
 * that lost either point before the count ends sets the top band to -1, because it cannot be told then.
 setplot const
-let missed = 0
-let k = 0
-while k < 56
-  if fgrid[k] <= 0
-    let missed = missed + 1
-  end
-  let k = k + 1
-end
 let top_band_8ghz = -1
 let counting = 1
 let k = 0

@@ -9,7 +9,7 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 | Bench | What it shows | Figures at tt (schematic) |
 |---|---|---|
 | vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass, each band carried on to vtop, 3 ps step, a ring too slow for the 4 ns run timed again over 16 ns | band 0 at 0.20 V 1.81 GHz, band 7 at 0.50 V 5.59 GHz, least overlap 30.4 %, least fine range 1.41 band steps, Kvco 2.35 GHz/V at 4 GHz (band 4, 0.336 V), ring 1.51 mW at 4 GHz, starts 0.34 ns after the supply ramp; band 7 at vtop (0.545 V) 5.66 GHz, so every band's ring / 8 stays within 1 GHz |
-| vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V, 3 ps step, a run that stops repeated at 2 ps | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.20 ns, and each phase rises within 0.11 ps of its eighth of a period |
+| vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V, 3 ps step, a case not in order repeated at 2 ps | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.20 ns, and each phase rises within 0.11 ps of its eighth of a period |
 | cp_currents | UP and DN currents over the output voltage at codes 30, 27 and 51 (the calibrated codes of ss, tt and ff), the matched window, charge of a 60 ps pulse pair at code 30 | code 27 (from the run's DC table): UP/DN 71.9/69.1 µA at 0.20 V, 70.7/70.8 at 0.35 V, 68.7/71.6 at 0.50 V, worst mismatch 4.1 % (code 30: 4.1 %, code 51: 5.7 %); matched within 10 % from 0.124 to 0.582 V at code 27 (0.128 to 0.580 V at code 30, 0.160 to 0.564 V at code 51), vhi 0.408 V and vtop 0.527 V inside; pair 6.18/6.18 fC, net 0.07 fC |
 | cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the code the calibration rule gives at the corner, and of the first pair after a 100 ns hold | code 27: +0.27, −0.01 and −0.27 fC a pair (+4.0, −0.1 and −4.0 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
 | preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.47 mV of vlo, 0.62 mV of vhi and 1.25 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 72.4 µW, buffer 191 µW while pre is high |

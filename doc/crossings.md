@@ -92,7 +92,8 @@ vco_tune and vco_latch were run at all four crossings on the present ring and sl
 `signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/keep3/BENCH_CROSSING`, and at tt,
 ss and ff with benches/blocks.toml (Block benches), separate runs outside CI. Both benches step at 3 ps.
 vco_tune times a ring that its 4 ns run cannot time again over 16 ns and holds -1 for a point it still
-cannot time, and then prints no range figures; a vco_latch case that stops is repeated at 2 ps. Where
+cannot time, and then prints no range figures; a vco_latch case that does not oscillate in order is
+repeated at 2 ps. Where
 vco_tune withheld its figures, the overlap and fine range below are worked from its printed 0.20 and
 0.50 V points in the same way.
 
