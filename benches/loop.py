@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: lock voltage open-loop, then the settling run and the frequency-step run at 4.0 GHz."""
+"""Loop bench: lock voltage open-loop, then the settling run and the whole-transistor run at 4.0 GHz."""
 
 import argparse
 import concurrent.futures
@@ -29,12 +29,17 @@ ICP_NOMINAL = 37
 CYCLES = 60
 JUDGED = 20
 CORRECTED = 10
-# The step run's first cycles give the count and the correction where the settling run is the
-# fallback; elsewhere two cycles in lock come before the reference step.
-STEP_CYCLE = {True: 10, False: 2}
-STEP_AFTER = 20
-FREQ_STEP = 1e-2
 START_ERROR_PS = 10.0
+# The settling run ends JUDGED cycles after the model, from the deck's own start, comes this close to
+# its settled error for good.
+SETTLED_WITHIN_PS = 0.5
+# The whole-transistor run: locked cycles, then a reference phase step and a frequency step, each
+# followed by the cycles that judge it.
+LOCKED = 10
+PHASE_STEP_PS = 10.0
+PHASE_CYCLES = 10
+FREQ_STEP = 1e-2
+FREQ_CYCLES = 10
 # The model from the intended start must settle within this over the judged cycles.
 MODEL_START_PP_PS = 2.0
 T_DIVRST = 4e-9
@@ -49,14 +54,12 @@ KICK_PROBES = ["v(xpll.vctrl)", "v(xpll.xlpf.mid)", "v(xpll.nband)", "v(xpll.pba
 KICK_NAMES = ["vctrl", "mid", "nband", "pband"]
 # The ring's start frequency is timed from here to the release.
 T_RING = 3e-9
-# Largest time step. 5 ps is 50 steps a 4 GHz cycle, but at tt the whole deck stopped with "Timestep
-# too small" after 47 ns at 5 ps, at ss the fallback deck wrote a repeated time point that the
-# waveform reader refuses, and at ff 4 ps and 5 ps stop just after the PFD is released. A run that
-# stops is repeated once at the second step.
+# Largest time step, fixed by corner. 5 ps is 50 steps a 4 GHz cycle, but at tt the whole deck stopped
+# with "Timestep too small" after 47 ns at 5 ps, at ss the event-driven deck wrote a repeated time point
+# that the waveform reader refuses, and at ff 4 ps and 5 ps stop just after the PFD is released. A run
+# that stops is repeated once at the second step.
 MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
 WINDOW = (0.20, 0.50)
-# Above this the settling run takes the fallback with the event-driven ring and dividers.
-WHOLE_LIMIT_S = 30 * 60
 RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
 
@@ -141,7 +144,7 @@ def subckt_ports(path, name):
 
 
 def probes(whole):
-    """Probes in NAMES order; the pruned fallback top has no spine tap on phase 5, so p5 stands in."""
+    """Probes in NAMES order; the pruned event-driven top has no spine tap on phase 5, so p5 stands in."""
     return PROBES if whole else [("v(xpll.p5)" if probe == "v(t1_p5)" else probe) for probe in PROBES]
 
 
@@ -166,6 +169,28 @@ def prune_phases(text, name):
         ".ends sl_spine", f".ends {name}") if name != "sl_pll" else text
 
 
+# The sampler's pins as gates only: its clock inverter (four fins a side) and the kit flop's D pin
+# (three fins a side and about 0.13 fF of its own wiring).
+SAMPLER_LOAD = """\
+* sampler as its input load, because nothing of the loop listens to its bit
+Nbbs_ckp vdd refb vdd vdd pmos_rvt l=20n nfin=4
+Nbbs_ckn vss refb vss vss nmos_rvt l=20n nfin=4
+Nbbs_dp vdd fbb vdd vdd pmos_rvt l=20n nfin=3
+Nbbs_dn vss fbb vss vss nmos_rvt l=20n nfin=3
+Cbbs_d fbb vss 0.13f
+"""
+
+
+def listeners_as_loads(top):
+    """The top level with the sampler replaced by its input load and the prescaler left out, for a
+    deck whose ring is an ideal source, so that the prescaler's load on its phase changes nothing."""
+    top, sampler = re.subn(r"(?m)^xbbs\s+vdd\s+vss\s+refb\s+fbb\s+\S+\s+sl_bbs\s*\n", SAMPLER_LOAD, top)
+    top, prescaler = re.subn(r"(?m)^xpresc\s[^\n]*\bsl_presc\s*\n", "", top)
+    if sampler != 1 or prescaler != 1:
+        raise RuntimeError("sl_pll's sampler or prescaler instance has an unexpected form")
+    return top
+
+
 def reference_source(edges, vdd):
     """PWL of a 50 % reference with 20 ps edges, rising at each time in edges (and falling between)."""
     points = [(0.0, 0.0)]
@@ -176,13 +201,47 @@ def reference_source(edges, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def reference_edges(first, count, step_cycle=None, step=0.0):
-    """Rising-edge times of the pin source: period T_REF, then T_REF / (1 + step) from step_cycle on."""
+def reference_edges(first, count, phase_at=None, phase_lead=0.0, freq_at=None, freq_step=0.0):
+    """Rising-edge times of the pin source at period T_REF. From edge phase_at on every edge comes
+    phase_lead earlier, and after edge freq_at the period is T_REF / (1 + freq_step)."""
     edges = [first]
     for k in range(1, count):
-        period = T_REF if step_cycle is None or k <= step_cycle else T_REF / (1.0 + step)
+        period = T_REF if freq_at is None or k <= freq_at else T_REF / (1.0 + freq_step)
         edges.append(edges[-1] + period)
-    return np.array(edges)
+    edges = np.array(edges)
+    if phase_at is not None:
+        if freq_at is not None and freq_at < phase_at:
+            raise ValueError("the phase step must come before the frequency step")
+        edges[phase_at:] -= phase_lead
+    return edges
+
+
+def settle_cycles(model_errors, within, judged, cycles):
+    """Cycles the settling run needs: judged cycles after the first from which every error of the
+    model lies within `within` of its settled error (the mean of its last `judged`), at most
+    `cycles`. Also returns that first cycle."""
+    errors = np.asarray(model_errors, dtype=float)
+    if errors.ndim != 1 or len(errors) != cycles or not np.all(np.isfinite(errors)):
+        raise ValueError(f"the model's errors must be {cycles} finite values")
+    if not 0 < judged <= cycles or not within > 0:
+        raise ValueError("judged must lie in 1 to cycles and within must be positive")
+    settled = float(np.mean(errors[cycles - judged:]))
+    outside = np.flatnonzero(np.abs(errors - settled) > within)
+    first = int(outside[-1]) + 1 if len(outside) else 0
+    return min(cycles, first + judged), first
+
+
+def state_before(t, vctrl, mid, fb_edges, at):
+    """vctrl and the R-C1 node 0.4 of a reference period before the first feedback edge after `at`,
+    where the pump is idle: the model's start for the cycles from that edge on."""
+    fb = np.asarray(fb_edges, dtype=float)
+    later = fb[fb > at]
+    if not len(later):
+        raise ValueError(f"no feedback edge after {at * 1e9:.3f} ns")
+    when = float(later[0] - 0.4 * T_REF)
+    if not t[0] <= when <= t[-1]:
+        raise ValueError(f"{when * 1e9:.3f} ns lies outside the waveform")
+    return {"vctrl": float(np.interp(when, t, vctrl)), "vc1": float(np.interp(when, t, mid)), "at": when}
 
 
 def ramp_kicks(at, volts, bias, r, c1, c2):
@@ -445,7 +504,6 @@ class Bench:
                 self.first_fb = float(np.polyval(np.polyfit(held, [run["fb"] for run in runs], 2), volts))
                 gain, offset = np.polyfit(points, held, 1)
                 self.vstart = float((volts - offset) / gain)
-                self.open_cpu_per_ns = float(np.mean([run["cpu"] / (run["span"] * 1e9) for run in runs]))
                 return volts
             if volts < WINDOW[0] - 0.05 and self.band > 0:
                 self.band -= 1
@@ -457,9 +515,9 @@ class Bench:
                 guess = float(np.clip(volts, 0.1, self.vdd - 0.1))
         raise RuntimeError(f"lock voltage did not converge (last estimate {guess:.3f} V)")
 
-    # fallback netlist
+    # event-driven deck
 
-    def fallback_netlist(self):
+    def event_netlist(self):
         """Cells without the ring and dividers, their event-driven stand-ins, and a top level pruned to
         what the loop can see.
 
@@ -485,7 +543,7 @@ class Bench:
         top = re.sub(r"(?m)^(xdiv2\s+\S+\s+\S+\s+)t1_p5\b", r"\1p5", top)
         if "sl_spine_p0" not in top or not re.search(r"(?m)^xdiv2\s+\S+\s+\S+\s+p5\b", top):
             raise RuntimeError("sl_pll's spine or divider instance has an unexpected form")
-        top = prune_phases(top, "sl_pll")
+        top = listeners_as_loads(prune_phases(top, "sl_pll"))
         top_path = os.path.join(self.dir, "sl_pll_event_ring.sp")
         with open(top_path, "w") as handle:
             handle.write(top)
@@ -494,40 +552,51 @@ class Bench:
         tap1 = self.spine_tap1_delay()
         with open(stand_in, "w") as handle:
             handle.write(event_blocks.ring_text(self.corner, self.band, self.vdd, self.curve, self.vlock,
-                                                RING_EDGE, phases=(0, 2, 5)))
+                                                RING_EDGE, phases=(0, 5)))
             handle.write(event_blocks.divider_text(self.corner, self.vdd, N_DIV // 2, DIVIDER_DELAY + tap1,
                                                    DIVIDER_DELAY, RING_EDGE))
-        self.note(f"fallback deck: event-driven ring at {self.vlock:.4f} V +-80 mV from the open-loop fit, "
-                  f"dividers with {DIVIDER_DELAY * 1e12:.0f} ps clock-to-output and {tap1 * 1e12:.1f} ps of "
-                  f"first spine segment; spine trunk and dummies of phase 0 only, ring phases 0, 2 "
-                  f"(prescaler) and 5 (divider) driven")
+        self.note(f"event-driven deck: ring at {self.vlock:.4f} V +-80 mV from the open-loop fit, dividers "
+                  f"with {DIVIDER_DELAY * 1e12:.0f} ps clock-to-output and {tap1 * 1e12:.1f} ps of first spine "
+                  f"segment; spine trunk and dummies of phase 0 only, ring phases 0 and 5 (divider) driven; "
+                  f"the sampler as its input load and no prescaler")
         return cells, f".include {stand_in}", top_path
 
     # runs
 
-    def aimed_reference(self, first_fb, count, step_cycle=None):
-        """Pin edges whose first compared edge after the release lies START_ERROR_PS before first_fb."""
-        first = first_fb - START_ERROR_PS * 1e-12 - self.ref_delay
+    def aimed_reference(self, first_fb, count, aim_ps, **steps):
+        """Pin edges whose first compared edge after the release lies aim_ps before first_fb, with the
+        steps of reference_edges counted from that edge."""
+        first = first_fb - aim_ps * 1e-12 - self.ref_delay
         while first - T_REF > 0.6e-9:
             first -= T_REF
-        edges = reference_edges(first, count, step_cycle, FREQ_STEP if step_cycle is not None else 0.0)
-        index = int(np.argmin(np.abs(edges + self.ref_delay - (first_fb - START_ERROR_PS * 1e-12))))
-        return edges, index
+        plain = reference_edges(first, count)
+        index = int(np.argmin(np.abs(plain + self.ref_delay - (first_fb - aim_ps * 1e-12))))
+        if "phase_at" in steps:
+            steps["phase_at"] += index
+        if "freq_at" in steps:
+            steps["freq_at"] += index
+        return reference_edges(first, count, **steps), index
 
-    def settling_run(self, name, netlist=None, extra="", top=None, first_fb=None, steps=None, kicks=None):
-        edges, index = self.aimed_reference(first_fb, CYCLES + 8)
+    def settling_deck(self, name, cycles, netlist=None, extra="", top=None, first_fb=None, steps=None,
+                      kicks=None, stop=None):
+        """The settling run from START_ERROR_PS, `cycles` reference cycles after the release, or up to
+        `stop` after the release for the deck's start alone."""
+        edges, index = self.aimed_reference(first_fb, CYCLES + 8, START_ERROR_PS)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
-        tstop = release + (CYCLES + 0.5) * T_REF
+        tstop = release + (stop if stop is not None else (cycles + 0.5) * T_REF)
         wave, cpu = self.simulate(name, self.vstart, edges, tstop, hold_release=release,
                                   netlist=netlist, extra=extra, top=top, steps=steps, kicks=kicks)
-        return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
+        return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop, "cycles": cycles}
 
-    def step_run(self, name):
-        edges, index = self.aimed_reference(self.first_fb, self.step_cycle + STEP_AFTER + 8, None)
-        step_at = index + self.step_cycle
-        edges, _ = self.aimed_reference(self.first_fb, self.step_cycle + STEP_AFTER + 8, step_at)
+    def whole_run(self, name, aim_ps):
+        """The whole loop on transistors from the lock point: LOCKED cycles, a reference phase step of
+        PHASE_STEP_PS, PHASE_CYCLES cycles, a FREQ_STEP frequency step and FREQ_CYCLES cycles."""
+        count = LOCKED + PHASE_CYCLES + FREQ_CYCLES + 8
+        edges, index = self.aimed_reference(self.first_fb, count, aim_ps, phase_at=LOCKED,
+                                            phase_lead=PHASE_STEP_PS * 1e-12, freq_at=LOCKED + PHASE_CYCLES,
+                                            freq_step=FREQ_STEP)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
-        tstop = edges[step_at + STEP_AFTER] + self.ref_delay + 0.6 * T_REF
+        tstop = edges[index + LOCKED + PHASE_CYCLES + FREQ_CYCLES] + self.ref_delay + 0.6 * T_REF
         wave, cpu = self.simulate(name, self.vstart, edges, tstop, hold_release=release)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop}
 
@@ -637,8 +706,12 @@ class Bench:
     # whole bench
 
     def run(self):
-        self.note(f"loop bench at {self.corner}: schematic, N {N_DIV}, max step "
-                  f"{MAX_STEP[self.corner][0]} ({MAX_STEP[self.corner][1]} for a run that stops)")
+        settling = "whole deck" if self.whole else "event-driven ring and dividers"
+        self.note(f"loop bench at {self.corner}: schematic, N {N_DIV}, max step {MAX_STEP[self.corner][0]} "
+                  f"({MAX_STEP[self.corner][1]} for a run that stops); runs fixed by corner: the settling run "
+                  f"({settling}, up to {CYCLES} cycles from {START_ERROR_PS:.0f} ps) and the whole-transistor "
+                  f"run from the lock point ({LOCKED} locked cycles, a {PHASE_STEP_PS:.0f} ps phase step, "
+                  f"{PHASE_CYCLES} cycles, a {FREQ_STEP * 100:.0f} % frequency step, {FREQ_CYCLES} cycles)")
         self.bias_point()
         preset = self.band
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
@@ -658,35 +731,32 @@ class Bench:
             self.note(f"lock voltage lies outside the control window {WINDOW}")
         self.reference_delay()
 
-        estimate = self.open_cpu_per_ns * (CYCLES + 2) * T_REF * 1e9
-        fallback = not self.whole and self.corner != "tt" and estimate > WHOLE_LIMIT_S
-        self.step_cycle = STEP_CYCLE[fallback]
-        self.note(f"whole settling deck estimated at {estimate / 60:.0f} CPU minutes: "
-                  + ("the settling run takes the fallback (event-driven ring and dividers)" if fallback
-                     else "the settling run is on transistors"))
-
-        params = self.model_params()
-        self.model_first(params)
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            if fallback:
-                settle = pool.submit(self.fallback_settling)
-            else:
-                settle = pool.submit(self.settling_run, "settle", first_fb=self.first_fb)
-            step = pool.submit(self.step_run, "step")
-            settle, step = settle.result(), step.result()
-        self.report(settle, step, params, fallback)
+            fitted = pool.submit(self.model_params)
+            prepared = None if self.whole else pool.submit(self.event_start)
+            params = fitted.result()
+            event = prepared.result() if prepared else None
+        aim = self.model_first(params)
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            whole = pool.submit(self.whole_run, "whole", aim * 1e12)
+            settle = pool.submit(self.settling, params, event)
+            whole, settle = whole.result(), settle.result()
+        self.report(settle, whole, params)
 
     def model_first(self, params):
         """The model from the settling run's intended start, before any closed deck: a start that
         leaves more than MODEL_START_PP_PS over the judged cycles is wrong, and the decks are not
-        run."""
+        run. Its settled error is where the whole-transistor run starts."""
         predicted = self.model_run(params, START_ERROR_PS * 1e-12, CYCLES)
         spread = measure.lock_pp_ps(predicted.error, JUDGED)
+        settled = float(np.mean(predicted.error[CYCLES - JUDGED:]))
         self.note(f"model from the intended start ({START_ERROR_PS:.1f} ps): {spread:.3f} ps peak-to-peak "
-                  f"over the last {JUDGED} of {CYCLES} cycles")
+                  f"and {settled * 1e12:.3f} ps settled over the last {JUDGED} of {CYCLES} cycles; the "
+                  f"whole-transistor run starts at that settled error")
         if not spread <= MODEL_START_PP_PS:
             raise RuntimeError(f"the model from the intended start leaves {spread:.3f} ps over the judged "
                                f"cycles, more than {MODEL_START_PP_PS} ps")
+        return settled
 
     def spine_tap1_delay(self):
         """Ring phase 5 to its spine tap 1, from the middle deck of the accepted open-loop round
@@ -699,99 +769,130 @@ class Bench:
             raise RuntimeError(f"phase 5 and its first tap have too few edges in {self.open_middle}")
         return float(np.median(delays))
 
-    def fallback_settling(self):
-        netlist, extra, top = self.fallback_netlist()
-        steps = []
+    def event_start(self):
+        """The event-driven deck, its kicks and first retimed edge, and the settling run's start on it
+        (run settle_event_start, up to the second compared edge, because the pairing of edges needs two)."""
+        netlist, extra, top = self.event_netlist()
+        steps = list(MAX_STEP[self.corner])
         kicks = self.kick_run(self.vstart, label="kick_event", netlist=netlist, extra=extra, top=top)
         wave, _ = self.simulate("open_event", self.vstart, reference_edges(1e-9, 3), OPEN_STOP,
-                                netlist=netlist, extra=extra, top=top, used=steps, kicks=kicks)
+                                netlist=netlist, extra=extra, top=top, steps=tuple(steps), used=steps,
+                                kicks=kicks)
         fb = self.edges(wave, "fb_r", after=T_FIRST)
         if len(fb) < 1:
             raise RuntimeError("no retimed feedback edge in open_event")
         self.note(f"event-driven ring: first retimed edge {fb[0] * 1e9:.4f} ns at the lock voltage")
-        # a stand-in deck that needed the second step in the open run takes it from the start
-        return self.settling_run("settle_event", netlist=netlist, extra=extra, top=top,
-                                 first_fb=float(fb[0]), steps=tuple(steps), kicks=kicks)
+        # a deck that needed the second step in the open run takes it from the start
+        deck = {"netlist": netlist, "extra": extra, "top": top, "first_fb": float(fb[0]), "kicks": kicks}
+        start = self.settling_deck("settle_event_start", 0, stop=1.7 * T_REF, steps=tuple(steps), **deck)
+        deck["steps"] = tuple(steps)
+        return deck, start
 
-    def report(self, settle, step, params, fallback):
-        settle_name = "settle_event" if fallback else "settle"
-        errors, ref_r = self.errors(settle, CYCLES)
-        wave = settle["wave"]
-        t, signals = wave
-        pin = self.edges(wave, "ref", after=settle["release"] - 0.05e-9)
-        tap = self.edges(wave, "t4_p0", after=settle["release"] - T_REF)
-        first = CYCLES - JUDGED
-        t1 = pin[CYCLES - 1]
-        t0 = t1 - JUDGED * T_REF
+    def settling(self, params, event):
+        """The settling run: the whole deck for CYCLES cycles, or the event-driven deck for as many
+        cycles as the model from that deck's own start needs to settle."""
+        if event is None:
+            return self.settling_deck("settle", CYCLES, first_fb=self.first_fb)
+        deck, start_run = event
+        errors, _ = self.errors(start_run, 2)
+        start = self.start_state(start_run, "settle_event_start")
+        predicted = self.model_run(params, errors[0], CYCLES, start=start)
+        cycles, first = settle_cycles(predicted.error, SETTLED_WITHIN_PS * 1e-12, JUDGED, CYCLES)
+        self.note(f"model from the start of run settle_event_start ({errors[0] * 1e12:.2f} ps): within "
+                  f"{SETTLED_WITHIN_PS} ps of its settled error from cycle {first} on, so run settle_event "
+                  f"makes {cycles} cycles, the last {JUDGED} judged")
+        return self.settling_deck("settle_event", cycles, **deck)
+
+    def report(self, settle, whole, params):
+        import compare  # noqa: E402
+
+        # settling run: lock
+        settle_name = "settle" if self.whole else "settle_event"
+        cycles = settle["cycles"]
+        errors, _ = self.errors(settle, cycles)
+        first = cycles - JUDGED
         lock_pp = measure.lock_pp_ps(errors, JUDGED)
-        settled = float(np.mean(errors[first:CYCLES]))
+        settled = float(np.mean(errors[first:cycles]))
         drift = measure.drift_ps_per_cycle(errors, JUDGED)
         settle_start = self.start_state(settle, settle_name)
-        step_start = self.start_state(step, "step")
-        spe = measure.spe_ps(pin[:CYCLES], tap, JUDGED)
-        on_curve = closed_curve(t, signals["vctrl"], tap, t0, t1, self.curve)
-        self.note(f"run {settle_name}: closed ring {on_curve['timed'] / 1e9:.5f} GHz at the mean vctrl "
-                  f"{on_curve['vctrl'] * 1e3:.2f} mV over the judged cycles, where the open-loop curve gives "
-                  f"{on_curve['on_curve'] / 1e9:.5f} GHz ({on_curve['offset_mhz']:+.3f} MHz)")
-        self.note(f"run {settle_name}: start error {errors[0] * 1e12:.2f} ps at the PFD, "
-                  f"{(errors[0] - settled) * 1e12:.2f} ps from the settled {settled * 1e12:.2f} ps; "
-                  f"last errors " + " ".join(f"{e * 1e12:.2f}" for e in errors[first:]))
-
-        step_errors, step_ref = self.errors(step, self.step_cycle + STEP_AFTER + 1)
-        step_pin = self.edges(step["wave"], "ref", after=step["release"] - 0.05e-9)
-        step_tap = self.edges(step["wave"], "t4_p0", after=step["release"] - T_REF)
-        self.note("run step: errors " + " ".join(f"{e * 1e12:.2f}" for e in step_errors))
-
-        if fallback:
-            count, fraction = measure.count_err(step_tap, step_pin, N_DIV, 0, CORRECTED)
-            correction = measure.correction_pct(step_errors, 0, CORRECTED, settled)
-            count_run = correction_run = "step (first ten cycles, whole loop on transistors, started in lock)"
-        else:
-            count, fraction = measure.count_err(tap, pin, N_DIV, first - 1, CYCLES - 1)
-            correction = measure.correction_pct(errors, 0, CORRECTED, settled)
-            count_run = correction_run = "settle (whole loop on transistors)"
-
-        import compare  # noqa: E402
-        # the model from the settling run's start, for its settled error beside the transistors'
-        model_settle = self.model_run(params, errors[0], CYCLES, start=settle_start)
-        model_settled = float(np.mean(model_settle.error[first:CYCLES]))
-        self.note(f"model {settle_name}: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_settle.error))
+        model_settle = self.model_run(params, errors[0], cycles, start=settle_start)
+        model_settled = float(np.mean(model_settle.error[first:cycles]))
+        agree_settle = compare.agree_pct(model_settle.error, errors)
         self.note(f"run {settle_name}: errors " + " ".join(f"{e * 1e12:.2f}" for e in errors))
-        self.note(f"settled error at the PFD over the last {JUDGED} cycles: transistors {settled * 1e12:.3f} ps "
-                  f"(run {settle_name}), model {model_settled * 1e12:.3f} ps from the same start; drift of the "
-                  f"transistors' error {drift:+.4f} ps a cycle")
-        if fallback:
-            model_phase = self.model_run(params, step_errors[0], CORRECTED + 1, start=step_start)
-            agree_phase = compare.agree_pct(model_phase.error, step_errors[:CORRECTED + 1])
-            phase_run = "step, first ten cycles"
-            self.note("model step: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_phase.error))
-        else:
-            agree_phase = compare.agree_pct(model_settle.error, errors)
-            phase_run = "settle"
-        model_step = self.model_run(params, step_errors[0], self.step_cycle + STEP_AFTER + 1, self.step_cycle,
-                                    start=step_start)
+        self.note(f"model {settle_name}: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_settle.error))
+        self.note(f"settled error at the PFD over the last {JUDGED} of {cycles} cycles: transistors "
+                  f"{settled * 1e12:.3f} ps (run {settle_name}), model {model_settled * 1e12:.3f} ps from the "
+                  f"same start; drift of the run's error {drift:+.4f} ps a cycle; model against the run "
+                  f"{agree_settle:.1f} % of its peak")
+        whole_settle = None
+        if self.whole:
+            t, signals = settle["wave"]
+            pin = self.edges(settle["wave"], "ref", after=settle["release"] - 0.05e-9)
+            tap = self.edges(settle["wave"], "t4_p0", after=settle["release"] - T_REF)
+            t0 = pin[first]
+            t1 = t0 + JUDGED * T_REF
+            whole_settle = {"spe": measure.spe_ps(pin[:cycles], tap, JUDGED),
+                            "power": measure.power_mw(t, signals["i_vdd"], self.vdd, t0, t1),
+                            "spur": measure.spur_dbc(t, signals["t4_p0"], F_REF, N_DIV * F_REF, t0, t1)}
+
+        # whole-transistor run: locked cycles, phase step, frequency step
+        total = LOCKED + PHASE_CYCLES + FREQ_CYCLES + 1
+        w_errors, w_ref = self.errors(whole, total)
+        wave = whole["wave"]
+        t, signals = wave
+        pin = self.edges(wave, "ref", after=whole["release"] - 0.05e-9)
+        tap = self.edges(wave, "t4_p0", after=whole["release"] - T_REF)
+        fb = self.edges(wave, "fb_r", after=whole["release"])
+        whole_start = self.start_state(whole, "whole")
+        locked = w_errors[:LOCKED]
+        locked_mean = float(np.mean(locked))
+        spe = measure.spe_ps(pin[:LOCKED], tap, LOCKED)
+        t0 = pin[0]
+        t1 = t0 + LOCKED * T_REF
+        on_curve = closed_curve(t, signals["vctrl"], tap, t0, t1, self.curve)
+        power = measure.power_mw(t, signals["i_vdd"], self.vdd, t0, t1)
+        spur = measure.spur_dbc(t, signals["t4_p0"], F_REF, N_DIV * F_REF, t0, t1)
+        self.note("run whole: errors " + " ".join(f"{e * 1e12:.2f}" for e in w_errors))
+        self.note(f"run whole: locked cycles {locked_mean * 1e12:.3f} ps mean and {np.ptp(locked) * 1e12:.3f} ps "
+                  f"peak-to-peak at the PFD; closed ring {on_curve['timed'] / 1e9:.5f} GHz at the mean vctrl "
+                  f"{on_curve['vctrl'] * 1e3:.2f} mV, where the open-loop curve gives "
+                  f"{on_curve['on_curve'] / 1e9:.5f} GHz ({on_curve['offset_mhz']:+.3f} MHz)")
+
+        step = LOCKED
+        count, fraction = measure.count_err(tap, pin, N_DIV, step, step + CORRECTED)
+        correction = measure.correction_pct(w_errors, step, CORRECTED, locked_mean)
+        phase_start = state_before(t, signals["vctrl"], signals["mid"], fb, w_ref[step] - 0.25 * T_REF)
+        model_phase = self.model_run(params, w_errors[step], PHASE_CYCLES + 1, start=phase_start)
+        agree_phase = compare.agree_pct(model_phase.error, w_errors[step:step + PHASE_CYCLES + 1])
+        self.note("model whole, from the phase step: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_phase.error))
+
+        jump = LOCKED + PHASE_CYCLES
+        freq_start = state_before(t, signals["vctrl"], signals["mid"], fb, w_ref[jump] - 0.25 * T_REF)
+        model_freq = self.model_run(params, w_errors[jump], FREQ_CYCLES + 1, step_cycle=0, start=freq_start)
         # vctrl half a period after each reference edge, where the pump's pulses are over
-        v_step = self.vctrl_at(step, step_ref + T_REF / 2)
-        agree_freq = compare.frequency_step_pct(model_step.vctrl_mid, v_step, self.step_cycle)
-        self.note("run step: vctrl change (mV) " + " ".join(
-            f"{1e3 * (v - v_step[self.step_cycle]):.3f}" for v in v_step[self.step_cycle:]))
-        self.note("model step: vctrl change (mV) " + " ".join(
-            f"{1e3 * (v - model_step.vctrl_mid[self.step_cycle]):.3f}" for v in model_step.vctrl_mid[self.step_cycle:]))
+        v_step = self.vctrl_at(whole, w_ref[jump:jump + FREQ_CYCLES + 1] + T_REF / 2)
+        agree_freq = compare.frequency_step_pct(model_freq.vctrl_mid, v_step, 0)
+        self.note("run whole: vctrl change after the frequency step (mV) "
+                  + " ".join(f"{1e3 * (v - v_step[0]):.3f}" for v in v_step))
+        self.note("model whole, from the frequency step: vctrl change (mV) "
+                  + " ".join(f"{1e3 * (v - model_freq.vctrl_mid[0]):.3f}" for v in model_freq.vctrl_mid))
 
-        power = spur = None
-        if not fallback:
-            power = measure.power_mw(t, signals["i_vdd"], self.vdd, t0, t1)
-            spur = measure.spur_dbc(t, signals["t4_p0"], F_REF, N_DIV * F_REF, t0, t1)
-
-        run_kind = ("schematic, ring, divide-by-2, divide-by-6/8 and prescaler event-driven, fitted at this "
-                    "corner; everything else on transistors") if fallback else "schematic, whole loop on transistors"
-        self.note(f"figures: lock_pp_ps and spe_ps from run {settle_name} ({run_kind})")
-        self.note(f"figures: count_err and correction_pct from run {count_run}")
-        self.note(f"figures: agree_phase_pct from the model against run {phase_run}; agree_freq_pct from "
-                  f"the model against run step ({FREQ_STEP * 100:.1f} % reference step after {self.step_cycle} "
-                  f"cycles, whole loop on transistors)")
-        if power is not None:
-            self.note(f"figures: power_mw and spur_dbc from run {settle_name}")
+        settle_kind = ("schematic, whole loop on transistors" if self.whole else
+                       "schematic, ring, divide-by-2 and divide-by-6/8 event-driven, fitted at this corner, the "
+                       "sampler as its input load and the prescaler left out; everything else on transistors")
+        whole_kind = "schematic, whole loop on transistors, started at the lock point"
+        self.note(f"figures: lock_pp_ps from run {settle_name} ({settle_kind}), its last {JUDGED} of {cycles} cycles")
+        self.note(f"figures: spe_ps, closed_curve_mhz, power_mw and spur_dbc from run whole ({whole_kind}), its "
+                  f"{LOCKED} locked cycles")
+        self.note(f"figures: count_err, correction_pct and agree_phase_pct from run whole, the {PHASE_CYCLES} "
+                  f"cycles after its {PHASE_STEP_PS:.0f} ps reference phase step, against the model from the "
+                  f"deck's state at the step")
+        self.note(f"figures: agree_freq_pct from run whole, the {FREQ_CYCLES} cycles after its "
+                  f"{FREQ_STEP * 100:.0f} % reference frequency step, against the model from the deck's state "
+                  f"at the step")
+        if whole_settle:
+            self.note(f"figures: settle_spe_ps, settle_power_mw and settle_spur_dbc from run settle, its last "
+                      f"{JUDGED} of {CYCLES} cycles")
         self.note(f"cpu: bench total {self.cpu_total:.0f} s of ngspice")
         print(f"lock_pp_ps = {lock_pp:.3f}")
         print(f"count_err = {count}")
@@ -800,18 +901,25 @@ class Bench:
         print(f"spe_ps = {spe:.3f}")
         print(f"agree_phase_pct = {agree_phase:.1f}")
         print(f"agree_freq_pct = {agree_freq:.1f}")
-        if power is not None:
-            print(f"power_mw = {power:.3f}")
-            print(f"spur_dbc = {spur:.2f}")
+        print(f"power_mw = {power:.3f}")
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"closed_curve_mhz = {on_curve['offset_mhz']:.3f}")
+        print(f"settle_cycles = {cycles}")
         print(f"start_err_ps = {(errors[0] - settled) * 1e12:.2f}")
         print(f"drift_ps_cycle = {drift:.4f}")
+        print(f"agree_settle_pct = {agree_settle:.1f}")
         print(f"start_freq_mhz = {settle_start['deck_mhz']:.3f}")
         print(f"start_freq_model_mhz = {settle_start['model_mhz']:.3f}")
-        print(f"step_start_freq_mhz = {step_start['deck_mhz']:.3f}")
-        print(f"step_start_freq_model_mhz = {step_start['model_mhz']:.3f}")
-        print(f"closed_curve_mhz = {on_curve['offset_mhz']:.3f}")
+        print(f"whole_start_freq_mhz = {whole_start['deck_mhz']:.3f}")
+        print(f"whole_start_freq_model_mhz = {whole_start['model_mhz']:.3f}")
         print(f"settled_err_ps = {settled * 1e12:.2f}")
         print(f"model_settled_err_ps = {model_settled * 1e12:.2f}")
+        print(f"locked_err_ps = {locked_mean * 1e12:.2f}")
+        print(f"locked_pp_ps = {np.ptp(locked) * 1e12:.3f}")
+        if whole_settle:
+            print(f"settle_spe_ps = {whole_settle['spe']:.3f}")
+            print(f"settle_power_mw = {whole_settle['power']:.3f}")
+            print(f"settle_spur_dbc = {whole_settle['spur']:.2f}")
         print(f"vlock_mv = {1e3 * self.vlock:.2f}")
         print(f"icp_code = {self.icp}")
         print(f"ngspice_cpu_s = {self.cpu_total:.0f}")
@@ -821,7 +929,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, help="band code (default: the corner's preset)")
     parser.add_argument("--whole", action="store_true",
-                        help="whole loop on transistors at every corner (no fallback)")
+                        help="settling run on the whole deck for all 60 cycles (make loop)")
     args = parser.parse_args()
     try:
         Bench(args).run()
