@@ -1,9 +1,10 @@
 Band-leg bias settling within the bias wait
 .include analog/sl_bias.sp
 
-* supply ramps over 100 ns with en tied to it; op uses the dc values, so fast is low there
+* supply ramps over 100 ns with en tied to it, fast falls 256 ns after the ramp ends (the logic's 64-cycle
+* wait); op uses the dc values, so fast is low there
 vsup vdd 0 dc {vdd} pwl(0 0 100n {vdd})
-vfast fastsrc 0 dc 0 pwl(0 0 100n {vdd} 300n {vdd} 300.02n 0)
+vfast fastsrc 0 dc 0 pwl(0 0 100n {vdd} 356n {vdd} 356.02n 0)
 rfast fastsrc fast 1k
 
 xbias vdd 0 vdd fast nbias pbias nband pband vlo vhi vtop sl_bias
@@ -40,11 +41,11 @@ echo "power_uw = $&power_op"
 * The fast_end figures are taken 5 ns after fast falls so that the switch-off step is included.
 save v(vdd) v(fast) v(nband) v(pband) v(xbias.nraw) v(xbias.praw) i(vsup)
 tran 0.1n 1.5u 0 1n
-meas tran nband_fe find v(nband) at=305n
-meas tran pband_fe find v(pband) at=305n
+meas tran nband_fe find v(nband) at=361n
+meas tran pband_fe find v(pband) at=361n
 meas tran nband_end find v(nband) at=1.5u
 meas tran pband_end find v(pband) at=1.5u
-meas tran nraw_fe find v(xbias.nraw) at=299n
+meas tran nraw_fe find v(xbias.nraw) at=355n
 meas tran ifast avg i(vsup) from=200n to=290n
 meas tran islow avg i(vsup) from=1.4u to=1.5u
 let e1 = 1000*(nband_fe-op1.nband_op)

@@ -59,7 +59,7 @@ module sl_sequencer #(
 
   localparam logic [1:0] VLO = 2'b00, VHI = 2'b01, VTOP = 2'b10;
   localparam logic [4:0] SETTLE_BAND = 5'd8, SETTLE_PRESET = 5'd24;
-  localparam logic [11:0] BIAS_WAIT = 12'd50, HOLD_DELAY = 12'd2;
+  localparam logic [11:0] BIAS_WAIT = 12'd64, HOLD_DELAY = 12'd2;
 
   // An acquisition that has not met the lock rule after 4096 cycles (16 us) counts as a loss of
   // lock, so a part released in a band that cannot hold the reference does not wait forever.

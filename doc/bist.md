@@ -11,7 +11,7 @@ inverted), which no lock point in the window can follow, and counts the cycles u
 the loss of lock. The move is taken back at the flag, or after 255 cycles without one, and the sequence
 then searches and locks again as after any loss of lock.
 
-A self-test takes 8 to 9 µs on the model. Its results stay readable until the next start. A
+A self-test takes about 9 µs on the model. Its results stay readable until the next start. A
 recalibration request or a change of N during the sweep ends the sweep early, and the counts not yet
 taken keep their old values. The sweep's state reads 14 in STATUS[11:8].
 
@@ -56,20 +56,17 @@ a day.
 
 ## Figures
 
-These are the model's, from a separate run outside CI of `python3 tb/bist_bench.py` on the loops
-generated from the fits of the schematic blocks (tests/cases/logic_loop_tt.json and the others). `make
-test` runs the same bench in every sign-off.
+These are the model's, from a separate run outside CI of
+`python3 tb/bist_bench.py --run-dir "$PWD/build/wait/bist"` on the loops generated from the fits of the
+schematic blocks (tests/cases/logic_loop_tt.json and the others), with the 64-cycle bias wait and the
+span counted over 128 cycles. `make test` runs the same bench in every sign-off.
 
 | Figure | Value | Limit |
 |---|---|---|
 | bist.items | 126 | |
-| bist.count_error | 0.75 counts | 1.5 |
+| bist.count_error | 0.93 counts | 1.5 |
 | bist.failures | 0 | 0 |
 
-These figures were taken while the span was still counted over 64 cycles. The 128-cycle span counts
-lengthen the calibration after the sweep by up to 220 reference cycles (0.88 µs), and the bench has not
-been run with them.
-
-The cycles from the band move to the flag were 6 to 9 in every run, and every run read 64 ones at
-+10 ps and none at −10 ps. The chosen bands were 3 (N = 16) and 1 (N = 12) at tt, 3 and 0 at ss, 5
-and 2 at ff.
+The self-test took 8.98 to 9.26 µs from its start to done. The cycles from the band move to the flag
+were 6 to 9 in every run, and every run read 64 ones at +10 ps and none at −10 ps. The chosen bands
+were 4 (N = 16) and 2 (N = 12) at tt, 5 and 3 at ss, 3 and 1 at ff.

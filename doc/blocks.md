@@ -14,7 +14,7 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 | cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the code the calibration rule gives at the corner, and of the first pair after a 100 ns hold | code 27: +0.27, −0.01 and −0.27 fC a pair (+4.0, −0.1 and −4.0 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
 | preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.47 mV of vlo, 0.62 mV of vhi and 1.25 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 72.4 µW, buffer 191 µW while pre is high |
 | bias_settle | nband and pband from a supply ramp, 0.2 µs bias wait | 0.065 mV and −0.150 mV from their operating point when fast falls; 53.0 µW with fast low, 507 µW while fast is high |
-| power_down | sl_bias with the band-leg loads and a pump held off on nbias and pbias, started from its operating point with en low, enabled with the 0.2 µs bias wait, powered down for 300 µs and woken with the same wait | operating point with en low converges; in power-down 15.6 nW (the pump 55.6 nW from its own supply) and every output within 0.12 mV of its rail; 72.4 µW running; on wake nband and pband within 0.5 mV of their running values 137 and 144 ns after en rises, +0.008 and −0.024 mV off when fast falls (vhi −0.69 mV from the switch-off kick), every output within 0.02 mV 1 µs later |
+| power_down | sl_bias with the band-leg loads and a pump held off on nbias and pbias, started from its operating point with en low, enabled with the 256 ns bias wait (64 reference cycles), powered down for 300 µs and woken with the same wait; at ss and −40 °C the first start only, from a 1 µs supply ramp | operating point with en low converges; in power-down 15.6 nW (the pump 55.6 nW from its own supply); 72.4 µW running; at the first start and on wake nband and pband within 0.5 mV of their running values 138 and 144 ns after en rises, 112 ns before the wait ends, +0.008 and −0.025 mV off 5 ns after fast falls (vhi −0.74 mV from the switch-off kick) |
 | div_states | divide-by-2 and 6/8 from every start state by .ic, nsel toggled in each, reset release, 5 ps step | 66 of 66 cases in the used cycle within one output period; 4.000 ns at both N, duty 49.9 %; divider clock to counter output 61.0 ps rising, 55.4 ps falling, of which the divide-by-2 30.2 ps |
 | div_toggle | divide-by-2 with the 6/8 counter as its load, 5 to 12 GHz, 5 ps step | 400.05 ps out at 5 GHz; passes up to 12 GHz, the top of the sweep |
 | div_presc | prescaler toggling, 5 ps step | 6 GHz in, 1.333 ns out; passes up to 12 GHz; input 0.215 fF |
@@ -87,19 +87,43 @@ lies 92 to 116 mV under it. The flat reference and the pump's copy branch raise 
 50 µW of the plan.
 
 The power_down bench starts sl_bias from its operating point with en low, with the ring's band-leg
-loads and a pump held off on nbias and pbias. en and fast rise together for the 0.2 µs bias wait. After
-5 µs en falls for 300 µs, long enough for nband and pband to reach their levels at the operating point,
-and then rises again with the same wait. The operating point converges at every corner after ngspice's
-gmin stepping, which the band-leg load devices need in bias_settle as well. In power-down the bias
-draws 15.6 nW at tt, 124.7 nW at ss and 3.2 nW at ff, the held-off pump draws 55.6, 408 and 3.3 nW from
-its own supply, and every output lies within 0.56 mV of its rail (nband at ss). Running, the bias draws
-72.4, 55.9 and 98.2 µW. On wake, nband and pband come within 0.5 mV of the values they held before
-power-down 144, 193 and 91 ns after en rises, so at ss they make the 200 ns wait by only 7 ns. The
-release of fast kicks pbias up and vlo and vhi down for a few nanoseconds, and 5 ns later vhi is still
-0.69, 2.59 and 0.02 mV low while nband and pband are within 0.1 mV. One microsecond after the release,
-nband and pband are within 0.08 mV and the other outputs within 0.0001 mV. The runs were made with
-`signoff sim benches/blocks.toml power_down --corner C --out build/powerdown/C` on the schematic, and
-the deck integrates with gear (failure note "Power-down bench stopped at the core's start").
+loads and a pump held off on nbias and pbias. en and fast rise together, and fast falls 256 ns later,
+which is the logic's 64-cycle bias wait from reset. After an enable the logic raises fast a cycle after
+en, so there en leads the release by 260 ns. After 5 µs en falls for 300 µs, long enough for nband and
+pband to reach their levels at the operating point, and then rises again with the same wait. For each
+start the bench prints when nband and pband last enter 0.5 mV of their running values (taken at 4.9 µs),
+counted from en rising, and the part of the wait left after that.
+
+| Corner | nband, pband within 0.5 mV, first start (ns) | The same on wake (ns) | Left of the 256 ns wait (ns) |
+|---|---|---|---|
+| tt | 137.6, 143.9 | 137.6, 143.9 | 112.1 |
+| ss | 210.7, 215.7 | 210.7, 215.7 | 40.3 |
+| ss_cold, from a 1 µs supply ramp, gear at 0.1 ns | 178.0, 170.8 | not run | 78.0 |
+| ss_cold_rc_high (R and C at 1.2), from a 1 µs supply ramp, trap at 0.1 ns | 225.5, 222.9 | not run | 30.5 |
+
+The tt and ss rows come from `signoff sim benches/blocks.toml power_down --corner C --out
+build/wait/power_down_C`, which integrates with gear at a 1 ns step (failure note "Power-down bench
+stopped at the core's start"). With the earlier 200 ns wait the same bench gave 144, 193 and 91 ns at
+tt, ss and ff, and ff has not been run with the 256 ns wait. The figure counts the last entry into
+0.5 mV, and at ss that now comes 18 to 23 ns later than with the 200 ns wait. The cause has not been
+looked into.
+
+At ss and −40 °C the operating point with en low does not converge, and the whole 306 µs cannot be run
+at a fine step, so there the deck ramps both supplies from 0 V over 1 µs with en low, puts the first
+start 100 ns after the ramp and ends at 5 µs (cold_ramp, failure note "Power-down bench stopped at ss
+and −40 °C"). Trap at 0.1 ns stops at the core's start at ss_cold, so that row is gear at 0.1 ns. Those
+two rows are the runs `signoff sim C power_down --corner ss_cold_rc_high --at trap_step=0.1n --at
+cold_ramp=1u` and `signoff sim C power_down --corner ss_cold --at gear_step=0.1n --at cold_ramp=1u`,
+with C a configuration that includes benches/crossings.toml and adds the power_down bench. The wake after
+a power-down is not shown at either crossing. Every run in this section is a separate run outside CI, on
+the schematic.
+
+In power-down the bias draws 15.6 nW at tt and 124.7 nW at ss, and the held-off pump draws 55.6 and
+408 nW from its own supply. Running, the bias draws 72.4 and 55.9 µW. In the earlier runs at ff the
+figures were 3.2 nW, 3.3 nW and 98.2 µW, and every output lay within 0.56 mV of its rail in
+power-down at the three corners (nband at ss). The release of fast kicks pbias up and vlo and vhi down for a few nanoseconds, and 5 ns later vhi is still
+0.74 mV low at tt and 2.74 mV low at ss while nband and pband are within 0.03 mV. One microsecond after
+the release nband and pband are within 0.02 mV of their running values.
 
 ## Ring at every corner
 

@@ -24,14 +24,12 @@ blocks).
 
 | Loop | vlo (V) | vhi (V) | vtop (V) | Pump window (V) | fmax (GHz) |
 |---|---|---|---|---|---|
-| tt | 0.205 | 0.408 | 0.527 | 0.118 to 0.586 | 5.76 |
-| ss | 0.237 | 0.472 | 0.476 | 0.167 to 0.518 | 5.63 |
-| ff | 0.167 | 0.333 | 0.554 | 0.087 to 0.611 | 5.30 |
+| tt | 0.210 | 0.431 | 0.545 | 0.119 to 0.586 | 5.65 |
+| ss | 0.201 | 0.413 | 0.505 | 0.153 to 0.528 | 4.84 |
+| ff | 0.221 | 0.453 | 0.569 | 0.093 to 0.619 | 6.61 |
 
-vhi lies below vtop at every corner, at ss by only 5 mV. fmax is band 7 at the window's upper edge as
-the fit bench prints it. The ff run wrote its params.json and then stopped with an iverilog error
-at its lock from power-up, before printing figures, so its fmax was taken from that params.json with model/loopcalc.py's
-evaluate, the function the fit bench prints from.
+vhi lies 92 to 116 mV below vtop. fmax is band 7 at the window's upper edge, as model/loopcalc.py's
+evaluate gives it from each loop, the function the fit bench prints from.
 
 ## Cases
 
@@ -53,51 +51,51 @@ the reference period moves by 1 %. The flag is the logic's lol output.
 
 A separate run outside CI on the loops above (model) printed these:
 
-    python3 tb/logic_bench.py --run-dir "$PWD/build/span/after"
+    python3 tb/logic_bench.py --run-dir "$PWD/build/wait/logic"
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic.failures | 3 | 0 |
+| logic.failures | 0 | 0 |
 | logic.cases | 98 | at least 6 |
 | logic.detect_cycles | 238 | 256 |
 | logic.false_flags | 0 | 0 |
-| logic.locked_cycles | 16,272 | at least 10,000 |
+| logic.locked_cycles | 16,656 | at least 10,000 |
 | logic.x_outputs | 0 | 0 |
 
-In the same run lock from power-up took 3.15 µs at tt, 3.45 µs at ss and 3.15 µs at ff, worse of
-N = 12 and 16. The same command on the logic that still counted the span over 64 cycles gave 2.27, 2.57
-and 2.27 µs, with the same figures in the table. The slowest lock of any case was 5.06 µs, at tt with
-the reference inside band 0 at N = 16, where band 0 must be counted after the search and the loop is
-released far from its lock point. That case is allowed 20 µs.
+In the same run lock from power-up took 3.20 µs at tt, 3.20 µs at ss and 3.16 µs at ff, worse of
+N = 12 and 16. The logic with the 50-cycle bias wait gave 3.15, 3.15 and 3.10 µs on the same loops, with
+the same figures in the table (the bench of the previous commit, a separate run outside CI into
+build/wait/logic_head). The slowest lock of any case was 6.95 µs, at tt with the reference inside band 0
+at N = 16, where band 0 must be counted after the search and the loop is released far from its lock
+point. That case is allowed 20 µs.
 
 The lock time is mostly counting. The steps below are the reference cycles that the logic spends in each
 (settle times in rtl/sl_sequencer.sv, count lengths in rtl/sl_count_gate.sv), and they add up to the
-3.15 µs of tt_n12_lock in the run above.
+3.20 µs of tt_n12_lock in the run above.
 
 | Step | Cycles | Time (µs) |
 |---|---|---|
-| Reset and bias wait | 57 | 0.23 |
+| Reset and bias wait | 71 | 0.28 |
 | Band search, three trials at vlo, 8 cycles of settle and 64 of count each | 228 | 0.91 |
 | Reach at vtop, 24 and 64 | 92 | 0.37 |
 | Span at vlo, 24 and 128 | 156 | 0.62 |
 | Span at vhi, 24 and 128 | 156 | 0.62 |
 | Pump code, return to vlo and release | 34 | 0.14 |
 | Acquisition, the monitor's first 64-cycle window | 65 | 0.26 |
-| Total | 788 | 3.15 |
+| Total | 802 | 3.21 |
 
 A count of band 0 after the search, or of the band below for the band choice, adds 76 cycles (0.30 µs),
-which is the 3.45 µs at ss. That leaves 0.55 µs of the 4 µs budget for an acquisition that needs more
+so such a lock takes 3.51 µs. That leaves 0.49 µs of the 4 µs budget for an acquisition that needs more
 than the monitor's first window. When the lock point lies nearer vhi, the loop is released there and
 the return to vlo (24 cycles) is skipped.
 
 ## Listed misses
 
-At ss the three preset levels sit at 0.237, 0.472 and 0.476 V, so vlo to vtop spans only 0.24 V of the
-pump's 0.167 to 0.518 V window. A band's reach from vlo to vtop then falls short, and three references
-raise cal_fail: ss_n12_band0_edge, ss_n12_band0_step0.95 and ss_n16_band3_step0.05. At ss, N = 12 lands
-in band 0, where the band-0 rule also asks for a count to spare below the target
-(doc/failures/logic-band0-edge.md). The same three fail in the same way with the span counted over 128
-cycles, because the search and the reach are counted over 64 cycles as before.
+On earlier loops, where ss put its preset levels at 0.237, 0.472 and 0.476 V, vlo to vtop spanned only
+0.24 V and three references at ss raised cal_fail (ss_n12_band0_edge, ss_n12_band0_step0.95 and
+ss_n16_band3_step0.05), because a band's reach from vlo to vtop fell short and N = 12 landed in band 0
+(doc/failures/logic-band0-edge.md). On the present loops vlo to vtop spans 0.30 V at ss, and every case
+passes in the run above.
 
 The monitor first flagged at |acc| ≥ 3 counts and took 261 to 271 cycles at N = 12 in four cases with
 acc a count on the far side of the flag. It now flags at 2.5 counts (doc/failures/logic-monitor-detect-n12.md).
