@@ -30,6 +30,20 @@ vm3 o3 vout 0
 vm4 vout o4 0
 vm5 o5 vout 0
 vm6 vout o6 0
+
+* the same at any code, for example --at pump_code=44,47
+.param pump_code = 37
+.csparam pump_code = {pump_code}
+vcx5 cx5 0 {vdd*floor(pump_code/32)}
+vcx4 cx4 0 {vdd*(floor(pump_code/16) - 2*floor(pump_code/32))}
+vcx3 cx3 0 {vdd*(floor(pump_code/8) - 2*floor(pump_code/16))}
+vcx2 cx2 0 {vdd*(floor(pump_code/4) - 2*floor(pump_code/8))}
+vcx1 cx1 0 {vdd*(floor(pump_code/2) - 2*floor(pump_code/4))}
+vcx0 cx0 0 {vdd*(pump_code - 2*floor(pump_code/2))}
+xupx vdd 0 on off off on nbias pbias cx5 cx4 cx3 cx2 cx1 cx0 o7 sl_cp
+xdnx vdd 0 off on on off nbias pbias cx5 cx4 cx3 cx2 cx1 cx0 o8 sl_cp
+vm7 o7 vout 0
+vm8 vout o8 0
 vout vout 0 0.35
 
 * PFD drive: 20 ps edges through 1 kohm, 60 ps pulses
@@ -114,11 +128,26 @@ echo "c51_mismatch_pct_max = $&mx51"
 echo "c30_mismatch_pct_max = $&mx30"
 echo "c27_mismatch_pct_max = $&mx27"
 echo "mismatch_pct_max = $&mxall"
-print v(vout) iu30 id30 mm30 iu27 id27 mm27 iu51 id51 mm51 > cp_dc_table.txt
+let iux = i(vm7)*1e6
+let idx = i(vm8)*1e6
+let mmx = 200*(iux-idx)/(iux+idx)
+let wx = abs(mmx[50,200])
+let mxx = vecmax(wx)
+echo "cx_code = $&pump_code"
+echo "cx_mismatch_pct_max = $&mxx"
+let cx_iup_ua_020 = iux[50]
+echo "cx_iup_ua_020 = $&cx_iup_ua_020"
+let cx_idn_ua_020 = idx[50]
+echo "cx_idn_ua_020 = $&cx_idn_ua_020"
+let cx_iup_ua_050 = iux[200]
+echo "cx_iup_ua_050 = $&cx_iup_ua_050"
+let cx_idn_ua_050 = idx[200]
+echo "cx_idn_ua_050 = $&cx_idn_ua_050"
+print v(vout) iu30 id30 mm30 iu27 id27 mm27 iu51 id51 mm51 iux idx mmx > cp_dc_table.txt
 
 * matched window: the span around 0.35 V where UP and DN agree within 10 %
 let vo = v(vout)
-foreach code 30 27 51
+foreach code 30 27 51 x
 let mm = abs(mm$code)
 let k = 125
 while k > 0

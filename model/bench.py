@@ -70,10 +70,13 @@ def main():
                        f"counts, icp {case['icp']} ({case['icp_a'] * 1e6:.1f} uA), crossover "
                        f"{case['fc'] / 1e6:.2f} MHz, bandwidth {case['bw'] / 1e6:.2f} MHz, margin "
                        f"{case['pm']:.1f} deg; {steps}")
+        runs = "; ".join(f"R and C x{params['spread'][tag]['rscale']} from {params['spread'][tag]['runs']}"
+                         for tag in sorted(params["spread"]))
         bench.note(f"figures below: model, fitted at {corner} on the schematic blocks; fmin, fmax and "
                    f"overlap from runs ring_b0 to ring_b7 inside the window of run pump_dc; bandwidth and "
-                   f"margin from those runs with pump_dc and bias, worst over R and C at 0.8 and 1.2, the "
-                   f"span counted one either way and the pump code one step either way")
+                   f"margin worst over R and C at 0.8 and 1.2 with the ring's tables at each ({runs}), "
+                   f"pump_dc's current scaled as 1/R, vlo and vhi of run bias held, the span counted one "
+                   f"either way and the pump code one step either way")
         if lock:
             bench.note(f"lock from power-up (model around rtl/, C1 at 0 V): {lock[12]:.3f} us at N = 12, "
                        f"{lock[16]:.3f} us at N = 16")

@@ -15,7 +15,7 @@ import numpy as np
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 BANDS = range(8)
-PARTS = ("ring", "pump", "pfd", "delays", "bias")
+PARTS = ("ring", "pump", "pfd", "delays", "bias", "spread")
 # the charge run through the PFD needs the loop's lock voltage, so only the loop bench asks for it
 LOOP_PARTS = ("charge",)
 
@@ -56,6 +56,9 @@ RING_MEASURE = 0.8e-9
 # A ring deck that stops with "Timestep too small" (band 5 at ff with the eight-fin spine inputs) is
 # run once more at the second step.
 RING_STEPS = ("4p", "3p")
+
+# R and C shares of nominal at which the passive spread takes the ring's tables, both together
+SPREAD = (0.8, 1.2)
 
 # A cold run of the TSPC dividers needs a finer step than the other corners.
 DIV_STEP = {"tt": "2p", "ss": "2p", "ff": "1p"}
@@ -259,14 +262,22 @@ class Fit:
             self.log.write(text + "\n")
             self.log.flush()
 
-    def deck(self, title, body, control):
+    def deck(self, title, body, control, share=None):
+        # The pairing's scales follow the header's and are echoed back, because which of two .param lines of a
+        # name wins depends on the deck around them.
+        passives, readback = [], []
+        if share is not None:
+            passives = [f".param rscale={share} cscale={share}"]
+            body += "\n.csparam run_rscale = {rscale}\n.csparam run_cscale = {cscale}"
+            readback = ['echo "run_rscale = $&run_rscale"', 'echo "run_cscale = $&run_cscale"']
         return "\n".join([
-            f"* {title} at {self.corner}",
+            f"* {title} at {self.corner}" + (f", R and C x{share}" if share is not None else ""),
             f".include {self.header}",
+            *passives,
             f".include {self.netlist}",
             "", body, "",
             ".option klu rshunt=1e9",
-            ".control", control, ".endc", ".end", ""])
+            ".control", control, *readback, ".endc", ".end", ""])
 
     def simulate(self, name, text):
         """Run one deck in its own folder; fails on a bad exit or a failure in the log."""
@@ -614,7 +625,10 @@ class Fit:
     def ring_points(self, window):
         return list(np.linspace(window[0], window[1], RING_POINTS))
 
-    def ring_band(self, band, points):
+    def ring_band(self, band, points, share=None):
+        """Ring frequency at each point. At a pairing of R and C (share) a point that gives too few
+        periods is returned as None, because a band may stop or crawl there; at the corner's own R and C
+        it fails."""
         times, starts, pwl = [], [], []
         now = 0.0
         for k, volts in enumerate(points):
@@ -653,18 +667,23 @@ class Fit:
             *[f"Cw_{net} {net} 0 {WIRE}" for net in ("nbias", "pbias", "vlo", "vhi")],
             "* kick the ring out of its balanced operating point",
             f".ic v(p0)={self.vdd} v(p4)=0"]
-        name = f"ring_b{band}"
+        name = f"ring_{share_tag(share)}_b{band}" if share is not None else f"ring_b{band}"
         for attempt, step in enumerate(RING_STEPS):
             control = "\n".join([f"tran 1p {now:.5e} 0 {step}",
-                                 f"wrdata ring_b{band}.txt " + " ".join(f"v({net})" for net in phases)])
+                                 f"wrdata {name}.txt " + " ".join(f"v({net})" for net in phases)])
             try:
-                folder, _ = self.simulate(name, self.deck(f"Ring band {band} over the control window",
-                                                          "\n".join(lines), control))
+                folder, text = self.simulate(name, self.deck(f"Ring band {band} over the control window",
+                                                             "\n".join(lines), control, share))
                 break
             except FitError as stopped:
                 if "timestep too small" not in str(stopped).lower() or attempt + 1 == len(RING_STEPS):
                     raise
                 self.note(f"{name} stopped at a {step} step; run again at {RING_STEPS[attempt + 1]}")
+        if share is not None:
+            found = read_figures(text, ["run_rscale", "run_cscale"], name)
+            if any(abs(value - share) > 1e-9 for value in found.values()):
+                raise FitError(f"{name}: the run took rscale {found['run_rscale']} and cscale "
+                               f"{found['run_cscale']}, not {share}")
         t, waves = read_wave(os.path.join(folder, f"{name}.txt"), len(phases))
         edges = [crossings(t, wave, self.vdd / 2) for wave in waves]
         freqs = []
@@ -677,8 +696,11 @@ class Fit:
                     periods += len(inside) - 1
                     spans += inside[-1] - inside[0]
             if periods < RING_PERIODS:
-                raise FitError(f"{name}: the ring gave {periods} whole periods at {volts:.3f} V")
-            freqs.append(periods / spans)
+                if share is None:
+                    raise FitError(f"{name}: the ring gave {periods} whole periods at {volts:.3f} V")
+                freqs.append(None)
+            else:
+                freqs.append(periods / spans)
         return freqs
 
     # whole fit
@@ -727,6 +749,18 @@ class Fit:
                 self.note("ring: no pump run, so the points span 0.20 to 0.50 V")
             for band in bands:
                 tasks[f"ring_b{band}"] = (lambda band=band: self.ring_band(band, points))
+        pairings = []
+        if "spread" in parts:
+            if "ring" not in parts:
+                raise FitError("spread: the ring fit must run with it")
+            own = (self.conditions["rscale"], self.conditions["cscale"])
+            for share in SPREAD:
+                if own == (share, share):
+                    continue
+                pairings.append(share)
+                for band in bands:
+                    tasks[f"ring_{share_tag(share)}_b{band}"] = (
+                        lambda band=band, share=share: self.ring_band(band, points, share))
         if "pump" in parts:
             tasks["pump_pair"] = self.pump_pair
         if "pfd" in parts:
@@ -747,6 +781,30 @@ class Fit:
                 self.note(f"ring band {band} (run ring_b{band}): "
                           + " ".join(f"{f / 1e9:.4f}" for f in freqs)
                           + f" GHz at {' '.join(f'{p:.3f}' for p in points)} V")
+        if "spread" in parts:
+            params["spread"] = {}
+            for share in SPREAD:
+                tag = share_tag(share)
+                if share in pairings:
+                    table = {str(band): spread_table(points, done[f"ring_{tag}_b{band}"]) for band in bands}
+                    runs = f"ring_{tag}_b{min(bands)} to ring_{tag}_b{max(bands)}"
+                else:
+                    table = json.loads(json.dumps(params["ring"]["bands"]))
+                    runs = f"ring_b{min(bands)} to ring_b{max(bands)}, the corner's own"
+                params["spread"][tag] = {"rscale": share, "cscale": share, "runs": runs, "bands": table}
+                if share not in pairings:
+                    self.note(f"ring at R and C x{share}: {runs}")
+                    continue
+                for band in bands:
+                    entry = table[str(band)]
+                    if "stopped" in entry:
+                        where = " ".join(f"{volts:.3f}" for volts in entry["stopped"])
+                        self.note(f"ring band {band} at R and C x{share} (run ring_{tag}_b{band}): marked stopped, "
+                                  f"too few periods to time at {where} V (stopped, or too slow for the point's "
+                                  f"window), so no calibration may end in it")
+                    else:
+                        self.note(f"ring band {band} at R and C x{share} (run ring_{tag}_b{band}): "
+                                  + " ".join(f"{f / 1e9:.4f}" for f in entry["f"]) + " GHz")
         if "pump" in parts:
             params["pump"]["q_pair"] = list(np.interp(TABLE_POINTS, PAIR_POINTS, done["pump_pair"]))
         if "pfd" in parts:
@@ -771,6 +829,21 @@ class Fit:
         self.note("cpu of the runs: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in self.runs.items()))
         self.note(f"parameters written to {path}")
         return params
+
+
+def share_tag(share):
+    """Name of a pairing of R and C in run names and in the parameters, rc08 for 0.8."""
+    return f"rc{round(10 * share):02d}"
+
+
+def spread_table(points, freqs):
+    """A band's table at a pairing: its frequencies, or the points where it gave too few periods."""
+    if len(points) != len(freqs):
+        raise FitError(f"spread: {len(freqs)} frequencies for {len(points)} points")
+    stopped = [float(volts) for volts, f in zip(points, freqs) if f is None]
+    if stopped:
+        return {"v": [float(p) for p in points], "stopped": stopped}
+    return {"v": [float(p) for p in points], "f": [float(f) for f in freqs]}
 
 
 def charge_figures(offsets, charge):

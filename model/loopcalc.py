@@ -19,10 +19,11 @@ BW_LIMITS = (6e6, 14e6)
 
 # icp x span / N, with the span in counts of 32 ns, so a span counted over 64 ns takes 2 x N x k. The
 # nominal loop (Icp/N = 5.8 uA on a 2.5 uA unit, Kvco = 1.7 GHz/V counted over vhi - vlo = 2.5 uA x
-# 80 kohm for 32 ns) gives 25.24. 25.0 centres the calibrated bandwidth in 6 to 14 MHz over the
-# corners, both N, R and C and the span and code quanta (7.1 to 12.1 MHz on fit runs at tt, ss and ff
-# of the schematic blocks with the band legs and pump on the flat reference).
-K_GAIN = 25.0
+# 80 kohm for 32 ns) gives 25.24. With the ring's tables at each R and C, 25.0 left ss at N = 12 with R
+# at 0.8 and C at 1.2 at 5.72 MHz (doc/failures/model-spread-bw12-ss.md); 27.0 gives 6.48 to 11.73 MHz
+# at N = 12 and 7.75 to 11.12 MHz at N = 16 over the corners, R and C and the quanta on the same fits.
+# The logic's K_RESET holds the same k.
+K_GAIN = 27.0
 
 
 class ParamsError(ValueError):
@@ -72,15 +73,30 @@ def series(params, dotted, length=None):
 class Ring:
     """Per-band tuning curves. Between measured points a local quadratic through the three
     nearest points is used, because one quadratic over the whole window misses the flat foot
-    of the curve at its low end."""
+    of the curve at its low end.
 
-    def __init__(self, params, bands=range(8)):
+    A pairing's tables (root spread.rc08 or spread.rc12) may mark a band stopped, with the points
+    where it gave too few periods in place of its frequencies; the corner's own tables may not."""
+
+    def __init__(self, params, bands=range(8), root="ring", stopped_ok=False):
         self.tables = {}
+        self.stopped = {}
         for band in bands:
-            v = series(params, f"ring.bands.{band}.v")
-            f = series(params, f"ring.bands.{band}.f", len(v))
+            entry = f"{root}.bands.{band}"
+            v = series(params, f"{entry}.v")
             if len(v) < 3 or np.any(np.diff(v) <= 0):
-                raise ParamsError(f"ring.bands.{band}.v needs three or more rising points")
+                raise ParamsError(f"{entry}.v needs three or more rising points")
+            if isinstance(need(params, entry), dict) and "stopped" in need(params, entry):
+                if not stopped_ok:
+                    raise ParamsError(f"{entry} is marked stopped, and these tables must run at every point")
+                if "f" in need(params, entry):
+                    raise ParamsError(f"{entry} holds both frequencies and stopped points")
+                where = np.asarray(need(params, f"{entry}.stopped"), dtype=float)
+                if where.ndim != 1 or len(where) == 0 or not np.all(np.isin(where, v)):
+                    raise ParamsError(f"{entry}.stopped is not a list of the table's points")
+                self.stopped[band] = [float(volts) for volts in where]
+                continue
+            f = series(params, f"{entry}.f", len(v))
             self.tables[band] = (v, f)
 
     def piece(self, band, volts):
@@ -96,6 +112,8 @@ class Ring:
         return [np.polyfit(v[k:k + 3], f[k:k + 3], 2) for k in range(len(v) - 2)]
 
     def _local(self, band, volts):
+        if band in self.stopped:
+            raise CalibrationError(f"band {band} stops at {' '.join(f'{x:.3f}' for x in self.stopped[band])} V")
         v, f = self.tables[band]
         k = self.piece(band, volts)
         return np.polyfit(v[k:k + 3], f[k:k + 3], 2)
@@ -145,12 +163,25 @@ def count(frequency):
 
 
 def choose_band(ring, n, vlo, scale=1.0):
-    """Highest band whose frequency at vlo, times scale, lies at least one count below the target."""
+    """The band search: one bit a trial from the top, each kept when the band's frequency at vlo, times
+    scale, lies at least one count below the target. On rising bands that is the highest such band.
+
+    A stopped ring counts nothing, so the search keeps a stopped band's bit as it would in the logic;
+    a search that ends in a stopped band cannot lock there and fails."""
     limit = n * F_REF - 1 / COUNT_GATE
-    fitting = [band for band in range(8) if scale * ring.frequency(band, vlo) <= limit]
-    if not fitting:
+
+    def below(band):
+        return band in ring.stopped or scale * ring.frequency(band, vlo) <= limit
+
+    kept = 0
+    for bit in (4, 2, 1):
+        if below(kept | bit):
+            kept |= bit
+    if not below(kept):
         raise CalibrationError(f"no band lies a count below {n * F_REF / 1e9:.2f} GHz at vlo")
-    return max(fitting)
+    if kept in ring.stopped:
+        raise CalibrationError(f"the band search at N = {n} ends in band {kept}, which stops")
+    return kept
 
 
 def icp_code(n, span):
@@ -265,6 +296,20 @@ def rows(cases, n):
             f"pm{n}_deg": worst_margin([case["pm"] for case in chosen])}
 
 
+def spread_rings(params):
+    """The ring's tables at R and C of 0.8 and 1.2 of nominal, by share. The ring's frequency follows
+    R through the reference; its capacitors only set how fast the bias settles, so a table at R and C
+    together serves either C."""
+    rings = {}
+    for share in SPREAD:
+        tag = f"rc{round(10 * share):02d}"
+        for scale in ("rscale", "cscale"):
+            if abs(number(params, f"spread.{tag}.{scale}") - share) > 1e-9:
+                raise ParamsError(f"spread.{tag}.{scale} is not {share}")
+        rings[share] = Ring(params, root=f"spread.{tag}", stopped_ok=True)
+    return rings
+
+
 def evaluate(params):
     """Every figure of the model bench, with the calibration behind each case."""
     window = series(params, "window", 2)
@@ -280,21 +325,22 @@ def evaluate(params):
     f_ref = number(params, "f_ref")
     if abs(f_ref - F_REF) > 1:
         raise ParamsError(f"f_ref of {f_ref} Hz; the calibration counts assume 250 MHz")
-    ring = Ring(params)
-    fmin, fmax, overlap = tuning_range(ring, window)
+    fmin, fmax, overlap = tuning_range(Ring(params), window)
     figures = {"fmin_ghz": fmin / 1e9, "fmax_ghz": fmax / 1e9, "overlap_pct": overlap}
+    rings = spread_rings(params)
     cases = []
     for n in DIVIDERS:
-        band = choose_band(ring, n, vlo)
-        vlock = ring.lock_voltage(band, n * F_REF, window)
-        kvco = ring.gain(band, vlock)
         for r_share in SPREAD:
-            # R and C spread over 0.8 to 1.2 of nominal whatever the corner's own scale. The replica
-            # resistor follows R, so vhi moves away from vlo with it.
+            # R and C spread over 0.8 to 1.2 of nominal whatever the corner's own scale. The flat
+            # reference's current goes as 1/R, so vlo and vhi hold while the pump's unit current moves.
+            ring = rings[r_share]
             r_move = r_share / rscale
-            span = count(ring.frequency(band, vlo + r_move * (vhi - vlo))) - count(ring.frequency(band, vlo))
+            band = choose_band(ring, n, vlo)
+            vlock = ring.lock_voltage(band, n * F_REF, window)
+            kvco = ring.gain(band, vlock)
+            span = count(ring.frequency(band, vhi)) - count(ring.frequency(band, vlo))
             for quantum, icp in quantum_codes(n, span).items():
-                current = pump_current(params, icp, vlock)
+                current = pump_current(params, icp, vlock) / r_move
                 for c_share in SPREAD:
                     c_move = c_share / cscale
                     bw, pm, fc = loop_figures(current, kvco, r * r_move, c1 * c_move, c2 * c_move, n)

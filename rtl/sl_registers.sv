@@ -61,10 +61,10 @@ module sl_registers (
   // k belongs to a span counted over 64 reference cycles, although the logic counts it over 128 and
   // doubles k in the gain code. At the nominal loop that 64-cycle span from vlo to vhi is 1.7 GHz/V x
   // 2.5 uA x 80 kohm over 32 ns of the ring divided by 8, 10.88 counts, and icp 37 at N = 16 then needs
-  // k = 37 x 10.88 / 16 = 25.16. With the band legs and pump on the flat reference, 25.0 centres the
+  // k = 37 x 10.88 / 16 = 25.16. With the ring's curve at each passive pairing, 27.0 keeps the
   // calibrated bandwidth in 6 to 14 MHz over the corners, both N, R and C and the quanta (the model's
-  // loop calculation on fits of the schematic blocks), held in sixteenths as 400.
-  localparam logic [9:0] K_RESET = 10'd400;
+  // loop calculation on fits of the schematic blocks), held in sixteenths as 432.
+  localparam logic [9:0] K_RESET = 10'd432;
 
   // One count (31.25 MHz) is the widest margin that a fine range of 1.25 band steps leaves on both
   // sides at ss.

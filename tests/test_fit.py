@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import stat
 import sys
 
@@ -202,3 +203,103 @@ def test_charge_run_needs_its_operating_point(tmp_path, volts, width):
     bench.volts, bench.ref_width = volts, width
     with pytest.raises(fit.FitError):
         bench.charge()
+
+
+# ring tables at the pairings of R and C
+
+def fake_ring(bench, tmp_path, frequency):
+    """bench.simulate that writes eight phases at frequency (0 for a stopped ring) and keeps each deck."""
+    decks = {}
+
+    def simulate(name, text):
+        decks[name] = text
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        stop = float(re.search(r"tran 1p (\S+)", text).group(1))
+        t = np.arange(0, stop, 2e-12)
+        half = bench.vdd / 2
+        columns = []
+        for k in range(8):
+            wave = half + 0.9 * half * np.sin(2 * np.pi * frequency(name) * t - k * np.pi / 4)
+            columns += [t, wave]
+        np.savetxt(folder / f"{name}.txt", np.column_stack(columns))
+        share = re.search(r"^\.param rscale=(\S+) cscale=(\S+)$", text, re.M)
+        return str(folder), (f"run_rscale = {share.group(1)}\nrun_cscale = {share.group(2)}\n" if share else "")
+    bench.simulate = simulate
+    return decks
+
+
+def ring_bench(tmp_path, corner):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(BIAS_OLD + ".subckt sl_vco vdd vss vctrl nband pband band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 "
+                       "p7\n.ends\n")
+    return fit.Fit(corner, tmp_path / "run", "header.sp", str(netlist))
+
+
+def test_ring_band_times_a_known_ring(tmp_path):
+    bench = ring_bench(tmp_path, "tt")
+    fake_ring(bench, tmp_path, lambda name: 3.2e9)
+    freqs = bench.ring_band(2, [0.2, 0.3, 0.4])
+    assert freqs == pytest.approx([3.2e9] * 3, rel=1e-3)
+
+
+def test_stopped_ring_is_marked_at_a_pairing_and_fails_at_the_corner(tmp_path):
+    bench = ring_bench(tmp_path, "ff")
+    decks = fake_ring(bench, tmp_path, lambda name: 0.0)
+    assert bench.ring_band(0, [0.2, 0.3, 0.4], share=1.2) == [None, None, None]
+    assert ".param rscale=1.2 cscale=1.2" in decks["ring_rc12_b0"]
+    with pytest.raises(fit.FitError, match="ring_b0: the ring gave 0 whole periods"):
+        bench.ring_band(0, [0.2, 0.3, 0.4])
+
+
+def test_pairing_overrides_the_header_before_the_cells(tmp_path):
+    bench = ring_bench(tmp_path, "tt")
+    lines = bench.deck("Ring", "* body", "op", share=0.8).splitlines()
+    assert lines[1:4] == [".include header.sp", ".param rscale=0.8 cscale=0.8", f".include {bench.netlist}"]
+    assert 'echo "run_rscale = $&run_rscale"' in lines
+    assert not any(line.startswith(".param") for line in bench.deck("Ring", "* body", "op").splitlines())
+
+
+def test_pairing_run_that_kept_the_header_values_fails(tmp_path):
+    bench = ring_bench(tmp_path, "tt")
+    fake_ring(bench, tmp_path, lambda name: 3.2e9)
+    simulate = bench.simulate
+    bench.simulate = lambda name, text: (simulate(name, text)[0], "run_rscale = 1.0\nrun_cscale = 1.0\n")
+    with pytest.raises(fit.FitError, match="took rscale 1.0 and cscale 1.0, not 0.8"):
+        bench.ring_band(2, [0.2, 0.3, 0.4], share=0.8)
+    bench.simulate = lambda name, text: (simulate(name, text)[0], "run_rscale = 0.8\n")
+    with pytest.raises(fit.FitError, match="no value printed for run_cscale"):
+        bench.ring_band(2, [0.2, 0.3, 0.4], share=0.8)
+
+
+@pytest.mark.parametrize("corner, runs", [("ff", ["rc12"]), ("ss", ["rc08"]), ("tt", ["rc08", "rc12"])])
+def test_spread_reuses_the_corner_own_runs(tmp_path, corner, runs):
+    bench = ring_bench(tmp_path, corner)
+    # band 0 stops at R and C x1.2, every other band and pairing runs
+    decks = fake_ring(bench, tmp_path, lambda name: 0.0 if name == "ring_rc12_b0" else 4e9)
+    params = bench.run(["ring", "spread"], [0, 1, 2])
+    assert sorted(decks) == sorted([f"ring_b{band}" for band in range(3)]
+                                   + [f"ring_{tag}_b{band}" for tag in runs for band in range(3)])
+    for tag, share in (("rc08", 0.8), ("rc12", 1.2)):
+        table = params["spread"][tag]
+        assert (table["rscale"], table["cscale"]) == (share, share)
+        assert ("corner's own" in table["runs"]) == (tag not in runs)
+    stopped = params["spread"]["rc12"]["bands"]["0"]
+    if "rc12" in runs:
+        assert stopped == {"v": params["ring"]["bands"]["0"]["v"], "stopped": stopped["v"]}
+    else:
+        assert stopped == params["ring"]["bands"]["0"]
+    assert params["spread"]["rc08"]["bands"]["1"]["f"] == pytest.approx([4e9] * 6, rel=1e-3)
+
+
+def test_spread_needs_the_ring_fit(tmp_path):
+    with pytest.raises(fit.FitError, match="spread: the ring fit"):
+        ring_bench(tmp_path, "tt").run(["spread"], [0])
+
+
+def test_spread_table_known_and_garbled():
+    assert fit.share_tag(0.8) == "rc08" and fit.share_tag(1.2) == "rc12"
+    assert fit.spread_table([0.1, 0.2, 0.3], [None, 2e9, 3e9]) == {"v": [0.1, 0.2, 0.3], "stopped": [0.1]}
+    assert fit.spread_table([0.1, 0.2, 0.3], [1e9, 2e9, 3e9]) == {"v": [0.1, 0.2, 0.3], "f": [1e9, 2e9, 3e9]}
+    with pytest.raises(fit.FitError, match="2 frequencies for 3 points"):
+        fit.spread_table([0.1, 0.2, 0.3], [1e9, 2e9])

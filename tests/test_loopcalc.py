@@ -25,6 +25,12 @@ def linear_params():
     return loopcalc.load(CASES / "fit_params_linear.json")
 
 
+def spread_params():
+    """The linear loop with its ring's tables at R and C of 0.8 (0.3 GHz up) and 1.2 (0.3 GHz down,
+    band 0 stopped)."""
+    return loopcalc.load(CASES / "fit_params_spread.json")
+
+
 def table_params(frequencies_at_vlo, frequencies_at_vhi, vlo=0.2, vhi=0.5):
     """Straight bands through two points, three table points each."""
     bands = {}
@@ -171,50 +177,120 @@ def test_codes_one_count_and_one_step_either_way():
 
 
 def test_calibrated_loop_of_a_linear_ring():
-    figures, cases = loopcalc.evaluate(linear_params())
+    figures, cases = loopcalc.evaluate(spread_params())
     nominal = {(case["n"], case["r_share"], case["c_share"]): case for case in cases if case["quantum"] == "span"}
+
+    # R x 0.8 takes the ring 0.3 GHz above the corner's. At N = 16 band 3 runs at 3.9 GHz at vlo and 4.3 GHz
+    # at vhi, 249 and 275 counts over 64 ns, so the span is 26 and icp = round(2 x 16 x 22.2 / 26) = 27.
+    # Locked at 0.25 V. The unit current goes as 1/R: 27 x 2.5 uA / 0.8 = 84.375 uA.
+    n16 = nominal[16, 0.8, 0.8]
+    assert (n16["band"], n16["vlock"], n16["kvco"]) == (3, pytest.approx(0.25, abs=1e-9), pytest.approx(2e9))
+    assert (n16["span"], n16["icp"], n16["icp_a"]) == (26, 27, pytest.approx(84.375e-6))
+    # R x 1.2, 0.3 GHz below: the search keeps band 4 (3.7 GHz at vlo), 4.0 GHz at 0.35 V. vhi - vlo holds, so
+    # the span is 236 to 262, again 26, and 27 x 2.5 uA / 1.2 = 56.25 uA.
     n16 = nominal[16, 1.2, 1.2]
-    assert (n16["band"], n16["vlock"], n16["kvco"]) == (3, pytest.approx(0.4, abs=1e-9), pytest.approx(2e9))
-    n12 = nominal[12, 1.2, 1.2]
-    assert (n12["band"], n12["vlock"]) == (1, pytest.approx(0.3, abs=1e-9))
-    # R x 0.8: vhi moves to 0.36 V, where band 3 runs at 3.92 GHz against 3.60 GHz at vlo. Over 64 ns that
-    # counts 250 and 230, and icp = round(2 x 16 x 22.2 / 20) = 36. R x 1.2 puts vhi at 0.44 V (4.08 GHz,
-    # 261 counts), so the span is 31 and icp 23.
-    assert (nominal[16, 0.8, 0.8]["span"], nominal[16, 0.8, 0.8]["icp"]) == (20, 36)
-    assert (nominal[16, 1.2, 0.8]["span"], nominal[16, 1.2, 0.8]["icp"]) == (31, 23)
-    assert nominal[16, 0.8, 0.8]["icp_a"] == pytest.approx(90e-6)
+    assert (n16["band"], n16["vlock"]) == (4, pytest.approx(0.35, abs=1e-9))
+    assert (n16["span"], n16["icp"], n16["icp_a"]) == (26, 27, pytest.approx(56.25e-6))
+    # N = 12: band 0 (2.7 GHz) at R x 0.8 and band 2 (2.9 GHz) at R x 1.2, where band 0 stops and is skipped
+    assert (nominal[12, 0.8, 0.8]["band"], nominal[12, 1.2, 1.2]["band"]) == (0, 2)
+    assert (nominal[12, 0.8, 0.8]["icp"], nominal[12, 1.2, 1.2]["icp_a"]) == (20, pytest.approx(20 * 2.5e-6 / 1.2))
 
-    # Worked apart at N = 16, Kvco 2 GHz/V, delay 2 ns. R x 0.8 with C x 1.2 is the lowest bandwidth and so
-    # the nearest the 6 MHz edge: icp 36 (90 uA), R 3.2 kohm, C1 48 pF, C2 1.2 pF give 8.23 MHz. R and C
-    # x 0.8 (90 uA, 3.2 kohm, 32 pF, 0.8 pF) give the least margin, 65.6 deg.
-    bw16, _, _ = third_order(90e-6, 2e9, 3.2e3, 48e-12, 1.2e-12, 16, 2e-9)
-    _, pm16, _ = third_order(90e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
-    assert bw16 == pytest.approx(8.23e6, rel=2e-3)
-    assert pm16 == pytest.approx(65.6, abs=0.05)
-    assert nominal[16, 0.8, 1.2]["bw"] == pytest.approx(bw16, rel=1e-3)
-    assert nominal[16, 0.8, 0.8]["pm"] == pytest.approx(pm16, abs=0.05)
+    # Worked apart at Kvco 2 GHz/V and a 2 ns delay: 84.375 uA, 3.2 kohm, 48 pF and 1.2 pF give 7.672 MHz at
+    # N = 16, the same as 56.25 uA, 4.8 kohm, 32 pF and 0.8 pF, because icp x R and R x C are equal.
+    bw, _, _ = third_order(84.375e-6, 2e9, 3.2e3, 48e-12, 1.2e-12, 16, 2e-9)
+    assert bw == pytest.approx(7.672e6, rel=1e-3)
+    assert nominal[16, 0.8, 1.2]["bw"] == pytest.approx(bw, rel=1e-3)
+    assert nominal[16, 1.2, 0.8]["bw"] == pytest.approx(bw, rel=1e-3)
+    _, margin, _ = third_order(84.375e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
+    assert nominal[16, 0.8, 0.8]["pm"] == pytest.approx(margin, abs=0.05)
 
-    # The lowest bandwidth is R x 1.2 and C x 0.8 with the span one count long (32), where the code falls
-    # to 22 (55 uA): 7.49 MHz. R x 0.8 with the span one count long (21) gives 34 (85 uA) and, with C x
-    # 0.8, the least margin, 65.3 deg. One count short (19) gives 37 (92.5 uA) and the highest, 8.62 MHz.
-    low, _, _ = third_order(55e-6, 2e9, 4.8e3, 32e-12, 0.8e-12, 16, 2e-9)
-    _, margin, _ = third_order(85e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
-    high, _, _ = third_order(92.5e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
-    assert (low, margin, high) == (pytest.approx(7.49e6, rel=2e-3), pytest.approx(65.3, abs=0.05),
-                                   pytest.approx(8.62e6, rel=2e-3))
+    # The lowest bandwidth at N = 16 is the span one count long (27, code 26) at R x 0.8 and C x 1.2:
+    # 26 x 2.5 uA / 0.8 = 81.25 uA. One count short (25, code 28) with R and C x 0.8 is the highest.
+    low, _, _ = third_order(81.25e-6, 2e9, 3.2e3, 48e-12, 1.2e-12, 16, 2e-9)
+    high, _, _ = third_order(87.5e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 16, 2e-9)
     assert figures["bw16_min_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
     assert figures["bw16_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
     assert figures["bw16_max_mhz"] == pytest.approx(high / 1e6, rel=1e-3)
-    assert figures["pm16_deg"] == pytest.approx(margin, abs=0.05)
 
-    # N = 12 has band 1 at 0.3 V (2.8 GHz at vlo). R x 0.8 spans 179 to 199 counts, where round(2 x 12 x
-    # 22.2 / 21) = 25 (62.5 uA) with the span one count long gives the lowest bandwidth, 7.57 MHz, with C
-    # x 1.2, and the least margin, 65.2 deg, with C x 0.8.
-    low, _, _ = third_order(62.5e-6, 2e9, 3.2e3, 48e-12, 1.2e-12, 12, 2e-9)
-    _, margin, _ = third_order(62.5e-6, 2e9, 3.2e3, 32e-12, 0.8e-12, 12, 2e-9)
-    assert (low, margin) == (pytest.approx(7.57e6, rel=2e-3), pytest.approx(65.2, abs=0.05))
-    assert figures["bw12_min_mhz"] == pytest.approx(low / 1e6, rel=1e-3)
-    assert figures["pm12_deg"] == pytest.approx(margin, abs=0.05)
+
+def test_unit_current_goes_as_one_over_r_from_the_corner():
+    # At a corner with R and C at 1.2 the fitted pump already carries 1/1.2, so R x 1.2 takes it as
+    # it is and R x 0.8 takes 1.5 times it
+    params = spread_params()
+    params["rscale"], params["cscale"] = 1.2, 1.2
+    params["filter"] = {"r_ohm": 4.8e3, "c1_f": 48e-12, "c2_f": 1.2e-12}
+    _, cases = loopcalc.evaluate(params)
+    nominal = {(case["n"], case["r_share"]): case for case in cases if case["quantum"] == "span"}
+    assert nominal[16, 1.2]["icp_a"] == pytest.approx(27 * 2.5e-6)
+    assert nominal[16, 0.8]["icp_a"] == pytest.approx(1.5 * 27 * 2.5e-6)
+
+
+# stopped bands at a pairing
+
+def test_stopped_band_below_the_search_is_skipped():
+    ring = loopcalc.Ring(spread_params(), root="spread.rc12", stopped_ok=True)
+    assert ring.stopped == {0: [0.2, 0.25]}
+    assert loopcalc.choose_band(ring, 12, 0.2) == 2
+    with pytest.raises(loopcalc.CalibrationError, match="band 0 stops"):
+        ring.frequency(0, 0.3)
+
+
+def test_search_ending_in_a_stopped_band_fails():
+    params = spread_params()
+    params["spread"]["rc12"]["bands"]["2"] = {"v": [0.2, 0.25, 0.3], "stopped": [0.2]}
+    ring = loopcalc.Ring(params, root="spread.rc12", stopped_ok=True)
+    with pytest.raises(loopcalc.CalibrationError, match="ends in band 2"):
+        loopcalc.choose_band(ring, 12, 0.2)
+    with pytest.raises(loopcalc.CalibrationError, match="ends in band 2"):
+        loopcalc.evaluate(params)
+
+
+def test_stopped_band_above_is_kept_by_the_search():
+    # a stopped ring counts nothing, so at N = 16 the trial of band 6 keeps its bit and the search ends there
+    params = spread_params()
+    params["spread"]["rc12"]["bands"]["6"] = {"v": [0.2, 0.25, 0.3], "stopped": [0.2, 0.25, 0.3]}
+    ring = loopcalc.Ring(params, root="spread.rc12", stopped_ok=True)
+    with pytest.raises(loopcalc.CalibrationError, match="ends in band 6"):
+        loopcalc.choose_band(ring, 16, 0.2)
+    # N = 12 never tries band 6
+    assert loopcalc.choose_band(ring, 12, 0.2) == 2
+
+
+def test_corner_tables_may_not_stop():
+    params = spread_params()
+    params["ring"]["bands"]["0"] = {"v": [0.2, 0.25, 0.3], "stopped": [0.2]}
+    with pytest.raises(loopcalc.ParamsError, match="ring.bands.0 is marked stopped"):
+        loopcalc.evaluate(params)
+
+
+@pytest.mark.parametrize("entry, why", [
+    ({"v": [0.2, 0.25, 0.3], "stopped": [0.22]}, "stopped is not"),
+    ({"v": [0.2, 0.25, 0.3], "stopped": []}, "stopped is not"),
+    ({"v": [0.2, 0.25, 0.3], "stopped": [0.2], "f": [1e9, 2e9, 3e9]}, "both"),
+    ({"v": [0.2, 0.25, 0.3], "f": [1e9, 2e9]}, "spread.rc08.bands.3.f has 2 entries"),
+    ({"v": [0.2, 0.25, 0.3]}, "spread.rc08.bands.3.f"),
+])
+def test_garbled_pairing_table_fails(entry, why):
+    params = spread_params()
+    params["spread"]["rc08"]["bands"]["3"] = entry
+    with pytest.raises(loopcalc.ParamsError, match=why):
+        loopcalc.evaluate(params)
+
+
+def test_missing_pairing_fails():
+    params = spread_params()
+    del params["spread"]["rc12"]
+    with pytest.raises(loopcalc.ParamsError, match="spread.rc12"):
+        loopcalc.evaluate(params)
+    with pytest.raises(loopcalc.ParamsError, match="spread"):
+        loopcalc.evaluate(linear_params())
+
+
+def test_pairing_at_the_wrong_share_fails():
+    params = spread_params()
+    params["spread"]["rc08"]["cscale"] = 1.0
+    with pytest.raises(loopcalc.ParamsError, match="spread.rc08.cscale"):
+        loopcalc.evaluate(params)
 
 
 # worst of
@@ -254,14 +330,14 @@ def test_missing_field_fails():
 
 
 def test_missing_band_fails():
-    params = linear_params()
+    params = spread_params()
     del params["ring"]["bands"]["5"]
     with pytest.raises(loopcalc.ParamsError, match="ring.bands.5"):
         loopcalc.evaluate(params)
 
 
 def test_bad_number_fails():
-    params = linear_params()
+    params = spread_params()
     params["bias"]["vlo"] = "0.2"
     with pytest.raises(loopcalc.ParamsError, match="bias.vlo"):
         loopcalc.evaluate(params)

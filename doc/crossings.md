@@ -34,8 +34,8 @@ from the earlier runs and were not repeated.
 
 | Block | Result at the crossings |
 |---|---|
-| sl_vco | Meets range_low and range_high at every crossing with its legs resized for the flat reference (vco_tune): band 0 at 0.20 V runs at 2.49 GHz at ss_rc_low, 2.01 GHz at ss_cold and 1.68 GHz at ff_hot_low, band 7 at 0.50 V reaches 4.48 GHz at ff_rc_high, and adjacent bands overlap by at least 26.4 % with at least 1.35 band steps of fine range. At ff_rc_high band 0 stops at 0.20 V and runs at 0.63 GHz at 0.25 V, so vco_latch keeps 30 of 32 cases in order there (32 of 32 at the other three). At ss_cold vco_tune could not time its points at 0.40 and 0.45 V, because the transient's operating point with the ring's supply ramping from 0 V fails there |
-| sl_cp | Misses at ss_rc_low at high codes: at code 51 UP and DN differ by 13.5 % at 0.20 V, against 10 % over 0.20 to 0.50 V, and the matched window shrinks to 0.218 to 0.484 V; the rule gives up to code 47 there. Codes 27 and 30 stay within 6.6 % at every crossing |
+| sl_vco | With its legs resized for the flat reference, band 0 at 0.20 V and band 7 at 0.50 V meet range_low and range_high at ss_cold, ff_hot_low and ss_rc_low (vco_tune): band 0 runs at 2.49 GHz at ss_rc_low, 2.01 GHz at ss_cold and 1.68 GHz at ff_hot_low, and adjacent bands overlap by at least 26.6 % with at least 1.35 band steps of fine range. At ff_rc_high band 0 stops at 0.20 V and runs at 0.63 GHz at 0.25 V, so vco_tune withholds its range figures there and vco_latch keeps 30 of 32 cases in order (32 of 32 at the other three). Bands 1 to 7 there overlap by at least 26.4 % with 1.35 band steps of fine range, and band 7 reaches 4.48 GHz at 0.50 V. At ss_cold vco_tune could not time its points at 0.40 and 0.45 V, because the transient's operating point with the ring's supply ramping from 0 V fails there |
+| sl_cp | Meets its 10 % at every code that the calibration rule gives at ss, ss_rc_low, ff and ff_rc_high: UP and DN differ by at most 6.2 % over 0.20 to 0.50 V (cp_currents at the pairings, below), except that the run at ff at code 14 stopped at its operating point. Codes 27 and 30 stay within 6.6 % at every crossing. The deck's fixed code 51 still reaches 13.5 % at ss_rc_low, but no case of the rule at these pairings asks for a code above 32 |
 | sl_bias | Works at every crossing on the flat reference; vlo 0.200 to 0.222 V, vhi 59 to 131 mV under vtop, all inside the pump's window at code 30. Its power is 65.4 to 84.4 µW. bias_settle's 100 ns supply ramp stops the simulator at ss_cold and ff_rc_high (see below) |
 | sl_lpf | Works at ss_cold, ff_hot_low and ss_rc_low: both filter nodes settle within 1.30 mV of each preset level, and the preset leaks at most 9.02 nA out of vctrl (ff_hot_low, 85 °C); the run at ff_rc_high had not ended |
 | sl_pfd | Works and meets its figures at every crossing, loaded by sl_cp: reset pulse 33.5 to 54.1 ps, UP minus DN within 0.6 ps at zero offset, no dead zone |
@@ -109,7 +109,11 @@ vco_tune withheld its figures, the overlap and fine range below are worked from 
 | Latch state left within (ns) | 0.20 | 0.26 | 0.17 | 0.24 | 0.21 | 0.25 | 0.18 |
 
 At ff_rc_high band 0 runs at 0.63 GHz at 0.25 V and 1.51 GHz at 0.50 V, and stops at 0.20 V from
-both of vco_latch's starts (listed as ring_band0_stop). At ff_rc_high 4 GHz is crossed in band 6 at
+both of vco_latch's starts (listed as ring_band0_stop). Bench model at ff makes the same pairing's ring
+tables for its passive spread and marks band 0 stopped there, with too few periods to time at its four
+lower points (0.093 to 0.409 V), and band 1 at 0.198 V, where it runs too slowly for the point's
+window. The search ends in band 4 at N = 12 and band 7 at N = 16 there, so no calibration rests on
+either (doc/model.md). At ff_rc_high 4 GHz is crossed in band 6 at
 0.450 V (1.74 GHz/V) and in band 7 at about 0.235 V. At ss_cold the 16 points at 0.40 and 0.45 V stop
 before the first time point with "Transient op failed", in both the 4 ns and the 16 ns run.
 
@@ -138,9 +142,39 @@ are those of Block benches, from runs of the same netlists.
 vhi now lies 59 to 131 mV under vtop at every crossing, where at ss_rc_low it lay above vtop on the
 constant-gm bias, and vlo, vhi and vtop lie inside the pump's window at code 30 everywhere. The pump's
 mismatch stays within 10 % at codes 27 and 30 at every crossing. At code 51 it reaches 13.5 % at
-ss_rc_low, at 0.20 V (UP 159.7 µA, DN 140.6 µA); the calibration rule gives codes up to 47 there
-(ss with R and C at 0.8, N = 16, on the model bench's fits), so the pump at high codes is listed under
-crossings in signoff/pending.
+ss_rc_low, at 0.20 V (UP 159.7 µA, DN 140.6 µA). An earlier loop calculation gave codes up to 47
+there, but it kept the corner's own ring for every R and C case and scaled vhi − vlo with R, which the
+flat reference does not do. The codes that the rule gives on the ring's own tables at each pairing are
+much lower (next section).
+
+## cp_currents at the codes of the passive pairings
+
+The loop calculation's passive spread (doc/model.md) finds band and code again at R and C of 0.8 and
+1.2 from the ring's own runs at each. ss is the 1.2 pairing of the SS process and ss_rc_low its 0.8
+pairing, while ff is the 0.8 pairing of FF and ff_rc_high its 1.2 pairing. The codes below are every
+code that bench model printed for those cases, both N, the span counted one either way and the code
+one step either way (`signoff sim signoff/scilane.toml model --corner ss --out build/spread/model_ss`
+and likewise ff, model on the schematic blocks). cp_currents takes any code through its pump_code
+parameter, and each code was run as a separate run outside CI of
+
+```
+signoff sim benches/crossings.toml cp_currents --corner ss_rc_low --at pump_code=15,16,17,23,24,25 -j 2
+```
+
+and likewise at ff_rc_high, and at ss and ff with benches/blocks.toml (schematic).
+
+| Pairing | Codes, N = 12 and N = 16 | Worst UP/DN mismatch over 0.20 to 0.50 V (%) | Matched window at the highest code (V) | vhi − vlo (V) |
+|---|---|---|---|---|
+| ss (R and C × 1.2) | 21 to 23, 30 to 32 | 5.26 (code 32) | 0.146–0.532 | 0.2119 |
+| ss_rc_low (× 0.8) | 15 to 17, 23 to 25 | 5.73 (code 25) | 0.156–0.526 | 0.2127 |
+| ff (× 0.8) | 13 to 15, 19 to 21 | 6.18 (code 13) | 0.102–0.600 | 0.2323 |
+| ff_rc_high (× 1.2) | 20 to 22, 28 to 30 | 6.14 (code 20) | 0.100–0.600, the whole sweep | 0.2332 |
+
+Every code that ran stays inside 10 %, with margin. The worst code is the highest at ss and ss_rc_low
+and the lowest at ff and ff_rc_high. At ff the run at code 14 stopped at the DC sweep's first
+operating point ("Timestep too small", trouble with node en), so that code has no figure
+(doc/failures/cp-currents-ff-code14.md); codes 13 and 15 either side of it give 6.18 and 5.93 %. vhi − vlo moves by under 0.4 % between the pairings of each
+process, which is the rule that the loop calculation holds.
 
 bias_settle stopped with "Timestep too small" during its 100 ns supply ramp at ss_cold (55 ns, at
 node fast) and ff_rc_high (46 ns), with trap integration and, at ss_cold, with gear as well (a copy of

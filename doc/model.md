@@ -59,13 +59,72 @@ and the code is rounded. So besides the calibrated code, each R and C case also 
 span one 128-cycle count short and one count long, round(2 × N × k / (span ∓ 1)), and the calibrated
 code one step either way. bw12, bw16, their min and max and both margins are the worst over all of
 these and the four R and C cases, and bench model's log lists every one. The quantum matters most
-where the span is short. On the linear test loop at N = 16 the span is 20 counts with R × 0.8 and the
-code 36, and its neighbours 37, 34, 35 and 37 widen the bandwidth from 8.23 to 8.38 MHz to 7.73 to
-8.62 MHz (model, tests/test_loopcalc.py). With 64-cycle counts that span was 10, its neighbours 39 and
-32, and the bandwidth 7.25 to 9.09 MHz. At ss the 64-cycle spans were only 6 to 10 counts, and bw12
-fell to 5.74 MHz with R and C × 1.2 and the span one count long (bench model at ss, schematic blocks
-with the flat reference in sl_bias). The span is counted over 128 cycles for that reason, and bench
-model has not been run with it yet.
+where the span is short. On the linear test loop at N = 16 (tests/test_loopcalc.py, with its ring's
+tables at the pairings below) the span is 26 counts and the code 27 in every R and C case, and its
+neighbours 28, 26, 26 and 28 widen the bandwidth from 7.67 to 7.87 MHz to 7.37 to 8.15 MHz. At ss the
+64-cycle spans were only 6 to 10 counts, and bw12 fell to 5.74 MHz with R and C × 1.2 and the span one
+count long (bench model at ss, schematic blocks with the flat reference in sl_bias, before the passive
+spread below). The span is counted over 128 cycles for that reason.
+
+## Passive spread
+
+The part must work with R and C anywhere from 0.8 to 1.2 of nominal at every process corner, so bench
+model takes the four cases of R and C at 0.8 and 1.2 whatever the corner's own scale. On the flat reference
+the band legs and the pump both carry a current of about vdd/R, while vlo and vhi are that current
+through resistors that follow R, so they stay put (vhi − vlo is 0.2119 V at ss and 0.2127 V at ss with
+R and C at 0.8 in the cp_currents runs of doc/crossings.md, schematic). The loop calculation models
+each case that way:
+
+| Quantity at R × r | Taken as |
+|---|---|
+| Ring | the band tables at R and C × r, from its own ring runs at that pairing |
+| vlo, vhi | the corner's own bias run, held |
+| Pump unit current | the corner's pump_dc currents × rscale / r |
+| Filter | R, C1 and C2 at the case's own shares |
+
+Band, lock voltage, Kvco and span are therefore found again for each R, and the calibrated code moves
+with the ring's gain only. The product of the pump current and R no longer moves with the spread, so
+neither does the bandwidth through it. In the linear test loop, for example, R × 0.8 with C × 1.2 and
+R × 1.2 with C × 0.8 give the same 7.67 MHz at N = 16 (tests/test_loopcalc.py).
+
+The ring's frequency follows R only, through the reference. Its capacitors only set how fast the
+bias settles, so one table at R and C × r serves both C cases. The model bench makes the tables in
+the same way as the corner's own ring runs (same points, decks and steps), with `.param rscale=r
+cscale=r` after the corner's header. A pairing that equals the corner's own R and C reuses the
+corner's runs, so ss runs the tables at 0.8 (ring_rc08_b0 to ring_rc08_b7), ff those at 1.2
+(ring_rc12_b0 to ring_rc12_b7), and tt both.
+
+A point where a pairing's ring gives fewer than two whole periods in its window is not timed, and
+the band is then marked stopped in that table, with the points where it could not be timed. That
+covers a ring that stops and one too slow for the window (under about 1.3 GHz at the later
+points). With R and C at 1.2 band 0 is marked stopped at ff at its four lower points, band 1 there at
+0.198 V, and band 0 at tt at 0.212 V. In the logic a stopped ring counts nothing, so the band search
+keeps a stopped band's bit like any band below the target. The model runs the search bit by bit in the same way and fails the
+calibration if it ends in a stopped band. A stopped band below the chosen one is never used and the
+bench goes on. The corner's own tables may hold no stopped band, because the range rows read them.
+
+Bench model with this rule gave the figures below on the schematic blocks (separate runs outside CI
+of `signoff sim signoff/scilane.toml model --corner tt --out build/spread/model_tt`, and likewise ss
+and ff, model). bw12 at ss falls under its 6 MHz, at N = 12 with R at 0.8 and C at 1.2 and the code
+one step low, where the lock point sits on the flat foot of band 1 (doc/failures/model-spread-bw12-ss.md).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bw12, worst (min to max) (MHz) | 8.08 (8.08 to 9.53) | 5.72 (5.72 to 10.41) | 7.86 (7.86 to 11.12) |
+| bw16, worst (min to max) (MHz) | 8.31 (8.31 to 9.46) | 7.23 (7.23 to 10.42) | 7.25 (7.25 to 10.00) |
+| pm12, pm16 (deg) | 65.5, 65.6 | 62.9, 66.0 | 65.4, 65.9 |
+| Highest code, N = 12 and N = 16 | 21, 29 | 23, 32 | 22, 30 |
+| Ring runs added at the pairings | 16 runs, 281 CPU s | 8 runs, 145 CPU s | 8 runs, 103 CPU s |
+| Whole bench with the rule and before it (CPU s) | 491 and 226 | 553 and 268 | 406 and 230 |
+
+The figures before the rule come from the same command on the code before it (out folders
+build/spread/before_tt and so on). The whole bench's CPU also moved with the machine's load, since the
+corner's own eight ring runs cost 128 to 163 s in these runs against 126 to 147 s before.
+
+k was then moved from 25.0 to 27.0, in K_GAIN (model/loopcalc.py) and in the logic's K_RESET (432
+sixteenths). On the same three fits that gives 6.48 to 11.73 MHz at N = 12 and 7.75 to 11.12 MHz at
+N = 16 with margins of at least 64.1°, a calculation on the fitted parameters of those runs, not a
+new bench run. The sign-off's own figures with k = 27.0 are in the README.
 
 ## Around the logic
 
@@ -98,11 +157,15 @@ lock declared (model.lock_us). tb/logic_bench.py is the logic's self-checking be
 
 ## Comparison with the transistors
 
-The loop bench runs the model from the identical start of each transistor run. agree_phase is the
-largest difference of the per-cycle PFD error as a share of the transistors' peak, over the settling
-run at tt and over the first ten cycles of the step run where the settling run is the fallback.
-agree_freq compares the change of vctrl after the 1 % reference step, half a reference period after
-each reference edge, where the pump's pulses are over and a few ps of edge timing move it least.
+The loop bench runs the model from the deck's own state wherever it compares: the settling run's
+state at the release, and the whole-transistor run's state 0.4 of a reference period before the first
+feedback edge after each of its steps, where the pump is idle (vctrl, the R–C1 node and the PFD error
+of that cycle). agree_phase is the largest difference of the per-cycle PFD error as a share of the
+transistors' peak over the ten cycles after the whole run's 10 ps reference phase step. agree_freq
+compares the change of vctrl over the ten cycles after its 1 % reference frequency step, half a
+reference period after each reference edge, where the pump's pulses are over and a few ps of edge
+timing move it least. The model from the settling run's own start also decides how long that run is:
+it ends 20 judged cycles after the model comes within 0.5 ps of its settled error for good.
 
 ## Use
 
