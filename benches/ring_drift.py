@@ -306,6 +306,11 @@ def plane(grid):
 
 def drift(grid):
     """Temperature drift at 0.70 V, supply drift at 25 C and the whole spread, in Hz."""
+    missing = [point for point in ((temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES) if point not in grid]
+    if missing:
+        raise BenchError(f"the table lacks {', '.join(f'{temp} C, {vdd:.3f} V' for temp, vdd in missing)}")
+    if not all(np.isfinite(value) and value > 0 for value in grid.values()):
+        raise BenchError("the table holds a frequency that is not a positive number")
     return {"temp": grid[(TEMPERATURES[-1], NOMINAL[1])] - grid[(TEMPERATURES[0], NOMINAL[1])],
             "supply": grid[(NOMINAL[0], SUPPLIES[-1])] - grid[(NOMINAL[0], SUPPLIES[0])],
             "worst": max(grid.values()) - min(grid.values())}
@@ -366,7 +371,7 @@ def main():
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/drift)")
     parser.add_argument("--step", default=MAX_STEP, help="largest time step")
     parser.add_argument("--case", action="append",
-                        help="only these cases, as process_bband (tt_b3, ss_b3, ff_b3, ff_b5)")
+                        help="only these cases, as process_bband (tt_b4, ss_b5, ff_b1, ...)")
     args = parser.parse_args()
     bench = Bench(args)
     cases = [case for case in CASES if not args.case or f"{case[0]}_b{case[1]}" in args.case]

@@ -68,6 +68,33 @@ but were taken out again for the band choice they caused at ss.
 The model's ramps in lock (doc/model_runs.md) take their drift from these tables, at each corner's own
 lock point for N.
 
+## Fine-leg vref and wider fine legs (tried)
+
+The fine legs' converter in sl_vco compares vctrl with vdd/2 from a divider. A vref from a diode on a
+pband copy, which moves 5.6 mV over the supply range against the divider's 35 mV, took 61 MHz off ff_b1's
+supply drift but raised ss_b5's, and its fall of 33 mV from −40 to 85 °C raised every case's
+temperature drift, so the worst case got no better (183 MHz at ss_b5, 215 MHz at ff_b1) and ss_b3 failed
+(103 MHz). vref and the reference's slope move ss_b5 and ff_b1 the same way, while their supply drifts
+lie about 260 MHz apart, so no setting of the two serves both.
+
+The overlap can be widened instead. Fine legs of 62 and 124 fins, with the divider kept, give a fine
+range of about 2.2 band steps and a least overlap of 428 MHz at ss and 718 MHz at ff between vlo and
+vtop. At the lock points that the calibration rule gives on those tables, twice the worst drift and a
+count fits at all six (table below), but Kvco rises 1.65 times and the ring is not installed. The runs
+and what was not run are in the failure note "Fine-leg vref over supply, and the band overlap instead".
+
+| Case | Temperature (MHz) | Supply (MHz) | Worst (MHz) | Twice the worst and a count (MHz) | Least overlap (MHz) |
+|---|---|---|---|---|---|
+| tt_b4 (0.285 V) | +16 | −3 | 42 | 114 | 577 |
+| tt_b2 (0.258 V) | +89 | −85 | 179 | 390 | 577 |
+| ss_b5 (0.301 V) | −44 | +84 | 120 | 271 | 428 |
+| ss_b2 (0.326 V) | +17 | −48 | 71 | 173 | 428 |
+| ff_b3 (0.306 V) | +43 | −100 | 148 | 327 | 718 |
+| ff_b1 (0.333 V) | +72 | −197 | 274 | 579 | 718 |
+
+The lock points come from loopcalc's band choice and lock voltage on each corner's vco_tune table with
+the present fits' vlo and vtop, since no fits were run on this ring.
+
 ## Constant-gm reference
 
 The ring was measured at a fixed band and vctrl from −40 to 85 °C and over 0.665 to 0.735 V at each
@@ -229,5 +256,7 @@ A current of exactly vdd / R, with no temperature slope, leaves 144 to 238 MHz b
 
 - At ss_b5 and ff_b1 the drift exceeds half the least overlap (listed as review_s3_drift); at ss_b5 it
   does over temperature alone as well.
+- A flat vref for the fine legs does not close the gap, and the wider fine legs that do are not
+  installed (Fine-leg vref and wider fine legs).
 - Only the ring and its band-leg reference were run over temperature and supply. The pump's window
   (vlo, vtop) depends on them as well and was not run.
