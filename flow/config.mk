@@ -16,9 +16,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # floorplan
+# The router's cost goes with the pins rather than the area, and a 60 % core at a density of 0.72
+# left more violations after each pass and took longer, so the core stays at 40 %.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
+# The placer raises it to the padded cells' own density (0.57) where that is higher.
 export PLACE_DENSITY = 0.55
 
 # A site of padding either side of every cell eases pin access, which shortens routing.
@@ -30,3 +33,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 20
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_report.tcl
+
+# Nothing reads the flow's metrics or its IR-drop maps, and the metrics cost 6 to 11 CPU s a step.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
