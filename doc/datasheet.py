@@ -23,7 +23,7 @@ LABELS = {
     "range_low": "Lowest frequency, lowest band at the control window's lower edge",
     "range_high": "Highest frequency, highest band at the control window's upper edge",
     "band_overlap": "Least overlap of adjacent bands, share of the narrower band's span",
-    "lock_tt": "Lock at tt, peak-to-peak time error at the PFD, last 20 of 60 cycles, 4.0 GHz",
+    "lock_tt": "Lock at tt, peak-to-peak time error at the PFD, last 20 cycles of the settling run, 4.0 GHz",
     "lock": "Lock at every corner, peak-to-peak time error at the PFD, last 20 cycles",
     "count": "Oscillator cycles in one reference cycle, difference from N",
     "correction": "Time error removed within ten reference cycles",
@@ -58,12 +58,24 @@ LABELS = {
 UNITS = {"us": "µs", "deg": "°"}
 
 RUNS = {
-    "settle": "the whole loop on transistors at 4.0 GHz for 60 reference cycles, started with a phase "
-              "error, the last 20 cycles judged",
-    "settle_event": "the same settling run with the ring, both dividers and the prescaler replaced by "
-                    "event-driven stand-ins fitted at the corner, every other block on transistors",
-    "step": "the whole loop on transistors, started in lock, with a 1 % reference frequency step",
+    "settle_event": "the settling run at 4.0 GHz from a 10 ps phase error, for up to 60 reference cycles, "
+                    "with the ring and both dividers as event-driven stand-ins fitted at the corner, the "
+                    "prescaler left out and the sampler as its input load, every other block on transistors. "
+                    "It ends 20 judged cycles after the model, run from the deck's own start, comes within "
+                    "0.5 ps of its settled error, and it gives the lock rows",
+    "whole": "the whole loop on transistors at 4.0 GHz, started at the lock point. Its 10 locked cycles give "
+             "the static phase error, power and spur, the 10 cycles after a 10 ps reference phase step give "
+             "the count, the correction and the phase-step agreement, and the 10 cycles after a 1 % reference "
+             "frequency step give the frequency-step agreement. The model is started from the deck's state "
+             "at each step",
+    "settle": "the settling run with the whole loop on transistors for all 60 reference cycles from a 10 ps "
+              "phase error, the last 20 judged. Only make loop runs it, in place of settle_event",
 }
+RUN_ORDER = ["settle_event", "whole", "settle"]
+
+# what the lock paragraph calls each settling run
+SETTLING = {"settle_event": "the settling run with the ring and both dividers event-driven (run settle_event)",
+            "settle": "the whole loop on transistors (run settle)"}
 
 FLOW_CONSTRAINTS = {"derate_pct", "ring_period_ns", "ref_period_ns"}
 
@@ -331,14 +343,17 @@ def log_runs(spec_folder, bench, figure):
         for line in log.read_text(errors="replace").splitlines():
             if not line.startswith("figures:"):
                 continue
-            position = line.find(figure)
-            if position < 0:
+            named = re.search(rf"\b{re.escape(figure)}\b", line)
+            if not named:
                 continue
-            match = re.search(r"run (\w+)", line[position:])
-            if match:
-                prefix = "model against " if "model against" in line[position:match.end()] else ""
-                runs[corner] = prefix + match.group(1)
-                break
+            match = re.search(r"run (\w+)", line[named.start():])
+            if not match:
+                raise DatasheetError(f"{log}: the figures line of {figure} names no run")
+            after = line[named.start() + match.end():]
+            compared = "model against" in line[named.start():named.start() + match.end()] or (
+                figure.startswith("agree_") and "against the model" in after)
+            runs[corner] = ("model against " if compared else "") + match.group(1)
+            break
     return runs
 
 
@@ -352,10 +367,7 @@ def log_figure(spec_folder, bench, figure):
         if log.is_file():
             match = pattern.search(log.read_text(errors="replace"))
             if match:
-                try:
-                    found[corner] = float(match.group(1))
-                except ValueError:
-                    pass
+                found[corner] = number(match.group(1), f"{log}: {key}")
     return found
 
 
@@ -663,7 +675,7 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
                      run, source, status])
     lines += render_table(["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Run", "From", "Status"], body)
     lines += [""]
-    described = [run for run in ("settle", "settle_event", "step") if run in run_names]
+    described = [run for run in RUN_ORDER if run in run_names]
     if described:
         lines += ["The loop bench's runs are these:", ""]
         lines += [f"- {run}: {RUNS[run]}." for run in described]
@@ -682,8 +694,9 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
     lines += ["## Power", ""]
     power = value_at("power", "tt")
     if power is not None:
-        lines += [f"The loop and spine draw {figure_text(power)} mW at 4.0 GHz at tt over the last 20 reference "
-                  "cycles of the settling run (schematic). The specification holds power at typical only."]
+        lines += [f"The loop and spine draw {figure_text(power)} mW at 4.0 GHz at tt over the 10 locked cycles "
+                  "of run whole, the whole loop on transistors started at the lock point (schematic). The "
+                  "specification holds power at typical only."]
     else:
         lines += ["Power is not measured in this run."]
     loop_header, loop_rows = find_table(records / "loop_runs.md", ["Figure", "Limit"])
@@ -694,7 +707,8 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
                           f"{cells.get('ss', '–')} mW at ss and {cells.get('ff', '–')} mW at ff.")
     spur = value_at("spur", "tt")
     if spur is not None:
-        lines[-1] += f" The reference spur at the last lane tap is {figure_text(spur)} dBc at tt (schematic)."
+        lines[-1] += (f" The reference spur at the last lane tap is {figure_text(spur)} dBc at tt over the same "
+                      "cycles (schematic).")
     lines += [""]
 
     # jitter
@@ -747,13 +761,23 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
               "ramps apply the ring drift and reference slopes measured on the flat reference (doc/drift.md)."]
     lock_tt = value_at("lock_tt", "tt")
     if lock_tt is not None:
-        lines += ["", f"At tt the whole loop on transistors settles to {figure_text(lock_tt)} ps peak-to-peak at "
-                  "the PFD over the last 20 of 60 reference cycles (schematic)."]
+        settling = SETTLING.get(log_runs(spec_folder, "loop", "lock_pp_ps").get("tt"), "the settling run")
+        cycles = log_figure(spec_folder, "loop", "loop.settle_cycles").get("tt")
+        span = f"its last 20 of {figure_text(cycles)}" if cycles is not None else "its last 20"
+        lines += ["", f"At tt {settling} settles to {figure_text(lock_tt)} ps peak-to-peak at the PFD over {span} "
+                  "reference cycles (schematic)."]
+        locked = log_figure(spec_folder, "loop", "loop.locked_pp_ps").get("tt")
+        if locked is not None:
+            lines[-1] += (f" Started at the lock point, the whole loop on transistors stays within "
+                          f"{figure_text(locked)} ps peak-to-peak over its 10 locked cycles (run whole, printed as "
+                          "locked_pp_ps and not judged).")
     lines += [""] + plot_lines(out.parent, "lock") + [""]
     if "settle_event" in run_names:
-        lines += ["The sign-off's settling run replaces the ring and dividers by fitted event-driven stand-ins "
-                  "where the whole deck costs too much. The whole loop on transistors was also run by make loop "
-                  "and is recorded in doc/loop_runs.md (schematic):", ""]
+        lines += ["At every corner the sign-off's settling run has the ring and both dividers as fitted "
+                  "event-driven stand-ins, and the whole loop on transistors runs from the lock point only (run "
+                  "whole). The plan is fixed by corner and does not depend on what a deck costs on the "
+                  "machine. The whole 60-cycle settling run on transistors is made by make loop and is recorded "
+                  "in doc/loop_runs.md (schematic):", ""]
     else:
         lines += ["The whole loop on transistors was also run by make loop and is recorded in doc/loop_runs.md "
                   "(schematic):", ""]

@@ -62,19 +62,56 @@ def logged_errors(log, label):
     return np.array([float(x) for x in found[-1].split()])
 
 
-def lock(folder, out, corner, label):
-    t, signals = measure.load_wrdata(os.path.join(folder, "settle.txt"), loop.NAMES)
-    release = released(os.path.join(folder, "settle.sp"))
+# how each settling run's deck was made, for the footer
+SETTLING = {"settle_event": "ring and dividers event-driven, fitted at {corner}", "settle": "whole loop on transistors"}
+
+
+def settling_run(log):
+    """The run that gave lock_pp_ps, its judged cycles and all its cycles, from the bench's figures line."""
+    found = re.findall(r"^figures: lock_pp_ps from run (\w+) \(.*\), its last (\d+) of (\d+) cycles\s*$",
+                       open(log).read(), re.M)
+    if not found:
+        raise ValueError(f"no 'figures: lock_pp_ps from run' line in {log}")
+    run, judged, cycles = found[-1][0], int(found[-1][1]), int(found[-1][2])
+    if run not in SETTLING:
+        raise ValueError(f"{log}: lock_pp_ps comes from run {run}, which is not a settling run")
+    if not 0 < judged <= cycles:
+        raise ValueError(f"{log}: {judged} judged of {cycles} cycles")
+    return run, judged, cycles
+
+
+def settling_errors(folder, run, cycles):
+    """fb_r - ref_r in ps over the run's cycles, with its edges taken as the loop bench takes them."""
+    t, signals = measure.load_wrdata(os.path.join(folder, f"{run}.txt"), loop.NAMES)
+    release = released(os.path.join(folder, f"{run}.sp"))
     vdd = signals["ref"].max()
     ref_r = measure.crossings(t, signals["ref_r"], vdd / 2, "rise")
     fb_r = measure.crossings(t, signals["fb_r"], vdd / 2, "rise")
     ref_r = ref_r[ref_r > release]
-    errors = measure.pair_errors(ref_r[:loop.CYCLES], fb_r) * 1e12
-    model = logged_errors(os.path.join(folder, "loop_runs.log"), "model settle")
+    fb_r = fb_r[fb_r > release - 0.1 * loop.T_REF]
+    errors = measure.pair_errors(ref_r[:cycles], fb_r) * 1e12
+    if len(errors) < cycles or not np.all(np.isfinite(errors)):
+        raise ValueError(f"{run}.txt has {np.sum(np.isfinite(errors))} compared edges after the release, "
+                         f"{cycles} needed")
+    return (t, signals, release), errors
+
+
+def lock(folder, out, corner, label):
+    log = os.path.join(folder, "loop_runs.log")
+    run, judged, cycles = settling_run(log)
+    (t, signals, release), errors = settling_errors(folder, run, cycles)
+    # the waveform must be the run whose errors the log gives
+    logged = logged_errors(log, f"run {run}")
+    if len(logged) != cycles or np.max(np.abs(logged - errors)) > 0.05:
+        raise ValueError(f"{run}.txt does not give the errors that {log} logs for run {run}")
+    model = logged_errors(log, f"model {run}")
+    if len(model) != cycles:
+        raise ValueError(f"{log}: the model of run {run} has {len(model)} errors, {cycles} expected")
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=110, sharex=True)
-    top.plot(np.arange(len(errors)), errors, marker=".", label="transistors")
-    top.plot(np.arange(len(model)), model, linestyle="--", label="model, same start")
-    top.axvspan(loop.CYCLES - loop.JUDGED, loop.CYCLES - 1, color="0.92", zorder=0)
+    top.plot(np.arange(cycles), errors, marker=".", label="transistors")
+    top.plot(np.arange(cycles), model, linestyle="--", label="model, same start")
+    top.axvspan(cycles - judged, cycles - 1, color="0.92", zorder=0)
     top.set_ylabel("fb_r - ref_r (ps)")
     top.set_title(f"Loop settling at {corner}, 4.0 GHz\n{label}", fontsize=10)
     top.legend(fontsize=7)
@@ -82,7 +119,8 @@ def lock(folder, out, corner, label):
     bottom.plot((t[window] - release) / loop.T_REF, signals["vctrl"][window] * 1e3)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("reference cycle after hold release")
-    figure.text(0.01, 0.01, FOOTER.format(run=f"loop bench, run 'settle' at {corner}"), fontsize=6,
+    kind = SETTLING[run].format(corner=corner)
+    figure.text(0.01, 0.01, FOOTER.format(run=f"loop bench, run '{run}' at {corner} ({kind})"), fontsize=6,
                 color="0.4")
     figure.tight_layout()
     figure.savefig(out)
@@ -94,6 +132,9 @@ def main():
     parser.add_argument("--build", help="build folder of the runs (default: this clone's build/signoff)")
     parser.add_argument("--loop", default="scilane",
                         help="folder of the loop run under the build folder (scilane.sim.loop for signoff sim)")
+    parser.add_argument("--loop-folder",
+                        help="the loop run's own folder in place of --build and --loop, for example a make loop "
+                             "run under scilane-blocks.sim.loop_whole/spec/loop_whole/CORNER")
     parser.add_argument("--label", default="schematic",
                         help="the runs' name for the titles, e.g. 'sign-off run of commit 359f8cf, schematic'")
     parser.add_argument("--tuning-label", help="name of the vco_tune runs where they differ (default: --label)")
@@ -101,8 +142,8 @@ def main():
     args = parser.parse_args()
     build = args.build or os.path.join(HERE, "..", "build", "signoff")
     if args.only != "tuning":
-        lock(os.path.join(build, args.loop, "spec", "loop", args.corner),
-             os.path.join(HERE, f"lock_{args.corner}.png"), args.corner, args.label)
+        folder = args.loop_folder or os.path.join(build, args.loop, "spec", "loop", args.corner)
+        lock(folder, os.path.join(HERE, f"lock_{args.corner}.png"), args.corner, args.label)
     if args.only == "lock":
         return 0
     logs = {}

@@ -170,33 +170,105 @@ def test_shorten_keeps_parentheses_whole():
     assert datasheet.shorten("short reason") == "short reason"
 
 
-def test_runs_and_lock_times_come_from_the_logs(tmp_path):
-    folder = run_folder(tmp_path)
+LOOP_LOGS = {"signoff": CASES / "datasheet_loop_signoff.log", "make loop": CASES / "datasheet_loop_make_loop.log"}
+
+
+def loop_logs(folder, tt_cycles=35, ff_cycles=52, tt_text=None):
+    """Sign-off loop logs at tt and ff and a make loop log at ss, with the model bench's lock times."""
+    signoff = LOOP_LOGS["signoff"].read_text()
+
+    def cycles(text, count):
+        return text.replace("settle_cycles = 35", f"settle_cycles = {count}").replace(
+            "its last 20 of 35 cycles", f"its last 20 of {count} cycles")
+
     logs = {
-        ("loop", "tt"): "figures: lock_pp_ps and spe_ps from run settle (schematic, whole loop on transistors)\n",
-        ("loop", "ss"): "figures: lock_pp_ps and spe_ps from run settle_event (schematic, ring event-driven)\n"
-                        "figures: agree_phase_pct from the model against run step, first ten cycles\n",
+        ("loop", "tt"): tt_text if tt_text is not None else cycles(signoff, tt_cycles),
+        ("loop", "ss"): LOOP_LOGS["make loop"].read_text(),
+        ("loop", "ff"): cycles(signoff, ff_cycles).replace("locked_pp_ps = 0.412", "locked_pp_ps = 0.903"),
         ("model", "tt"): "lock from power-up (model around rtl/, C1 at 0 V): 2.5 us at N = 12, 3.25 us at N = 16\n",
         ("model", "ff"): "lock from power-up (model around rtl/, C1 at 0 V): 1.75 us at N = 12, 1.5 us at N = 16\n",
     }
     for (bench, corner), text in logs.items():
         (folder / bench / corner).mkdir(parents=True)
         (folder / bench / corner / "command.log").write_text(text)
+
+
+def test_runs_and_lock_times_come_from_the_logs(tmp_path):
+    folder = run_folder(tmp_path)
+    loop_logs(folder)
     code, out = generate(tmp_path, folder)
     assert code == 0
     text = out.read_text()
     rows = characteristics(text)
+    # the locked cycles and both steps come from run whole at every corner, make loop's ss included
     phase_error = rows["Static phase error, reference pin to the last tap of phase 0, no trim"]
-    assert phase_error["Run"] == "loop: settle (tt), settle_event (ss)"
-    assert rows["Lock at tt, peak-to-peak time error at the PFD, last 20 of 60 cycles, 4.0 GHz"]["Run"] == \
-        "loop: settle (tt)"
+    assert phase_error["Run"] == "loop: whole (tt, ss, ff)"
+    assert rows["Oscillator cycles in one reference cycle, difference from N"]["Run"] == "loop: whole (tt, ss, ff)"
+    assert rows["Time error removed within ten reference cycles"]["Run"] == "loop: whole (tt, ss, ff)"
     assert rows["Model against transistors after a phase step, largest difference"]["Run"] == \
-        "loop: model against step (ss)"
-    assert "- settle_event: the same settling run" in text
+        "loop: model against whole (tt, ss, ff)"
+    assert rows["Model against transistors after a frequency step, largest difference"]["Run"] == \
+        "loop: model against whole (tt, ss, ff)"
+    assert rows["Loop and spine power at 4.0 GHz"]["Run"] == "loop: whole (tt)"
+    assert rows["Lock at tt, peak-to-peak time error at the PFD, last 20 cycles of the settling run, 4.0 GHz"][
+        "Run"] == "loop: settle_event (tt)"
+    assert rows["Lock at every corner, peak-to-peak time error at the PFD, last 20 cycles"]["Run"] == \
+        "loop: settle_event (tt, ff), settle (ss)"
 
-    lock = text.split("## Lock", 1)[1]
+    described = [line.split(":", 1)[0] for line in text.splitlines() if line.startswith("- ")]
+    assert described == ["- settle_event", "- whole", "- settle"]
+    assert "- settle_event: the settling run at 4.0 GHz from a 10 ps phase error" in text
+    assert "- whole: the whole loop on transistors at 4.0 GHz, started at the lock point." in text
+    assert "step" not in [line[2:].split(":")[0] for line in text.splitlines() if line.startswith("- ")]
+
+    assert "2.236 mW at 4.0 GHz at tt over the 10 locked cycles of run whole" in text
+    lock = text.split("## Lock", 1)[1].split("\n## ", 1)[0]
+    assert "At tt the settling run with the ring and both dividers event-driven (run settle_event) settles to " \
+           "0.971 ps peak-to-peak at the PFD over its last 20 of 35 reference cycles (schematic)." in lock
+    assert "stays within 0.412 ps peak-to-peak over its 10 locked cycles (run whole" in lock
+    assert "At every corner the sign-off's settling run has the ring and both dividers" in lock
+    assert "whole loop on transistors settles" not in text
+
     _, lock_rows, _ = datasheet.tables_in(lock)[0]
     assert lock_rows == [["tt", "2.5", "3.25"], ["ff", "1.75", "1.5"]]
+
+
+@pytest.mark.parametrize("tt_cycles, ff_cycles", [(35, 52), (52, 35)])
+def test_settling_cycles_are_those_of_tt(tmp_path, tt_cycles, ff_cycles):
+    folder = run_folder(tmp_path)
+    loop_logs(folder, tt_cycles, ff_cycles)
+    code, out = generate(tmp_path, folder)
+    assert code == 0
+    assert f"over its last 20 of {tt_cycles} reference cycles" in out.read_text()
+    assert f"of {ff_cycles} reference cycles" not in out.read_text()
+
+
+def test_without_loop_logs_the_settling_run_is_not_named(tmp_path):
+    code, out = generate(tmp_path)
+    assert code == 0
+    text = out.read_text()
+    assert "At tt the settling run settles to 0.971 ps peak-to-peak at the PFD over its last 20 reference " \
+           "cycles (schematic)." in text
+    assert "settle_event" not in text and "locked_pp_ps" not in text
+    assert characteristics(text)["Static phase error, reference pin to the last tap of phase 0, no trim"][
+        "Run"] == "loop"
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("settle_cycles = 35", "settle_cycles = thirty-five", "settle_cycles"),
+    ("locked_pp_ps = 0.412", "locked_pp_ps = 0.41.2", "locked_pp_ps"),
+    ("figures: spe_ps, closed_curve_mhz, power_mw and spur_dbc from run whole",
+     "figures: spe_ps, closed_curve_mhz, power_mw and spur_dbc from the locked deck", "spe_ps"),
+])
+def test_garbled_loop_log_writes_nothing(tmp_path, capsys, old, new, named):
+    folder = run_folder(tmp_path)
+    signoff = LOOP_LOGS["signoff"].read_text()
+    assert old in signoff
+    loop_logs(folder, tt_text=signoff.replace(old, new))
+    code, out = generate(tmp_path, folder)
+    assert code == 1 and not out.exists()
+    error = capsys.readouterr().err
+    assert "datasheet:" in error and named in error and "tt" in error
 
 
 # provenance line

@@ -3,16 +3,16 @@
 | Lowest frequency reached by the lowest band inside the pump's control window (oscillator bench) | at most 2.9 | 2.7381 | GHz | ss | 1.7765 | 2.7381 | met on the schematic |
 | Highest frequency reached by the highest band inside the pump's control window (oscillator bench) | at least 4.1 | 5.3611 | GHz | ff | 5.3611 | 5.8248 | met on the schematic |
 | Least overlap of two adjacent bands inside the control window, as a share of the narrower band's span (oscillator bench) | at least 10 | 31.353 | % | ss | 31.353 | 37.868 | met on the schematic |
-| Lock at typical: peak-to-peak of the reference-to-feedback time at the PFD over the last 20 of 60 reference cycles, whole loop on transistors at 4.0 GHz, started with a phase error | at most 5 | 0.971 | ps | tt | 0.971 | 0.971 | met on the schematic |
+| Lock at typical: peak-to-peak of the reference-to-feedback time at the PFD over the last 20 reference cycles of the settling run named in the log, at 4.0 GHz, started with a phase error; the whole deck costs over 30 CPU minutes a corner, so the settling run is the specification's fallback with event-driven ring and dividers, beside a whole-transistor run started in lock | at most 5 | 0.971 | ps | tt | 0.971 | 0.971 | met on the schematic |
 | Lock at every corner: peak-to-peak of the reference-to-feedback time at the PFD over the last 20 reference cycles of the settling run (the log names the run) | at most 5 | 1.463 | ps | ff | 0.327 | 1.463 | met on the schematic |
 | Largest difference between the oscillator cycles in one reference cycle, from the interpolated phase, and N, on transistors, over the cycles judged | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | Share of a reference-to-feedback time error removed within ten reference cycles on transistors: sign and strength of the correction | at least 20 | 97.3 | % | ss | 97.3 | 105.6 | met on the schematic |
-| Static phase error, magnitude of the mean time from the reference pin to the last lane tap (phase 0), last 20 cycles, no trim (transistor loop) | at most 20 | 7.455 | ps | ss | 2.055 | 7.455 | met on the schematic |
+| Static phase error, magnitude of the mean time from the reference pin to the last lane tap (phase 0) over the locked cycles (at least ten) of the whole-transistor run, no trim (transistor loop) | at most 20 | 7.455 | ps | ss | 2.055 | 7.455 | met on the schematic |
 | Model against transistors after a phase step: largest difference of the per-cycle phase error, as a share of the transistors' peak | at most 20 | 44.7 | % | tt | 12.9 | 44.7 | missed on the schematic |
 | Model against transistors after a frequency step: largest difference of the per-cycle control-voltage change, as a share of the transistors' peak | at most 20 | 5.4 | % | ff | 1.4 | 5.4 | met on the schematic |
-| Loop plus spine power at 4.0 GHz, last 20 reference cycles (transistors) | at most 12 | 2.236 | mW | tt | 2.236 | 2.236 | met on the schematic |
+| Loop plus spine power at 4.0 GHz over the locked cycles (at least ten) of the whole-transistor run | at most 12 | 2.236 | mW | tt | 2.236 | 2.236 | met on the schematic |
 | Stretch: loop plus spine power at 4.0 GHz (transistors) | at most 9 | 2.236 | mW | tt | 2.236 | 2.236 | met on the schematic (stretch) |
-| Stretch: reference spur at the last lane tap (transistors) | at most -35 | -68.43 | dBc | tt | -68.43 | -68.43 | met on the schematic (stretch) |
+| Stretch: reference spur at the last lane tap over the locked cycles (at least ten) of the whole-transistor run | at most -35 | -68.43 | dBc | tt | -68.43 | -68.43 | met on the schematic (stretch) |
 | Phase spacing error, worst of the eight spacings at the last tap over every seed, threshold offsets of 10 mV/sqrt(fins) sigma, at 4.0 GHz | at most 3 |  | ps |  |  |  | not measured |
 | Fixed mismatch seeds in the spacing run | at least 16 |  | seeds |  |  |  | not measured |
 | Closed-loop -3 dB bandwidth at N = 12, 3.0 GHz (model fitted at the corner) | at least 6, at most 14 | 7 | MHz | ss | 7 | 11 | met on the schematic |
