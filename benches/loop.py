@@ -285,7 +285,7 @@ def closed_curve(t, vctrl, ring_edges, t0, t1, curve):
 
 
 class StepStall(Exception):
-    """ngspice stopped with 'Timestep too small'."""
+    """ngspice stopped with 'Timestep too small', or wrote a waveform whose time repeats."""
 
 
 class Bench:
@@ -394,7 +394,14 @@ class Bench:
         if result.returncode != 0 or bad or not used:
             why = bad.group(0) if bad else f"exit {result.returncode}"
             raise RuntimeError(f"ngspice run {name} failed ({why}); see {logpath}")
-        wave = measure.load_wrdata(os.path.join(self.dir, f"{name}.txt"), names)
+        try:
+            wave = measure.load_wrdata(os.path.join(self.dir, f"{name}.txt"), names)
+        except ValueError as refused:
+            # a repeated time point at a coarse step is a stop of the run, as a stalled step is
+            if "time does not increase" not in str(refused):
+                raise
+            raise StepStall(f"ngspice run {name} wrote a waveform the reader refuses at a {kwargs['maxstep']} "
+                            f"cap ({refused})") from None
         self.note(f"cpu: run {name}, {cpu:.0f} s for {kwargs.get('tstop', args[2]) * 1e9:.1f} ns, "
                   f"{len(wave[0])} time points at a {kwargs['maxstep']} cap, wall {time.time() - wall:.0f} s")
         return wave, cpu
@@ -853,6 +860,8 @@ class Bench:
         power = measure.power_mw(t, signals["i_vdd"], self.vdd, t0, t1)
         spur = measure.spur_dbc(t, signals["t4_p0"], F_REF, N_DIV * F_REF, t0, t1)
         self.note("run whole: errors " + " ".join(f"{e * 1e12:.2f}" for e in w_errors))
+        model_locked = self.model_run(params, w_errors[0], LOCKED, start=whole_start)
+        self.note("model whole, from the release: errors " + " ".join(f"{e * 1e12:.2f}" for e in model_locked.error))
         self.note(f"run whole: locked cycles {locked_mean * 1e12:.3f} ps mean and {np.ptp(locked) * 1e12:.3f} ps "
                   f"peak-to-peak at the PFD; closed ring {on_curve['timed'] / 1e9:.5f} GHz at the mean vctrl "
                   f"{on_curve['vctrl'] * 1e3:.2f} mV, where the open-loop curve gives "

@@ -5,7 +5,8 @@ The findings below come from one round of review of the plan, held before any ci
 with only the requirements and the plan to work from. Each finding came with a failing case worked
 through the plan. The plan was fixed as shown, no limit was eased, and the last column names the bench or run that covers the finding
 now, or the part of the project that will cover it once it is built. Later rounds, after the first loop
-was started, after it landed and after the model, logic and flow landed, follow in tables of their own.
+was started, after it landed, after the model, logic and flow landed and after calibration landed,
+follow in tables of their own.
 A figure names its bench and run, because the logic bench around the model, bench model and the loop
 bench each print their own lock times and the figures of different runs differ.
 
@@ -41,10 +42,12 @@ First round
      - Band overlap and fine range from benches/vco_tune.sp and bench model at every corner; logic
        bench with references at 0.05, 0.45, 0.55, 0.7 and 0.95 of a step and on a band edge at both N
        on the tt, ss and ff loops. In the sign-off run of commit 359f8cf (logic bench around the
-       model) 33 of the 36 lock inside the window, and three at ss raise cal_fail:
-       ss_n12_band0_edge, ss_n12_band0_step0.95 and ss_n16_band3_step0.05. vlo to vtop spans only
-       0.24 V at ss, and at N = 12 the band-0 rule also asks for a count to spare. All three are
-       listed (logic_failures, preset_span_ss).
+       model) 33 of the 36 locked inside the window, and three at ss raised cal_fail:
+       ss_n12_band0_edge, ss_n12_band0_step0.95 and ss_n16_band3_step0.05, because vlo to vtop
+       spanned only 0.24 V at ss and at N = 12 the band-0 rule also asks for a count to spare. With
+       vlo and vtop moved toward the window's edges, the logic bench has no failed check in its 98
+       cases in the clean-clone sign-off of commit 71bda10. What stays open of the levels is listed
+       as preset_levels.
    * - R3
      - The loop-gain spreads multiply to 2.5× against 2.33× allowed. At ff, −40 °C the bandwidth reached
        15.6 MHz and the margin fell to 51°.
@@ -144,8 +147,10 @@ kept with its row in signoff/pending, so that the part is built to it.
      - Judge reach at a preset on the upper edge of the pump's window, and use vhi only to measure the
        gain span. At ss, vhi already sits at 0.54 V, above the pump's matched range.
      - Built: sl_bias gives vtop and the logic judges reach there, using vhi only for the span.
-       The logic bench at ss raises cal_fail for three references just above a band's bottom,
-       because vlo to vtop spans only 0.24 V there (listed as preset_span_ss).
+       The logic bench at ss raised cal_fail for three references just above a band's bottom
+       while vlo to vtop spanned only 0.24 V there. With vlo and vtop at 0.201 and 0.505 V at ss
+       (cp_currents, a separate run outside CI, schematic) it has no failed check in the clean-clone
+       sign-off of commit 71bda10, and the levels are listed as preset_levels.
    * - S3
      - The search can leave the loop 20 mV above vlo. A part that warms up after lock moves the ring by a
        few percent, vctrl leaves the pump's matched range and the loop can lose lock, while every bench
@@ -153,10 +158,13 @@ kept with its row in signoff/pending, so that the part is built to it.
      - Medium
      - Compensate the band-leg current so that drift over temperature and supply fits the window,
        choose the band with margin on both sides, and ramp temperature and supply in lock in the model.
-     - Still open (listed). A band-leg reference that follows the supply cut the ring's drift to 1.3
-       to 2.2 %, but in the closed loop it let the ring run 2.5 to 4.5 MHz below its open-loop curve,
-       and the ff step run then lost its correction, so it was taken out again
-       (doc/failures/ring-drift-reference.md).
+     - Still open, listed as review_s3_drift. A band-leg reference that follows the supply cut the
+       ring's drift to 1.3 to 2.2 %, but in its first installation the closed ring ran 2.5 to 4.5 MHz
+       below its open-loop curve and the ff step run lost its correction, so it was taken out. It is
+       now installed again as the flat reference, and at the six lock points the ring drifts 1.54 to
+       6.62 %, too much for the band overlap at ss band 5 and ff band 1
+       (``python3 benches/ring_drift.py --out build/keep/drift_final``, a separate run outside CI,
+       schematic, doc/drift.md; doc/failures/ring-drift-reference.md).
    * - S4
      - The monitor's accumulator keeps the offset it had when acquisition ended. With acc resting at +1 a
        1 % slow ring needs 267 cycles to reach −3 at N = 12, over the 256 allowed, and a one-cycle slip
@@ -265,8 +273,9 @@ last column names the run that shows the repair.
        (doc/failures/lpf-select-edge-abort.md).
      - preset and cp_currents at tt, ss and ff (schematic netlists of commit 80cc78e): vlo/vhi/vtop
        0.205/0.408/0.527, 0.237/0.472/0.477 and 0.167/0.333/0.554 V inside the matched windows, held
-       within 1.47 mV, leakage 3.1 nA or less. At ss vlo to vtop spans only 0.24 V of the window
-       (listed as preset_span_ss).
+       within 1.47 mV, leakage 3.1 nA or less. At ss vlo to vtop spanned only 0.24 V of the window,
+       and vlo and vtop have since moved to 0.201 and 0.505 V there (cp_currents at ss, a separate
+       run outside CI, schematic, listed as preset_levels).
    * - c
      - A band's fine range was 1.14 band steps at ss against 1.25.
      - The fine legs follow a converter whose tail copies the band-leg bias, so the fine range tracks
@@ -384,3 +393,149 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
      - The loop bench's log prints each deck's start frequency error from the ring's edges beside
        the model's from its curve, and the drift of the judged cycles (README, loop results).
        doc/cpu_time.md records the decks' cost.
+
+Review of the landed design after calibration
+---------------------------------------------
+
+Once calibration had landed, the netlists, benches and records were read against the runs, with short
+DC, AC and transient runs of copies of the block decks outside CI (schematic, not kept) and the CPU of
+the sign-off's own decks measured on copies of them. V1 to V5 are faults of the design and its records.
+The plan was then amended ("Amendment after calibration landed"), and W1 to W5 are faults of that
+amendment's first form, found by reading it against the specification and the rest of the plan. No
+limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The loop bench chose between the whole settling deck and the fallback by timing its own
+       open-loop decks against 30 CPU minutes. On a machine 1.8 times faster the ss settling run
+       would go whole (about 28 minutes by estimate), where on this machine it takes the event-driven
+       ring, so one commit gave two sets of figures.
+     - High
+     - The run plan is fixed by corner and never by a measured time. At tt, ss and ff the bench runs
+       the settling run on the event-driven ring and dividers and the whole-transistor run from the
+       lock point.
+     - The loop bench's log names the same runs at each corner on any machine. The bench no longer
+       times a deck to choose a run: at tt, ss and ff it made settle_event (36, 39 and 58 cycles, the
+       count set by the model from the deck's own start) and whole (separate runs outside CI of ``signoff sim signoff/scilane.toml loop --corner tt`` and at ss and ff, schematic, with k at 25.0).
+   * - V2
+     - sl_vco's fine-leg converter compares vctrl with vref, which a resistor divider sets at vdd/2,
+       so at a fixed vctrl the fine legs' current moves with the supply. At ff in band 1 at 0.405 V
+       the ring falls 167 MHz from 0.665 to 0.735 V (drift bench, doc/drift.md), and 94 MHz with
+       vref held at 0.35 V, so the divider makes 73 MHz of the drift listed as review_s3_drift.
+     - High
+     - vref comes from a level that is flat over supply, or the rail keepers' supply term is removed.
+       The flat reference's supply slope is then set against what remains, and the band overlap is
+       widened where one slope cannot serve both ss band 5 and ff band 1.
+     - make drift (benches/ring_drift.py) at all six lock points, doc/drift.md. Before the fix the
+       ring drifted 1.54 to 3.61 % at four of them, 4.63 % at ss band 5 and 6.62 % at ff band 1
+       (``python3 benches/ring_drift.py --out build/keep/drift_final``, a separate run outside CI,
+       schematic). A diode vref flat over supply, tried in separate runs outside CI (schematic,
+       doc/failures/ring-vref-supply.md), left ss band 5 and ff band 1 at 183 and 215 MHz and made
+       ss band 3 fail, so it was not installed and review_s3_drift stays listed. Wider fine legs (62
+       and 124 fins) fit all six lock points in the same runs but are not installed yet.
+   * - V3
+     - model/loopcalc.py scaled vhi − vlo with R, as on the old constant-gm pump. On the flat
+       reference vhi − vlo is 0.2119 V at ss and 0.2127 V at ss with R and C at 0.8, while code 31
+       gives 64.6 and 97.2 µA, so the unit current goes as 1/R. The spread of the bandwidth rows and
+       the code 51 of doc/crossings.md at ss_rc_low were artefacts of the old law.
+     - Medium
+     - The model's passive spread scales the unit current by 1/R and holds vhi − vlo, and it takes
+       the ring's tables at R and C of 0.8 and 1.2 from vco_tune runs at those pairings.
+     - Bench model's bandwidth rows at tt, ss and ff, and cp_currents at the codes that the rule
+       gives at the pairings (doc/crossings.md). With k at 25.0 the new rule gave 5.72 MHz at N = 12
+       at ss with R at 0.8 and C at 1.2 (doc/failures/model-spread-bw12-ss.md), so k moved to 27.0,
+       which gives 6.48 to 11.73 MHz at N = 12 and 7.75 to 11.12 MHz at N = 16 on the same fits.
+       The pump's UP and DN stay within 6.2 % over 0.20 to 0.50 V at every code that the rule gives
+       at ss, ss_rc_low, ff and ff_rc_high, against the 13.5 % at code 51 before (separate runs
+       outside CI, model and schematic).
+   * - V4
+     - At ss, −40 °C, R and C at 1.2 and 0.665 V, inside the specification's ranges, nband and pband
+       come within 0.5 mV of their end 195.7 ns after en rises, against the 200 ns bias wait. The
+       power_down bench stops at ss_cold under gear.
+     - High
+     - A 64-cycle bias wait (about 60 ns to spare for 56 ns more lock time) or a faster slew of the
+       reference's amplifier while fast is high, and the bench run under trap at a 0.1 ns step.
+     - The power_down bench at ss, −40 °C, R and C at 1.2 and 0.665 V (trap, 0.1 ns) and at
+       ss_cold. With the wait at 64 cycles (256 ns) nband and pband come within 0.5 mV 30.5 ns
+       before the wait ends at ss, −40 °C, R and C at 1.2 and 0.665 V (trap, 0.1 ns) and 78.0 ns
+       before at ss_cold (gear, 0.1 ns, because trap stops there), both from a 1 µs supply ramp
+       with the first start judged only, and 40.3 ns before at ss (separate runs outside CI,
+       schematic, doc/blocks.md). The wake after power-down at the cold corners is listed as
+       bias_wake_cold. Lock from power-up on the model stays at 3.11 to 3.20 µs.
+   * - V5
+     - The specification names a self-biased constant-gm reference. The band legs and the pump run
+       from a flat reference of about vdd/R that the constant-gm core only biases, and neither
+       signoff/pending nor the block table said so.
+     - Medium
+     - The departure is written down in signoff/pending and in the README's block table, with the
+       ring's drift on the constant-gm current that made the change.
+     - signoff/pending row bias_topology and sl_bias's row in the README's block table. Both state
+       the departure with the ring's drift of 39.8 to 43.8 % from −40 to 85 °C at a fixed band and
+       vctrl on the constant-gm current (``make drift`` on the constant-gm sl_bias of commit
+       80cc78e, a separate run outside CI, schematic, doc/drift.md).
+   * - W1
+     - The amendment's first budget of 150 CPU minutes could not be met. Outside the loop bench the
+       sign-off costs 99 to 111 CPU minutes on this machine, the two loop runs about 4,000 CPU s a
+       corner, and a linear loop from a 10 ps start comes within 0.5 ps of settled only after 51 to
+       72 cycles, so ending the settling run early saves little.
+     - High
+     - The settling run ends early only where the model from the deck's own start shows it settled.
+       The fallback deck keeps only what the loop sees, each fault is aimed at the shortest bench
+       that catches it, and the flow's settings are trimmed. The budget is 45 minutes of wall time
+       and 200 CPU minutes on this 8-core machine, with 30 and 100 as the aim.
+     - .ci/run prints its wall time and total CPU, and doc/cpu_time.md names each bench's critical
+       path. Before these changes the clean-clone sign-off of commit 71bda10 took 4,595 s and
+       21,357 CPU s (listed as cpu_budget). RESULT-TO-FILL
+   * - W2
+     - A 5 ps step cap was judged on short stretches. Whole decks stopped at 5 ps (tt after 47 ns,
+       and at ss the fallback deck wrote a repeated time point that the waveform reader refuses),
+       and a stopped run repeated at the finer step costs 1.45 times its 4 ps cost.
+     - Medium
+     - 5 ps only at a corner where two full-length runs at that step hold, a refused waveform counts
+       as a stop, and ff stays at 3 ps.
+     - The loop bench's log prints the step of every run. The step stays fixed by corner, 4 ps at tt
+       and ss and 3 ps at ff, and no run of separate runs outside CI of ``signoff sim signoff/scilane.toml loop --corner tt`` and at ss and ff, schematic, with k at 25.0 stopped. A 5 ps cap was not taken,
+       because two full-length runs at 5 ps have not been made at any corner.
+   * - W3
+     - The middle of vlo and vhi is no flat vref. It moves 31 mV from 0.665 to 0.735 V against the
+       divider's 35 mV, so it removes only about 8 of ff band 1's 73 MHz. ff band 1 wants a
+       reference supply slope of 11 % or more and ss band 5 about 4 %, against the flat reference's
+       8.2 %.
+     - Medium
+     - vref comes from a level that is flat over supply, or the rail keepers' supply term is
+       removed. Otherwise the band overlap widens.
+     - make drift (benches/ring_drift.py) at all six lock points, doc/drift.md. The middle of vlo
+       and vhi was not built. The diode vref moved 5.6 mV over the supply range but did not help,
+       because the two ends want opposite supply terms (doc/failures/ring-vref-supply.md), and the
+       overlap is to widen instead (review_s3_drift).
+   * - W4
+     - Band 0 stops at 0.20 V at ff with R and C at 1.2, so vco_tune withholds its figures there and
+       the fit refuses a band with too few periods. With the ring's tables taken at the pairings,
+       bench model would fail at ff.
+     - High
+     - The table at that pairing holds the bands that the search can keep there and marks the rest
+       as stopped, and a stopped band does not fail bench model.
+     - Bench model at ff. With the tables at R and C of 1.2, band 0 is marked stopped at 0.093 to
+       0.409 V and band 1 at 0.198 V, the search ends in band 4 at N = 12 and band 7 at N = 16, and
+       bench model passes at ff (``signoff sim signoff/scilane.toml model --corner ff``, a separate
+       run outside CI, model on the schematic blocks).
+   * - W5
+     - The transistor step run started 10 ps off and stepped the reference after ten cycles while
+       the error was still 1.1 ps, so the locked cycles that the power and spur rows name did not
+       exist, and at tt the static phase error would have moved onto the event-driven ring.
+     - High
+     - The whole-transistor run starts at the lock point: ten locked cycles give the static phase
+       error, power and spur, a 10 ps reference phase step gives the count, the correction and the
+       phase agreement over ten cycles, and a 1 % frequency step then gives the frequency agreement.
+     - The loop bench's whole-transistor run at tt, ss and ff (separate runs outside CI of ``signoff sim signoff/scilane.toml loop --corner tt`` and at ss and ff, schematic, with k at 25.0). Its ten locked cycles
+       spanned 1.17, 0.57 and 1.82 ps at the PFD and gave a static phase error of 1.00, 1.87 and
+       0.19 ps. After the phase step the correction was 84.9, 79.1 and 85.9 % and the phase
+       agreement 8.8, 7.3 and 9.4 %, and after the frequency step the agreement was 2.2, 0.7 and 1.8 %.

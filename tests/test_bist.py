@@ -1,4 +1,4 @@
-"""Judgement of the self-test bench, on the hand-built loop."""
+"""Judgement of the self-test bench, on the made-up loop."""
 
 import json
 import pathlib

@@ -95,3 +95,26 @@ def test_sampler_becomes_its_load_and_the_prescaler_goes():
 def test_unexpected_sampler_instance_fails():
     with pytest.raises(RuntimeError):
         loop.listeners_as_loads("xbbs vdd vss fbb refb bbs_q sl_bbs\nxpresc vdd vss p2 presc_q sl_presc\n")
+
+
+def test_a_refused_waveform_is_a_stop(tmp_path, monkeypatch):
+    # a run that ends well but writes a repeated time point is repeated at the finer step
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.dir, bench.cpu_total, bench.log = str(tmp_path), 0.0, open(tmp_path / "log", "w")
+    (tmp_path / "run.txt").write_text("1e-12 0.1 2e-12 0.2\n1e-12 0.1 2e-12 0.2\n")
+    monkeypatch.setattr(loop.Bench, "write_deck", lambda self, name, *args, **kwargs: str(tmp_path / "run.sp"))
+
+    class Done:
+        returncode = 0
+
+    def ngspice(command, cwd, stdout, stderr, check):
+        stdout.write("cpu_seconds 1.0 0.1\n")
+        return Done()
+
+    monkeypatch.setattr(loop.subprocess, "run", ngspice)
+    with pytest.raises(loop.StepStall):
+        bench.simulate_once("run", 0.3, [], 1e-9, maxstep="5p", names=["a", "b"])
+    # a garbled waveform is no stop: it fails
+    (tmp_path / "run.txt").write_text("1e-12 x 2e-12 0.2\n")
+    with pytest.raises(ValueError):
+        bench.simulate_once("run", 0.3, [], 1e-9, maxstep="5p", names=["a", "b"])

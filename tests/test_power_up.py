@@ -1,4 +1,4 @@
-"""The logic around the loop model from power-up, on a hand-built loop with known answers."""
+"""The logic around the loop model from power-up, on a made-up loop with known answers."""
 
 import json
 import pathlib

@@ -1,4 +1,4 @@
-"""Short runs of the real-number model on hand-built parameters with known answers."""
+"""Short runs of the real-number model on made-up parameters with known answers."""
 
 import json
 import pathlib
@@ -16,7 +16,7 @@ LINEAR = CASES / "model_linear.json"
 T_REF = 4e-9
 PS = 1e-12
 
-# the hand-built loop
+# the made-up loop
 R, C1, C2 = 4e3, 40e-12, 1e-12
 CT = C1 + C2
 TAU = R * C1 * C2 / CT

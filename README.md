@@ -24,11 +24,11 @@ out because the retimer samples its output again on the spine's edge.
 
 | Block | File | What it does |
 |---|---|---|
-| sl_bias | analog/sl_bias.sp | flat reference of about vdd/R for the band legs, the pump and the window replicas, its amplifier biased from a constant-gm core with start-up leg; band-leg low-pass, vlo, vhi and vtop |
+| sl_bias | analog/sl_bias.sp | flat reference of about vdd/R for the band legs, the pump and the window replicas, derived from the specification's self-biased constant-gm core (with start-up leg), which now biases only the reference's amplifier; band-leg low-pass, vlo, vhi and vtop |
 | sl_refbuf | analog/sl_refbuf.sp | reference buffer, also FBBUF |
 | sl_retime | analog/sl_retime.sp | full-rate flop, as the retimer and as the replica |
 | sl_pfd | analog/sl_pfd.sp | two kit resettable flops and an AND reset through a delay |
-| sl_cp | analog/sl_cp.sp | cascode charge pump, 2.5 µA a code step |
+| sl_cp | analog/sl_cp.sp | charge pump with self-cascode stacks, 2.5 µA a code step (the named wide-swing cascode mirrors are listed as open) |
 | sl_lpf | analog/sl_lpf.sp | R = 4 kΩ, C1 = 40 pF, C2 = 1 pF and the preset buffer |
 | sl_vco | analog/sl_vco.sp | four pseudo-differential current-starved stages, eight bands |
 | sl_spine | analog/sl_spine.sp | eight trunks of four two-inverter segments, a lane tap after each, with lane loads (the fan-out-4 taper is listed as open) |
@@ -37,6 +37,11 @@ out because the retimer samples its output again on the spine's edge.
 | sl_presc | analog/sl_presc.sp | divide-by-8 on a ring pickoff for the monitor |
 | sl_bbs | analog/sl_bbs.sp | bang-bang sampler of FBBUF against REFBUF |
 | sl_pll | analog/sl_pll.sp | top level with the phase-equal dummy input stages |
+
+The band legs and the pump left the constant-gm current because on it the ring drifted by 39.8 to
+43.8 % from −40 to 85 °C at a fixed band and vctrl (`make drift` on the constant-gm sl_bias of commit
+80cc78e, a separate run outside CI, schematic, doc/drift.md), and this departure from the named
+reference is listed as bias_topology.
 
 ## Ports of sl_pll
 
@@ -62,7 +67,7 @@ The logic (rtl/, top module sl_logic) runs on two clocks: the reference from ref
 divided by 8 from presc_q, timed for 1.0 ns. The ring-side count is Gray-coded and passes two flops
 into the reference domain, where successive samples are differenced.
 
-From reset it holds the preset on, the PFD held and the divider in reset, and waits 50 reference
+From reset it holds the preset on, the PFD held and the divider in reset, and waits 64 reference
 cycles with fast high while the band-leg filter charges. The band search then presets vctrl to vlo and
 tries each band bit from the top, settling 8 cycles and counting 64; a bit is kept only if the count
 lies at least one below the target (N/8 × 64). When no bit is kept, band 0 is counted and cal_fail is
@@ -90,7 +95,7 @@ used to declare lock.
 | bbs_q | in | 1 | sampler bit |
 | reg_address, reg_write_data, reg_write | in | 4, 16, 1 | register write port, sampled on ref_logic |
 | reg_read_data | out | 16 | read data for reg_address |
-| en, fast | out | 1, 1 | bias enable, and high during the 50-cycle bias wait |
+| en, fast | out | 1, 1 | bias enable, and high during the 64-cycle bias wait |
 | band | out | 3 | to band2..band0 |
 | nsel | out | 1 | 1 for N = 16 |
 | icp | out | 6 | to icp5..icp0 |
@@ -103,7 +108,7 @@ used to declare lock.
 | 0x0 | CONTROL | rw | [0] enable, [1] nsel, [2] recalibrate (write 1, reads 0) | enable 1, nsel 1 |
 | 0x1 | ICP | rw | [5:0] code on the pins (read) or override code (write), [15] override on | override off |
 | 0x2 | BAND | rw | [2:0] band on the pins (read) or override band (write), [15] override on; a write starts a recalibration | override off |
-| 0x3 | GAIN_K | rw | [9:0] k in sixteenths of a count of a 64-cycle span, doubled against the 128-cycle span | 400 (25.0) |
+| 0x3 | GAIN_K | rw | [9:0] k in sixteenths of a count of a 64-cycle span, doubled against the 128-cycle span | 432 (27.0) |
 | 0x4 | MARGIN | rw | [3:0] band-choice margin in counts, 0 turns the choice off | 1 |
 | 0x5 | STATUS | r, w1c | [0] locked, [1] lol (write 1 to clear), [2] cal_fail, [3] sampler bit, [11:8] sequencer state | 0 |
 | 0x6, 0x7 | COUNT_VLO, COUNT_VHI | r | [9:0] the chosen band's counts at vlo and at vhi over 128 cycles each, for BIST | 0 |
@@ -132,16 +137,23 @@ model, which fits the blocks at the corner, computes the calibrated loop and run
 logic from power-up (doc/model.md). The loop figures come from bench loop (benches/loop.py), and each
 names its run:
 
-- settle: the whole loop on transistors at 4.0 GHz for 60 reference cycles, started in lock with a
-  10 ps phase error, the last 20 cycles judged (tt);
-- settle_event: the same settling run with the ring, the dividers and the prescaler replaced by
-  event-driven stand-ins fitted at the corner, the rest on transistors (ss and ff, where the whole deck
-  costs over 30 CPU minutes);
-- step: the whole loop on transistors, started in lock with a 10 ps phase error, with a 1 % reference
-  frequency step after 2 cycles (tt) or after the 10 cycles that give the count and correction (ss, ff),
-  and 20 cycles after the step;
-- the model from the identical starts, for the agreement rows; before the decks, the model from the
-  intended start must settle within 2 ps over the judged cycles, or the bench stops.
+- settle_event: the settling run, at every corner, from a 10 ps phase error with the ring, the
+  divide-by-2 and the divide-by-6/8 replaced by event-driven stand-ins fitted at the corner, the
+  sampler by its input load and the prescaler left out, every other block on transistors. It runs up
+  to 60 reference cycles and ends 20 judged cycles after the model, run from this deck's own start,
+  comes within 0.5 ps of its settled error for good; that count is decided from the model, never from
+  a time, and the log prints it (settle_cycles).
+- whole: the whole loop on transistors at every corner, started at the lock point: ten locked cycles,
+  then a 10 ps reference phase step and ten cycles, then a 1 % reference frequency step and ten
+  cycles.
+- the model from each deck's own state, for the agreement rows: at the settling run's release, and
+  0.4 of a reference period before the first feedback edge after each step of run whole; before the
+  decks, the model from the intended start must settle within 2 ps over the judged cycles, or the
+  bench stops.
+
+The runs are the same at every corner on any machine: nothing in the bench is chosen from a measured
+time or the machine's speed. `make loop` runs the settling run on the whole deck for all 60 cycles in
+place of settle_event (run settle), beside run whole, and its results are kept in doc/loop_runs.md.
 
 Every deck ramps its supply from 0 V in 200 ps, because the whole deck has no operating point that
 ngspice finds. The ramp kicks vctrl by −2 to −19 mV and the band-leg bias by about 1 mV, so two short
@@ -150,7 +162,7 @@ initial conditions (doc/failures/loop-start-operating-point.md). The flat refere
 at sl_bias's operating point, because its amplifier needs about 100 ns to slew it from a cold start
 (doc/failures/ring-drift-reference.md). The band is the one the logic's search picks at the corner,
 and the pump code the one the calibration rule gives on that band's curve (icp = 2 × N × k / span,
-with the span counted over 128 cycles and k = 25.0). The model's fits come from the same corner's blocks at that
+with the span counted over 128 cycles and k = 27.0). The model's fits come from the same corner's blocks at that
 code: the pump's DC currents and pair charge, the PFD, the path delays, and the net charge through
 sl_pfd and sl_cp against the input offset at the lock voltage, with the reference pulse as wide as
 ref_r's. The model then starts from each deck's vctrl and R–C1 node at the release, and the log prints
