@@ -82,7 +82,7 @@ FLOW_CONSTRAINTS = {"derate_pct", "ring_period_ns", "ref_period_ns"}
 PLOTS = {
     "tuning": ("tuning.png", "Tuning curves of every band at tt, ss and ff "
                              "(vco_tune outside CI, schematic netlists of commit c84bb34, ff at a 3 ps step)"),
-    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle, clean-clone sign-off of commit 71bda10, schematic)"),
+    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle_event, ring and dividers event-driven, clean-clone sign-off of commit e74d9dd, schematic)"),
     "routed": ("logic_routed.png", "Routed calibration and monitor logic "
                                    "(bash flow/run.sh on the RTL of commit 3e7121f, routed layout)"),
     "noise": ("phase_noise.png", "Phase noise by source at ss "

@@ -423,8 +423,9 @@ limit was eased.
        the settling run on the event-driven ring and dividers and the whole-transistor run from the
        lock point.
      - The loop bench's log names the same runs at each corner on any machine. The bench no longer
-       times a deck to choose a run: at tt, ss and ff it made settle_event (36, 39 and 58 cycles, the
-       count set by the model from the deck's own start) and whole (separate runs outside CI of ``signoff sim signoff/scilane.toml loop --corner tt`` and at ss and ff, schematic, with k at 25.0).
+       times a deck to choose a run: at tt, ss and ff it made settle_event (35, 38 and 57 cycles, the
+       count set by the model from the deck's own start) and whole in the clean-clone sign-off of
+       commit e74d9dd, and make loop at tt gave the same run whole to the last digit.
    * - V2
      - sl_vco's fine-leg converter compares vctrl with vref, which a resistor divider sets at vdd/2,
        so at a fixed vctrl the fine legs' current moves with the supply. At ff in band 1 at 0.405 V
@@ -453,6 +454,8 @@ limit was eased.
        gives at the pairings (doc/crossings.md). With k at 25.0 the new rule gave 5.72 MHz at N = 12
        at ss with R at 0.8 and C at 1.2 (doc/failures/model-spread-bw12-ss.md), so k moved to 27.0,
        which gives 6.48 to 11.73 MHz at N = 12 and 7.75 to 11.12 MHz at N = 16 on the same fits.
+       The clean-clone sign-off of commit e74d9dd gave the same bounds, with margins of at least
+       64.1°.
        The pump's UP and DN stay within 6.2 % over 0.20 to 0.50 V at every code that the rule gives
        at ss, ss_rc_low, ff and ff_rc_high, against the 13.5 % at code 51 before (separate runs
        outside CI, model and schematic).
@@ -493,7 +496,9 @@ limit was eased.
        and 200 CPU minutes on this 8-core machine, with 30 and 100 as the aim.
      - .ci/run prints its wall time and total CPU, and doc/cpu_time.md names each bench's critical
        path. Before these changes the clean-clone sign-off of commit 71bda10 took 4,595 s and
-       21,357 CPU s (listed as cpu_budget). RESULT-TO-FILL
+       21,357 CPU s. The clean-clone sign-off of commit e74d9dd took 3,654 s and 17,960 CPU s,
+       still over the budget, with three attempts recorded in doc/cpu_time.md (listed as
+       cpu_budget).
    * - W2
      - A 5 ps step cap was judged on short stretches. Whole decks stopped at 5 ps (tt after 47 ns,
        and at ss the fallback deck wrote a repeated time point that the waveform reader refuses),
@@ -502,7 +507,7 @@ limit was eased.
      - 5 ps only at a corner where two full-length runs at that step hold, a refused waveform counts
        as a stop, and ff stays at 3 ps.
      - The loop bench's log prints the step of every run. The step stays fixed by corner, 4 ps at tt
-       and ss and 3 ps at ff, and no run of separate runs outside CI of ``signoff sim signoff/scilane.toml loop --corner tt`` and at ss and ff, schematic, with k at 25.0 stopped. A 5 ps cap was not taken,
+       and ss and 3 ps at ff, and no run of the clean-clone sign-off of commit e74d9dd stopped. A 5 ps cap was not taken,
        because two full-length runs at 5 ps have not been made at any corner.
    * - W3
      - The middle of vlo and vhi is no flat vref. It moves 31 mV from 0.665 to 0.735 V against the
@@ -535,7 +540,9 @@ limit was eased.
      - The whole-transistor run starts at the lock point: ten locked cycles give the static phase
        error, power and spur, a 10 ps reference phase step gives the count, the correction and the
        phase agreement over ten cycles, and a 1 % frequency step then gives the frequency agreement.
-     - The loop bench's whole-transistor run at tt, ss and ff (separate runs outside CI of ``signoff sim signoff/scilane.toml loop --corner tt`` and at ss and ff, schematic, with k at 25.0). Its ten locked cycles
-       spanned 1.17, 0.57 and 1.82 ps at the PFD and gave a static phase error of 1.00, 1.87 and
-       0.19 ps. After the phase step the correction was 84.9, 79.1 and 85.9 % and the phase
-       agreement 8.8, 7.3 and 9.4 %, and after the frequency step the agreement was 2.2, 0.7 and 1.8 %.
+     - The loop bench's whole-transistor run at tt, ss and ff (clean-clone sign-off of commit
+       e74d9dd, schematic). Its ten locked cycles spanned 1.03, 0.56 and 1.84 ps at the PFD and gave a
+       static phase error of 1.09, 1.99 and 0.13 ps, a power of 2.29 mW and a spur of −73.6 dBc at tt.
+       After the phase step the correction was 87.3, 81.8 and 87.6 % and the phase agreement 9.3,
+       7.2 and 8.1 %, and after the frequency step the agreement was 2.2, 0.6 and 1.7 %. The locked
+       cycles still recover from a start up to 0.5 ps off (start_frequency_timing).

@@ -249,7 +249,8 @@ def test_without_loop_logs_the_settling_run_is_not_named(tmp_path):
     text = out.read_text()
     assert "At tt the settling run settles to 0.971 ps peak-to-peak at the PFD over its last 20 reference " \
            "cycles (schematic)." in text
-    assert "settle_event" not in text and "locked_pp_ps" not in text
+    # the lock plot's caption and doc/loop_runs.md name the sign-off's runs; no sentence from a log may
+    assert "(run settle_event)" not in text and "- settle_event:" not in text and "locked_pp_ps" not in text
     assert characteristics(text)["Static phase error, reference pin to the last tap of phase 0, no trim"][
         "Run"] == "loop"
 

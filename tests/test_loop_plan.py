@@ -17,7 +17,7 @@ def test_phase_step_brings_the_reference_earlier_from_its_edge_on():
     edges = loop.reference_edges(1e-9, 6, phase_at=3, phase_lead=10e-12)
     periods = np.diff(edges)
     assert periods[:2] == pytest.approx([T, T], abs=1e-18)
-    # the stepped edge arrives early, so t_fb - t_ref grows by the lead
+    # the stepped edge arrives early, so t_fb - t_ref grows by the same 10 ps
     assert periods[2] == pytest.approx(T - 10e-12, abs=1e-18)
     assert periods[3:] == pytest.approx([T, T], abs=1e-18)
     assert edges[3] == pytest.approx(1e-9 + 3 * T - 10e-12, abs=1e-18)

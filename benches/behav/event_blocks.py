@@ -1,4 +1,4 @@
-"""Event-driven stand-ins for the ring and the dividers, for the settling-run fallback (bench only)."""
+"""Event-driven stand-ins for the ring and the dividers, for the loop bench's settling run (bench only)."""
 
 import numpy as np
 

@@ -129,9 +129,9 @@ waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 71bda10 with an empty
+Every figure below comes from one `bash .ci/run` on a clean clone of commit e74d9dd with an empty
 HOME, on the schematic netlists with estimated wire loads. That run ended SIGNOFF PASS: all 31
-specification items and all four planted faults passed. It took 4,595 s of wall time and 21,357 CPU s.
+specification items and all four planted faults passed. It took 3,654 s of wall time and 17,960 CPU s.
 The model figures come from bench
 model, which fits the blocks at the corner, computes the calibrated loop and runs the model around the
 logic from power-up (doc/model.md). The loop figures come from bench loop (benches/loop.py), and each
@@ -171,42 +171,48 @@ drift of the settled error over the judged cycles.
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.62 | 0.20 | 1.12 | settle (tt), settle_event |
-| Count error (cycles) | 0 | 0 | 0 | 0 | settle (tt), step |
-| Correction within 10 cycles (%) | ≥ 20 | 84.7 | 81.8 | 91.7 | settle (tt), step |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 1.19 | 1.72 | 0.39 | settle (tt), settle_event |
-| Model agreement, phase step (%) | ≤ 20 | 9.9 | 7.8 | 7.1 | model against settle (tt), step |
-| Model agreement, frequency step (%) | ≤ 20 | 1.7 | 0.9 | 1.7 | model against step |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.29 | | | settle |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −78.3 | | | settle |
-| Settled error at the PFD, transistors and model (ps) | | −0.76, −0.87 | 0.81, 0.18 | 0.37, −0.05 | settle (tt), settle_event, model from the same start |
-| Drift of that error over the judged cycles (ps a cycle) | | +0.033 | +0.010 | +0.048 | settle (tt), settle_event |
-| Closed ring against its open-loop curve at the mean vctrl (MHz) | | −0.048 | −0.006 | +0.009 | settle (tt), settle_event |
-| Start frequency error, ring's edges and model's curve (MHz) | | +0.17, +0.03 | −0.29, +0.02 | −0.13, −0.04 | step |
-| Lock voltage (mV), band, pump code | | 337.4, 4, 24 | 379.6, 5, 31 | 356.4, 3, 20 | open-loop search, calibration rule |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.64 | 0.71 | 0.24 | settle_event |
+| Cycles of the settling run, the last 20 judged | | 35 | 38 | 57 | settle_event, length from the model |
+| Count error (cycles) | 0 | 0 | 0 | 0 | whole, after the phase step |
+| Correction within 10 cycles (%) | ≥ 20 | 87.3 | 81.8 | 87.6 | whole, after the phase step |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 1.09 | 1.99 | 0.13 | whole, locked cycles |
+| Model agreement, phase step (%) | ≤ 20 | 9.3 | 7.2 | 8.1 | model against whole |
+| Model agreement, frequency step (%) | ≤ 20 | 2.2 | 0.6 | 1.7 | model against whole |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.29 | 1.89 | 2.87 | whole, locked cycles |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −73.6 | −71.1 | −67.9 | whole, locked cycles |
+| Closed ring against its open-loop curve at the mean vctrl (MHz) | | −0.005 | +0.027 | +0.089 | whole, locked cycles |
+| Error at the PFD over the locked cycles, mean and peak-to-peak (ps) | | −0.62, 1.03 | +0.46, 0.56 | 0.00, 1.84 | whole |
+| Settled error at the PFD, transistors and model (ps) | | −0.88, −1.25 | +0.58, −0.12 | +0.87, −0.22 | settle_event, model from the same start |
+| Start frequency error, ring's edges and model's curve (MHz) | | +0.35, +0.03 | −0.31, +0.02 | −0.79, −0.04 | whole |
+| Lock voltage (mV), band, pump code | | 337.4, 4, 26 | 379.6, 5, 33 | 356.4, 3, 22 | open-loop search, calibration rule |
 
-The loop locks at every corner with 1.1 ps or less peak-to-peak over the judged cycles, the static
-phase error is 1.7 ps or less, and the model agrees with the transistors on both steps at every
-corner. At tt the closed ring on transistors runs 0.05 MHz from its open-loop curve and the settled
-errors of the model and the transistors lie 0.10 ps apart. At ss and ff the settling runs take the
-event-driven ring, so the closed-curve figure there only compares the stand-in with its own fit, and
-the settled errors lie 0.63 and 0.42 ps apart (listed as model_settled_tt). The start frequency error
-timed from the ring's edges over the 10 or so cycles before the release scatters by 0.1 to 0.3 MHz at
-the 4 ps and 3 ps steps (doc/failures/loop-ff-step-noise.md), so the model starts from the open-loop
-curve at each deck's measured vctrl and R–C1 node, and the edges are printed as a check (listed as
-start_frequency_timing).
+The loop locks at every corner with 0.71 ps or less peak-to-peak over the judged cycles, the static
+phase error on transistors is 2.0 ps or less at every corner, and the model agrees with the
+transistors on both steps at every corner. The closed ring on transistors runs within 0.09 MHz of its
+open-loop curve at every corner. The settling run on the event-driven ring ends after 35 to 57
+cycles, as the model from its own start decides, and its settled error lies 0.37, 0.70 and 1.09 ps
+from the model's (listed as model_settled_tt). The whole run starts up to 0.5 ps from the model's
+settled error, so its locked cycles still recover by 1.0 ps at tt and 1.8 ps at ff, and its start
+frequency timed from the ring's edges scatters by 0.3 to 0.8 MHz at the 4 ps and 3 ps steps; the model
+starts from the open-loop curve at each deck's measured vctrl and R–C1 node (listed as
+start_frequency_timing). The same bench's whole run at tt in `make loop` on this commit gave the same
+figures to the last digit (doc/loop_runs.md).
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 1.74 | 1.70 | 1.74 |
 | Highest band at the window's upper edge (GHz) | ≥ 4.1 | 5.65 | 4.84 | 6.61 |
 | Least overlap of adjacent bands (%) | ≥ 10 | 43.5 | 40.1 | 42.2 |
-| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 and the count and code quanta (MHz) | 6 to 14 | 8.71 (8.71 to 11.07) | 9.11 (9.11 to 10.41) | 7.86 (7.86 to 10.59) |
-| Bandwidth at N = 16 (MHz) | 6 to 14 | 8.36 (8.36 to 9.94) | 7.06 (7.06 to 8.26) | 12.07 (8.91 to 12.07) |
-| Phase margin at N = 12 (°) | ≥ 55 | 65.6 | 66.0 | 65.4 |
-| Phase margin at N = 16 (°) | ≥ 55 | 65.7 | 64.7 | 64.7 |
-| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.15 | 3.15 | 3.10 |
-| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.47 | |
+| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 and the count and code quanta (MHz) | 6 to 14 | 8.77 (8.77 to 10.58) | 6.48 (6.48 to 11.51) | 11.73 (8.53 to 11.73) |
+| Bandwidth at N = 16 (MHz) | 6 to 14 | 9.23 (9.23 to 10.32) | 7.75 (7.75 to 10.92) | 7.80 (7.80 to 11.12) |
+| Phase margin at N = 12 (°) | ≥ 55 | 65.8 | 64.1 | 65.1 |
+| Phase margin at N = 16 (°) | ≥ 55 | 66.0 | 66.1 | 66.1 |
+| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.20 | 3.20 | 3.14 |
+| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.45 | |
+
+The bandwidth rows take the ring's curve at each passive pairing from ring runs at R and C of 0.8 and
+1.2 in the same bench, the pump's unit current as 1/R and vhi − vlo held (doc/model.md). The bias wait
+is 64 reference cycles, so the band legs settle inside it at ss and −40 °C (doc/blocks.md).
 
 The random jitter is an estimate from the ring's impulse sensitivity function and .noise of each
 source at its bias points, shaped by the calibrated loop, with BSIM-CMG's default noise parameters
@@ -223,8 +229,8 @@ path, the PFD and retimer and the spine enter as stated bounds, not runs.
 | Flags while locked | 0 | 0 | logic |
 | Locked cycles watched | ≥ 10,000 | 16,656 | logic |
 | Outputs unknown after reset | 0 | 0 | logic (Icarus reset test) |
-| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.539 | flow, routed layout of the logic |
-| Hold slack (ns) | ≥ 0 | 0.016 | flow, routed layout of the logic |
+| Setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.531 | flow, routed layout of the logic |
+| Hold slack (ns) | ≥ 0 | 0.018 | flow, routed layout of the logic |
 | Router violations | 0 | 0 | flow, routed layout of the logic |
 
 The logic bench closes rtl/ around the model with tt, ss and ff loops generated by tb/logic_loops.py
@@ -238,11 +244,11 @@ flow timing one corner by the setup slack, which the flow's report leaves unmeas
 The static phase error budget by source is in doc/spe_budget.md, the block benches at every corner in
 doc/blocks.md, the crossings of the specification's ranges in doc/crossings.md, the ring's drift over
 temperature and supply in doc/drift.md, the model at doubled wire loads in doc/wire2x.md, the whole
-60-cycle transistor loop at ss and ff (make loop) in doc/loop_runs.md, and the CPU time of each bench
+60-cycle transistor loop (make loop, tt on this commit, ss and ff on older netlists) in doc/loop_runs.md, and the CPU time of each bench
 in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
 every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner, vco_tune outside CI on the netlists of commit c84bb34, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle, clean-clone sign-off of commit 71bda10, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
+![Tuning curves at every corner, vco_tune outside CI on the netlists of commit c84bb34, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle_event, clean-clone sign-off of commit e74d9dd, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
 
 ## Use
 
@@ -272,10 +278,9 @@ bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make spac
 unequal phase loads. `make bist` runs the logic's self-test around the model (doc/bist.md), which
 `make test` also runs, and `make datasheet` builds doc/datasheet.md from a sign-off run. `make blocks
 CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and settling
-plots from those runs and the sign-off's loop run (it needs matplotlib). On this machine a whole-loop deck costs about 55 to 63 CPU s a reference cycle
-at tt, 59 at ss and 77 at ff (the CPU time of each whole-deck settling or step run over its simulated
-4 ns cycles in the sign-off run of commit d3259a3, with every bench of the sign-off sharing the 8 cores,
-doc/cpu_time.md), so `make loop` takes about an hour at each corner.
+plots from those runs and the sign-off's loop run (it needs matplotlib). `make loop CORNER=tt` took 5,210 CPU s of ngspice and an hour of wall
+time on this machine in a separate run outside CI of commit e74d9dd, most of it the 60-cycle deck
+(doc/loop_runs.md); at ff the deck runs at a 3 ps step and costs about a third more.
 
 ## Layout of the repository
 
@@ -283,7 +288,7 @@ doc/cpu_time.md), so `make loop` takes about an hour at each corner.
 |---|---|
 | analog/ | one subcircuit a file, and the top level |
 | benches/ | ngspice decks, the loop bench and its measurements |
-| benches/behav/ | event-driven stand-ins of the ring and dividers for the settling-run fallback |
+| benches/behav/ | event-driven stand-ins of the ring and dividers for the settling run |
 | model/ | the real-number model (SystemVerilog), the fits, the loop calculation, the comparison and the power-up runs |
 | rtl/ | the calibration and monitor logic (SystemVerilog) |
 | tb/ | the logic bench and the self-test bench around the model, the reset test and the lint script |

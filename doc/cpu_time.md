@@ -1,106 +1,72 @@
 # CPU time of the sign-off
 
-The sign-off runs two benches at each of tt, ss and ff, side by side: bench model (the block fits and
-the loop calculation) and bench loop (the transistor decks and the model beside them). Almost all of
-the time goes into BSIM-CMG evaluations of the whole-loop deck. In the sign-off run of commit d3259a3
-the whole deck cost 55 to 63 CPU s a simulated reference cycle at tt, 59 at ss and 77 at ff, where the
-kit flops need a 3 ps step, and the fallback settling deck 33 at ss and 36 at ff (42 to 45, 42 and 58,
-and 25 and 29 in the run of commit 359f8cf). Each figure is a run's CPU time in the table below divided
-by its simulated time in 4 ns reference cycles, warm-up included (at tt, 3,425 s over 247.7 ns is 55.3 s
-a cycle for the settling run and 1,528 s over 96.9 ns is 63.1 s for the step run).
+The sign-off runs bench model and bench loop at each of tt, ss and ff side by side, with the spacing
+bench, the logic bench and the flow beside them, and the four planted faults after them. Almost all of
+the time goes into BSIM-CMG evaluations of the loop decks. Which runs the loop bench makes is fixed by
+corner and never chosen from a measured time, so one commit gives the same runs and figures on every
+machine.
 
 ## Critical path of each bench
 
-As run in the sign-off of commit d3259a3:
-
 | Bench | Steps, in order | Runs side by side |
 |---|---|---|
-| model | 8 ring decks, pump DC and pair, PFD, path and divider decks, two at a time; then the loop calculation | none after the fits |
-| loop | sl_bias operating point; the open-loop lock search, three decks a round, each after its two kick decks, beside the fit of the locked band and the bias for the calibration rule's pump code; the kick decks of the closed runs; the pump, PFD, charge and delay fits at that code and the model from the intended start; then the settling run and the step run side by side; then the model from each deck's state at the release | the three decks of a round with the band fit; settling run and step run |
+| model | 8 ring decks at the corner's own R and C and 8 or 16 at the other passive pairings (tt both), pump DC and pair, PFD, path and divider decks, two at a time; the noise runs at ss; the loop calculation; the model around the logic from power-up | two decks at a time |
+| loop | sl_bias operating point; the open-loop lock search (three decks a round, each after its two kick decks) beside the fit of the locked band and the bias for the calibration rule's pump code; the kick decks of the closed runs; the fits for the model at that code beside the event-driven deck's kicks, its open run and the settling run's start (settle_event_start); the model from the intended start; then run whole beside the model from the settling run's own start and run settle_event for the cycles it asks; then the model from each run's own state | three decks in the search; two runs at the end |
 
-The settling run sets the loop bench's path: 60 reference cycles after a warm-up of about 1.5 cycles.
-At tt it is the whole deck, as lock_tt asks. At ss and ff the whole deck costs over 30 CPU minutes, so
-the settling run takes the fallback with the event-driven ring and dividers and a top level pruned to
-what the loop can see (doc/failures/loop-fallback-cost.md), and the step run's first ten cycles on
-transistors give the count and the correction.
+At tt and ss the whole-transistor run is the loop bench's longest run and sets its path. At ff the
+settling run comes close, because at a 3 ps step and 58 cycles it costs nearly as much as the whole
+run's 31.
 
-Every deck keeps the 200 ps supply ramp, because the whole deck has no operating point that ngspice
-finds, and starts with the ramp's kicks taken out of its initial conditions. Two short decks of 0.4 ns
-at each deck's own voltage measure the kicks, 6 to 16 CPU s each, so the lock search's round costs
-about 60 CPU s more and the closed decks about 20. Waiting the kick out instead would cost the tt deck
-5 to 13 reference cycles, because the kick relaxes through R·C1·C2/(C1+C2) = 3.9 ns and takes about
-21 ns to fall to 0.05 mV, and the band-leg bias relaxes over tens of microseconds.
+## The loop bench's runs
 
-## Measured
-
-The clean-clone `bash .ci/run` of commit 71bda10 (schematic, the same blocks and decks as commit
-c84bb34, whose loop figures it repeats to the last digit) took 4,595 s of wall time and 21,357 CPU s
-(356 CPU minutes), faults included (718 s of wall time for the four), and ended SIGNOFF PASS. The loop
-bench took 5,058, 4,249 and 5,362 CPU s of ngspice at tt, ss and ff. Its tt settling run on the whole
-deck took 3,224 CPU s for 247.8 ns (52.0 s a reference cycle) and 3,247 s of wall time, with the step
-runs at 1,334, 1,716 and 2,290 CPU s and the fallback settling runs at ss and ff at 1,990 and 2,298 CPU
-s. Bench model took 237, 375 and 351 CPU s and the spacing bench 717 CPU s. The same decks took 16 to
-28 % more CPU time than in the run of commit c84bb34, with nothing else running on the machine; the
-cause was not found. This is 3.6 times the 100 CPU minutes aimed at.
-
-The clean-clone `bash .ci/run` of commit c84bb34 (schematic, the band legs and pump on the flat
-reference, the resized ring) took 4,104 s of wall time and 18,103 CPU s (302 CPU minutes), faults
-included (691 s of wall time for the four). The loop bench took 4,253, 3,421 and 4,467 CPU s of
-ngspice at tt, ss and ff. Its tt settling run on the whole deck took 2,701 CPU s for 247.8 ns (43.6 s
-a reference cycle) and 2,829 s of wall time, and still sets the sign-off's wall time, with the step runs
-at 1,138, 1,379 and 1,966 CPU s and the fallback settling runs at ss and ff at 1,558 and 1,869 CPU s.
-Bench model took 204, 310 and 269 CPU s and the spacing bench 556 CPU s. The decks got cheaper than in
-the run of commit d3259a3 below because the pump codes fell (24, 31 and 20) with the flat reference's
-higher Kvco. This is still three times the 100 CPU minutes aimed at.
-
-From the clean-clone `bash .ci/run` of commit d3259a3 (schematic, 8 cores shared by every run of the
-sign-off), read from the runs' own logs. The figures of commit 359f8cf follow each in parentheses.
+These are separate runs outside CI of `signoff sim signoff/scilane.toml loop --corner tt` (and ss and
+ff) on the schematic, made one corner after another with other runs sharing the machine (load
+average 2 to 16), with k at 25.0. CPU is ngspice's own, from each run's log.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| kick decks, two of 0.4 ns for each deck's voltage (CPU s each) | 6 to 10 | 6 to 10 | 9 to 16 |
-| open-loop round, three decks of 11.5 ns (CPU s each) | 164 to 167 (145 to 148) | 156 to 160 (137 to 139) | 220 to 225, 3 ps (186 to 189) |
-| fits for the model: pump, PFD, charge through both, delays (s of wall time) | 208 | 214 | 230 |
-| settling run (CPU s, simulated ns, step) | 3,425, 247.7 ns, 4 ps, whole deck (2,587) | 2,056, 248.9 ns, 4 ps, fallback (1,551) | 2,256, 248.8 ns, 3 ps, fallback (1,815) |
-| step run (CPU s, simulated ns, step) | 1,528, 96.9 ns, 4 ps (1,091) | 1,914, 129.0 ns, 4 ps (1,369) | 2,465, 128.9 ns, 3 ps (1,866) |
-| loop bench, every ngspice run (CPU s) | 5,507 (4,124) | 4,607 (3,414) | 5,615 (4,360) |
-| model bench, fits, noise at ss and power-up runs (CPU s) | 259 (208) | 432 (331) | 329 (280) |
+| open-loop round, three decks of 11.5 ns (CPU s each) | 130 to 132 | 161 to 162 | 224 to 229, 3 ps |
+| event-driven open run, 11.5 ns (CPU s) | 51 | 78 | 97 |
+| settle_event_start, 13.6 ns (CPU s) | 80 | 93 | 117 |
+| settle_event (CPU s, cycles, simulated ns) | 922, 36, 152.8 | 1,020, 39, 164.9 | 1,738, 58, 240.8 |
+| whole, 31 cycles (CPU s, simulated ns) | 1,731, 129.4 | 1,654, 129.5 | 2,033, 129.3 |
+| every ngspice run of the bench (CPU s) | 3,218 | 3,392 | 4,751 |
 
-The spacing bench took 886 CPU s of ngspice at ss, and the flow about 13 to 20 CPU minutes in separate
-runs outside CI of `bash flow/run.sh` (doc/flow.md). The sign-off took 4,915 s of wall time, set by
-the tt loop bench (lock search and fits for about 11 minutes, then the 3,543 s of wall time of its
-settling deck), and 22,262 CPU s (371 CPU minutes) in all, faults included (596 s of wall time for the
-four). Every deck costs 20 to 40 % more than in the run of commit 359f8cf. Part of that is the shared
-cores (the open-loop decks ran at a third of their CPU rate while every bench started together), and
-part the decks themselves: the pump now runs at the calibration rule's code (27, 30 and 51 in place of
-36, 34 and 31), and a separate run of the tt settling deck outside CI with fewer benches beside it took
-3,250 CPU s. That is far over the 100 CPU minutes aimed at and the 30 minutes of wall time, and it is
-listed in signoff/pending. On a 2-core machine twice as slow the check would not end inside CI's 120
-minutes.
+The event-driven deck now costs 15 to 24 CPU s a reference cycle against 33 to 36 s in the sign-off of
+commit d3259a3, because the sampler is its input load and the prescaler and its ring phase are left
+out, so nothing but the loop is evaluated. The settling run at tt no longer takes the whole deck,
+which cost 3,224 CPU s and 3,247 s of wall time in the sign-off of commit 71bda10. The model from each
+settling run's own start ended it after 36 and 39 cycles at tt and ss, and after 58 at ff, where the
+error creeps.
 
-## What was cut
+## Attempts on the budget
 
-| Change | Effect |
+| Attempt | Effect |
 |---|---|
-| Dummy and lane-load outputs loaded, so no inverter output swings rail to rail inside a time step | 30 % fewer Newton iterations at tt, 48 % at ff (doc/failures/loop-newton-iterations.md) |
-| Open-loop decks of 8.5 ns in place of 16 ns, and the pump-code run at the lock voltage dropped | about half the time of each round |
-| The supply kick read from one 0.6 ns deck in place of a whole round of three open-loop decks | 491 CPU s for the lock search at tt, kick deck 9 s, against about 960 s for two rounds |
-| Fits in the loop bench limited to the pump at its code, the PFD and the delays, with the band curve taken from the lock search | under 2 CPU minutes beside the decks |
-| Fallback settling run at ss and ff, top level pruned to phase 0 | 68 against 100 CPU s for 9 ns at ss |
-| Static dividers, no 2 ps step for them at ff | the deck's step at ff is set by the kit flops (3 ps) |
-| 5 ps step at ss (50 steps a 4 GHz cycle), tried and taken back | the ss step run took 1,292 CPU s for 129 ns against 1,857 s at 4 ps, but the fallback deck at 5 ps wrote a repeated time point that the waveform reader refuses (clean-clone run of commit 3e7121f), so ss is back at 4 ps |
-| One site of cell padding in the flow's placement | pin access 29 to 40 CPU s a pass against 70 to 105, the whole flow 13 against 15 to 17 CPU minutes (doc/flow.md) |
+| Run plan fixed by corner: the settling run on the event-driven ring at every corner, pruned to what the loop sees, ended 20 judged cycles after the model settles; the whole-transistor run of 31 cycles from the lock point | loop bench 3,218, 3,392 and 4,751 CPU s of ngspice at tt, ss and ff against 5,058, 4,249 and 5,362 s in the sign-off of commit 71bda10 (this table, separate runs) |
+| The flow without its metrics and IR-drop reports, the other settings kept for their reasons | 54 CPU s a flow run, measured side by side on the same steps (doc/flow.md); detailed routing is two thirds of the flow and no setting made it cheaper |
+| A 5 ps cap at tt and ss | the settling runs held and cost 11 and 17 % less, but their settled error moved by 1.0 and 0.5 ps, so 4 ps stays (doc/failures/loop-five-ps-event-deck.md) |
+| Bench model's passive spread (not a cut) | 16 ring decks more at tt and 8 at ss and ff, 281, 145 and 103 CPU s, and again in the pump fault's run at every corner |
 
-A 5 ps step stopped the whole deck with "Timestep too small" at tt as well, after 47 ns of the
-settling run and in the step run, so tt keeps 4 ps. These were separate runs outside CI of
-`signoff sim signoff/scilane.toml loop --corner tt` with tt's first step in MAX_STEP of
-benches/loop.py set to 5 ps. At ff both 4 ps and 5 ps stop just after the PFD's hold is released. A
-stopped run is repeated at the next finer step, so a stop costs the time already spent.
+## The clean-clone sign-off
 
-Stops of an older form of the bench at 0.2 ns named the reference pin and a band pin, bench nodes of
-100 Ω or 1 kΩ and 0.5 fF. With the reference pin's capacitor raised to 20 fF the ss fallback deck
-still stopped at an 8 ps step, so the source networks do not look like the cause. Those were scratch
-runs outside CI whose decks are not kept.
+The clean-clone `bash .ci/run` of commit e74d9dd (schematic, empty HOME, k at 27.0) ended SIGNOFF PASS
+and took 3,654 s of wall time and 17,960 CPU s (299 CPU minutes), against 4,595 s and 21,357 CPU s for
+commit 71bda10. The benches took 2,888 s of wall time, the four faults 692 s after them, and the tests
+before them about a minute. That is still over the 45 minutes of wall time and 200 CPU minutes, and
+three times the 100 CPU minutes aimed at, so cpu_budget stays listed.
+
+| Run (CPU s of ngspice) | tt | ss | ff |
+|---|---|---|---|
+| settle_event (cycles) | 843 (35) | 898 (38) | 1,530 (57) |
+| whole, 31 cycles | 1,514 | 1,416 | 1,965 |
+| every run of the loop bench | 3,014 | 2,945 | 4,341 |
+| bench model, whole bench (CPU s) | 541 | 533 | 514 |
+
+The spacing bench took 695 CPU s of ngspice. The loop bench at ff sets the wall time: its lock search
+and fits take about 15 minutes while every bench starts together, and then its whole run takes
+2,016 s of wall time. The whole run's 31 cycles are the floor of the loop bench at 47 to 63 CPU s a
+cycle, so the budget needs a deck with fewer device evaluations, not another run plan.
 
 ## Profile of the whole deck
 

@@ -1,5 +1,44 @@
 # Whole-loop runs at every corner
 
+`make loop CORNER=…` runs the loop bench with the settling run on the whole transistor deck for all 60
+reference cycles (run settle, bench loop_whole of benches/blocks.toml), beside the same
+whole-transistor run from the lock point that the sign-off makes (run whole). The sign-off's settling
+run takes the event-driven ring and dividers at every corner (run settle_event), so the whole 60-cycle
+deck is recorded here.
+
+## tt on the present netlists
+
+The run below is `signoff sim benches/blocks.toml loop_whole --corner tt --out build/lead/make_loop_tt`
+(the command of `make loop CORNER=tt`), a separate run outside CI on the schematic netlists of commit
+e74d9dd, with k at 27.0 and the pump at code 26. It took 5,210 CPU s of ngspice, 3,131 of them in
+run settle (247.8 ns at a 4 ps cap, 3,600 s of wall time) and 1,674 in run whole. Beside it are the
+sign-off's two runs at tt from the clean-clone `bash .ci/run` of the same commit.
+
+| Figure | Limit | make loop, settle | make loop, whole | sign-off, settle_event | sign-off, whole |
+|---|---|---|---|---|---|
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.555 | | 0.636 | |
+| Cycles run | | 60 | 31 | 35 | 31 |
+| Count error (cycles) | 0 | | 0 | | 0 |
+| Correction within 10 cycles (%) | ≥ 20 | | 87.3 | | 87.3 |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 1.31 | 1.09 | | 1.09 |
+| Model agreement, phase step (%) | ≤ 20 | 10.0 (settling) | 9.3 | 4.9 (settling) | 9.3 |
+| Model agreement, frequency step (%) | ≤ 20 | | 2.2 | | 2.2 |
+| Loop and spine power (mW) | ≤ 12 | 2.29 | 2.29 | | 2.29 |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −80.2 | −73.6 | | −73.6 |
+| Settled error at the PFD, transistors and model (ps) | | −0.92, −0.95 | | −0.88, −1.25 | |
+| Drift of that error over the judged cycles (ps a cycle) | | +0.029 | | −0.000 | |
+| CPU of the run (s) | | 3,131 | 1,674 | 843 | 1,514 |
+
+Run settle settles from 10.6 ps to −1.51 ps by cycle 26 and then creeps back toward −0.65 ps at 0.03 ps
+a cycle over the judged cycles, which the model from the same start follows (−0.95 against −0.92 ps
+settled, 10.0 % of the peak apart). The whole deck therefore settles more slowly than the
+event-driven one, whose 0.5 ps point the model put at cycle 15. Run whole starts 0.46 ps under the
+model's settled error, so its ten locked cycles still recover by 1.0 ps (−1.44 to −0.41 ps at the
+PFD), as the model from its start does (−1.44 to −0.33 ps); this is listed under
+start_frequency_timing.
+
+## ss and ff on older netlists
+
 The runs below are `make loop` at ss and ff on the schematic netlists of commit f8444e5, with the loop
 bench of that commit. The netlists have changed since: sl_pll in commits 383d391 and 80cc78e, sl_bias
 (the vtop replica and the 80 kΩ vhi resistor), sl_lpf (the three-level preset buffer) and sl_bbs (the
@@ -7,9 +46,7 @@ delayed clock that centres the sampler) in 80cc78e, and sl_spine (eight-fin inpu
 of `make loop` at ss and ff on the present netlists is open, so these figures do not describe the loop
 as it stands.
 
-`make loop CORNER=…` runs the whole 60-cycle transistor loop (bench loop_whole of benches/blocks.toml,
-the loop bench with the fallback turned off). The sign-off takes the fallback at ss and ff, so these
-runs are recorded here.
+That bench ran every figure on its 60-cycle settling deck and had no whole run from the lock point.
 
 | Figure | Limit | ss | ff | Run |
 |---|---|---|---|---|
