@@ -585,14 +585,14 @@ class Bench:
         return reference_edges(first, count, **steps), index
 
     def settling_deck(self, name, cycles, netlist=None, extra="", top=None, first_fb=None, steps=None,
-                      kicks=None, stop=None):
+                      kicks=None, stop=None, used=None):
         """The settling run from START_ERROR_PS, `cycles` reference cycles after the release, or up to
         `stop` after the release for the deck's start alone."""
         edges, index = self.aimed_reference(first_fb, CYCLES + 8, START_ERROR_PS)
         release = edges[index] + self.ref_delay - 0.4 * T_REF
         tstop = release + (stop if stop is not None else (cycles + 0.5) * T_REF)
         wave, cpu = self.simulate(name, self.vstart, edges, tstop, hold_release=release,
-                                  netlist=netlist, extra=extra, top=top, steps=steps, kicks=kicks)
+                                  netlist=netlist, extra=extra, top=top, steps=steps, kicks=kicks, used=used)
         return {"wave": wave, "cpu": cpu, "release": release, "tstop": tstop, "cycles": cycles}
 
     def whole_run(self, name, aim_ps):
@@ -791,7 +791,8 @@ class Bench:
         self.note(f"event-driven ring: first retimed edge {fb[0] * 1e9:.4f} ns at the lock voltage")
         # a deck that needed the second step in the open run takes it from the start
         deck = {"netlist": netlist, "extra": extra, "top": top, "first_fb": float(fb[0]), "kicks": kicks}
-        start = self.settling_deck("settle_event_start", 0, stop=1.7 * T_REF, steps=tuple(steps), **deck)
+        start = self.settling_deck("settle_event_start", 0, stop=1.7 * T_REF, steps=tuple(steps), used=steps,
+                                   **deck)
         deck["steps"] = tuple(steps)
         return deck, start
 

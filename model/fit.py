@@ -12,6 +12,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+# R and C shares of nominal at which the passive spread takes the ring's tables, both together
+from loopcalc import SPREAD, share_tag  # noqa: E402
+
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 BANDS = range(8)
@@ -57,8 +61,6 @@ RING_MEASURE = 0.8e-9
 # run once more at the second step.
 RING_STEPS = ("4p", "3p")
 
-# R and C shares of nominal at which the passive spread takes the ring's tables, both together
-SPREAD = (0.8, 1.2)
 
 # A cold run of the TSPC dividers needs a finer step than the other corners.
 DIV_STEP = {"tt": "2p", "ss": "2p", "ff": "1p"}
@@ -829,11 +831,6 @@ class Fit:
         self.note("cpu of the runs: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in self.runs.items()))
         self.note(f"parameters written to {path}")
         return params
-
-
-def share_tag(share):
-    """Name of a pairing of R and C in run names and in the parameters, rc08 for 0.8."""
-    return f"rc{round(10 * share):02d}"
 
 
 def spread_table(points, freqs):

@@ -296,13 +296,18 @@ def rows(cases, n):
             f"pm{n}_deg": worst_margin([case["pm"] for case in chosen])}
 
 
+def share_tag(share):
+    """Name of a pairing of R and C in run names and in the parameters, rc08 for 0.8."""
+    return f"rc{round(10 * share):02d}"
+
+
 def spread_rings(params):
     """The ring's tables at R and C of 0.8 and 1.2 of nominal, by share. The ring's frequency follows
     R through the reference; its capacitors only set how fast the bias settles, so a table at R and C
     together serves either C."""
     rings = {}
     for share in SPREAD:
-        tag = f"rc{round(10 * share):02d}"
+        tag = share_tag(share)
         for scale in ("rscale", "cscale"):
             if abs(number(params, f"spread.{tag}.{scale}") - share) > 1e-9:
                 raise ParamsError(f"spread.{tag}.{scale} is not {share}")
