@@ -34,7 +34,7 @@ Nnb1_1 nd1_1 nband vss vss nmos_rvt l=40n nfin=44 $ band bit 1, twice the LSB
 Nns1_1 t1 band1 nd1_1 vss nmos_rvt l=20n nfin=44 $ switch as wide as its leg
 Nnb2_1 nd2_1 nband vss vss nmos_rvt l=40n nfin=88 $ band bit 2, four times the LSB
 Nns2_1 t1 band2 nd2_1 vss nmos_rvt l=20n nfin=88 $ switch as wide as its leg
-Nnvc1 t1 vcn vss vss nmos_rvt l=40n nfin=41 $ fine leg, 10.25 times the converter, for 1.25 band steps at ff with R and C high
+Nnvc1 t1 vcn vss vss nmos_rvt l=40n nfin=62 $ fine leg, 15.5 times the converter: about 2.2 band steps, so adjacent bands overlap by twice the ring's drift and a count (doc/drift.md)
 Npbase1 h1 pband vdd vdd pmos_rvt l=40n nfin=88 $ base leg, matches the pull-down side
 Npb0_1 pd0_1 pband vdd vdd pmos_rvt l=40n nfin=22 $ band LSB
 Nps0_1 h1 bandb0 pd0_1 vdd pmos_rvt l=20n nfin=22 $ switch as wide as its leg
@@ -42,7 +42,7 @@ Npb1_1 pd1_1 pband vdd vdd pmos_rvt l=40n nfin=44 $ band bit 1
 Nps1_1 h1 bandb1 pd1_1 vdd pmos_rvt l=20n nfin=44 $ switch as wide as its leg
 Npb2_1 pd2_1 pband vdd vdd pmos_rvt l=40n nfin=88 $ band bit 2
 Nps2_1 h1 bandb2 pd2_1 vdd pmos_rvt l=20n nfin=88 $ switch as wide as its leg
-Npvc1 h1 vcp vdd vdd pmos_slvt l=40n nfin=82 $ fine leg, 10.25 times the converter
+Npvc1 h1 vcp vdd vdd pmos_slvt l=40n nfin=124 $ fine leg, 15.5 times the converter
 Nni1_5 p5 p0 t1 vss nmos_rvt l=20n nfin=440 $ driver well above its legs so they starve it; sets node C for 4 GHz
 Npi1_5 p5 p0 h1 vdd pmos_rvt l=20n nfin=440 $ driver, same as the NMOS side
 Nni1_1 p1 p4 t1 vss nmos_rvt l=20n nfin=440 $ driver
@@ -66,7 +66,7 @@ Nnb1_2 nd1_2 nband vss vss nmos_rvt l=40n nfin=44 $ as stage 1
 Nns1_2 t2 band1 nd1_2 vss nmos_rvt l=20n nfin=44 $ as stage 1
 Nnb2_2 nd2_2 nband vss vss nmos_rvt l=40n nfin=88 $ as stage 1
 Nns2_2 t2 band2 nd2_2 vss nmos_rvt l=20n nfin=88 $ as stage 1
-Nnvc2 t2 vcn vss vss nmos_rvt l=40n nfin=41 $ as stage 1
+Nnvc2 t2 vcn vss vss nmos_rvt l=40n nfin=62 $ as stage 1
 Npbase2 h2 pband vdd vdd pmos_rvt l=40n nfin=88 $ as stage 1
 Npb0_2 pd0_2 pband vdd vdd pmos_rvt l=40n nfin=22 $ as stage 1
 Nps0_2 h2 bandb0 pd0_2 vdd pmos_rvt l=20n nfin=22 $ as stage 1
@@ -74,7 +74,7 @@ Npb1_2 pd1_2 pband vdd vdd pmos_rvt l=40n nfin=44 $ as stage 1
 Nps1_2 h2 bandb1 pd1_2 vdd pmos_rvt l=20n nfin=44 $ as stage 1
 Npb2_2 pd2_2 pband vdd vdd pmos_rvt l=40n nfin=88 $ as stage 1
 Nps2_2 h2 bandb2 pd2_2 vdd pmos_rvt l=20n nfin=88 $ as stage 1
-Npvc2 h2 vcp vdd vdd pmos_slvt l=40n nfin=82 $ as stage 1
+Npvc2 h2 vcp vdd vdd pmos_slvt l=40n nfin=124 $ as stage 1
 Nni2_6 p6 p1 t2 vss nmos_rvt l=20n nfin=440 $ as stage 1
 Npi2_6 p6 p1 h2 vdd pmos_rvt l=20n nfin=440 $ as stage 1
 Nni2_2 p2 p5 t2 vss nmos_rvt l=20n nfin=440 $ as stage 1
@@ -98,7 +98,7 @@ Nnb1_3 nd1_3 nband vss vss nmos_rvt l=40n nfin=44 $ as stage 1
 Nns1_3 t3 band1 nd1_3 vss nmos_rvt l=20n nfin=44 $ as stage 1
 Nnb2_3 nd2_3 nband vss vss nmos_rvt l=40n nfin=88 $ as stage 1
 Nns2_3 t3 band2 nd2_3 vss nmos_rvt l=20n nfin=88 $ as stage 1
-Nnvc3 t3 vcn vss vss nmos_rvt l=40n nfin=41 $ as stage 1
+Nnvc3 t3 vcn vss vss nmos_rvt l=40n nfin=62 $ as stage 1
 Npbase3 h3 pband vdd vdd pmos_rvt l=40n nfin=88 $ as stage 1
 Npb0_3 pd0_3 pband vdd vdd pmos_rvt l=40n nfin=22 $ as stage 1
 Nps0_3 h3 bandb0 pd0_3 vdd pmos_rvt l=20n nfin=22 $ as stage 1
@@ -106,7 +106,7 @@ Npb1_3 pd1_3 pband vdd vdd pmos_rvt l=40n nfin=44 $ as stage 1
 Nps1_3 h3 bandb1 pd1_3 vdd pmos_rvt l=20n nfin=44 $ as stage 1
 Npb2_3 pd2_3 pband vdd vdd pmos_rvt l=40n nfin=88 $ as stage 1
 Nps2_3 h3 bandb2 pd2_3 vdd pmos_rvt l=20n nfin=88 $ as stage 1
-Npvc3 h3 vcp vdd vdd pmos_slvt l=40n nfin=82 $ as stage 1
+Npvc3 h3 vcp vdd vdd pmos_slvt l=40n nfin=124 $ as stage 1
 Nni3_7 p7 p2 t3 vss nmos_rvt l=20n nfin=440 $ as stage 1
 Npi3_7 p7 p2 h3 vdd pmos_rvt l=20n nfin=440 $ as stage 1
 Nni3_3 p3 p6 t3 vss nmos_rvt l=20n nfin=440 $ as stage 1
@@ -130,7 +130,7 @@ Nnb1_4 nd1_4 nband vss vss nmos_rvt l=40n nfin=44 $ as stage 1
 Nns1_4 t4 band1 nd1_4 vss nmos_rvt l=20n nfin=44 $ as stage 1
 Nnb2_4 nd2_4 nband vss vss nmos_rvt l=40n nfin=88 $ as stage 1
 Nns2_4 t4 band2 nd2_4 vss nmos_rvt l=20n nfin=88 $ as stage 1
-Nnvc4 t4 vcn vss vss nmos_rvt l=40n nfin=41 $ as stage 1
+Nnvc4 t4 vcn vss vss nmos_rvt l=40n nfin=62 $ as stage 1
 Npbase4 h4 pband vdd vdd pmos_rvt l=40n nfin=88 $ as stage 1
 Npb0_4 pd0_4 pband vdd vdd pmos_rvt l=40n nfin=22 $ as stage 1
 Nps0_4 h4 bandb0 pd0_4 vdd pmos_rvt l=20n nfin=22 $ as stage 1
@@ -138,7 +138,7 @@ Npb1_4 pd1_4 pband vdd vdd pmos_rvt l=40n nfin=44 $ as stage 1
 Nps1_4 h4 bandb1 pd1_4 vdd pmos_rvt l=20n nfin=44 $ as stage 1
 Npb2_4 pd2_4 pband vdd vdd pmos_rvt l=40n nfin=88 $ as stage 1
 Nps2_4 h4 bandb2 pd2_4 vdd pmos_rvt l=20n nfin=88 $ as stage 1
-Npvc4 h4 vcp vdd vdd pmos_slvt l=40n nfin=82 $ as stage 1
+Npvc4 h4 vcp vdd vdd pmos_slvt l=40n nfin=124 $ as stage 1
 Nni4_0 p0 p3 t4 vss nmos_rvt l=20n nfin=440 $ as stage 1
 Npi4_0 p0 p3 h4 vdd pmos_rvt l=20n nfin=440 $ as stage 1
 Nni4_4 p4 p7 t4 vss nmos_rvt l=20n nfin=440 $ as stage 1

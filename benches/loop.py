@@ -63,10 +63,10 @@ WINDOW = (0.20, 0.50)
 RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
 
-# The band that the calibration rule picks at N = 16 on the model bench's fits, and a guess of the lock
-# voltage in it from the same fits (separate fit runs outside CI, `make logic-loops`).
+# The band that the calibration rule with its drift margin picks at N = 16 on the model bench's fits, and
+# a guess of the lock voltage in it from the same fits (separate fit runs outside CI, `make logic-loops`).
 BAND = {"tt": 4, "ss": 5, "ff": 3}
-V_GUESS = {"tt": 0.349, "ss": 0.394, "ff": 0.363}
+V_GUESS = {"tt": 0.310, "ss": 0.327, "ff": 0.326}
 
 PROBES = ["v(ref)", "v(xpll.ref_r)", "v(xpll.fb_r)", "v(t4_p0)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.p5)",
           "v(t1_p5)", "v(xpll.xlpf.mid)"]

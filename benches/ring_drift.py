@@ -29,7 +29,7 @@ NOMINAL = (25, 0.700)
 
 # Band and lock voltage that the calibration rule gives at N = 16 and N = 12 on the model bench's fits at
 # each corner (fit runs outside CI, `make logic-loops`).
-CASES = [("tt", 4, 0.349), ("tt", 2, 0.306), ("ss", 5, 0.394), ("ss", 3, 0.252), ("ff", 3, 0.363), ("ff", 1, 0.405)]
+CASES = [("tt", 4, 0.310), ("tt", 1, 0.395), ("ss", 5, 0.327), ("ss", 2, 0.348), ("ff", 3, 0.326), ("ff", 1, 0.348)]
 
 F_REF = 250e6
 # One count of the 64-cycle count of the ring divided by 8 (31.25 MHz of ring frequency)

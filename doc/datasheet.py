@@ -808,12 +808,13 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
                             for corner in CORNER_ORDER if corner in low and corner in high) +
                   " inside the pump's control window (oscillator bench, schematic)."]
     lines += [""] + plot_lines(out.parent, "tuning") + [""]
-    drift_header, drift_rows = find_table(records / "drift.md", ["Case", "Temperature (MHz)"])
+    drift_header, drift_rows = find_table(records / "drift.md", ["Case", "vctrl (V)", "Temperature (MHz)"])
     lines += ["At a fixed band and vctrl the ring moves with temperature and supply as recorded in doc/drift.md "
               "(make drift, schematic), at the lock point that the calibration rule gives at each corner and N. "
-              "Where twice the worst drift and a count exceeds the corner's least band overlap, a part "
-              "calibrated at one end of the supply and temperature range may find its lock point near an "
-              "edge of the window at the other (listed as review_s3_drift).",
+              "The band choice keeps a margin of 9 counts (281 MHz) between the lock point and either end "
+              "where the band overlap allows it. Where twice the worst drift and a count exceeds the "
+              "corner's least band overlap, a part calibrated at one end of the supply and temperature "
+              "range may find its lock point near an edge of the window at the other.",
               ""] + render_table(drift_header, drift_rows) + [""]
     crossing_header, crossing_rows = find_table(records / "crossings.md", ["Block", "Result at the crossings"])
     misses = [row for row in crossing_rows if row[1].startswith("Miss")]

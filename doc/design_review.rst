@@ -158,13 +158,16 @@ kept with its row in signoff/pending, so that the part is built to it.
      - Medium
      - Compensate the band-leg current so that drift over temperature and supply fits the window,
        choose the band with margin on both sides, and ramp temperature and supply in lock in the model.
-     - Still open, listed as review_s3_drift. A band-leg reference that follows the supply cut the
-       ring's drift to 1.3 to 2.2 %, but in its first installation the closed ring ran 2.5 to 4.5 MHz
-       below its open-loop curve and the ff step run lost its correction, so it was taken out. It is
-       now installed again as the flat reference, and at the six lock points the ring drifts 1.54 to
-       6.62 %, too much for the band overlap at ss band 5 and ff band 1
-       (``python3 benches/ring_drift.py --out build/keep/drift_final``, a separate run outside CI,
-       schematic, doc/drift.md; doc/failures/ring-drift-reference.md).
+     - A band-leg reference that follows the supply cut the ring's drift to 1.3 to 2.2 %, but in its
+       first installation the closed ring ran 2.5 to 4.5 MHz below its open-loop curve and the ff step
+       run lost its correction, so it was taken out. It is now installed again as the flat reference.
+       On it the ring with fine legs of 41 and 82 fins drifted 1.54 to 6.62 % at the six lock points,
+       too much for the band overlap at ss band 5 and ff band 1. The fine legs are now 62 and 124
+       fins and the band choice keeps a margin of 9 counts, and at the new lock points twice the worst
+       drift and a count fits the least overlap at all six, ff band 1 closest at 559 against 695 MHz
+       (``python3 benches/ring_drift.py --case CASE`` for each case, separate runs outside CI,
+       schematic, doc/drift.md). The model's 24 ramps in lock on those tables pass every check
+       (doc/model_runs.md).
    * - S4
      - The monitor's accumulator keeps the offset it had when acquisition ended. With acc resting at +1 a
        1 % slow ring needs 267 cycles to reach −3 at N = 12, over the 256 allowed, and a one-cycle slip
@@ -339,8 +342,8 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
        (`python3 model/power_up.py <params.json> --ramp` on fit runs of the schematic blocks at tt,
        ss and ff, with the ring's drift from the make drift run of the installed reference at each
        corner's lock point) calibrate at −40 °C and ramp to 85 °C and back at both N: lock held in
-       all 12, no new search, vctrl inside the window, and the bandwidth at the ends 7.01 to 10.40 MHz;
-       the 12 ramps across the supply range as well hold lock within 7.56 to 10.88 MHz
+       all 12, no new search, vctrl inside the window, and the bandwidth at the ends 7.40 to 10.85 MHz;
+       the 12 ramps across the supply range as well hold lock within 6.88 to 11.93 MHz
        (doc/model_runs.md). The model's ring runs on the fitted tables' pieces, so its code lies
        within one of bench model's rule.
    * - U2
@@ -440,8 +443,13 @@ limit was eased.
        (``python3 benches/ring_drift.py --out build/keep/drift_final``, a separate run outside CI,
        schematic). A diode vref flat over supply, tried in separate runs outside CI (schematic,
        doc/failures/ring-vref-supply.md), left ss band 5 and ff band 1 at 183 and 215 MHz and made
-       ss band 3 fail, so it was not installed and review_s3_drift stays listed. Wider fine legs (62
-       and 124 fins) fit all six lock points in the same runs but are not installed yet.
+       ss band 3 fail, so it was not installed. The overlap was widened instead: fine legs of 62
+       and 124 fins give about 2.2 band steps of fine range, and the band choice's margin of 9
+       counts keeps each lock point at least 11 counts above vlo and 13 under vtop. At those lock
+       points the worst drift is 264 MHz (ff band 1) and twice the worst and a count fits the
+       least overlap at all six (``python3 benches/ring_drift.py --case CASE``, separate runs
+       outside CI, schematic), so review_s3_drift has left the pending list. Kvco rose about 1.65
+       times, and k moved to 22.0 to hold the bandwidth rows (doc/model.md).
    * - V3
      - model/loopcalc.py scaled vhi − vlo with R, as on the old constant-gm pump. On the flat
        reference vhi − vlo is 0.2119 V at ss and 0.2127 V at ss with R and C at 0.8, while code 31
@@ -455,7 +463,8 @@ limit was eased.
        at ss with R at 0.8 and C at 1.2 (doc/failures/model-spread-bw12-ss.md), so k moved to 27.0,
        which gives 6.48 to 11.73 MHz at N = 12 and 7.75 to 11.12 MHz at N = 16 on the same fits.
        The clean-clone sign-off of commit e74d9dd gave the same bounds, with margins of at least
-       64.1°.
+       64.1°. After the fine legs were widened (V2), k = 22.0 with the band choice's margin gives
+       6.75 to 12.27 MHz at N = 12 and 6.99 to 12.01 MHz at N = 16 on fits of that ring (doc/model.md).
        The pump's UP and DN stay within 6.2 % over 0.20 to 0.50 V at every code that the rule gives
        at ss, ss_rc_low, ff and ff_rc_high, against the 13.5 % at code 51 before (separate runs
        outside CI, model and schematic).
@@ -519,8 +528,9 @@ limit was eased.
        removed. Otherwise the band overlap widens.
      - make drift (benches/ring_drift.py) at all six lock points, doc/drift.md. The middle of vlo
        and vhi was not built. The diode vref moved 5.6 mV over the supply range but did not help,
-       because the two ends want opposite supply terms (doc/failures/ring-vref-supply.md), and the
-       overlap is to widen instead (review_s3_drift).
+       because the two ends want opposite supply terms (doc/failures/ring-vref-supply.md), so the
+       overlap was widened instead (see V2), and twice the worst drift and a count now fits it at all
+       six lock points (doc/drift.md).
    * - W4
      - Band 0 stops at 0.20 V at ff with R and C at 1.2, so vco_tune withholds its figures there and
        the fit refuses a band with too few periods. With the ring's tables taken at the pairings,

@@ -17,13 +17,17 @@ DIVIDERS = (12, 16)
 SPREAD = (0.8, 1.2)
 BW_LIMITS = (6e6, 14e6)
 
-# icp x span / N, with the span in counts of 32 ns, so a span counted over 64 ns takes 2 x N x k. The
-# nominal loop (Icp/N = 5.8 uA on a 2.5 uA unit, Kvco = 1.7 GHz/V counted over vhi - vlo = 2.5 uA x
-# 80 kohm for 32 ns) gives 25.24. With the ring's tables at each R and C, 25.0 left ss at N = 12 with R
-# at 0.8 and C at 1.2 at 5.72 MHz (doc/failures/model-spread-bw12-ss.md); 27.0 gives 6.48 to 11.73 MHz
-# at N = 12 and 7.75 to 11.12 MHz at N = 16 over the corners, R and C and the quanta on the same fits.
-# The logic's K_RESET holds the same k.
-K_GAIN = 27.0
+# icp x span / N, with the span in counts of 32 ns, so a span counted over 64 ns takes 2 x N x k. With
+# the fine legs at 62 and 124 fins and the band choice's margin below, 22.0 gives 6.75 to 12.27 MHz at
+# N = 12 and 6.99 to 12.01 MHz at N = 16 over the corners, R and C and the quanta on fits of the
+# schematic blocks (doc/model.md); 27.0 on the same ring left ff at 5.70 to 15.92 MHz. The logic's
+# K_RESET holds the same k.
+K_GAIN = 22.0
+
+# Drift margin of the band choice in counts of the 64-cycle search count (31.25 MHz of ring each). Nine
+# counts cover the ring's worst drift at a fixed band and vctrl over temperature and supply (264 MHz at
+# ff in band 1, doc/drift.md). The logic's MARGIN_RESET holds the same margin.
+MARGIN_COUNTS = 9
 
 
 class ParamsError(ValueError):
@@ -184,6 +188,27 @@ def choose_band(ring, n, vlo, scale=1.0):
     return kept
 
 
+def search_count(frequency):
+    """Prescaled ring edges in the 64 reference cycles of a band search or reach count."""
+    return math.floor(frequency * COUNT_GATE)
+
+
+def choose_band_with_margin(ring, n, vlo, vtop, scale=1.0, margin=None):
+    """The search's band, traded for the band below when the lock point lies within the margin of vlo
+    and the band below reaches the target at vtop with the same margin, as the logic's band choice does.
+    A stopped band below counts nothing at vtop, so it is never taken."""
+    margin = MARGIN_COUNTS if margin is None else margin
+    band = choose_band(ring, n, vlo, scale)
+    target = search_count(n * F_REF)
+    if band == 0 or margin == 0 or target - search_count(scale * ring.frequency(band, vlo)) > margin:
+        return band
+    if band - 1 in ring.stopped:
+        return band
+    if search_count(scale * ring.frequency(band - 1, vtop)) >= target + margin:
+        return band - 1
+    return band
+
+
 def icp_code(n, span):
     """Pump code from a span counted over 128 cycles. k belongs to a 64-cycle span, which is half as long."""
     if span <= 0:
@@ -322,6 +347,7 @@ def evaluate(params):
         raise ParamsError("window must rise")
     vlo = number(params, "bias.vlo")
     vhi = number(params, "bias.vhi")
+    vtop = number(params, "bias.vtop")
     r = number(params, "filter.r_ohm")
     c1 = number(params, "filter.c1_f")
     c2 = number(params, "filter.c2_f")
@@ -340,7 +366,7 @@ def evaluate(params):
             # reference's current goes as 1/R, so vlo and vhi hold while the pump's unit current moves.
             ring = rings[r_share]
             r_move = r_share / rscale
-            band = choose_band(ring, n, vlo)
+            band = choose_band_with_margin(ring, n, vlo, vtop)
             vlock = ring.lock_voltage(band, n * F_REF, window)
             kvco = ring.gain(band, vlock)
             span = count(ring.frequency(band, vhi)) - count(ring.frequency(band, vlo))

@@ -106,7 +106,7 @@ class Loop:
         ring = loopcalc.Ring(params)
         self.n = n
         self.carrier = n * F_REF
-        self.band = loopcalc.choose_band(ring, n, vlo)
+        self.band = loopcalc.choose_band_with_margin(ring, n, vlo, loopcalc.number(params, "bias.vtop"))
         self.vlock = ring.lock_voltage(self.band, self.carrier, window)
         self.kvco = ring.gain(self.band, self.vlock)
         span = loopcalc.count(ring.frequency(self.band, vhi)) - loopcalc.count(ring.frequency(self.band, vlo))

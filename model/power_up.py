@@ -193,18 +193,18 @@ def held_lock(params_path, n, leg_error, until_us=100.0, run_dir=None):
 
 # Ring frequency (GHz) at a fixed band and vctrl, by temperature (rows) and supply (columns), from the
 # make drift run of the installed flat reference (doc/drift.md, schematic), at the band and lock voltage
-# that the calibration rule gives at each corner and N on the model bench's fits. The reference's own
-# current, and with it the pump's unit current and vlo and vhi, falls 4.9 % from -40 to 85 C and rises
-# 8.2 % from 0.665 to 0.735 V at every process in the same run.
+# that the calibration rule with its drift margin gives at each corner and N on the model bench's fits.
+# The reference's own current, and with it the pump's unit current and vlo and vhi, falls 4.9 to 5.0 %
+# from -40 to 85 C and rises 8.2 % from 0.665 to 0.735 V at every process in the same run.
 DRIFT_TEMPERATURES = (-40.0, 25.0, 85.0)
 DRIFT_SUPPLIES = (0.665, 0.700, 0.735)
 RING_DRIFT_GHZ = {
-    ("tt", 16): ((4.0636, 4.0746, 4.0573), (4.0166, 4.0373, 4.0319), (4.0126, 4.0386, 4.0428)),  # band 4
-    ("tt", 12): ((3.0650, 3.0293, 2.9705), (3.0612, 3.0347, 2.9882), (3.0799, 3.0603, 3.0253)),  # band 2
-    ("ss", 16): ((4.1416, 4.1992, 4.2255), (4.0609, 4.1279, 4.1657), (4.0343, 4.1041, 4.1487)),  # band 5
-    ("ss", 12): ((3.0358, 3.0510, 3.0434), (3.0285, 3.0497, 3.0500), (3.0455, 3.0693, 3.0758)),  # band 3
-    ("ff", 16): ((4.1319, 4.0949, 4.0301), (4.1033, 4.0781, 4.0279), (4.1112, 4.0952, 4.0590)),  # band 3
-    ("ff", 12): ((3.2142, 3.1283, 3.0174), (3.2084, 3.1354, 3.0416), (3.2250, 3.1638, 3.0877)),  # band 1
+    ("tt", 16): ((4.1204, 4.1202, 4.0924), (4.0898, 4.0999, 4.0844), (4.1001, 4.1159, 4.1101)),  # band 4
+    ("tt", 12): ((3.1176, 3.0490, 2.9575), (3.1051, 3.0477, 2.9701), (3.1192, 3.0705, 3.0062)),  # band 1
+    ("ss", 16): ((4.1545, 4.2005, 4.2162), (4.0899, 4.1460, 4.1737), (4.0776, 4.1370, 4.1718)),  # band 5
+    ("ss", 12): ((3.0789, 3.0559, 3.0107), (3.0582, 3.0446, 3.0106), (3.0672, 3.0595, 3.0343)),  # band 2
+    ("ff", 16): ((4.2364, 4.1854, 4.1075), (4.2210, 4.1827, 4.1199), (4.2420, 4.2133, 4.1646)),  # band 3
+    ("ff", 12): ((3.3094, 3.2078, 3.0824), (3.3165, 3.2282, 3.1201), (3.3465, 3.2702, 3.1798)),  # band 1
 }
 REFERENCE_TEMPERATURE_CHANGE = -0.049
 REFERENCE_SUPPLY_CHANGE = 0.082
@@ -273,7 +273,7 @@ def table_calibration(params, n, supply, temperature):
     current = reference_factor(params, supply, temperature)
     vlo = number(params, "bias.vlo") * current
     vhi = number(params, "bias.vhi") * current
-    band = loopcalc.choose_band(ring, n, vlo, scale)
+    band = loopcalc.choose_band_with_margin(ring, n, vlo, number(params, "bias.vtop"), scale)
     span = loopcalc.count(scale * ring.frequency(band, vhi)) - loopcalc.count(scale * ring.frequency(band, vlo))
     return band, loopcalc.icp_code(n, span)
 

@@ -59,16 +59,14 @@ module sl_registers (
                          BIST_STATUS = 4'hC, BIST_SAMPLER = 4'hD, BIST_SPAN = 4'hE;
 
   // k belongs to a span counted over 64 reference cycles, although the logic counts it over 128 and
-  // doubles k in the gain code. At the nominal loop that 64-cycle span from vlo to vhi is 1.7 GHz/V x
-  // 2.5 uA x 80 kohm over 32 ns of the ring divided by 8, 10.88 counts, and icp 37 at N = 16 then needs
-  // k = 37 x 10.88 / 16 = 25.16. With the ring's curve at each passive pairing, 27.0 keeps the
+  // doubles k in the gain code. With the ring's curve at each passive pairing, 22.0 keeps the
   // calibrated bandwidth in 6 to 14 MHz over the corners, both N, R and C and the quanta (the model's
-  // loop calculation on fits of the schematic blocks), held in sixteenths as 432.
-  localparam logic [9:0] K_RESET = 10'd432;
+  // loop calculation on fits of the schematic blocks), held in sixteenths as 352.
+  localparam logic [9:0] K_RESET = 10'd352;
 
-  // One count (31.25 MHz) is the widest margin that a fine range of 1.25 band steps leaves on both
-  // sides at ss.
-  localparam logic [3:0] MARGIN_RESET = 4'd1;
+  // Nine counts (281 MHz) cover the ring's drift over temperature and supply at a fixed band and vctrl;
+  // the fine range of about 2.2 band steps leaves that margin on both sides of the lock point.
+  localparam logic [3:0] MARGIN_RESET = 4'd9;
 
   logic write_control, write_icp, write_band, write_status, write_bist;
   logic bist_sign;

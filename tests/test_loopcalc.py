@@ -17,8 +17,10 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture(autouse=True)
 def worked_k(monkeypatch):
-    # The known answers are worked at k = 22.2, so they hold when the calibrated k moves.
+    # The known answers are worked at k = 22.2 and with the band choice's margin off, so they hold when
+    # the calibrated k or margin moves. The margin's own tests set it.
     monkeypatch.setattr(loopcalc, "K_GAIN", 22.2)
+    monkeypatch.setattr(loopcalc, "MARGIN_COUNTS", 0)
 
 
 def linear_params():
@@ -150,6 +152,43 @@ def test_band_choice_fails_when_no_band_lies_below():
     ring = loopcalc.Ring(table_params(low, [f + 0.6e9 for f in low]))
     with pytest.raises(loopcalc.CalibrationError):
         loopcalc.choose_band(ring, 16, 0.2)
+
+
+def test_margin_trades_for_the_band_below():
+    # target 4.0 GHz, 128 counts over 32 ns. The search keeps band 3 (3.9 GHz at vlo, 124 counts), 4 counts
+    # under the target. Band 2 at vtop runs 3.4 + 0.9 = 4.3 GHz, 137 counts, 9 over the target.
+    low = [2.4e9, 2.9e9, 3.4e9, 3.9e9, 4.4e9, 4.9e9, 5.4e9, 5.9e9]
+    ring = loopcalc.Ring(table_params(low, [f + 0.9e9 for f in low]))
+    assert loopcalc.choose_band(ring, 16, 0.2) == 3
+    assert loopcalc.choose_band_with_margin(ring, 16, 0.2, 0.5, margin=9) == 2
+    # 10 counts asks more than band 2 reaches, and 3 counts less than band 3 already has
+    assert loopcalc.choose_band_with_margin(ring, 16, 0.2, 0.5, margin=10) == 3
+    assert loopcalc.choose_band_with_margin(ring, 16, 0.2, 0.5, margin=3) == 3
+    assert loopcalc.choose_band_with_margin(ring, 16, 0.2, 0.5, margin=0) == 3
+
+
+def test_margin_follows_the_module_setting(monkeypatch):
+    low = [2.4e9, 2.9e9, 3.4e9, 3.9e9, 4.4e9, 4.9e9, 5.4e9, 5.9e9]
+    ring = loopcalc.Ring(table_params(low, [f + 0.9e9 for f in low]))
+    monkeypatch.setattr(loopcalc, "MARGIN_COUNTS", 9)
+    assert loopcalc.choose_band_with_margin(ring, 16, 0.2, 0.5) == 2
+
+
+def test_margin_trades_into_band_0_but_never_into_a_stopped_band():
+    # N = 12, target 96 counts. The search keeps band 1 (2.9 GHz at vlo, 92 counts) and band 0 at vtop
+    # (3.3 GHz, 105 counts) reaches 96 + 9, so band 0 is taken, unless it stops.
+    low = [2.4e9, 2.9e9, 3.4e9, 3.9e9, 4.4e9, 4.9e9, 5.4e9, 5.9e9]
+    ring = loopcalc.Ring(table_params(low, [f + 0.9e9 for f in low]))
+    assert loopcalc.choose_band_with_margin(ring, 12, 0.2, 0.5, margin=9) == 0
+    ring.stopped = {0: [0.2]}
+    assert loopcalc.choose_band_with_margin(ring, 12, 0.2, 0.5, margin=9) == 1
+
+
+def test_margin_has_no_band_below_band_0():
+    # N = 12 with band 0 at 2.95 GHz at vlo (94 counts, 2 under the target): the search ends in band 0
+    low = [2.95e9 + 0.5e9 * band for band in range(8)]
+    ring = loopcalc.Ring(table_params(low, [f + 0.9e9 for f in low]))
+    assert loopcalc.choose_band_with_margin(ring, 12, 0.2, 0.5, margin=9) == 0
 
 
 def test_icp_hand_worked():

@@ -17,6 +17,23 @@ LINEAR = CASES / "logic_loop_linear.json"
 COUNT_HZ = 250e6 / 8  # one count of the 64-cycle gate of the ring divided by 8
 
 
+# The drift table that the known answers below are worked on, held apart from the product's table so
+# that a new drift run does not move them
+WORKED_DRIFT_GHZ = {
+    ("tt", 16): ((4.0636, 4.0746, 4.0573), (4.0166, 4.0373, 4.0319), (4.0126, 4.0386, 4.0428)),
+    ("tt", 12): ((3.0650, 3.0293, 2.9705), (3.0612, 3.0347, 2.9882), (3.0799, 3.0603, 3.0253)),
+    ("ss", 16): ((4.1416, 4.1992, 4.2255), (4.0609, 4.1279, 4.1657), (4.0343, 4.1041, 4.1487)),
+    ("ss", 12): ((3.0358, 3.0510, 3.0434), (3.0285, 3.0497, 3.0500), (3.0455, 3.0693, 3.0758)),
+    ("ff", 16): ((4.1319, 4.0949, 4.0301), (4.1033, 4.0781, 4.0279), (4.1112, 4.0952, 4.0590)),
+    ("ff", 12): ((3.2142, 3.1283, 3.0174), (3.2084, 3.1354, 3.0416), (3.2250, 3.1638, 3.0877)),
+}
+
+
+@pytest.fixture(autouse=True)
+def worked_drift(monkeypatch):
+    monkeypatch.setattr(power_up, "RING_DRIFT_GHZ", WORKED_DRIFT_GHZ)
+
+
 def loop():
     return json.loads(LINEAR.read_text())
 

@@ -108,8 +108,8 @@ used to declare lock.
 | 0x0 | CONTROL | rw | [0] enable, [1] nsel, [2] recalibrate (write 1, reads 0) | enable 1, nsel 1 |
 | 0x1 | ICP | rw | [5:0] code on the pins (read) or override code (write), [15] override on | override off |
 | 0x2 | BAND | rw | [2:0] band on the pins (read) or override band (write), [15] override on; a write starts a recalibration | override off |
-| 0x3 | GAIN_K | rw | [9:0] k in sixteenths of a count of a 64-cycle span, doubled against the 128-cycle span | 432 (27.0) |
-| 0x4 | MARGIN | rw | [3:0] band-choice margin in counts, 0 turns the choice off | 1 |
+| 0x3 | GAIN_K | rw | [9:0] k in sixteenths of a count of a 64-cycle span, doubled against the 128-cycle span | 352 (22.0) |
+| 0x4 | MARGIN | rw | [3:0] band-choice drift margin in counts of 31.25 MHz, 0 turns the choice off | 9 |
 | 0x5 | STATUS | r, w1c | [0] locked, [1] lol (write 1 to clear), [2] cal_fail, [3] sampler bit, [11:8] sequencer state | 0 |
 | 0x6, 0x7 | COUNT_VLO, COUNT_VHI | r | [9:0] the chosen band's counts at vlo and at vhi over 128 cycles each, for BIST | 0 |
 | 0x8 | COUNT_VTOP | r | [8:0] the chosen band's count at vtop over 64 cycles, for BIST | 0 |
@@ -160,9 +160,9 @@ ngspice finds. The ramp kicks vctrl by −2 to −19 mV and the band-leg bias by
 decks at each deck's own voltage measure the kicks and the deck starts with them taken out of its
 initial conditions (doc/failures/loop-start-operating-point.md). The flat reference's gate vgp starts
 at sl_bias's operating point, because its amplifier needs about 100 ns to slew it from a cold start
-(doc/failures/ring-drift-reference.md). The band is the one the logic's search picks at the corner,
+(doc/failures/ring-drift-reference.md). The band is the one the logic's search and band choice pick at the corner,
 and the pump code the one the calibration rule gives on that band's curve (icp = 2 × N × k / span,
-with the span counted over 128 cycles and k = 27.0). The model's fits come from the same corner's blocks at that
+with the span counted over 128 cycles and k = 22.0). The model's fits come from the same corner's blocks at that
 code: the pump's DC currents and pair charge, the PFD, the path delays, and the net charge through
 sl_pfd and sl_cp against the input offset at the lock voltage, with the reference pulse as wide as
 ref_r's. The model then starts from each deck's vctrl and R–C1 node at the release, and the log prints

@@ -7,93 +7,95 @@ above it, so a margin m on both sides needs an overlap of 2m between adjacent ba
 at a fixed band and vctrl must therefore fit inside m, or the overlap must be widened to twice the
 drift plus one count.
 
-sl_bias now feeds the band legs from a flat reference of about vdd/R with a diode's slope. With it the
-ring moves by 1.5 to 3.6 % at a fixed band and vctrl over temperature and supply at four of the six
-lock points, but by 4.6 % at ss in band 5 and 6.6 % at ff in band 1. Twice the drift and a count fits
-the band overlap at the other four, and not at those two (listed as review_s3_drift). The sections
-after the first tables describe the constant-gm reference that came before, whose drift of about 43 %
-no band choice could absorb, and the bench itself.
+sl_bias feeds the band legs from a flat reference of about vdd/R with a diode's slope. On it the ring
+still moves by up to 8 % at a fixed band and vctrl, and no single reference slope serves the light and
+heavy bands alike (Fine-leg vref, below). We therefore widened the overlap. The fine legs in sl_vco are
+62 and 124 fins a stage (41 and 82 before), which gives each band about 2.2 band steps of fine range,
+and the logic's band choice keeps a margin of 9 counts (281 MHz) on both sides of the lock point where
+the overlap allows it. Twice the worst drift and a count now fits the least overlap at every lock point.
 
-## With the flat reference
+## Band choice with the drift margin
 
-These figures come from one run of the drift bench outside CI on the installed flat reference and the
-present ring (`python3 benches/ring_drift.py --out build/keep/drift_final`, schematic, 126 ngspice runs
-and 1,332 CPU s). Each case sits at the band and lock voltage that the calibration rule gives at its
-corner and N on the model bench's fits (`make logic-loops`): tt band 4 at 0.349 V and band 2 at 0.306 V,
-ss band 5 at 0.394 V and band 3 at 0.252 V, ff band 3 at 0.363 V and band 1 at 0.405 V, at N = 16 and
-12 in turn. Frequencies are in GHz.
+The search ends in the highest band whose count at vlo lies at least one count under the target, so the
+lock point can sit just above vlo. When it lies within the margin of vlo, the logic counts the band
+below at vtop and takes it if that count reaches the target plus the margin (rtl/sl_sequencer.sv, states
+REACH and BELOW_TOP). The margin register resets to 9 counts, one count being 31.25 MHz of ring
+frequency in the 64-cycle count. model/loopcalc.py makes the same choice, so the model's lock points,
+bandwidth rows and these drift cases follow the logic.
+
+On the model bench's fits of the present ring (`make logic-loops`, separate fit runs outside CI,
+schematic), the choice gives the lock points below. Each lies at least 11 counts above vlo and 13
+under vtop, at least 344 MHz either way.
+
+| Corner | N | Band | Lock point (V) | Counts above vlo | Counts under vtop | vlo / vtop (V) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 4 | 0.310 | 11 | 23 | 0.210 / 0.545 |
+| tt | 12 | 1 | 0.395 | 24 | 13 | 0.210 / 0.545 |
+| ss | 16 | 5 | 0.327 | 12 | 14 | 0.201 / 0.505 |
+| ss | 12 | 2 | 0.348 | 15 | 13 | 0.201 / 0.505 |
+| ff | 16 | 3 | 0.326 | 13 | 28 | 0.221 / 0.569 |
+| ff | 12 | 1 | 0.348 | 18 | 26 | 0.221 / 0.569 |
+
+## Drift at the lock points
+
+These figures come from runs of the drift bench outside CI on the installed flat reference and ring,
+one case a process (`python3 benches/ring_drift.py --case CASE --out build/drift_new/CASE` for each of
+the six cases, the same runs that `make drift` makes in one folder, schematic, 123 ngspice runs).
+Frequencies are in GHz.
 
 | Case | °C | 0.665 V | 0.700 V | 0.735 V |
 |---|---|---|---|---|
-| tt_b4 | −40 | 4.0636 | 4.0746 | 4.0573 |
-| tt_b4 | 25 | 4.0166 | 4.0373 | 4.0319 |
-| tt_b4 | 85 | 4.0126 | 4.0386 | 4.0428 |
-| tt_b2 | −40 | 3.0650 | 3.0293 | 2.9705 |
-| tt_b2 | 25 | 3.0612 | 3.0347 | 2.9882 |
-| tt_b2 | 85 | 3.0799 | 3.0603 | 3.0253 |
-| ss_b5 | −40 | 4.1416 | 4.1992 | 4.2255 |
-| ss_b5 | 25 | 4.0609 | 4.1279 | 4.1657 |
-| ss_b5 | 85 | 4.0343 | 4.1041 | 4.1487 |
-| ss_b3 | −40 | 3.0358 | 3.0510 | 3.0434 |
-| ss_b3 | 25 | 3.0285 | 3.0497 | 3.0500 |
-| ss_b3 | 85 | 3.0455 | 3.0693 | 3.0758 |
-| ff_b3 | −40 | 4.1319 | 4.0949 | 4.0301 |
-| ff_b3 | 25 | 4.1033 | 4.0781 | 4.0279 |
-| ff_b3 | 85 | 4.1112 | 4.0952 | 4.0590 |
-| ff_b1 | −40 | 3.2142 | 3.1283 | 3.0174 |
-| ff_b1 | 25 | 3.2084 | 3.1354 | 3.0416 |
-| ff_b1 | 85 | 3.2250 | 3.1638 | 3.0877 |
+| tt_b4 | −40 | 4.1204 | 4.1202 | 4.0924 |
+| tt_b4 | 25 | 4.0898 | 4.0999 | 4.0844 |
+| tt_b4 | 85 | 4.1001 | 4.1159 | 4.1101 |
+| tt_b1 | −40 | 3.1176 | 3.0490 | 2.9575 |
+| tt_b1 | 25 | 3.1051 | 3.0477 | 2.9701 |
+| tt_b1 | 85 | 3.1192 | 3.0705 | 3.0062 |
+| ss_b5 | −40 | 4.1545 | 4.2005 | 4.2162 |
+| ss_b5 | 25 | 4.0899 | 4.1460 | 4.1737 |
+| ss_b5 | 85 | 4.0776 | 4.1370 | 4.1718 |
+| ss_b2 | −40 | 3.0789 | 3.0559 | 3.0107 |
+| ss_b2 | 25 | 3.0582 | 3.0446 | 3.0106 |
+| ss_b2 | 85 | 3.0672 | 3.0595 | 3.0343 |
+| ff_b3 | −40 | 4.2364 | 4.1854 | 4.1075 |
+| ff_b3 | 25 | 4.2210 | 4.1827 | 4.1199 |
+| ff_b3 | 85 | 4.2420 | 4.2133 | 4.1646 |
+| ff_b1 | −40 | 3.3094 | 3.2078 | 3.0824 |
+| ff_b1 | 25 | 3.3165 | 3.2282 | 3.1201 |
+| ff_b1 | 85 | 3.3465 | 3.2702 | 3.1798 |
 
-| Case | Temperature (MHz) | Supply (MHz) | Worst (MHz) | Worst (%) | Worst (counts) | Twice the worst and a count (MHz) | Least overlap of the corner (MHz) | Reference current, −40 to 85 °C / 0.665 to 0.735 V (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt_b4 | −36 | +15 | 62 | 1.54 | 2.0 | 155 | 251 | −5.0 / +8.2 |
-| tt_b2 | +31 | −73 | 109 | 3.61 | 3.5 | 250 | 251 | −5.0 / +8.2 |
-| ss_b5 | −95 | +105 | 191 | 4.63 | 6.1 | 414 | 177 | −4.9 / +8.2 |
-| ss_b3 | +18 | +22 | 47 | 1.55 | 1.5 | 126 | 177 | −4.9 / +8.2 |
-| ff_b3 | +0 | −75 | 104 | 2.55 | 3.3 | 239 | 272 | −4.9 / +8.2 |
-| ff_b1 | +35 | −167 | 208 | 6.62 | 6.6 | 446 | 272 | −4.9 / +8.2 |
+| Case | vctrl (V) | Temperature (MHz) | Supply (MHz) | Worst (MHz) | Worst (%) | Worst (counts) | Twice the worst and a count (MHz) | Least overlap of the corner (MHz) | Reference current, −40 to 85 °C / 0.665 to 0.735 V (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_b4 | 0.310 | −4 | −5 | 36 | 0.88 | 1.2 | 103 | 596 | −5.0 / +8.2 |
+| tt_b1 | 0.395 | +21 | −135 | 162 | 5.30 | 5.2 | 355 | 596 | −5.0 / +8.2 |
+| ss_b5 | 0.327 | −64 | +84 | 139 | 3.34 | 4.4 | 309 | 443 | −4.9 / +8.2 |
+| ss_b2 | 0.348 | +4 | −48 | 68 | 2.24 | 2.2 | 168 | 443 | −4.9 / +8.2 |
+| ff_b3 | 0.326 | +28 | −101 | 134 | 3.21 | 4.3 | 300 | 695 | −4.9 / +8.2 |
+| ff_b1 | 0.348 | +62 | −196 | 264 | 8.18 | 8.5 | 559 | 695 | −4.9 / +8.2 |
 
-The least overlap of adjacent bands between vlo and vtop comes from the same fits' tuning tables
-(model/loopcalc.py). Twice the worst drift and one count fits inside it at tt_b4, tt_b2 (by 1 MHz),
-ss_b3 and ff_b3, and not at ss_b5 (414 against 177 MHz) and ff_b1 (446 against 272 MHz). Over
-temperature alone at 0.70 V, twice the drift and a count is 221 MHz at ss_b5, still over 177 MHz, and
-101 MHz at ff_b1. The band legs' current rises 8.2 % from 0.665 to 0.735 V, and the ring at a fixed
-band current falls with the supply by 4.4 % at ss_b5 and by 13.9 % at ff_b1 (the bench's runs with the
-reference held fixed, named CASE_..._flat), so one reference slope over-corrects the first and
-under-corrects the second. The rail keepers are not starved, so they slow a lightly starved stage more
-as the supply rises. Rail keepers that follow the band (failure note "Ring range at the passive
-pairings", attempt 3) cut ff_b1 at 0.331 V from 8.12 to 5.32 % in a run of the same bench outside CI,
-but were taken out again for the band choice they caused at ss.
+The least overlap is the smallest of f(band, vtop) − f(band + 1, vlo) over adjacent bands on the same
+fits' tables, between bands 6 and 7 at every corner. Twice the worst drift and a count fits inside it at
+all six cases, with ff_b1 closest (559 against 695 MHz). The worst drift, 8.5 counts at ff_b1, also lies
+within the margin of 9 counts. As before, the supply sets most of the drift in the light bands: at a
+fixed band current (the bench's runs named CASE_..._flat) the ring falls by 474 MHz at ff_b1 from 0.665
+to 0.735 V, and the reference's rise of 8.2 % takes back about 280 MHz of it.
 
 The model's ramps in lock (doc/model_runs.md) take their drift from these tables, at each corner's own
-lock point for N.
+lock point for N (model/power_up.py).
 
-## Fine-leg vref and wider fine legs (tried)
+## Fine-leg vref (tried)
 
 The fine legs' converter in sl_vco compares vctrl with vdd/2 from a divider. A vref from a diode on a
-pband copy, which moves 5.6 mV over the supply range against the divider's 35 mV, took 61 MHz off ff_b1's
-supply drift but raised ss_b5's, and its fall of 33 mV from −40 to 85 °C raised every case's
-temperature drift, so the worst case got no better (183 MHz at ss_b5, 215 MHz at ff_b1) and ss_b3 failed
-(103 MHz). vref and the reference's slope move ss_b5 and ff_b1 the same way, while their supply drifts
-lie about 260 MHz apart, so no setting of the two serves both.
+pband copy, which moves 5.6 mV over the supply range against the divider's 35 mV, took 61 MHz off ff
+band 1's supply drift on the ring of that time but raised ss band 5's, and its fall of 33 mV from −40 to
+85 °C raised every case's temperature drift, so the worst case got no better and ss band 3 failed. vref
+and the reference's slope move the light and heavy bands the same way, while their supply drifts have
+opposite signs, so no setting of the two serves both. The failure note "Fine-leg vref over supply, and
+the band overlap instead" has the runs.
 
-The overlap can be widened instead. Fine legs of 62 and 124 fins, with the divider kept, give a fine
-range of about 2.2 band steps and a least overlap of 428 MHz at ss and 718 MHz at ff between vlo and
-vtop. At the lock points that the calibration rule gives on those tables, twice the worst drift and a
-count fits at all six (table below), but Kvco rises 1.65 times and the ring is not installed. The runs
-and what was not run are in the failure note "Fine-leg vref over supply, and the band overlap instead".
-
-| Case | Temperature (MHz) | Supply (MHz) | Worst (MHz) | Twice the worst and a count (MHz) | Least overlap (MHz) |
-|---|---|---|---|---|---|
-| tt_b4 (0.285 V) | +16 | −3 | 42 | 114 | 577 |
-| tt_b2 (0.258 V) | +89 | −85 | 179 | 390 | 577 |
-| ss_b5 (0.301 V) | −44 | +84 | 120 | 271 | 428 |
-| ss_b2 (0.326 V) | +17 | −48 | 71 | 173 | 428 |
-| ff_b3 (0.306 V) | +43 | −100 | 148 | 327 | 718 |
-| ff_b1 (0.333 V) | +72 | −197 | 274 | 579 | 718 |
-
-The lock points come from loopcalc's band choice and lock voltage on each corner's vco_tune table with
-the present fits' vlo and vtop, since no fits were run on this ring.
+On the ring with 41 and 82 fins, whose fine range was about 1.4 band steps, the worst drift at the lock
+points of that time was 191 MHz at ss band 5 and 208 MHz at ff band 1, against a least overlap of 177
+and 272 MHz, so twice the drift and a count did not fit at those two (doc/failures/ring-vref-supply.md).
 
 ## Constant-gm reference
 
@@ -115,12 +117,12 @@ source standing for the filter's R–C1 node, through R = 4 kΩ with C2 = 1 pF o
 
 | Case | Models | Band | vctrl (V) | Reason |
 |---|---|---|---|---|
-| tt_b4 | TT | 4 | 0.349 | lock point at N = 16 (calibration rule on the model bench's fits) |
-| tt_b2 | TT | 2 | 0.306 | lock point at N = 12 |
-| ss_b5 | SS | 5 | 0.394 | lock point at N = 16 |
-| ss_b3 | SS | 3 | 0.252 | lock point at N = 12 |
-| ff_b3 | FF | 3 | 0.363 | lock point at N = 16 |
-| ff_b1 | FF | 1 | 0.405 | lock point at N = 12 |
+| tt_b4 | TT | 4 | 0.310 | lock point at N = 16 (calibration rule with its margin on the model bench's fits) |
+| tt_b1 | TT | 1 | 0.395 | lock point at N = 12 |
+| ss_b5 | SS | 5 | 0.327 | lock point at N = 16 |
+| ss_b2 | SS | 2 | 0.348 | lock point at N = 12 |
+| ff_b3 | FF | 3 | 0.326 | lock point at N = 16 |
+| ff_b1 | FF | 1 | 0.348 | lock point at N = 12 |
 
 Every case runs at −40, 25 and 85 °C and at 0.665, 0.700 and 0.735 V. Each process keeps its corner's
 R and C scale (1.0 at tt, 1.2 at ss, 0.8 at ff). The kit has no resistor model, so every resistor is
@@ -254,9 +256,5 @@ A current of exactly vdd / R, with no temperature slope, leaves 144 to 238 MHz b
 
 ## Open
 
-- At ss_b5 and ff_b1 the drift exceeds half the least overlap (listed as review_s3_drift); at ss_b5 it
-  does over temperature alone as well.
-- A flat vref for the fine legs does not close the gap, and the wider fine legs that do are not
-  installed (Fine-leg vref and wider fine legs).
 - Only the ring and its band-leg reference were run over temperature and supply. The pump's window
   (vlo, vtop) depends on them as well and was not run.

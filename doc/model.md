@@ -27,8 +27,10 @@ enter the model as macros in a generated include (scilane_params.svh in the run 
 
 ## Calibration and the loop figures
 
-The band and pump code follow the calibration rule. The band is the highest whose frequency at vlo lies
-at least one count (31.25 MHz in a 64-cycle count of the ring divided by 8) below the target. The span
+The band and pump code follow the calibration rule. The search's band is the highest whose frequency at
+vlo lies at least one count (31.25 MHz in a 64-cycle count of the ring divided by 8) below the target.
+Where that leaves the lock point within the drift margin of 9 counts above vlo, the band below is taken
+when it reaches the target plus the margin at vtop (doc/drift.md). The span
 is counted apart, over 128 cycles at each end, so one of its counts is 15.625 MHz. It is the count at
 vhi less the count at vlo, each the floor of f × 64 ns, and icp = round(2 × N × k / span). k therefore
 keeps its meaning for a span in 64-cycle counts, and the logic forms the same quotient in its integer
@@ -124,7 +126,30 @@ corner's own eight ring runs cost 128 to 163 s in these runs against 126 to 147 
 k was then moved from 25.0 to 27.0, in K_GAIN (model/loopcalc.py) and in the logic's K_RESET (432
 sixteenths). On the same three fits that gives 6.48 to 11.73 MHz at N = 12 and 7.75 to 11.12 MHz at
 N = 16 with margins of at least 64.1°, a calculation on the fitted parameters of those runs, not a
-new bench run. The sign-off's own figures with k = 27.0 are in the README.
+new bench run.
+
+## Wider fine legs and the drift margin
+
+The fine legs then grew from 41 and 82 fins to 62 and 124 (doc/drift.md), which raised Kvco about 1.65
+times and widened the range of lock voltages in a band, where the ring's slope runs from about 1.9 GHz/V
+near vlo to about 5.5 GHz/V mid-window. At k = 27.0 and the old band choice (margin of one count) the
+fits of that ring gave 5.70 to 15.92 MHz at ff, past both ends of the row: at N = 16 with R and C at 1.2
+the search ended in band 7 at 0.262 V, on the flat foot of its curve, and at N = 12 with R at 1.2 band 4
+locked at 0.332 V near the steepest part. The band choice's margin of 9 counts keeps every lock point
+at least 11 counts above vlo, off the foot, and k = 22.0 (K_RESET 352 sixteenths) centres what is left.
+
+| Figure (model, fit runs of the schematic blocks) | tt | ss | ff |
+|---|---|---|---|
+| bw12 min to max (MHz) | 6.75 to 11.23 | 7.41 to 9.53 | 8.35 to 12.27 |
+| bw16 min to max (MHz) | 6.99 to 8.64 | 7.39 to 9.69 | 8.57 to 12.01 |
+| pm12, pm16 (deg) | 64.4, 64.7 | 65.0, 65.0 | 64.6, 66.1 |
+| lock_us | 3.456 | 3.456 | 3.204 |
+| rj_ps | | 1.62 | |
+
+These come from `signoff sim benches/blocks.toml fit --corner C --out build/logic-loops/fit_C` at each
+corner, separate runs outside CI, the same fits that tests/cases/logic_loop_C.json are generated from.
+The codes are lower now (7 to 14 at N = 12 and 10 to 20 at N = 16, quanta included), so one code step
+is up to 14 % of the current, and the quanta set the ends of each row. The sign-off's own figures are in the README.
 
 ## Around the logic
 

@@ -2,22 +2,25 @@
 
 These runs close the real logic around the loop model from power-up with C1 at 0 V (doc/model.md).
 Every figure here is the model's. They are separate runs outside CI of
-`python3 model/power_up.py PARAMS --held --ramp` on the fit runs of the schematic blocks at tt, ss and
-ff that tests/cases/logic_loop_*.json are generated from (`make logic-loops`, which writes
-build/logic-loops/fit_C/spec/fit/C/params.json), with vlo at Rl = 76 kΩ, k at 25.0 and the gain span
-counted over 128 cycles. The model's ring runs on the quadratic pieces of the fitted tables that
-model/loopcalc.py reads. Each corner takes about three CPU minutes. `make model` runs them.
+`python3 model/power_up.py build/logic-loops/fit_C/spec/fit/C/params.json --held --ramp` for C = tt, ss
+and ff, on the fits of the schematic blocks made by
+`signoff sim benches/blocks.toml fit --corner C --out build/logic-loops/fit_C`, the same fits that
+tests/cases/logic_loop_*.json are generated from (`make logic-loops`). The ring has its fine legs at 62
+and 124 fins, vlo sits at Rl = 76 kΩ, k is 22.0, the gain span is counted over 128 cycles and the band
+choice keeps a drift margin of 9 counts. The model's ring runs on the quadratic pieces of the fitted
+tables that model/loopcalc.py reads. Each corner takes about three CPU minutes. `make model` makes the
+same run at one corner on the fit of `make fit`.
 
 ## Lock from power-up
 
 | Loop | N = 12 | N = 16 |
 |---|---|---|
-| tt | 3.148 µs | 3.092 µs |
-| ss | 3.148 µs | 3.052 µs |
-| ff | 3.096 µs | 3.084 µs |
+| tt | 3.456 µs | 3.204 µs |
+| ss | 3.456 µs | 3.148 µs |
+| ff | 3.148 µs | 3.204 µs |
 
-Each is the time from the first reference cycle to lock declared. The 128-cycle span adds about 0.9 µs
-to the 2.2 to 2.8 µs of the 64-cycle span (runs on commit 80cc78e).
+Each is the time from the first reference cycle to lock declared, with the ring starting 0.5 % fast at
+both N. The worse of the two N (model.lock_us) is 3.456 µs at tt and ss and 3.204 µs at ff.
 
 ## Lock held for 100 µs with the band legs settling
 
@@ -27,26 +30,28 @@ N = 12, and lets the error decay while the loop is locked.
 
 | Run | Lock | Cycles in lock | Flags | vctrl |
 |---|---|---|---|---|
-| held, tt, N = 16, +0.5 % (model) | 3.092 µs | 25,000, to 103.1 µs | 0 | 0.3279 to 0.3482 V |
-| held, tt, N = 12, −0.5 % (model) | 3.148 µs | 25,000, to 103.1 µs | 0 | 0.3065 to 0.3113 V |
-| held, ss, N = 16, +0.5 % (model) | 3.052 µs | 25,000, to 103.1 µs | 0 | 0.3831 to 0.3940 V |
-| held, ss, N = 12, −0.5 % (model) | 3.148 µs | 25,000, to 103.1 µs | 0 | 0.2521 to 0.2577 V |
-| held, ff, N = 16, +0.5 % (model) | 3.084 µs | 25,000, to 103.1 µs | 0 | 0.3523 to 0.3631 V |
-| held, ff, N = 12, −0.5 % (model) | 3.096 µs | 25,000, to 103.1 µs | 0 | 0.4055 to 0.4105 V |
+| held, tt, N = 16, +0.5 % (model) | 3.204 µs | 25,000, to 103.2 µs | 0 | 0.3024 to 0.3099 V |
+| held, tt, N = 12, −0.5 % (model) | 3.440 µs | 25,000, to 103.4 µs | 0 | 0.3924 to 0.3994 V |
+| held, ss, N = 16, +0.5 % (model) | 3.148 µs | 25,000, to 103.1 µs | 0 | 0.3085 to 0.3267 V |
+| held, ss, N = 12, −0.5 % (model) | 3.476 µs | 25,000, to 103.5 µs | 0 | 0.3447 to 0.3530 V |
+| held, ff, N = 16, +0.5 % (model) | 3.204 µs | 25,000, to 103.2 µs | 0 | 0.3214 to 0.3259 V |
+| held, ff, N = 12, −0.5 % (model) | 3.296 µs | 25,000, to 103.3 µs | 0 | 0.3484 to 0.3509 V |
 
-Lock held in all six, and vctrl stayed inside the control window as it moved with the band legs.
+Lock held in all six, and vctrl stayed inside the control window as it moved with the band legs. At
+N = 12 the lock times differ from those above, because here the ring starts 0.5 % slow.
 
 ## Supply and temperature ramps in lock
 
 sl_bias draws the band legs, the pump's unit current and the vhi replica from one flat reference, so
 the calibrated gain should hold as temperature moves. The ring's drift at a fixed band and vctrl is
 taken from the make drift run of the installed reference at each corner's lock point for N (doc/drift.md,
-schematic: tt band 4 and band 2, ss band 5 and band 3, ff band 3 and band 1, at N = 16 and 12). The
+schematic: tt band 4 and band 1, ss band 5 and band 2, ff band 3 and band 1, at N = 16 and 12). The
 model scales every band by that table's frequency at the ramp's supply and temperature over its
 frequency at the fits' own point (tt 0.70 V and 25 °C, ss 0.665 V and 85 °C, ff 0.735 V and −40 °C),
-linear between the measured points. The reference's current falls 4.9 % from −40 to 85 °C and rises
-8.2 % from 0.665 to 0.735 V in the same run, and the pump's unit current, vlo and vhi follow it. These
-figures are kept together in model/power_up.py (RING_DRIFT_GHZ and the two reference slopes).
+linear between the measured points. The reference's current falls 4.9 % (5.0 % at tt) from −40 to
+85 °C and rises 8.2 % from 0.665 to 0.735 V in the same run. The model moves the pump's unit current,
+vlo and vhi with it, by 4.9 % and 8.2 % at every corner. These figures are kept together in
+model/power_up.py (RING_DRIFT_GHZ and the two reference slopes).
 
 Each run calibrates and locks at its first point, then ramps linearly over 2,500 reference cycles
 (10 µs) to the second point and over 2,500 more to the third. "Cold to hot" stays at the fits' own
@@ -69,46 +74,45 @@ The temperature ramps are the case that matters for a part that calibrates once 
 
 | Run | Band, code | Tables' band, code | vctrl (V) | Cycles outside the window | Losses of lock | Searches | Bandwidth at the start (MHz) | Bandwidth at the end (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| cold to hot, tt, N = 12 (model) | 2, 17 | 2, 17 | 0.2966 to 0.3083 | 0 | 0 | 0 | 9.55 | 8.66 |
-| hot to cold, tt, N = 12 (model) | 2, 18 | 2, 18 | 0.2965 to 0.3083 | 0 | 0 | 0 | 9.24 | 10.21 |
-| cold to hot, tt, N = 16 (model) | 4, 23 | 4, 24 | 0.3333 to 0.3479 | 0 | 0 | 0 | 8.93 | 8.07 |
-| hot to cold, tt, N = 16 (model) | 4, 25 | 4, 24 | 0.3334 to 0.3479 | 0 | 0 | 0 | 8.86 | 9.83 |
-| cold to hot, ss, N = 12 (model) | 3, 21 | 3, 21 | 0.2520 to 0.2592 | 0 | 0 | 0 | 9.83 | 9.33 |
-| hot to cold, ss, N = 12 (model) | 3, 22 | 3, 22 | 0.2519 to 0.2592 | 0 | 0 | 0 | 9.87 | 10.40 |
-| cold to hot, ss, N = 16 (model) | 5, 29 | 5, 29 | 0.3383 to 0.3942 | 0 | 0 | 0 | 9.04 | 7.01 |
-| hot to cold, ss, N = 16 (model) | 5, 31 | 5, 31 | 0.3385 to 0.3944 | 0 | 0 | 0 | 7.56 | 9.80 |
-| cold to hot, ff, N = 12 (model) | 1, 14 | 1, 14 | 0.3817 to 0.4053 | 0 | 0 | 0 | 8.66 | 8.91 |
-| hot to cold, ff, N = 12 (model) | 1, 14 | 1, 14 | 0.3816 to 0.4052 | 0 | 0 | 0 | 8.91 | 8.66 |
-| cold to hot, ff, N = 16 (model) | 3, 20 | 3, 20 | 0.3535 to 0.3641 | 0 | 0 | 0 | 9.50 | 9.27 |
-| hot to cold, ff, N = 16 (model) | 3, 21 | 3, 21 | 0.3535 to 0.3641 | 0 | 0 | 0 | 9.76 | 10.00 |
+| cold to hot, tt, N = 12 (model) | 1, 10 | 1, 9 | 0.3895 to 0.3954 | 0 | 0 | 0 | 7.60 | 7.40 |
+| hot to cold, tt, N = 12 (model) | 1, 10 | 1, 10 | 0.3894 to 0.3954 | 0 | 0 | 0 | 7.40 | 7.60 |
+| cold to hot, tt, N = 16 (model) | 4, 14 | 4, 14 | 0.3055 to 0.3098 | 0 | 0 | 0 | 9.77 | 9.19 |
+| hot to cold, tt, N = 16 (model) | 4, 14 | 4, 14 | 0.3055 to 0.3098 | 0 | 0 | 0 | 9.19 | 9.77 |
+| cold to hot, ss, N = 12 (model) | 2, 12 | 2, 12 | 0.3451 to 0.3509 | 0 | 0 | 0 | 8.20 | 7.62 |
+| hot to cold, ss, N = 12 (model) | 2, 13 | 2, 13 | 0.3451 to 0.3509 | 0 | 0 | 0 | 8.36 | 9.02 |
+| cold to hot, ss, N = 16 (model) | 5, 17 | 5, 17 | 0.3050 to 0.3269 | 0 | 0 | 0 | 9.29 | 7.99 |
+| hot to cold, ss, N = 16 (model) | 5, 19 | 5, 19 | 0.3051 to 0.3270 | 0 | 0 | 0 | 9.11 | 10.62 |
+| cold to hot, ff, N = 12 (model) | 1, 8 | 1, 8 | 0.3320 to 0.3483 | 0 | 0 | 0 | 9.74 | 10.04 |
+| hot to cold, ff, N = 12 (model) | 1, 8 | 1, 8 | 0.3320 to 0.3483 | 0 | 0 | 0 | 10.04 | 9.74 |
+| cold to hot, ff, N = 16 (model) | 3, 11 | 3, 12 | 0.3160 to 0.3260 | 0 | 0 | 0 | 9.88 | 9.77 |
+| hot to cold, ff, N = 16 (model) | 3, 12 | 3, 12 | 0.3159 to 0.3260 | 0 | 0 | 0 | 10.72 | 10.85 |
 
 The ramps across the supply range as well follow.
 
 | Run | Band, code | Tables' band, code | vctrl (V) | Cycles outside the window | Losses of lock | Searches | Bandwidth at the start (MHz) | Bandwidth at the end (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| from nominal, tt, N = 12 (model) | 2, 17 | 2, 17 | 0.2892 to 0.3308 | 0 | 0 | 0 | 9.33 | 9.28 |
-| from the slow end, tt, N = 12 (model) | 2, 19 | 2, 18 | 0.2891 to 0.3309 | 0 | 0 | 0 | 9.52 | 9.52 |
-| from nominal, tt, N = 16 (model) | 4, 24 | 4, 24 | 0.3404 to 0.3589 | 0 | 0 | 0 | 8.68 | 9.59 |
-| from the slow end, tt, N = 16 (model) | 4, 27 | 4, 26 | 0.3403 to 0.3589 | 0 | 0 | 0 | 8.92 | 8.92 |
-| from nominal, ss, N = 12 (model) | 3, 21 | 3, 21 | 0.2501 to 0.2528 | 0 | 0 | 0 | 10.12 | 10.88 |
-| from the slow end, ss, N = 12 (model) | 3, 22 | 3, 22 | 0.2519 to 0.2528 | 0 | 0 | 0 | 9.87 | 9.87 |
-| from nominal, ss, N = 16 (model) | 5, 29 | 5, 29 | 0.3013 to 0.3941 | 0 | 0 | 0 | 8.99 | 10.62 |
-| from the slow end, ss, N = 16 (model) | 5, 31 | 5, 31 | 0.3011 to 0.3944 | 0 | 0 | 0 | 7.56 | 7.56 |
-| from nominal, ff, N = 12 (model) | 1, 14 | 1, 14 | 0.3414 to 0.4048 | 0 | 0 | 0 | 9.22 | 8.66 |
-| from the slow end, ff, N = 12 (model) | 1, 15 | 1, 15 | 0.3413 to 0.4050 | 0 | 0 | 0 | 10.10 | 10.10 |
-| from nominal, ff, N = 16 (model) | 3, 22 | 3, 21 | 0.3365 to 0.3632 | 0 | 0 | 0 | 10.28 | 10.51 |
-| from the slow end, ff, N = 16 (model) | 3, 23 | 3, 23 | 0.3365 to 0.3632 | 0 | 0 | 0 | 10.38 | 10.38 |
+| from nominal, tt, N = 12 (model) | 1, 10 | 1, 10 | 0.3774 to 0.4212 | 0 | 0 | 0 | 7.38 | 6.88 |
+| from the slow end, tt, N = 12 (model) | 1, 10 | 1, 10 | 0.3773 to 0.4214 | 0 | 0 | 0 | 7.52 | 7.52 |
+| from nominal, tt, N = 16 (model) | 4, 14 | 4, 14 | 0.3100 to 0.3117 | 0 | 0 | 0 | 9.31 | 9.97 |
+| from the slow end, tt, N = 16 (model) | 4, 15 | 4, 15 | 0.3100 to 0.3117 | 0 | 0 | 0 | 9.36 | 9.36 |
+| from nominal, ss, N = 12 (model) | 2, 12 | 2, 12 | 0.3485 to 0.3656 | 0 | 0 | 0 | 7.97 | 8.19 |
+| from the slow end, ss, N = 12 (model) | 2, 13 | 2, 13 | 0.3485 to 0.3656 | 0 | 0 | 0 | 8.36 | 8.36 |
+| from nominal, ss, N = 16 (model) | 5, 17 | 5, 17 | 0.2871 to 0.3268 | 0 | 0 | 0 | 9.36 | 9.13 |
+| from the slow end, ss, N = 16 (model) | 5, 19 | 5, 19 | 0.2871 to 0.3270 | 0 | 0 | 0 | 9.11 | 9.11 |
+| from nominal, ff, N = 12 (model) | 1, 8 | 1, 8 | 0.3077 to 0.3480 | 0 | 0 | 0 | 10.28 | 9.74 |
+| from the slow end, ff, N = 12 (model) | 1, 9 | 1, 9 | 0.3077 to 0.3481 | 0 | 0 | 0 | 11.93 | 11.93 |
+| from nominal, ff, N = 16 (model) | 3, 12 | 3, 12 | 0.3030 to 0.3258 | 0 | 0 | 0 | 10.70 | 10.85 |
+| from the slow end, ff, N = 16 (model) | 3, 13 | 3, 14 | 0.3030 to 0.3259 | 0 | 0 | 0 | 7.74 | 7.74 |
 
 Lock held in all 24 runs, with no loss of lock, no new band search and vctrl inside the window in
-every cycle. vctrl moved by 0.007 to 0.056 V over temperature and by up to 0.093 V across the supply
-range (ss, N = 16, from nominal and from the slow end, 0.301 to 0.394 V), well inside one band. The
-bandwidth at the ends lies between 7.01 and 10.40 MHz over temperature and between 7.56 and 10.88 MHz
+every cycle. vctrl moved by 0.004 to 0.022 V over temperature and by up to 0.044 V across the supply
+range (tt, N = 12, from nominal and from the slow end, 0.377 to 0.421 V), well inside one band. The
+bandwidth at the ends lies between 7.40 and 10.85 MHz over temperature and between 6.88 and 11.93 MHz
 across the supply range as well, so a part calibrated at either end of the range keeps its loop inside
 6 to 14 MHz at the other.
 
-The logic in the model now counts a ring on the same tables as bench model's rule, so its code lies
-within one of the rule's at every start (the rule works on the exact frequencies, the logic on whole
-counts of two 128-cycle windows). Before, the model's ring ran on one quadratic a band over the whole
-window, which missed the tables near vlo by up to 106 MHz, so its codes ran up to 43 % above the
-rule's, and two supply ramps at ff, N = 16, left the window at 14.46 and 15.00 MHz (runs on commit
-871cad6, with the drift of the trial reference).
+The logic in the model counts a ring on the same tables as bench model's rule, so its band is the
+rule's in all 24 runs and its code lies within one of the rule's at every start (the rule works on the
+exact frequencies, the logic on whole counts of two 128-cycle windows). The codes differ by one in
+three runs, cold to hot at tt with N = 12 and at ff with N = 16, and from the slow end at ff with
+N = 16.

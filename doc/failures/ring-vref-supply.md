@@ -1,9 +1,9 @@
 # Fine-leg vref over supply, and the band overlap instead
 
 sl_vco's vctrl converter compares vctrl with vref = vdd/2 from Rref1 and Rref2, so at a fixed vctrl the
-fine legs lose current as the supply rises. We tried a vref that stays put over supply, and then a wider
-band overlap. Neither is in the ring. The netlists of the trials were scratch copies of sl_vco, and
-analog/ was not changed.
+fine legs lose current as the supply rises. We tried a vref that stays put over supply, which failed,
+and then a wider band overlap, which is now in the ring together with a drift margin of 9 counts in the
+band choice (doc/drift.md). The netlists of the trials below were scratch copies of sl_vco.
 
 The drift figures below come from the sl_bias grid of the drift bench (benches/ring_drift.py, its own
 decks and timing, the nine points of each case, without the flat stand-in and sensitivity runs), run
@@ -79,10 +79,11 @@ The drift at the lock points that the calibration rule gives on these tables is 
 vref and wider fine legs"). Twice the worst and a count fits the least overlap at all six, with ff_b1
 (274 MHz worst, 579 against 718 MHz) and tt_b2 (179 MHz, 390 against 577 MHz) closest.
 
-## Open
+## Fix
 
-- The wider fine legs raise Kvco by about 1.6 to 2.4 times. The loop calibrates its pump code from the
-  counted span, but the bandwidth rows with the code quanta, the noise through vctrl and the loop bench
-  have not been run on such a ring.
-- vco_tune at ss_cold and ff_hot_low, the full drift bench (flat stand-in and sensitivity runs), the
-  fits and the logic loops were not run on the wider fine legs, and vco_tune at ff lost one point.
+The fine legs of 62 and 124 fins with the divider kept are installed in sl_vco, and the logic's band
+choice keeps a margin of 9 counts either side of the lock point (MARGIN_RESET in rtl/sl_registers.sv,
+MARGIN_COUNTS in model/loopcalc.py). Kvco rose about 1.65 times, so k moved from 27.0 to 22.0 to hold the
+bandwidth rows (doc/model.md). On that ring and choice, the drift bench at the new lock points puts twice
+the worst drift and a count inside the least overlap at all six (doc/drift.md, ff band 1 closest at 559
+against 695 MHz). The diode vref is not used.
