@@ -14,7 +14,9 @@ vbias vddb 0 {vdd}
 xbias vddb 0 vddb 0 nbias pbias nband pband vlo vhi vtop sl_bias
 
 * control inputs
-vvc vcs 0 0.35
+* vctrl starts at 0.20 V, where the first operating point (vdd and vtop) converges at ss and -40 C.
+* With vctrl at 0.35 V it fails there, and the bench then times no point at all.
+vvc vcs 0 0.2
 rvc vcs vctrl 1k
 vb0 b0s 0 pwl(0 0 200p 0)
 rb0 b0s band0 1k
@@ -70,7 +72,14 @@ while code < 8
   while vi < 51
     let vc = vi/100
     alter vvc dc = $&vc
+    * A run that ngspice stops short is run once more at 2 ps, as in vco_latch. At ff the ring's start
+    * can stop the 3 ps run with "Timestep too small" at xbias.enb, the bias block's enable.
     tran 1p 4n 0 3p
+    let tend = time[length(time) - 1]
+    if tend < 3.99n
+      destroy all
+      tran 1p 4n 0 2p
+    end
     let ta = 0
     let tb = 0
     meas tran ta when v(p0)=$&vhalf rise=1 td=1.5n
@@ -82,6 +91,11 @@ while code < 8
       * a ring under about 1.2 GHz: again over 16 ns, three periods after 4 ns, down to about 0.25 GHz
       destroy all
       tran 1p 16n 0 3p
+      let tend = time[length(time) - 1]
+      if tend < 15.99n
+        destroy all
+        tran 1p 16n 0 2p
+      end
       let fg = -1
       let ta = 0
       let tb = 0
@@ -170,6 +184,11 @@ alter @vb1[pwl] = [ 0 0 200p $&bit1 ]
 alter @vb2[pwl] = [ 0 0 200p $&bit2 ]
 alter vvc dc = $&lock_vctrl
 tran 1p 4n 0 3p
+let tend = time[length(time) - 1]
+if tend < 3.99n
+  destroy all
+  tran 1p 4n 0 2p
+end
 let ta = 0
 let tb = 0
 let iring = 0

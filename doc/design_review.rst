@@ -356,11 +356,13 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
        1 GHz in every band that the search, the self-test or the override can select, and the
        self-test and the override stop below a band that would pass it.
      - In part. The ring's legs were resized for the flat reference, and vco_tune meets the range
-       rows at tt, ss and ff and at all four crossings, every band timed at the 3 ps step except
-       band 0 at 0.20 V at ff with R and C at 1.2, where it stops (ring_band0_stop; doc/crossings.md,
+       rows at tt, ss and ff and at all four crossings. At ss_cold the points at 0.35 and 0.40 V
+       could not be timed, and band 0 at 0.20 V at ff with R and C at 1.2 stops (ring_band0_stop; doc/crossings.md,
        separate runs outside CI, schematic). Rail keepers that follow the band kept band 0 running
        there but moved ss's calibration into band 6 at 0.226 V and were taken out (failure note "Ring
-       range at the passive pairings"). Band 7 reaches 6.59 GHz at vtop at ff, so the prescaled clock
+       range at the passive pairings"). On the ring with fine legs of 62 and 124 fins the same holds,
+       with band 0 at 0.20 V at most 2.54 GHz and band 7 at 0.50 V at least 4.76 GHz (bands 1 to 7 at
+       ff_rc_high). Band 7 reaches 7.04 GHz at vtop at ff, so the prescaled clock
        stays under 1 GHz in every band and no band stop was needed. Listed as
        review_u2_range_pairings.
    * - U3

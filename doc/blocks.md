@@ -8,12 +8,12 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 
 | Bench | What it shows | Figures at tt (schematic) |
 |---|---|---|
-| vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass, each band carried on to vtop, 3 ps step, a ring too slow for the 4 ns run timed again over 16 ns | band 0 at 0.20 V 1.81 GHz, band 7 at 0.50 V 5.59 GHz, least overlap 30.4 %, least fine range 1.41 band steps, Kvco 2.35 GHz/V at 4 GHz (band 4, 0.336 V), ring 1.51 mW at 4 GHz, starts 0.34 ns after the supply ramp; band 7 at vtop (0.545 V) 5.66 GHz, so every band's ring / 8 stays within 1 GHz |
-| vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V, 3 ps step, a case not in order repeated at 2 ps | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.20 ns, and each phase rises within 0.11 ps of its eighth of a period |
+| vco_tune | tuning curve of every band over vctrl 0.20 to 0.50 V, band legs from sl_bias through its low-pass, each band carried on to vtop, 3 ps step, a run that ngspice stops short repeated at 2 ps, a ring too slow for the 4 ns run timed again over 16 ns | band 0 at 0.20 V 1.82 GHz, band 7 at 0.50 V 5.91 GHz, least overlap 55.3 %, least fine range 2.14 band steps, Kvco 3.00 GHz/V at 4 GHz (band 3, 0.413 V), ring 1.52 mW at 4 GHz, starts 0.34 ns after the supply ramp; band 7 at vtop (0.545 V) 6.02 GHz, so every band's ring / 8 stays within 1 GHz |
+| vco_latch | ring started by .ic from the common-mode latch state and from every node at mid-rail, every band at vctrl 0.20 and 0.50 V, 3 ps step, a case not in order repeated at 2 ps | 32 of 32 cases oscillate with the phases in order; the latch state is left within 0.20 ns, and each phase rises within 0.26 ps of its eighth of a period |
 | cp_currents | UP and DN currents over the output voltage at codes 30, 27 and 51 (the calibrated codes of ss, tt and ff), the matched window, charge of a 60 ps pulse pair at code 30 | code 27 (from the run's DC table): UP/DN 71.9/69.1 µA at 0.20 V, 70.7/70.8 at 0.35 V, 68.7/71.6 at 0.50 V, worst mismatch 4.1 % (code 30: 4.1 %, code 51: 5.7 %); matched within 10 % from 0.124 to 0.582 V at code 27 (0.128 to 0.580 V at code 30, 0.160 to 0.564 V at code 51), vhi 0.408 V and vtop 0.527 V inside; pair 6.18/6.18 fC, net 0.07 fC |
 | cp_charge | net charge of equal 60 ps pairs every 4 ns at vctrl 0.20, 0.35 and 0.50 V at the code the calibration rule gives at the corner, and of the first pair after a 100 ns hold | code 27: +0.27, −0.01 and −0.27 fC a pair (+4.0, −0.1 and −4.0 ps at the PFD); the first pair after the hold within 0.01 fC of the others, dump node within 13 mV of the output |
 | preset | preset buffer from a 1 µs supply ramp with C1 at 0 V and at vdd, levels vlo, vhi and vtop in turn, 5 ps step | vctrl and the R–C1 node within 0.47 mV of vlo, 0.62 mV of vhi and 1.25 mV of vtop through each count window; 1.38 nA drawn from vctrl at most with pre low (0.15 to 0.55 V); bias 72.4 µW, buffer 191 µW while pre is high |
-| bias_settle | nband and pband from a supply ramp, 0.2 µs bias wait | 0.065 mV and −0.150 mV from their operating point when fast falls; 53.0 µW with fast low, 507 µW while fast is high |
+| bias_settle | nband and pband from a 100 ns supply ramp with the 256 ns bias wait (64 reference cycles), 1 ns step | +0.074 and −0.152 mV from their operating point 5 ns after fast falls; 72.4 µW with fast low, 530 µW while fast is high (a separate run outside CI of `signoff sim benches/blocks.toml bias_settle --corner tt --out build/keep/bias/bias_settle_tt`) |
 | power_down | sl_bias with the band-leg loads and a pump held off on nbias and pbias, started from its operating point with en low, enabled with the 256 ns bias wait (64 reference cycles), powered down for 300 µs and woken with the same wait; at ss and −40 °C the first start only, from a 1 µs supply ramp | operating point with en low converges; in power-down 15.6 nW (the pump 55.6 nW from its own supply); 72.4 µW running; at the first start and on wake nband and pband within 0.5 mV of their running values 138 and 144 ns after en rises, 112 ns before the wait ends, +0.008 and −0.025 mV off 5 ns after fast falls (vhi −0.74 mV from the switch-off kick) |
 | div_states | divide-by-2 and 6/8 from every start state by .ic, nsel toggled in each, reset release, 5 ps step | 66 of 66 cases in the used cycle within one output period; 4.000 ns at both N, duty 49.9 %; divider clock to counter output 61.0 ps rising, 55.4 ps falling, of which the divide-by-2 30.2 ps |
 | div_toggle | divide-by-2 with the 6/8 counter as its load, 5 to 12 GHz, 5 ps step | 400.05 ps out at 5 GHz; passes up to 12 GHz, the top of the sweep |
@@ -66,7 +66,11 @@ around 0.35 V where the UP and DN currents agree within 10 %, swept from 0.10 to
 and its rows come from the cp_currents runs at the calibrated codes named in the section above.
 The rows below come from separate runs outside CI on the flat reference (`signoff sim
 benches/blocks.toml BENCH --corner C`, schematic), with vlo on Rl = 76 kΩ. The preset bench judges vlo
-and vhi over a 128-cycle span count and vtop over a 64-cycle count.
+and vhi over a 128-cycle span count and vtop over a 64-cycle count. The bias_settle rows are the runs
+`signoff sim benches/blocks.toml bias_settle --corner C --out build/keep/bias/bias_settle_C`, which
+release fast after the logic's 256 ns wait. At 1.5 µs nband and pband still lie within 0.007 mV of
+their offsets at the release, so nearly all of each offset stays long after the release and is not
+settling left over from the wait.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -75,8 +79,9 @@ and vhi over a 128-cycle span count and vtop over a 64-cycle count.
 | vctrl and the R–C1 node from vlo / vhi / vtop through the count window, worst of both starts (mV) | 0.47 / 0.62 / 1.25 | 0.15 / 0.55 / 0.75 | 0.65 / 0.84 / 1.65 | preset |
 | Leakage out of vctrl with pre low, 0.15 to 0.55 V, largest (nA) | 1.38 | 3.07 | 1.39 | preset |
 | Preset buffer while pre is high (µW) | 191 | 132 | 304 | preset |
-| Bias with fast low (µW) | 72.4 | 55.9 | 98.2 | bias_settle |
-| nband / pband from the operating point when fast falls (mV) | 0.073 / −0.151 | −0.244 / −0.070 | 0.063 / −0.114 | bias_settle |
+| Bias with fast low (µW) | 72.4 | 55.9 | 98.1 | bias_settle |
+| Bias while fast is high (µW) | 530 | 396 | 736 | bias_settle |
+| nband / pband from the operating point 5 ns after fast falls, 256 ns wait (mV) | +0.074 / −0.152 | −0.116 / −0.257 | +0.062 / −0.114 | bias_settle |
 
 vlo is one pump unit through Rl and vhi the same unit through Rl + Rw, both on the flat reference, so
 they hardly move with process or R. vlo sits just inside the 0.20 V edge of the control window rather
@@ -98,15 +103,17 @@ counted from en rising, and the part of the wait left after that.
 |---|---|---|---|
 | tt | 137.6, 143.9 | 137.6, 143.9 | 112.1 |
 | ss | 210.7, 215.7 | 210.7, 215.7 | 40.3 |
+| ff | 86.3, 91.0 | 86.3, 91.0 | 165.0 |
 | ss_cold, from a 1 µs supply ramp, gear at 0.1 ns | 178.0, 170.8 | not run | 78.0 |
 | ss_cold_rc_high (R and C at 1.2), from a 1 µs supply ramp, trap at 0.1 ns | 225.5, 222.9 | not run | 30.5 |
 
 The tt and ss rows come from `signoff sim benches/blocks.toml power_down --corner C --out
-build/wait/power_down_C`, which integrates with gear at a 1 ns step (failure note "Power-down bench
-stopped at the core's start"). With the earlier 200 ns wait the same bench gave 144, 193 and 91 ns at
-tt, ss and ff, and ff has not been run with the 256 ns wait. The figure counts the last entry into
-0.5 mV, and at ss that now comes 18 to 23 ns later than with the 200 ns wait. The cause has not been
-looked into.
+build/wait/power_down_C` and the ff row from `signoff sim benches/blocks.toml power_down --corner ff
+--out build/keep/bias/power_down_ff`. The bench integrates with gear at a 1 ns step (failure note
+"Power-down bench stopped at the core's start"), and at ff it ran to its end without a stop. With the
+earlier 200 ns wait the same bench gave 144, 193 and 91 ns at tt, ss and ff. The figure counts the
+last entry into 0.5 mV, and at tt and ff it is unchanged by the longer wait, while at ss it now comes
+18 to 23 ns later. The cause has not been looked into.
 
 At ss and −40 °C the operating point with en low does not converge, and the whole 306 µs cannot be run
 at a fine step, so there the deck ramps both supplies from 0 V over 1 µs with en low, puts the first
@@ -118,61 +125,82 @@ with C a configuration that includes benches/crossings.toml and adds the power_d
 a power-down is not shown at either crossing. Every run in this section is a separate run outside CI, on
 the schematic.
 
-In power-down the bias draws 15.6 nW at tt and 124.7 nW at ss, and the held-off pump draws 55.6 and
-408 nW from its own supply. Running, the bias draws 72.4 and 55.9 µW. In the earlier runs at ff the
-figures were 3.2 nW, 3.3 nW and 98.2 µW, and every output lay within 0.56 mV of its rail in
-power-down at the three corners (nband at ss). The release of fast kicks pbias up and vlo and vhi down for a few nanoseconds, and 5 ns later vhi is still
-0.74 mV low at tt and 2.74 mV low at ss while nband and pband are within 0.03 mV. One microsecond after
-the release nband and pband are within 0.02 mV of their running values.
+In power-down the bias draws 15.6 nW at tt, 124.7 nW at ss and 3.19 nW at ff, and the held-off pump
+draws 55.6, 408 and 3.34 nW from its own supply. Running, the bias draws 72.4, 55.9 and 98.1 µW. In
+the earlier runs every output lay within 0.56 mV of its rail in power-down at the three corners (nband
+at ss), and in the ff run with the 256 ns wait within 0.17 mV (pband). The release of fast kicks pbias
+up and vlo and vhi down for a few nanoseconds. On wake, 5 ns after fast falls, vhi is still 0.74 mV
+low at tt, 2.74 mV low at ss and 0.02 mV low at ff, while nband and pband are within 0.03 mV. One
+microsecond after the release nband and pband are within 0.02 mV of their running values.
 
 ## Ring at every corner
 
-The ring's tuning was run on this netlist at all three corners (schematic) with
-`signoff sim benches/blocks.toml vco_tune --corner C --out build/keep3/vco_tune_C`, C being tt, ss or
-ff, separate runs outside CI. The band legs take their current from sl_bias's flat reference, and the
-fine legs follow a converter whose tail copies the band-leg bias, so a band's fine range stays between
-1.38 and 1.44 band steps at every corner. Why the legs have their present sizes is told in the failure
-note "Ring range at the passive pairings". The bench now steps at 3 ps, where no transient stopped at
-ff.
+The ring's tuning was run on this netlist at all three corners (schematic), as separate runs outside CI
+of `signoff sim benches/blocks.toml vco_tune --corner C --out build/keep/ring/vco_tune_C` at tt and ff
+and of the same command with `--out build/keep/vco_tune_ss` at ss. The ss run was made before two
+changes to the bench, the 2 ps repeat described below and a first operating point at vctrl = 0.20 V,
+which the bench needs at ss_cold ("Crossings of the specification's ranges"). At tt the bench printed
+the same figures, to the last digit, before and after both changes.
+
+The band legs take their current from sl_bias's flat reference, and the fine legs follow a converter
+whose tail copies the band-leg bias. The fine legs have 62 fins on the NMOS side and 124 on the PMOS
+side in each stage, so a band's fine range is 2.05 to 2.18 band steps and adjacent bands overlap by at
+least 53 % at all three corners. They were widened from 41 and 82 fins so that the overlap can take twice
+the ring's drift over temperature and supply and a count ("Ring drift over temperature and supply").
+Why the band legs have their sizes is told in the failure note "Ring range at the passive pairings".
 
 | Corner | Band 0 at 0.20 V (GHz) | Band 7 at 0.50 V (GHz) | Least overlap (%) | Least fine range (band steps) | Kvco at 4 GHz (GHz/V) | Ring at 4 GHz (mW) | Latch cases in order | Latch left within (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.81 | 5.59 | 30.4 | 1.41 | 2.35 (band 4, 0.336 V) | 1.51 | 32 of 32 | 0.20 |
-| ss | 1.77 | 4.85 | 31.8 | 1.44 | 1.74 (band 5, 0.375 V) | 1.19 | 32 of 32 | 0.26 |
-| ff | 1.76 | 6.45 | 28.1 | 1.38 | 2.67 (band 3, 0.359 V) | 1.98 | 32 of 32 | 0.17 |
+| tt | 1.82 | 5.91 | 55.3 | 2.14 | 3.00 (band 3, 0.413 V) | 1.52 | 32 of 32 | 0.20 |
+| ss | 1.81 | 5.13 | 56.0 | 2.18 | 2.90 (band 5, 0.302 V) | 1.19 | 32 of 32 | 0.26 |
+| ff | 1.76 | 6.82 | 53.0 | 2.05 | 4.41 (band 3, 0.306 V) | 1.98 | 32 of 32 | 0.17 |
+
+The bench steps at 3 ps and runs a transient that ngspice stops short once more at 2 ps. At ff the 3 ps
+run of band 7 at 0.45 V stops 0.28 ns in, as the ring starts, with "Timestep too small" at xbias.enb,
+in the 4 ns run and again in the 16 ns run. That node is the output of sl_bias's enable inverter, which
+its one-fin NMOS holds about 34 nV above ground, and the bias sits on its own steady rail in this bench.
+The point ran through at 3 ps with 1 fF added on that node in a copy of sl_bias (6.666 GHz), and on the
+unchanged netlist with gear at 3 ps (6.651 GHz) and with trap at 2 ps (6.668 GHz). We take the stop to
+be the solver's at that small node and not the ring's. Those were separate runs outside CI of the ff
+deck cut down to that point (`ngspice -b` on copies in build/keep/ring/scratch_ff). The bench now gives
+6.668 GHz there from its 2 ps repeat, and at 0.40 and 0.50 V in the same band 2 ps and 3 ps agree
+within 2 MHz.
 
 The latch columns come from vco_latch on the same ring, separate runs outside CI (`signoff sim
-benches/blocks.toml vco_latch --corner C --out build/keep3/vco_latch_C`, schematic). At ff one of its
-transients stopped with "Timestep too small" at 3 ps and passed when the bench repeated it at 2 ps.
+benches/blocks.toml vco_latch --corner C --out build/keep/ring/vco_latch_C`, schematic). At ff two of
+its transients, both from the latch state (band 2 at 0.50 V and band 7 at 0.20 V), stopped with
+"Timestep too small" at xbias.enb at 3 ps and oscillated in order when the bench repeated them at
+2 ps. Each phase rises within 0.26 ps of its eighth of a period at tt, 0.21 ps at ss and 0.20 ps at ff.
 
 Kvco is the slope of the 50 mV step in which the band whose 4 GHz crossing lies nearest mid-window
-crosses 4 GHz. Over the window the slope runs from 1.6 to 2.8 GHz/V at tt, 1.2 to 2.3 at ss and 2.0 to
-3.6 at ff, highest between 0.25 and 0.30 V. The band search takes the highest band whose bottom lies
-below the target, which is the same band at all three corners.
+crosses 4 GHz. Over the window the slope runs from 2.4 to 4.1 GHz/V at tt, 1.8 to 3.5 at ss and 3.1 to
+5.3 at ff, highest between 0.25 and 0.30 V. The band search takes the highest band whose bottom lies
+below the target. At ss and ff that is the band in the table. At tt it is band 4, which crosses 4 GHz
+at 0.285 V with a slope of 3.68 GHz/V.
 
 | Band | tt, 0.20 V | tt, 0.50 V | ss, 0.20 V | ss, 0.50 V | ff, 0.20 V | ff, 0.50 V |
 |---|---|---|---|---|---|---|
-| 0 | 1.806 | 2.517 | 1.766 | 2.360 | 1.762 | 2.660 |
-| 1 | 2.309 | 2.989 | 2.178 | 2.749 | 2.409 | 3.240 |
-| 2 | 2.787 | 3.445 | 2.570 | 3.125 | 3.003 | 3.798 |
-| 3 | 3.249 | 3.892 | 2.951 | 3.490 | 3.572 | 4.345 |
-| 4 | 3.698 | 4.326 | 3.316 | 3.842 | 4.121 | 4.878 |
-| 5 | 4.138 | 4.754 | 3.674 | 4.186 | 4.665 | 5.408 |
-| 6 | 4.569 | 5.173 | 4.019 | 4.520 | 5.198 | 5.929 |
-| 7 | 4.992 | 5.585 | 4.357 | 4.846 | 5.726 | 6.447 |
+| 0 | 1.820 | 2.895 | 1.809 | 2.696 | 1.760 | 3.095 |
+| 1 | 2.323 | 3.356 | 2.212 | 3.076 | 2.410 | 3.658 |
+| 2 | 2.801 | 3.804 | 2.607 | 3.443 | 3.005 | 4.205 |
+| 3 | 3.255 | 4.244 | 2.982 | 3.800 | 3.575 | 4.743 |
+| 4 | 3.706 | 4.671 | 3.350 | 4.144 | 4.125 | 5.270 |
+| 5 | 4.140 | 5.093 | 3.702 | 4.482 | 4.669 | 5.795 |
+| 6 | 4.571 | 5.506 | 4.051 | 4.809 | 5.203 | 6.311 |
+| 7 | 4.992 | 5.913 | 4.386 | 5.129 | 5.732 | 6.824 |
 
 Frequencies are in GHz.
 
 The logic counts the ring through the divide-by-8 prescaler, so the ring must stay at or below 8 GHz in
 every band at vtop, the top of the preset window. The sweep ends at 0.50 V, and the bench carries each
-band's last 50 mV step on to vtop. Band 7 is the fastest band at vtop at every corner and stays well
-below 8 GHz.
+band's last 50 mV step on to vtop. Band 7 is the fastest band at vtop at every corner and stays below
+8 GHz, with 0.96 GHz to spare at ff.
 
 | Corner | vtop (V) | Band 7 at vtop (GHz) | Highest band at or below 8 GHz at vtop |
 |---|---|---|---|
-| tt | 0.545 | 5.658 | 7 |
-| ss | 0.505 | 4.853 | 7 |
-| ff | 0.569 | 6.593 | 7 |
+| tt | 0.545 | 6.022 | 7 |
+| ss | 0.505 | 5.139 | 7 |
+| ff | 0.569 | 7.039 | 7 |
 
 ## Dividers, prescaler and sampler at every corner
 

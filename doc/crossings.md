@@ -30,12 +30,13 @@ the two spreads partly cancel there. ss_rc_low and ff_rc_high add them, and that
 missed. sl_bias has since moved the band legs and the pump to a flat reference of about vdd/R, and the
 ring's legs were resized for it. vco_tune, vco_latch, cp_currents, bias_settle, preset and pfd_reset
 were run again at all four crossings on the present netlists; the other benches' figures below are
-from the earlier runs and were not repeated.
+from the earlier runs and were not repeated. vco_tune and vco_latch were run once more after the
+ring's fine legs were widened.
 
 | Block | Result at the crossings |
 |---|---|
-| sl_vco | With its legs resized for the flat reference, band 0 at 0.20 V and band 7 at 0.50 V meet range_low and range_high at ss_cold, ff_hot_low and ss_rc_low (vco_tune): band 0 runs at 2.49 GHz at ss_rc_low, 2.01 GHz at ss_cold and 1.68 GHz at ff_hot_low, and adjacent bands overlap by at least 26.6 % with at least 1.35 band steps of fine range. At ff_rc_high band 0 stops at 0.20 V and runs at 0.63 GHz at 0.25 V, so vco_tune withholds its range figures there and vco_latch keeps 30 of 32 cases in order (32 of 32 at the other three). Bands 1 to 7 there overlap by at least 26.4 % with 1.35 band steps of fine range, and band 7 reaches 4.48 GHz at 0.50 V. At ss_cold vco_tune could not time its points at 0.40 and 0.45 V, because the transient's operating point with the ring's supply ramping from 0 V fails there |
-| sl_cp | Meets its 10 % at every code that the calibration rule gives at ss, ss_rc_low, ff and ff_rc_high: UP and DN differ by at most 6.2 % over 0.20 to 0.50 V (cp_currents at the pairings, below), except that the run at ff at code 14 stopped at its operating point. Codes 27 and 30 stay within 6.6 % at every crossing. The deck's fixed code 51 still reaches 13.5 % at ss_rc_low, but no case of the rule at these pairings asks for a code above 32 |
+| sl_vco | With the fine legs at 62 and 124 fins, band 0 at 0.20 V and band 7 at 0.50 V meet range_low and range_high at ss_cold, ff_hot_low and ss_rc_low (vco_tune): band 0 runs at 2.54 GHz at ss_rc_low, 2.01 GHz at ss_cold and 1.75 GHz at ff_hot_low, and adjacent bands overlap by at least 52.0 % with at least 2.03 band steps of fine range. At ff_rc_high band 0 stops at 0.20 V and runs at 0.79 GHz at 0.25 V, so vco_tune withholds its range figures there and vco_latch keeps 30 of 32 cases in order (32 of 32 at the other three). Bands 1 to 7 there overlap by at least 51.7 % with 2.02 band steps of fine range, and band 7 reaches 4.76 GHz at 0.50 V. At ss_cold vco_tune could not time its points at 0.35 and 0.40 V, because the transient's operating point, with the ring's supply at 0 V, fails there |
+| sl_cp | Meets its 10 % at every code that the calibration rule gives at ss, ss_rc_low, ff and ff_rc_high (7 to 20). UP and DN differ by at most 7.2 % over 0.20 to 0.50 V, and the lowest code of each pairing is its worst, 7.19 % at code 10 at ff_rc_high (cp_currents at the pairings, below). There vtop (0.586 V) lies on the upper edge of that code's matched window. Codes 27 and 30 stay within 6.6 % at every crossing. The deck's fixed code 51 still reaches 13.5 % at ss_rc_low, but no case of the rule at these pairings asks for a code above 20 |
 | sl_bias | Works at every crossing on the flat reference; vlo 0.200 to 0.222 V, vhi 59 to 131 mV under vtop, all inside the pump's window at code 30. Its power is 65.4 to 84.4 µW. bias_settle's 100 ns supply ramp stops the simulator at ss_cold and ff_rc_high (see below) |
 | sl_lpf | Works at ss_cold, ff_hot_low and ss_rc_low: both filter nodes settle within 1.30 mV of each preset level, and the preset leaks at most 9.02 nA out of vctrl (ff_hot_low, 85 °C); the run at ff_rc_high had not ended |
 | sl_pfd | Works and meets its figures at every crossing, loaded by sl_cp: reset pulse 33.5 to 54.1 ps, UP minus DN within 0.6 ps at zero offset, no dead zone |
@@ -88,34 +89,59 @@ mid-rail at ff_rc_high, band 4 at 0.50 V runs at 2.797 GHz with either.
 
 ## vco_tune and vco_latch on the present ring
 
-vco_tune and vco_latch were run at all four crossings on the present ring and sl_bias (schematic) with
-`signoff sim benches/crossings.toml BENCH --corner CROSSING --out build/keep3/BENCH_CROSSING`, and at tt,
-ss and ff with benches/blocks.toml (Block benches), separate runs outside CI. Both benches step at 3 ps.
-vco_tune times a ring that its 4 ns run cannot time again over 16 ns and holds -1 for a point it still
-cannot time, and then prints no range figures; a vco_latch case that does not oscillate in order is
-repeated at 2 ps. Where
-vco_tune withheld its figures, the overlap and fine range below are worked from its printed 0.20 and
-0.50 V points in the same way.
+The ring's fine legs now have 62 and 124 fins in each stage. vco_tune and vco_latch were run on it at
+all four crossings with sl_bias (schematic), as separate runs outside CI of `signoff sim
+benches/crossings.toml BENCH --corner CROSSING --out build/keep/ring/BENCH_CROSSING`. The tt, ss and
+ff columns are those of Block benches ("Ring at every corner"). vco_tune ran at ss_rc_low, ff_hot_low
+and ff_rc_high before the bench's two changes described there and below, which left every figure at
+tt as it was. Both benches step at 3 ps. vco_tune
+repeats at 2 ps a run that ngspice stops short, times a ring that its 4 ns run cannot time again over
+16 ns, and holds -1 for a point it still cannot time, and then prints no range figures. A vco_latch
+case that does not oscillate in order is repeated at 2 ps. Where vco_tune withheld its figures, the
+overlap and fine range below are worked from its printed 0.20 and 0.50 V points in the same way.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|
-| Band 0 at 0.20 V (GHz) | 1.806 | 1.766 | 1.762 | 2.005 | 1.684 | 2.493 | stopped |
-| Band 7 at 0.50 V (GHz) | 5.585 | 4.846 | 6.447 | 5.691 | 5.236 | 6.089 | 4.480 |
-| Least overlap (%) | 30.4 | 31.8 | 28.1 | 40.1 | 26.6 | 37.6 | 26.4, bands 1 to 7 |
-| Least fine range (band steps) | 1.41 | 1.44 | 1.38 | 1.63 | 1.35 | 1.57 | 1.35, bands 1 to 7 |
-| Points not timed | 0 | 0 | 0 | 16, at 0.40 and 0.45 V | 0 | 0 | 1, band 0 at 0.20 V |
-| Band 7 at vtop (GHz) | 5.66 | 4.85 | 6.59 | not printed | 5.27 | 6.05 | 4.62 |
+| Band 0 at 0.20 V (GHz) | 1.820 | 1.809 | 1.760 | 2.006 | 1.747 | 2.537 | stopped |
+| Band 7 at 0.50 V (GHz) | 5.913 | 5.129 | 6.824 | 6.026 | 5.559 | 6.427 | 4.764 |
+| Least overlap (%) | 55.3 | 56.0 | 53.0 | 61.2 | 52.0 | 59.7 | 51.7, bands 1 to 7 |
+| Least fine range (band steps) | 2.14 | 2.18 | 2.05 | 2.46 | 2.03 | 2.35 | 2.02, bands 1 to 7 |
+| Kvco at 4 GHz (GHz/V) | 3.00 (band 3, 0.413 V) | 2.90 (band 5, 0.302 V) | 4.41 (band 3, 0.306 V) | not timed | 2.88 (band 4, 0.353 V) | 4.17 (band 2, 0.330 V) | 2.76 (band 6, 0.357 V) |
+| Points not timed | 0 | 0 | 0 | 16, at 0.35 and 0.40 V | 0 | 0 | 1, band 0 at 0.20 V |
+| Band 7 at vtop (GHz) | 6.02 | 5.14 | 7.04 | 6.02 | 5.60 | 6.37 | 4.97 |
 | vco_latch cases in order | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 30 of 32 |
-| Latch state left within (ns) | 0.20 | 0.26 | 0.17 | 0.24 | 0.21 | 0.25 | 0.18 |
+| Latch state left within (ns) | 0.20 | 0.26 | 0.17 | 0.22 | 0.21 | 0.28 | 0.18 |
 
-At ff_rc_high band 0 runs at 0.63 GHz at 0.25 V and 1.51 GHz at 0.50 V, and stops at 0.20 V from
-both of vco_latch's starts (listed as ring_band0_stop). Bench model at ff makes the same pairing's ring
-tables for its passive spread and marks band 0 stopped there, with too few periods to time at its four
-lower points (0.093 to 0.409 V), and band 1 at 0.198 V, where it runs too slowly for the point's
-window. The search ends in band 4 at N = 12 and band 7 at N = 16 there, so no calibration rests on
-either (doc/model.md). At ff_rc_high 4 GHz is crossed in band 6 at
-0.450 V (1.74 GHz/V) and in band 7 at about 0.235 V. At ss_cold the 16 points at 0.40 and 0.45 V stop
-before the first time point with "Transient op failed", in both the 4 ns and the 16 ns run.
+Band 0 at 0.20 V stays under range_low's 2.9 GHz and band 7 at 0.50 V over range_high's 4.1 GHz at
+every column but ff_rc_high, where band 7 meets range_high and band 0 stops. Every overlap is well
+over 10 %. With the 41 and 82 fin fine legs the same benches gave a least overlap of 26.4 to 40.1 %
+and 1.35 to 1.63 band steps of fine range at the crossings.
+
+At ff_rc_high band 0 runs at 0.79 GHz at 0.25 V and 1.88 GHz at 0.50 V, and stops at 0.20 V from
+both of vco_latch's starts (listed as ring_band0_stop). 4 GHz is crossed there in band 6 at 0.357 V
+and in band 7 at about 0.222 V. The fit bench's ring tables for this pairing on the present ring
+(`signoff sim benches/blocks.toml fit --corner ff --out build/logic-loops/fit_ff`, a separate run
+outside CI) also mark band 0 stopped, with too few periods to time from 0.093 to 0.303 V, and band 1
+at 0.198 V. `python3 model/loopcalc.py` on that run's params.json ends the calibration there in band 4
+at N = 12 and band 6 at N = 16, so none rests on a stopped band ("Loop model").
+
+At ss_cold the 16 points at 0.35 and 0.40 V stop before the first time point with "Transient op
+failed", in both the 4 ns and the 16 ns run. The 2 ps repeat does not help there, because the
+operating point comes before the first step. The 4 GHz crossing nearest mid-window lies in band 3
+among those points, so Kvco is not given at ss_cold. The bench printed 138 GHz/V there, because its
+search for the crossing does not skip a point held at -1. From the timed points band 4 crosses 4 GHz
+at about 0.257 V with 4.59 GHz/V.
+
+The bench's first operating point, which only reads vdd and vtop, failed at ss_cold as well while vctrl
+stood at 0.35 V in it, and then the run timed no point at all. That operating point now has vctrl at
+0.20 V and converges there. With vctrl ramped from 0 V with the ring's supply, as the band bits are,
+the operating point converged at ss_cold as well (a separate run outside CI of `ngspice -b` on a copy
+of the ss_cold deck's netlist with only `op`, in build/keep/ring/scratch_ss_cold). The bench does not
+ramp vctrl, so the 16 points above are still lost.
+
+At ss_cold vco_latch's own first operating point also failed, but the supply that the bench reads from
+it came out at 0.665 V, and one case (latch state, band 0 at 0.20 V) stopped at its first time point
+at 3 ps and ran in order at 2 ps.
 
 ## cp_currents, bias_settle, preset and pfd_reset on the flat reference
 
@@ -152,29 +178,48 @@ much lower (next section).
 The loop calculation's passive spread (doc/model.md) finds band and code again at R and C of 0.8 and
 1.2 from the ring's own runs at each. ss is the 1.2 pairing of the SS process and ss_rc_low its 0.8
 pairing, while ff is the 0.8 pairing of FF and ff_rc_high its 1.2 pairing. The codes below are every
-code that bench model printed for those cases, both N, the span counted one either way and the code
-one step either way (`signoff sim signoff/scilane.toml model --corner ss --out build/spread/model_ss`
-and likewise ff, model on the schematic blocks). cp_currents takes any code through its pump_code
-parameter, and each code was run as a separate run outside CI of
+code that the loop calculation gives for those cases with the wider fine legs, k = 22.0 and the band
+choice's drift margin, at both N, with the span counted one either way and the code one step either
+way. They come from the fits of the schematic blocks (`signoff sim benches/blocks.toml fit --corner ss
+--out build/logic-loops/fit_ss` and likewise ff, separate runs outside CI), and `python3
+model/loopcalc.py` on each fit's params.json lists every case. cp_currents takes any code through its
+pump_code parameter, and the codes of each pairing were run as separate runs outside CI of
 
 ```
-signoff sim benches/crossings.toml cp_currents --corner ss_rc_low --at pump_code=15,16,17,23,24,25 -j 2
+signoff sim benches/blocks.toml cp_currents --corner ss --at pump_code=12,13,14,18,19,20 -j 2 --out build/keep/cp_codes/ss
+signoff sim benches/crossings.toml cp_currents --corner ss_rc_low --at pump_code=8,9,10,12,13,14 -j 2 --out build/keep/cp_codes/ss_rc_low
+signoff sim benches/blocks.toml cp_currents --corner ff --at pump_code=7,8,9,11,12,13 -j 2 --out build/keep/cp_codes/ff
+signoff sim benches/crossings.toml cp_currents --corner ff_rc_high --at pump_code=10,11,12,15,16,17 -j 2 --out build/keep/cp_codes/ff_rc_high
 ```
 
-and likewise at ff_rc_high, and at ss and ff with benches/blocks.toml (schematic).
+on the present sl_bias and sl_cp (schematic). Every one of the 24 runs ended and printed its figures.
 
-| Pairing | Codes, N = 12 and N = 16 | Worst UP/DN mismatch over 0.20 to 0.50 V (%) | Matched window at the highest code (V) | vhi − vlo (V) |
+| Pairing | Codes, N = 12 and N = 16 | Worst UP/DN mismatch over 0.20 to 0.50 V, code by code (%) | Matched window at the highest code (V) | vhi − vlo (V) |
 |---|---|---|---|---|
-| ss (R and C × 1.2) | 21 to 23, 30 to 32 | 5.26 (code 32) | 0.146–0.532 | 0.2119 |
-| ss_rc_low (× 0.8) | 15 to 17, 23 to 25 | 5.73 (code 25) | 0.156–0.526 | 0.2127 |
-| ff (× 0.8) | 13 to 15, 19 to 21 | 6.18 (code 13) | 0.102–0.600 | 0.2323 |
-| ff_rc_high (× 1.2) | 20 to 22, 28 to 30 | 6.14 (code 20) | 0.100–0.600, the whole sweep | 0.2332 |
+| ss (R and C × 1.2) | 12 to 14, 18 to 20 | 5.53, 5.41, 5.31, 5.05, 5.01, 4.99 | 0.124–0.544 | 0.2119 |
+| ss_rc_low (× 0.8) | 8 to 10, 12 to 14 | 5.57, 5.39, 5.25, 5.08, 5.02, 4.99 | 0.128–0.544 | 0.2127 |
+| ff (× 0.8) | 7 to 9, 11 to 13 | 7.12, 6.94, 6.77, 6.46, 6.32, 6.18 | 0.100–0.600, the whole sweep | 0.2323 |
+| ff_rc_high (× 1.2) | 10 to 12, 15 to 17 | 7.19, 7.06, 6.94, 6.61, 6.51, 6.41 | 0.100–0.600, the whole sweep | 0.2332 |
 
-Every code that ran stays inside 10 %, with margin. The worst code is the highest at ss and ss_rc_low
-and the lowest at ff and ff_rc_high. At ff the run at code 14 stopped at the DC sweep's first
-operating point ("Timestep too small", trouble with node en), so that code has no figure
-(doc/failures/cp-currents-ff-code14.md); codes 13 and 15 either side of it give 6.18 and 5.93 %. vhi − vlo moves by under 0.4 % between the pairings of each
+Every code stays inside 10 %. At every pairing the lowest code is the worst, and the worst point is
+always 0.50 V, where DN runs above UP. At code 10 at ff_rc_high, for example, UP gives 23.10 µA and DN
+24.82 µA there. At 0.20 V UP leads by 2.7 to 3.6 %. The mismatch grows by 0.02 to 0.18 points with each
+code step down, so code 7 at ff and code 10 at ff_rc_high (7.12 and 7.19 %) are the closest to the
+limit. Before the fine legs were widened and k moved to 22.0, the rule gave codes 13 to 32 at these
+pairings, and those stayed within 6.2 %.
+
+The matched window also narrows at its top as the code falls. At the lowest code it ends at 0.552 V at
+ss and ss_rc_low, 0.588 V at ff and 0.586 V at ff_rc_high. vtop lies inside it at ss, ss_rc_low and
+ff (mismatch at vtop at most 9.37 %, ff at code 7), but at ff_rc_high vtop is 0.586 V, on the window's
+edge at code 10 (9.97 %). The row covers only 0.20 to 0.50 V, so this does not fail it, but that preset
+level has no margin left at that code. vhi − vlo moves by under 0.4 % between the pairings of each
 process, which is the rule that the loop calculation holds.
+
+Code 14 at ff, which the rule no longer gives, was run once more on the same deck (`signoff sim
+benches/blocks.toml cp_currents --corner ff --at pump_code=14 -j 1 --out build/keep/cp_codes/ff_code14`).
+It still stops at the DC sweep's first operating point (vout = 0.1 V) with "Transient op failed,
+timestep too small", and ngspice names node en, so it prints no figure
+(doc/failures/cp-currents-ff-code14.md). Codes 7 to 13 ran at ff on the same deck.
 
 bias_settle stopped with "Timestep too small" during its 100 ns supply ramp at ss_cold (55 ns, at
 node fast) and ff_rc_high (46 ns), with trap integration and, at ss_cold, with gear as well (a copy of

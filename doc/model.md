@@ -99,8 +99,8 @@ corner's runs, so ss runs the tables at 0.8 (ring_rc08_b0 to ring_rc08_b7), ff t
 A point where a pairing's ring gives fewer than two whole periods in its window is not timed, and
 the band is then marked stopped in that table, with the points where it could not be timed. That
 covers a ring that stops and one too slow for the window (under about 1.3 GHz at the later
-points). With R and C at 1.2 band 0 is marked stopped at ff at its four lower points, band 1 there at
-0.198 V, and band 0 at tt at 0.212 V. In the logic a stopped ring counts nothing, so the band search
+points). With R and C at 1.2 band 0 is marked stopped at ff at its three lower points, band 1 there at
+0.198 V, and band 0 at tt at 0.212 V (fits of the ring with fine legs of 62 and 124 fins). In the logic a stopped ring counts nothing, so the band search
 keeps a stopped band's bit like any band below the target. The model runs the search bit by bit in the same way and fails the
 calibration if it ends in a stopped band. A stopped band below the chosen one is never used and the
 bench goes on. The corner's own tables may hold no stopped band, because the range rows read them.

@@ -11,3 +11,8 @@ Node en is sl_bias's enable, driven through 1 kΩ, so the solver did not find th
 point with the pumps' load at that code. Whether the pump at code 14 has a fault of its own has not
 been checked, and nothing has been tried on it yet. A start from a transient ramp of the supply, as
 the preset bench makes, is the first thing to try.
+
+Those were the rule's codes on the ring with fine legs of 41 and 82 fins. On the present ring the rule
+gives 7 to 9 and 11 to 13 at ff, which all ran (doc/crossings.md). Code 14 alone still stops the same
+way (`signoff sim benches/blocks.toml cp_currents --corner ff --at pump_code=14 -j 1`, a separate run
+outside CI, schematic).
