@@ -57,8 +57,11 @@ T_RING = 3e-9
 # Largest time step, fixed by corner. 5 ps is 50 steps a 4 GHz cycle, but at tt the whole deck stopped
 # with "Timestep too small" after 47 ns at 5 ps, at ss the event-driven deck wrote a repeated time point
 # that the waveform reader refuses, and at ff 4 ps and 5 ps stop just after the PFD is released. A run
-# that stops is repeated once at the second step.
-MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
+# that stops is repeated once at the second step. At ff the whole deck runs at 2 ps: with Kvco at about
+# 4.6 GHz/V its ring scattered enough at 3 ps that run whole's ten cycles after the phase step strayed
+# 20.7 % from the model (doc/failures/loop-ff-step-noise.md). The event-driven deck keeps 3 ps there.
+MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("2p", "1.5p")}
+EVENT_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
 WINDOW = (0.20, 0.50)
 RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12
@@ -715,7 +718,8 @@ class Bench:
     def run(self):
         settling = "whole deck" if self.whole else "event-driven ring and dividers"
         self.note(f"loop bench at {self.corner}: schematic, N {N_DIV}, max step {MAX_STEP[self.corner][0]} "
-                  f"({MAX_STEP[self.corner][1]} for a run that stops); runs fixed by corner: the settling run "
+                  f"({MAX_STEP[self.corner][1]} for a run that stops), event-driven deck "
+                  f"{EVENT_STEP[self.corner][0]} ({EVENT_STEP[self.corner][1]}); runs fixed by corner: the settling run "
                   f"({settling}, up to {CYCLES} cycles from {START_ERROR_PS:.0f} ps) and the whole-transistor "
                   f"run from the lock point ({LOCKED} locked cycles, a {PHASE_STEP_PS:.0f} ps phase step, "
                   f"{PHASE_CYCLES} cycles, a {FREQ_STEP * 100:.0f} % frequency step, {FREQ_CYCLES} cycles)")
@@ -780,8 +784,9 @@ class Bench:
         """The event-driven deck, its kicks and first retimed edge, and the settling run's start on it
         (run settle_event_start, up to the second compared edge, because the pairing of edges needs two)."""
         netlist, extra, top = self.event_netlist()
-        steps = list(MAX_STEP[self.corner])
-        kicks = self.kick_run(self.vstart, label="kick_event", netlist=netlist, extra=extra, top=top)
+        steps = list(EVENT_STEP[self.corner])
+        kicks = self.kick_run(self.vstart, label="kick_event", netlist=netlist, extra=extra, top=top,
+                              steps=tuple(steps))
         wave, _ = self.simulate("open_event", self.vstart, reference_edges(1e-9, 3), OPEN_STOP,
                                 netlist=netlist, extra=extra, top=top, steps=tuple(steps), used=steps,
                                 kicks=kicks)

@@ -18,3 +18,20 @@ The ff decks stay at 3 ps, because a 2 ps step costs about 1.5 times the CPU and
 its budget already. Within the 3 ps decks the lock voltage, the curve and the closed runs are measured
 the same way, so the agreement rows compare like with like, but the ring's start frequency timed over
 the 11 cycles before the release is good to only about 0.3 MHz there. It is listed (ff_step_noise).
+
+## After the fine legs were widened
+
+With fine legs of 62 and 124 fins, Kvco at the ff lock point is 4.58 GHz/V (loop bench log), and
+the loop bench at ff at 3 ps missed agree_phase: run whole's ten cycles after the 10 ps phase step
+went 8.60, 7.33, 6.61, 4.85, 4.43, 4.27, 3.85, 2.10, 1.73, 1.58, 1.47 ps, in jumps of up to 1.8 ps,
+while the model from the deck's state at the step falls smoothly from 8.60 to 2.73 ps, so the two
+differed by 20.7 % of the peak against 20 % (`signoff sim signoff/scilane.toml loop --corner ff`, a
+separate run outside CI, schematic). The same run's ten locked cycles started 7.45 ps from the model's
+settled error and spanned 5.75 ps. The settling run on the event-driven deck at 3 ps met its rows
+(lock 0.26 ps). The whole deck at ff therefore runs at 2 ps now, and the event-driven deck keeps 3 ps
+(MAX_STEP and EVENT_STEP in benches/loop.py).
+
+On the same netlists at 2 ps the ten cycles after the step went 10.31, 9.38, 7.96, 6.66, 5.48, 4.80,
+3.94, 3.32, 2.79, 2.15, 1.69 ps against the model's 10.31 to 2.30 ps, so agree_phase was 6.0 %, the
+correction 70.3 % and the static phase error 1.86 ps, and the loop bench at ff took 2,953 CPU s of
+ngspice against 2,238 s at 3 ps (a separate run outside CI of the same command, schematic).
