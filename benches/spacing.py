@@ -20,7 +20,8 @@ import measure  # noqa: E402
 from loop import BIAS_DECK, StepStall, subckt_ports  # noqa: E402
 
 F_TARGET = 4.0e9
-BAND = {"tt": 3, "ss": 3, "ff": 5}
+# The band that the calibration rule picks at N = 16 at each corner (benches/loop.py)
+BAND = {"tt": 4, "ss": 5, "ff": 3}
 PHASES = 8
 SEEDS = [f"seed{k:02d}" for k in range(1, 17)]
 JUDGED_ELSEWHERE = ("tt", "ff")
@@ -47,8 +48,11 @@ T_DIVRST = 0.4e-9
 # "Timestep too small" is repeated once at the second step.
 MAX_STEP = ("3p", "2p")
 
-# Search points as shares of the supply, the same in every band searched
-SEARCH_SHARES = (0.20, 0.40, 0.60)
+# Search points as shares of the supply, the same in every band searched. The ring's curve is flat
+# below about 0.2 V and steepest near 0.35 V, so a quadratic through 0.20, 0.40 and 0.60 of the supply
+# put the nominal run at ss 3.5 % above the target; 0.30 to 0.60 keeps the fit on the part of the curve
+# where the bands lock.
+SEARCH_SHARES = (0.30, 0.45, 0.60)
 # Frequency ratio of one band step near the middle of the band range
 BAND_STEP = 1.09
 
@@ -488,7 +492,7 @@ class Bench:
         at the band and vctrl where the nominal fit gives the target over that ratio. The band nearest
         by the ratio is tried first, then the next one up or down where the target lies outside its
         searched span."""
-        band, first = self.band, None
+        band, first, ratio = self.band, None, 1.0
         if seed != NOMINAL:
             (edges, _), _ = self.simulate(f"trim_{seed}", seed, vctrl, T_SEARCH)
             first = self.frequency(edges)
@@ -509,7 +513,7 @@ class Bench:
         name = f"spacing_{seed}"
         (edges, _), offsets = self.simulate(name, seed, vctrl, T_STOP, band=band)
         period, spacings, order, errors = spacing_errors(edges, self.window_start(edges))
-        if seed != NOMINAL and abs(1 / period / F_TARGET - 1) > FREQ_TOL:
+        if abs(1 / period / F_TARGET - 1) > FREQ_TOL:
             # one more judged run, with vctrl moved along the band's fit by the frequency missed
             slope = ratio * float(np.polyval(np.polyder(self.search(band)[0]), vctrl))
             vctrl += (F_TARGET - 1 / period) / slope

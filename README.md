@@ -171,44 +171,44 @@ drift of the settled error over the judged cycles.
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.64 | 0.71 | 0.24 | settle_event |
-| Cycles of the settling run, the last 20 judged | | 35 | 38 | 57 | settle_event, length from the model |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.30 | 0.44 | 0.29 | settle_event |
+| Cycles of the settling run, the last 20 judged | | 38 | 39 | 53 | settle_event, length from the model |
 | Count error (cycles) | 0 | 0 | 0 | 0 | whole, after the phase step |
-| Correction within 10 cycles (%) | ≥ 20 | 87.3 | 81.8 | 87.6 | whole, after the phase step |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 1.09 | 1.99 | 0.13 | whole, locked cycles |
-| Model agreement, phase step (%) | ≤ 20 | 9.3 | 7.2 | 8.1 | model against whole |
-| Model agreement, frequency step (%) | ≤ 20 | 2.2 | 0.6 | 1.7 | model against whole |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.29 | 1.89 | 2.87 | whole, locked cycles |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −73.6 | −71.1 | −67.9 | whole, locked cycles |
-| Closed ring against its open-loop curve at the mean vctrl (MHz) | | −0.005 | +0.027 | +0.089 | whole, locked cycles |
-| Error at the PFD over the locked cycles, mean and peak-to-peak (ps) | | −0.62, 1.03 | +0.46, 0.56 | 0.00, 1.84 | whole |
-| Settled error at the PFD, transistors and model (ps) | | −0.88, −1.25 | +0.58, −0.12 | +0.87, −0.22 | settle_event, model from the same start |
-| Start frequency error, ring's edges and model's curve (MHz) | | +0.35, +0.03 | −0.31, +0.02 | −0.79, −0.04 | whole |
-| Lock voltage (mV), band, pump code | | 337.4, 4, 26 | 379.6, 5, 33 | 356.4, 3, 22 | open-loop search, calibration rule |
+| Correction within 10 cycles (%) | ≥ 20 | 79.2 | 82.8 | 70.3 | whole, after the phase step |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 0.55 | 2.10 | 1.86 | whole, locked cycles |
+| Model agreement, phase step (%) | ≤ 20 | 2.5 | 8.3 | 6.0 | model against whole |
+| Model agreement, frequency step (%) | ≤ 20 | 1.3 | 1.2 | 1.7 | model against whole |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.26 | 1.86 | 2.83 | whole, locked cycles |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −59.9 | −68.1 | −53.1 | whole, locked cycles |
+| Closed ring against its open-loop curve at the mean vctrl (MHz) | | −0.068 | +0.061 | +0.091 | whole, locked cycles |
+| Error at the PFD over the locked cycles, mean and peak-to-peak (ps) | | +0.14, 2.78 | +0.35, 0.76 | −1.96, 4.99 | whole |
+| Settled error at the PFD, transistors and model (ps) | | −0.27, −0.77 | +0.48, +0.06 | +0.31, +0.18 | settle_event, model from the same start |
+| Start frequency error, ring's edges and model's curve (MHz) | | +0.67, +0.06 | −0.28, +0.05 | +0.14, +0.03 | whole |
+| Lock voltage (mV), band, pump code | | 285.9, 4, 14 | 304.2, 5, 19 | 305.2, 3, 12 | open-loop search, calibration rule |
 
-The loop locks at every corner with 0.71 ps or less peak-to-peak over the judged cycles, the static
-phase error on transistors is 2.0 ps or less at every corner, and the model agrees with the
+The loop locks at every corner with 0.44 ps or less peak-to-peak over the judged cycles, the static
+phase error on transistors is 2.1 ps or less at every corner, and the model agrees with the
 transistors on both steps at every corner. The closed ring on transistors runs within 0.09 MHz of its
-open-loop curve at every corner. The settling run on the event-driven ring ends after 35 to 57
-cycles, as the model from its own start decides, and its settled error lies 0.37, 0.70 and 1.09 ps
-from the model's (listed as model_settled_tt). The whole run starts up to 0.5 ps from the model's
-settled error, so its locked cycles still recover by 1.0 ps at tt and 1.8 ps at ff, and its start
-frequency timed from the ring's edges scatters by 0.3 to 0.8 MHz at the 4 ps and 3 ps steps; the model
-starts from the open-loop curve at each deck's measured vctrl and R–C1 node (listed as
-start_frequency_timing). The same bench's whole run at tt in `make loop` on this commit gave the same
-figures to the last digit (doc/loop_runs.md).
+open-loop curve at every corner. The settling run on the event-driven ring ends after 38 to 53
+cycles, as the model from its own start decides, and its settled error lies 0.50, 0.42 and 0.12 ps
+from the model's (listed as model_settled_tt). With Kvco at 3.0 to 4.6 GHz/V at the lock points, the
+whole run's first error lies 0.6, 0.4 and 5.2 ps from the model's settled error that it aims at, so
+its ten locked cycles still recover by 2.8 ps at tt and 5.0 ps at ff, and its start frequency timed from the ring's edges lies up
+to 0.6 MHz from the model's (listed as start_frequency_timing). At ff the whole deck runs at a 2 ps
+step and the event-driven deck at 3 ps (doc/failures/loop-ff-step-noise.md). The bench's runs at tt,
+ss and ff as separate runs outside CI on the same netlists gave the same figures to the last digit.
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 1.74 | 1.70 | 1.74 |
-| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 5.65 | 4.84 | 6.61 |
-| Least overlap of adjacent bands (%) | ≥ 10 | 43.5 | 40.1 | 42.2 |
-| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 and the count and code quanta (MHz) | 6 to 14 | 8.77 (8.77 to 10.58) | 6.48 (6.48 to 11.51) | 11.73 (8.53 to 11.73) |
-| Bandwidth at N = 16 (MHz) | 6 to 14 | 9.23 (9.23 to 10.32) | 7.75 (7.75 to 10.92) | 7.80 (7.80 to 11.12) |
-| Phase margin at N = 12 (°) | ≥ 55 | 65.8 | 64.1 | 65.1 |
-| Phase margin at N = 16 (°) | ≥ 55 | 66.0 | 66.1 | 66.1 |
-| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.20 | 3.20 | 3.14 |
-| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.45 | |
+| Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 1.75 | 1.72 | 1.75 |
+| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 6.02 | 5.12 | 7.06 |
+| Least overlap of adjacent bands (%) | ≥ 10 | 62.8 | 60.6 | 61.9 |
+| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 and the count and code quanta (MHz) | 6 to 14 | 6.75 (6.75 to 11.23) | 7.41 (7.41 to 9.53) | 12.27 (8.35 to 12.27) |
+| Bandwidth at N = 16 (MHz) | 6 to 14 | 6.99 (6.99 to 8.64) | 7.39 (7.39 to 9.69) | 12.01 (8.57 to 12.01) |
+| Phase margin at N = 12 (°) | ≥ 55 | 64.4 | 65.0 | 64.6 |
+| Phase margin at N = 16 (°) | ≥ 55 | 64.7 | 65.0 | 66.1 |
+| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.46 | 3.46 | 3.20 |
+| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.62 | |
 
 The bandwidth rows take the ring's curve at each passive pairing from ring runs at R and C of 0.8 and
 1.2 in the same bench, the pump's unit current as 1/R and vhi − vlo held (doc/model.md). The bias wait
@@ -216,7 +216,7 @@ is 64 reference cycles, so the band legs settle inside it at ss and −40 °C (d
 
 The random jitter is an estimate from the ring's impulse sensitivity function and .noise of each
 source at its bias points, shaped by the calibrated loop, with BSIM-CMG's default noise parameters
-because the kit's cards carry none (doc/noise.md). The ring's devices give 1.0 ps of it; the reference
+because the kit's cards carry none (doc/noise.md). The ring's devices give 1.1 ps of it; the reference
 path, the PFD and retimer and the spine enter as stated bounds, not runs.
 
 | Mismatch, logic and flow figure | Limit | Value | Bench |
@@ -248,7 +248,7 @@ temperature and supply in doc/drift.md, the model at doubled wire loads in doc/w
 in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
 every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner, vco_tune outside CI on the netlists of commit c84bb34, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle_event, clean-clone sign-off of commit e74d9dd, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model on commit 3e7121f](doc/phase_noise.png)
+![Tuning curves at every corner, vco_tune outside CI on the netlists of commit 99267c4, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle_event, clean-clone sign-off of commit 99267c4, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model in the clean-clone sign-off of commit 99267c4](doc/phase_noise.png)
 
 ## Use
 

@@ -13,13 +13,14 @@ places the row, and prints rj_ps (the worse of N = 12 and 16) with rj12_ps and r
 
 The ISF comes from one transient of sl_vco with sl_bias at the 4.0 GHz lock point of the fitted band
 curve (band and vctrl from params.json). Each phase carries the loads of the ring fit (a spine input
-stage and a prescaler input stage), so the curve's lock voltage holds in this run. 32 charge kicks of
-2 fC, 4 ps long, go into p0, four cycles apart and each a little later in its cycle. Every edge of the
-eight phases is fitted as a common period plus one offset per edge stream plus one shift per stretch
-between kicks, with the edges of the first 1.5 cycles after a kick left out. The step in shift at each
-kick, divided by the charge, is the ISF of p0 in seconds per coulomb. In two earlier runs of 24 kicks at
-ss, the largest shift of a 3 fC kick was 2.30 ps against 1.51 ps for 2 fC, within 2 % of the charge
-ratio, so 2 fC is small-signal.
+stage and a prescaler input stage), so the ring runs close to the curve's frequency at its lock voltage
+(4.050 GHz in the run below). 32 charge kicks of 2 fC, 4 ps long, go into p0, four cycles apart and each
+a little later in its cycle. Every edge of the eight phases is fitted as a common period plus one offset
+per edge stream plus one shift per stretch between kicks, with the edges of the first 1.5 cycles after a
+kick left out. The step in shift at each kick, divided by the charge, is the ISF of p0 in seconds per
+coulomb. In two earlier runs of 24 kicks at ss, on the ring before its fine legs were widened, the
+largest shift of a 3 fC kick was 2.30 ps against 1.51 ps for 2 fC, within 2 % of the charge ratio, so
+2 fC is small-signal.
 
 The noise comes from .noise at twelve bias points taken from the last, settled cycle of the same run.
 At each point the eight phases are held at their sampled voltages and the band-leg gates at their
@@ -60,48 +61,51 @@ of S over the band.
 
 ## Result at ss
 
-Run: bench model at ss, a separate run outside CI of `signoff sim signoff/scilane.toml model --corner ss`
-on commit 3e7121f, schematic blocks, the loop at the corner's own R and C. The sign-off run of commit
-359f8cf printed rj_ps = 1.382 on the same blocks. Contributions in ps rms, 100 kHz to 100 MHz.
+Run: bench model at ss in the clean-clone sign-off run of commit 99267c4, schematic blocks. That
+commit's ring has fine legs of 62 and 124 fins, k is 22.0 and the band choice keeps a drift margin of 9
+counts. The loop is the calibrated one at the corner's own R and C (both scaled by 1.2 at ss).
+Contributions in ps rms, 100 kHz to 100 MHz.
 
 | Source | N = 12 (3.0 GHz) | N = 16 (4.0 GHz) | Kind |
 |---|---|---|---|
-| Ring devices | 1.010 | 1.003 | ISF and .noise |
-| Band-leg bias | 0.143 | 0.140 | .noise and the ring's AC runs |
-| Pump and its bias | 0.315 | 0.274 | .noise |
-| Filter resistor | 0.527 | 0.395 | 4kTR |
-| Reference path | 0.346 | 0.349 | bound |
-| PFD and retimer | 0.519 | 0.524 | bound |
+| Ring devices | 1.069 | 1.039 | ISF and .noise |
+| Band-leg bias | 0.161 | 0.150 | .noise and the ring's AC runs |
+| Pump and its bias | 0.410 | 0.351 | .noise |
+| Filter resistor | 0.933 | 0.663 | 4kTR |
+| Reference path | 0.325 | 0.336 | bound |
+| PFD and retimer | 0.487 | 0.504 | bound |
 | Spine | 0.288 | 0.249 | bound |
-| Total, root sum of squares | 1.375 | 1.310 | |
+| Total, root sum of squares | 1.622 | 1.447 | |
 
-rj_ps = 1.3747 (N = 12), against the specification's 5 ps. The loop behind it is band 0, icp 20
-(51.1 µA) at N = 12 and band 3, icp 27 (68.8 µA) at N = 16.
+rj_ps = 1.6225 (N = 12), against the specification's 5 ps. The loop behind it is band 2, icp 13
+(26.9 µA) at N = 12 and band 5, icp 19 (39.3 µA) at N = 16.
 
 | Check in the same run | Value |
 |---|---|
-| Ring at the ISF run's lock point | 4.0134 GHz, band 3, vctrl 0.2580 V |
-| Shift per 2 fC kick | −1.617 to +1.531 ps, fit residual 6.5 fs |
-| Ring gain from the ISF and the vctrl transfer | 1.751 GHz/V (2.022 GHz/V from the band's curve) |
-| Frequency per volt of nband, of pband | +15.9 GHz/V, −9.26 GHz/V |
+| Ring at the ISF run's lock point | 4.0503 GHz, band 5, vctrl 0.3269 V |
+| Shift per 2 fC kick | −1.600 to +1.580 ps, fit residual 46.8 fs |
+| Ring gain from the ISF and the vctrl transfer | 2.508 GHz/V (3.277 GHz/V from the band's curve) |
+| Frequency per volt of nband, of pband | +17.6 GHz/V, −9.30 GHz/V |
 | Share of the reference cycle with the pump on | 1.36 % |
-| CPU of the noise runs | isf 139.2 s, ring_noise 9.9 s, bias_noise 0.4 s, pump_noise 0.6 s |
+| CPU of the noise runs | isf 63.6 s, ring_noise 5.4 s, bias_noise 0.2 s, pump_noise 0.2 s |
 
-The ISF's gain falls 13 % short of the fitted curve, so the ring's share of the estimate may be low by
-a similar share. The ring's free-running phase noise in this run is −90.0 dBc/Hz at 1 MHz from
-4.013 GHz.
+The ISF's gain falls 23 % short of the band's fitted curve, so the ring's share of the estimate may be
+low by a similar share. Raised by 3.277/2.508, the ring's 1.069 ps at N = 12 becomes 1.40 ps and the
+total 1.85 ps, still well inside 5 ps.
 
-![Phase noise by source at ss, bench model on commit 3e7121f, model estimate](phase_noise.png)
+![Phase noise by source, clean-clone sign-off run of commit 99267c4, bench model at ss, model estimate](phase_noise.png)
 
 The plot is made by `python3 doc/noise_plot.py RUN/noise.json --label "NAME"` from the run folder's
 saved spectra (noise.json, written by bench model at ss), and NAME, the run's name, goes into its
-title. The plot above is from the run in the table, bench model at ss on commit 3e7121f (model
-estimate from the schematic blocks), and was drawn before the title carried the run's name.
+title. The plot above shows N = 12 and comes from a separate run outside CI of
+`build/sheet/venv/bin/python doc/noise_plot.py /work/ci/main/build/signoff/scilane/spec/model/ss/noise.json --label "clean-clone sign-off run of commit 99267c4, bench model at ss, model estimate"`
+on the spectra of the run in the table (model estimate from the schematic blocks).
 
 ## Limits of the estimate
 
-From 10 kHz to 100 MHz the ring's free-running phase noise falls at 20 dB a decade, so BSIM-CMG's
-default flicker noise adds no visible 1/f³ region. The ISF's mean is small, and the low-frequency part
-carries 0.5 % of the ring's rate noise at 100 kHz. Real flicker noise of the kit's devices would add
-in-band ring noise that the loop suppresses only partly, so the ring figure is low by whatever that
-flicker adds. Supply and substrate noise are not in the estimate.
+In an earlier run, on the ring before its fine legs were widened, the ring's free-running phase noise
+fell at 20 dB a decade from 10 kHz to 100 MHz, so BSIM-CMG's default flicker noise added no visible 1/f³
+region. The ISF's mean was small there, and the low-frequency part carried 0.5 % of the ring's rate
+noise at 100 kHz. The sign-off run of commit 99267c4 does not print either figure. Real flicker noise of
+the kit's devices would add in-band ring noise that the loop suppresses only partly, so the ring figure
+is low by whatever that flicker adds. Supply and substrate noise are not in the estimate.

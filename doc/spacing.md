@@ -39,14 +39,18 @@ The offsets in sl_bias move every stage's current alike, so at the nominal band 
 runs anywhere from 3.07 to 4.78 GHz over the 16 seeds. In the product the band calibration and the
 loop take this out, so each seed is brought to 4.0 GHz before it is judged.
 
-1. Three short runs (1.3 ns) with no offsets, at 0.20, 0.40 and 0.60 of the supply in band 3 (at ss),
-   give a quadratic fit of frequency against vctrl and the nominal vctrl for 4.0 GHz. Where 4.0 GHz
-   lies outside that span, the next band is fitted, three moves at most.
+1. Three short runs (1.3 ns) with no offsets, at 0.30, 0.45 and 0.60 of the supply in band 5 (at ss,
+   the band of the calibration rule), give a quadratic fit of frequency against vctrl and the nominal
+   vctrl for 4.0 GHz. Where 4.0 GHz lies outside that span, the next band is fitted, three moves at
+   most. The points were 0.20, 0.40 and 0.60 of the supply until the ring's fine legs were widened:
+   its curve is flat below about 0.2 V, and the quadratic through those points then put the nominal
+   run 3.5 % above 4.0 GHz (4.1385 GHz in band 5 at 0.3604 V, clean-clone sign-off run of commit
+   99267c4), which failed the bench.
 2. A short run of each seed at that band and vctrl gives the seed's frequency ratio to the nominal.
 3. The judged run (2.4 ns) is at the band and vctrl where the nominal fit, times that ratio, gives
    4.0 GHz. Other bands are fitted from three short runs the first time a seed needs them.
-4. A judged run more than 2 % off 4.0 GHz is run once more, with vctrl moved along the fit by the
-   frequency it missed, and the bench fails if it misses again.
+4. A judged run more than 2 % off 4.0 GHz, the nominal one included, is run once more, with vctrl
+   moved along the fit by the frequency it missed, and the bench fails if it misses again.
 
 In an earlier run of this bench, a 4 % frequency miss moved a seed's worst spacing by under
 0.07 ps. The judged runs lie from 3.988 to 4.073 GHz.
