@@ -81,12 +81,14 @@ FLOW_CONSTRAINTS = {"derate_pct", "ring_period_ns", "ref_period_ns"}
 
 PLOTS = {
     "tuning": ("tuning.png", "Tuning curves of every band at tt, ss and ff "
-                             "(vco_tune outside CI, schematic netlists of commit c84bb34, ff at a 3 ps step)"),
-    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle_event, ring and dividers event-driven, clean-clone sign-off of commit e74d9dd, schematic)"),
+                             "(vco_tune outside CI, schematic netlists of commit 99267c4, a stopped run "
+                             "repeated at 2 ps)"),
+    "lock": ("lock_tt.png", "Loop settling at tt (loop bench, run settle_event, ring and dividers event-driven, "
+                            "clean-clone sign-off of commit 99267c4, schematic)"),
     "routed": ("logic_routed.png", "Routed calibration and monitor logic "
                                    "(bash flow/run.sh on the RTL of commit 3e7121f, routed layout)"),
-    "noise": ("phase_noise.png", "Phase noise by source at ss "
-                                 "(bench model on commit 3e7121f, model estimate from the schematic blocks)"),
+    "noise": ("phase_noise.png", "Phase noise by source at ss (bench model in the clean-clone sign-off of "
+                                 "commit 99267c4, model estimate from the schematic blocks)"),
 }
 
 

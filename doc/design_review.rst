@@ -508,8 +508,9 @@ limit was eased.
      - .ci/run prints its wall time and total CPU, and doc/cpu_time.md names each bench's critical
        path. Before these changes the clean-clone sign-off of commit 71bda10 took 4,595 s and
        21,357 CPU s. The clean-clone sign-off of commit e74d9dd took 3,654 s and 17,960 CPU s,
-       still over the budget, with three attempts recorded in doc/cpu_time.md (listed as
-       cpu_budget).
+       still over the budget, with three attempts recorded in doc/cpu_time.md. On the present
+       machine the clean-clone sign-off of commit 81c211a took 2,594 s and 11,293 CPU s, within
+       the budget but not the aim and with two minutes to spare (listed as cpu_budget).
    * - W2
      - A 5 ps step cap was judged on short stretches. Whole decks stopped at 5 ps (tt after 47 ns,
        and at ss the fallback deck wrote a repeated time point that the waveform reader refuses),
@@ -518,8 +519,11 @@ limit was eased.
      - 5 ps only at a corner where two full-length runs at that step hold, a refused waveform counts
        as a stop, and ff stays at 3 ps.
      - The loop bench's log prints the step of every run. The step stays fixed by corner, 4 ps at tt
-       and ss and 3 ps at ff, and no run of the clean-clone sign-off of commit e74d9dd stopped. A 5 ps cap was not taken,
-       because two full-length runs at 5 ps have not been made at any corner.
+       and ss and 3 ps at ff, and no run of the clean-clone sign-off of commit e74d9dd stopped. A 5 ps
+       cap was not taken, because two full-length runs at 5 ps have not been made at any corner.
+       After the ring's fine legs were widened the whole deck at ff went to 2 ps, because at 3 ps
+       run whole strayed 20.7 % from the model after the phase step (6.0 % at 2 ps), while the
+       event-driven deck keeps 3 ps there (doc/failures/loop-ff-step-noise.md).
    * - W3
      - The middle of vlo and vhi is no flat vref. It moves 31 mV from 0.665 to 0.735 V against the
        divider's 35 mV, so it removes only about 8 of ff band 1's 73 MHz. ff band 1 wants a

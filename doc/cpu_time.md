@@ -13,9 +13,9 @@ machine.
 | model | 8 ring decks at the corner's own R and C and 8 or 16 at the other passive pairings (tt both), pump DC and pair, PFD, path and divider decks, two at a time; the noise runs at ss; the loop calculation; the model around the logic from power-up | two decks at a time |
 | loop | sl_bias operating point; the open-loop lock search (three decks a round, each after its two kick decks) beside the fit of the locked band and the bias for the calibration rule's pump code; the kick decks of the closed runs; the fits for the model at that code beside the event-driven deck's kicks, its open run and the settling run's start (settle_event_start); the model from the intended start; then run whole beside the model from the settling run's own start and run settle_event for the cycles it asks; then the model from each run's own state | three decks in the search; two runs at the end |
 
-At tt and ss the whole-transistor run is the loop bench's longest run and sets its path. At ff the
-settling run comes close, because at a 3 ps step and 58 cycles it costs nearly as much as the whole
-run's 31.
+The whole-transistor run is the loop bench's longest run at every corner and sets its path. At ff the
+whole deck runs at 2 ps since the ring's fine legs were widened (doc/failures/loop-ff-step-noise.md),
+so its whole run costs about twice the settling run's 53 cycles on the event-driven deck at 3 ps.
 
 ## The loop bench's runs
 
@@ -50,23 +50,33 @@ error creeps.
 
 ## The clean-clone sign-off
 
-The clean-clone `bash .ci/run` of commit e74d9dd (schematic, empty HOME, k at 27.0) ended SIGNOFF PASS
-and took 3,654 s of wall time and 17,960 CPU s (299 CPU minutes), against 4,595 s and 21,357 CPU s for
-commit 71bda10. The benches took 2,888 s of wall time, the four faults 692 s after them, and the tests
-before them about a minute. That is still over the 45 minutes of wall time and 200 CPU minutes, and
-three times the 100 CPU minutes aimed at, so cpu_budget stays listed.
+The clean-clone `bash .ci/run` of commit 81c211a (schematic, empty HOME, k at 22.0, fine legs of 62
+and 124 fins) ended SIGNOFF PASS and took 2,594 s of wall time and 11,293 CPU s (188 CPU minutes). The
+one before it, of commit 99267c4, took 2,309 s and 9,466 CPU s on the same decks except the spacing
+bench's search, and ended SIGNOFF FAIL on that bench. Both lie within the 45 minutes of wall time and
+200 CPU minutes, but not within the 30 and 100 aimed at, and the second used 43 of the 45 minutes, so
+cpu_budget stays listed. The same decks cost 20 to 25 % more CPU in the second run than in the first
+(run whole at tt 960 against 795 s), with no other work on the machine in either, so the margin is
+within this machine's own spread. This machine also runs the loop decks about twice as fast as the one
+on which the earlier sign-offs below were made (open_event at tt 31 to 43 s against 51 s), so on that
+machine the same commit would be over the budget.
 
-| Run (CPU s of ngspice) | tt | ss | ff |
+| Run (CPU s of ngspice, commit 81c211a) | tt | ss | ff |
 |---|---|---|---|
-| settle_event (cycles) | 843 (35) | 898 (38) | 1,530 (57) |
-| whole, 31 cycles | 1,514 | 1,416 | 1,965 |
-| every run of the loop bench | 3,014 | 2,945 | 4,341 |
-| bench model, whole bench (CPU s) | 541 | 533 | 514 |
+| open-loop round, each of three decks of 11.5 ns | 97 to 99 | 90 to 94 | 163 to 169, 2 ps |
+| settle_event (cycles) | 500 (38) | 507 (39) | 825 (53), 3 ps |
+| whole, 31 cycles | 960 | 887 | 1,622, 2 ps |
+| every run of the loop bench | 1,874 | 1,789 | 3,111 |
+| bench model, whole bench | 320 | 322 | 315 |
 
-The spacing bench took 695 CPU s of ngspice. The loop bench at ff sets the wall time: its lock search
-and fits take about 15 minutes while every bench starts together, and then its whole run takes
-2,016 s of wall time. The whole run's 31 cycles are the floor of the loop bench at 47 to 63 CPU s a
-cycle, so the budget needs a deck with fewer device evaluations, not another run plan.
+The spacing bench took 615 CPU s of ngspice. The benches took 2,180 s of wall time, the four faults
+374 s after them, and the tests before them about a minute. The loop bench at ff sets the wall time:
+its lock search and fits take about 10 minutes while every bench starts together, and then its whole
+run takes 1,623 s of wall time.
+
+The clean-clone sign-off of commit e74d9dd, on the ring with fine legs of 41 and 82 fins and on the
+earlier machine, took 3,654 s and 17,960 CPU s, and that of commit 71bda10 took 4,595 s and 21,357 CPU
+s.
 
 ## Profile of the whole deck
 
