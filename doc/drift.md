@@ -40,7 +40,7 @@ under vtop, at least 344 MHz either way.
 
 These figures come from runs of the drift bench outside CI on the installed flat reference and ring,
 one case a process (`python3 benches/ring_drift.py --case CASE --out build/drift_new/CASE` for each of
-the six cases, the same runs that `make drift` makes in one folder, schematic, 123 ngspice runs).
+the six cases, the same runs that `make drift` makes in one folder, schematic, 124 ngspice runs).
 Frequencies are in GHz.
 
 | Case | °C | 0.665 V | 0.700 V | 0.735 V |

@@ -49,25 +49,25 @@ the reference period moves by 1 %. The flag is the logic's lol output.
 
 ## Figures
 
-A separate run outside CI on the loops above (model) printed these:
+A separate run outside CI on the loops above (model), generated from fits of the ring with fine legs of
+62 and 124 fins, with k at 22.0 and the band choice's drift margin of 9 counts, printed these:
 
-    python3 tb/logic_bench.py --run-dir "$PWD/build/wait/logic"
+    python3 tb/logic_bench.py
 
 | Figure | Value | Limit |
 |---|---|---|
 | logic.failures | 0 | 0 |
 | logic.cases | 98 | at least 6 |
-| logic.detect_cycles | 238 | 256 |
+| logic.detect_cycles | 240 | 256 |
 | logic.false_flags | 0 | 0 |
 | logic.locked_cycles | 16,656 | at least 10,000 |
 | logic.x_outputs | 0 | 0 |
 
-In the same run lock from power-up took 3.20 µs at tt, 3.20 µs at ss and 3.16 µs at ff, worse of
-N = 12 and 16. The logic with the 50-cycle bias wait gave 3.15, 3.15 and 3.10 µs on the same loops, with
-the same figures in the table (the bench of the previous commit, a separate run outside CI into
-build/wait/logic_head). The slowest lock of any case was 6.95 µs, at tt with the reference inside band 0
+In the same run lock from power-up took 3.46 µs at tt, 3.46 µs at ss and 3.20 µs at ff, worse of
+N = 12 and 16. The band choice's two extra counts add about 0.25 µs where the lock point lies within
+the margin of vlo. The slowest lock of any case was 7.35 µs, at tt with the reference inside band 0
 at N = 16, where band 0 must be counted after the search and the loop is released far from its lock
-point. That case is allowed 20 µs.
+point. That case is allowed 20 µs. The clean-clone sign-off of commit 81c211a gave the same table.
 
 The lock time is mostly counting. The steps below are the reference cycles that the logic spends in each
 (settle times in rtl/sl_sequencer.sv, count lengths in rtl/sl_count_gate.sv), and they add up to the
