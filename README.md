@@ -278,9 +278,10 @@ bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make spac
 unequal phase loads. `make bist` runs the logic's self-test around the model (doc/bist.md), which
 `make test` also runs, and `make datasheet` builds doc/datasheet.md from a sign-off run. `make blocks
 CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and settling
-plots from those runs and the sign-off's loop run (it needs matplotlib). `make loop CORNER=tt` took 5,210 CPU s of ngspice and an hour of wall
-time on this machine in a separate run outside CI of commit e74d9dd, most of it the 60-cycle deck
-(doc/loop_runs.md); at ff the deck runs at a 3 ps step and costs about a third more.
+plots from those runs and the sign-off's loop run (it needs matplotlib). `make loop CORNER=tt` took
+2,577 CPU s of ngspice and 28 minutes of wall time on this machine in a separate run outside CI of
+commit 6b9bf8e, most of it the 60-cycle deck (doc/loop_runs.md); at ff the whole deck runs at a 2 ps
+step and costs about twice as much.
 
 ## Layout of the repository
 

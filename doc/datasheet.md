@@ -163,18 +163,18 @@ At every corner the sign-off's settling run has the ring and both dividers as fi
 
 | Figure | Limit | make loop, settle | make loop, whole | sign-off, settle_event | sign-off, whole |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.555 |  | 0.636 |  |
-| Cycles run |  | 60 | 31 | 35 | 31 |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.187 |  | 0.301 |  |
+| Cycles run |  | 60 | 31 | 38 | 31 |
 | Count error (cycles) | 0 |  | 0 |  | 0 |
-| Correction within 10 cycles (%) | ≥ 20 |  | 87.3 |  | 87.3 |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 1.31 | 1.09 |  | 1.09 |
-| Model agreement, phase step (%) | ≤ 20 | 10.0 (settling) | 9.3 | 4.9 (settling) | 9.3 |
-| Model agreement, frequency step (%) | ≤ 20 |  | 2.2 |  | 2.2 |
-| Loop and spine power (mW) | ≤ 12 | 2.29 | 2.29 |  | 2.29 |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −80.2 | −73.6 |  | −73.6 |
-| Settled error at the PFD, transistors and model (ps) |  | −0.92, −0.95 |  | −0.88, −1.25 |  |
-| Drift of that error over the judged cycles (ps a cycle) |  | +0.029 |  | −0.000 |  |
-| CPU of the run (s) |  | 3,131 | 1,674 | 843 | 1,514 |
+| Correction within 10 cycles (%) | ≥ 20 |  | 79.2 |  | 79.2 |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 0.50 | 0.55 |  | 0.55 |
+| Model agreement, phase step (%) | ≤ 20 | 19.5 (settling) | 2.5 | 6.6 (settling) | 2.5 |
+| Model agreement, frequency step (%) | ≤ 20 |  | 1.3 |  | 1.3 |
+| Loop and spine power (mW) | ≤ 12 | 2.26 | 2.26 |  | 2.26 |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −96.8 | −59.9 |  | −59.9 |
+| Settled error at the PFD, transistors and model (ps) |  | +1.33, −0.68 |  | −0.27, −0.77 |  |
+| Drift of that error over the judged cycles (ps a cycle) |  | +0.010 |  | +0.005 |  |
+| CPU of the run (s) |  | 1,470 | 803 | 500 | 960 |
 
 Both are `signoff sim benches/blocks.toml loop_whole --corner ss` (and ff) on commit f8444e5's netlists (schematic), with the loop bench of that commit, before its lock search took out the supply ramp's kick on vctrl (about 1 mV at ss, none at ff). ff ran at a 3 ps step. At ss the settled error at the PFD was −12.0 ps and still moving by 0.03 ps a cycle. The model of that commit had no filter leakage, which is most of this corner's static error (doc/failures/lpf-preset-leakage.md). At ff the error reached −6.2 ps at cycle 24 and came back to −3.8 ps by cycle 60, still moving 0.06 ps a cycle. Those netlists have changed since, and a rerun on the present ones is open.
 
@@ -253,7 +253,7 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 | cp_charge_lock_point | benches/cp_charge.sp stops with "Timestep too small" at the first time point when a fourth sl_cp is added for the loop's lock voltage, so doc/spe_budget.md interpolates the pump term there between 0.20 and 0.35 V … |
 | vco_tune_measure | the summaries of benches/vco_tune.sp (range figures, vtop rows) and benches/vco_latch.sp (cases in order, escape, spacing) are ngspice control code with no short tests of their own (known answers on a made-up grid, a … |
 | review_u4_random_spe | finding U4: the random part of the static phase error (fixed-seed runs at ss of the pump's pulse-pair charge, the replica against the retimer, and REFBUF against FBBUF) is not run yet … |
-| make_loop_rerun | make loop at tt was run on the netlists of commit e74d9dd (doc/loop_runs.md: lock 0.555 ps, static phase error 1.31 ps over the last 20 of 60 cycles of run settle and 1.09 ps over the locked cycles of run whole, 2.29 … |
+| make_loop_rerun | make loop at tt was run on the present netlists (doc/loop_runs.md: lock 0.187 ps and static phase error 0.50 ps over the last 20 of 60 cycles of run settle, run whole the same as the sign-off's to the last digit, 2,577 … |
 | release_try | signoff run --release has not been tried yet; it cannot pass while the rows above are open |
 | duty_cycle_readout | the duty-cycle readout that the specification names as later work is not built yet |
 | fifth_tap | the fifth lane tap that the specification names as later work is not built yet |

@@ -8,6 +8,39 @@ deck is recorded here.
 
 ## tt on the present netlists
 
+The run below is `signoff sim benches/blocks.toml loop_whole --corner tt --out build/keep/make_loop_tt`
+(the command of `make loop CORNER=tt`), a separate run outside CI on the schematic netlists of commit
+6b9bf8e (fine legs of 62 and 124 fins, k at 22.0, the band choice's margin of 9 counts), with the pump
+at code 14. It took 2,577 CPU s of ngspice, 1,470 of them in run settle (247.8 ns at a 4 ps cap) and
+803 in run whole. Beside it are the sign-off's two runs at tt from the clean-clone `bash .ci/run` of
+commit 81c211a, whose netlists and benches are the same.
+
+| Figure | Limit | make loop, settle | make loop, whole | sign-off, settle_event | sign-off, whole |
+|---|---|---|---|---|---|
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.187 | | 0.301 | |
+| Cycles run | | 60 | 31 | 38 | 31 |
+| Count error (cycles) | 0 | | 0 | | 0 |
+| Correction within 10 cycles (%) | ≥ 20 | | 79.2 | | 79.2 |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 0.50 | 0.55 | | 0.55 |
+| Model agreement, phase step (%) | ≤ 20 | 19.5 (settling) | 2.5 | 6.6 (settling) | 2.5 |
+| Model agreement, frequency step (%) | ≤ 20 | | 1.3 | | 1.3 |
+| Loop and spine power (mW) | ≤ 12 | 2.26 | 2.26 | | 2.26 |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −96.8 | −59.9 | | −59.9 |
+| Settled error at the PFD, transistors and model (ps) | | +1.33, −0.68 | | −0.27, −0.77 | |
+| Drift of that error over the judged cycles (ps a cycle) | | +0.010 | | +0.005 | |
+| CPU of the run (s) | | 1,470 | 803 | 500 | 960 |
+
+Run whole is the same run as the sign-off's to the last digit. Run settle settles from 10.48 ps to
++1.16 ps by cycle 29 and then creeps up by 0.01 ps a cycle to +1.42 ps, while the model from the same
+start settles to about −0.7 ps, so on the whole deck the two lie 2.0 ps apart and the settling
+agreement is 19.5 % of the peak. On the event-driven deck they lie 0.5 ps apart. The whole deck's own
+settled error also explains run whole's locked cycles: they start at −1.52 ps, near the model's
+settled error that the run aims at, and rise toward +1.26 ps over ten cycles, toward where run settle
+ends. Both are listed under model_settled_tt and start_frequency_timing. The static phase error from
+pin to last tap stays 0.5 ps in both runs, against 20 ps.
+
+## tt on the netlists of commit e74d9dd
+
 The run below is `signoff sim benches/blocks.toml loop_whole --corner tt --out build/lead/make_loop_tt`
 (the command of `make loop CORNER=tt`), a separate run outside CI on the schematic netlists of commit
 e74d9dd, with k at 27.0 and the pump at code 26. It took 5,210 CPU s of ngspice, 3,131 of them in
