@@ -17,11 +17,9 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
-from loop import BIAS_DECK, StepStall, subckt_ports  # noqa: E402
+from loop import BAND, BIAS_DECK, StepStall, subckt_ports  # noqa: E402
 
 F_TARGET = 4.0e9
-# The band that the calibration rule picks at N = 16 at each corner (benches/loop.py)
-BAND = {"tt": 4, "ss": 5, "ff": 3}
 PHASES = 8
 SEEDS = [f"seed{k:02d}" for k in range(1, 17)]
 JUDGED_ELSEWHERE = ("tt", "ff")

@@ -64,8 +64,9 @@ module sl_registers (
   // loop calculation on fits of the schematic blocks), held in sixteenths as 352.
   localparam logic [9:0] K_RESET = 10'd352;
 
-  // Nine counts (281 MHz) cover the ring's drift over temperature and supply at a fixed band and vctrl;
-  // the fine range of about 2.2 band steps leaves that margin on both sides of the lock point.
+  // Nine counts (281 MHz) cover the ring's drift over temperature and supply at a fixed band and vctrl.
+  // With a fine range of about 2.2 band steps the lock points of every corner keep at least 11 counts
+  // above vlo and 13 under vtop (doc/drift.md).
   localparam logic [3:0] MARGIN_RESET = 4'd9;
 
   logic write_control, write_icp, write_band, write_status, write_bist;

@@ -139,7 +139,7 @@ def test_delay_costs_margin():
 
 # calibration
 
-def test_band_choice_hand_worked():
+def test_band_choice_worked_answer():
     # target 4.0 GHz; a band is kept at 3.96875 GHz or below (one count of 31.25 MHz)
     low = [2.4e9, 2.9e9, 3.4e9, 3.96875e9, 3.98e9, 4.4e9, 4.8e9, 5.2e9]
     ring = loopcalc.Ring(table_params(low, [f + 0.6e9 for f in low]))
@@ -191,7 +191,7 @@ def test_margin_has_no_band_below_band_0():
     assert loopcalc.choose_band_with_margin(ring, 12, 0.2, 0.5, margin=9) == 0
 
 
-def test_icp_hand_worked():
+def test_icp_worked_answer():
     # Over 64 ns 3.96 GHz at vlo counts 253 and 4.60 GHz at vhi 294: span 41, and icp = 2 x 16 x 22.2 / 41
     # = 17.3. The 32 ns gate of the band search would count 126 and 147.
     assert loopcalc.count(3.96e9) == 253

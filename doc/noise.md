@@ -98,8 +98,9 @@ total 1.85 ps, still well inside 5 ps.
 The plot is made by `python3 doc/noise_plot.py RUN/noise.json --label "NAME"` from the run folder's
 saved spectra (noise.json, written by bench model at ss), and NAME, the run's name, goes into its
 title. The plot above shows N = 12 and comes from a separate run outside CI of
-`build/sheet/venv/bin/python doc/noise_plot.py /work/ci/main/build/signoff/scilane/spec/model/ss/noise.json --label "clean-clone sign-off run of commit 99267c4, bench model at ss, model estimate"`
-on the spectra of the run in the table (model estimate from the schematic blocks).
+`python3 doc/noise_plot.py build/signoff/scilane/spec/model/ss/noise.json --label "clean-clone sign-off
+run of commit 99267c4, bench model at ss, model estimate"` in that clean clone, on the spectra of the
+run in the table (model estimate from the schematic blocks).
 
 ## Limits of the estimate
 
