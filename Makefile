@@ -79,6 +79,12 @@ spacing: setup
 spacing-nominal: setup
 	signoff sim $(BLOCKS) spacing_nominal --corner ss
 
+# random part of the static phase error over the same 16 seeds at ss, each run in a new numbered
+# folder under build/spe_random (doc/spe_budget.md)
+.PHONY: spe-random
+spe-random: setup
+	python3 benches/spe_random.py --root build/spe_random
+
 # the logic's self-test around the model, and the sampler's sign on transistors at tt
 bist: setup
 	python3 tb/bist_bench.py

@@ -1,40 +1,33 @@
-* Static divide-by-2 on a spine tap
+* TSPC divide-by-2 on a spine tap
 .subckt sl_div2 vdd vss ck rst q qb
 
-* A master-slave toggle of static latches. The TSPC stage it replaces held the whole loop deck at ff
-* to a 2 ps step, and with the counter as its load it stopped at any step above 1 ps. Reset forces c
-* high and q low through the slave's nand, with ck stopped or running. It also forces the master's
-* nor low, so the master holds the same state and a release while ck is high gives no early edge.
+* Reset holds c high through its own pmos and discharges b through the clocked nmos, so b follows
+* ck as it does after an edge that raised c. a, b and c are driven in reset with ck running or
+* stopped, and the first q edge after the release comes on the first rising ck edge.
+* The keeper on b makes a release that lands on a rising ck edge give a late full edge on q
+* rather than a level between the rails for a whole clock phase.
 
-* local clock and reset complements
-Nckp ckb ck vdd vdd pmos_lvt l=20n nfin=2 $ with the two clocked gates, ck sees four fins each side as the dummies model
-Nckn ckb ck vss vss nmos_lvt l=20n nfin=2 $ with the two clocked gates, ck sees four fins each side as the dummies model
+* reset complement
 Nrsp rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
 Nrsn rstb rst vss vss nmos_rvt l=20n nfin=1 $ static, minimum size
 
-* master, transparent while ck is low, samples q
-Nm1 q ck ma vdd pmos_lvt l=20n nfin=1 $ pass gate, settles within half a 5 GHz cycle at ss
-Nm2 q ckb ma vss nmos_lvt l=20n nfin=1 $ pass gate, settles within half a 5 GHz cycle at ss
-Nm3 f6 rst vdd vdd pmos_rvt l=20n nfin=1 $ nor, settles within half a 5 GHz cycle at ss
-Nm4 mb ma f6 vdd pmos_lvt l=20n nfin=1 $ nor, settles within half a 5 GHz cycle at ss
-Nm9 mb ma vss vss nmos_lvt l=20n nfin=1 $ nor, settles within half a 5 GHz cycle at ss
-Nm10 mb rst vss vss nmos_rvt l=20n nfin=1 $ reset only
-Nm5 f1 mb vdd vdd pmos_rvt l=20n nfin=1 $ master hold, minimum size
-Nm6 ma ckb f1 vdd pmos_rvt l=20n nfin=1 $ master hold, minimum size
-Nm7 ma ck f2 vss nmos_lvt l=20n nfin=1 $ master hold, one of the clocked gates
-Nm8 f2 mb vss vss nmos_rvt l=20n nfin=1 $ master hold, minimum size
+* a = not c while ck is low
+Np1 x c vdd vdd pmos_lvt l=20n nfin=2 $ series pair pulls a up within half a 12 GHz cycle at ss
+Np2 a ck x vdd pmos_lvt l=20n nfin=2 $ clock pmos next to a cuts x off from a while ck is high
+Nn1 a c vss vss nmos_lvt l=20n nfin=1 $ a falls with no race, one fin is enough
 
-* slave, transparent while ck is high
-Ns1 mb ckb sa vdd pmos_lvt l=20n nfin=1 $ pass gate on the clock-to-q path
-Ns2 mb ck sa vss nmos_lvt l=20n nfin=1 $ pass gate on the clock-to-q path
-Ns3 c sa vdd vdd pmos_lvt l=20n nfin=2 $ nand drives the q buffer
-Ns4 c rstb vdd vdd pmos_rvt l=20n nfin=1 $ reset only
-Ns5 c sa f3 vss nmos_lvt l=20n nfin=2 $ nand drives the q buffer
-Ns6 f3 rstb vss vss nmos_lvt l=20n nfin=2 $ nand drives the q buffer
-Ns7 f4 c vdd vdd pmos_rvt l=20n nfin=1 $ slave hold, minimum size
-Ns8 sa ck f4 vdd pmos_lvt l=20n nfin=1 $ slave hold, one of the clocked gates
-Ns9 sa ckb f5 vss nmos_rvt l=20n nfin=1 $ slave hold, minimum size
-Ns10 f5 c vss vss nmos_rvt l=20n nfin=1 $ slave hold, minimum size
+* b precharged while ck is low, b = not a while ck is high
+Np3 b ck vdd vdd pmos_lvt l=20n nfin=2 $ precharge within half a 12 GHz cycle at ss
+Nn2 b a y vss nmos_lvt l=20n nfin=2 $ evaluation sets the rising edge of c
+Nn3 y ck vss vss nmos_lvt l=20n nfin=2 $ evaluation sets the rising edge of c
+Nn4 b rst y vss nmos_lvt l=20n nfin=2 $ reset, b falls before the pull-down of c draws c far
+Nk b c vdd vdd pmos_rvt l=20n nfin=1 $ keeper, weak against the evaluation stack
+
+* c = not b while ck is high
+Np4 c b vdd vdd pmos_lvt l=20n nfin=2 $ drives c and the q buffer gates
+Np5 c rstb vdd vdd pmos_rvt l=20n nfin=1 $ reset hold of c, minimum size
+Nn5 c b z vss nmos_lvt l=20n nfin=2 $ c falls and q rises, the edge that clocks the counter
+Nn6 z ck vss vss nmos_lvt l=20n nfin=2 $ c falls and q rises, the edge that clocks the counter
 
 * buffers
 Np6 q c vdd vdd pmos_lvt l=20n nfin=4 $ q clocks the 6/8 counter, about twenty gates
@@ -43,21 +36,16 @@ Np7 qb q vdd vdd pmos_rvt l=20n nfin=1 $ qb drives a wire only
 Nn8 qb q vss vss nmos_rvt l=20n nfin=1 $ qb drives a wire only
 
 * wire loads
-Cckb ckb vss {0.15f*wscale}
 Crstb rstb vss {0.15f*wscale}
-Cma ma vss {0.15f*wscale}
-Cmb mb vss {0.15f*wscale}
-Csa sa vss {0.15f*wscale}
+Ca a vss {0.15f*wscale}
+Cb b vss {0.15f*wscale}
 Cc c vss {0.15f*wscale}
 Cq q vss {0.15f*wscale}
 Cqb qb vss {0.15f*wscale}
 
 * stack nodes
-Cf1 f1 vss {0.15f*wscale}
-Cf2 f2 vss {0.15f*wscale}
-Cf3 f3 vss {0.15f*wscale}
-Cf4 f4 vss {0.15f*wscale}
-Cf5 f5 vss {0.15f*wscale}
-Cf6 f6 vss {0.15f*wscale}
+Cx x vss {0.15f*wscale}
+Cy y vss {0.15f*wscale}
+Cz z vss {0.15f*wscale}
 
 .ends sl_div2

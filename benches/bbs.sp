@@ -8,8 +8,9 @@ Vsup vdd 0 {vdd}
 Vss vss 0 0
 
 * The spine end runs at 4 GHz. Every 1 ns a reference edge is placed against one of its rising
-* edges. The kit flop leans towards the bit it holds when the edges nearly meet, so the error is
-* swept up from a clear lag (-20 ps) in 0.5 ps steps to +5 ps, and then down from a clear lead.
+* edges. The error is swept up from a clear lag (-20 ps) to +5 ps, in 0.5 ps steps from -3 to +3 ps,
+* and then down from a clear lead. A step up thus meets a held lag and a step down a held lead. These
+* are the two cases in which a sampler that leans toward the bit it holds turns late.
 Vfb fbsrc 0 pulse(0 {vdd} 0 20p 20p 105p 250p)
 Rfb fbsrc fbpin 1k
 Cfbpin fbpin vss {0.15f*wscale}
@@ -73,65 +74,91 @@ xbbs vdd vss refb fbb q sl_bbs
 xsync vss vdd q qsync INVx1_ASAP7_75t_R
 Cqsync qsync vss {0.15f*wscale}
 
-.options klu rshunt=1e9
-.tran 1p 35n 0 1p
+.options klu rshunt=1e9 method=trap
 
 .control
-run
-let vh = v(vdd)[0] / 2
-let up = 1e3
-let down = 1e3
-let unresolved = 0
-let prev = 0
-let held = 0
+* The whole sweep runs at each of the loop deck's largest steps, 4 ps (tt and ss) and 2 ps (ff).
+* Figure names carry the step (bbs_4p_up_ps). ngspice would read $step_up_ps as one variable, so
+* echo -n joins the two halves of each name.
+foreach step 4p 2p
+  tran 1p 35n 0 $step
+  let vh = v(vdd)[0] / 2
+  let up = 1e3
+  let down = 1e3
+  let unresolved = 0
+  let misread = 0
+  let prev = 0
 
-* Sample k: the pin offset is measured at the sampler, positive when d leads, and the output is read
-* 0.6 ns after the clock edge. Samples 2 to 16 sweep up from a lag, 19 to 33 down from a lead. A
-* sweep's threshold is the mid-point between the last sample read as before and the first read as
-* after. Samples 17 and 18 give the clock-to-output delays.
-let k = 1
-while k le 33
-  meas tran tck when v(refb)=$&vh rise=$&k
-  let from = tck - 125p
-  let to = tck + 125p
-  meas tran tfb when v(fbb)=$&vh rise=1 from=$&from to=$&to
-  let off = (tck - tfb) * 1e12
-  let tchk = tck + 0.6n
-  meas tran qv find v(q) at=$&tchk
-  let lead = qv gt 0.8 * v(vdd)[0]
-  let lag = qv lt 0.2 * v(vdd)[0]
-  if lead = 0 and lag = 0
-    let unresolved = unresolved + 1
+  * Sample k: the pin offset is measured at the sampler, positive when d leads, and the output is
+  * read 0.6 ns after the clock edge. Samples 2 to 16 sweep up from a lag, 19 to 33 down from a lead.
+  * A sweep's threshold is the mid-point between the last sample read as before and the first read
+  * as after. Misread counts a clear lag (1, 17) or lead (18) read the other way, and any sample read
+  * as before after its sweep has turned. Samples 17 and 18 give the clock-to-output delays.
+  let k = 1
+  while k le 33
+    meas tran tck when v(refb)=$&vh rise=$&k
+    let from = tck - 125p
+    let to = tck + 125p
+    meas tran tfb when v(fbb)=$&vh rise=1 from=$&from to=$&to
+    let off = (tck - tfb) * 1e12
+    let tchk = tck + 0.6n
+    meas tran qv find v(q) at=$&tchk
+    let lead = qv gt 0.8 * v(vdd)[0]
+    let lag = qv lt 0.2 * v(vdd)[0]
+    if lead = 0 and lag = 0
+      let unresolved = unresolved + 1
+    end
+    if (k = 1 or k = 17) and lead
+      let misread = misread + 1
+    end
+    if k = 18 and lag
+      let misread = misread + 1
+    end
+    if k ge 2 and k le 16 and lag and up lt 999
+      let misread = misread + 1
+    end
+    if k ge 19 and lead and down lt 999
+      let misread = misread + 1
+    end
+    if k ge 2 and k le 16 and lead and up gt 999
+      let up = (off + prev) / 2
+    end
+    if k ge 19 and lag and down gt 999
+      let down = (off + prev) / 2
+    end
+    echo "step $step sample $&k offset $&off ps output $&qv"
+    if k = 17
+      meas tran tqf when v(q)=$&vh fall=1 from=$&tck
+      let df = (tqf - tck) * 1e12
+      echo -n "bbs_$step"
+      echo "_ck_q_fall_ps = $&df"
+    end
+    if k = 18
+      meas tran tqr when v(q)=$&vh rise=1 from=$&tck
+      let dr = (tqr - tck) * 1e12
+      echo -n "bbs_$step"
+      echo "_ck_q_rise_ps = $&dr"
+    end
+    let prev = off
+    let k = k + 1
   end
-  if k ge 2 and k le 16 and lead and up gt 999
-    let up = (off + prev) / 2
-  end
-  if k ge 19 and lag and down gt 999
-    let down = (off + prev) / 2
-  end
-  echo "sample $&k offset $&off ps output $&qv"
-  if k = 17
-    meas tran tqf when v(q)=$&vh fall=1 from=$&tck
-    let df = (tqf - tck) * 1e12
-    echo "bbs_ck_q_fall_ps = $&df"
-  end
-  if k = 18
-    meas tran tqr when v(q)=$&vh rise=1 from=$&tck
-    let dr = (tqr - tck) * 1e12
-    echo "bbs_ck_q_rise_ps = $&dr"
-  end
-  let prev = off
-  let k = k + 1
+
+  * thresholds of both sweeps, their mid-point and the band between them
+  let centre = (up + down) / 2
+  let band = up - down
+  echo -n "bbs_$step"
+  echo "_up_ps = $&up"
+  echo -n "bbs_$step"
+  echo "_down_ps = $&down"
+  echo -n "bbs_$step"
+  echo "_centre_ps = $&centre"
+  echo -n "bbs_$step"
+  echo "_hysteresis_ps = $&band"
+  echo -n "bbs_$step"
+  echo "_unresolved = $&unresolved"
+  echo -n "bbs_$step"
+  echo "_misread = $&misread"
 end
-
-* thresholds of both sweeps, their mid-point and the band between them
-let centre = (up + down) / 2
-let band = up - down
-echo "bbs_up_ps = $&up"
-echo "bbs_down_ps = $&down"
-echo "bbs_centre_ps = $&centre"
-echo "bbs_hysteresis_ps = $&band"
-echo "bbs_unresolved = $&unresolved"
 .endc
 
 .end

@@ -59,9 +59,10 @@ T_RING = 3e-9
 # that the waveform reader refuses, and at ff 4 ps and 5 ps stop just after the PFD is released. A run
 # that stops is repeated once at the second step. At ff the whole deck runs at 2 ps: with Kvco at about
 # 4.6 GHz/V its ring scattered enough at 3 ps that run whole's ten cycles after the phase step strayed
-# 20.7 % from the model (doc/failures/loop-ff-step-noise.md). The event-driven deck keeps 3 ps there.
+# 20.7 % from the model (doc/failures/loop-ff-step-noise.md). With the fan-out-4 spine the event-driven
+# deck at ff stopped at 3 ps as well, so it also runs at 2 ps there.
 MAX_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("2p", "1.5p")}
-EVENT_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("3p", "2p")}
+EVENT_STEP = {"tt": ("4p", "3p"), "ss": ("4p", "3p"), "ff": ("2p", "1.5p")}
 WINDOW = (0.20, 0.50)
 RING_EDGE = 15e-12
 DIVIDER_DELAY = 30e-12

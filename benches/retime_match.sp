@@ -21,14 +21,14 @@ Cs2 s2 vss {0.15f*wscale}
 * last two spine segments
 Na3p s3 s2 vdd vdd pmos_rvt l=20n nfin=8 $ segment input, as in sl_spine
 Na3n s3 s2 vss vss nmos_rvt l=20n nfin=8 $ segment input, as in sl_spine
-Nb3p t3 s3 vdd vdd pmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
-Nb3n t3 s3 vss vss nmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
+Nb3p t3 s3 vdd vdd pmos_rvt l=20n nfin=32 $ segment driver, as in sl_spine
+Nb3n t3 s3 vss vss nmos_rvt l=20n nfin=32 $ segment driver, as in sl_spine
 Nl3p lane3 t3 vdd vdd pmos_rvt l=20n nfin=4 $ lane clock buffer input
 Nl3n lane3 t3 vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Na4p s4 t3 vdd vdd pmos_rvt l=20n nfin=8 $ segment input, as in sl_spine
 Na4n s4 t3 vss vss nmos_rvt l=20n nfin=8 $ segment input, as in sl_spine
-Nb4p fbpin s4 vdd vdd pmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
-Nb4n fbpin s4 vss vss nmos_rvt l=20n nfin=8 $ segment driver, as in sl_spine
+Nb4p fbpin s4 vdd vdd pmos_rvt l=20n nfin=32 $ segment driver, as in sl_spine
+Nb4n fbpin s4 vss vss nmos_rvt l=20n nfin=32 $ segment driver, as in sl_spine
 Nl4p lane4 fbpin vdd vdd pmos_rvt l=20n nfin=4 $ lane clock buffer input
 Nl4n lane4 fbpin vss vss nmos_rvt l=20n nfin=4 $ lane clock buffer input
 Cs3 s3 vss {0.15f*wscale}

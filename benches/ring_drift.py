@@ -78,13 +78,13 @@ c2 vctrl 0 {{1p*cscale}}
 {bias_instance}
 xvco vdd 0 vctrl band2 band1 band0 nband pband p0 p1 p2 p3 p4 p5 p6 p7 sl_vco
 
-* Each phase drives the first spine segment, its second inverter on the segment's 4 fF wire, and a
+* Each phase drives the first spine segment, its 32-fin driver on the segment's 4 fF wire, and a
 * prescaler input stage, as in the top level.
 .subckt drift_load vdd vss p
 Nsp s p vdd vdd pmos_rvt l=20n nfin=8
 Nsn s p vss vss nmos_rvt l=20n nfin=8
-Ntp t s vdd vdd pmos_rvt l=20n nfin=8
-Ntn t s vss vss nmos_rvt l=20n nfin=8
+Ntp t s vdd vdd pmos_rvt l=20n nfin=32
+Ntn t s vss vss nmos_rvt l=20n nfin=32
 Ndp d p vdd vdd pmos_lvt l=20n nfin=2
 Ndn d p vss vss nmos_lvt l=20n nfin=2
 Cwp p vss {wire}

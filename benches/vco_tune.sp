@@ -32,10 +32,13 @@ xvco vdd 0 vctrl band2 band1 band0 nband pband p0 p1 p2 p3 p4 p5 p6 p7 sl_vco
 .subckt vco_load vdd vss a
 Nns ys a vss vss nmos_rvt l=20n nfin=8 $ spine input inverter
 Nps ys a vdd vdd pmos_rvt l=20n nfin=8 $ spine input inverter
+Nnt yt ys vss vss nmos_rvt l=20n nfin=32 $ spine segment driver
+Npt yt ys vdd vdd pmos_rvt l=20n nfin=32 $ spine segment driver
 Nnd yd a vss vss nmos_rvt l=20n nfin=2 $ prescaler input dummy
 Npd yd a vdd vdd pmos_rvt l=20n nfin=2 $ prescaler input dummy
 Cwa a vss {0.15f*wscale}
 Cws ys vss {0.15f*wscale}
+Cwt yt vss {4f*wscale}
 Cwd yd vss {0.15f*wscale}
 .ends vco_load
 xl0 vddl 0 p0 vco_load

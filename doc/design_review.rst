@@ -302,7 +302,9 @@ last column names the run that shows the repair.
      - Static master-slave latches in sl_div2 and sl_div68, and a one-fin output inverter on sl_div68
        so the retimer's kit flop is not met by a sharp edge.
      - div_states, 66 of 66 cases at a 5 ps step at tt, ss and ff. The loop deck at ff still needs
-       3 ps on the kit flops. The specification's TSPC divide-by-2 is listed as open.
+       3 ps on the kit flops. The divide-by-2 was later made TSPC again with a reset that drives every
+       storage node (66 of 66 cases at tt, ss and ff, and at 4 ps at ss and 2 ps at ff, separate runs
+       outside CI, schematic, doc/failures/div-tspc-reset.md).
    * - g
      - The ring's common-mode latch check lived on scratch decks, and sl_bbs had no bench.
      - Bench decks for both.
@@ -319,8 +321,8 @@ Review of the amendment after the model, logic and flow landed
 The plan was amended again once the model, the logic and the flow had landed (the loop bench's start,
 a band-leg reference of its own, a wider coarse range, preset levels at the window's edges, the named
 topology and the random part of the static phase error). It was then read for faults once more, with
-the failing cases below worked by arithmetic from the measured figures. U1, U3 and U5 are covered by the
-runs named, U2 in part, and U4 is open. An open part has its row in signoff/pending under the name given.
+the failing cases below worked by arithmetic from the measured figures. U1, U3, U4 and U5 are covered by the
+runs named, U2 in part. An open part has its row in signoff/pending under the name given.
 
 .. list-table::
    :header-rows: 1
@@ -384,8 +386,11 @@ runs named, U2 in part, and U4 is open. An open part has its row in signoff/pend
      - The budget takes the systematic part measured now (6.77 ps at ss, loop bench, run
        settle_event, sign-off run of commit 359f8cf), keeps the reset overlap short, and sizes up the
        reference devices only where that is not enough.
-     - Open, listed as review_u4_random_spe. To be covered by fixed-seed runs of the pump, the replica
-       and retimer, and REFBUF and FBBUF at ss, summed in doc/spe_budget.md.
+     - `make spe-random`, fixed-seed runs at ss over 16 seeds of the pump's pulse-pair charge at code 19
+       and 0.33 V, the replica against the retimer, and REFBUF against FBBUF (build/spe_random/run03,
+       a separate run outside CI, schematic): 4.90 ps of sigma in root-sum-square, so the loop bench's
+       2.10 ps at ss plus three sigma is 16.79 ps against 20 ps (doc/spe_budget.md). No reference
+       device needed sizing up. Mismatch in the PFD and in sl_bias is not in the bench.
    * - U5
      - R·C1·C2/(C1+C2) is 3.9 ns, so the supply ramp's −12 mV kick on vctrl at tt takes about 21 ns
        to fall to 0.05 mV, and the ring creeps for about 50 ns. Holding every deck until then would

@@ -12,7 +12,7 @@ import noise  # noqa: E402
 import power_up  # noqa: E402
 
 JOBS = 2
-# random jitter is a row at ss only, and its runs cost about 90 CPU s
+# random jitter is a row at ss only, and its runs cost about 200 CPU s
 NOISE_CORNERS = ("ss",)
 FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_pct", "bw12_mhz", "bw16_mhz", "pm12_deg", "pm16_deg",
            "bw12_min_mhz", "bw12_max_mhz", "bw16_min_mhz", "bw16_max_mhz")

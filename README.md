@@ -31,8 +31,8 @@ out because the retimer samples its output again on the spine's edge.
 | sl_cp | analog/sl_cp.sp | charge pump with self-cascode stacks, 2.5 µA a code step (the named wide-swing cascode mirrors are listed as open) |
 | sl_lpf | analog/sl_lpf.sp | R = 4 kΩ, C1 = 40 pF, C2 = 1 pF and the preset buffer |
 | sl_vco | analog/sl_vco.sp | four pseudo-differential current-starved stages, eight bands |
-| sl_spine | analog/sl_spine.sp | eight trunks of four two-inverter segments, a lane tap after each, with lane loads (the fan-out-4 taper is listed as open) |
-| sl_div2 | analog/sl_div2.sp | divide-by-2 of static latches (the TSPC stage is listed as open) |
+| sl_spine | analog/sl_spine.sp | eight trunks of four fan-out-4 segments (an eight-fin input inverter and a 32-fin driver), a lane tap after each, with lane loads |
+| sl_div2 | analog/sl_div2.sp | TSPC divide-by-2 with a reset that drives every storage node |
 | sl_div68 | analog/sl_div68.sp | self-starting divide-by-6/8 counter |
 | sl_presc | analog/sl_presc.sp | divide-by-8 on a ring pickoff for the monitor |
 | sl_bbs | analog/sl_bbs.sp | bang-bang sampler of FBBUF against REFBUF |
@@ -208,16 +208,19 @@ ss and ff as separate runs outside CI on the same netlists gave the same figures
 | Phase margin at N = 12 (°) | ≥ 55 | 64.4 | 65.0 | 64.6 |
 | Phase margin at N = 16 (°) | ≥ 55 | 64.7 | 65.0 | 66.1 |
 | Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.46 | 3.46 | 3.20 |
-| Random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16, estimate (ps rms) | ≤ 5 | | 1.62 | |
+| Random jitter, 100 kHz to 100 MHz, worst of N, R and C and the ring's gain, estimate (ps rms) | ≤ 5 | | 5.31 (missed, listed) | |
 
 The bandwidth rows take the ring's curve at each passive pairing from ring runs at R and C of 0.8 and
 1.2 in the same bench, the pump's unit current as 1/R and vhi − vlo held (doc/model.md). The bias wait
 is 64 reference cycles, so the band legs settle inside it at ss and −40 °C (doc/blocks.md).
 
-The random jitter is an estimate from the ring's impulse sensitivity function and .noise of each
-source at its bias points, shaped by the calibrated loop, with BSIM-CMG's default noise parameters
-because the kit's cards carry none (doc/noise.md). The ring's devices give 1.1 ps of it; the reference
-path, the PFD and retimer and the spine enter as stated bounds, not runs.
+The random jitter is an estimate from the ring's impulse sensitivity function at 3.0 and 4.0 GHz and
+.noise of each source at its bias points, the edge paths included, shaped by the calibrated loop at R
+and C of 0.8, 1.0 and 1.2, with BSIM-CMG's default noise parameters because the kit's cards carry none
+(doc/noise.md). The figure above is bench model at ss, a separate run outside CI (schematic, model
+estimate). It misses the specification's 5 ps, and the row is listed in signoff/pending. The vctrl
+converter inside sl_vco gives 4.96 ps of it, because its outputs drive the fine legs of all four stages
+at once, and without it the total is 1.9 ps. An earlier estimate of 1.62 ps left the converter out.
 
 | Mismatch, logic and flow figure | Limit | Value | Bench |
 |---|---|---|---|

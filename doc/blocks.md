@@ -18,11 +18,11 @@ the blocks were designed, on earlier netlists, and those figures are not repeate
 | div_states | divide-by-2 and 6/8 from every start state by .ic, nsel toggled in each, reset release, 5 ps step | 66 of 66 cases in the used cycle within one output period; 4.000 ns at both N, duty 49.9 %; divider clock to counter output 61.0 ps rising, 55.4 ps falling, of which the divide-by-2 30.2 ps |
 | div_toggle | divide-by-2 with the 6/8 counter as its load, 5 to 12 GHz, 5 ps step | 400.05 ps out at 5 GHz; passes up to 12 GHz, the top of the sweep |
 | div_presc | prescaler toggling, 5 ps step | 6 GHz in, 1.333 ns out; passes up to 12 GHz; input 0.215 fF |
-| bbs | sampler between REFBUF and FBBUF with their own loads, data edge swept up from a 20 ps lag and down from a 20 ps lead in 0.5 ps steps | the bit turns to a lead at +0.83 ps and back to a lag at −2.18 ps, centre −0.68 ps; clock to q 75.0 ps rising, 71.7 ps falling |
+| bbs | sense-amplifier sampler between REFBUF and FBBUF with their own loads, data edge swept up from a held lag and down from a held lead in 0.5 ps steps, the whole sweep at a 4 ps and at a 2 ps step | the bit turns at −0.04 ps in both directions at 4 ps and at +0.06 ps at 2 ps, so no hysteresis; clock to q 36.8 ps rising, 51.5 ps falling |
 | pfd_reset | PFD loaded by sl_cp at code 37, with ref leading by 0, ±5, ±20, ±100 ps, and hold | reset pulse 41.9 ps; UP−DN width follows the offset down to 0 (5.13 ps at +5 ps, −0.09 ps at 0); with hold up and dn stay below 0.01 mV |
 | retime_match | REFBUF from the pin (20 ps edge, 100 Ω) and the replica against FBBUF from the spine's last two segments and the retimer | 75.5 ps against 76.3 ps, 0.77 ps apart, of which REFBUF against FBBUF 0.39 ps |
 | retime_window | ring phases at 4.0 and 3.0 GHz through sl_spine with the top level's tap dummies, sl_div2 and sl_div68 on tap 1 of p5, the retimer on FBBUF from tap 4 of p0 | divider edge 90.4 ps before the next retimer clock edge and 153.7 ps after the previous one (N = 16), 121.2 ps and 204.9 ps (N = 12); over tt, ss and ff at least 88.4 ps before (ff, N = 16) and 148.7 ps after (ss, N = 16) |
-| spine_taps | spine driven by eight phases at 4 GHz with its external loads, each lane load driving its 1.7 fF next stage | input to tap 1 18.5 ps, to tap 4 67.3 ps; slew at tap 4 11.1 ps; 0.57 mW for all eight phases (eight-fin input inverters; two-fin: 24.8 ps, 93.6 ps, 11.8 ps, 0.52 mW) |
+| spine_taps | spine driven by eight phases at 4 GHz with its external loads, each lane load driving its 1.7 fF next stage | input to tap 1 17.8 ps, to tap 4 55.7 ps; slew at tap 1 5.1 ps and at tap 4 4.4 ps; 0.80 mW for all eight phases (fan-out-4 segments of an eight-fin input and a 32-fin driver; two equal eight-fin inverters: 18.5 ps, 67.3 ps, 11.1 ps at tap 4, 0.57 mW). At ss and ff every tap is within 7.1 ps (doc/spacing.md) |
 
 ## Phase detector side at every corner
 
@@ -204,42 +204,59 @@ band's last 50 mV step on to vtop. Band 7 is the fastest band at vtop at every c
 
 ## Dividers, prescaler and sampler at every corner
 
-Both dividers are static master-slave latches, and the prescaler is TSPC. Every bench below was run
-with `signoff sim` on this netlist at all three corners (schematic). The divider and prescaler
-benches cap the step at 5 ps, as the whole-loop deck can. bbs holds kit flops and runs at 1 ps, as
-the other benches with kit flops do. The retimer window rows come from separate runs outside CI with
-the divider on tap 1 of p5, made with
-`signoff sim benches/blocks.toml retime_window --corner C --out build/retime/window_C`.
+The divide-by-2 and the prescaler are TSPC stages, and the 6/8 counter is built from static
+master-slave latches. The divider, prescaler and sampler benches below were run with `signoff sim`
+on this netlist at all three corners (schematic). The divider and prescaler benches cap the step at
+5 ps, as the whole-loop deck can. bbs runs its whole sweep twice, at the largest steps of the
+whole-loop deck (4 ps at tt and ss, 2 ps at ff), and its rows come from separate runs outside CI of
+`signoff sim benches/blocks.toml bbs --corner C --out build/keep/i15/bbs/bbs_C`. The retimer window
+rows come from separate runs outside CI with the divider on tap 1 of p5, made with
+`signoff sim benches/blocks.toml retime_window --corner C --out build/retime/window_C`
+while the divide-by-2 was still a static stage, whose clock to q was 15 ps longer at tt. They have
+not been run again on the TSPC stage.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Start-state, select and reset cases in the used cycle | 66 of 66 | 66 of 66 | 66 of 66 | div_states |
-| Divider clock to counter output, rising / falling, N = 16 (ps) | 61.0 / 55.4 | 80.1 / 72.0 | 48.0 / 43.4 | div_states |
-| The same at N = 12 (ps) | 61.0 / 55.3 | 80.1 / 71.8 | 47.9 / 43.4 | div_states |
-| Divide-by-2 alone, clock to q (ps) | 30.2 | 38.9 | 24.2 | div_states |
+| Divider clock to counter output, rising / falling, N = 16 (ps) | 45.8 / 40.7 | 59.5 / 52.1 | 36.3 / 32.2 | div_states |
+| The same at N = 12 (ps) | 45.8 / 40.6 | 59.4 / 51.9 | 36.3 / 32.1 | div_states |
+| Divide-by-2 alone, clock to q (ps) | 15.2 | 18.6 | 12.3 | div_states |
 | Output duty at N = 16 (%) | 49.9 | 49.8 | 49.9 | div_states |
-| Divide-by-2 output period at 5 GHz (ps) | 400.05 | 400.06 | 400.04 | div_toggle |
+| Divide-by-2 output period at 5 GHz (ps) | 400.05 | 400.06 | 400.05 | div_toggle |
 | Divide-by-2, highest clock passed (GHz) | 12 | 12 | 12 | div_toggle |
 | Prescaler at the ring's top frequency | 6 GHz, 1.333 ns | 6 GHz, 1.333 ns | 8 GHz, 1.000 ns | div_presc |
 | Prescaler, highest clock passed (GHz) | 12 | 12 | 12 | div_presc |
 | Prescaler input (fF) | 0.215 | 0.191 | 0.263 | div_presc |
 | Retimer window, divider edge to the next clock edge at the retimer's pins, N = 16 / N = 12 (ps) | 90.4 / 121.2 | 93.6 / 124.3 | 88.4 / 120.1 | retime_window |
 | Retimer window, previous clock edge to the divider edge, N = 16 / N = 12 (ps) | 153.7 / 204.9 | 148.7 / 200.5 | 156.6 / 208.9 | retime_window |
-| Sampler, error at which the bit turns to a lead, swept up from a lag (ps) | +0.83 | +3.29 | +0.01 | bbs |
-| Sampler, error at which the bit turns to a lag, swept down from a lead (ps) | −2.18 | −2.46 | −1.98 | bbs |
-| Sampler, centre of the two thresholds (ps) | −0.68 | +0.42 | −0.98 | bbs |
-| Sampler clock to q, rising / falling (ps) | 75.0 / 71.7 | 107.5 / 98.3 | 53.1 / 52.2 | bbs |
+| Sampler, error at which the bit turns to a lead, swept up from a held lag, 4 ps / 2 ps step (ps) | −0.04 / +0.06 | −0.025 / +0.005 | +0.08 / +0.07 | bbs |
+| Sampler, error at which the bit turns to a lag, swept down from a held lead, 4 ps / 2 ps step (ps) | −0.04 / +0.06 | −0.025 / +0.005 | +0.08 / +0.07 | bbs |
+| Sampler, lean toward the bit held (up minus down threshold) at both steps (ps) | 0.00 | 0.00 | 0.00 | bbs |
+| Sampler clock to q, rising / falling, 4 ps step (ps) | 36.8 / 51.5 | 49.5 / 71.0 | 26.7 / 37.5 | bbs |
 
-12 GHz is the top of both frequency sweeps. The retimer window is timed at the retimer's own pins
-(divq and fbb, mid-supply) for the first falling and rising divider edges after the reset release,
-and the figures are the worse of the two. The specification's floor is 60 ps on both sides. On tap 1
-of p6 the divider edge came only 59.3 ps (tt), 61.0 ps (ss) and 57.6 ps (ff) ahead of the next clock
-edge at N = 16 (schematic, runs named in the failure note "Retimer window on tap 1 of p6"), so the
-divider now takes tap 1 of p5.
+12 GHz is the top of both frequency sweeps. In reset the divide-by-2 holds q low with ck running or
+stopped, and after the release its first q edge comes on the first rising ck edge. A release that
+lands on that edge gives a late but full edge, 117 ps after the clock edge at worst among the
+release times tried at ss in the sweep of the failure note "TSPC divide-by-2: stopped start-state
+runs and a held level after the reset release". The stage's clock pins are two pmos and two nmos of
+two lvt fins each, so the phase-equal dummies of four fins each side in sl_pll still match it. With
+the counter as its load, its clock node crossed mid-supply within 0.08 ps of a dummy's at tt, ss and
+ff (scratch decks outside CI, schematic).
+
+The retimer window is timed at the retimer's own pins (divq and fbb, mid-supply) for the first
+falling and rising divider edges after the reset release, and the figures are the worse of the two.
+The specification's floor is 60 ps on both sides. On tap 1 of p6 the divider edge came only 59.3 ps
+(tt), 61.0 ps (ss) and 57.6 ps (ff) ahead of the next clock edge at N = 16 (schematic, runs named in
+the failure note "Retimer window on tap 1 of p6"), so the divider now takes tap 1 of p5.
 The sampler's figures are errors between REFBUF's and FBBUF's edges at its pins, positive when FBBUF
-leads. Its kit flop keeps the bit it holds over a band of 2 to 6 ps (failure note "Sampler off its zero by
-the flop's setup time"), and a clock delay inside sl_bbs puts the centre of that band within 1 ps
-of zero error.
+leads. sl_bbs is a sense amplifier whose input pair compares FBBUF's edge with REFBUF's own, so it
+balances where the two edges cross together. It is precharged while REFBUF is low, and a set-reset
+latch behind two buffers holds the bit, so the bit held does not lean the next decision (failure note
+"Sampler off its zero by the flop's setup time"). Both sweeps turn between the same two samples at
+every corner and both steps. Each threshold is the mid-point of two samples 0.34 to 0.54 ps apart.
+These figures have no mismatch. With 10 mV/sqrt(nfin) drawn on every device of sl_bbs for ten fixed
+seeds, the turn point spread with a sigma of 0.41 ps at tt, 0.58 ps at ss and 0.27 ps at ff (scratch
+decks outside CI at a 2 ps step, schematic, named in the failure note).
 
 ## Ring drift at every process
 

@@ -127,3 +127,39 @@ against the same deck at 3 ps, so 4 ps is too coarse for the PFD's timing at ff.
 output pulse; it was not put into the loop. None of the cuts measured so far, alone or together,
 brings the 60-cycle tt deck near 25 CPU minutes on this machine, and the budget stays open in
 signoff/pending with these figures.
+
+## Cost of the fan-out-4 spine
+
+The fan-out-4 segments of sl_spine (doc/spacing.md) switch their taps in 3 to 7 ps, about the loop
+deck's step. To see what that costs, the ring and spine were timed open loop with the equal-inverter
+spine of commit f821ceb and with the taper. The deck is sl_pll cut as the spacing bench cuts it (bias,
+ring, spine, dividers, prescaler, FBBUF and every dummy) with no offsets, in the band and at the vctrl
+of the loop bench's first guess. It runs 20 ns from the supply ramp under trap integration, capped at
+the loop deck's step, and at ff also at 3 ps. The decks were written by a scratch script outside the
+tree, and each pair was a separate run outside CI of `ngspice -b` on one thread, the two side by side.
+The ring ran at 4.03 to 4.07 GHz in every deck.
+
+| Corner and step | Time points | Iterations, equal inverters / taper | CPU s, equal inverters / taper | CPU ratio |
+|---|---|---|---|---|
+| tt, 4 ps | 5,019 | 22,984 / 21,970 | 66.1 / 60.9 | 0.92 |
+| ss, 4 ps | 5,019 | 21,478 / 20,631 | 61.4 / 56.3 | 0.92 |
+| ff, 2 ps | 10,018 | 40,436 / 40,432 | 105.0 / 104.1 | 0.99 |
+| ff, 3 ps | 6,686 / 6,692 | 30,351 / 29,408 | 79.4 / 82.2 | 1.04 |
+
+The 3 ps row is the event-driven deck's step at ff. There the taper rejected two time points, and no
+other run rejected any. The taper takes no more Newton iterations than the equal inverters at any
+corner, and its CPU lies from 8 % below theirs to 4 % above.
+
+The loop bench was then run on the taper with the TSPC divide-by-2, as separate runs outside CI of
+`signoff sim signoff/scilane.toml loop --corner C` (schematic). At ff the event-driven settling run
+stopped at 3 ps ("Timestep too small" in run settle_event_start) and ran through at 2 ps, so the
+event-driven deck at ff now runs at 2 ps from the start, as the whole deck does.
+
+| Corner | Run settle_event (CPU s, step) | Run whole (CPU s, step) | Bench, ngspice in all (CPU s) | Before, clean-clone sign-off of commit 81c211a (CPU s) |
+|---|---|---|---|---|
+| tt | 481 (4 ps) | 677 (4 ps) | 1,632 | 1,874 |
+| ss | 411 (4 ps) | 644 (4 ps) | 1,500 | 1,789 |
+| ff | 923 (2 ps, after the stop at 3 ps) | 1,225 (2 ps) | 2,633 | 3,111 |
+
+The ff figure includes the stopped 3 ps start run (a few seconds). The runs went side by side with
+two further ngspice processes of other benches on the machine.

@@ -144,7 +144,7 @@ at least 11 counts above vlo, off the foot, and k = 22.0 (K_RESET 352 sixteenths
 | bw16 min to max (MHz) | 6.99 to 8.64 | 7.39 to 9.69 | 8.57 to 12.01 |
 | pm12, pm16 (deg) | 64.4, 64.7 | 65.0, 65.0 | 64.6, 66.1 |
 | lock_us | 3.456 | 3.456 | 3.204 |
-| rj_ps | | 1.62 | |
+| rj_ps | | 5.31 (noise estimate of this change, doc/noise.md) | |
 
 These come from `signoff sim benches/blocks.toml fit --corner C --out build/logic-loops/fit_C` at each
 corner, separate runs outside CI, the same fits that tests/cases/logic_loop_C.json are generated from.

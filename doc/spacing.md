@@ -1,16 +1,19 @@
 # Phase spacing under mismatch
 
-Each of the eight ring phases reaches the lanes through its own spine trunk of four segments, and the
-spacing at the last tap (t4_p0 to t4_p7) is set by the ring's stages, the trunks and the loads on
-each phase. The loads are made equal in sl_pll. The divide-by-2 clock input sits on the first tap of
+Each of the eight ring phases reaches the lanes through its own spine trunk of four segments. Every
+segment is a fan-out-4 taper, an eight-fin input inverter (Na) driving a 32-fin driver (Nb) that
+carries the segment's 4 fF wire, its lane load and the next segment's input. The spacing at the last
+tap (t4_p0 to t4_p7) is set by the ring's stages, the trunks and the loads on each phase. The loads
+are made equal in sl_pll. The divide-by-2 clock input sits on the first tap of
 phase 5, and each other first tap carries a gate-only dummy of the same fins. The prescaler input
 sits on p2, with an inverter dummy on each other ring phase, and the FBBUF input sits on t4_p0, with
 a gate dummy on each other last tap. The specification allows 3 ps of spacing error, worst of the
 eight spacings over every seed of a fixed-seed mismatch run at ss.
 
 With threshold offsets of 10 mV/sqrt(nfin) on every device, the worst spacing error over 16 seeds is
-2.08 ps at ss (sign-off run of commit 359f8cf, schematic; the deck with no offsets reads 0.077 ps). The spine's input inverters (Na, the first inverter of each segment) set most of it,
-and they carry eight fins for that reason. With two fins the same bench gave 4.02 ps.
+1.78 ps at ss, and the deck with no offsets reads 0.21 ps (schematic, the run of Results at ss). The
+spine's input inverters set most of it, and they carry eight fins for that reason. With two-fin
+inputs the bench gave 4.02 ps, and with eight-fin inputs on equal eight-fin drivers 2.06 ps.
 
 ## Bench
 
@@ -27,7 +30,7 @@ filter's resistor (4 kΩ × rscale) with the filter's C2 (1 pF × cscale) on the
 from 0 V in 200 ps, the band-leg filter capacitors start at the operating point of that seed's sl_bias
 alone, and the divider reset is released at 0.4 ns.
 
-Every device in the deck (568 of them) gets a threshold offset through the BSIM-CMG instance
+Every device in the deck (592 of them) gets a threshold offset through the BSIM-CMG instance
 parameter delvtrand, drawn from a normal distribution of sigma 10 mV/sqrt(nfin). The draw is seeded
 by the seed's name and the device's path (cell and device name), so a device keeps its offset when
 others are added or removed. A small deck at ss confirmed that delvtrand is accepted on an N line,
@@ -36,8 +39,8 @@ pmos_rvt. A positive offset therefore lowers |Vth|. The seeds are named seed01 t
 more run (nominal) has every offset at zero.
 
 The offsets in sl_bias move every stage's current alike, so at the nominal band and vctrl the ring
-runs anywhere from 3.07 to 4.78 GHz over the 16 seeds. In the product the band calibration and the
-loop take this out, so each seed is brought to 4.0 GHz before it is judged.
+runs anywhere from 3.58 to 4.27 GHz over the 16 seeds (run of the table below). In the product the
+band calibration and the loop take this out, so each seed is brought to 4.0 GHz before it is judged.
 
 1. Three short runs (1.3 ns) with no offsets, at 0.30, 0.45 and 0.60 of the supply in band 5 (at ss,
    the band of the calibration rule), give a quadratic fit of frequency against vctrl and the nominal
@@ -53,7 +56,7 @@ loop take this out, so each seed is brought to 4.0 GHz before it is judged.
    moved along the fit by the frequency it missed, and the bench fails if it misses again.
 
 In an earlier run of this bench, a 4 % frequency miss moved a seed's worst spacing by under
-0.07 ps. The judged runs lie from 3.988 to 4.073 GHz.
+0.07 ps. The judged runs of the table lie from 3.966 to 4.080 GHz.
 
 The spacing is judged at the last taps over the last five ring cycles before 2.4 ns, which start
 near 0.8 ns. Each phase's rising edges are the interpolated crossings of vdd/2, and its mean edge
@@ -61,7 +64,10 @@ time within one period places it. The phases are ordered by that time, each spac
 difference of consecutive phases (wrapping once around the period), and each error is
 |spacing − T/8|. In the waveforms of a `make spacing` run the spacings of the nominal run and of
 seed01 had settled within 0.05 ps by 0.7 ns. seed03's deck from that run, rerun outside CI at a 1 ps
-step in a scratch copy that is not kept, moved its worst error by under 0.01 ps from the 3 ps step. The
+step in a scratch copy that is not kept, moved its worst error by under 0.01 ps from the 3 ps step.
+The taper's tap edges are faster (6 to 7 ps at ss), so the worst deck of the table
+(spacing_seed09_again) and its nominal deck were run again outside CI with ngspice at a 1 ps step in
+copies of the decks. Their worst errors moved from 1.783 to 1.770 ps and from 0.211 to 0.217 ps. The
 bench runs at a 3 ps step, and a run that fails, or a seed that cannot be brought to 4.0 GHz, fails the
 whole bench with no figures.
 
@@ -75,34 +81,38 @@ whole bench with no figures.
 
 ## Results at ss
 
-The table is from a separate run outside CI of `make spacing` (`signoff sim signoff/scilane.toml spacing
---corner ss`, four runs at a time) on the schematic netlists of commit 3e7121f with the eight-fin spine
-inputs, made before sl_bias's operating point in the bench took the same 1 GΩ shunts as the decks. That
-run made 54 transient runs in 820 CPU s of ngspice. Its nominal deck (no offsets) ran at 4.0065 GHz in
-band 3 at 0.2664 V, with a worst error of 0.059 ps, and at the nominal band and vctrl the seeds ran from
-3.08 to 4.80 GHz. The sign-off run of commit 359f8cf gave 2.083 ps worst and 0.077 ps with no offsets,
-at 277.9 mV, in 745 CPU s.
+The table is from a separate run outside CI of the bench on the fan-out-4 spine (schematic), made with
+`signoff sim CONFIG spacing_two --corner ss -j 2`, where CONFIG includes signoff/scilane.toml and adds
+bench spacing_two with the command `python3 benches/spacing.py --jobs 2`. This is the bench of
+`make spacing` with two runs side by side in place of four. It made 56 transient runs in 523 CPU s
+of ngspice. The fit put 4.0 GHz at 347.5 mV in band 5, and the nominal deck (no offsets) ran at
+3.9994 GHz at 308.9 mV after one retry, with a worst error of 0.211 ps.
 
-| Seed | GHz at nominal vctrl | Band | vctrl (V) | GHz judged | Worst (ps) |
-|---|---|---|---|---|---|
-| seed01 | 3.8262 | 4 | 0.1443 | 4.0154 | 0.878 |
-| seed02 | 4.3792 | 2 | 0.2750 | 4.0274 | 0.871 |
-| seed03 | 3.4712 | 5 | 0.2174 | 4.0331 | 1.952 |
-| seed04 | 3.6282 | 4 | 0.3142 | 4.0418 | 1.189 |
-| seed05 | 4.7958 | 1 | 0.2599 | 3.9923 | 0.722 |
-| seed06 | 3.8169 | 4 | 0.1538 | 4.0034 | 2.094 |
-| seed07 | 4.1509 | 3 | 0.1565 | 3.9976 | 1.729 |
-| seed08 | 3.7415 | 4 | 0.2237 | 3.9891 | 1.717 |
-| seed09 | 3.9015 | 3 | 0.3291 | 4.0367 | 1.450 |
-| seed10 | 3.5130 | 5 | 0.1719 | 3.9897 | 0.984 |
-| seed11 | 3.5539 | 4 | 0.3680 | 4.0500 | 1.246 |
-| seed12 | 4.0849 | 3 | 0.2073 | 3.9995 | 1.223 |
-| seed13 | 4.2782 | 2 | 0.3270 | 4.0340 | 0.923 |
-| seed14 | 3.2816 | 5 | 0.3201 | 3.9979 | 0.692 |
-| seed15 | 3.0808 | 6 | 0.2873 | 3.9989 | 1.724 |
-| seed16 | 4.1388 | 3 | 0.1663 | 3.9986 | 1.097 |
+The last column is the same bench, run the same way on a copy of commit f821ceb, whose segments are two
+equal eight-fin inverters. That run made 62 transient runs in 474 CPU s, and its nominal deck read
+0.245 ps.
 
-The worst is seed06 at 2.094 ps.
+| Seed | GHz at nominal vctrl | Band | vctrl (V) | GHz judged | Worst (ps) | Worst, equal inverters (ps) |
+|---|---|---|---|---|---|---|
+| seed01 | 3.6935 | 6 | 0.3465 | 4.0736 | 0.791 | 0.940 |
+| seed02 | 3.7924 | 6 | 0.2640 | 3.9734 | 0.612 | 0.862 |
+| seed03 | 4.0228 | 5 | 0.3025 | 3.9926 | 1.739 | 2.059 |
+| seed04 | 4.2728 | 4 | 0.3805 | 4.0799 | 0.864 | 1.258 |
+| seed05 | 4.0823 | 5 | 0.2836 | 3.9868 | 0.660 | 0.873 |
+| seed06 | 4.1365 | 5 | 0.2664 | 3.9834 | 0.872 | 1.959 |
+| seed07 | 3.9550 | 5 | 0.3313 | 4.0045 | 1.117 | 1.917 |
+| seed08 | 3.7898 | 6 | 0.3052 | 4.0794 | 1.013 | 1.662 |
+| seed09 | 4.0117 | 5 | 0.3119 | 3.9869 | 1.783 | 1.520 |
+| seed10 | 4.0816 | 5 | 0.2881 | 3.9663 | 1.238 | 0.906 |
+| seed11 | 3.9509 | 5 | 0.3278 | 4.0057 | 1.121 | 0.938 |
+| seed12 | 3.5764 | 6 | 0.3595 | 4.0104 | 0.988 | 1.240 |
+| seed13 | 4.1314 | 5 | 0.2712 | 3.9805 | 0.960 | 1.049 |
+| seed14 | 3.7236 | 6 | 0.2925 | 3.9842 | 0.962 | 0.803 |
+| seed15 | 3.8891 | 5 | 0.3582 | 4.0150 | 1.198 | 1.568 |
+| seed16 | 3.9685 | 5 | 0.3223 | 4.0057 | 1.307 | 1.236 |
+
+The worst is seed09 at 1.783 ps, against seed03 at 2.059 ps on equal inverters. The mean of the
+seeds' worst errors fell from 1.30 to 1.08 ps, and 11 of the 16 seeds improved.
 
 ## Where the error comes from
 
@@ -121,19 +131,50 @@ with sl_bias's offsets kept so that the ring stays near 4.0 GHz.
 | every device (bench run spacing_seed03) | 4.02 |
 
 The ring's wide stages add little, and the two-fin Na devices (sigma 7.1 mV) set the error. At eight
-fins their sigma is 3.5 mV. The wider inputs add about 0.3 fF to each ring phase and tap, and the
-spine got faster, because Na now drives Nb at a fan-out of one: tap 1 at 18.5 ps and tap 4 at 67.3 ps
-from the ring at tt, 0.57 mW for all eight trunks (spine_taps, against 24.8 ps, 93.6 ps and 0.52 mW).
-The retimer's window moved with it, so the divider now takes tap 1 of phase 5 rather than phase 6 to
-keep the specification's 60 ps on both sides (failure note "Retimer window on tap 1 of p6"). There the
-window is 93.6 ps of setup and 148.7 ps of hold at ss, both at N = 16 (retime_window, schematic, runs
-named in Block benches).
+fins their sigma is 3.5 mV, and they add about 0.3 fF to each ring phase and tap. Na then drove an
+equal eight-fin Nb for a while, which made the spine faster (tap 4 at 67.3 ps from the ring at tt
+against 93.6 ps), so the divider moved to tap 1 of phase 5 to keep the specification's 60 ps on both
+sides of the retimer's window (failure note "Retimer window on tap 1 of p6").
+
+## The fan-out-4 segment
+
+Na keeps its eight fins and drives an Nb of 32 fins, four times its own. Nb's input is 3.5 fF against
+Na's 0.87 fF, so Na works at a fan-out of 4. Nb carries the 4 fF wire, the next segment's input, the
+lane load (0.43 fF) and its own drain (about 0.7 fF), a fan-out under 2, so the tap edges are fast.
+The input capacitances are the charge of a full input swing into each inverter in a scratch deck at
+tt. Nb's offset sigma falls from 3.5 to 1.8 mV with the wider driver. Scratch copies of the spine_taps
+deck at tt with the driver at 16 and 24 fins put tap 4 at 54.8 and 53.8 ps, within 2 ps of the 32-fin
+segment, at 0.65 and 0.73 mW. We keep 32 fins for the named fan-out of 4 and the smaller Nb offset.
+
+The figures below are from separate runs outside CI of `signoff sim benches/blocks.toml spine_taps
+--corner C` (schematic), and the equal-inverter figures from the same runs on the spine of commit
+f821ceb. The bench times phase 0 from its ring input, and every phase has the same trunk and loads.
+The slew is 20 to 80 % of the slower edge, and the limit is 25 ps at every tap.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Input to tap 1 / 2 / 3 / 4 (ps) | 17.8 / 30.7 / 43.3 / 55.7 | 21.2 / 38.4 / 55.3 / 71.8 | 15.0 / 24.9 / 34.5 / 43.8 |
+| Slew at tap 1 / 2 / 3 / 4 (ps) | 5.1 / 4.6 / 4.6 / 4.4 | 7.1 / 6.5 / 6.5 / 6.1 | 3.8 / 3.3 / 3.3 / 3.1 |
+| Power, all eight phases (mW) | 0.80 | 0.70 | 0.92 |
+| Equal inverters, input to tap 1 / 4 (ps) | 18.5 / 67.3 | 24.1 / 93.5 | 14.2 / 48.5 |
+| Equal inverters, slew at tap 1 / 4 (ps) | 14.5 / 11.1 | 20.8 / 16.3 | 10.0 / 7.5 |
+| Equal inverters, power (mW) | 0.57 | 0.52 | 0.64 |
+
+Tap 1 to tap 4 now takes 37.9 ps at tt against 48.8 ps, so the retimer's clock from tap 4 of phase 0
+comes earlier against the divider's edge from tap 1 of phase 5. The divider edge still lies 80.9, 77.2
+and 84.2 ps before the retimer's next clock edge at N = 16 at tt, ss and ff (112.3, 107.7 and 115.8 ps
+at N = 12), and 162.5, 165.0 and 161.1 ps after the previous one. On equal inverters it was 90.4, 93.6
+and 88.4 ps before and 153.7, 148.7 and 156.6 ps after. These are separate runs outside CI of
+`signoff sim benches/blocks.toml retime_window --corner C` (schematic) on each spine.
+
+The ring sees the same eight-fin inputs, but in the open-loop decks of doc/cpu_time.md it ran 0.17 %
+faster with the taper at every corner.
 
 ## Missing tap dummies
 
 The phase-equal dummies on the first taps of phases 0 to 4, 6 and 7 balance the divide-by-2 clock input
 on tap 1 of phase 5. `make spacing-nominal` runs the nominal deck alone and fails above 0.5 ps, the budget
-for unequal phase loads. The nominal deck read 0.059 ps in the run of the table and 0.077 ps in the
-sign-off run of commit 359f8cf. With the dummies removed (tests/faults/dummy_load.patch), the divider's
-phase arrives about 1 ps late at its last tap. The same bench on a patched copy, with the divider still
+for unequal phase loads. The nominal deck read 0.211 ps in the run of the table and 0.245 ps on equal
+inverters. With the dummies removed (tests/faults/dummy_load.patch), the divider's phase arrives about
+1 ps late at its last tap. The same bench on a patched copy, with the divider still
 on tap 1 of phase 6, read 0.987 ps for the nominal deck and 3.127 ps worst over the seeds.

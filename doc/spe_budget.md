@@ -57,6 +57,72 @@ code 30, cp_currents). The sum stays within 10 ps at each voltage in the table a
 with the least margin at ss near 0.20 V, against the specification's 20 ps from the pin to the last
 tap.
 
+## Random part at ss
+
+Threshold mismatch moves each term away from its nominal value. We draw it as the spacing bench does,
+an offset of 10 mV / √nfin sigma on every device of the part under test, from the seed's name
+(seed01 to seed16) and the device's path in sl_pll, and run each seed and the nominal as a deck of
+its own at ss. Each term has its mismatch on its own devices, and every other device stays nominal.
+
+| Term | Devices with mismatch | Deck | Figure |
+|---|---|---|---|
+| Pump net charge | every device of sl_cp (43) | one sl_cp at code 19 into the loop filter at 0.33 V, eight equal 60 ps UP and DN pairs every 4 ns | net charge over the pairs at 17, 21 and 25 ns, as Q / (19 × 2.5 µA) |
+| Replica against retimer | both sl_retime instances with their kit flops (70) | retime_match | flop_diff_ps |
+| REFBUF against FBBUF | both sl_refbuf instances (8) | retime_match | refbuf_diff_ps |
+
+Code 19 is the one that the calibration rule gives at ss for N = 16 (13 for N = 12), and 0.33 V lies
+near the lock point of band 5 there (about 0.327 V). The pairs are 60 ps wide as in cp_charge, a
+little wider than the 54.1 ps reset pulse of pfd_reset at ss. The replica and buffer terms run the
+retime_match deck itself, with a copy of each varied instance that carries its own offsets.
+
+The figures come from the schematic netlists of this change, in a separate run outside CI of
+`make spe-random` (`python3 benches/spe_random.py --root build/spe_random`), folder
+build/spe_random/run03. It made 51 ngspice runs, two at a time, and took 1,173 CPU s of ngspice.
+Each run of the target makes a new numbered folder. The pump is sl_cp with its self-cascode stacks,
+which the run's log names by its git blob, and retime_match has the spine's 32-fin segment drivers.
+Sigma is the sample standard deviation over the 16 seeds.
+
+| Term at ss | Nominal (ps) | Mean of the seeds (ps) | Mean less nominal (ps) | Sigma (ps) | Seed farthest from the nominal (ps) |
+|---|---|---|---|---|---|
+| Pump net charge, code 19, 0.33 V | −0.57 | +1.41 | +1.98 | 4.13 | +6.46 (seed06) |
+| Replica against retimer | −0.97 | −1.66 | −0.69 | 2.62 | −6.86 (seed13) |
+| REFBUF against FBBUF | −0.89 | −0.90 | −0.00 | 0.22 | −0.42 (seed15) |
+| Root-sum-square | | | | 4.90 | |
+
+The three terms come from separate devices, so their sigmas add in root-sum-square. We take the
+loop bench's static phase error at ss as the systematic part, since it already holds every nominal
+term above in one transistor loop.
+
+| Static phase error at ss | ps |
+|---|---|
+| Systematic, loop bench (run whole, clean-clone sign-off of commit 81c211a) | 2.10 |
+| Three sigma of the random part | 14.69 |
+| Systematic + 3 sigma | 16.79 |
+| Limit, pin to last tap | 20 |
+
+The loop bench on this change's netlists gave 1.99 ps at ss (a separate run outside CI of
+`signoff sim signoff/scilane.toml loop --corner ss`, schematic), which would make the total 16.68 ps.
+The total is within the limit by 3.2 ps, so no reference device was sized up. Sixteen seeds give a
+sigma to about 18 % (one standard error), and 4.90 ps at 18 % more would make the total 19.4 ps. The
+pump's mean over the seeds lies 1.98 ps above its nominal, about 1.9 times the standard error of a
+16-seed mean. If the three shifts (+1.29 ps together) are real and add to the loop's error, the total
+is 18.1 ps. The loop bench gives its figure as a magnitude, so its sign against these terms is not
+known.
+
+The pump term dominates, with 71 % of the variance. Its UP current comes from the pmos mirror and
+its DN current from the copy through the nmos mirror. An offset on the reference diode Npr1 moves
+both alike, but one on the second path (Npl1 with 34 fins, Nnr1 with 17 and Nno1 with 62) parts UP
+from DN. Those are the devices to size up first if the random part has to shrink.
+
+An earlier run of the target (build/spe_random/run02), with the wide-swing cascode pump that was then
+taken out (failure note "Wide-swing pump mirrors and their cascode bias"), gave 4.99 ps of pump sigma
+and 19.01 ps in all.
+
+The bench leaves out mismatch in the PFD (its UP minus DN width at zero offset, the pfd_reset term),
+in sl_bias (which scales the pump current and so the conversion), and in the replica's self-reset
+stage and the logic buffers. It runs at ss only, holds the pump at 0.33 V rather than at the
+sign-off loop's own ss lock voltage (304.2 mV), and does not run the loop itself with mismatch.
+
 ## Sources that were reduced
 
 | Source at ss, code 37 | Before (ps) | After (ps) | Change |

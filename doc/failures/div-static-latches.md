@@ -22,4 +22,6 @@ each side, the case ran, and so did all of div_states at ff and ss.
 
 The TSPC divide-by-2 was also tried again beside the static counter. It ran at ff without a stall,
 but 3 of the first 18 start-state cases missed the cycle (N = 16, select held, starts 0100, 0101
-and 1101). The reason has not been found, so the divide-by-2 stays static. The prescaler stays TSPC.
+and 1101). The reason was not found then, so the divide-by-2 stayed static. The prescaler stays TSPC.
+Those three cases were later shown to be runs that stopped at the bench's 5 ps step, not missed
+cycles, and the divide-by-2 is TSPC again (doc/failures/div-tspc-reset.md).

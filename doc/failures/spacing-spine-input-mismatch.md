@@ -9,5 +9,5 @@ eight fins) and 0.30 ps on the ring.
 Fix: Na carries eight fins (sigma 3.5 mV). The same bench then gave 2.094 ps in a separate run outside
 CI (`make spacing`, commit 3e7121f) and 2.083 ps in the clean-clone sign-off run of commit 359f8cf. The
 fit and ring benches that model the spine's input as the ring's load were changed with it. The segment
-is now two equal inverters rather than a fan-out-4 taper, which stays listed (spine_taper,
-doc/spacing.md).
+was then two equal inverters. It is now a fan-out-4 taper that keeps the eight-fin input and puts a
+32-fin driver behind it, which brought the spacing at ss to 1.78 ps (doc/spacing.md).
