@@ -24,7 +24,9 @@ PHASES = 8
 SEEDS = [f"seed{k:02d}" for k in range(1, 17)]
 JUDGED_ELSEWHERE = ("tt", "ff")
 # systematic spacing error allowed with no mismatch, from unequal loads on the phases
-NOMINAL_BUDGET_PS = 0.5
+# The fan-out-4 driver behind each tap hides a missing tap dummy better than the equal inverters did
+# (0.41 against 0.20 ps at ss, where it was 0.99 against 0.25 ps), so the budget is 0.3 ps, not 0.5.
+NOMINAL_BUDGET_PS = 0.3
 NOMINAL = "nominal"
 
 # Threshold offset sigma of one fin; a device of n fins gets SIGMA_FIN / sqrt(n)

@@ -277,7 +277,7 @@ around the model, the lint and synthesis check, and the logic's OpenROAD flow; `
 ring over temperature and supply at each process (doc/drift.md), `make crossings` each block's shortest
 bench at the crossings of the specification's ranges (doc/crossings.md), and `make wire2x` the model
 bench at doubled wire loads against a sign-off run's (doc/wire2x.md). `make spacing` runs the mismatch spacing bench at ss
-(doc/spacing.md) and `make spacing-nominal` its deck with no mismatch against the 0.5 ps budget for
+(doc/spacing.md) and `make spacing-nominal` its deck with no mismatch against the 0.3 ps budget for
 unequal phase loads. `make bist` runs the logic's self-test around the model (doc/bist.md), which
 `make test` also runs, and `make datasheet` builds doc/datasheet.md from a sign-off run. `make blocks
 CORNER=tt` runs the block benches one after another, and `make plots` draws the tuning and settling

@@ -209,7 +209,7 @@ master-slave latches. The divider, prescaler and sampler benches below were run 
 on this netlist at all three corners (schematic). The divider and prescaler benches cap the step at
 5 ps, as the whole-loop deck can. bbs runs its whole sweep twice, at the largest steps of the
 whole-loop deck (4 ps at tt and ss, 2 ps at ff), and its rows come from separate runs outside CI of
-`signoff sim benches/blocks.toml bbs --corner C --out build/keep/i15/bbs/bbs_C`. The retimer window
+`signoff sim benches/blocks.toml bbs --corner C --out build/keep/sampler/bbs_C`. The retimer window
 rows come from separate runs outside CI with the divider on tap 1 of p5, made with
 `signoff sim benches/blocks.toml retime_window --corner C --out build/retime/window_C`
 while the divide-by-2 was still a static stage, whose clock to q was 15 ps longer at tt. They have

@@ -82,7 +82,7 @@ s.
 
 A 16 ns stretch of the tt settling deck was run with `acct` in a scratch run outside CI, the bench's
 own deck cut to 16 ns (not kept, this machine, schematic). It has 855 BSIM-CMG instances, 2,659
-resistors and 3,309 capacitors, and 4,800 equations. The five kit flops (two in sl_pfd, the retimer, the replica and the sampler) account for
+resistors and 3,309 capacitors, and 4,800 equations. The five kit flops (two in sl_pfd, the retimer, the replica and, at that time, the sampler) account for
 165 of the instances and, through their extracted parasitics, for about 2,635 of the equations.
 
 | Run | CPU s | Time points | Newton iterations a point |

@@ -44,7 +44,7 @@ ring's fine legs were widened.
 | sl_presc | Works and meets its figure at every crossing: it passes 12 GHz, above the ring's top band at each |
 | sl_spine | Works and meets its figures at every crossing: slew at most 19.3 ps, power at most 0.63 mW |
 | sl_refbuf, sl_retime | Work and meet their figures at every crossing run: the retimer and replica differ by at most 1.22 ps (4 ps allowed), FBBUF and REFBUF by at most 1.52 ps (2 ps allowed), and the whole feedback path trails the reference path by at most 2.54 ps |
-| sl_bbs | Works at every crossing run: its bit turns within 3.3 ps of zero error in either sweep direction, with at most 5.75 ps of hysteresis at ss_rc_low, and no sample is left unresolved |
+| sl_bbs | The sense-amplifier sampler works at every crossing run: its bit turns within 0.08 ps of zero error in both sweep directions at a 4 ps and a 2 ps step, with no lean between them, and no sample is left unresolved or misread |
 
 sl_div2, sl_div68, sl_pfd, sl_presc, sl_refbuf, sl_retime and sl_bbs hold no resistor or capacitor
 other than wire loads, which follow wscale. At ss_rc_low and ff_rc_high their netlists are exactly
@@ -322,12 +322,16 @@ records.
 
 ## bbs
 
-| Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
-|---|---|---|---|---|
-| Error where the bit turns, sweeping up from a lag / down from a lead (ps) | +0.13 / −2.87 | +1.91 / −1.58 | +3.29 / −2.46 | +0.01 / −1.98 |
-| Centre, hysteresis (ps) | −1.37, 3.00 | +0.17, 3.49 | +0.42, 5.75 | −0.98, 1.99 |
-| Samples left unresolved | 0 | 0 | 0 | 0 |
-| Clock to q, rising / falling (ps) | 96.5 / 91.2 | 69.6 / 66.3 | 107.5 / 98.3 | 53.1 / 52.2 |
+The sampler is the sense-amplifier latch with a set-reset output. The bench sweeps the error up from
+a lag and down from a lead, at a 4 ps and a 2 ps step, in separate runs outside CI of
+`signoff sim benches/crossings.toml bbs --corner C --out build/keep/sampler/bbs_C` (schematic).
+sl_bbs holds no resistor or capacitor of the kit, so ss_rc_low and ff_rc_high repeat ss and ff.
 
-The sampler gained its clock delay, and its bench the error sweep, after the tt, ss and ff figures
-of Block benches were recorded, so those are not repeated here.
+| Figure | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | ss_cold_rc_high |
+|---|---|---|---|---|---|
+| Error where the bit turns, both directions, 4 ps / 2 ps step (ps) | −0.025 / −0.01 | +0.03 / +0.06 | −0.025 / +0.005 | +0.08 / +0.07 | −0.025 / −0.01 |
+| Clock to q at a 4 ps step, rising / falling (ps) | 44.8 / 63.0 | 35.3 / 49.6 | 49.5 / 71.0 | 26.7 / 37.5 | 44.8 / 63.0 |
+| Samples left unresolved or misread | 0 | 0 | 0 | 0 | 0 |
+
+The kit flop it replaced turned up to 5.75 ps apart in the two directions at these crossings
+(doc/failures/bbs-setup-offset.md).

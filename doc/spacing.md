@@ -173,8 +173,11 @@ faster with the taper at every corner.
 ## Missing tap dummies
 
 The phase-equal dummies on the first taps of phases 0 to 4, 6 and 7 balance the divide-by-2 clock input
-on tap 1 of phase 5. `make spacing-nominal` runs the nominal deck alone and fails above 0.5 ps, the budget
-for unequal phase loads. The nominal deck read 0.211 ps in the run of the table and 0.245 ps on equal
-inverters. With the dummies removed (tests/faults/dummy_load.patch), the divider's phase arrives about
-1 ps late at its last tap. The same bench on a patched copy, with the divider still
-on tap 1 of phase 6, read 0.987 ps for the nominal deck and 3.127 ps worst over the seeds.
+on tap 1 of phase 5. `make spacing-nominal` runs the nominal deck alone and fails above 0.3 ps, the budget
+for unequal phase loads. The nominal deck read 0.211 ps in the run of the table, 0.204 ps in the
+clean-clone CI run of commit c8d0b62, and 0.245 ps on equal inverters. With the dummies removed
+(tests/faults/dummy_load.patch) the nominal deck read 0.414 ps on the fan-out-4 spine (the sign-off's
+fault run in that CI run). The budget was 0.5 ps while the segments were equal inverters, on which the
+same patch, with the divider still on tap 1 of phase 6, made the divider's phase arrive about 1 ps late
+at its last tap (0.987 ps for the nominal deck and 3.127 ps worst over the seeds). The 32-fin driver
+behind each tap hides the missing load better, so the budget went down to 0.3 ps with the taper.

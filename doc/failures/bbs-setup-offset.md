@@ -33,40 +33,50 @@ pins are driven by copies of the same buffer, so when the edges meet the two gat
 waveform and the latch balances, with no aperture delay to centre at each corner. While ck is low the
 outputs are precharged and the pair's drains are shorted together, so nothing of the last decision
 is left when the next edge comes. Two equal inverters take the outputs to a latch of two nor gates,
-which holds the bit while ck is low and never loads one side more than the other.
+which holds the bit while ck is low. The sense amplifier's outputs see only those two inverters,
+whatever the latch holds.
 
 | Pin | Gate load |
 |---|---|
 | ck | 8 nmos_lvt fins (tail 4, input 4) and 3 pmos_rvt fins (precharge 2, short 1) |
 | d | 8 nmos_lvt fins (input 4, dummies 4) and 3 pmos_rvt fins (dummies), of which 2 nmos and 1 pmos form a small inverter |
 
-The kit flop's sampler loaded ck with 4 + 4 rvt fins and d with the flop's data pin. In the bbs bench
-REFBUF's and FBBUF's edges now reach the sampler's pins 0.14 to 0.27 ps apart over the corners (sample
-9, both sources at the same time), against 0.43 ps with the kit flop at tt.
+The kit flop's sampler loaded ck with 4 + 4 rvt fins and d with the flop's data pin. In the bbs bench,
+with both sources at the same time (sample 9), REFBUF's edge now reaches the sampler's pins 0.14 to
+0.27 ps before FBBUF's over the corners, against 0.43 ps with the kit flop at tt.
 
-Three things came out of scratch decks outside CI that run the bbs bench's circuit with a sweep of
-0.1 or 0.2 ps steps at a 2 ps step (build/keep/i15/bbs/scratch, `python3 sys_off.py`, `python3
-sigma.py` and `python3 mc2.py`, schematic):
+Four things came out of scratch decks outside CI, which run the bbs bench's circuit with the sweep in
+0.05 to 0.2 ps steps at a 2 ps time step unless stated (schematic). They were run in
+build/keep/sampler/scratch as `python3 sys_off.py cand_v5.sp cand_v8.sp cand_v9.sp`, `python3 run.py
+cand_v7.sp C 2p v7`, `python3 mc.py cand_ex.sp tt 1p 0`, `python3 sigma.py ss cand_sa1.sp cand_v2.sp
+cand_v3.sp`, `python3 sigma.py ss cand_v4.sp cand_v4b.sp`, `python3 mc2.py cand_release.sp C 1 2 3 4 5
+6 7 8 9 10` and `python3 lean.py cand_release.sp C STEP`.
 
 - With only gate-only dummies on d, the bit turned at −0.28 ps (tt), −0.44 ps (ss) and −0.11 ps (ff).
   ck also drives the tail and the precharge gates, whose drains fall as the latch fires and kick the
-  pin back. With ck's load copied onto d by ideal sources instead, the bit turned at −0.05 ps at tt, so
-  part of d's dummy load is now an inverter that gives d the same kick. A whole inverter of all seven
-  fins overshot to +0.36 to +0.53 ps. The present split turns at +0.05 (tt), +0.13 (ss) and +0.08 ps
-  (ff) in those decks.
+  pin back. With those gates driven from an ideal copy of ck, so that nothing kicked the pin, the bit
+  turned at −0.05 ps at tt (1 ps step). Part of d's dummy load is therefore an inverter that gives d
+  the same kick. An inverter of all seven fins overshot to +0.57 (tt), +0.97 (ss) and +0.48 ps (ff) on
+  the bench's own 0.5 ps grid, and an inverter of the four nmos fins and one pmos fin to +0.36 to
+  +0.53 ps. The present split of two nmos fins and one pmos fin turns at +0.05 (tt), +0.13 (ss) and
+  +0.08 ps (ff).
 - Pulling the pair's drains to vdd while ck is low, in place of shorting them together, raised the
-  spread of the turn point under mismatch from about 0.5 to about 0.8 ps at ss, because the latch
-  then regenerates only after the edges have risen and the pair's offset acts for longer. With two
-  fins in the pair and the tail the spread was about 1.3 ps.
+  sigma of the turn point at ss from about 0.5 to about 0.8 ps, as estimated from the shift that
+  10 mV on single devices gave. The pair must then first pull its drains down from vdd, so the latch
+  regenerates later and the pair's offset acts for longer. With two rvt fins in the pair and the tail
+  the estimate was about 1.3 ps.
 - With 10 mV/sqrt(nfin) drawn on every device for seeds 1 to 10 (delvtrand), the turn point spread
-  with a sigma of 0.41 ps at tt, 0.58 ps at ss and 0.27 ps at ff, and a mean of +0.08, +0.11 and
+  with a sigma of 0.41 ps at tt, 0.58 ps at ss and 0.27 ps at ff, and a mean of +0.09, +0.11 and
   +0.10 ps. The input pair of four fins each has 7.1 mV sigma between its two devices, and the latch's
   nmos pair as much. Ten seeds give the sigma to about a quarter.
+- Swept in 0.05 ps steps from −0.6 to +0.6 ps, up from a held lag and down from a held lead, the bit
+  turned between the same two samples in both directions at tt and ss (4 ps step) and ff (2 ps step),
+  at +0.04, +0.10 and +0.08 ps, so any lean toward the bit held is below that grid.
 
 The bbs bench now runs its whole sweep at 4 ps and again at 2 ps (trap), the largest steps of the
 whole-loop deck, and also counts samples read on the wrong side of a turn. In separate runs outside
-CI of `signoff sim benches/blocks.toml bbs --corner C --out build/keep/i15/bbs/bbs_C` (tt, ss, ff)
-and `signoff sim benches/crossings.toml bbs --corner C --out build/keep/i15/bbs/bbs_C` (ss_cold,
+CI of `signoff sim benches/blocks.toml bbs --corner C --out build/keep/sampler/bbs_C` (tt, ss, ff)
+and `signoff sim benches/crossings.toml bbs --corner C --out build/keep/sampler/bbs_C` (ss_cold,
 ff_hot_low, ss_rc_low, ff_rc_high, ss_cold_rc_high), schematic, the bit turned between the same two
 samples in both sweeps at every corner and both steps, within 0.08 ps of zero error, with no sample
 unresolved or misread.
@@ -83,4 +93,4 @@ unresolved or misread.
 | ss_cold_rc_high | −0.025 / −0.025 | −0.01 / −0.01 | 44.8 / 63.0 |
 
 sl_bbs holds no resistor or capacitor but wire loads, so the rc crossings repeat their process and
-temperature. The loop bench and the whole-loop deck have not been run with the new sampler.
+temperature.
