@@ -129,9 +129,10 @@ waiver (unused write-data bits), and Yosys synthesises sl_logic without errors (
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 81c211a with an empty
-HOME, on the schematic netlists with estimated wire loads. That run ended SIGNOFF PASS: all 31
-specification items and all four planted faults passed. It took 2,594 s of wall time and 11,293 CPU s.
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 80a4a6f with an empty
+HOME, on the schematic netlists with estimated wire loads. That run ended SIGNOFF OPEN: 30 of 31
+specification items and all four planted faults passed, and the random-jitter row is missed and
+listed in signoff/pending. It took 2,398 s of wall time and 11,213 CPU s.
 The model figures come from bench
 model, which fits the blocks at the corner, computes the calibrated loop and runs the model around the
 logic from power-up (doc/model.md). The loop figures come from bench loop (benches/loop.py), and each
@@ -171,44 +172,43 @@ drift of the settled error over the judged cycles.
 
 | Loop figure (bench loop) | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.30 | 0.44 | 0.29 | settle_event |
-| Cycles of the settling run, the last 20 judged | | 38 | 39 | 53 | settle_event, length from the model |
+| Lock, peak-to-peak at the PFD over the last 20 cycles (ps) | ≤ 5 | 0.89 | 0.41 | 0.41 | settle_event |
+| Cycles of the settling run, the last 20 judged | | 38 | 40 | 55 | settle_event, length from the model |
 | Count error (cycles) | 0 | 0 | 0 | 0 | whole, after the phase step |
-| Correction within 10 cycles (%) | ≥ 20 | 79.2 | 82.8 | 70.3 | whole, after the phase step |
-| Static phase error, pin to last tap (ps) | ≤ 20 | 0.55 | 2.10 | 1.86 | whole, locked cycles |
-| Model agreement, phase step (%) | ≤ 20 | 2.5 | 8.3 | 6.0 | model against whole |
-| Model agreement, frequency step (%) | ≤ 20 | 1.3 | 1.2 | 1.7 | model against whole |
-| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.26 | 1.86 | 2.83 | whole, locked cycles |
-| Reference spur at the last tap (dBc) | stretch ≤ −35 | −59.9 | −68.1 | −53.1 | whole, locked cycles |
-| Closed ring against its open-loop curve at the mean vctrl (MHz) | | −0.068 | +0.061 | +0.091 | whole, locked cycles |
-| Error at the PFD over the locked cycles, mean and peak-to-peak (ps) | | +0.14, 2.78 | +0.35, 0.76 | −1.96, 4.99 | whole |
-| Settled error at the PFD, transistors and model (ps) | | −0.27, −0.77 | +0.48, +0.06 | +0.31, +0.18 | settle_event, model from the same start |
-| Start frequency error, ring's edges and model's curve (MHz) | | +0.67, +0.06 | −0.28, +0.05 | +0.14, +0.03 | whole |
-| Lock voltage (mV), band, pump code | | 285.9, 4, 14 | 304.2, 5, 19 | 305.2, 3, 12 | open-loop search, calibration rule |
+| Correction within 10 cycles (%) | ≥ 20 | 91.9 | 90.2 | 41.6 | whole, after the phase step |
+| Static phase error, pin to last tap (ps) | ≤ 20 | 1.81 | 1.99 | 5.05 | whole, locked cycles |
+| Model agreement, phase step (%) | ≤ 20 | 9.1 | 4.2 | 3.2 | model against whole |
+| Model agreement, frequency step (%) | ≤ 20 | 0.8 | 1.6 | 1.5 | model against whole |
+| Loop and spine power (mW) | ≤ 12 (stretch 9) | 2.48 | 2.04 | 3.11 | whole, locked cycles |
+| Reference spur at the last tap (dBc) | stretch ≤ −35 | −69.9 | −73.1 | −43.4 | whole, locked cycles |
+| Closed ring against its open-loop curve at the mean vctrl (MHz) | | −0.033 | +0.016 | +0.033 | whole, locked cycles |
+| Error at the PFD over the locked cycles, mean and peak-to-peak (ps) | | +0.75, 0.47 | +1.44, 0.40 | −6.49, 15.09 | whole |
+| Settled error at the PFD, transistors and model (ps) | | −0.46, −0.95 | +0.50, +0.10 | +0.13, +0.12 | settle_event, model from the same start |
+| Start frequency error, ring's edges and model's curve (MHz) | | +1.03, +0.07 | +0.11, +0.06 | +0.47, +0.03 | whole |
+| Lock voltage (mV), band, pump code | | 284.0, 4, 14 | 301.8, 5, 18 | 303.7, 3, 12 | open-loop search, calibration rule |
 
-The loop locks at every corner with 0.44 ps or less peak-to-peak over the judged cycles, the static
-phase error on transistors is 2.1 ps or less at every corner, and the model agrees with the
-transistors on both steps at every corner. The closed ring on transistors runs within 0.09 MHz of its
-open-loop curve at every corner. The settling run on the event-driven ring ends after 38 to 53
-cycles, as the model from its own start decides, and its settled error lies 0.50, 0.42 and 0.12 ps
-from the model's (listed as model_settled_tt). With Kvco at 3.0 to 4.6 GHz/V at the lock points, the
-whole run's first error lies 0.6, 0.4 and 5.2 ps from the model's settled error that it aims at, so
-its ten locked cycles still recover by 2.8 ps at tt and 5.0 ps at ff, and its start frequency timed from the ring's edges lies up
-to 0.6 MHz from the model's (listed as start_frequency_timing). At ff the whole deck runs at a 2 ps
-step and the event-driven deck at 3 ps (doc/failures/loop-ff-step-noise.md). The bench's runs at tt,
-ss and ff as separate runs outside CI on the same netlists gave the same figures to the last digit.
+The loop locks at every corner with 0.89 ps or less peak-to-peak over the judged cycles, and the
+model agrees with the transistors on both steps at every corner. The closed ring on transistors runs
+within 0.04 MHz of its open-loop curve at every corner. The settling run on the event-driven ring ends
+after 38 to 55 cycles, as the model from its own start decides, and its settled error lies 0.49, 0.40
+and 0.01 ps from the model's. The whole run's first error lies 1.5, 1.6 and 15.4 ps from the model's
+settled error that it aims at, so at ff its ten "locked" cycles are the loop still recovering from its
+start (−15.2 to −0.1 ps, as the model from the same start), and the 5.05 ps static phase error there
+is not the settled loop's (listed as start_frequency_timing). At ff both decks run at a 2 ps step
+(doc/failures/loop-ff-step-noise.md, doc/cpu_time.md). The bench's runs at tt, ss and ff as separate
+runs outside CI on the same netlists gave the same figures to the last digit.
 
 | Model figure (bench model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Lowest band at the window's lower edge (GHz) | ≤ 2.9 | 1.75 | 1.72 | 1.75 |
-| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 6.02 | 5.12 | 7.06 |
+| Highest band at the window's upper edge (GHz) | ≥ 4.1 | 6.03 | 5.14 | 7.08 |
 | Least overlap of adjacent bands (%) | ≥ 10 | 62.8 | 60.6 | 61.9 |
-| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 and the count and code quanta (MHz) | 6 to 14 | 6.75 (6.75 to 11.23) | 7.41 (7.41 to 9.53) | 12.27 (8.35 to 12.27) |
-| Bandwidth at N = 16 (MHz) | 6 to 14 | 6.99 (6.99 to 8.64) | 7.39 (7.39 to 9.69) | 12.01 (8.57 to 12.01) |
-| Phase margin at N = 12 (°) | ≥ 55 | 64.4 | 65.0 | 64.6 |
-| Phase margin at N = 16 (°) | ≥ 55 | 64.7 | 65.0 | 66.1 |
-| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.46 | 3.46 | 3.20 |
-| Random jitter, 100 kHz to 100 MHz, worst of N, R and C and the ring's gain, estimate (ps rms) | ≤ 5 | | 5.31 (missed, listed) | |
+| Bandwidth at N = 12, worst of R and C at 0.8 and 1.2 and the count and code quanta (MHz) | 6 to 14 | 6.82 (6.82 to 10.82) | 7.59 (7.59 to 9.76) | 12.20 (8.33 to 12.20) |
+| Bandwidth at N = 16 (MHz) | 6 to 14 | 7.41 (7.41 to 9.61) | 7.46 (7.46 to 9.31) | 12.22 (8.74 to 12.22) |
+| Phase margin at N = 12 (°) | ≥ 55 | 64.5 | 65.2 | 64.6 |
+| Phase margin at N = 16 (°) | ≥ 55 | 65.4 | 65.1 | 66.1 |
+| Lock from power-up, worse of N = 12 and 16 (µs) | ≤ 4 | 3.41 | 3.45 | 3.20 |
+| Random jitter, 100 kHz to 100 MHz, worst of N, R and C and the ring's gain, estimate (ps rms) | ≤ 5 | | 5.16 (missed, listed) | |
 
 The bandwidth rows take the ring's curve at each passive pairing from ring runs at R and C of 0.8 and
 1.2 in the same bench, the pump's unit current as 1/R and vhi − vlo held (doc/model.md). The bias wait
@@ -217,14 +217,13 @@ is 64 reference cycles, so the band legs settle inside it at ss and −40 °C (d
 The random jitter is an estimate from the ring's impulse sensitivity function at 3.0 and 4.0 GHz and
 .noise of each source at its bias points, the edge paths included, shaped by the calibrated loop at R
 and C of 0.8, 1.0 and 1.2, with BSIM-CMG's default noise parameters because the kit's cards carry none
-(doc/noise.md). The figure above is bench model at ss, a separate run outside CI (schematic, model
-estimate). It misses the specification's 5 ps, and the row is listed in signoff/pending. The vctrl
-converter inside sl_vco gives 4.96 ps of it, because its outputs drive the fine legs of all four stages
+(doc/noise.md). The figure above is bench model at ss (schematic, model estimate). It misses the specification's 5 ps, and the row is listed in signoff/pending. The vctrl
+converter inside sl_vco gives nearly all of it (4.96 of 5.31 ps in a separate run outside CI), because its outputs drive the fine legs of all four stages
 at once, and without it the total is 1.9 ps. An earlier estimate of 1.62 ps left the converter out.
 
 | Mismatch, logic and flow figure | Limit | Value | Bench |
 |---|---|---|---|
-| Phase spacing at the last tap, worst of eight over 16 seeds at ss (ps) | ≤ 3 | 2.06 | spacing (schematic) |
+| Phase spacing at the last tap, worst of eight over 16 seeds at ss (ps) | ≤ 3 | 1.78 | spacing (schematic) |
 | Seeds | ≥ 16 | 16 | spacing |
 | Failed checks | 0 | 0 | logic, model |
 | Cases | ≥ 6 | 98 | logic |

@@ -50,6 +50,11 @@ error creeps.
 
 ## The clean-clone sign-off
 
+The clean-clone `bash .ci/run` of commit 80a4a6f (TSPC divide-by-2, fan-out-4 spine, sense-amplifier
+sampler, the jitter estimate from runs, both loop decks at 2 ps at ff) ended SIGNOFF OPEN (the jitter
+row listed) and took 2,398 s of wall time and 11,213 CPU s. The loop bench's ngspice took 1,901, 1,760
+and 2,853 CPU s at tt, ss and ff in the run of commit c8d0b62 before it, on the same decks.
+
 The clean-clone `bash .ci/run` of commit 81c211a (schematic, empty HOME, k at 22.0, fine legs of 62
 and 124 fins) ended SIGNOFF PASS and took 2,594 s of wall time and 11,293 CPU s (188 CPU minutes). The
 one before it, of commit 99267c4, took 2,309 s and 9,466 CPU s on the same decks except the spacing
