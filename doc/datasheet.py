@@ -87,8 +87,10 @@ PLOTS = {
                             "clean-clone sign-off of commit 99267c4, schematic)"),
     "routed": ("logic_routed.png", "Routed calibration and monitor logic "
                                    "(bash flow/run.sh on the RTL of commit 3e7121f, routed layout)"),
-    "noise": ("phase_noise.png", "Phase noise by source at ss (bench model in the clean-clone sign-off of "
-                                 "commit 99267c4, model estimate from the schematic blocks)"),
+    "noise": ("phase_noise.png", "Phase noise by source at ss, N = 12, the case that sets the estimate "
+                                 "(bench model at ss in a separate run outside CI on the netlists of commit "
+                                 "c8d0b62 with the pump's wide-swing mirrors that were then taken out, "
+                                 "5.31 ps in all, doc/noise.md; model estimate from the schematic blocks)"),
 }
 
 
@@ -139,6 +141,31 @@ def find_table(path, first_cells, heading=None):
             if any(row is None or len(row) != len(header) for row in rows):
                 raise DatasheetError(f"{path}: the table headed {' | '.join(first_cells)} has a broken row")
             return header, rows
+    raise DatasheetError(f"{path}: no table headed {' | '.join(first_cells)}")
+
+
+def table_preamble(path, first_cells):
+    """Heading and the paragraph just above the first table of a file whose header begins with
+    first_cells: they say what run the table comes from."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    heading, paragraph = "", ""
+    for block in re.split(r"\n\s*\n", text):
+        block = block.strip()
+        if block.startswith("#"):
+            heading, paragraph = block.splitlines()[0].lstrip("#").strip(), ""
+        elif block.startswith("|"):
+            header = split_row(block.splitlines()[0])
+            if header and header[:len(first_cells)] == first_cells:
+                if not heading or not paragraph:
+                    raise DatasheetError(f"{path}: the table headed {' | '.join(first_cells)} has no "
+                                         "heading and paragraph above it")
+                return heading, paragraph
+            paragraph = ""
+        else:
+            paragraph = " ".join(block.split())
     raise DatasheetError(f"{path}: no table headed {' | '.join(first_cells)}")
 
 
@@ -655,11 +682,9 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
         measured = {corner: value for corner, (value, _) in values.get(name, {}).items()}
         netlists = [netlist for _, netlist in values.get(name, {}).values() if netlist != "configured"]
         cells = placed(spec, measured, "no_corners" in benches.get(bench, {}))
-        status = entry["verdict"]
-        if spec.get("stretch"):
-            status += " (stretch)"
-        if name in open_rows:
-            status += ", open"
+        notes = (["stretch"] if spec.get("stretch") else []) + \
+            (["listed in signoff/pending"] if name in open_rows else [])
+        status = entry["verdict"] + (f" ({', '.join(notes)})" if notes else "")
         run = run_text(spec, spec_folder, measured) if measured else ""
         for part in re.findall(r"(?:model against )?(\w+) \(", run):
             run_names.add(part)
@@ -703,7 +728,7 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
         lines += ["Power is not measured in this run."]
     loop_header, loop_rows = find_table(records / "loop_runs.md", ["Figure", "Limit"])
     for row in loop_rows:
-        if row[0].lower().startswith("loop and spine power"):
+        if row[0].lower().startswith("loop and spine power") and {"ss", "ff"} <= set(loop_header):
             cells = dict(zip(loop_header, row))
             lines[-1] += (f" The whole 60-cycle transistor loop (make loop, schematic, doc/loop_runs.md) drew "
                           f"{cells.get('ss', '–')} mW at ss and {cells.get('ff', '–')} mW at ff.")
@@ -720,8 +745,12 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
         lines += ["Integrated random jitter from 100 kHz to 100 MHz is an estimate from .noise and the ring's "
                   "impulse sensitivity function (model): " +
                   ", ".join(f"{figure_text(value)} ps rms at {corner}" for corner, (value, _) in jitter.items()) +
-                  ". ngspice has no periodic noise analysis and its devices are silent in transient, so no "
-                  "transient run gives random jitter."]
+                  f" (bench model in the {run_name}, model estimate)."]
+        if table["rj"]["verdict"] == "missed":
+            lines[-1] += (f" This misses the specification's {figure_text(by_name['rj']['max'])} ps" +
+                          (", and the row is listed in signoff/pending." if "rj" in open_rows else "."))
+        lines[-1] += (" ngspice has no periodic noise analysis and its devices are silent in transient, so no "
+                      "transient run gives random jitter.")
     else:
         reason = open_rows.get("rj")
         lines += ["Random jitter is not measured yet. The sign-off printed no rj_ps" +
@@ -784,9 +813,8 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
         lines += ["The whole loop on transistors was also run by make loop and is recorded in doc/loop_runs.md "
                   "(schematic):", ""]
     lines += render_table(loop_header, loop_rows) + [""]
-    provenance = re.search(r"^Both are .*?(?=\n\n|\Z)", (records / "loop_runs.md").read_text(), re.S | re.M)
-    if provenance:
-        lines += [" ".join(provenance.group(0).split()), ""]
+    heading, provenance = table_preamble(records / "loop_runs.md", ["Figure", "Limit"])
+    lines += [f"doc/loop_runs.md gives this table under the heading \"{heading}\": {provenance}", ""]
 
     # spacing
     lines += ["## Phase spacing", ""]

@@ -81,6 +81,50 @@ def test_model_jitter_is_an_estimate_at_ss(tmp_path):
     assert "3.1 ps rms at ss" in text and "estimate" in text
 
 
+def test_missed_jitter_says_so_and_that_it_is_listed(tmp_path):
+    folder = run_folder(tmp_path)
+    table = folder / "table.md"
+    table.write_text(table.read_text().replace("| 3.1 | ps | ss | 3.1 | 3.1 | met on the schematic |",
+                                               "| 5.16 | ps | ss | 5.16 | 5.16 | missed on the schematic |"))
+    values = folder / "values.csv"
+    values.write_text(values.read_text().replace("rj,ss,3.1,", "rj,ss,5.16,"))
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING.read_text() + "scilane:spec:rj    the estimate is over the limit\n")
+    code, out = generate(tmp_path, folder, pending)
+    assert code == 0
+    text = out.read_text()
+    jitter = characteristics(text)["Integrated random jitter, 100 kHz to 100 MHz, worse of N = 12 and 16"]
+    assert (jitter["Max"], jitter["Status"]) == ("5.16 (ss)", "missed (listed in signoff/pending)")
+    assert "5.16 ps rms at ss (bench model in the " in text
+    assert "This misses the specification's 5 ps, and the row is listed in signoff/pending." in text
+
+    # met and not listed: no such sentence
+    (tmp_path / "met").mkdir()
+    code, out = generate(tmp_path / "met")
+    assert code == 0
+    assert "misses the specification" not in out.read_text()
+
+
+def test_make_loop_table_names_its_run(tmp_path):
+    code, out = generate(tmp_path)
+    assert code == 0
+    heading, paragraph = datasheet.table_preamble(ROOT / "doc" / "loop_runs.md", ["Figure", "Limit"])
+    assert f'doc/loop_runs.md gives this table under the heading "{heading}": {paragraph}' in out.read_text()
+    assert "commit" in paragraph and "- mW" not in out.read_text() and "– mW" not in out.read_text()
+
+
+def test_table_preamble_of_a_table_without_one_fails(tmp_path):
+    record = tmp_path / "loop_runs.md"
+    record.write_text("# Runs\n\n| Figure | Limit |\n|---|---|\n| a | b |\n")
+    with pytest.raises(datasheet.DatasheetError, match="no heading and paragraph"):
+        datasheet.table_preamble(record, ["Figure", "Limit"])
+    record.write_text("# Runs\n\nThe run of commit abc.\n\n| Other | Limit |\n|---|---|\n| a | b |\n")
+    with pytest.raises(datasheet.DatasheetError, match="no table headed"):
+        datasheet.table_preamble(record, ["Figure", "Limit"])
+    record.write_text("# Runs\n\nThe run of commit abc.\n\n| Figure | Limit |\n|---|---|\n| a | b |\n")
+    assert datasheet.table_preamble(record, ["Figure", "Limit"]) == ("Runs", "The run of commit abc.")
+
+
 def test_missing_jitter_is_not_measured(tmp_path):
     folder = run_folder(tmp_path)
     table = folder / "table.md"
@@ -102,9 +146,9 @@ def test_pending_rows_show_as_open(tmp_path):
     assert code == 0
     text = out.read_text()
     rows = characteristics(text)
-    assert rows["Closed-loop −3 dB bandwidth, N = 12"]["Status"] == "met, open"
+    assert rows["Closed-loop −3 dB bandwidth, N = 12"]["Status"] == "met (listed in signoff/pending)"
     assert rows["Phase spacing error, worst of eight at the last tap over every seed, 4.0 GHz"]["Status"] == \
-        "not measured, open"
+        "not measured (listed in signoff/pending)"
     assert rows["Closed-loop −3 dB bandwidth, N = 16"]["Status"] == "met"
 
     items = text.split("## Open items", 1)[1]

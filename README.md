@@ -246,11 +246,11 @@ flow timing one corner by the setup slack, which the flow's report leaves unmeas
 The static phase error budget by source is in doc/spe_budget.md, the block benches at every corner in
 doc/blocks.md, the crossings of the specification's ranges in doc/crossings.md, the ring's drift over
 temperature and supply in doc/drift.md, the model at doubled wire loads in doc/wire2x.md, the whole
-60-cycle transistor loop (make loop, tt on this commit, ss and ff on older netlists) in doc/loop_runs.md, and the CPU time of each bench
+60-cycle transistor loop (make loop, tt on the netlists of commit 6b9bf8e, ss and ff on older ones) in doc/loop_runs.md, and the CPU time of each bench
 in doc/cpu_time.md. doc/datasheet.md gathers the figures of this run for a user. Every unmet row and
 every part not built yet is listed in signoff/pending with its reason.
 
-![Tuning curves at every corner, vco_tune outside CI on the netlists of commit 99267c4, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle_event, clean-clone sign-off of commit 99267c4, schematic](doc/lock_tt.png) ![Phase noise by source at ss, model estimate, bench model in the clean-clone sign-off of commit 99267c4](doc/phase_noise.png)
+![Tuning curves at every corner, vco_tune outside CI on the netlists of commit 99267c4, schematic](doc/tuning.png) ![Loop settling at tt, loop bench run settle_event, clean-clone sign-off of commit 99267c4, schematic](doc/lock_tt.png) ![Phase noise by source at ss, N = 12, model estimate, bench model at ss in a separate run outside CI on the netlists of commit c8d0b62 with the pump's wide-swing mirrors that were then taken out (doc/noise.md)](doc/phase_noise.png)
 
 ## Use
 

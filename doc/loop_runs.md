@@ -6,7 +6,7 @@ whole-transistor run from the lock point that the sign-off makes (run whole). Th
 run takes the event-driven ring and dividers at every corner (run settle_event), so the whole 60-cycle
 deck is recorded here.
 
-## tt on the present netlists
+## tt on the netlists of commit 6b9bf8e
 
 The run below is `signoff sim benches/blocks.toml loop_whole --corner tt --out build/keep/make_loop_tt`
 (the command of `make loop CORNER=tt`), a separate run outside CI on the schematic netlists of commit
