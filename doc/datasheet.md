@@ -225,7 +225,7 @@ Every row below stands in signoff/pending, and no release is cut while one does.
 
 | Item | Reason |
 |---|---|
-| cpu_budget | the clean-clone sign-off of commit 80a4a6f took 2,398 s of wall time and 11,213 CPU s (187 CPU minutes), that of commit 81c211a took 2,594 s of wall time and 11,293 CPU s (188 CPU minutes) on this machine … |
+| cpu_budget | the clean-clone CI run of commit 90aa48a, on the netlists and benches of commit 80a4a6f, took 4,194 s of wall time and 20,054 CPU s (334 CPU minutes) on a machine that ran the loop decks about 1.8 times slower … |
 | pump_cascode | the specification names wide-swing cascode mirrors in the pump with their cascode gates biased from a replica; each of sl_cp's stacks is still a self-cascode … |
 | bias_topology | the specification names a self-biased constant-gm reference; in sl_bias that core stays as the master bias of the flat reference's amplifier … |
 | model | the model around the logic still runs with stated values for the preset buffer's drive (150 uA) and the band-leg error when fast falls (0.5 %) (doc/model.md) … |
