@@ -731,7 +731,7 @@ def build(spec_folder, out, label=None, root=ROOT, records=None, limits_path=Non
         if row[0].lower().startswith("loop and spine power") and {"ss", "ff"} <= set(loop_header):
             cells = dict(zip(loop_header, row))
             lines[-1] += (f" The whole 60-cycle transistor loop (make loop, schematic, doc/loop_runs.md) drew "
-                          f"{cells.get('ss', '–')} mW at ss and {cells.get('ff', '–')} mW at ff.")
+                          f"{cells['ss']} mW at ss and {cells['ff']} mW at ff.")
     spur = value_at("spur", "tt")
     if spur is not None:
         lines[-1] += (f" The reference spur at the last lane tap is {figure_text(spur)} dBc at tt over the same "

@@ -113,6 +113,19 @@ def test_make_loop_table_names_its_run(tmp_path):
     assert "commit" in paragraph and "- mW" not in out.read_text() and "– mW" not in out.read_text()
 
 
+def test_make_loop_power_at_ss_and_ff_only_where_the_record_has_them(tmp_path):
+    records = tmp_path / "records"
+    shutil.copytree(ROOT / "doc", records)
+    (records / "loop_runs.md").write_text(
+        "# Whole-loop runs\n\nThe runs of commit abc at ss and ff, schematic.\n\n"
+        "| Figure | Limit | ss | ff |\n|---|---|---|---|\n| Loop and spine power (mW) | ≤ 12 | 1.84 | 2.75 |\n")
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main([str(run_folder(tmp_path)), "--out", str(out), "--pending", str(PENDING),
+                           "--records", str(records)]) == 0
+    assert "drew 1.84 mW at ss and 2.75 mW at ff." in out.read_text()
+    assert 'under the heading "Whole-loop runs": The runs of commit abc at ss and ff, schematic.' in out.read_text()
+
+
 def test_table_preamble_of_a_table_without_one_fails(tmp_path):
     record = tmp_path / "loop_runs.md"
     record.write_text("# Runs\n\n| Figure | Limit |\n|---|---|\n| a | b |\n")

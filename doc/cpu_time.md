@@ -55,8 +55,8 @@ commit 80a4a6f, ended SIGNOFF OPEN with the same figures to the README's digits 
 and took 4,194 s of wall time and 20,054 CPU s (334 CPU minutes), over the 45 minutes and 200 CPU
 minutes. The specification stage took 3,418 s and the faults 697 s. The loop bench's ngspice took 3,330,
 3,116 and 5,358 CPU s at tt, ss and ff, 1.75, 1.77 and 1.88 times the cost of the same decks in the run of
-commit c8d0b62, so the machine of that run is about 1.8 times slower than the one of 80a4a6f, and this is
-the slower machine that the budget has to allow for.
+commit c8d0b62, so this run's machine is about 1.8 times slower than that of the runs of c8d0b62 and
+80a4a6f, and on it the sign-off misses the budget (cpu_budget).
 
 The clean-clone `bash .ci/run` of commit 80a4a6f (TSPC divide-by-2, fan-out-4 spine, sense-amplifier
 sampler, the jitter estimate from runs, both loop decks at 2 ps at ff) ended SIGNOFF OPEN (the jitter
